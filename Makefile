@@ -1,0 +1,36 @@
+SHELL := /bin/bash
+PYTHON ?= python3
+BUILD := build
+XSCHEM_SRC := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(XSCHEM_SRC))
+VA_SRC := $(wildcard model/*.va)
+OSDI := $(patsubst model/%.va,$(BUILD)/osdi/%.osdi,$(VA_SRC))
+
+.PHONY: all netlists osdi lock test clean
+
+all: netlists osdi
+
+netlists: $(NETLISTS)
+
+osdi: $(OSDI)
+
+# xschem comments out the top .subckt of a netlist, so it is restored here
+$(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym xschem/asap7/*.sym) xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	cd $(@D) && xschem -n -s -q -x --rcfile $(CURDIR)/xschem/xschemrc --tcl 'set undo_type memory' -o $(CURDIR)/$(@D) $(CURDIR)/$< > $*.log 2>&1
+	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
+
+$(BUILD)/osdi/%.osdi: model/%.va
+	@mkdir -p $(@D)
+	openvaf -o $@ $<
+
+clean:
+	rm -rf $(BUILD)
+
+# main job: the closed transistor loop at the typical corner
+lock: all
+	signoff sim signoff/rxpll.toml loop --corner tt
+
+test: all
+	$(PYTHON) -m pytest -q tests

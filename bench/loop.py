@@ -1,0 +1,223 @@
+#!/usr/bin/env python3
+"""Closed-loop transistor bench of rxpll at one corner, run by signoff as the command bench 'loop'.
+
+The band and the start voltage for 4.5 GHz come from the corner's own oscillator, then the whole
+transistor loop runs at N = 18 from that start with the reference shifted by 50 ps.
+"""
+
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from rxpll import measure, waves  # noqa: E402
+
+TARGET_HZ = 4.5e9
+REF_PERIOD = 4e-9
+DIVIDE = 18
+PROG, SWALLOW = 4, 2
+REF_SHIFT = 50e-12
+LOOP_STOP = 500e-9
+POWER_WINDOW = 100e-9
+ACCURACY = 1e-3
+BAND_BITS = 7
+BISECTIONS = 12
+DCC_MID = 16
+
+SUPPLY_RAMP = 100e-12
+EN_RISE = 300e-12
+RST_FALL = 4e-9
+SEARCH_STOP = 5.5e-9
+SETTLED = 3.5e-9
+CONFIRM_STOP = 7e-9
+MAX_STEPS = ("4p", "2p", "1p")
+
+LEVELS = ["spice/params.spice", "spice/ring.spice", "spice/phasegen.spice", "spice/duty_detector.spice",
+          "spice/divider.spice", "spice/rxpll.spice"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    try:
+        return {key: os.environ[f"SIGNOFF_{key.upper()}"] for key in ("header", "netlist", "dir", "corner", "vdd")}
+    except KeyError as missing:
+        raise BenchError(f"{missing} is not set; run this bench through signoff (signoff sim signoff/rxpll.toml loop)") from None
+
+
+def bits(value, count):
+    return [(value >> k) & 1 for k in range(count)]
+
+
+def level_source(name, node, high):
+    return f"v{name} {node} 0 pwl(0 0 {SUPPLY_RAMP:.4g} {{vdd}})" if high else f"v{name} {node} 0 0"
+
+
+def top(env, band, vctrl, loop, ref_start=None, stop=SEARCH_STOP, release_divider=False):
+    """The deck text: the whole rxpll with its digital controls tied, and either vctrl forced (oscillator runs) or the loop closed."""
+    lines = [f"* rxpll {'closed loop' if loop else 'oscillator'} at {env['corner']}",
+             f'.include "{env["header"]}"', f'.include "{env["netlist"]}"']
+    lines += [f'.include "{ROOT / level}"' for level in LEVELS]
+
+    # supplies and controls
+    lines += [level_source("dd", "vdd", 1), level_source("ddl", "vddl", 1)]
+    controls = {f"band{k}": bit for k, bit in enumerate(bits(band, BAND_BITS))}
+    controls |= {f"prog{k}": bit for k, bit in enumerate(bits(PROG, 3))}
+    controls |= {f"swallow{k}": bit for k, bit in enumerate(bits(SWALLOW, 2))}
+    controls |= {f"dcc{path}_{k}": bit for path in range(8) for k, bit in enumerate(bits(DCC_MID, 5))}
+    controls |= {"sel0": 0, "sel1": 0, "sel2": 0, "chop": 0, "preset": 0, "cp_en": int(loop)}
+    lines += [level_source(name, name, high) for name, high in controls.items()]
+    lines.append(f"vosc_en osc_en 0 pulse(0 {{vdd}} {EN_RISE - 10e-12:.4g} 20p 20p 1 2)")
+    if release_divider:
+        lines.append(f"vrst rst 0 pwl(0 0 {SUPPLY_RAMP:.4g} {{vdd}} {RST_FALL - 10e-12:.4g} {{vdd}} {RST_FALL + 10e-12:.4g} 0)")
+    else:
+        lines.append(level_source("rst", "rst", 1))
+
+    # reference through a 50 ohm source, edges of 20 ps
+    if ref_start is None:
+        lines.append("vref ref_source 0 0")
+    else:
+        lines.append(f"vref ref_source 0 pulse(0 {{vdd}} {ref_start - 10e-12:.6g} 20p 20p {REF_PERIOD / 2 - 20e-12:.6g} {REF_PERIOD:.6g})")
+    lines.append("rref ref_source ref {50*rscale}")
+
+    ports = ["vdd", "vddl", "0", "ref", "rst", "osc_en", "cp_en", "preset", *(f"band{k}" for k in range(BAND_BITS)),
+             *(f"prog{k}" for k in range(3)), *(f"swallow{k}" for k in range(2)),
+             *(f"dcc{path}_{k}" for path in range(8) for k in range(5)), "sel0", "sel1", "sel2", "chop",
+             *(f"clk{k}" for k in range(8)), "fb", "duty_hi", "vctrl"]
+    lines.append("xpll " + " ".join(ports) + " rxpll")
+
+    # the run powers up from zero, so the large capacitors of the filter and the pump start charged
+    if loop:
+        lines.append(".ic " + " ".join(f"v({node})={vctrl:.6f}" for node in ("vctrl", "xpll.xfilter.zero", "xpll.dummy", "xpll.vctrl_avg")))
+    else:
+        lines.append(f"vctrl_force vctrl 0 {vctrl:.6f}")
+
+    saved = "v(ref) v(fb) v(vctrl) i(vdd)" if loop else "v(xpll.ph0) v(fb)"
+    lines += [".option method=trap klu rshunt=1e10", f".tran 1p {stop:.6g} 0 MAX_STEP uic",
+              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10", "run",
+              f"wrdata waves.txt {saved}", "print tran_end", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, name, text, stop):
+    """Run a deck, and again with a smaller largest step where ngspice gives up with too small a time step."""
+    for attempt, step in enumerate(MAX_STEPS):
+        run = f"{name}_{attempt}" if attempt else name
+        deck = folder / f"{run}.sp"
+        deck.write_text(text.replace("MAX_STEP", step).replace("waves.txt", f"{run}.txt").replace("print tran_end", f"echo {run}_end_reached"))
+        log = folder / f"{run}.log"
+        with log.open("w") as out:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        text_out = log.read_text(errors="replace")
+        failed = [line for line in text_out.splitlines()
+                  if line.lower().startswith(("error", "fatal")) or "aborted" in line or "Timestep too small" in line]
+        if not done.returncode and not failed and f"{run}_end_reached" in text_out:
+            return folder / f"{run}.txt"
+        if not any("Timestep too small" in line for line in failed):
+            break
+        print(f"{run}: time step too small with a largest step of {step}")
+    raise BenchError(f"ngspice failed in {run}: {failed[:2] or 'exit code %d' % done.returncode}; see {log}")
+
+
+def stopped_short(data, stop):
+    return data["time"][-1] < stop * (1 - 1e-6)
+
+
+def oscillator(env, folder, band, vctrl, count):
+    """Ring frequency at one band and control voltage, from the edges of ph0 after the start-up."""
+    name = f"osc{count:02d}"
+    data = waves.read_wrdata(simulate(folder, name, top(env, band, vctrl, loop=False), SEARCH_STOP), ["v(xpll.ph0)"])
+    if stopped_short(data, SEARCH_STOP):
+        raise BenchError(f"{name} stopped at {data['time'][-1]:.4g} s")
+    swing = data["v(xpll.ph0)"][data["time"] > SETTLED]
+    edges = measure.crossings(data["time"], data["v(xpll.ph0)"], (swing.max() + swing.min()) / 2)
+    edges = edges[edges > SETTLED]
+    if len(edges) < 4:
+        raise BenchError(f"{name}: the ring gave {len(edges)} edges at band {band}, {vctrl:.4f} V")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def find_start(env, folder, vdd):
+    """Band by the controller's rule at the preset voltage, then vctrl by bisection to 0.1%."""
+    preset = 0.325 * vdd / 0.70
+    runs = iter(range(1000))
+    faster = 0
+    for bit in reversed(range(BAND_BITS)):
+        trial = faster | 1 << bit
+        if oscillator(env, folder, trial, preset, next(runs)) > TARGET_HZ:
+            faster = trial
+    band = 0 if faster == 0 and oscillator(env, folder, 0, preset, next(runs)) <= TARGET_HZ else faster + 1
+    if band >= 1 << BAND_BITS:
+        raise BenchError("every band runs above 4.5 GHz at the preset voltage")
+    print(f"band: {band}")
+
+    low, high = preset, 0.45
+    f_high = oscillator(env, folder, band, high, next(runs))
+    if f_high < TARGET_HZ:
+        raise BenchError(f"band {band} reaches only {f_high / 1e9:.4f} GHz at 0.45 V")
+    for _ in range(BISECTIONS):
+        middle = (low + high) / 2
+        frequency = oscillator(env, folder, band, middle, next(runs))
+        print(f"bisection: {middle:.5f} V {frequency / 1e9:.5f} GHz")
+        if abs(frequency / TARGET_HZ - 1) <= ACCURACY:
+            return band, middle
+        low, high = (middle, high) if frequency < TARGET_HZ else (low, middle)
+    raise BenchError(f"bisection did not reach 0.1% in {BISECTIONS} steps")
+
+
+def first_feedback_edge(env, folder, band, vctrl, vdd):
+    data = waves.read_wrdata(simulate(folder, "confirm", top(env, band, vctrl, loop=False, stop=CONFIRM_STOP, release_divider=True),
+                                      CONFIRM_STOP), ["v(fb)"])
+    if stopped_short(data, CONFIRM_STOP):
+        raise BenchError("the confirming run stopped short")
+    edges = measure.crossings(data["time"], data["v(fb)"], vdd / 2)
+    edges = edges[edges > RST_FALL]
+    if len(edges) < 1:
+        raise BenchError("the divider gave no edge in the confirming run")
+    return edges[0]
+
+
+def closed_loop(env, folder, band, vctrl, fb_first, vdd):
+    ref_start = fb_first - REF_SHIFT
+    path = simulate(folder, "loop", top(env, band, vctrl, loop=True, ref_start=ref_start, stop=LOOP_STOP, release_divider=True), LOOP_STOP)
+    data = waves.read_wrdata(path, ["v(ref)", "v(fb)", "v(vctrl)", "i(vdd)"])
+    if stopped_short(data, LOOP_STOP):
+        raise BenchError(f"the loop run stopped at {data['time'][-1]:.4g} s")
+    time = data["time"]
+    ref = measure.crossings(time, data["v(ref)"], vdd / 2)
+    fb = measure.crossings(time, data["v(fb)"], vdd / 2)
+    errors, counts = measure.phase_errors(ref, fb, REF_PERIOD, record=(time[0], time[-1]))
+    power = measure.average_power(time, -vdd * data["i(vdd)"], LOOP_STOP - POWER_WINDOW, LOOP_STOP)
+    return errors, counts, power, data["v(vctrl)"][-1]
+
+
+def main():
+    env = environment()
+    folder = Path(env["dir"])
+    vdd = float(env["vdd"])
+    band, vctrl = find_start(env, folder, vdd)
+    print(f"start: band {band}, vctrl {vctrl:.5f} V")
+    fb_first = first_feedback_edge(env, folder, band, vctrl, vdd)
+    errors, counts, power, vctrl_end = closed_loop(env, folder, band, vctrl, fb_first, vdd)
+    for cycle, (error, count) in enumerate(zip(errors, counts)):
+        print(f"cycle {cycle}: {error * 1e12:.3f} ps, {count} edges")
+    print(f"vctrl at the end: {vctrl_end:.5f} V")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu: {cpu.ru_utime + cpu.ru_stime:.0f} s")
+    print(f"locked_cycles = {measure.locked_cycles(errors, counts)}")
+    print(f"static_phase_ps = {measure.static_phase(errors) * 1e12:.3f}")
+    print(f"power_mw = {power * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

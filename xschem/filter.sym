@@ -1,0 +1,27 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -60 -10 60 100 {}
+L 4 -80 0 -60 0 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=vctrl dir=inout}
+T {vctrl} -55 -6 0 0 0.15 0.15 {}
+L 4 -80 20 -60 20 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=vpreset dir=in}
+T {vpreset} -55 14 0 0 0.15 0.15 {}
+L 4 -80 40 -60 40 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=preset dir=in}
+T {preset} -55 34 0 0 0.15 0.15 {}
+L 4 -80 60 -60 60 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=vdd dir=inout}
+T {vdd} -55 54 0 0 0.15 0.15 {}
+L 4 -80 80 -60 80 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=vss dir=inout}
+T {vss} -55 74 0 0 0.15 0.15 {}
+T {@symname} -55 105 0 0 0.2 0.2 {}
+T {@name} -55 -30 0 0 0.2 0.2 {}

@@ -1,0 +1,32 @@
+# Design failures
+
+Each note gives what failed, why, and the fix. All were seen in schematic simulation at tt unless a corner is named.
+
+## Ring and bias
+
+- **Ring devices too small.** A ring of 4- and 6-fin inverters fed from a 1 to 4 mA starving source pushed its rail far above the supply in simulation, because the devices could not carry milliamps at a sane rail voltage. The main and cross-coupled inverters were resized to 48 and 96 fins, which holds the rail near 0.5 V.
+- **Equal-level latch.** With the cross-coupled inverters at one third or one half of the main strength, a start with both nodes of every pair equal stayed latched. At 0.75 the ring started, and equal strength was chosen for margin. en low now also forces opposite levels on each pair.
+- **V-to-I out of gate drive.** A 2-fin pass device with R_vi = 25 kohm ran out of gate drive, and the resistor node stuck at 0.37 V for vctrl = 0.45 V. A 4-fin pass device with 50 kohm halves the current density and tracks vctrl within 2 mV at 0.45 V.
+- **Frequency read too early.** The frequency seemed to fall as vctrl rose because it was read 2 ns after en, while the V-to-I gate was still slewing from vdd. Ring frequency is now read from 3.5 ns on.
+- **Carry step too large.** With purely binary bank capacitors the 31 to 32 step was 2.15%, because the 0.15 fF wire load on each bottom plate left the LSB only 76% effective. The small capacitors are now sized above binary, and the carry step is 1.0%.
+- **vpreset high.** vpreset read 0.334 V because of the enable switch's resistance. The lower divider resistor was trimmed to 12.3 kohm, which gives 0.3245 V.
+
+## Detector and pump
+
+- **A plain dummy-node clamp cannot match UP and DN.** Drain-voltage sensitivity of the l=20n sources gave 9% mismatch at 0.20 V and -3.5% at 0.45 V with the dummy node held at vctrl, and l=40n still gave 4%. The clamp amplifier now drives a small trim source in parallel with UP, so that UP equals DN at a drain voltage equal to vctrl. The UP mirror is 3:1 plus a trim of 0 to 40 uA.
+- **Clamp amplifier output window too narrow.** With 24-fin pairs and a 12-fin trim device, the pmos pair's output device sat in triode at 0.20 V, giving 9.4 mV of offset and 0.61% mismatch. A 9-fin trim device centres the trim gate voltage. The window is still too narrow at ss_hot and 0.45 V, where the mismatch is -3.6%.
+- **PFD with no operating point.** The transient failed at its start because the output node had no DC path while idle. A 1-fin keeper gated by the first buffer stage was added.
+- **Dummy node swinging.** Without a capacitor, switch kicks moved the dummy node by up to 0.3 V, which took nanoseconds to recover and left 0.66 to 0.93 fC of static charge a cycle. 10 pF on the dummy node fixed it and is also the clamp loop's dominant pole.
+- **Clamp following vctrl ripple.** A 1 ns UP pulse delivered 100 fC instead of 80 fC because the clamp tracked vctrl during the pulse. The amplifier's reference input now takes vctrl through a 25 ns RC inside the pump.
+- **Reset pulse short and skewed.** The reset pulse was 60 ps and upb led up by 5 ps, which gave 0.93 fC of static charge. Seven delay stages give 69 ps, and a 2-fin first stage on the complement path cut the skew to 0.6 ps.
+
+## Divider
+
+- **Charge sharing miscounted P = 3.** The clocked pmos of each TSPC flip-flop first sat on the vdd side of the pull-up network. While the clock was high, a changing counter input shared the charge of the pull-up nodes onto the first-stage node and lifted it to 0.4 V, so N = 14 and 15 both divided by 10. The clocked pmos now sits next to that node in every flip-flop.
+- **No operating point with dynamic nodes.** The TSPC dynamic nodes have no DC path, so the operating point failed at t = 0. Every deck with the divider sets `.option rshunt=1e10`.
+
+## Behavioural model
+
+- **Phase node singular in the operating point.** `analysis("static")` never reads true under ngspice's OSDI, which left the ring's phase node singular and the ring starting at the wrong phase. The node is now pinned through the operating point with `$abstime > 0`.
+- **`idt` initial value lost.** `idt(x, ic)` dropped its initial value after the first time step in OpenVAF, so it is not used.
+- **Phase error stuck at the default tolerance.** At reltol 1e-3 to 1e-4 the behavioural loop's phase error stuck near -6.35 ps for 25 cycles. reltol 1e-6 agrees with a 0.5 ps step run within 0.07 ps.
