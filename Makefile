@@ -6,7 +6,7 @@ NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(XSCHEM_SRC))
 VA_SRC := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,$(BUILD)/osdi/%.osdi,$(VA_SRC))
 
-.PHONY: all netlists osdi lock test clean
+.PHONY: all netlists osdi lock test clean behavioural equations swap
 
 all: netlists osdi
 
@@ -34,3 +34,21 @@ lock: all
 
 test: all
 	$(PYTHON) -m pytest -q tests
+
+# the behavioural loop, seed of the model
+behavioural: osdi
+	@mkdir -p $(BUILD)/behavioural
+	$(PYTHON) model/run_behavioural.py $(BUILD)/behavioural
+
+# loop equations at nominal values
+equations:
+	$(PYTHON) model/loop.py
+
+# behavioural blocks swapped for transistors one group at a time, at tt
+SWAP_STAGES := rxpll_swap_detector rxpll_swap_pump rxpll_swap_divider
+swap: all
+	for stage in $(SWAP_STAGES); do $(PYTHON) bench/swap.py $$stage $(BUILD)/swap || exit 1; done
+
+# lock transient of a loop run, for the docs
+doc/lock_tt.png: $(BUILD)/signoff/rxpll.sim.loop/spec/loop/tt/loop.txt
+	$(PYTHON) bench/plot_lock.py $< $@ --title "closed transistor loop, tt, N = 18 (schematic)"

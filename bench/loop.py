@@ -36,6 +36,8 @@ SETTLED = 3.5e-9
 CONFIRM_STOP = 7e-9
 MAX_STEPS = ("4p", "2p", "1p")
 
+TOP = "rxpll"
+OPTIONS = ""
 LEVELS = ["spice/params.spice", "spice/ring.spice", "spice/phasegen.spice", "spice/duty_detector.spice",
           "spice/divider.spice", "spice/rxpll.spice"]
 
@@ -59,7 +61,7 @@ def level_source(name, node, high):
     return f"v{name} {node} 0 pwl(0 0 {SUPPLY_RAMP:.4g} {{vdd}})" if high else f"v{name} {node} 0 0"
 
 
-def top(env, band, vctrl, loop, ref_start=None, stop=SEARCH_STOP, release_divider=False):
+def top(env, band, vctrl, loop, ref_start=None, stop=SEARCH_STOP, release_divider=False, codes=(DCC_MID,) * 8, saved=None):
     """The deck text: the whole rxpll with its digital controls tied, and either vctrl forced (oscillator runs) or the loop closed."""
     lines = [f"* rxpll {'closed loop' if loop else 'oscillator'} at {env['corner']}",
              f'.include "{env["header"]}"', f'.include "{env["netlist"]}"']
@@ -70,7 +72,7 @@ def top(env, band, vctrl, loop, ref_start=None, stop=SEARCH_STOP, release_divide
     controls = {f"band{k}": bit for k, bit in enumerate(bits(band, BAND_BITS))}
     controls |= {f"prog{k}": bit for k, bit in enumerate(bits(PROG, 3))}
     controls |= {f"swallow{k}": bit for k, bit in enumerate(bits(SWALLOW, 2))}
-    controls |= {f"dcc{path}_{k}": bit for path in range(8) for k, bit in enumerate(bits(DCC_MID, 5))}
+    controls |= {f"dcc{path}_{k}": bit for path in range(8) for k, bit in enumerate(bits(codes[path], 5))}
     controls |= {"sel0": 0, "sel1": 0, "sel2": 0, "chop": 0, "preset": 0, "cp_en": int(loop)}
     lines += [level_source(name, name, high) for name, high in controls.items()]
     lines.append(f"vosc_en osc_en 0 pulse(0 {{vdd}} {EN_RISE - 10e-12:.4g} 20p 20p 1 2)")
@@ -90,7 +92,7 @@ def top(env, band, vctrl, loop, ref_start=None, stop=SEARCH_STOP, release_divide
              *(f"prog{k}" for k in range(3)), *(f"swallow{k}" for k in range(2)),
              *(f"dcc{path}_{k}" for path in range(8) for k in range(5)), "sel0", "sel1", "sel2", "chop",
              *(f"clk{k}" for k in range(8)), "fb", "duty_hi", "vctrl"]
-    lines.append("xpll " + " ".join(ports) + " rxpll")
+    lines.append("xpll " + " ".join(ports) + f" {TOP}")
 
     # the run powers up from zero, so the large capacitors of the filter and the pump start charged
     if loop:
@@ -98,8 +100,8 @@ def top(env, band, vctrl, loop, ref_start=None, stop=SEARCH_STOP, release_divide
     else:
         lines.append(f"vctrl_force vctrl 0 {vctrl:.6f}")
 
-    saved = "v(ref) v(fb) v(vctrl) i(vdd)" if loop else "v(xpll.ph0) v(fb)"
-    lines += [".option method=trap klu rshunt=1e10", f".tran 1p {stop:.6g} 0 MAX_STEP uic",
+    saved = saved or ("v(ref) v(fb) v(vctrl) i(vdd)" if loop else "v(xpll.ph0) v(fb)")
+    lines += [f".option method=trap klu rshunt=1e10 {OPTIONS}", f".tran 1p {stop:.6g} 0 MAX_STEP uic",
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10", "run",
               f"wrdata waves.txt {saved}", "print tran_end", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -121,7 +123,7 @@ def simulate(folder, name, text, stop):
             return folder / f"{run}.txt"
         if not any("Timestep too small" in line for line in failed):
             break
-        print(f"{run}: time step too small with a largest step of {step}")
+        print(f"{run}: time step too small with a largest step of {step}", flush=True)
     raise BenchError(f"ngspice failed in {run}: {failed[:2] or 'exit code %d' % done.returncode}; see {log}")
 
 
@@ -140,7 +142,7 @@ def oscillator(env, folder, band, vctrl, count):
     edges = edges[edges > SETTLED]
     if len(edges) < 4:
         raise BenchError(f"{name}: the ring gave {len(edges)} edges at band {band}, {vctrl:.4f} V")
-    return (len(edges) - 1) / (edges[-1] - edges[0])
+    return measure.frequency(edges)
 
 
 def find_start(env, folder, vdd):
@@ -155,7 +157,7 @@ def find_start(env, folder, vdd):
     band = 0 if faster == 0 and oscillator(env, folder, 0, preset, next(runs)) <= TARGET_HZ else faster + 1
     if band >= 1 << BAND_BITS:
         raise BenchError("every band runs above 4.5 GHz at the preset voltage")
-    print(f"band: {band}")
+    print(f"band: {band}", flush=True)
 
     low, high = preset, 0.45
     f_high = oscillator(env, folder, band, high, next(runs))
@@ -164,7 +166,7 @@ def find_start(env, folder, vdd):
     for _ in range(BISECTIONS):
         middle = (low + high) / 2
         frequency = oscillator(env, folder, band, middle, next(runs))
-        print(f"bisection: {middle:.5f} V {frequency / 1e9:.5f} GHz")
+        print(f"bisection: {middle:.5f} V {frequency / 1e9:.5f} GHz", flush=True)
         if abs(frequency / TARGET_HZ - 1) <= ACCURACY:
             return band, middle
         low, high = (middle, high) if frequency < TARGET_HZ else (low, middle)

@@ -91,3 +91,52 @@ def average_power(t, p, start, stop):
     values = np.concatenate(([np.interp(start, t, p)], p[inside], [np.interp(stop, t, p)]))
     area = np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2
     return float(area / (stop - start))
+
+
+def frequency(edges):
+    """Mean frequency from a run of edges of one direction."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise ValueError(f"{edges.size} edges, need at least 2")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("edge times do not increase")
+    return float((edges.size - 1) / (edges[-1] - edges[0]))
+
+
+def spacing_error(rises, period):
+    """Largest deviation of adjacent rising edges from period / len(rises).
+
+    rises holds one array of rising-edge times for each phase, in phase order. Each cycle starts at an
+    edge of phase 0 and takes the first edge of every other phase after it, then the next edge of phase 0.
+    """
+    if len(rises) < 2:
+        raise ValueError("need at least two phases")
+    rises = [np.asarray(edges, dtype=float) for edges in rises]
+    step = period / len(rises)
+    worst, cycles = 0.0, 0
+    for start, end in zip(rises[0][:-1], rises[0][1:]):
+        following = [edges[edges > start] for edges in rises[1:]]
+        if any(edges.size == 0 for edges in following):
+            break
+        sequence = np.array([start, *(edges[0] for edges in following), end])
+        if np.any(np.diff(sequence) <= 0):
+            raise ValueError("the phases do not rise in order")
+        worst = max(worst, float(np.abs(np.diff(sequence) - step).max()))
+        cycles += 1
+    if cycles == 0:
+        raise ValueError("no full cycle of every phase")
+    return worst
+
+
+def duty_cycle(rises, falls, period):
+    """Mean share of the period from each rising edge to the next falling edge."""
+    rises = np.asarray(rises, dtype=float)
+    falls = np.asarray(falls, dtype=float)
+    highs = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size:
+            highs.append(later[0] - rise)
+    if not highs:
+        raise ValueError("no falling edge follows a rising edge")
+    return float(np.mean(highs) / period)

@@ -1,0 +1,42 @@
+duty detector: duty_hi for clocks at 53% and 47% duty, with chop low and high
+.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.param vdd=0.7 rscale=1 cscale=1
+.include spice/params.spice
+.include build/xschem/phbuf.spice
+.include build/xschem/duty_mux.spice
+.include build/xschem/duty_rc.spice
+.include build/xschem/duty_comp.spice
+.include spice/duty_detector.spice
+
+vdd vdd 0 {vdd}
+* 1 GHz clocks through lane buffers, which invert: the source's high time is the clock's low time
+vsrc7 src7 0 pulse(0 {vdd} 20p 15p 15p 455p 1n)
+xdrv7 src7 clk7 vdd 0 phbuf
+vsrc6 src6 0 pulse(0 {vdd} 20p 15p 15p 515p 1n)
+xdrv6 src6 clk6 vdd 0 phbuf
+
+* select and chop through 1 kohm, changed every 150 ns after a first 200 ns
+vsel0 seld0 0 pwl(0 {1*vdd} 2e-07 {1*vdd} 2.0005e-07 {1*vdd} 3.5e-07 {1*vdd} 3.5005e-07 {0*vdd} 5e-07 {0*vdd} 5.0005e-07 {0*vdd})
+rsel0 seld0 sel0 {1k*rscale}
+vsel1 seld1 0 pwl(0 {1*vdd} 2e-07 {1*vdd} 2.0005e-07 {1*vdd} 3.5e-07 {1*vdd} 3.5005e-07 {1*vdd} 5e-07 {1*vdd} 5.0005e-07 {1*vdd})
+rsel1 seld1 sel1 {1k*rscale}
+vsel2 seld2 0 pwl(0 {1*vdd} 2e-07 {1*vdd} 2.0005e-07 {1*vdd} 3.5e-07 {1*vdd} 3.5005e-07 {1*vdd} 5e-07 {1*vdd} 5.0005e-07 {1*vdd})
+rsel2 seld2 sel2 {1k*rscale}
+vchop chopd 0 pwl(0 {0*vdd} 2e-07 {0*vdd} 2.0005e-07 {1*vdd} 3.5e-07 {1*vdd} 3.5005e-07 {1*vdd} 5e-07 {1*vdd} 5.0005e-07 {0*vdd})
+rchop chopd chop {1k*rscale}
+
+* the bias cell's 10 uA sink, as a bench current
+ibias isnk 0 10u
+xdet 0 0 0 0 0 0 clk6 clk7 sel0 sel1 sel2 chop isnk duty_hi vdd 0 duty_detector
+Nloadp load duty_hi vdd vdd pmos_lvt l=20n nfin=2
+Nloadn load duty_hi 0 0 nmos_lvt l=20n nfin=2
+cload load 0 {1f*cscale}
+
+.option method=trap
+.tran 4p 650n 0 4p
+.meas tran level0 find v(duty_hi) at=1.95e-07
+.meas tran level1 find v(duty_hi) at=3.45e-07
+.meas tran level2 find v(duty_hi) at=4.95e-07
+.meas tran level3 find v(duty_hi) at=6.45e-07
+.meas tran chop_correct param='(level0 > vdd/2) + (level1 > vdd/2) + (level2 < vdd/2) + (level3 < vdd/2)'
+.end

@@ -1,0 +1,57 @@
+#!/usr/bin/env python3
+"""Swap stages at the typical corner: the loop bench run on tops in which the behavioural blocks are replaced one group at a time."""
+
+import os
+import resource
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+
+import loop  # noqa: E402
+
+STAGES = ["rxpll_swap_detector", "rxpll_swap_pump", "rxpll_swap_divider"]
+HEADER = """.include {pdk}/asap7/models/ngspice/7nm_TT.pm
+.temp 25
+.param vdd=0.7
+.param rscale=1.0
+.param cscale=1.0
+"""
+
+
+def prepare(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(HEADER.format(pdk=os.environ["PDK_ROOT"]))
+    netlists = sorted((ROOT / "build" / "xschem").glob("*.spice"))
+    (folder / "cells.spice").write_text("".join(path.read_text() for path in netlists))
+    osdi = [ROOT / "build" / "osdi" / f"{name}.osdi" for name in ("ring", "filter")]
+    lines = ["set num_threads=1", "set ng_nomodcheck", f"osdi {os.environ['PDK_ROOT']}/asap7/models/osdi/bsimcmg.osdi"]
+    (folder / ".spiceinit").write_text("\n".join(lines + [f"osdi {path}" for path in osdi]) + "\n")
+    return {"header": str(folder / "header.spice"), "netlist": str(folder / "cells.spice"), "dir": str(folder),
+            "corner": "tt", "vdd": "0.7"}
+
+
+def main(stage, base):
+    folder = base / stage
+    env = prepare(folder)
+    os.environ["SPICE_USERINIT_DIR"] = str(folder)
+    loop.TOP = stage
+    loop.LEVELS = loop.LEVELS + ["model/behav.spice", "model/swap.spice"]
+    # the behavioural latches need a tight tolerance to place their edges
+    loop.OPTIONS = "reltol=1e-5"
+    band, vctrl = loop.find_start(env, folder, 0.7)
+    fb_first = loop.first_feedback_edge(env, folder, band, vctrl, 0.7)
+    errors, counts, power, vctrl_end = loop.closed_loop(env, folder, band, vctrl, fb_first, 0.7)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"{stage}: band {band}, start {vctrl:.5f} V, end {vctrl_end:.5f} V, "
+          f"locked_cycles {loop.measure.locked_cycles(errors, counts)}, "
+          f"static_phase_ps {loop.measure.static_phase(errors) * 1e12:.3f}, cpu {cpu.ru_utime + cpu.ru_stime:.0f} s")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1], Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "build" / "swap")
+    except (loop.BenchError, ValueError) as error:
+        print(f"swap stage failed: {error}", file=sys.stderr)
+        sys.exit(1)

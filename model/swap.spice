@@ -1,0 +1,42 @@
+* swap stages from the behavioural loop to the transistor loop, with the ports of rxpll
+* the behavioural ring drives the divider directly, so the lane clocks and duty_hi are left open
+
+* the filter and the detector as transistors
+.subckt rxpll_swap_detector vdd vddl vss ref rst osc_en cp_en preset band0 band1 band2 band3 band4 band5 band6
++ prog0 prog1 prog2 swallow0 swallow1
++ dcc0_0 dcc0_1 dcc0_2 dcc0_3 dcc0_4 dcc1_0 dcc1_1 dcc1_2 dcc1_3 dcc1_4 dcc2_0 dcc2_1 dcc2_2 dcc2_3 dcc2_4 dcc3_0 dcc3_1 dcc3_2 dcc3_3 dcc3_4 dcc4_0 dcc4_1 dcc4_2 dcc4_3 dcc4_4 dcc5_0 dcc5_1 dcc5_2 dcc5_3 dcc5_4 dcc6_0 dcc6_1 dcc6_2 dcc6_3 dcc6_4 dcc7_0 dcc7_1 dcc7_2 dcc7_3 dcc7_4
++ sel0 sel1 sel2 chop clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 fb duty_hi vctrl
+xpfd ref fb up upb dn dnb vdd vss pfd
+xpump up upb dn dnb cp_en vctrl vdd vss pump_behav
+xfilter vctrl vpreset preset vdd vss filter
+xring osc_en vctrl band0 band1 band2 band3 band4 band5 band6 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss ring_behav
+xdivider ph0 prog0 prog1 prog2 swallow0 swallow1 rst fb vdd vss divider_behav
+.ends rxpll_swap_detector
+
+* the detector, bias, pump, clamp amplifier and filter as transistors
+.subckt rxpll_swap_pump vdd vddl vss ref rst osc_en cp_en preset band0 band1 band2 band3 band4 band5 band6
++ prog0 prog1 prog2 swallow0 swallow1
++ dcc0_0 dcc0_1 dcc0_2 dcc0_3 dcc0_4 dcc1_0 dcc1_1 dcc1_2 dcc1_3 dcc1_4 dcc2_0 dcc2_1 dcc2_2 dcc2_3 dcc2_4 dcc3_0 dcc3_1 dcc3_2 dcc3_3 dcc3_4 dcc4_0 dcc4_1 dcc4_2 dcc4_3 dcc4_4 dcc5_0 dcc5_1 dcc5_2 dcc5_3 dcc5_4 dcc6_0 dcc6_1 dcc6_2 dcc6_3 dcc6_4 dcc7_0 dcc7_1 dcc7_2 dcc7_3 dcc7_4
++ sel0 sel1 sel2 chop clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 fb duty_hi vctrl
+xpfd ref fb up upb dn dnb vdd vss pfd
+xbias osc_en vpreset isnk_cp isrc_cp isnk_amp isrc_amp isnk_det isnk_ring enb vdd vss bias
+xpump up upb dn dnb cp_en vctrl dummy vctrl_avg trim isnk_cp isrc_cp vdd vss pump
+xamp dummy vctrl_avg trim cp_en isnk_amp isrc_amp vdd vss pump_amp
+xfilter vctrl vpreset preset vdd vss filter
+xring osc_en vctrl band0 band1 band2 band3 band4 band5 band6 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss ring_behav
+xdivider ph0 prog0 prog1 prog2 swallow0 swallow1 rst fb vdd vss divider_behav
+.ends rxpll_swap_pump
+
+* every block but the ring and the phase generator as transistors
+.subckt rxpll_swap_divider vdd vddl vss ref rst osc_en cp_en preset band0 band1 band2 band3 band4 band5 band6
++ prog0 prog1 prog2 swallow0 swallow1
++ dcc0_0 dcc0_1 dcc0_2 dcc0_3 dcc0_4 dcc1_0 dcc1_1 dcc1_2 dcc1_3 dcc1_4 dcc2_0 dcc2_1 dcc2_2 dcc2_3 dcc2_4 dcc3_0 dcc3_1 dcc3_2 dcc3_3 dcc3_4 dcc4_0 dcc4_1 dcc4_2 dcc4_3 dcc4_4 dcc5_0 dcc5_1 dcc5_2 dcc5_3 dcc5_4 dcc6_0 dcc6_1 dcc6_2 dcc6_3 dcc6_4 dcc7_0 dcc7_1 dcc7_2 dcc7_3 dcc7_4
++ sel0 sel1 sel2 chop clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 fb duty_hi vctrl
+xpfd ref fb up upb dn dnb vdd vss pfd
+xbias osc_en vpreset isnk_cp isrc_cp isnk_amp isrc_amp isnk_det isnk_ring enb vdd vss bias
+xpump up upb dn dnb cp_en vctrl dummy vctrl_avg trim isnk_cp isrc_cp vdd vss pump
+xamp dummy vctrl_avg trim cp_en isnk_amp isrc_amp vdd vss pump_amp
+xfilter vctrl vpreset preset vdd vss filter
+xring osc_en vctrl band0 band1 band2 band3 band4 band5 band6 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss ring_behav
+xdivider ph0 prog0 prog1 prog2 swallow0 swallow1 rst fb vdd vss divider
+.ends rxpll_swap_divider

@@ -30,3 +30,10 @@ Each note gives what failed, why, and the fix. All were seen in schematic simula
 - **Phase node singular in the operating point.** `analysis("static")` never reads true under ngspice's OSDI, which left the ring's phase node singular and the ring starting at the wrong phase. The node is now pinned through the operating point with `$abstime > 0`.
 - **`idt` initial value lost.** `idt(x, ic)` dropped its initial value after the first time step in OpenVAF, so it is not used.
 - **Phase error stuck at the default tolerance.** At reltol 1e-3 to 1e-4 the behavioural loop's phase error stuck near -6.35 ps for 25 cycles. reltol 1e-6 agrees with a 0.5 ps step run within 0.07 ps.
+
+## Top level and loop bench
+
+- **No operating point for the whole PLL.** With the divider's dynamic nodes, the ring held by en and the pump's large nodes, the operating point of the whole PLL converged only by source stepping at tt and failed outright at ff_cold and at one control voltage at ss_hot. The loop bench now powers the PLL up from zero with `uic`, ramping the supply and every high control level over 100 ps, and starts the filter, the pump's dummy node and its averaged vctrl at the start voltage through `.ic`.
+- **Time step too small at ff_cold.** With a largest step of 4 ps, runs at ff_cold stop a few hundred picoseconds after en with too small a time step, on a node that changes from run to run. Adding or removing any one block, or ten isolated devices, moves or removes the failure, and neither the solver, gmin, pivot tolerances, iteration limits nor gear integration changed it. A largest step of 2 ps completes. The bench repeats a run that stops this way with 2 ps and then 1 ps. The cause is not found.
+- **Frequency search too slow.** A 4.5 ns ring run of the whole PLL took 87 s with a largest step of 1 ps and the default sparse solver. KLU and a largest step of 4 ps, about 55 steps a cycle, bring it to about 30 s. The frequency then reads 0.2% lower than with 1 ps, the same in the search and the loop.
+- **Stand-in ring edges mislead the duty figures.** A bench with a 0.5 V ring stand-in of 15 ps edges gave duties near 10% at the lane inputs, while the real ring, which swings 0 to 0.51 V with slower edges, gives 47.7% at mid code. The duty corrector's bench now drives it from the ring itself.
