@@ -31,6 +31,7 @@ DCC_MID = 16
 SUPPLY_RAMP = 100e-12
 EN_RISE = 300e-12
 RST_FALL = 4e-9
+PUMP_DELAY = 1e-9
 SEARCH_STOP = 5.5e-9
 SETTLED = 3.5e-9
 CONFIRM_STOP = 7e-9
@@ -61,7 +62,8 @@ def level_source(name, node, high):
     return f"v{name} {node} 0 pwl(0 0 {SUPPLY_RAMP:.4g} {{vdd}})" if high else f"v{name} {node} 0 0"
 
 
-def top(env, band, vctrl, loop, ref_start=None, stop=SEARCH_STOP, release_divider=False, codes=(DCC_MID,) * 8, saved=None):
+def top(env, band, vctrl, loop, ref_start=None, stop=SEARCH_STOP, release_divider=False, codes=(DCC_MID,) * 8, saved=None,
+        pump_on=None):
     """The deck text: the whole rxpll with its digital controls tied, and either vctrl forced (oscillator runs) or the loop closed."""
     lines = [f"* rxpll {'closed loop' if loop else 'oscillator'} at {env['corner']}",
              f'.include "{env["header"]}"', f'.include "{env["netlist"]}"']
@@ -73,8 +75,14 @@ def top(env, band, vctrl, loop, ref_start=None, stop=SEARCH_STOP, release_divide
     controls |= {f"prog{k}": bit for k, bit in enumerate(bits(PROG, 3))}
     controls |= {f"swallow{k}": bit for k, bit in enumerate(bits(SWALLOW, 2))}
     controls |= {f"dcc{path}_{k}": bit for path in range(8) for k, bit in enumerate(bits(codes[path], 5))}
-    controls |= {"sel0": 0, "sel1": 0, "sel2": 0, "chop": 0, "preset": 0, "cp_en": int(loop)}
+    controls |= {"sel0": 0, "sel1": 0, "sel2": 0, "chop": 0, "preset": 0}
     lines += [level_source(name, name, high) for name, high in controls.items()]
+
+    # the detector wakes in any state, so the pump is enabled only after the first reference and divider edges have reset it
+    if pump_on is None:
+        lines.append("vcp_en cp_en 0 0")
+    else:
+        lines.append(f"vcp_en cp_en 0 pwl(0 0 {pump_on - 10e-12:.6g} 0 {pump_on + 10e-12:.6g} {{vdd}})")
     lines.append(f"vosc_en osc_en 0 pulse(0 {{vdd}} {EN_RISE - 10e-12:.4g} 20p 20p 1 2)")
     if release_divider:
         lines.append(f"vrst rst 0 pwl(0 0 {SUPPLY_RAMP:.4g} {{vdd}} {RST_FALL - 10e-12:.4g} {{vdd}} {RST_FALL + 10e-12:.4g} 0)")
@@ -187,7 +195,8 @@ def first_feedback_edge(env, folder, band, vctrl, vdd):
 
 def closed_loop(env, folder, band, vctrl, fb_first, vdd):
     ref_start = fb_first - REF_SHIFT
-    path = simulate(folder, "loop", top(env, band, vctrl, loop=True, ref_start=ref_start, stop=LOOP_STOP, release_divider=True), LOOP_STOP)
+    text = top(env, band, vctrl, loop=True, ref_start=ref_start, stop=LOOP_STOP, release_divider=True, pump_on=fb_first + PUMP_DELAY)
+    path = simulate(folder, "loop", text, LOOP_STOP)
     data = waves.read_wrdata(path, ["v(ref)", "v(fb)", "v(vctrl)", "i(vdd)"])
     if stopped_short(data, LOOP_STOP):
         raise BenchError(f"the loop run stopped at {data['time'][-1]:.4g} s")

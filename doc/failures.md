@@ -37,3 +37,4 @@ Each note gives what failed, why, and the fix. All were seen in schematic simula
 - **Time step too small at ff_cold.** With a largest step of 4 ps, runs at ff_cold stop a few hundred picoseconds after en with too small a time step, on a node that changes from run to run. Adding or removing any one block, or ten isolated devices, moves or removes the failure, and neither the solver, gmin, pivot tolerances, iteration limits nor gear integration changed it. A largest step of 2 ps completes. The bench repeats a run that stops this way with 2 ps and then 1 ps. The cause is not found.
 - **Frequency search too slow.** A 4.5 ns ring run of the whole PLL took 87 s with a largest step of 1 ps and the default sparse solver. KLU and a largest step of 4 ps, about 55 steps a cycle, bring it to about 30 s. The frequency then reads 0.2% lower than with 1 ps, the same in the search and the loop.
 - **Stand-in ring edges mislead the duty figures.** A bench with a 0.5 V ring stand-in of 15 ps edges gave duties near 10% at the lane inputs, while the real ring, which swings 0 to 0.51 V with slower edges, gives 47.7% at mid code. The duty corrector's bench now drives it from the ring itself.
+- **Pump enabled before the detector was reset.** Powered up from zero, the detector woke with DN asserted, and with the pump enabled from the start vctrl fell from 0.344 V to 0.20 V before the first divider edge, so the tt loop did not lock in 500 ns. The pump is now enabled 1 ns after the first reference and divider edges, which reset the detector, and the loop's first pumped comparison is the second reference edge.
