@@ -6,14 +6,7 @@ import subprocess
 
 import numpy as np
 
-ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), '..', '..'))
-MODELS = '/opt/pdk/asap7/models/ngspice'
-CORNERS = {
-    'tt': ('7nm_TT.pm', 0.70, 25, 1.0, 1.0),
-    'ss_hot': ('7nm_SS.pm', 0.665, 110, 1.2, 1.2),
-    'ff_cold': ('7nm_FF.pm', 0.735, -40, 0.8, 0.8),
-}
-SPICEINIT = 'set num_threads=1\nset ng_nomodcheck\nosdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n'
+from corners import CORNERS, MODELS, ROOT, SPICEINIT
 LEAVES = ['phbuf', 'duty_mux', 'duty_rc', 'duty_comp']
 SEGMENTS_NS = [200, 100, 100, 100]
 # (sel, chop) for each segment; clk7 runs above 50% duty, clk6 below
