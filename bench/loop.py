@@ -89,12 +89,14 @@ def top(env, band, vctrl, loop, ref_start=None, stop=SEARCH_STOP, release_divide
     else:
         lines.append(level_source("rst", "rst", 1))
 
-    # reference through a 50 ohm source, edges of 20 ps
+    # reference through a 50 ohm source with 20 ps edges into a 100 fF pad. Without the pad the 50 ohm node has
+    # a time constant far below the time step, and the trapezoidal rule stalls on it at reference edges.
     if ref_start is None:
         lines.append("vref ref_source 0 0")
     else:
         lines.append(f"vref ref_source 0 pulse(0 {{vdd}} {ref_start - 10e-12:.6g} 20p 20p {REF_PERIOD / 2 - 20e-12:.6g} {REF_PERIOD:.6g})")
     lines.append("rref ref_source ref {50*rscale}")
+    lines.append("cpad ref 0 {100f*cscale}")
 
     ports = ["vdd", "vddl", "0", "ref", "rst", "osc_en", "cp_en", "preset", *(f"band{k}" for k in range(BAND_BITS)),
              *(f"prog{k}" for k in range(3)), *(f"swallow{k}" for k in range(2)),

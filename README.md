@@ -52,7 +52,7 @@ Schematics of the pump side (`pfd`, `pump`, `pump_amp`, `filter`) are generated 
 
 ## The loop bench
 
-The loop bench is the command bench `loop`. At its corner it powers up the whole transistor PLL from zero, searches the band with the controller's rule at the preset voltage (the fastest band whose frequency does not exceed 4.5 GHz), and finds the control voltage for 4.5 GHz within 0.1% by bisection on the corner's own oscillator with its full load. A confirming run gives the time of the divider's first edge after reset. The closed loop then runs for 500 ns at N = 18 from that start, with the reference leading by 50 ps. The reference enters through 50 Ω with 20 ps edges. The detector wakes from power-up in any state, so the first reference and divider edges only reset it, and the pump is enabled 1 ns later. The clamp amplifier settles during the first tens of nanoseconds of the loop run.
+The loop bench is the command bench `loop`. At its corner it powers up the whole transistor PLL from zero, searches the band with the controller's rule at the preset voltage (the fastest band whose frequency does not exceed 4.5 GHz), and finds the control voltage for 4.5 GHz within 0.1% by bisection on the corner's own oscillator with its full load. A confirming run gives the time of the divider's first edge after reset. The closed loop then runs for 500 ns at N = 18 from that start, with the reference leading by 50 ps. The reference enters through 50 Ω with 20 ps edges into a 100 fF pad. The detector wakes from power-up in any state, so the first reference and divider edges only reset it, and the pump is enabled 1 ns later. The clamp amplifier settles during the first tens of nanoseconds of the loop run.
 
 | Figure | Definition |
 |---|---|
