@@ -89,8 +89,8 @@ def top(env, band, vctrl, loop, ref_start=None, stop=SEARCH_STOP, release_divide
     else:
         lines.append(level_source("rst", "rst", 1))
 
-    # reference through a 50 ohm source with 20 ps edges into a 100 fF pad. Without the pad the 50 ohm node has
-    # a time constant far below the time step, and the trapezoidal rule stalls on it at reference edges.
+    # reference through a 50 ohm source with 20 ps edges into a 100 fF pad. Without the pad a tt run stopped
+    # with too small a time step on this node at a reference edge, where its time constant is far below the step.
     if ref_start is None:
         lines.append("vref ref_source 0 0")
     else:
