@@ -36,6 +36,7 @@ SEARCH_STOP = 5.5e-9
 SETTLED = 3.5e-9
 CONFIRM_STOP = 7e-9
 MAX_STEPS = ("4p", "2p", "1p")
+RACE_STEPS = ("4p", "3.7p", "3.4p")
 
 TOP = "rxpll"
 OPTIONS = ""
@@ -117,24 +118,63 @@ def top(env, band, vctrl, loop, ref_start=None, stop=SEARCH_STOP, release_divide
     return "\n".join(lines) + "\n"
 
 
+def start_run(folder, run, text, step):
+    deck = folder / f"{run}.sp"
+    deck.write_text(text.replace("MAX_STEP", step).replace("waves.txt", f"{run}.txt").replace("print tran_end", f"echo {run}_end_reached"))
+    with (folder / f"{run}.log").open("w") as out:
+        return subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+
+
+def failures(folder, run, returncode):
+    """The lines that void a run, and whether it stopped on too small a time step."""
+    text = (folder / f"{run}.log").read_text(errors="replace")
+    failed = [line for line in text.splitlines()
+              if line.lower().startswith(("error", "fatal")) or "aborted" in line or "Timestep too small" in line]
+    if not failed and (returncode or f"{run}_end_reached" not in text):
+        failed = [f"exit code {returncode}, end not reached"]
+    return failed, any("Timestep too small" in line for line in failed)
+
+
 def simulate(folder, name, text, stop):
     """Run a deck, and again with a smaller largest step where ngspice gives up with too small a time step."""
     for attempt, step in enumerate(MAX_STEPS):
         run = f"{name}_{attempt}" if attempt else name
-        deck = folder / f"{run}.sp"
-        deck.write_text(text.replace("MAX_STEP", step).replace("waves.txt", f"{run}.txt").replace("print tran_end", f"echo {run}_end_reached"))
-        log = folder / f"{run}.log"
-        with log.open("w") as out:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-        text_out = log.read_text(errors="replace")
-        failed = [line for line in text_out.splitlines()
-                  if line.lower().startswith(("error", "fatal")) or "aborted" in line or "Timestep too small" in line]
-        if not done.returncode and not failed and f"{run}_end_reached" in text_out:
+        failed, too_small = failures(folder, run, start_run(folder, run, text, step).wait())
+        if not failed:
             return folder / f"{run}.txt"
-        if not any("Timestep too small" in line for line in failed):
+        if not too_small:
             break
         print(f"{run}: time step too small with a largest step of {step}", flush=True)
-    raise BenchError(f"ngspice failed in {run}: {failed[:2] or 'exit code %d' % done.returncode}; see {log}")
+    raise BenchError(f"ngspice failed in {run}: {failed[:2]}; see {folder / run}.log")
+
+
+def simulate_racing(folder, name, text):
+    """Run a long deck at every largest step of RACE_STEPS at once, and keep the first run that completes.
+
+    ngspice stops some runs of this circuit with too small a time step at an edge, at a point that moves
+    with the largest step, so runs at nearby steps rarely stop alike, and one repeat after another would
+    not fit in the bench's time.
+    """
+    runs = {}
+    for attempt, step in enumerate(RACE_STEPS):
+        run = f"{name}_{attempt}" if attempt else name
+        process = start_run(folder, run, text, step)
+        runs[process.pid] = (process, run, step)
+    failed = []
+    while runs:
+        pid, status = os.wait()
+        if pid not in runs:
+            continue
+        process, run, step = runs.pop(pid)
+        failed, _ = failures(folder, run, os.waitstatus_to_exitcode(status))
+        if not failed:
+            for other, _, _ in runs.values():
+                other.kill()
+                other.wait()
+            print(f"{name}: the run with a largest step of {step} completed", flush=True)
+            return folder / f"{run}.txt"
+        print(f"{run}: failed with a largest step of {step}: {failed[0]}", flush=True)
+    raise BenchError(f"ngspice failed in every run of {name} ({', '.join(RACE_STEPS)}); last: {failed[:2]}")
 
 
 def stopped_short(data, stop):
@@ -198,7 +238,7 @@ def first_feedback_edge(env, folder, band, vctrl, vdd):
 def closed_loop(env, folder, band, vctrl, fb_first, vdd):
     ref_start = fb_first - REF_SHIFT
     text = top(env, band, vctrl, loop=True, ref_start=ref_start, stop=LOOP_STOP, release_divider=True, pump_on=fb_first + PUMP_DELAY)
-    path = simulate(folder, "loop", text, LOOP_STOP)
+    path = simulate_racing(folder, "loop", text)
     data = waves.read_wrdata(path, ["v(ref)", "v(fb)", "v(vctrl)", "i(vdd)"])
     if stopped_short(data, LOOP_STOP):
         raise BenchError(f"the loop run stopped at {data['time'][-1]:.4g} s")

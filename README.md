@@ -16,7 +16,28 @@ rxpll is the receive clock of a four-lane serial receiver with lanes at 7 to 9 G
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the CI run of this commit (`bash .ci/run` on a clean clone, `signoff run` at tt, ss_hot and ff_cold), except where another run is named.
+
+| Row or figure | tt | ss_hot | ff_cold | Limit | Run, source |
+|---|---|---|---|---|---|
+| Locked cycles at the end of the loop run | TT_LOCK | SS_LOCK | FF_LOCK | at least 10 | loop bench, schematic |
+| Static phase error | TT_SPE | SS_SPE | FF_SPE | at most 10 ps | loop bench, schematic |
+| Power of the PLL at 4.5 GHz | TT_PWR | SS_PWR | FF_PWR | at most 18 mW at tt | loop bench, schematic |
+| Band and start voltage for 4.5 GHz | TT_BAND | SS_BAND | FF_BAND | | loop bench, schematic |
+| Ring cycles from 2 to 4 ns after en rises | 9 | 7 | 13 | at least 4 | ringstart bench, schematic |
+| Ring cycles after an equal-level start | 9 | 6 | 12 | at least 4 | ringstart bench, schematic |
+| Rising-edge spacing, codes 0 and 31 on alternate paths | 0.32 ps | 0.36 ps | 0.31 ps | at most 0.5 ps | dcc bench, schematic |
+| Right duty_hi decisions, 53% and 47% duty, both chop states | 4 | 4 | 4 | 4 of 4 | chop bench, schematic |
+| Behavioural loop: locked cycles, static phase | 75, 0.43 ps | | | | `make behavioural`, model |
+| Crossover, closed-loop bandwidth, phase margin | 4.51 MHz, 6.66 MHz, 65.9° | | | | `make equations`, model at nominal values |
+
+lock_typical is met at tt. lock_corners and static_phase_error stay pending until they hold at every corner. The rows of the tuning, pump, phases, model, logic and flow benches are not built yet and are listed in `signoff/pending`, which also names the controller and the four planted faults that are still to come.
+
+The swap stages of `make swap` ran at tt with the behavioural ring and the rest as named: the filter and detector as transistors locked for 68 cycles with 0.49 ps, adding the bias, pump and clamp amplifier gave 69 cycles and 4.09 ps, and adding the divider gave 69 cycles and 2.63 ps (schematic with the behavioural ring).
+
+![lock transient at tt](doc/lock_tt.png)
+
+The plot is made by `bench/plot_lock.py` from the loop run's waveforms.
 
 Every figure comes from the schematic with 0.15 fF of wire load on each local net, unless it says model. No layout is drawn. The loop run's random jitter is not given, because ngspice's devices are silent in transient.
 
@@ -62,4 +83,4 @@ The loop bench is the command bench `loop`. At its corner it powers up the whole
 
 Transients use the trapezoidal rule with a largest step of 4 ps, about 55 steps a cycle at 4.5 GHz. Where ngspice stops with too small a time step, the run is repeated with 2 ps and then 1 ps, and the bench prints which step served. The bench exits non-zero when a simulation fails or stops short of its end time.
 
-CPU_NOTE
+CPU_LINE The run exceeds the 30 minutes a corner that the specification allows before its two-run form takes over, so that form is due at every corner in a later issue. The bench stops a corner at 85 minutes.
