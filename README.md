@@ -81,6 +81,6 @@ The loop bench is the command bench `loop`. At its corner it powers up the whole
 | `loop.static_phase_ps` | Magnitude of that mean |
 | `loop.power_mw` | Average power from the PLL supply over the last 100 ns, phase-generator outputs included, the lane inputs on their own supply excluded |
 
-Transients use the trapezoidal rule with a largest step of 4 ps, about 55 steps a cycle at 4.5 GHz. Where ngspice stops with too small a time step, the run is repeated with 2 ps and then 1 ps, and the bench prints which step served. The bench exits non-zero when a simulation fails or stops short of its end time.
+Transients use the trapezoidal rule with a largest step of 4 ps, about 55 steps a cycle at 4.5 GHz. ngspice stops some runs of this circuit with too small a time step at an edge, at a point that moves with the step. A short run that stops this way is repeated with 2 ps and then 1 ps. The 500 ns loop run is started at once with largest steps of 4, 3.7 and 3.4 ps, and the first run that completes is kept. The bench prints which step served. The bench exits non-zero when a simulation fails or stops short of its end time.
 
 CPU_LINE The run exceeds the 30 minutes a corner that the specification allows before its two-run form takes over, so that form is due at every corner in a later issue. The bench stops a corner at 85 minutes.

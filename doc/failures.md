@@ -39,3 +39,4 @@ Each note gives what failed, why, and the fix. All were seen in schematic simula
 - **Stand-in ring edges mislead the duty figures.** A bench with a 0.5 V ring stand-in of 15 ps edges gave duties near 10% at the lane inputs, while the real ring, which swings 0 to 0.51 V with slower edges, gives 47.7% at mid code. The duty corrector's bench now drives it from the ring itself.
 - **Pump enabled before the detector was reset.** Powered up from zero, the detector woke with DN asserted, and with the pump enabled from the start vctrl fell from 0.344 V to 0.20 V before the first divider edge, so the tt loop did not lock in 500 ns. The pump is now enabled 1 ns after the first reference and divider edges, which reset the detector, and the loop's first pumped comparison is the second reference edge.
 - **Time step too small at a reference edge.** A 500 ns tt run stopped at 32.9 ns, on a reference edge, with too small a time step on the reference input, whose 50 Ω source and sub-femtofarad load give a time constant far below the step. A 60 ns run of the same deck had passed. The reference input now carries a 100 fF pad, which sets a time constant of 5 ps.
+- **Time step too small at a reference edge, with the pad.** With the pad, a 500 ns tt run stopped at 248.9 ns, again on a reference edge, and its repeat at 2 ps could not finish within the bench's 85 minutes. The pad did not remove the stall, so its cause is not the node's time constant alone. The loop run is now started at once with largest steps of 4, 3.7 and 3.4 ps, and the first run that completes is kept, because the point of the stall moves with the step.
