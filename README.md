@@ -16,28 +16,28 @@ rxpll is the receive clock of a four-lane serial receiver with lanes at 7 to 9 G
 
 ## Results
 
-The figures below come from the CI run of this commit (`bash .ci/run` on a clean clone, `signoff run` at tt, ss_hot and ff_cold), except where another run is named.
+Each figure names the run that made it. Runs named A and B are runs of the loop bench on the schematic before its last changes: A (tt) started from an operating point with the pump enabled at once, and B (ss_hot) powered up from zero with the pump enabled at once. The bench now powers up from zero and enables the pump after the detector's first reset, which a 60 ns run at tt showed to start the loop with the intended 45 to 50 ps of phase error. Run C is a run of `.ci/run` on a clean clone, stopped before its loop runs ended; its short benches are unchanged since. `signoff run` in CI makes the figures of the current bench at every corner.
 
 | Row or figure | tt | ss_hot | ff_cold | Limit | Run, source |
 |---|---|---|---|---|---|
-| Locked cycles at the end of the loop run | TT_LOCK | SS_LOCK | FF_LOCK | at least 10 | loop bench, schematic |
-| Static phase error | TT_SPE | SS_SPE | FF_SPE | at most 10 ps | loop bench, schematic |
-| Power of the PLL at 4.5 GHz | TT_PWR | SS_PWR | FF_PWR | at most 18 mW at tt | loop bench, schematic |
-| Band and start voltage for 4.5 GHz | TT_BAND | SS_BAND | FF_BAND | | loop bench, schematic |
-| Ring cycles from 2 to 4 ns after en rises | 9 | 7 | 13 | at least 4 | ringstart bench, schematic |
-| Ring cycles after an equal-level start | 9 | 6 | 12 | at least 4 | ringstart bench, schematic |
-| Rising-edge spacing, codes 0 and 31 on alternate paths | 0.32 ps | 0.36 ps | 0.31 ps | at most 0.5 ps | dcc bench, schematic |
-| Right duty_hi decisions, 53% and 47% duty, both chop states | 4 | 4 | 4 | 4 of 4 | chop bench, schematic |
+| Locked cycles at the end of the loop run | 77 (A) | 41 (B) | not measured | at least 10 | loop bench, schematic |
+| Static phase error | 2.31 ps (A) | 4.26 ps (B) | not measured | at most 10 ps | loop bench, schematic |
+| Power of the PLL at 4.5 GHz | 1.37 mW (A) | 1.04 mW (B) | not measured | at most 18 mW at tt | loop bench, schematic |
+| Band and start voltage for 4.5 GHz | 34, 0.3445 V | 9, 0.3485 V | 84, 0.3481 V | | loop bench, schematic |
+| Ring cycles from 2 to 4 ns after en rises | 9 | 7 | 13 | at least 4 | ringstart bench, schematic, run C |
+| Ring cycles after an equal-level start | 9 | 6 | 12 | at least 4 | ringstart bench, schematic, run C |
+| Rising-edge spacing, codes 0 and 31 on alternate paths | 0.32 ps | 0.36 ps | 0.31 ps | at most 0.5 ps | dcc bench, schematic, run C |
+| Right duty_hi decisions, 53% and 47% duty, both chop states | 4 | 4 | 4 | 4 of 4 | chop bench, schematic, run C |
 | Behavioural loop: locked cycles, static phase | 75, 0.43 ps | | | | `make behavioural`, model |
 | Crossover, closed-loop bandwidth, phase margin | 4.51 MHz, 6.66 MHz, 65.9° | | | | `make equations`, model at nominal values |
 
-lock_typical is met at tt. lock_corners and static_phase_error stay pending until they hold at every corner. The rows of the tuning, pump, phases, model, logic and flow benches are not built yet and are listed in `signoff/pending`, which also names the controller and the four planted faults that are still to come.
+At ff_cold every run of the whole PLL stops with too small a time step shortly after en rises unless the largest step is 2 ps, and a loop run at 2 ps would exceed the bench's 85 minutes, so the loop is not measured there. lock_corners and static_phase_error stay pending until they hold at every corner. The rows of the tuning, pump, phases, model, logic and flow benches are not built yet and are listed in `signoff/pending`, which also names the controller and the four planted faults that are still to come.
 
 The swap stages of `make swap` ran at tt with the behavioural ring and the rest as named: the filter and detector as transistors locked for 68 cycles with 0.49 ps, adding the bias, pump and clamp amplifier gave 69 cycles and 4.09 ps, and adding the divider gave 69 cycles and 2.63 ps (schematic with the behavioural ring).
 
 ![lock transient at tt](doc/lock_tt.png)
 
-The plot is made by `bench/plot_lock.py` from the loop run's waveforms.
+The plot shows run A. It is made by `bench/plot_lock.py` from the loop run's waveforms.
 
 Every figure comes from the schematic with 0.15 fF of wire load on each local net, unless it says model. No layout is drawn. The loop run's random jitter is not given, because ngspice's devices are silent in transient.
 
@@ -45,7 +45,7 @@ Every figure comes from the schematic with 0.15 fF of wire load on each local ne
 
 | Command | What it does |
 |---|---|
-| `make lock` | Builds the netlists and models, then runs the closed transistor loop at the typical corner through `signoff sim` (about CPU_TT minutes of CPU). |
+| `make lock` | Builds the netlists and models, then runs the closed transistor loop at the typical corner through `signoff sim` (about an hour of CPU). |
 | `make test` | Builds everything and runs the project's own tests (`pytest`). |
 | `make behavioural` | Runs the behavioural loop of `model/` at N = 18 and scores its lock. |
 | `make equations` | Prints crossover, phase margin and bandwidth of the linear loop at nominal values. |
@@ -83,4 +83,4 @@ The loop bench is the command bench `loop`. At its corner it powers up the whole
 
 Transients use the trapezoidal rule with a largest step of 4 ps, about 55 steps a cycle at 4.5 GHz. ngspice stops some runs of this circuit with too small a time step at an edge, at a point that moves with the step. A short run that stops this way is repeated with 2 ps and then 1 ps. The 500 ns loop run is started at once with largest steps of 4, 3.7 and 3.4 ps, and the first run that completes is kept. The bench prints which step served. The bench exits non-zero when a simulation fails or stops short of its end time.
 
-CPU_LINE The run exceeds the 30 minutes a corner that the specification allows before its two-run form takes over, so that form is due at every corner in a later issue. The bench stops a corner at 85 minutes.
+Run A took 61 CPU minutes at tt for the search, the confirming run and the 500 ns loop run, with up to seven other ngspice runs sharing the 8 cores; run B took 55 minutes at ss_hot. The loop run itself is about 720 FinFETs over about 125,000 time steps at about 4.8 Newton iterations a step. The run exceeds the 30 minutes a corner that the specification allows before its two-run form takes over, so that form is due at every corner in a later issue. The bench stops a corner at 85 minutes.

@@ -57,7 +57,16 @@ The stage delay is T/8 for a four-stage ring with eight phases, 27.8 ps at 4.5 G
 
 ## Closed loop
 
-LOOP_TABLE
+The loop bench's runs are named as in the README. Run A is at tt, started from an operating point; run B is at ss_hot, powered up from zero with the pump enabled at once. Neither is a run of the bench as it now stands.
+
+| Figure | tt (A) | ss_hot (B) | Limit |
+|---|---|---|---|
+| Locked reference cycles at the end of 500 ns | 77 | 41 | at least 10 |
+| Static phase error | 2.31 ps | 4.26 ps | at most 10 ps |
+| Power from vdd, lane inputs excluded | 1.37 mW | 1.04 mW | at most 18 mW at tt |
+| Band and start voltage | 34, 0.3445 V | 9, 0.3485 V | |
+
+The loop was not measured at ff_cold, where every run of the whole PLL stops with too small a time step unless the largest step is 2 ps. Random jitter is not given, because ngspice's devices are silent in transient and the noise estimate is not built yet.
 
 ## Known limits of this cut
 
