@@ -28,7 +28,7 @@ def main():
     vdd = float(env["vdd"])
     clocks = [f"v(clk{k})" for k in range(8)]
     text = loop.top(env, BAND, 0.325 * vdd / 0.70, loop=False, stop=STOP, codes=CODES, saved=" ".join(clocks))
-    data = waves.read_wrdata(loop.simulate(folder, "dcc", text, STOP), clocks)
+    data = waves.read_wrdata(loop.simulate(folder, "dcc", text), clocks)
     time = data["time"]
     if time[-1] < STOP * (1 - 1e-6):
         raise loop.BenchError(f"the run stopped at {time[-1]:.4g} s")

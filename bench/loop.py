@@ -36,7 +36,10 @@ SEARCH_STOP = 5.5e-9
 SETTLED = 3.5e-9
 CONFIRM_STOP = 7e-9
 MAX_STEPS = ("4p", "2p", "1p")
-RACE_STEPS = ("4p", "3.7p", "3.4p")
+SEGMENT_STEPS = ("4p", "3.7p", "3.4p", "2p", "1p")
+FIRST_JOIN = 20e-9
+SEGMENT_CYCLES = 10
+JOIN_AFTER_EDGE = 3e-9
 
 TOP = "rxpll"
 OPTIONS = ""
@@ -63,21 +66,63 @@ def level_source(name, node, high):
     return f"v{name} {node} 0 pwl(0 0 {SUPPLY_RAMP:.4g} {{vdd}})" if high else f"v{name} {node} 0 0"
 
 
+def static_controls(band, codes):
+    controls = {f"band{k}": bit for k, bit in enumerate(bits(band, BAND_BITS))}
+    controls |= {f"prog{k}": bit for k, bit in enumerate(bits(PROG, 3))}
+    controls |= {f"swallow{k}": bit for k, bit in enumerate(bits(SWALLOW, 2))}
+    controls |= {f"dcc{path}_{k}": bit for path in range(8) for k, bit in enumerate(bits(codes[path], 5))}
+    controls |= {"sel0": 0, "sel1": 0, "sel2": 0, "chop": 0, "preset": 0}
+    return controls
+
+
+def reference(ref_start, start=0.0):
+    """The reference through a 50 ohm source with 20 ps edges into a 100 fF pad, as seen from a run that starts at start.
+
+    Without the pad a tt run stopped with too small a time step on this node at a reference edge, where its
+    time constant is far below the step. A run that starts later starts in the low half of a reference cycle.
+    """
+    if ref_start is None:
+        lines = ["vref ref_source 0 0"]
+    else:
+        delay = ref_start - 10e-12 - start
+        if delay < 0:
+            delay %= REF_PERIOD
+            if delay > REF_PERIOD / 2 - 40e-12:
+                raise BenchError(f"a run starting at {start:.6g} s would start in the high half of a reference cycle")
+        lines = [f"vref ref_source 0 pulse(0 {{vdd}} {delay:.6g} 20p 20p {REF_PERIOD / 2 - 20e-12:.6g} {REF_PERIOD:.6g})"]
+    return lines + ["rref ref_source ref {50*rscale}", "cpad ref 0 {100f*cscale}"]
+
+
+def instance():
+    ports = ["vdd", "vddl", "0", "ref", "rst", "osc_en", "cp_en", "preset", *(f"band{k}" for k in range(BAND_BITS)),
+             *(f"prog{k}" for k in range(3)), *(f"swallow{k}" for k in range(2)),
+             *(f"dcc{path}_{k}" for path in range(8) for k in range(5)), "sel0", "sel1", "sel2", "chop",
+             *(f"clk{k}" for k in range(8)), "fb", "duty_hi", "vctrl"]
+    return "xpll " + " ".join(ports) + f" {TOP}"
+
+
+def state_print(nodes, path="state.txt"):
+    """Control lines that print every node's voltage at the run's last point, in lines of at most 40 nodes."""
+    lines = ["option numdgt=12", "let k = length(time) - 1"]
+    for first in range(0, len(nodes), 40):
+        group = " ".join(f"v({node})[k]" for node in nodes[first:first + 40])
+        lines.append(f"print {group} {'>' if first == 0 else '>>'} {path}")
+    return lines
+
+
 def top(env, band, vctrl, loop, ref_start=None, stop=SEARCH_STOP, release_divider=False, codes=(DCC_MID,) * 8, saved=None,
-        pump_on=None):
-    """The deck text: the whole rxpll with its digital controls tied, and either vctrl forced (oscillator runs) or the loop closed."""
+        pump_on=None, nodes=None):
+    """The deck text: the whole rxpll with its digital controls tied, and either vctrl forced (oscillator runs) or the loop closed.
+
+    With nodes, the run also saves those nodes and prints their voltages at its end, for the next segment to start from.
+    """
     lines = [f"* rxpll {'closed loop' if loop else 'oscillator'} at {env['corner']}",
              f'.include "{env["header"]}"', f'.include "{env["netlist"]}"']
     lines += [f'.include "{ROOT / level}"' for level in LEVELS]
 
     # supplies and controls
     lines += [level_source("dd", "vdd", 1), level_source("ddl", "vddl", 1)]
-    controls = {f"band{k}": bit for k, bit in enumerate(bits(band, BAND_BITS))}
-    controls |= {f"prog{k}": bit for k, bit in enumerate(bits(PROG, 3))}
-    controls |= {f"swallow{k}": bit for k, bit in enumerate(bits(SWALLOW, 2))}
-    controls |= {f"dcc{path}_{k}": bit for path in range(8) for k, bit in enumerate(bits(codes[path], 5))}
-    controls |= {"sel0": 0, "sel1": 0, "sel2": 0, "chop": 0, "preset": 0}
-    lines += [level_source(name, name, high) for name, high in controls.items()]
+    lines += [level_source(name, name, high) for name, high in static_controls(band, codes).items()]
 
     # the detector wakes in any state, so the pump is enabled only after the first reference and divider edges have reset it
     if pump_on is None:
@@ -89,21 +134,8 @@ def top(env, band, vctrl, loop, ref_start=None, stop=SEARCH_STOP, release_divide
         lines.append(f"vrst rst 0 pwl(0 0 {SUPPLY_RAMP:.4g} {{vdd}} {RST_FALL - 10e-12:.4g} {{vdd}} {RST_FALL + 10e-12:.4g} 0)")
     else:
         lines.append(level_source("rst", "rst", 1))
-
-    # reference through a 50 ohm source with 20 ps edges into a 100 fF pad. Without the pad a tt run stopped
-    # with too small a time step on this node at a reference edge, where its time constant is far below the step.
-    if ref_start is None:
-        lines.append("vref ref_source 0 0")
-    else:
-        lines.append(f"vref ref_source 0 pulse(0 {{vdd}} {ref_start - 10e-12:.6g} 20p 20p {REF_PERIOD / 2 - 20e-12:.6g} {REF_PERIOD:.6g})")
-    lines.append("rref ref_source ref {50*rscale}")
-    lines.append("cpad ref 0 {100f*cscale}")
-
-    ports = ["vdd", "vddl", "0", "ref", "rst", "osc_en", "cp_en", "preset", *(f"band{k}" for k in range(BAND_BITS)),
-             *(f"prog{k}" for k in range(3)), *(f"swallow{k}" for k in range(2)),
-             *(f"dcc{path}_{k}" for path in range(8) for k in range(5)), "sel0", "sel1", "sel2", "chop",
-             *(f"clk{k}" for k in range(8)), "fb", "duty_hi", "vctrl"]
-    lines.append("xpll " + " ".join(ports) + f" {TOP}")
+    lines += reference(ref_start)
+    lines.append(instance())
 
     # the run powers up from zero, so the large capacitors of the filter and the pump start charged
     if loop:
@@ -112,15 +144,44 @@ def top(env, band, vctrl, loop, ref_start=None, stop=SEARCH_STOP, release_divide
         lines.append(f"vctrl_force vctrl 0 {vctrl:.6f}")
 
     saved = saved or ("v(ref) v(fb) v(vctrl) i(vdd)" if loop else "v(xpll.ph0) v(fb)")
-    lines += [f".option method=trap klu rshunt=1e10 {OPTIONS}", f".tran 1p {stop:.6g} 0 MAX_STEP uic",
-              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10", "run",
-              f"wrdata waves.txt {saved}", "print tran_end", ".endc", ".end"]
+    lines += [f".option method=trap klu rshunt=1e10 {OPTIONS}"]
+    if nodes:
+        lines += [f".save {saved}"] + [f".save v({node})" for node in nodes]
+    lines += [f".tran 1p {stop:.12g} 0 MAX_STEP uic", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+              "run", f"wrdata waves.txt {saved}"]
+    lines += state_print(nodes) if nodes else []
+    lines += ["print tran_end", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def segment(env, band, ref_start, start, stop, state, codes=(DCC_MID,) * 8):
+    """A later segment of the loop run: supplies and controls steady, every node started from the last segment's end.
+
+    ngspice solves the operating point with the nodes held at those voltages, so the devices' inner nodes
+    start consistent with them; the run then goes on from start to stop in its own time, from zero.
+    """
+    lines = [f"* rxpll closed loop at {env['corner']}, from {start:.6g} s to {stop:.6g} s",
+             f'.include "{env["header"]}"', f'.include "{env["netlist"]}"']
+    lines += [f'.include "{ROOT / level}"' for level in LEVELS]
+    lines += ["vdd vdd 0 {vdd}", "vddl vddl 0 {vdd}"]
+    lines += [f"v{name} {name} 0 {{{high}*vdd}}" for name, high in static_controls(band, codes).items()]
+    lines += ["vcp_en cp_en 0 {vdd}", "vosc_en osc_en 0 {vdd}", "vrst rst 0 0"]
+    lines += reference(ref_start, start)
+    lines.append(instance())
+    nodes = list(state)
+    lines += [f".ic v({node})={value:.12g}" for node, value in state.items()]
+    saved = "v(ref) v(fb) v(vctrl) i(vdd)"
+    lines += [f".option method=trap klu rshunt=1e10 {OPTIONS}", f".save {saved}"] + [f".save v({node})" for node in nodes]
+    lines += [f".tran 1p {stop - start:.12g} 0 MAX_STEP", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+              "run", f"wrdata waves.txt {saved}"]
+    lines += state_print(nodes) + ["print tran_end", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def start_run(folder, run, text, step):
     deck = folder / f"{run}.sp"
-    deck.write_text(text.replace("MAX_STEP", step).replace("waves.txt", f"{run}.txt").replace("print tran_end", f"echo {run}_end_reached"))
+    deck.write_text(text.replace("MAX_STEP", step).replace("waves.txt", f"{run}.txt").replace("state.txt", f"{run}.state")
+                    .replace("print tran_end", f"echo {run}_end_reached"))
     with (folder / f"{run}.log").open("w") as out:
         return subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
 
@@ -135,7 +196,7 @@ def failures(folder, run, returncode):
     return failed, any("Timestep too small" in line for line in failed)
 
 
-def simulate(folder, name, text, stop):
+def simulate(folder, name, text):
     """Run a deck, and again with a smaller largest step where ngspice gives up with too small a time step."""
     for attempt, step in enumerate(MAX_STEPS):
         run = f"{name}_{attempt}" if attempt else name
@@ -148,35 +209,6 @@ def simulate(folder, name, text, stop):
     raise BenchError(f"ngspice failed in {run}: {failed[:2]}; see {folder / run}.log")
 
 
-def simulate_racing(folder, name, text):
-    """Run a long deck at every largest step of RACE_STEPS at once, and keep the first run that completes.
-
-    ngspice stops some runs of this circuit with too small a time step at an edge, at a point that moves
-    with the largest step, so runs at nearby steps rarely stop alike, and one repeat after another would
-    not fit in the bench's time.
-    """
-    runs = {}
-    for attempt, step in enumerate(RACE_STEPS):
-        run = f"{name}_{attempt}" if attempt else name
-        process = start_run(folder, run, text, step)
-        runs[process.pid] = (process, run, step)
-    failed = []
-    while runs:
-        pid, status = os.wait()
-        if pid not in runs:
-            continue
-        process, run, step = runs.pop(pid)
-        failed, _ = failures(folder, run, os.waitstatus_to_exitcode(status))
-        if not failed:
-            for other, _, _ in runs.values():
-                other.kill()
-                other.wait()
-            print(f"{name}: the run with a largest step of {step} completed", flush=True)
-            return folder / f"{run}.txt"
-        print(f"{run}: failed with a largest step of {step}: {failed[0]}", flush=True)
-    raise BenchError(f"ngspice failed in every run of {name} ({', '.join(RACE_STEPS)}); last: {failed[:2]}")
-
-
 def stopped_short(data, stop):
     return data["time"][-1] < stop * (1 - 1e-6)
 
@@ -184,7 +216,7 @@ def stopped_short(data, stop):
 def oscillator(env, folder, band, vctrl, count):
     """Ring frequency at one band and control voltage, from the edges of ph0 after the start-up."""
     name = f"osc{count:02d}"
-    data = waves.read_wrdata(simulate(folder, name, top(env, band, vctrl, loop=False), SEARCH_STOP), ["v(xpll.ph0)"])
+    data = waves.read_wrdata(simulate(folder, name, top(env, band, vctrl, loop=False)), ["v(xpll.ph0)"])
     if stopped_short(data, SEARCH_STOP):
         raise BenchError(f"{name} stopped at {data['time'][-1]:.4g} s")
     swing = data["v(xpll.ph0)"][data["time"] > SETTLED]
@@ -224,8 +256,8 @@ def find_start(env, folder, vdd):
 
 
 def first_feedback_edge(env, folder, band, vctrl, vdd):
-    data = waves.read_wrdata(simulate(folder, "confirm", top(env, band, vctrl, loop=False, stop=CONFIRM_STOP, release_divider=True),
-                                      CONFIRM_STOP), ["v(fb)"])
+    text = top(env, band, vctrl, loop=False, stop=CONFIRM_STOP, release_divider=True)
+    data = waves.read_wrdata(simulate(folder, "confirm", text), ["v(fb)"])
     if stopped_short(data, CONFIRM_STOP):
         raise BenchError("the confirming run stopped short")
     edges = measure.crossings(data["time"], data["v(fb)"], vdd / 2)
@@ -235,13 +267,72 @@ def first_feedback_edge(env, folder, band, vctrl, vdd):
     return edges[0]
 
 
+def state_nodes(env, folder, band, codes=(DCC_MID,) * 8):
+    """Every node of the netlist that a later segment starts from: all but the driven controls and the devices' inner nodes."""
+    text = top(env, band, 0.0, loop=False, stop=2e-12, codes=codes, saved="all").replace(".tran 1p", ".tran 0.1p")
+    with open(simulate(folder, "nodes", text)) as handle:
+        names = handle.readline().split()
+        points = sum(1 for line in handle if line.strip())
+    driven = {"time", "vdd", "vddl", "rst", "osc_en", "cp_en", "ref_source", "vctrl", *static_controls(band, codes)}
+    nodes = [name for name in names if "#" not in name and "(" not in name and name not in driven]
+    if points < 2 or "ref" not in nodes or "xpll.xfilter.zero" not in nodes:
+        raise BenchError(f"the node list of {len(nodes)} names lacks the reference or the filter")
+    return nodes + ["vctrl"]
+
+
+def joins(ref_start):
+    """Segment ends: in the low half of a reference cycle, the first after FIRST_JOIN, then every SEGMENT_CYCLES cycles."""
+    first = ref_start + JOIN_AFTER_EDGE
+    while first < FIRST_JOIN:
+        first += REF_PERIOD
+    ends = []
+    while first + SEGMENT_CYCLES * REF_PERIOD * 0.5 < LOOP_STOP:
+        ends.append(first)
+        first += SEGMENT_CYCLES * REF_PERIOD
+    return ends + [LOOP_STOP]
+
+
+def simulate_segment(folder, name, text):
+    """One segment, again from its own start at a smaller largest step where ngspice gives up with too small a time step.
+
+    ngspice stops some runs of this circuit with too small a time step at a point that moves with the largest
+    step, so a segment that stops is run again from its start rather than the whole run.
+    """
+    for attempt, step in enumerate(SEGMENT_STEPS):
+        run = f"{name}_{attempt}" if attempt else name
+        failed, too_small = failures(folder, run, start_run(folder, run, text, step).wait())
+        if not failed:
+            return run, step
+        if not too_small:
+            break
+        print(f"{run}: time step too small with a largest step of {step}", flush=True)
+    raise BenchError(f"ngspice failed in {run}: {failed[:2]}; see {folder / run}.log")
+
+
 def closed_loop(env, folder, band, vctrl, fb_first, vdd):
+    """The loop run from power-up to LOOP_STOP, in segments that each start from the last one's end."""
     ref_start = fb_first - REF_SHIFT
-    text = top(env, band, vctrl, loop=True, ref_start=ref_start, stop=LOOP_STOP, release_divider=True, pump_on=fb_first + PUMP_DELAY)
-    path = simulate_racing(folder, "loop", text)
-    data = waves.read_wrdata(path, ["v(ref)", "v(fb)", "v(vctrl)", "i(vdd)"])
-    if stopped_short(data, LOOP_STOP):
-        raise BenchError(f"the loop run stopped at {data['time'][-1]:.4g} s")
+    names = ["v(ref)", "v(fb)", "v(vctrl)", "i(vdd)"]
+    ends = joins(ref_start) if SEGMENT_CYCLES else [LOOP_STOP]
+    nodes = state_nodes(env, folder, band) if SEGMENT_CYCLES else None
+    start, parts, state = 0.0, [], None
+    for index, stop in enumerate(ends):
+        if state is None:
+            text = top(env, band, vctrl, loop=True, ref_start=ref_start, stop=stop, release_divider=True,
+                       pump_on=fb_first + PUMP_DELAY, nodes=nodes)
+        else:
+            text = segment(env, band, ref_start, start, stop, state)
+        run, step = simulate_segment(folder, f"loop{index:02d}", text)
+        data = waves.read_wrdata(folder / f"{run}.txt", names)
+        if stopped_short(data, stop - start):
+            raise BenchError(f"{run} stopped at {start + data['time'][-1]:.4g} s")
+        parts.append((start, data))
+        print(f"{run}: {start * 1e9:.3f} to {stop * 1e9:.3f} ns at a largest step of {step}", flush=True)
+        if nodes:
+            state = waves.read_state(folder / f"{run}.state", nodes)
+        start = stop
+    data = waves.join_segments(parts)
+    waves.write_wrdata(folder / "loop.txt", data, names)
     time = data["time"]
     ref = measure.crossings(time, data["v(ref)"], vdd / 2)
     fb = measure.crossings(time, data["v(fb)"], vdd / 2)

@@ -20,7 +20,7 @@ PERIOD = 4e-9
 
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("waves", type=Path, help="the loop run's wrdata file (loop.txt)")
+    parser.add_argument("waves", type=Path, help="the loop run's joined waveforms (loop.txt in the bench's folder)")
     parser.add_argument("png", type=Path)
     parser.add_argument("--title", default="")
     parser.add_argument("--vdd", type=float, default=0.7)

@@ -40,6 +40,8 @@ def main(stage, base):
     loop.LEVELS = loop.LEVELS + ["model/behav.spice", "model/swap.spice"]
     # the behavioural latches need a tight tolerance to place their edges
     loop.OPTIONS = "reltol=1e-5"
+    # the behavioural ring keeps its phase on a node inside the model, which .ic can't reach, so the loop runs in one piece
+    loop.SEGMENT_CYCLES = None
     band, vctrl = loop.find_start(env, folder, 0.7)
     fb_first = loop.first_feedback_edge(env, folder, band, vctrl, 0.7)
     errors, counts, power, vctrl_end = loop.closed_loop(env, folder, band, vctrl, fb_first, 0.7)

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from rxpll.measure import average_power, crossings, locked_cycles, phase_errors, static_phase
-from rxpll.waves import read_wrdata
+from rxpll.waves import join_segments, read_state, read_wrdata, write_wrdata
 
 CASES = Path(__file__).parent / "cases"
 PERIOD = 4e-9
@@ -164,3 +164,50 @@ def test_average_power_rejects_window(start, stop):
     t = np.linspace(0, 10e-9, 11)
     with pytest.raises(ValueError):
         average_power(t, np.ones_like(t), start, stop)
+
+
+# state of a segment's last point, and segments joined
+
+def test_read_state_values():
+    state = read_state(CASES / "state_good.txt", ["ref", "xpll.xfilter.zero", "clk0"])
+    assert state == {"ref": pytest.approx(0.12345), "xpll.xfilter.zero": pytest.approx(0.344531), "clk0": pytest.approx(-2.5e-3)}
+    assert list(state) == ["ref", "xpll.xfilter.zero", "clk0"]
+
+
+@pytest.mark.parametrize("name, nodes", [
+    ("no_such_file.txt", ["ref"]),
+    ("state_good.txt", ["ref", "xpll.vctrl_avg"]),
+    ("state_garbled.txt", ["ref"]),
+    ("state_twice.txt", ["ref"]),
+    ("state_other_line.txt", ["ref"]),
+])
+def test_read_state_rejects(name, nodes):
+    with pytest.raises(ValueError):
+        read_state(CASES / name, nodes)
+
+
+def _part(times, values):
+    return {"time": np.array(times), "v(a)": np.array(values)}
+
+
+def test_join_segments_shifts_and_drops_the_repeated_point():
+    joined = join_segments([(0.0, _part([0, 1e-9, 2e-9], [0, 1, 2])), (2e-9, _part([0, 0.5e-9, 1e-9], [2.5, 3, 4]))])
+    assert joined["time"] == pytest.approx([0, 1e-9, 2e-9, 2.5e-9, 3e-9])
+    assert joined["v(a)"] == pytest.approx([0, 1, 2, 3, 4])
+
+
+def test_join_segments_rejects_overlap_and_other_columns():
+    with pytest.raises(ValueError):
+        join_segments([(0.0, _part([0, 2e-9], [0, 1])), (1e-9, _part([0, 0.5e-9], [1, 2]))])
+    with pytest.raises(ValueError):
+        join_segments([(0.0, _part([0, 1e-9], [0, 1])), (1e-9, {"time": np.array([0, 1e-9]), "v(b)": np.array([1, 2])})])
+    with pytest.raises(ValueError):
+        join_segments([])
+
+
+def test_write_wrdata_reads_back(tmp_path):
+    data = {"time": np.array([0.0, 1e-12, 3e-12]), "v(a)": np.array([0.1, -0.25, 0.7]), "i(vdd)": np.array([1e-3, 2e-3, -3e-3])}
+    write_wrdata(tmp_path / "joined.txt", data, ["v(a)", "i(vdd)"])
+    back = read_wrdata(tmp_path / "joined.txt", ["i(vdd)", "v(a)"])
+    for name in data:
+        assert back[name] == pytest.approx(data[name], rel=1e-11)

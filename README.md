@@ -81,6 +81,6 @@ The loop bench is the command bench `loop`. At its corner it powers up the whole
 | `loop.static_phase_ps` | Magnitude of that mean |
 | `loop.power_mw` | Average power from the PLL supply over the last 100 ns, phase-generator outputs included, the lane inputs on their own supply excluded |
 
-Transients use the trapezoidal rule with a largest step of 4 ps, about 55 steps a cycle at 4.5 GHz. ngspice stops some runs of this circuit with too small a time step at an edge, at a point that moves with the step. A short run that stops this way is repeated with 2 ps and then 1 ps. The 500 ns loop run is started at once with largest steps of 4, 3.7 and 3.4 ps, and the first run that completes is kept. The bench prints which step served. The bench exits non-zero when a simulation fails or stops short of its end time.
+Transients use the trapezoidal rule with a largest step of 4 ps, about 55 steps a cycle at 4.5 GHz. ngspice stops some runs of this circuit with too small a time step at an edge, at a point that moves with the step. A short run that stops this way is repeated with 2 ps and then 1 ps. The 500 ns loop run is made of segments of 10 reference cycles that end in the low half of a reference cycle; each prints the voltage of every node of the netlist at its end, and the next starts from them through `.ic`. A segment that stops is run again from its own start with 3.7, 3.4, 2 and then 1 ps. The bench prints the step that served each segment. A 60 ns tt run in three segments gave the same phase errors as one run within 0.1 ps. The bench exits non-zero when a simulation fails or stops short of its end time.
 
 Run A took 61 CPU minutes at tt for the search, the confirming run and the 500 ns loop run, with up to seven other ngspice runs sharing the 8 cores; run B took 55 minutes at ss_hot. The loop run itself is about 720 FinFETs over about 125,000 time steps at about 4.8 Newton iterations a step. The run exceeds the 30 minutes a corner that the specification allows before its two-run form takes over, so that form is due at every corner in a later issue. The bench stops a corner at 85 minutes.

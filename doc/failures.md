@@ -39,4 +39,5 @@ Each note gives what failed, why, and the fix. All were seen in schematic simula
 - **Stand-in ring edges mislead the duty figures.** A bench with a 0.5 V ring stand-in of 15 ps edges gave duties near 10% at the lane inputs, while the real ring, which swings 0 to 0.51 V with slower edges, gives 47.7% at mid code. The duty corrector's bench now drives it from the ring itself.
 - **Pump enabled before the detector was reset.** Powered up from zero, the detector woke with DN asserted, and with the pump enabled from the start vctrl fell from 0.344 V to 0.20 V before the first divider edge, so the tt loop did not lock in 500 ns. The pump is now enabled 1 ns after the first reference and divider edges, which reset the detector, and the loop's first pumped comparison is the second reference edge.
 - **Time step too small at a reference edge.** A 500 ns tt run stopped at 32.9 ns, on a reference edge, with too small a time step on the reference input, whose 50 Ω source and sub-femtofarad load give a time constant far below the step. A 60 ns run of the same deck had passed. The reference input now carries a 100 fF pad, which sets a time constant of 5 ps.
-- **Time step too small at a reference edge, with the pad.** With the pad, a 500 ns tt run stopped at 248.9 ns, again on a reference edge, and its repeat at 2 ps could not finish within the bench's 85 minutes. The pad did not remove the stall, so its cause is not the node's time constant alone. The loop run is now started at once with largest steps of 4, 3.7 and 3.4 ps, and the first run that completes is kept, because the point of the stall moves with the step.
+- **Time step too small at a reference edge, with the pad.** With the pad, a 500 ns tt run stopped at 248.9 ns, again on a reference edge, and its repeat at 2 ps could not finish within the bench's 85 minutes. The pad did not remove the stall, so its cause is not the node's time constant alone.
+- **Raced loop runs all lost.** The bench then started the loop run at once with largest steps of 4, 3.7 and 3.4 ps and kept the first that completed. In CI the 4 ps run stopped at 248.9 ns as before, and no run completed, so lock_typical gave no value. Reading the stops again: the reported step, 5e-24 s, is ngspice's smallest step (1e-11 of the largest) cut once more by 8, so Newton failed at every step down to it, and the node named differs with the solver (ref under KLU, enb under the sparse solver), so it names the first node of the matrix that failed rather than a cause. In a 5.5 ns ff_cold ring run, none of abstol 1e-10 or 1e-11, vntol 1e-5, reltol 1e-4, itl4 100, xmu 0.45 or a smaller tstep moved the stop at 408 ps, gear moved it to 372 ps, and only chgtol 1e-16, which takes about 1.6 times the steps, passed it. The loop run is now made of segments of 10 reference cycles, each ending in the low half of a reference cycle. A segment prints the voltage of every node of the netlist at its end, and the next starts from them through `.ic`, with the devices' inner nodes solved by the operating point. A segment that stops is run again from its own start at 3.7, 3.4, 2 and 1 ps, so a stop costs one segment. A 60 ns tt run in three segments gave the same phase errors as one run within 0.1 ps, and the same power within 2 ppm.
