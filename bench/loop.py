@@ -337,7 +337,8 @@ def closed_loop(env, folder, band, vctrl, fb_first, vdd):
     ref = measure.crossings(time, data["v(ref)"], vdd / 2)
     fb = measure.crossings(time, data["v(fb)"], vdd / 2)
     errors, counts = measure.phase_errors(ref, fb, REF_PERIOD, record=(time[0], time[-1]))
-    power = measure.average_power(time, -vdd * data["i(vdd)"], LOOP_STOP - POWER_WINDOW, LOOP_STOP)
+    # the joined time ends within rounding of LOOP_STOP, so the window is taken from the last point
+    power = measure.average_power(time, -vdd * data["i(vdd)"], time[-1] - POWER_WINDOW, time[-1])
     return errors, counts, power, data["v(vctrl)"][-1]
 
 

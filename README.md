@@ -16,13 +16,13 @@ rxpll is the receive clock of a four-lane serial receiver with lanes at 7 to 9 G
 
 ## Results
 
-Each figure names the run that made it. Runs named A and B are runs of the loop bench on the schematic before its last changes: A (tt) started from an operating point with the pump enabled at once, and B (ss_hot) powered up from zero with the pump enabled at once. The bench now powers up from zero and enables the pump after the detector's first reset, which a 60 ns run at tt showed to start the loop with the intended 45 to 50 ps of phase error. Run C is a run of `.ci/run` on a clean clone, stopped before its loop runs ended; its short benches are unchanged since. `signoff run` in CI makes the figures of the current bench at every corner.
+Each figure names the run that made it. Runs D (tt) and E (ss_hot) are runs of the loop bench as it now stands, through `signoff sim` on the schematic, with three corners sharing the 8 cores. Run D's bench exited non-zero after its last segment had run to 500 ns, because the end time was written into the deck to six digits and the run was judged short by 0.04 fs; its figures were computed from its segment files by the bench's own join and measurement code, and the rounding is fixed. Run C is a run of `.ci/run` on a clean clone, stopped before its loop runs ended; its short benches are unchanged since. `signoff run` in CI makes the figures of the current bench at every corner.
 
 | Row or figure | tt | ss_hot | ff_cold | Limit | Run, source |
 |---|---|---|---|---|---|
-| Locked cycles at the end of the loop run | 77 (A) | 41 (B) | not measured | at least 10 | loop bench, schematic |
-| Static phase error | 2.31 ps (A) | 4.26 ps (B) | not measured | at most 10 ps | loop bench, schematic |
-| Power of the PLL at 4.5 GHz | 1.37 mW (A) | 1.04 mW (B) | not measured | at most 18 mW at tt | loop bench, schematic |
+| Locked cycles at the end of the loop run | 62 (D) | 49 (E) | not measured | at least 10 | loop bench, schematic |
+| Static phase error | 3.86 ps (D) | 2.64 ps (E) | not measured | at most 10 ps | loop bench, schematic |
+| Power of the PLL at 4.5 GHz | 1.37 mW (D) | 1.04 mW (E) | not measured | at most 18 mW at tt | loop bench, schematic |
 | Band and start voltage for 4.5 GHz | 34, 0.3445 V | 9, 0.3485 V | 84, 0.3481 V | | loop bench, schematic |
 | Ring cycles from 2 to 4 ns after en rises | 9 | 7 | 13 | at least 4 | ringstart bench, schematic, run C |
 | Ring cycles after an equal-level start | 9 | 6 | 12 | at least 4 | ringstart bench, schematic, run C |
@@ -31,13 +31,13 @@ Each figure names the run that made it. Runs named A and B are runs of the loop 
 | Behavioural loop: locked cycles, static phase | 75, 0.43 ps | | | | `make behavioural`, model |
 | Crossover, closed-loop bandwidth, phase margin | 4.51 MHz, 6.66 MHz, 65.9° | | | | `make equations`, model at nominal values |
 
-At ff_cold every run of the whole PLL stops with too small a time step shortly after en rises unless the largest step is 2 ps, and a loop run at 2 ps would exceed the bench's 85 minutes, so the loop is not measured there. lock_corners and static_phase_error stay pending until they hold at every corner. The rows of the tuning, pump, phases, model, logic and flow benches are not built yet and are listed in `signoff/pending`, which also names the controller and the four planted faults that are still to come.
+At ff_cold the whole PLL stops with too small a time step within the first 0.4 ns of every start, from power-up and from each segment's operating point, at largest steps of 4, 3.7 and 3.4 ps, and runs at 2 ps. In the ff_cold run beside D and E every segment fell back to 2 ps and took about 9 minutes for 40 ns, so the 500 ns run does not fit in the bench's 85 minutes and the loop is not measured there. lock_corners and static_phase_error stay pending until they hold at every corner. The rows of the tuning, pump, phases, model, logic and flow benches are not built yet and are listed in `signoff/pending`, which also names the controller and the four planted faults that are still to come.
 
 The swap stages of `make swap` ran at tt with the behavioural ring and the rest as named: the filter and detector as transistors locked for 68 cycles with 0.49 ps, adding the bias, pump and clamp amplifier gave 69 cycles and 4.09 ps, and adding the divider gave 69 cycles and 2.63 ps (schematic with the behavioural ring).
 
 ![lock transient at tt](doc/lock_tt.png)
 
-The plot shows run A. It is made by `bench/plot_lock.py` from the loop run's waveforms.
+The plot shows run D. It is made by `bench/plot_lock.py` from the joined waveforms that the bench writes to `loop.txt` in its folder. After the first correction the phase error overshoots to -16 ps at about 100 ns and then creeps back with a time constant near 100 ns, still moving by about 0.04 ps a cycle at the end of the run; the cause of the slow tail is not found yet.
 
 Every figure comes from the schematic with 0.15 fF of wire load on each local net, unless it says model. No layout is drawn. The loop run's random jitter is not given, because ngspice's devices are silent in transient.
 
@@ -83,4 +83,4 @@ The loop bench is the command bench `loop`. At its corner it powers up the whole
 
 Transients use the trapezoidal rule with a largest step of 4 ps, about 55 steps a cycle at 4.5 GHz. ngspice stops some runs of this circuit with too small a time step at an edge, at a point that moves with the step. A short run that stops this way is repeated with 2 ps and then 1 ps. The 500 ns loop run is made of segments of 10 reference cycles that end in the low half of a reference cycle; each prints the voltage of every node of the netlist at its end, and the next starts from them through `.ic`. A segment that stops is run again from its own start with 3.7, 3.4, 2 and then 1 ps. The bench prints the step that served each segment. A 60 ns tt run in three segments gave the same phase errors as one run within 0.1 ps. The bench exits non-zero when a simulation fails or stops short of its end time.
 
-Run A took 61 CPU minutes at tt for the search, the confirming run and the 500 ns loop run, with up to seven other ngspice runs sharing the 8 cores; run B took 55 minutes at ss_hot. The loop run itself is about 720 FinFETs over about 125,000 time steps at about 4.8 Newton iterations a step. The run exceeds the 30 minutes a corner that the specification allows before its two-run form takes over, so that form is due at every corner in a later issue. The bench stops a corner at 85 minutes.
+Run D took 58 minutes from start to end at tt for the search, the confirming run and the 500 ns loop run in 13 segments, all at 4 ps, with two other corners' runs sharing the 8 cores; run E took 65 minutes (65 CPU minutes by the bench's own count) at ss_hot. A 15 ns stretch of the tt loop run alone took 93 s of CPU, which gives about 52 minutes for 500 ns. The loop run itself is about 720 FinFETs over about 125,000 time steps at about 4.8 Newton iterations a step. The run exceeds the 30 minutes a corner that the specification allows before its two-run form takes over, so that form is due at every corner in a later issue. The bench stops a corner at 85 minutes.

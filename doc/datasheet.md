@@ -57,16 +57,16 @@ The stage delay is T/8 for a four-stage ring with eight phases, 27.8 ps at 4.5 G
 
 ## Closed loop
 
-The loop bench's runs are named as in the README. Run A is at tt, started from an operating point; run B is at ss_hot, powered up from zero with the pump enabled at once. Neither is a run of the bench as it now stands.
+The loop bench's runs are named as in the README. Runs D (tt) and E (ss_hot) are runs of the bench as it now stands, on the schematic.
 
-| Figure | tt (A) | ss_hot (B) | Limit |
+| Figure | tt (D) | ss_hot (E) | Limit |
 |---|---|---|---|
-| Locked reference cycles at the end of 500 ns | 77 | 41 | at least 10 |
-| Static phase error | 2.31 ps | 4.26 ps | at most 10 ps |
+| Locked reference cycles at the end of 500 ns | 62 | 49 | at least 10 |
+| Static phase error | 3.86 ps | 2.64 ps | at most 10 ps |
 | Power from vdd, lane inputs excluded | 1.37 mW | 1.04 mW | at most 18 mW at tt |
 | Band and start voltage | 34, 0.3445 V | 9, 0.3485 V | |
 
-The loop was not measured at ff_cold, where every run of the whole PLL stops with too small a time step unless the largest step is 2 ps. Random jitter is not given, because ngspice's devices are silent in transient and the noise estimate is not built yet.
+The loop was not measured at ff_cold, where every start of the whole PLL, from power-up or from a segment's operating point, stops with too small a time step unless the largest step is 2 ps, and the 500 ns run at 2 ps does not fit in the bench's 85 minutes. At tt the phase error overshoots to -16 ps and creeps back over about 100 ns; the slow tail is not explained yet. Random jitter is not given, because ngspice's devices are silent in transient and the noise estimate is not built yet.
 
 ## Known limits of this cut
 

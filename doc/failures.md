@@ -41,3 +41,5 @@ Each note gives what failed, why, and the fix. All were seen in schematic simula
 - **Time step too small at a reference edge.** A 500 ns tt run stopped at 32.9 ns, on a reference edge, with too small a time step on the reference input, whose 50 Ω source and sub-femtofarad load give a time constant far below the step. A 60 ns run of the same deck had passed. The reference input now carries a 100 fF pad, which sets a time constant of 5 ps.
 - **Time step too small at a reference edge, with the pad.** With the pad, a 500 ns tt run stopped at 248.9 ns, again on a reference edge, and its repeat at 2 ps could not finish within the bench's 85 minutes. The pad did not remove the stall, so its cause is not the node's time constant alone.
 - **Raced loop runs all lost.** The bench then started the loop run at once with largest steps of 4, 3.7 and 3.4 ps and kept the first that completed. In CI the 4 ps run stopped at 248.9 ns as before, and no run completed, so lock_typical gave no value. Reading the stops again: the reported step, 5e-24 s, is ngspice's smallest step (1e-11 of the largest) cut once more by 8, so Newton failed at every step down to it, and the node named differs with the solver (ref under KLU, enb under the sparse solver), so it names the first node of the matrix that failed rather than a cause. In a 5.5 ns ff_cold ring run, none of abstol 1e-10 or 1e-11, vntol 1e-5, reltol 1e-4, itl4 100, xmu 0.45 or a smaller tstep moved the stop at 408 ps, gear moved it to 372 ps, and only chgtol 1e-16, which takes about 1.6 times the steps, passed it. The loop run is now made of segments of 10 reference cycles, each ending in the low half of a reference cycle. A segment prints the voltage of every node of the netlist at its end, and the next starts from them through `.ic`, with the devices' inner nodes solved by the operating point. A segment that stops is run again from its own start at 3.7, 3.4, 2 and 1 ps, so a stop costs one segment. A 60 ns tt run in three segments gave the same phase errors as one run within 0.1 ps, and the same power within 2 ppm.
+- **Segment end written to six digits.** The end time of each run went into the deck as `{stop:.6g}`, so a segment whose length rounded down ran up to 0.05 fs short of the bench's end time and was judged to have stopped short; the tt run of the segmented bench failed this way after its last segment had run to 500 ns. The deck now carries twelve digits, and the power window is taken back from the joined run's last point, which sums the segments' lengths within rounding of 500 ns.
+- **Every start stops at ff_cold.** In the segmented ff_cold run every 40 ns segment stopped with too small a time step 9 to 216 ps after its start at 4, 3.7 and 3.4 ps and completed at 2 ps, as the power-up runs do a few hundred picoseconds after en. The stops come with the start, not with the loop, but a segment can't change its largest step once started in this bench; the run at 2 ps takes about 9 minutes for 40 ns and does not fit in the bench's 85 minutes.
