@@ -83,4 +83,4 @@ The loop bench is the command bench `loop`. At its corner it powers up the whole
 
 Transients use the trapezoidal rule with a largest step of 4 ps, about 55 steps a cycle at 4.5 GHz. ngspice stops some runs of this circuit with too small a time step at an edge, at a point that moves with the step. A short run that stops this way is repeated with 2 ps and then 1 ps. The 500 ns loop run is made of segments of 10 reference cycles that end in the low half of a reference cycle; each prints the voltage of every node of the netlist at its end, and the next starts from them through `.ic`. A segment that stops is run again from its own start with 3.7, 3.4, 2 and then 1 ps. The bench prints the step that served each segment. A 60 ns tt run in three segments gave the same phase errors as one run within 0.1 ps. The bench exits non-zero when a simulation fails or stops short of its end time.
 
-Run D took 58 minutes from start to end at tt for the search, the confirming run and the 500 ns loop run in 13 segments, all at 4 ps, with two other corners' runs sharing the 8 cores; run E took 65 minutes (65 CPU minutes by the bench's own count) at ss_hot. A 15 ns stretch of the tt loop run alone took 93 s of CPU, which gives about 52 minutes for 500 ns. The loop run itself is about 720 FinFETs over about 125,000 time steps at about 4.8 Newton iterations a step. The run exceeds the 30 minutes a corner that the specification allows before its two-run form takes over, so that form is due at every corner in a later issue. The bench stops a corner at 85 minutes.
+Run D took 78 minutes from start to end at tt for the search, the confirming run and the 500 ns loop run in 13 segments, all at 4 ps, with two other corners' runs sharing the 8 cores; run E took 65 minutes (65 CPU minutes by the bench's own count) at ss_hot. Run F, a whole `.ci/run` of the final bench on a clean clone with an empty HOME, ended in SIGNOFF OPEN with lock_typical and power met at tt (62 cycles, 3.865 ps, 1.367 mW, the same as run D) after 73 CPU minutes of the bench's 85; there ss_hot gave 49 cycles and 2.64 ps again, and ff_cold ran at 2 ps to 300 ns before the bench's time ran out. A 15 ns stretch of the tt loop run alone took 93 s of CPU, which gives about 52 minutes for 500 ns. The loop run itself is about 720 FinFETs over about 125,000 time steps at about 4.8 Newton iterations a step. The run exceeds the 30 minutes a corner that the specification allows before its two-run form takes over, so that form is due at every corner in a later issue. The bench stops a corner at 85 minutes.
