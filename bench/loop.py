@@ -110,15 +110,30 @@ def state_print(nodes, path="state.txt"):
     return lines
 
 
+def head(env, title):
+    """The deck's title and includes: the corner's header, the cells and the SPICE levels above them."""
+    return [f"* rxpll {title}", f'.include "{env["header"]}"', f'.include "{env["netlist"]}"'] + \
+        [f'.include "{ROOT / level}"' for level in LEVELS]
+
+
+def tail(tran, saved, nodes=None):
+    """Options, the transient from its arguments after tstep, and the control block that writes saved and, with nodes, their end state."""
+    lines = [f".option method=trap klu rshunt=1e10 {OPTIONS}"]
+    if nodes:
+        lines += [f".save {saved}"] + [f".save v({node})" for node in nodes]
+    lines += [f".tran 1p {tran}", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+              "run", f"wrdata waves.txt {saved}"]
+    lines += state_print(nodes) if nodes else []
+    return lines + ["print tran_end", ".endc", ".end"]
+
+
 def top(env, band, vctrl, loop, ref_start=None, stop=SEARCH_STOP, release_divider=False, codes=(DCC_MID,) * 8, saved=None,
         pump_on=None, nodes=None):
     """The deck text: the whole rxpll with its digital controls tied, and either vctrl forced (oscillator runs) or the loop closed.
 
     With nodes, the run also saves those nodes and prints their voltages at its end, for the next segment to start from.
     """
-    lines = [f"* rxpll {'closed loop' if loop else 'oscillator'} at {env['corner']}",
-             f'.include "{env["header"]}"', f'.include "{env["netlist"]}"']
-    lines += [f'.include "{ROOT / level}"' for level in LEVELS]
+    lines = head(env, f"{'closed loop' if loop else 'oscillator'} at {env['corner']}")
 
     # supplies and controls
     lines += [level_source("dd", "vdd", 1), level_source("ddl", "vddl", 1)]
@@ -144,14 +159,7 @@ def top(env, band, vctrl, loop, ref_start=None, stop=SEARCH_STOP, release_divide
         lines.append(f"vctrl_force vctrl 0 {vctrl:.6f}")
 
     saved = saved or ("v(ref) v(fb) v(vctrl) i(vdd)" if loop else "v(xpll.ph0) v(fb)")
-    lines += [f".option method=trap klu rshunt=1e10 {OPTIONS}"]
-    if nodes:
-        lines += [f".save {saved}"] + [f".save v({node})" for node in nodes]
-    lines += [f".tran 1p {stop:.12g} 0 MAX_STEP uic", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
-              "run", f"wrdata waves.txt {saved}"]
-    lines += state_print(nodes) if nodes else []
-    lines += ["print tran_end", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + tail(f"{stop:.12g} 0 MAX_STEP uic", saved, nodes)) + "\n"
 
 
 def segment(env, band, ref_start, start, stop, state, codes=(DCC_MID,) * 8):
@@ -160,22 +168,14 @@ def segment(env, band, ref_start, start, stop, state, codes=(DCC_MID,) * 8):
     ngspice solves the operating point with the nodes held at those voltages, so the devices' inner nodes
     start consistent with them; the run then goes on from start to stop in its own time, from zero.
     """
-    lines = [f"* rxpll closed loop at {env['corner']}, from {start:.6g} s to {stop:.6g} s",
-             f'.include "{env["header"]}"', f'.include "{env["netlist"]}"']
-    lines += [f'.include "{ROOT / level}"' for level in LEVELS]
+    lines = head(env, f"closed loop at {env['corner']}, from {start:.6g} s to {stop:.6g} s")
     lines += ["vdd vdd 0 {vdd}", "vddl vddl 0 {vdd}"]
     lines += [f"v{name} {name} 0 {{{high}*vdd}}" for name, high in static_controls(band, codes).items()]
     lines += ["vcp_en cp_en 0 {vdd}", "vosc_en osc_en 0 {vdd}", "vrst rst 0 0"]
     lines += reference(ref_start, start)
     lines.append(instance())
-    nodes = list(state)
     lines += [f".ic v({node})={value:.12g}" for node, value in state.items()]
-    saved = "v(ref) v(fb) v(vctrl) i(vdd)"
-    lines += [f".option method=trap klu rshunt=1e10 {OPTIONS}", f".save {saved}"] + [f".save v({node})" for node in nodes]
-    lines += [f".tran 1p {stop - start:.12g} 0 MAX_STEP", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
-              "run", f"wrdata waves.txt {saved}"]
-    lines += state_print(nodes) + ["print tran_end", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + tail(f"{stop - start:.12g} 0 MAX_STEP", "v(ref) v(fb) v(vctrl) i(vdd)", list(state))) + "\n"
 
 
 def start_run(folder, run, text, step):
@@ -196,17 +196,24 @@ def failures(folder, run, returncode):
     return failed, any("Timestep too small" in line for line in failed)
 
 
-def simulate(folder, name, text):
-    """Run a deck, and again with a smaller largest step where ngspice gives up with too small a time step."""
-    for attempt, step in enumerate(MAX_STEPS):
+def step_ladder(folder, name, text, steps):
+    """Run a deck, and again from its start at each smaller largest step of steps where ngspice gives up with too small a
+    time step, which it does on this circuit at a point that moves with the step. Returns the run that completed and its step."""
+    for attempt, step in enumerate(steps):
         run = f"{name}_{attempt}" if attempt else name
         failed, too_small = failures(folder, run, start_run(folder, run, text, step).wait())
         if not failed:
-            return folder / f"{run}.txt"
+            return run, step
         if not too_small:
             break
         print(f"{run}: time step too small with a largest step of {step}", flush=True)
     raise BenchError(f"ngspice failed in {run}: {failed[:2]}; see {folder / run}.log")
+
+
+def simulate(folder, name, text):
+    """Run a short deck down the ladder MAX_STEPS, and give the path of its waveforms."""
+    run, _ = step_ladder(folder, name, text, MAX_STEPS)
+    return folder / f"{run}.txt"
 
 
 def stopped_short(data, stop):
@@ -292,23 +299,6 @@ def joins(ref_start):
     return ends + [LOOP_STOP]
 
 
-def simulate_segment(folder, name, text):
-    """One segment, again from its own start at a smaller largest step where ngspice gives up with too small a time step.
-
-    ngspice stops some runs of this circuit with too small a time step at a point that moves with the largest
-    step, so a segment that stops is run again from its start rather than the whole run.
-    """
-    for attempt, step in enumerate(SEGMENT_STEPS):
-        run = f"{name}_{attempt}" if attempt else name
-        failed, too_small = failures(folder, run, start_run(folder, run, text, step).wait())
-        if not failed:
-            return run, step
-        if not too_small:
-            break
-        print(f"{run}: time step too small with a largest step of {step}", flush=True)
-    raise BenchError(f"ngspice failed in {run}: {failed[:2]}; see {folder / run}.log")
-
-
 def closed_loop(env, folder, band, vctrl, fb_first, vdd):
     """The loop run from power-up to LOOP_STOP, in segments that each start from the last one's end."""
     ref_start = fb_first - REF_SHIFT
@@ -322,7 +312,8 @@ def closed_loop(env, folder, band, vctrl, fb_first, vdd):
                        pump_on=fb_first + PUMP_DELAY, nodes=nodes)
         else:
             text = segment(env, band, ref_start, start, stop, state)
-        run, step = simulate_segment(folder, f"loop{index:02d}", text)
+        # a segment that stops is run again from its own start, so a stop costs one segment rather than the whole run
+        run, step = step_ladder(folder, f"loop{index:02d}", text, SEGMENT_STEPS)
         data = waves.read_wrdata(folder / f"{run}.txt", names)
         if stopped_short(data, stop - start):
             raise BenchError(f"{run} stopped at {start + data['time'][-1]:.4g} s")
