@@ -6,7 +6,7 @@ NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(XSCHEM_SRC))
 VA_SRC := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,$(BUILD)/osdi/%.osdi,$(VA_SRC))
 
-.PHONY: all netlists osdi lock test clean behavioural equations swap
+.PHONY: all netlists osdi deps lock test clean behavioural equations swap
 
 all: netlists osdi
 
@@ -28,11 +28,15 @@ $(BUILD)/osdi/%.osdi: model/%.va
 clean:
 	rm -rf $(BUILD)
 
+# python packages the benches and tests import
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
 # main job: the closed transistor loop at the typical corner
-lock: all
+lock: deps all
 	signoff sim signoff/rxpll.toml loop --corner tt
 
-test: all
+test: deps all
 	$(PYTHON) -m pytest -q tests
 
 # the behavioural loop, seed of the model

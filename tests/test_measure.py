@@ -33,6 +33,8 @@ def test_read_wrdata_ignores_case():
     "wrdata_time_back.txt",
     "wrdata_empty.txt",
     "wrdata_header_only.txt",
+    "wrdata_nan.txt",
+    "wrdata_inf.txt",
 ])
 def test_read_wrdata_rejects(name):
     with pytest.raises(ValueError):
@@ -180,6 +182,7 @@ def test_read_state_values():
     ("state_garbled.txt", ["ref"]),
     ("state_twice.txt", ["ref"]),
     ("state_other_line.txt", ["ref"]),
+    ("state_nan.txt", ["ref"]),
 ])
 def test_read_state_rejects(name, nodes):
     with pytest.raises(ValueError):
