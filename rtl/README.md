@@ -1,0 +1,123 @@
+# rxpll controller
+
+The controller `rxpll_ctrl` starts the PLL, searches the capacitor band, detects lock and loss of lock, trims the duty cycle of the eight lane clocks and holds the register block. It is synthesisable SystemVerilog in `rxpll_ctrl.sv` and `rxpll_fb_counter.sv`, clocked by the 250 MHz reference. Every output but `reg_rdata` is registered on the rising edge of the reference, so no decode glitch reaches the analog switches.
+
+The divider output fb clocks a 12-bit Gray counter of its own. The count is read on the falling edge of the reference through a two-flop synchroniser and converted to binary in the reference domain. In lock the fb and reference edges coincide, and the falling edge lies half a period away from them, so a read never races an fb edge.
+
+## Ports
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| `ref_clk` | input | 1 | reference clock, `ref` of the top level (`ref` is a keyword in SystemVerilog) |
+| `rst_n` | input | 1 | asynchronous reset, active low, released through a two-flop synchroniser |
+| `fb` | input | 1 | divider output |
+| `duty_hi` | input | 1 | duty detector output, synchronised inside |
+| `reg_addr` | input | 4 | register address |
+| `reg_wdata` | input | 8 | write data |
+| `reg_we` | input | 1 | write strobe, sampled on the rising edge of `ref_clk` |
+| `reg_re` | input | 1 | read strobe, clears `lol` and `err` when it reads STATUS |
+| `reg_rdata` | output | 8 | read data, combinational from `reg_addr` |
+| `band` | output | 7 | capacitor band, a higher code is slower |
+| `prog` | output | 3 | divider program count P |
+| `swallow` | output | 2 | divider swallow count S |
+| `rst` | output | 1 | divider reset, high in RESET and BIAS |
+| `osc_en` | output | 1 | bias and ring enable, low only in RESET |
+| `cp_en` | output | 1 | pump enable |
+| `preset` | output | 1 | holds vctrl at the preset voltage |
+| `dcc` | output | 40 | duty codes, `dcc[5*k+4:5*k]` drives `dcck_4` to `dcck_0` of phase k |
+| `sel` | output | 3 | duty detector phase select |
+| `chop` | output | 1 | duty detector chop |
+| `locked` | output | 1 | high in TRIM and LOCKED |
+| `state` | output | 3 | sequencer state, as in STATUS |
+
+The register inputs must be synchronous to `ref_clk`. They may be tied low, and the controller then runs with the reset values below. The registers leave reset through the same two-flop synchroniser as the sequencer, so a write is taken from the third rising edge of `ref_clk` after `rst_n` is released.
+
+## Registers
+
+| Address | Name | Bits | Reset | Access |
+|---|---|---|---|---|
+| 0 | CTRL | 0 `enable`, 1 `auto_recal`, 2 `band_manual`, 3 `dcc_manual` | 0x03 | read/write |
+| 1 | DIV | N[4:0] | 18 | read/write, 14 to 18 only |
+| 2 | BAND | band[6:0] | 127 | write sets the manual band, read gives the band in use |
+| 3 to 10 | DCC0 to DCC7 | code[4:0] | 16 | write sets the manual code, read gives the code in use |
+| 11 | STATUS | [2:0] state, 3 `locked`, 4 `lol`, 5 `cal_fail`, 6 `err` | | read only, `lol` and `err` clear on read |
+
+Other addresses read as zero and ignore writes. The band in use is the manual value when `band_manual` is set and otherwise the search result (the trial band during SEARCH). The code in use is the manual value when `dcc_manual` is set and otherwise the trim result (the trial code of the phase under trim during TRIM).
+
+| State | Code | Outputs |
+|---|---|---|
+| RESET | 0 | `osc_en` low, `rst` and `preset` high, `cp_en` low |
+| BIAS | 1 | `osc_en`, `rst` and `preset` high |
+| SEARCH | 2 | `preset` high, `cp_en` low |
+| ACQUIRE | 3 | `cp_en` high |
+| TRIM | 4 | `cp_en` and `locked` high, `sel` and `chop` move |
+| LOCKED | 5 | `cp_en` and `locked` high |
+| HOLD | 6 | `cp_en` high, `locked` low |
+| FAIL | 7 | `preset` high, `cp_en` low |
+
+## Start-up and calibration
+
+After `rst_n` is released with `enable` set, BIAS enables the bias and the ring for 64 cycles while the divider is held in reset. SEARCH then releases the divider, holds vctrl at the preset voltage and waits 64 cycles for the filter to settle. The band search is a one-sided binary search over the seven band bits for the fastest band whose count does not exceed the target. Each trial band settles for 8 cycles, and then the fb edges in a window are compared with the window length: 64 cycles for the upper four bits and 256 for the lower three. A count above the window length marks the trial band as too fast, and the result is the band after the slowest band found too fast. When no trial is too fast, a further 256-cycle window on band 0 decides between band 1 and `cal_fail`. The search takes about 1,140 cycles, or 1,410 with the window on band 0.
+
+ACQUIRE releases the preset and enables the pump. The accumulated count error is the sum of the fb count less one over every reference cycle. Lock is declared when it stays within ±1 for 256 cycles in a row. When it leaves ±1 it is clamped to ±1 and the 256 cycles start again. A frequency error above one count in 256 cycles (0.39%) therefore never reads as locked. The error is cleared at lock.
+
+TRIM then sets the eight duty codes in turn. For each phase, `sel` selects it and a 5-bit SAR runs first with `chop` low and then with `chop` high. Each trial sets the next bit, and a high `duty_hi` clears it again. The phase keeps the mean of the two results, rounded to the nearer code, which cancels the comparator's offset. After every change of code, `sel` or `chop` the trim waits `DETECTOR_SETTLE_CYCLES` (50 cycles, 200 ns) before the synchroniser samples `duty_hi`, because the detector needs 200 ns to settle at rscale = cscale = 1.2. The trim takes 4,240 cycles, after which the controller is LOCKED.
+
+## Loss of lock and special cases
+
+In TRIM and LOCKED the count error keeps accumulating from zero. When it reaches ±2, `lol` is set. With `auto_recal` set the controller returns to SEARCH and calibrates again, and otherwise it stays in HOLD with the pump on until a valid DIV write, or until `enable` is cleared and set again.
+
+When no band brackets the target, `cal_fail` is set and the controller stops in FAIL with the pump off and vctrl at the preset. BAND then reads 127 when even the slowest band is too fast and 0 when even the fastest band is too slow. A valid DIV write starts a new search and clears `cal_fail`.
+
+A write of N outside 14 to 18 is refused, sets `err` and changes nothing else. A valid write of N changes `prog` and `swallow` at once (N = 4P + S) and returns the controller to SEARCH from any state but RESET and BIAS, which reach SEARCH on their own. Clearing `enable` returns the controller to RESET. With `band_manual` set, SEARCH keeps only the preset wait. With `dcc_manual` set, lock leads straight to LOCKED. ACQUIRE has no time limit, so a loop that cannot lock stays in ACQUIRE.
+
+| N | P (`prog`) | S (`swallow`) |
+|---|---|---|
+| 14 | 3 | 2 |
+| 15 | 3 | 3 |
+| 16 | 4 | 0 |
+| 17 | 4 | 1 |
+| 18 | 4 | 2 |
+
+## Verification
+
+The command bench `logic` (`bench/logic/run.py`) builds both benches from source in its own folder and prints `failures` and `reset_unknowns`. `make logic` runs it outside signoff, and `make logic-synth` synthesises the RTL with Yosys.
+
+The Verilator bench `bench/logic/tb_logic.sv` closes the controller's loops around the behavioural model `bench/logic/pll_model.sv`. The model has a ring whose frequency follows the band and vctrl with a fractional gain of 0.40 per volt, the divider from `prog` and `swallow`, a tri-state detector, the pump and the R, C1, C2 filter with its preset switch, and a duty detector with a settable offset whose sign follows `chop`. The detector model gives the wrong answer until 200 ns after a change of code, `sel` or `chop`, so a trim that waits one cycle less fails. The bench is bounded by a watchdog of 400,000 reference cycles and draws the phases' untrimmed duty errors (±4%) from a fixed seed, which `+seed=N` on the simulator's command line replaces.
+
+| Case | Checked |
+|---|---|
+| lock at N = 14 to 18 | LOCKED, N = 4P + S, band by the search rule, lock point between 0.31 and 0.37 V, 1000 ± 1 fb edges in 1000 cycles, every duty within one code of 50%, clean STATUS |
+| rings scaled to end the search at band 1 and at band 127 | the same as above, band 1 through the window on band 0 |
+| target beyond the slowest and the fastest band | FAIL with STATUS showing only `cal_fail`, BAND at the end code, pump off, then a new search that locks |
+| 10% frequency step | `lol` set and cleared on read, a new search to a slower band with `auto_recal`, HOLD without it |
+| DIV writes of 13, 19, 0 and 31 while locked | `err` set and cleared on read, DIV, `prog`, `swallow` and the state unchanged |
+| N changed from 18 to 15 while locked | SEARCH at once, then lock at 15 |
+| detector offset of +0.3%, -0.5% and +2% | every duty within one code of 50% |
+| chop polarity | 53% reads high and 47% low in both chop states, as in the transistor chop bench |
+| open loop 0.75% fast and slow | never reads as locked in 4,000 cycles, while an open loop on frequency locks |
+| drift of ±3% while locked | stays LOCKED without `lol`, and a drift on to -8% puts vctrl on its rail and gives `lol` |
+| fb edge-aligned with ref | LOCKED 256 cycles after ACQUIRE and held for 3,000 cycles |
+| registers | reset values, manual band and code, `enable` low gives RESET |
+
+The Icarus reset test `bench/logic/tb_reset.sv` drives `rst_n` low before any reference edge and counts the output bits that are unknown or floating at any sample from 1 ns later, through eight cycles in reset and 200 cycles after release.
+
+## Results
+
+| Figure | Value | Run |
+|---|---|---|
+| `logic.failures` | 0 of 244 checks | logic bench, `signoff sim`, tt, RTL with the behavioural model |
+| `logic.reset_unknowns` | 0 of 72 output bits | logic bench, `signoff sim`, tt, RTL in Icarus |
+| CPU time | 35 to 51 s in four runs, nearly all of it the Verilator build (simulation 1.8 s, Icarus below 1 s) | logic bench, `signoff sim` and `make logic` |
+| Start of BIAS to lock, to LOCKED | 1,463 and 5,703 cycles at every N | logic bench, behavioural model |
+| Synthesis | 1,267 generic cells with 306 flip-flops and no latch | `make logic-synth` |
+
+The bench passed with seeds 1 to 12 as well. It was also run on copies of the RTL with one change each, and each copy failed it.
+
+| Change | Failed checks |
+|---|---|
+| band search comparison inverted (the planted fault) | 34 |
+| `DETECTOR_SETTLE_CYCLES` = 49 | 88 |
+| chop-high code kept in place of the mean | 16 |
+| count error zeroed at a restart of ACQUIRE | 2 |
+| `swallow` taken from N[4:3] | 11 |
