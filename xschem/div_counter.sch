@@ -16,430 +16,600 @@ C {opin.sym} -400 320 0 0 {name=p9 lab=c0}
 C {opin.sym} -400 360 0 0 {name=p10 lab=c1b}
 C {iopin.sym} -400 400 0 0 {name=p11 lab=vdd}
 C {iopin.sym} -400 440 0 0 {name=p12 lab=vss}
-C {asap7/pfet.sym} 0 0 0 0 {name=b0_ck model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=b0_x}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pclk}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=b0_a}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {1 fin: clocked, kept next to x} 25 40 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 320 0 0 0 {name=b0_p0 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 340 -30 0 0 {name=l5 lab=b0_b}
-C {lab_pin.sym} 300 0 0 0 {name=l6 lab=c0b}
-C {lab_pin.sym} 340 30 0 0 {name=l7 lab=vdd}
-C {lab_pin.sym} 340 0 0 0 {name=l8 lab=vdd}
-T {1 fin: slow counter logic} 345 40 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 640 0 0 0 {name=b0_p1 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 660 -30 0 0 {name=l9 lab=b0_a}
-C {lab_pin.sym} 620 0 0 0 {name=l10 lab=c1b}
-C {lab_pin.sym} 660 30 0 0 {name=l11 lab=b0_b}
-C {lab_pin.sym} 660 0 0 0 {name=l12 lab=vdd}
-T {1 fin: slow counter logic} 665 40 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 960 0 0 0 {name=b0_p2 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 980 -30 0 0 {name=l13 lab=b0_a}
-C {lab_pin.sym} 940 0 0 0 {name=l14 lab=prog0}
-C {lab_pin.sym} 980 30 0 0 {name=l15 lab=b0_b}
-C {lab_pin.sym} 980 0 0 0 {name=l16 lab=vdd}
-T {1 fin: static input} 985 40 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 1280 0 0 0 {name=b0_n0 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1300 -30 0 0 {name=l17 lab=b0_x}
-C {lab_pin.sym} 1260 0 0 0 {name=l18 lab=c0b}
-C {lab_pin.sym} 1300 30 0 0 {name=l19 lab=vss}
-C {lab_pin.sym} 1300 0 0 0 {name=l20 lab=vss}
-T {1 fin: slow counter logic} 1305 40 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 1600 0 0 0 {name=b0_n1 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1620 -30 0 0 {name=l21 lab=b0_x}
-C {lab_pin.sym} 1580 0 0 0 {name=l22 lab=c1b}
-C {lab_pin.sym} 1620 30 0 0 {name=l23 lab=b0_s}
-C {lab_pin.sym} 1620 0 0 0 {name=l24 lab=vss}
-T {1 fin: slow counter logic} 1625 40 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 1920 0 0 0 {name=b0_n2 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1940 -30 0 0 {name=l25 lab=b0_s}
-C {lab_pin.sym} 1900 0 0 0 {name=l26 lab=prog0}
-C {lab_pin.sym} 1940 30 0 0 {name=l27 lab=vss}
-C {lab_pin.sym} 1940 0 0 0 {name=l28 lab=vss}
-T {1 fin: static input} 1945 40 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 2240 0 0 0 {name=b0_pre model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 2260 -30 0 0 {name=l29 lab=b0_y}
-C {lab_pin.sym} 2220 0 0 0 {name=l30 lab=pclk}
-C {lab_pin.sym} 2260 30 0 0 {name=l31 lab=vdd}
-C {lab_pin.sym} 2260 0 0 0 {name=l32 lab=vdd}
-T {1 fins: precharges y} 2265 40 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 0 200 0 0 {name=b0_evx model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 20 170 0 0 {name=l33 lab=b0_y}
-C {lab_pin.sym} -20 200 0 0 {name=l34 lab=b0_x}
-C {lab_pin.sym} 20 230 0 0 {name=l35 lab=b0_m}
-C {lab_pin.sym} 20 200 0 0 {name=l36 lab=vss}
-T {1 fins: discharges y} 25 240 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 320 200 0 0 {name=b0_evc model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 340 170 0 0 {name=l37 lab=b0_m}
-C {lab_pin.sym} 300 200 0 0 {name=l38 lab=pclk}
-C {lab_pin.sym} 340 230 0 0 {name=l39 lab=vss}
-C {lab_pin.sym} 340 200 0 0 {name=l40 lab=vss}
-T {1 fins: clocked foot} 345 240 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 640 200 0 0 {name=b0_up model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 660 170 0 0 {name=l41 lab=c0b}
-C {lab_pin.sym} 620 200 0 0 {name=l42 lab=b0_y}
-C {lab_pin.sym} 660 230 0 0 {name=l43 lab=vdd}
-C {lab_pin.sym} 660 200 0 0 {name=l44 lab=vdd}
-T {1 fins: output pull-up} 665 240 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 960 200 0 0 {name=b0_dnc model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 980 170 0 0 {name=l45 lab=c0b}
-C {lab_pin.sym} 940 200 0 0 {name=l46 lab=pclk}
-C {lab_pin.sym} 980 230 0 0 {name=l47 lab=b0_k}
-C {lab_pin.sym} 980 200 0 0 {name=l48 lab=vss}
-T {1 fins: clock next to output} 985 240 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 1280 200 0 0 {name=b0_dny model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1300 170 0 0 {name=l49 lab=b0_k}
-C {lab_pin.sym} 1260 200 0 0 {name=l50 lab=b0_y}
-C {lab_pin.sym} 1300 230 0 0 {name=l51 lab=vss}
-C {lab_pin.sym} 1300 200 0 0 {name=l52 lab=vss}
-T {1 fins: output pull-down} 1305 240 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 1600 200 0 0 {name=b0_rst model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1620 170 0 0 {name=l53 lab=c0b}
-C {lab_pin.sym} 1580 200 0 0 {name=l54 lab=rsb}
-C {lab_pin.sym} 1620 230 0 0 {name=l55 lab=vdd}
-C {lab_pin.sym} 1620 200 0 0 {name=l56 lab=vdd}
-T {1 fin: holds c0 low in reset} 1625 240 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 1920 200 0 0 {name=b1_ck model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1940 170 0 0 {name=l57 lab=b1_x}
-C {lab_pin.sym} 1900 200 0 0 {name=l58 lab=pclk}
-C {lab_pin.sym} 1940 230 0 0 {name=l59 lab=b1_a}
-C {lab_pin.sym} 1940 200 0 0 {name=l60 lab=vdd}
-T {1 fin: clocked, kept next to x} 1945 240 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 2240 200 0 0 {name=b1_p0 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 2260 170 0 0 {name=l61 lab=b1_b}
-C {lab_pin.sym} 2220 200 0 0 {name=l62 lab=c1}
-C {lab_pin.sym} 2260 230 0 0 {name=l63 lab=vdd}
-C {lab_pin.sym} 2260 200 0 0 {name=l64 lab=vdd}
-T {1 fin: slow counter logic} 2265 240 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 0 400 0 0 {name=b1_p1 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 20 370 0 0 {name=l65 lab=b1_b}
-C {lab_pin.sym} -20 400 0 0 {name=l66 lab=c0}
-C {lab_pin.sym} 20 430 0 0 {name=l67 lab=vdd}
-C {lab_pin.sym} 20 400 0 0 {name=l68 lab=vdd}
-T {1 fin: slow counter logic} 25 440 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 320 400 0 0 {name=b1_p2 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 340 370 0 0 {name=l69 lab=b1_a}
-C {lab_pin.sym} 300 400 0 0 {name=l70 lab=c1b}
-C {lab_pin.sym} 340 430 0 0 {name=l71 lab=b1_b}
-C {lab_pin.sym} 340 400 0 0 {name=l72 lab=vdd}
-T {1 fin: slow counter logic} 345 440 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 640 400 0 0 {name=b1_p3 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 660 370 0 0 {name=l73 lab=b1_e}
-C {lab_pin.sym} 620 400 0 0 {name=l74 lab=c0b}
-C {lab_pin.sym} 660 430 0 0 {name=l75 lab=b1_b}
-C {lab_pin.sym} 660 400 0 0 {name=l76 lab=vdd}
-T {1 fin: slow counter logic} 665 440 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 960 400 0 0 {name=b1_p4 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 980 370 0 0 {name=l77 lab=b1_a}
-C {lab_pin.sym} 940 400 0 0 {name=l78 lab=prog1}
-C {lab_pin.sym} 980 430 0 0 {name=l79 lab=b1_e}
-C {lab_pin.sym} 980 400 0 0 {name=l80 lab=vdd}
-T {1 fin: static input} 985 440 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 1280 400 0 0 {name=b1_n0 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1300 370 0 0 {name=l81 lab=b1_x}
-C {lab_pin.sym} 1260 400 0 0 {name=l82 lab=c1}
-C {lab_pin.sym} 1300 430 0 0 {name=l83 lab=b1_s}
-C {lab_pin.sym} 1300 400 0 0 {name=l84 lab=vss}
-T {1 fin: slow counter logic} 1305 440 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 1600 400 0 0 {name=b1_n1 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1620 370 0 0 {name=l85 lab=b1_s}
-C {lab_pin.sym} 1580 400 0 0 {name=l86 lab=c0}
-C {lab_pin.sym} 1620 430 0 0 {name=l87 lab=vss}
-C {lab_pin.sym} 1620 400 0 0 {name=l88 lab=vss}
-T {1 fin: slow counter logic} 1625 440 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 1920 400 0 0 {name=b1_n2 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1940 370 0 0 {name=l89 lab=b1_x}
-C {lab_pin.sym} 1900 400 0 0 {name=l90 lab=c1b}
-C {lab_pin.sym} 1940 430 0 0 {name=l91 lab=b1_t}
-C {lab_pin.sym} 1940 400 0 0 {name=l92 lab=vss}
-T {1 fin: slow counter logic} 1945 440 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 2240 400 0 0 {name=b1_n3 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 2260 370 0 0 {name=l93 lab=b1_t}
-C {lab_pin.sym} 2220 400 0 0 {name=l94 lab=c0b}
-C {lab_pin.sym} 2260 430 0 0 {name=l95 lab=vss}
-C {lab_pin.sym} 2260 400 0 0 {name=l96 lab=vss}
-T {1 fin: slow counter logic} 2265 440 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 0 600 0 0 {name=b1_n4 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 20 570 0 0 {name=l97 lab=b1_t}
-C {lab_pin.sym} -20 600 0 0 {name=l98 lab=prog1}
-C {lab_pin.sym} 20 630 0 0 {name=l99 lab=vss}
-C {lab_pin.sym} 20 600 0 0 {name=l100 lab=vss}
-T {1 fin: static input} 25 640 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 320 600 0 0 {name=b1_pre model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 340 570 0 0 {name=l101 lab=b1_y}
-C {lab_pin.sym} 300 600 0 0 {name=l102 lab=pclk}
-C {lab_pin.sym} 340 630 0 0 {name=l103 lab=vdd}
-C {lab_pin.sym} 340 600 0 0 {name=l104 lab=vdd}
-T {1 fins: precharges y} 345 640 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 640 600 0 0 {name=b1_evx model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 660 570 0 0 {name=l105 lab=b1_y}
-C {lab_pin.sym} 620 600 0 0 {name=l106 lab=b1_x}
-C {lab_pin.sym} 660 630 0 0 {name=l107 lab=b1_m}
-C {lab_pin.sym} 660 600 0 0 {name=l108 lab=vss}
-T {1 fins: discharges y} 665 640 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 960 600 0 0 {name=b1_evc model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 980 570 0 0 {name=l109 lab=b1_m}
-C {lab_pin.sym} 940 600 0 0 {name=l110 lab=pclk}
-C {lab_pin.sym} 980 630 0 0 {name=l111 lab=vss}
-C {lab_pin.sym} 980 600 0 0 {name=l112 lab=vss}
-T {1 fins: clocked foot} 985 640 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 1280 600 0 0 {name=b1_up model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1300 570 0 0 {name=l113 lab=c1b}
-C {lab_pin.sym} 1260 600 0 0 {name=l114 lab=b1_y}
-C {lab_pin.sym} 1300 630 0 0 {name=l115 lab=vdd}
-C {lab_pin.sym} 1300 600 0 0 {name=l116 lab=vdd}
-T {1 fins: output pull-up} 1305 640 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 1600 600 0 0 {name=b1_dnc model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1620 570 0 0 {name=l117 lab=c1b}
-C {lab_pin.sym} 1580 600 0 0 {name=l118 lab=pclk}
-C {lab_pin.sym} 1620 630 0 0 {name=l119 lab=b1_k}
-C {lab_pin.sym} 1620 600 0 0 {name=l120 lab=vss}
-T {1 fins: clock next to output} 1625 640 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 1920 600 0 0 {name=b1_dny model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1940 570 0 0 {name=l121 lab=b1_k}
-C {lab_pin.sym} 1900 600 0 0 {name=l122 lab=b1_y}
-C {lab_pin.sym} 1940 630 0 0 {name=l123 lab=vss}
-C {lab_pin.sym} 1940 600 0 0 {name=l124 lab=vss}
-T {1 fins: output pull-down} 1945 640 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 2240 600 0 0 {name=b1_rst model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 2260 570 0 0 {name=l125 lab=c1b}
-C {lab_pin.sym} 2220 600 0 0 {name=l126 lab=rs}
-C {lab_pin.sym} 2260 630 0 0 {name=l127 lab=vss}
-C {lab_pin.sym} 2260 600 0 0 {name=l128 lab=vss}
-T {1 fin: holds c1 high in reset} 2265 640 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 0 800 0 0 {name=c0p model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 20 770 0 0 {name=l129 lab=c0}
-C {lab_pin.sym} -20 800 0 0 {name=l130 lab=c0b}
-C {lab_pin.sym} 20 830 0 0 {name=l131 lab=vdd}
-C {lab_pin.sym} 20 800 0 0 {name=l132 lab=vdd}
-T {1 fin: light logic load} 25 840 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 320 800 0 0 {name=c0n model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 340 770 0 0 {name=l133 lab=c0}
-C {lab_pin.sym} 300 800 0 0 {name=l134 lab=c0b}
-C {lab_pin.sym} 340 830 0 0 {name=l135 lab=vss}
-C {lab_pin.sym} 340 800 0 0 {name=l136 lab=vss}
-T {1 fin: light logic load} 345 840 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 640 800 0 0 {name=c1p model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 660 770 0 0 {name=l137 lab=c1}
-C {lab_pin.sym} 620 800 0 0 {name=l138 lab=c1b}
-C {lab_pin.sym} 660 830 0 0 {name=l139 lab=vdd}
-C {lab_pin.sym} 660 800 0 0 {name=l140 lab=vdd}
-T {1 fin: light logic load} 665 840 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 960 800 0 0 {name=c1n model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 980 770 0 0 {name=l141 lab=c1}
-C {lab_pin.sym} 940 800 0 0 {name=l142 lab=c1b}
-C {lab_pin.sym} 980 830 0 0 {name=l143 lab=vss}
-C {lab_pin.sym} 980 800 0 0 {name=l144 lab=vss}
-T {1 fin: light logic load} 985 840 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 1280 800 0 0 {name=s0p model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1300 770 0 0 {name=l145 lab=s0b}
-C {lab_pin.sym} 1260 800 0 0 {name=l146 lab=swallow0}
-C {lab_pin.sym} 1300 830 0 0 {name=l147 lab=vdd}
-C {lab_pin.sym} 1300 800 0 0 {name=l148 lab=vdd}
-T {1 fin: static level} 1305 840 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 1600 800 0 0 {name=s0n model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1620 770 0 0 {name=l149 lab=s0b}
-C {lab_pin.sym} 1580 800 0 0 {name=l150 lab=swallow0}
-C {lab_pin.sym} 1620 830 0 0 {name=l151 lab=vss}
-C {lab_pin.sym} 1620 800 0 0 {name=l152 lab=vss}
-T {1 fin: static level} 1625 840 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 1920 800 0 0 {name=s1p model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1940 770 0 0 {name=l153 lab=s1b}
-C {lab_pin.sym} 1900 800 0 0 {name=l154 lab=swallow1}
-C {lab_pin.sym} 1940 830 0 0 {name=l155 lab=vdd}
-C {lab_pin.sym} 1940 800 0 0 {name=l156 lab=vdd}
-T {1 fin: static level} 1945 840 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 2240 800 0 0 {name=s1n model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 2260 770 0 0 {name=l157 lab=s1b}
-C {lab_pin.sym} 2220 800 0 0 {name=l158 lab=swallow1}
-C {lab_pin.sym} 2260 830 0 0 {name=l159 lab=vss}
-C {lab_pin.sym} 2260 800 0 0 {name=l160 lab=vss}
-T {1 fin: static level} 2265 840 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 0 1000 0 0 {name=mc_n0 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 20 970 0 0 {name=l161 lab=mc}
-C {lab_pin.sym} -20 1000 0 0 {name=l162 lab=c1b}
-C {lab_pin.sym} 20 1030 0 0 {name=l163 lab=mc_k0}
-C {lab_pin.sym} 20 1000 0 0 {name=l164 lab=vss}
-T {1 fin: mode settles in two cycles} 25 1040 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 320 1000 0 0 {name=mc_n1 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 340 970 0 0 {name=l165 lab=mc_k0}
-C {lab_pin.sym} 300 1000 0 0 {name=l166 lab=c0b}
-C {lab_pin.sym} 340 1030 0 0 {name=l167 lab=vss}
-C {lab_pin.sym} 340 1000 0 0 {name=l168 lab=vss}
-T {1 fin: mode settles in two cycles} 345 1040 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 640 1000 0 0 {name=mc_n2 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 660 970 0 0 {name=l169 lab=mc}
-C {lab_pin.sym} 620 1000 0 0 {name=l170 lab=c1}
-C {lab_pin.sym} 660 1030 0 0 {name=l171 lab=mc_k1}
-C {lab_pin.sym} 660 1000 0 0 {name=l172 lab=vss}
-T {1 fin: mode settles in two cycles} 665 1040 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 960 1000 0 0 {name=mc_n3 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 980 970 0 0 {name=l173 lab=mc_k1}
-C {lab_pin.sym} 940 1000 0 0 {name=l174 lab=s1b}
-C {lab_pin.sym} 980 1030 0 0 {name=l175 lab=vss}
-C {lab_pin.sym} 980 1000 0 0 {name=l176 lab=vss}
-T {1 fin: mode settles in two cycles} 985 1040 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 1280 1000 0 0 {name=mc_n4 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1300 970 0 0 {name=l177 lab=mc}
-C {lab_pin.sym} 1260 1000 0 0 {name=l178 lab=c0}
-C {lab_pin.sym} 1300 1030 0 0 {name=l179 lab=mc_k2}
-C {lab_pin.sym} 1300 1000 0 0 {name=l180 lab=vss}
-T {1 fin: mode settles in two cycles} 1305 1040 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 1600 1000 0 0 {name=mc_n5 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1620 970 0 0 {name=l181 lab=mc_k2}
-C {lab_pin.sym} 1580 1000 0 0 {name=l182 lab=s0b}
-C {lab_pin.sym} 1620 1030 0 0 {name=l183 lab=mc_k3}
-C {lab_pin.sym} 1620 1000 0 0 {name=l184 lab=vss}
-T {1 fin: mode settles in two cycles} 1625 1040 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 1920 1000 0 0 {name=mc_n6 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1940 970 0 0 {name=l185 lab=mc_k3}
-C {lab_pin.sym} 1900 1000 0 0 {name=l186 lab=s1b}
-C {lab_pin.sym} 1940 1030 0 0 {name=l187 lab=vss}
-C {lab_pin.sym} 1940 1000 0 0 {name=l188 lab=vss}
-T {1 fin: mode settles in two cycles} 1945 1040 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 2240 1000 0 0 {name=mc_n7 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 2260 970 0 0 {name=l189 lab=mc_k3}
-C {lab_pin.sym} 2220 1000 0 0 {name=l190 lab=c1}
-C {lab_pin.sym} 2260 1030 0 0 {name=l191 lab=vss}
-C {lab_pin.sym} 2260 1000 0 0 {name=l192 lab=vss}
-T {1 fin: mode settles in two cycles} 2265 1040 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 0 1200 0 0 {name=mc_p0 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 20 1170 0 0 {name=l193 lab=mc_u0}
-C {lab_pin.sym} -20 1200 0 0 {name=l194 lab=c1b}
-C {lab_pin.sym} 20 1230 0 0 {name=l195 lab=vdd}
-C {lab_pin.sym} 20 1200 0 0 {name=l196 lab=vdd}
-T {1 fin: mode settles in two cycles} 25 1240 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 320 1200 0 0 {name=mc_p1 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 340 1170 0 0 {name=l197 lab=mc_u0}
-C {lab_pin.sym} 300 1200 0 0 {name=l198 lab=c0b}
-C {lab_pin.sym} 340 1230 0 0 {name=l199 lab=vdd}
-C {lab_pin.sym} 340 1200 0 0 {name=l200 lab=vdd}
-T {1 fin: mode settles in two cycles} 345 1240 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 640 1200 0 0 {name=mc_p2 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 660 1170 0 0 {name=l201 lab=mc_u1}
-C {lab_pin.sym} 620 1200 0 0 {name=l202 lab=c1}
-C {lab_pin.sym} 660 1230 0 0 {name=l203 lab=mc_u0}
-C {lab_pin.sym} 660 1200 0 0 {name=l204 lab=vdd}
-T {1 fin: mode settles in two cycles} 665 1240 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 960 1200 0 0 {name=mc_p3 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 980 1170 0 0 {name=l205 lab=mc_u1}
-C {lab_pin.sym} 940 1200 0 0 {name=l206 lab=s1b}
-C {lab_pin.sym} 980 1230 0 0 {name=l207 lab=mc_u0}
-C {lab_pin.sym} 980 1200 0 0 {name=l208 lab=vdd}
-T {1 fin: mode settles in two cycles} 985 1240 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 1280 1200 0 0 {name=mc_p4 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1300 1170 0 0 {name=l209 lab=mc}
-C {lab_pin.sym} 1260 1200 0 0 {name=l210 lab=c0}
-C {lab_pin.sym} 1300 1230 0 0 {name=l211 lab=mc_u1}
-C {lab_pin.sym} 1300 1200 0 0 {name=l212 lab=vdd}
-T {1 fin: mode settles in two cycles} 1305 1240 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 1600 1200 0 0 {name=mc_p5 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1620 1170 0 0 {name=l213 lab=mc}
-C {lab_pin.sym} 1580 1200 0 0 {name=l214 lab=s0b}
-C {lab_pin.sym} 1620 1230 0 0 {name=l215 lab=mc_u1}
-C {lab_pin.sym} 1620 1200 0 0 {name=l216 lab=vdd}
-T {1 fin: mode settles in two cycles} 1625 1240 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 1920 1200 0 0 {name=mc_p6 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1940 1170 0 0 {name=l217 lab=mc_u2}
-C {lab_pin.sym} 1900 1200 0 0 {name=l218 lab=s1b}
-C {lab_pin.sym} 1940 1230 0 0 {name=l219 lab=mc_u1}
-C {lab_pin.sym} 1940 1200 0 0 {name=l220 lab=vdd}
-T {1 fin: mode settles in two cycles} 1945 1240 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 2240 1200 0 0 {name=mc_p7 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 2260 1170 0 0 {name=l221 lab=mc}
-C {lab_pin.sym} 2220 1200 0 0 {name=l222 lab=c1}
-C {lab_pin.sym} 2260 1230 0 0 {name=l223 lab=mc_u2}
-C {lab_pin.sym} 2260 1200 0 0 {name=l224 lab=vdd}
-T {1 fin: mode settles in two cycles} 2265 1240 0 0 0.15 0.15 {}
-T {wire load on every local net} 0 1520 0 0 0.15 0.15 {}
-C {asap7/cap.sym} 0 1600 0 0 {name=Cw_b0_x value="\{cwire*cscale\}"}
-C {lab_pin.sym} 0 1570 0 0 {name=l225 lab=b0_x}
-C {lab_pin.sym} 0 1630 0 0 {name=l226 lab=vss}
-C {asap7/cap.sym} 320 1600 0 0 {name=Cw_b0_a value="\{cwire*cscale\}"}
-C {lab_pin.sym} 320 1570 0 0 {name=l227 lab=b0_a}
-C {lab_pin.sym} 320 1630 0 0 {name=l228 lab=vss}
-C {asap7/cap.sym} 640 1600 0 0 {name=Cw_b0_b value="\{cwire*cscale\}"}
-C {lab_pin.sym} 640 1570 0 0 {name=l229 lab=b0_b}
-C {lab_pin.sym} 640 1630 0 0 {name=l230 lab=vss}
-C {asap7/cap.sym} 960 1600 0 0 {name=Cw_c0b value="\{cwire*cscale\}"}
-C {lab_pin.sym} 960 1570 0 0 {name=l231 lab=c0b}
-C {lab_pin.sym} 960 1630 0 0 {name=l232 lab=vss}
-C {asap7/cap.sym} 1280 1600 0 0 {name=Cw_c1b value="\{cwire*cscale\}"}
-C {lab_pin.sym} 1280 1570 0 0 {name=l233 lab=c1b}
-C {lab_pin.sym} 1280 1630 0 0 {name=l234 lab=vss}
-C {asap7/cap.sym} 1600 1600 0 0 {name=Cw_b0_s value="\{cwire*cscale\}"}
-C {lab_pin.sym} 1600 1570 0 0 {name=l235 lab=b0_s}
-C {lab_pin.sym} 1600 1630 0 0 {name=l236 lab=vss}
-C {asap7/cap.sym} 1920 1600 0 0 {name=Cw_b0_y value="\{cwire*cscale\}"}
-C {lab_pin.sym} 1920 1570 0 0 {name=l237 lab=b0_y}
-C {lab_pin.sym} 1920 1630 0 0 {name=l238 lab=vss}
-C {asap7/cap.sym} 2240 1600 0 0 {name=Cw_b0_m value="\{cwire*cscale\}"}
-C {lab_pin.sym} 2240 1570 0 0 {name=l239 lab=b0_m}
-C {lab_pin.sym} 2240 1630 0 0 {name=l240 lab=vss}
-C {asap7/cap.sym} 0 1800 0 0 {name=Cw_b0_k value="\{cwire*cscale\}"}
-C {lab_pin.sym} 0 1770 0 0 {name=l241 lab=b0_k}
-C {lab_pin.sym} 0 1830 0 0 {name=l242 lab=vss}
-C {asap7/cap.sym} 320 1800 0 0 {name=Cw_b1_x value="\{cwire*cscale\}"}
-C {lab_pin.sym} 320 1770 0 0 {name=l243 lab=b1_x}
-C {lab_pin.sym} 320 1830 0 0 {name=l244 lab=vss}
-C {asap7/cap.sym} 640 1800 0 0 {name=Cw_b1_a value="\{cwire*cscale\}"}
-C {lab_pin.sym} 640 1770 0 0 {name=l245 lab=b1_a}
-C {lab_pin.sym} 640 1830 0 0 {name=l246 lab=vss}
-C {asap7/cap.sym} 960 1800 0 0 {name=Cw_b1_b value="\{cwire*cscale\}"}
-C {lab_pin.sym} 960 1770 0 0 {name=l247 lab=b1_b}
-C {lab_pin.sym} 960 1830 0 0 {name=l248 lab=vss}
-C {asap7/cap.sym} 1280 1800 0 0 {name=Cw_c1 value="\{cwire*cscale\}"}
-C {lab_pin.sym} 1280 1770 0 0 {name=l249 lab=c1}
-C {lab_pin.sym} 1280 1830 0 0 {name=l250 lab=vss}
-C {asap7/cap.sym} 1600 1800 0 0 {name=Cw_c0 value="\{cwire*cscale\}"}
-C {lab_pin.sym} 1600 1770 0 0 {name=l251 lab=c0}
-C {lab_pin.sym} 1600 1830 0 0 {name=l252 lab=vss}
-C {asap7/cap.sym} 1920 1800 0 0 {name=Cw_b1_e value="\{cwire*cscale\}"}
-C {lab_pin.sym} 1920 1770 0 0 {name=l253 lab=b1_e}
-C {lab_pin.sym} 1920 1830 0 0 {name=l254 lab=vss}
-C {asap7/cap.sym} 2240 1800 0 0 {name=Cw_b1_s value="\{cwire*cscale\}"}
-C {lab_pin.sym} 2240 1770 0 0 {name=l255 lab=b1_s}
-C {lab_pin.sym} 2240 1830 0 0 {name=l256 lab=vss}
-C {asap7/cap.sym} 0 2000 0 0 {name=Cw_b1_t value="\{cwire*cscale\}"}
-C {lab_pin.sym} 0 1970 0 0 {name=l257 lab=b1_t}
-C {lab_pin.sym} 0 2030 0 0 {name=l258 lab=vss}
-C {asap7/cap.sym} 320 2000 0 0 {name=Cw_b1_y value="\{cwire*cscale\}"}
-C {lab_pin.sym} 320 1970 0 0 {name=l259 lab=b1_y}
-C {lab_pin.sym} 320 2030 0 0 {name=l260 lab=vss}
-C {asap7/cap.sym} 640 2000 0 0 {name=Cw_b1_m value="\{cwire*cscale\}"}
-C {lab_pin.sym} 640 1970 0 0 {name=l261 lab=b1_m}
-C {lab_pin.sym} 640 2030 0 0 {name=l262 lab=vss}
-C {asap7/cap.sym} 960 2000 0 0 {name=Cw_b1_k value="\{cwire*cscale\}"}
-C {lab_pin.sym} 960 1970 0 0 {name=l263 lab=b1_k}
-C {lab_pin.sym} 960 2030 0 0 {name=l264 lab=vss}
-C {asap7/cap.sym} 1280 2000 0 0 {name=Cw_s0b value="\{cwire*cscale\}"}
-C {lab_pin.sym} 1280 1970 0 0 {name=l265 lab=s0b}
-C {lab_pin.sym} 1280 2030 0 0 {name=l266 lab=vss}
-C {asap7/cap.sym} 1600 2000 0 0 {name=Cw_s1b value="\{cwire*cscale\}"}
-C {lab_pin.sym} 1600 1970 0 0 {name=l267 lab=s1b}
-C {lab_pin.sym} 1600 2030 0 0 {name=l268 lab=vss}
-C {asap7/cap.sym} 1920 2000 0 0 {name=Cw_mc value="\{cwire*cscale\}"}
-C {lab_pin.sym} 1920 1970 0 0 {name=l269 lab=mc}
-C {lab_pin.sym} 1920 2030 0 0 {name=l270 lab=vss}
-C {asap7/cap.sym} 2240 2000 0 0 {name=Cw_mc_k0 value="\{cwire*cscale\}"}
-C {lab_pin.sym} 2240 1970 0 0 {name=l271 lab=mc_k0}
-C {lab_pin.sym} 2240 2030 0 0 {name=l272 lab=vss}
-C {asap7/cap.sym} 0 2200 0 0 {name=Cw_mc_k1 value="\{cwire*cscale\}"}
-C {lab_pin.sym} 0 2170 0 0 {name=l273 lab=mc_k1}
-C {lab_pin.sym} 0 2230 0 0 {name=l274 lab=vss}
-C {asap7/cap.sym} 320 2200 0 0 {name=Cw_mc_k2 value="\{cwire*cscale\}"}
-C {lab_pin.sym} 320 2170 0 0 {name=l275 lab=mc_k2}
-C {lab_pin.sym} 320 2230 0 0 {name=l276 lab=vss}
-C {asap7/cap.sym} 640 2200 0 0 {name=Cw_mc_k3 value="\{cwire*cscale\}"}
-C {lab_pin.sym} 640 2170 0 0 {name=l277 lab=mc_k3}
-C {lab_pin.sym} 640 2230 0 0 {name=l278 lab=vss}
-C {asap7/cap.sym} 960 2200 0 0 {name=Cw_mc_u0 value="\{cwire*cscale\}"}
-C {lab_pin.sym} 960 2170 0 0 {name=l279 lab=mc_u0}
-C {lab_pin.sym} 960 2230 0 0 {name=l280 lab=vss}
-C {asap7/cap.sym} 1280 2200 0 0 {name=Cw_mc_u1 value="\{cwire*cscale\}"}
-C {lab_pin.sym} 1280 2170 0 0 {name=l281 lab=mc_u1}
-C {lab_pin.sym} 1280 2230 0 0 {name=l282 lab=vss}
-C {asap7/cap.sym} 1600 2200 0 0 {name=Cw_mc_u2 value="\{cwire*cscale\}"}
-C {lab_pin.sym} 1600 2170 0 0 {name=l283 lab=mc_u2}
-C {lab_pin.sym} 1600 2230 0 0 {name=l284 lab=vss}
+C {asap7/pfet.sym} -20 50 2 1 {name=b0_p0 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 0 50 0 1 {name=l1 lab=vdd}
+T {1 fin: slow counter logic} 5 72 0 0 0.15 0.15 {}
+C {lab_wire.sym} 0 100 0 0 {name=l2 lab=b0_b}
+C {asap7/pfet.sym} -20 150 2 1 {name=b0_p1 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 0 150 0 1 {name=l3 lab=vdd}
+T {1 fin: slow counter logic} 5 172 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 300 150 2 1 {name=b0_p2 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 320 150 0 1 {name=l4 lab=vdd}
+T {1 fin: static input} 325 172 0 0 0.15 0.15 {}
+C {lab_wire.sym} 0 200 0 0 {name=l5 lab=b0_a}
+C {asap7/pfet.sym} -20 250 2 1 {name=b0_ck model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 0 250 0 1 {name=l6 lab=vdd}
+T {1 fin: clocked, kept next to x} 5 272 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} -20 350 0 0 {name=b0_n0 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 0 350 0 1 {name=l7 lab=vss}
+T {1 fin: slow counter logic} 5 372 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 300 350 0 0 {name=b0_n1 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 320 350 0 1 {name=l8 lab=vss}
+T {1 fin: slow counter logic} 325 372 0 0 0.15 0.15 {}
+C {lab_wire.sym} 320 400 0 0 {name=l9 lab=b0_s}
+C {asap7/nfet.sym} 300 450 0 0 {name=b0_n2 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 320 450 0 1 {name=l10 lab=vss}
+T {1 fin: static input} 325 472 0 0 0.15 0.15 {}
+C {lab_pin.sym} -60 50 0 0 {name=l11 lab=c0b}
+C {lab_pin.sym} -60 150 0 0 {name=l12 lab=c1b}
+C {lab_pin.sym} -60 250 0 0 {name=l13 lab=pclk}
+C {lab_pin.sym} -60 350 0 0 {name=l14 lab=c0b}
+C {lab_pin.sym} 260 150 0 0 {name=l15 lab=prog0}
+C {lab_pin.sym} 260 350 0 0 {name=l16 lab=c1b}
+C {lab_pin.sym} 260 450 0 0 {name=l17 lab=prog0}
+C {lab_pin.sym} 380 300 0 1 {name=l18 lab=b0_x}
+C {asap7/pfet.sym} 800 50 2 1 {name=b0_pre model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 820 50 0 1 {name=l19 lab=vdd}
+T {1 fin: precharges y} 825 72 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 800 150 0 0 {name=b0_evx model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 820 150 0 1 {name=l20 lab=vss}
+T {1 fin: discharges y} 825 172 0 0 0.15 0.15 {}
+C {lab_wire.sym} 820 200 0 0 {name=l21 lab=b0_m}
+C {asap7/nfet.sym} 800 250 0 0 {name=b0_evc model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 820 250 0 1 {name=l22 lab=vss}
+T {1 fin: clocked foot} 825 272 0 0 0.15 0.15 {}
+C {lab_pin.sym} 760 50 0 0 {name=l23 lab=pclk}
+C {lab_pin.sym} 760 250 0 0 {name=l24 lab=pclk}
+C {lab_pin.sym} 880 100 0 1 {name=l25 lab=b0_y}
+C {asap7/pfet.sym} 1300 50 2 1 {name=b0_up model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1320 50 0 1 {name=l26 lab=vdd}
+T {1 fin: output pull-up} 1325 72 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 1620 50 2 1 {name=b0_rst model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1640 50 0 1 {name=l27 lab=vdd}
+T {1 fin: holds c0 low in reset} 1645 72 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 1300 150 0 0 {name=b0_dnc model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1320 150 0 1 {name=l28 lab=vss}
+T {1 fin: clock next to output} 1325 172 0 0 0.15 0.15 {}
+C {lab_wire.sym} 1320 200 0 0 {name=l29 lab=b0_k}
+C {asap7/nfet.sym} 1300 250 0 0 {name=b0_dny model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1320 250 0 1 {name=l30 lab=vss}
+T {1 fin: output pull-down} 1325 272 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1260 150 0 0 {name=l31 lab=pclk}
+C {lab_pin.sym} 1580 50 0 0 {name=l32 lab=rsb}
+C {lab_pin.sym} 1700 100 0 1 {name=l33 lab=c0b}
+C {asap7/pfet.sym} 2120 50 2 1 {name=c0p model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 2140 50 0 1 {name=l34 lab=vdd}
+T {1 fin: light logic load} 2145 72 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 2120 150 0 0 {name=c0n model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 2140 150 0 1 {name=l35 lab=vss}
+T {1 fin: light logic load} 2145 172 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2200 100 0 1 {name=l36 lab=c0}
+C {lab_pin.sym} -60 0 0 0 {name=l37 lab=vdd}
+C {lab_pin.sym} -60 500 0 0 {name=l38 lab=vss}
+C {asap7/pfet.sym} -20 750 2 1 {name=b1_p0 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 0 750 0 1 {name=l39 lab=vdd}
+T {1 fin: slow counter logic} 5 772 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 300 750 2 1 {name=b1_p1 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 320 750 0 1 {name=l40 lab=vdd}
+T {1 fin: slow counter logic} 325 772 0 0 0.15 0.15 {}
+C {lab_wire.sym} 0 800 0 0 {name=l41 lab=b1_b}
+C {asap7/pfet.sym} -20 850 2 1 {name=b1_p2 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 0 850 0 1 {name=l42 lab=vdd}
+T {1 fin: slow counter logic} 5 872 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 300 850 2 1 {name=b1_p3 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 320 850 0 1 {name=l43 lab=vdd}
+T {1 fin: slow counter logic} 325 872 0 0 0.15 0.15 {}
+C {lab_wire.sym} 320 900 0 0 {name=l44 lab=b1_e}
+C {asap7/pfet.sym} 300 950 2 1 {name=b1_p4 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 320 950 0 1 {name=l45 lab=vdd}
+T {1 fin: static input} 325 972 0 0 0.15 0.15 {}
+C {lab_wire.sym} 0 1000 0 0 {name=l46 lab=b1_a}
+C {asap7/pfet.sym} -20 1050 2 1 {name=b1_ck model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 0 1050 0 1 {name=l47 lab=vdd}
+T {1 fin: clocked, kept next to x} 5 1072 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} -20 1150 0 0 {name=b1_n0 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 0 1150 0 1 {name=l48 lab=vss}
+T {1 fin: slow counter logic} 5 1172 0 0 0.15 0.15 {}
+C {lab_wire.sym} 0 1200 0 0 {name=l49 lab=b1_s}
+C {asap7/nfet.sym} -20 1250 0 0 {name=b1_n1 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 0 1250 0 1 {name=l50 lab=vss}
+T {1 fin: slow counter logic} 5 1272 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 300 1150 0 0 {name=b1_n2 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 320 1150 0 1 {name=l51 lab=vss}
+T {1 fin: slow counter logic} 325 1172 0 0 0.15 0.15 {}
+C {lab_wire.sym} 320 1200 0 0 {name=l52 lab=b1_t}
+C {asap7/nfet.sym} 300 1250 0 0 {name=b1_n3 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 320 1250 0 1 {name=l53 lab=vss}
+T {1 fin: slow counter logic} 325 1272 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 620 1250 0 0 {name=b1_n4 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 640 1250 0 1 {name=l54 lab=vss}
+T {1 fin: static input} 645 1272 0 0 0.15 0.15 {}
+C {lab_pin.sym} -60 750 0 0 {name=l55 lab=c1}
+C {lab_pin.sym} -60 850 0 0 {name=l56 lab=c1b}
+C {lab_pin.sym} -60 1050 0 0 {name=l57 lab=pclk}
+C {lab_pin.sym} -60 1150 0 0 {name=l58 lab=c1}
+C {lab_pin.sym} -60 1250 0 0 {name=l59 lab=c0}
+C {lab_pin.sym} 260 750 0 0 {name=l60 lab=c0}
+C {lab_pin.sym} 260 850 0 0 {name=l61 lab=c0b}
+C {lab_pin.sym} 260 950 0 0 {name=l62 lab=prog1}
+C {lab_pin.sym} 260 1150 0 0 {name=l63 lab=c1b}
+C {lab_pin.sym} 260 1250 0 0 {name=l64 lab=c0b}
+C {lab_pin.sym} 580 1250 0 0 {name=l65 lab=prog1}
+C {lab_pin.sym} 700 1100 0 1 {name=l66 lab=b1_x}
+C {asap7/pfet.sym} 1120 750 2 1 {name=b1_pre model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1140 750 0 1 {name=l67 lab=vdd}
+T {1 fin: precharges y} 1145 772 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 1120 850 0 0 {name=b1_evx model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1140 850 0 1 {name=l68 lab=vss}
+T {1 fin: discharges y} 1145 872 0 0 0.15 0.15 {}
+C {lab_wire.sym} 1140 900 0 0 {name=l69 lab=b1_m}
+C {asap7/nfet.sym} 1120 950 0 0 {name=b1_evc model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1140 950 0 1 {name=l70 lab=vss}
+T {1 fin: clocked foot} 1145 972 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1080 750 0 0 {name=l71 lab=pclk}
+C {lab_pin.sym} 1080 950 0 0 {name=l72 lab=pclk}
+C {lab_pin.sym} 1200 800 0 1 {name=l73 lab=b1_y}
+C {asap7/pfet.sym} 1620 750 2 1 {name=b1_up model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1640 750 0 1 {name=l74 lab=vdd}
+T {1 fin: output pull-up} 1645 772 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 1620 850 0 0 {name=b1_dnc model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1640 850 0 1 {name=l75 lab=vss}
+T {1 fin: clock next to output} 1645 872 0 0 0.15 0.15 {}
+C {lab_wire.sym} 1640 900 0 0 {name=l76 lab=b1_k}
+C {asap7/nfet.sym} 1620 950 0 0 {name=b1_dny model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1640 950 0 1 {name=l77 lab=vss}
+T {1 fin: output pull-down} 1645 972 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 1940 850 0 0 {name=b1_rst model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1960 850 0 1 {name=l78 lab=vss}
+T {1 fin: holds c1 high in reset} 1965 872 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1580 850 0 0 {name=l79 lab=pclk}
+C {lab_pin.sym} 1900 850 0 0 {name=l80 lab=rs}
+C {lab_pin.sym} 2020 800 0 1 {name=l81 lab=c1b}
+C {asap7/pfet.sym} 2440 750 2 1 {name=c1p model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 2460 750 0 1 {name=l82 lab=vdd}
+T {1 fin: light logic load} 2465 772 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 2440 850 0 0 {name=c1n model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 2460 850 0 1 {name=l83 lab=vss}
+T {1 fin: light logic load} 2465 872 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2520 800 0 1 {name=l84 lab=c1}
+C {lab_pin.sym} -60 700 0 0 {name=l85 lab=vdd}
+C {lab_pin.sym} -60 1300 0 0 {name=l86 lab=vss}
+C {asap7/pfet.sym} -20 1550 2 1 {name=s0p model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 0 1550 0 1 {name=l87 lab=vdd}
+T {1 fin: static level} 5 1572 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} -20 1650 0 0 {name=s0n model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 0 1650 0 1 {name=l88 lab=vss}
+T {1 fin: static level} 5 1672 0 0 0.15 0.15 {}
+C {lab_pin.sym} -60 1550 0 0 {name=l89 lab=swallow0}
+C {lab_pin.sym} 60 1600 0 1 {name=l90 lab=s0b}
+C {asap7/pfet.sym} 360 1550 2 1 {name=s1p model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 380 1550 0 1 {name=l91 lab=vdd}
+T {1 fin: static level} 385 1572 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 360 1650 0 0 {name=s1n model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 380 1650 0 1 {name=l92 lab=vss}
+T {1 fin: static level} 385 1672 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 1550 0 0 {name=l93 lab=swallow1}
+C {lab_pin.sym} 440 1600 0 1 {name=l94 lab=s1b}
+C {asap7/pfet.sym} 740 1550 2 1 {name=mc_p0 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 760 1550 0 1 {name=l95 lab=vdd}
+T {1 fin: mode settles in two cycles} 765 1572 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 1060 1550 2 1 {name=mc_p1 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1080 1550 0 1 {name=l96 lab=vdd}
+T {1 fin: mode settles in two cycles} 1085 1572 0 0 0.15 0.15 {}
+C {lab_wire.sym} 760 1600 0 0 {name=l97 lab=mc_u0}
+C {asap7/pfet.sym} 740 1650 2 1 {name=mc_p2 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 760 1650 0 1 {name=l98 lab=vdd}
+T {1 fin: mode settles in two cycles} 765 1672 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 1060 1650 2 1 {name=mc_p3 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1080 1650 0 1 {name=l99 lab=vdd}
+T {1 fin: mode settles in two cycles} 1085 1672 0 0 0.15 0.15 {}
+C {lab_wire.sym} 760 1700 0 0 {name=l100 lab=mc_u1}
+C {asap7/pfet.sym} 740 1750 2 1 {name=mc_p4 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 760 1750 0 1 {name=l101 lab=vdd}
+T {1 fin: mode settles in two cycles} 765 1772 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 1060 1750 2 1 {name=mc_p5 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1080 1750 0 1 {name=l102 lab=vdd}
+T {1 fin: mode settles in two cycles} 1085 1772 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 1380 1750 2 1 {name=mc_p6 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1400 1750 0 1 {name=l103 lab=vdd}
+T {1 fin: mode settles in two cycles} 1405 1772 0 0 0.15 0.15 {}
+C {lab_wire.sym} 1400 1800 0 0 {name=l104 lab=mc_u2}
+C {asap7/pfet.sym} 1380 1850 2 1 {name=mc_p7 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1400 1850 0 1 {name=l105 lab=vdd}
+T {1 fin: mode settles in two cycles} 1405 1872 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 740 1950 0 0 {name=mc_n0 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 760 1950 0 1 {name=l106 lab=vss}
+T {1 fin: mode settles in two cycles} 765 1972 0 0 0.15 0.15 {}
+C {lab_wire.sym} 760 2000 0 0 {name=l107 lab=mc_k0}
+C {asap7/nfet.sym} 740 2050 0 0 {name=mc_n1 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 760 2050 0 1 {name=l108 lab=vss}
+T {1 fin: mode settles in two cycles} 765 2072 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 1060 1950 0 0 {name=mc_n2 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1080 1950 0 1 {name=l109 lab=vss}
+T {1 fin: mode settles in two cycles} 1085 1972 0 0 0.15 0.15 {}
+C {lab_wire.sym} 1080 2000 0 0 {name=l110 lab=mc_k1}
+C {asap7/nfet.sym} 1060 2050 0 0 {name=mc_n3 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1080 2050 0 1 {name=l111 lab=vss}
+T {1 fin: mode settles in two cycles} 1085 2072 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 1380 1950 0 0 {name=mc_n4 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1400 1950 0 1 {name=l112 lab=vss}
+T {1 fin: mode settles in two cycles} 1405 1972 0 0 0.15 0.15 {}
+C {lab_wire.sym} 1400 2000 0 0 {name=l113 lab=mc_k2}
+C {asap7/nfet.sym} 1380 2050 0 0 {name=mc_n5 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1400 2050 0 1 {name=l114 lab=vss}
+T {1 fin: mode settles in two cycles} 1405 2072 0 0 0.15 0.15 {}
+C {lab_wire.sym} 1400 2100 0 0 {name=l115 lab=mc_k3}
+C {asap7/nfet.sym} 1380 2150 0 0 {name=mc_n6 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1400 2150 0 1 {name=l116 lab=vss}
+T {1 fin: mode settles in two cycles} 1405 2172 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 1700 2150 0 0 {name=mc_n7 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1720 2150 0 1 {name=l117 lab=vss}
+T {1 fin: mode settles in two cycles} 1725 2172 0 0 0.15 0.15 {}
+C {lab_pin.sym} 700 1550 0 0 {name=l118 lab=c1b}
+C {lab_pin.sym} 700 1650 0 0 {name=l119 lab=c1}
+C {lab_pin.sym} 700 1750 0 0 {name=l120 lab=c0}
+C {lab_pin.sym} 700 1950 0 0 {name=l121 lab=c1b}
+C {lab_pin.sym} 700 2050 0 0 {name=l122 lab=c0b}
+C {lab_pin.sym} 1020 1550 0 0 {name=l123 lab=c0b}
+C {lab_pin.sym} 1020 1650 0 0 {name=l124 lab=s1b}
+C {lab_pin.sym} 1020 1750 0 0 {name=l125 lab=s0b}
+C {lab_pin.sym} 1020 1950 0 0 {name=l126 lab=c1}
+C {lab_pin.sym} 1020 2050 0 0 {name=l127 lab=s1b}
+C {lab_pin.sym} 1340 1750 0 0 {name=l128 lab=s1b}
+C {lab_pin.sym} 1340 1850 0 0 {name=l129 lab=c1}
+C {lab_pin.sym} 1340 1950 0 0 {name=l130 lab=c0}
+C {lab_pin.sym} 1340 2050 0 0 {name=l131 lab=s0b}
+C {lab_pin.sym} 1340 2150 0 0 {name=l132 lab=s1b}
+C {lab_pin.sym} 1660 2150 0 0 {name=l133 lab=c1}
+C {lab_pin.sym} 1780 1900 0 1 {name=l134 lab=mc}
+C {lab_pin.sym} -60 1500 0 0 {name=l135 lab=vdd}
+C {lab_pin.sym} -60 2200 0 0 {name=l136 lab=vss}
+C {lab_pin.sym} 0 2450 0 0 {name=l137 lab=b0_x}
+C {lab_pin.sym} 0 2510 0 0 {name=l138 lab=vss}
+C {lab_pin.sym} 200 2450 0 0 {name=l139 lab=b0_a}
+C {lab_pin.sym} 200 2510 0 0 {name=l140 lab=vss}
+C {lab_pin.sym} 400 2450 0 0 {name=l141 lab=b0_b}
+C {lab_pin.sym} 400 2510 0 0 {name=l142 lab=vss}
+C {lab_pin.sym} 600 2450 0 0 {name=l143 lab=c0b}
+C {lab_pin.sym} 600 2510 0 0 {name=l144 lab=vss}
+C {lab_pin.sym} 800 2450 0 0 {name=l145 lab=c1b}
+C {lab_pin.sym} 800 2510 0 0 {name=l146 lab=vss}
+C {lab_pin.sym} 1000 2450 0 0 {name=l147 lab=b0_s}
+C {lab_pin.sym} 1000 2510 0 0 {name=l148 lab=vss}
+C {lab_pin.sym} 1200 2450 0 0 {name=l149 lab=b0_y}
+C {lab_pin.sym} 1200 2510 0 0 {name=l150 lab=vss}
+C {lab_pin.sym} 1400 2450 0 0 {name=l151 lab=b0_m}
+C {lab_pin.sym} 1400 2510 0 0 {name=l152 lab=vss}
+C {lab_pin.sym} 1600 2450 0 0 {name=l153 lab=b0_k}
+C {lab_pin.sym} 1600 2510 0 0 {name=l154 lab=vss}
+C {lab_pin.sym} 1800 2450 0 0 {name=l155 lab=b1_x}
+C {lab_pin.sym} 1800 2510 0 0 {name=l156 lab=vss}
+C {lab_pin.sym} 2000 2450 0 0 {name=l157 lab=b1_a}
+C {lab_pin.sym} 2000 2510 0 0 {name=l158 lab=vss}
+C {lab_pin.sym} 2200 2450 0 0 {name=l159 lab=b1_b}
+C {lab_pin.sym} 2200 2510 0 0 {name=l160 lab=vss}
+C {lab_pin.sym} 0 2650 0 0 {name=l161 lab=c1}
+C {lab_pin.sym} 0 2710 0 0 {name=l162 lab=vss}
+C {lab_pin.sym} 200 2650 0 0 {name=l163 lab=c0}
+C {lab_pin.sym} 200 2710 0 0 {name=l164 lab=vss}
+C {lab_pin.sym} 400 2650 0 0 {name=l165 lab=b1_e}
+C {lab_pin.sym} 400 2710 0 0 {name=l166 lab=vss}
+C {lab_pin.sym} 600 2650 0 0 {name=l167 lab=b1_s}
+C {lab_pin.sym} 600 2710 0 0 {name=l168 lab=vss}
+C {lab_pin.sym} 800 2650 0 0 {name=l169 lab=b1_t}
+C {lab_pin.sym} 800 2710 0 0 {name=l170 lab=vss}
+C {lab_pin.sym} 1000 2650 0 0 {name=l171 lab=b1_y}
+C {lab_pin.sym} 1000 2710 0 0 {name=l172 lab=vss}
+C {lab_pin.sym} 1200 2650 0 0 {name=l173 lab=b1_m}
+C {lab_pin.sym} 1200 2710 0 0 {name=l174 lab=vss}
+C {lab_pin.sym} 1400 2650 0 0 {name=l175 lab=b1_k}
+C {lab_pin.sym} 1400 2710 0 0 {name=l176 lab=vss}
+C {lab_pin.sym} 1600 2650 0 0 {name=l177 lab=s0b}
+C {lab_pin.sym} 1600 2710 0 0 {name=l178 lab=vss}
+C {lab_pin.sym} 1800 2650 0 0 {name=l179 lab=s1b}
+C {lab_pin.sym} 1800 2710 0 0 {name=l180 lab=vss}
+C {lab_pin.sym} 2000 2650 0 0 {name=l181 lab=mc}
+C {lab_pin.sym} 2000 2710 0 0 {name=l182 lab=vss}
+C {lab_pin.sym} 2200 2650 0 0 {name=l183 lab=mc_k0}
+C {lab_pin.sym} 2200 2710 0 0 {name=l184 lab=vss}
+C {lab_pin.sym} 0 2850 0 0 {name=l185 lab=mc_k1}
+C {lab_pin.sym} 0 2910 0 0 {name=l186 lab=vss}
+C {lab_pin.sym} 200 2850 0 0 {name=l187 lab=mc_k2}
+C {lab_pin.sym} 200 2910 0 0 {name=l188 lab=vss}
+C {lab_pin.sym} 400 2850 0 0 {name=l189 lab=mc_k3}
+C {lab_pin.sym} 400 2910 0 0 {name=l190 lab=vss}
+C {lab_pin.sym} 600 2850 0 0 {name=l191 lab=mc_u0}
+C {lab_pin.sym} 600 2910 0 0 {name=l192 lab=vss}
+C {lab_pin.sym} 800 2850 0 0 {name=l193 lab=mc_u1}
+C {lab_pin.sym} 800 2910 0 0 {name=l194 lab=vss}
+C {lab_pin.sym} 1000 2850 0 0 {name=l195 lab=mc_u2}
+C {lab_pin.sym} 1000 2910 0 0 {name=l196 lab=vss}
+T {wire load on every local net} 0 2400 0 0 0.15 0.15 {}
+C {asap7/cap.sym} 0 2480 0 0 {name=Cw_b0_x value="\{cwire*cscale\}"}
+C {asap7/cap.sym} 200 2480 0 0 {name=Cw_b0_a value="\{cwire*cscale\}"}
+C {asap7/cap.sym} 400 2480 0 0 {name=Cw_b0_b value="\{cwire*cscale\}"}
+C {asap7/cap.sym} 600 2480 0 0 {name=Cw_c0b value="\{cwire*cscale\}"}
+C {asap7/cap.sym} 800 2480 0 0 {name=Cw_c1b value="\{cwire*cscale\}"}
+C {asap7/cap.sym} 1000 2480 0 0 {name=Cw_b0_s value="\{cwire*cscale\}"}
+C {asap7/cap.sym} 1200 2480 0 0 {name=Cw_b0_y value="\{cwire*cscale\}"}
+C {asap7/cap.sym} 1400 2480 0 0 {name=Cw_b0_m value="\{cwire*cscale\}"}
+C {asap7/cap.sym} 1600 2480 0 0 {name=Cw_b0_k value="\{cwire*cscale\}"}
+C {asap7/cap.sym} 1800 2480 0 0 {name=Cw_b1_x value="\{cwire*cscale\}"}
+C {asap7/cap.sym} 2000 2480 0 0 {name=Cw_b1_a value="\{cwire*cscale\}"}
+C {asap7/cap.sym} 2200 2480 0 0 {name=Cw_b1_b value="\{cwire*cscale\}"}
+C {asap7/cap.sym} 0 2680 0 0 {name=Cw_c1 value="\{cwire*cscale\}"}
+C {asap7/cap.sym} 200 2680 0 0 {name=Cw_c0 value="\{cwire*cscale\}"}
+C {asap7/cap.sym} 400 2680 0 0 {name=Cw_b1_e value="\{cwire*cscale\}"}
+C {asap7/cap.sym} 600 2680 0 0 {name=Cw_b1_s value="\{cwire*cscale\}"}
+C {asap7/cap.sym} 800 2680 0 0 {name=Cw_b1_t value="\{cwire*cscale\}"}
+C {asap7/cap.sym} 1000 2680 0 0 {name=Cw_b1_y value="\{cwire*cscale\}"}
+C {asap7/cap.sym} 1200 2680 0 0 {name=Cw_b1_m value="\{cwire*cscale\}"}
+C {asap7/cap.sym} 1400 2680 0 0 {name=Cw_b1_k value="\{cwire*cscale\}"}
+C {asap7/cap.sym} 1600 2680 0 0 {name=Cw_s0b value="\{cwire*cscale\}"}
+C {asap7/cap.sym} 1800 2680 0 0 {name=Cw_s1b value="\{cwire*cscale\}"}
+C {asap7/cap.sym} 2000 2680 0 0 {name=Cw_mc value="\{cwire*cscale\}"}
+C {asap7/cap.sym} 2200 2680 0 0 {name=Cw_mc_k0 value="\{cwire*cscale\}"}
+C {asap7/cap.sym} 0 2880 0 0 {name=Cw_mc_k1 value="\{cwire*cscale\}"}
+C {asap7/cap.sym} 200 2880 0 0 {name=Cw_mc_k2 value="\{cwire*cscale\}"}
+C {asap7/cap.sym} 400 2880 0 0 {name=Cw_mc_k3 value="\{cwire*cscale\}"}
+C {asap7/cap.sym} 600 2880 0 0 {name=Cw_mc_u0 value="\{cwire*cscale\}"}
+C {asap7/cap.sym} 800 2880 0 0 {name=Cw_mc_u1 value="\{cwire*cscale\}"}
+C {asap7/cap.sym} 1000 2880 0 0 {name=Cw_mc_u2 value="\{cwire*cscale\}"}
+N -60 0 0 0 {}
+N -60 50 -40 50 {}
+N -60 150 -40 150 {}
+N -60 250 -40 250 {}
+N -60 350 -40 350 {}
+N -60 500 0 500 {}
+N -60 700 0 700 {}
+N -60 750 -40 750 {}
+N -60 850 -40 850 {}
+N -60 1050 -40 1050 {}
+N -60 1150 -40 1150 {}
+N -60 1250 -40 1250 {}
+N -60 1300 0 1300 {}
+N -60 1500 0 1500 {}
+N -60 1550 -40 1550 {}
+N -60 2200 0 2200 {}
+N -40 1550 -40 1650 {}
+N 0 0 0 20 {}
+N 0 0 820 0 {}
+N 0 80 0 100 {}
+N 0 100 0 120 {}
+N 0 100 320 100 {}
+N 0 180 0 200 {}
+N 0 200 0 220 {}
+N 0 200 320 200 {}
+N 0 280 0 300 {}
+N 0 300 0 320 {}
+N 0 300 320 300 {}
+N 0 380 0 400 {}
+N 0 400 0 500 {}
+N 0 500 320 500 {}
+N 0 700 0 720 {}
+N 0 700 320 700 {}
+N 0 780 0 800 {}
+N 0 800 0 820 {}
+N 0 800 320 800 {}
+N 0 880 0 900 {}
+N 0 900 0 1000 {}
+N 0 1000 0 1020 {}
+N 0 1000 320 1000 {}
+N 0 1080 0 1100 {}
+N 0 1100 0 1120 {}
+N 0 1100 320 1100 {}
+N 0 1180 0 1200 {}
+N 0 1200 0 1220 {}
+N 0 1280 0 1300 {}
+N 0 1300 320 1300 {}
+N 0 1500 0 1520 {}
+N 0 1500 380 1500 {}
+N 0 1580 0 1600 {}
+N 0 1600 0 1620 {}
+N 0 1600 60 1600 {}
+N 0 1680 0 1700 {}
+N 0 1700 0 2200 {}
+N 0 2200 380 2200 {}
+N 260 150 280 150 {}
+N 260 350 280 350 {}
+N 260 450 280 450 {}
+N 260 750 280 750 {}
+N 260 850 280 850 {}
+N 260 950 280 950 {}
+N 260 1150 280 1150 {}
+N 260 1250 280 1250 {}
+N 320 100 320 120 {}
+N 320 180 320 200 {}
+N 320 300 320 320 {}
+N 320 300 380 300 {}
+N 320 380 320 400 {}
+N 320 400 320 420 {}
+N 320 480 320 500 {}
+N 320 500 820 500 {}
+N 320 700 320 720 {}
+N 320 700 1140 700 {}
+N 320 780 320 800 {}
+N 320 800 320 820 {}
+N 320 880 320 900 {}
+N 320 900 320 920 {}
+N 320 980 320 1000 {}
+N 320 1100 320 1120 {}
+N 320 1100 700 1100 {}
+N 320 1180 320 1200 {}
+N 320 1200 320 1220 {}
+N 320 1200 640 1200 {}
+N 320 1280 320 1300 {}
+N 320 1300 640 1300 {}
+N 320 1550 340 1550 {}
+N 340 1550 340 1650 {}
+N 380 300 720 300 {}
+N 380 1500 380 1520 {}
+N 380 1500 760 1500 {}
+N 380 1580 380 1600 {}
+N 380 1600 380 1620 {}
+N 380 1600 440 1600 {}
+N 380 1680 380 1700 {}
+N 380 1700 380 2200 {}
+N 380 2200 760 2200 {}
+N 580 1250 600 1250 {}
+N 640 1200 640 1220 {}
+N 640 1280 640 1300 {}
+N 640 1300 1140 1300 {}
+N 700 1100 1040 1100 {}
+N 700 1550 720 1550 {}
+N 700 1650 720 1650 {}
+N 700 1750 720 1750 {}
+N 700 1950 720 1950 {}
+N 700 2050 720 2050 {}
+N 720 150 720 300 {}
+N 720 150 780 150 {}
+N 760 50 780 50 {}
+N 760 250 780 250 {}
+N 760 1500 760 1520 {}
+N 760 1500 1080 1500 {}
+N 760 1580 760 1600 {}
+N 760 1600 760 1620 {}
+N 760 1600 1080 1600 {}
+N 760 1680 760 1700 {}
+N 760 1700 760 1720 {}
+N 760 1700 1080 1700 {}
+N 760 1780 760 1800 {}
+N 760 1800 760 1900 {}
+N 760 1900 760 1920 {}
+N 760 1900 1080 1900 {}
+N 760 1980 760 2000 {}
+N 760 2000 760 2020 {}
+N 760 2080 760 2100 {}
+N 760 2100 760 2200 {}
+N 760 2200 1080 2200 {}
+N 820 0 820 20 {}
+N 820 0 1320 0 {}
+N 820 80 820 100 {}
+N 820 100 820 120 {}
+N 820 100 880 100 {}
+N 820 180 820 200 {}
+N 820 200 820 220 {}
+N 820 280 820 300 {}
+N 820 300 820 500 {}
+N 820 500 1320 500 {}
+N 880 100 1220 100 {}
+N 1020 1550 1040 1550 {}
+N 1020 1650 1040 1650 {}
+N 1020 1750 1040 1750 {}
+N 1020 1950 1040 1950 {}
+N 1020 2050 1040 2050 {}
+N 1040 850 1040 1100 {}
+N 1040 850 1100 850 {}
+N 1080 750 1100 750 {}
+N 1080 950 1100 950 {}
+N 1080 1500 1080 1520 {}
+N 1080 1500 1720 1500 {}
+N 1080 1580 1080 1600 {}
+N 1080 1600 1080 1620 {}
+N 1080 1680 1080 1700 {}
+N 1080 1700 1080 1720 {}
+N 1080 1700 1400 1700 {}
+N 1080 1780 1080 1800 {}
+N 1080 1800 1080 1900 {}
+N 1080 1900 1080 1920 {}
+N 1080 1900 1400 1900 {}
+N 1080 1980 1080 2000 {}
+N 1080 2000 1080 2020 {}
+N 1080 2080 1080 2100 {}
+N 1080 2100 1080 2200 {}
+N 1080 2200 1400 2200 {}
+N 1140 700 1140 720 {}
+N 1140 700 1640 700 {}
+N 1140 780 1140 800 {}
+N 1140 800 1140 820 {}
+N 1140 800 1200 800 {}
+N 1140 880 1140 900 {}
+N 1140 900 1140 920 {}
+N 1140 980 1140 1000 {}
+N 1140 1000 1140 1300 {}
+N 1140 1300 1640 1300 {}
+N 1200 800 1540 800 {}
+N 1220 50 1220 100 {}
+N 1220 50 1280 50 {}
+N 1220 100 1220 250 {}
+N 1220 250 1280 250 {}
+N 1260 150 1280 150 {}
+N 1320 0 1320 20 {}
+N 1320 0 1640 0 {}
+N 1320 80 1320 100 {}
+N 1320 100 1320 120 {}
+N 1320 100 1640 100 {}
+N 1320 180 1320 200 {}
+N 1320 200 1320 220 {}
+N 1320 280 1320 300 {}
+N 1320 300 1320 500 {}
+N 1320 500 2140 500 {}
+N 1340 1750 1360 1750 {}
+N 1340 1850 1360 1850 {}
+N 1340 1950 1360 1950 {}
+N 1340 2050 1360 2050 {}
+N 1340 2150 1360 2150 {}
+N 1400 1700 1400 1720 {}
+N 1400 1780 1400 1800 {}
+N 1400 1800 1400 1820 {}
+N 1400 1880 1400 1900 {}
+N 1400 1900 1400 1920 {}
+N 1400 1900 1780 1900 {}
+N 1400 1980 1400 2000 {}
+N 1400 2000 1400 2020 {}
+N 1400 2080 1400 2100 {}
+N 1400 2100 1400 2120 {}
+N 1400 2100 1720 2100 {}
+N 1400 2180 1400 2200 {}
+N 1400 2200 1720 2200 {}
+N 1540 750 1540 800 {}
+N 1540 750 1600 750 {}
+N 1540 800 1540 950 {}
+N 1540 950 1600 950 {}
+N 1580 50 1600 50 {}
+N 1580 850 1600 850 {}
+N 1640 0 1640 20 {}
+N 1640 0 2140 0 {}
+N 1640 80 1640 100 {}
+N 1640 100 1700 100 {}
+N 1640 700 1640 720 {}
+N 1640 700 2460 700 {}
+N 1640 780 1640 800 {}
+N 1640 800 1640 820 {}
+N 1640 800 1960 800 {}
+N 1640 880 1640 900 {}
+N 1640 900 1640 920 {}
+N 1640 980 1640 1000 {}
+N 1640 1000 1640 1300 {}
+N 1640 1000 1960 1000 {}
+N 1640 1300 2460 1300 {}
+N 1660 2150 1680 2150 {}
+N 1700 100 2040 100 {}
+N 1720 2100 1720 2120 {}
+N 1720 2180 1720 2200 {}
+N 1900 850 1920 850 {}
+N 1960 800 1960 820 {}
+N 1960 800 2020 800 {}
+N 1960 880 1960 900 {}
+N 1960 900 1960 1000 {}
+N 2020 800 2360 800 {}
+N 2040 50 2040 100 {}
+N 2040 50 2100 50 {}
+N 2040 100 2040 150 {}
+N 2040 150 2100 150 {}
+N 2140 0 2140 20 {}
+N 2140 80 2140 100 {}
+N 2140 100 2140 120 {}
+N 2140 100 2200 100 {}
+N 2140 180 2140 200 {}
+N 2140 200 2140 500 {}
+N 2360 750 2360 800 {}
+N 2360 750 2420 750 {}
+N 2360 800 2360 850 {}
+N 2360 850 2420 850 {}
+N 2460 700 2460 720 {}
+N 2460 780 2460 800 {}
+N 2460 800 2460 820 {}
+N 2460 800 2520 800 {}
+N 2460 880 2460 900 {}
+N 2460 900 2460 1300 {}
