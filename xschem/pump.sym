@@ -33,8 +33,8 @@ L 4 -80 140 -60 140 {}
 B 5 -82.5 137.5 -77.5 142.5 {name=vctrl_avg dir=out}
 T {vctrl_avg} -55 134 0 0 0.15 0.15 {}
 L 4 -80 160 -60 160 {}
-B 5 -82.5 157.5 -77.5 162.5 {name=trim dir=in}
-T {trim} -55 154 0 0 0.15 0.15 {}
+B 5 -82.5 157.5 -77.5 162.5 {name=balance dir=in}
+T {balance} -55 154 0 0 0.15 0.15 {}
 L 4 -80 180 -60 180 {}
 B 5 -82.5 177.5 -77.5 182.5 {name=isnk_cp dir=inout}
 T {isnk_cp} -55 174 0 0 0.15 0.15 {}

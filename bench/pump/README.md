@@ -1,0 +1,27 @@
+# Pump bench
+
+The command bench `pump` measures the UP/DN current mismatch of the charge pump over twenty mismatch samples and the reference spur that the pump's ripple on vctrl gives in lock. It runs at the corner that signoff sets, on the schematics of `bias`, `pfd`, `pump`, `pump_amp` and `filter`, and on the ring with its phase generator for the tuning gain. `signoff sim signoff/rxpll.toml pump --corner tt` runs it while designing.
+
+## Mismatch
+
+Every FinFET of `bias`, `pump` and `pump_amp` is given a `delvtrand` drawn from a normal distribution with a sigma of 12 mV divided by the square root of its fin count. The draw depends only on the seed, the cell and the device name, so a sample keeps its draws when other devices are added. Seeds 1 to 20 are the samples. Seed 0 has no offsets and is printed as the nominal case, which is not judged.
+
+Each sample's bias and pump are placed three times with the same draws. In the first copy both switch pairs steer into the dummy node, so the clamp amplifier closes its loop and sets the balance gate as it does between reset pulses. The second and third copies steer UP alone or DN alone into a meter at vctrl, and their balance gates are tied to the amplifier output of the first copy. A gate draws no DC current, so each meter reads its source at exactly the balance that the clamp sets. vctrl is swept from 0.20 to 0.45 V in steps of 25 mV, and the mismatch at each point is 200 (Iup − Idn) / (Iup + Idn) percent.
+
+## Spur
+
+The detector, pump, clamp amplifier and filter of the sample with the largest mismatch are run in a transient at vctrl = 0.345 V, near the lock point for 4.5 GHz. The reference enters through 50 Ω with 20 ps edges into a 100 fF pad, and fb through a 4-fin inverter that stands in for the divider's output stage. A first run with aligned edges gives the net charge a cycle. A second run moves fb by that charge divided by Icp, which brings the net charge close to zero as the loop does in lock, and its vctrl ripple gives the amplitude A at 250 MHz. The straight line through the ends of the window is removed first, which leaves a periodic ripple alone.
+
+The ring's gain is measured at the same corner. Two 5.5 ns runs of the ring at band 34 with its phase generator at mid code and a divider input copy on the tap, at 0.30 and 0.40 V, give the fractional gain (1/f) df/dv, and Kvco is that fraction times 4.5 GHz. The spur is 20 log10(Kvco · A / (2 · 250 MHz)), the sideband of narrow-band FM.
+
+The detector has no operating point at ff_cold on its own, so its nodes are held at their idle levels while the operating point is found. Every transient runs at a largest step of 4 ps and again at 2 and 1 ps when it stops with too small a time step.
+
+## Figures
+
+| Figure | Meaning |
+|---|---|
+| `mismatch_pct` | Largest UP/DN mismatch magnitude over the 20 samples and the sweep, % |
+| `mismatch_nominal_pct` | The same without offsets, with its sign, % |
+| `icp_ua` | Mean of UP and DN at 0.35 V without offsets, µA |
+| `gain_fraction` | Fractional tuning gain at band 34 between 0.30 and 0.40 V, 1/V |
+| `spur_dbc` | Reference spur in lock, dBc |
