@@ -1,15 +1,14 @@
 #!/usr/bin/env python3
-"""Closed-loop transistor bench of rxpll at one corner, run by signoff as the command bench 'loop'.
+"""Closed-loop bench of rxpll at one corner, run by signoff as the command bench 'loop'."""
 
-The band and the start voltage for 4.5 GHz come from the corner's own oscillator, then the whole
-transistor loop runs at N = 18 from that start with the reference shifted by 50 ps.
-"""
-
+import importlib.util
 import os
 import resource
 import subprocess
 import sys
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -18,33 +17,56 @@ from rxpll import measure, waves  # noqa: E402
 
 TARGET_HZ = 4.5e9
 REF_PERIOD = 4e-9
-DIVIDE = 18
 PROG, SWALLOW = 4, 2
+RATIO = 4 * PROG + SWALLOW
 REF_SHIFT = 50e-12
-LOOP_STOP = 500e-9
-POWER_WINDOW = 100e-9
+REF_EDGE = 20e-12
+PAD = 100e-15
 ACCURACY = 1e-3
+FRACTIONAL_GAIN = 0.40
+VCTRL_HIGH = 0.45
 BAND_BITS = 7
-BISECTIONS = 12
+SEARCH_RUNS = 6
 DCC_MID = 16
 
 SUPPLY_RAMP = 100e-12
 EN_RISE = 300e-12
 RST_FALL = 4e-9
 PUMP_DELAY = 1e-9
-SEARCH_STOP = 5.5e-9
-SETTLED = 3.5e-9
-CONFIRM_STOP = 7e-9
-MAX_STEPS = ("4p", "2p", "1p")
-SEGMENT_STEPS = ("4p", "3.7p", "3.4p", "2p", "1p")
-FIRST_JOIN = 20e-9
-SEGMENT_CYCLES = 10
-JOIN_AFTER_EDGE = 3e-9
+SEARCH_STOP = 4.5e-9
+SETTLED = 2.5e-9
+SETTLED_SPREAD = 5e-4
+CONFIRM_STOP = 6.5e-9
+SETTLE_FIRST_EDGE = 5e-9
+
+SETTLE_STOPS = (1200e-9, 2400e-9)
+SETTLE_DRIFT = 0.1e-12
+SETTLE_STEP = "50p"
+SETTLE_RAMP = 1e-9
+# the step grows to 50 ps away from the divided edges, where the pump's nodes are still settling, so the step
+# control must see their charge at every corner (a run at ss_hot stopped 240 ps after a reference edge without it)
+SETTLE_OPTIONS = "chgtol=1e-16"
+CHECK_CYCLES = 10
+POWER_CYCLES = 8
+WHOLE_STOP = 500e-9
+# the phase step's response has played out by then, and the model runs at a 2 ps step
+AGREEMENT_STOP = 500e-9
+WHOLE_POWER_WINDOW = 100e-9
+
+# the largest step is about a fifty-fifth of a cycle at 4.5 GHz
+MAX_STEP = {"tt": "4p", "ss_hot": "4p", "ff_cold": "4p"}
+
+# at ff_cold full-swing nodes switch in 2.6 to 4 ps, below the largest step, and ngspice's default chgtol of
+# 1e-14 C is about a hundred times the charge of such a node, so the step control would never shorten the step
+# at their edges; chgtol is set to the nodes' scale there, which costs about half as many time points again
+OPTIONS = {"tt": "", "ss_hot": "", "ff_cold": "chgtol=1e-16"}
 
 TOP = "rxpll"
-OPTIONS = ""
+SETTLE_TOP = "rxpll_settle"
 LEVELS = ["spice/params.spice", "spice/ring.spice", "spice/phasegen.spice", "spice/duty_detector.spice",
           "spice/divider.spice", "spice/rxpll.spice"]
+SETTLE_LEVELS = ["model/swap.spice"]
+SETTLE_OSDI = ROOT / "build" / "osdi" / "ring_divided.osdi"
 
 
 class BenchError(RuntimeError):
@@ -53,7 +75,8 @@ class BenchError(RuntimeError):
 
 def environment():
     try:
-        return {key: os.environ[f"SIGNOFF_{key.upper()}"] for key in ("header", "netlist", "dir", "corner", "vdd")}
+        return {key: os.environ[f"SIGNOFF_{key.upper()}"]
+                for key in ("header", "netlist", "dir", "corner", "vdd", "rscale", "cscale")}
     except KeyError as missing:
         raise BenchError(f"{missing} is not set; run this bench through signoff (signoff sim signoff/rxpll.toml loop)") from None
 
@@ -62,8 +85,10 @@ def bits(value, count):
     return [(value >> k) & 1 for k in range(count)]
 
 
-def level_source(name, node, high):
-    return f"v{name} {node} 0 pwl(0 0 {SUPPLY_RAMP:.4g} {{vdd}})" if high else f"v{name} {node} 0 0"
+def level_source(name, node, high, ramp=SUPPLY_RAMP):
+    if not high:
+        return f"v{name} {node} 0 0"
+    return f"v{name} {node} 0 pwl(0 0 {ramp:.4g} {{vdd}})" if ramp else f"v{name} {node} 0 {{vdd}}"
 
 
 def static_controls(band, codes):
@@ -75,198 +100,143 @@ def static_controls(band, codes):
     return controls
 
 
-def reference(ref_start, start=0.0):
-    """The reference through a 50 ohm source with 20 ps edges into a 100 fF pad, as seen from a run that starts at start.
-
-    Without the pad a tt run stopped with too small a time step on this node at a reference edge, where its
-    time constant is far below the step. A run that starts later starts in the low half of a reference cycle.
-    """
+def reference(ref_start):
+    """The reference through 50 ohm with 20 ps edges into a 100 fF pad, first rising at ref_start."""
     if ref_start is None:
         lines = ["vref ref_source 0 0"]
     else:
-        delay = ref_start - 10e-12 - start
-        if delay < 0:
-            delay %= REF_PERIOD
-            if delay > REF_PERIOD / 2 - 40e-12:
-                raise BenchError(f"a run starting at {start:.6g} s would start in the high half of a reference cycle")
-        lines = [f"vref ref_source 0 pulse(0 {{vdd}} {delay:.6g} 20p 20p {REF_PERIOD / 2 - 20e-12:.6g} {REF_PERIOD:.6g})"]
+        lines = [f"vref ref_source 0 pulse(0 {{vdd}} {ref_start - REF_EDGE / 2:.12g} {REF_EDGE:.4g} {REF_EDGE:.4g} "
+                 f"{REF_PERIOD / 2 - REF_EDGE:.6g} {REF_PERIOD:.6g})"]
     return lines + ["rref ref_source ref {50*rscale}", "cpad ref 0 {100f*cscale}"]
 
 
-def instance():
+def instance(top, params=""):
     ports = ["vdd", "vddl", "0", "ref", "rst", "osc_en", "cp_en", "preset", *(f"band{k}" for k in range(BAND_BITS)),
              *(f"prog{k}" for k in range(3)), *(f"swallow{k}" for k in range(2)),
              *(f"dcc{path}_{k}" for path in range(8) for k in range(5)), "sel0", "sel1", "sel2", "chop",
              *(f"clk{k}" for k in range(8)), "fb", "duty_hi", "vctrl"]
-    return "xpll " + " ".join(ports) + f" {TOP}"
+    return "xpll " + " ".join(ports) + f" {top}" + (f" {params}" if params else "")
 
 
-def state_print(nodes, path="state.txt"):
-    """Control lines that print every node's voltage at the run's last point, in lines of at most 40 nodes."""
-    lines = ["option numdgt=12", "let k = length(time) - 1"]
-    for first in range(0, len(nodes), 40):
-        group = " ".join(f"v({node})[k]" for node in nodes[first:first + 40])
-        lines.append(f"print {group} {'>' if first == 0 else '>>'} {path}")
-    return lines
-
-
-def head(env, title):
-    """The deck's title and includes: the corner's header, the cells and the SPICE levels above them."""
-    return [f"* rxpll {title}", f'.include "{env["header"]}"', f'.include "{env["netlist"]}"'] + \
-        [f'.include "{ROOT / level}"' for level in LEVELS]
-
-
-def tail(tran, saved, nodes=None):
-    """Options, the transient from its arguments after tstep, and the control block that writes saved and, with nodes, their end state."""
-    lines = [f".option method=trap klu rshunt=1e10 {OPTIONS}"]
-    if nodes:
-        lines += [f".save {saved}"] + [f".save v({node})" for node in nodes]
-    lines += [f".tran 1p {tran}", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
-              "run", f"wrdata waves.txt {saved}"]
-    lines += state_print(nodes) if nodes else []
-    return lines + ["print tran_end", ".endc", ".end"]
-
-
-def top(env, band, vctrl, loop, ref_start=None, stop=SEARCH_STOP, release_divider=False, codes=(DCC_MID,) * 8, saved=None,
-        pump_on=None, nodes=None):
-    """The deck text: the whole rxpll with its digital controls tied, and either vctrl forced (oscillator runs) or the loop closed.
-
-    With nodes, the run also saves those nodes and prints their voltages at its end, for the next segment to start from.
-    """
-    lines = head(env, f"{'closed loop' if loop else 'oscillator'} at {env['corner']}")
+def deck(env, band, vctrl, loop, stop, step, ref_start=None, release_divider=False, codes=(DCC_MID,) * 8,
+         saved="v(xpll.ph0) v(fb)", pump_on=None, top=TOP, params="", levels=(), osdi=None, ramp=SUPPLY_RAMP,
+         options=None):
+    """The deck text: the PLL with its digital controls tied, powered up from zero, and either vctrl forced
+    (oscillator runs) or the loop closed from vctrl."""
+    lines = [f"* rxpll {'closed loop' if loop else 'oscillator'} at {env['corner']}",
+             f'.include "{env["header"]}"', f'.include "{env["netlist"]}"']
+    lines += [f'.include "{ROOT / level}"' for level in [*LEVELS, *levels]]
 
     # supplies and controls
-    lines += [level_source("dd", "vdd", 1), level_source("ddl", "vddl", 1)]
-    lines += [level_source(name, name, high) for name, high in static_controls(band, codes).items()]
+    lines += [level_source("dd", "vdd", 1, ramp), level_source("ddl", "vddl", 1, ramp)]
+    lines += [level_source(name, name, high, ramp) for name, high in static_controls(band, codes).items()]
 
     # the detector wakes in any state, so the pump is enabled only after the first reference and divider edges have reset it
     if pump_on is None:
         lines.append("vcp_en cp_en 0 0")
     else:
-        lines.append(f"vcp_en cp_en 0 pwl(0 0 {pump_on - 10e-12:.6g} 0 {pump_on + 10e-12:.6g} {{vdd}})")
-    lines.append(f"vosc_en osc_en 0 pulse(0 {{vdd}} {EN_RISE - 10e-12:.4g} 20p 20p 1 2)")
-    if release_divider:
-        lines.append(f"vrst rst 0 pwl(0 0 {SUPPLY_RAMP:.4g} {{vdd}} {RST_FALL - 10e-12:.4g} {{vdd}} {RST_FALL + 10e-12:.4g} 0)")
+        lines.append(f"vcp_en cp_en 0 pwl(0 0 {pump_on - 10e-12:.12g} 0 {pump_on + 10e-12:.12g} {{vdd}})")
+    if ramp:
+        lines.append(f"vosc_en osc_en 0 pulse(0 {{vdd}} {EN_RISE - 10e-12:.4g} 20p 20p 1 2)")
     else:
-        lines.append(level_source("rst", "rst", 1))
+        lines.append(level_source("osc_en", "osc_en", 1, 0))
+    if release_divider and ramp:
+        lines.append(f"vrst rst 0 pwl(0 0 {ramp:.4g} {{vdd}} {RST_FALL - 10e-12:.4g} {{vdd}} {RST_FALL + 10e-12:.4g} 0)")
+    else:
+        lines.append(level_source("rst", "rst", 1, ramp))
     lines += reference(ref_start)
-    lines.append(instance())
+    lines.append(instance(top, params))
 
-    # the run powers up from zero, so the large capacitors of the filter and the pump start charged
+    # duty_hi drives the controller's input
+    lines += ["Nloadp duty_load duty_hi vdd vdd pmos_lvt l=20n nfin=2", "Nloadn duty_load duty_hi 0 0 nmos_lvt l=20n nfin=2",
+              "cduty_load duty_load 0 {1f*cscale}"]
+
+    # the large capacitors of the filter and the pump start charged
     if loop:
         lines.append(".ic " + " ".join(f"v({node})={vctrl:.6f}" for node in ("vctrl", "xpll.xfilter.zero", "xpll.dummy", "xpll.vctrl_avg")))
     else:
         lines.append(f"vctrl_force vctrl 0 {vctrl:.6f}")
 
-    saved = saved or ("v(ref) v(fb) v(vctrl) i(vdd)" if loop else "v(xpll.ph0) v(fb)")
-    return "\n".join(lines + tail(f"{stop:.12g} 0 MAX_STEP uic", saved, nodes)) + "\n"
+    lines += [f".option method=trap klu rshunt=1e10 {OPTIONS[env['corner']] if options is None else options}", f".tran 1p {stop:.12g} 0 {step}{' uic' if ramp else ''}", ".control"]
+    if osdi:
+        lines.append(f"pre_osdi {osdi}")
+    lines += ["set wr_singlescale", "set wr_vecnames", "option numdgt=10", "run", f"wrdata waves.txt {saved}",
+              "echo end_reached", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
-def segment(env, band, ref_start, start, stop, state, codes=(DCC_MID,) * 8):
-    """A later segment of the loop run: supplies and controls steady, every node started from the last segment's end.
-
-    ngspice solves the operating point with the nodes held at those voltages, so the devices' inner nodes
-    start consistent with them; the run then goes on from start to stop in its own time, from zero.
-    """
-    lines = head(env, f"closed loop at {env['corner']}, from {start:.6g} s to {stop:.6g} s")
-    lines += ["vdd vdd 0 {vdd}", "vddl vddl 0 {vdd}"]
-    lines += [f"v{name} {name} 0 {{{high}*vdd}}" for name, high in static_controls(band, codes).items()]
-    lines += ["vcp_en cp_en 0 {vdd}", "vosc_en osc_en 0 {vdd}", "vrst rst 0 0"]
-    lines += reference(ref_start, start)
-    lines.append(instance())
-    lines += [f".ic v({node})={value:.12g}" for node, value in state.items()]
-    return "\n".join(lines + tail(f"{stop - start:.12g} 0 MAX_STEP", "v(ref) v(fb) v(vctrl) i(vdd)", list(state))) + "\n"
-
-
-def start_run(folder, run, text, step):
-    deck = folder / f"{run}.sp"
-    deck.write_text(text.replace("MAX_STEP", step).replace("waves.txt", f"{run}.txt").replace("state.txt", f"{run}.state")
-                    .replace("print tran_end", f"echo {run}_end_reached"))
-    with (folder / f"{run}.log").open("w") as out:
-        return subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-
-
-def failures(folder, run, returncode):
-    """The lines that void a run, and whether it stopped on too small a time step."""
-    text = (folder / f"{run}.log").read_text(errors="replace")
-    failed = [line for line in text.splitlines()
+def simulate(folder, name, text, stop, names):
+    """Run a deck in folder and read its waveforms; a run that fails or stops short of stop is an error."""
+    (folder / f"{name}.sp").write_text(text.replace("waves.txt", f"{name}.txt").replace("end_reached", f"{name}_end_reached"))
+    with (folder / f"{name}.log").open("w") as out:
+        code = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT).returncode
+    log = (folder / f"{name}.log").read_text(errors="replace")
+    failed = [line for line in log.splitlines()
               if line.lower().startswith(("error", "fatal")) or "aborted" in line or "Timestep too small" in line]
-    if not failed and (returncode or f"{run}_end_reached" not in text):
-        failed = [f"exit code {returncode}, end not reached"]
-    return failed, any("Timestep too small" in line for line in failed)
-
-
-def step_ladder(folder, name, text, steps):
-    """Run a deck, and again from its start at each smaller largest step of steps where ngspice gives up with too small a
-    time step, which it does on this circuit at a point that moves with the step. Returns the run that completed and its step."""
-    for attempt, step in enumerate(steps):
-        run = f"{name}_{attempt}" if attempt else name
-        failed, too_small = failures(folder, run, start_run(folder, run, text, step).wait())
-        if not failed:
-            return run, step
-        if not too_small:
-            break
-        print(f"{run}: time step too small with a largest step of {step}", flush=True)
-    raise BenchError(f"ngspice failed in {run}: {failed[:2]}; see {folder / run}.log")
-
-
-def simulate(folder, name, text):
-    """Run a short deck down the ladder MAX_STEPS, and give the path of its waveforms."""
-    run, _ = step_ladder(folder, name, text, MAX_STEPS)
-    return folder / f"{run}.txt"
-
-
-def stopped_short(data, stop):
-    return data["time"][-1] < stop * (1 - 1e-6)
+    if failed or code or f"{name}_end_reached" not in log:
+        raise BenchError(f"ngspice failed in {name} (exit code {code}): {failed[:2]}; see {folder / name}.log")
+    data = waves.read_wrdata(folder / f"{name}.txt", names)
+    if data["time"][-1] < stop * (1 - 1e-9):
+        raise BenchError(f"{name} stopped at {data['time'][-1]:.6g} s, short of {stop:.6g} s")
+    return data
 
 
 def oscillator(env, folder, band, vctrl, count):
     """Ring frequency at one band and control voltage, from the edges of ph0 after the start-up."""
     name = f"osc{count:02d}"
-    data = waves.read_wrdata(simulate(folder, name, top(env, band, vctrl, loop=False)), ["v(xpll.ph0)"])
-    if stopped_short(data, SEARCH_STOP):
-        raise BenchError(f"{name} stopped at {data['time'][-1]:.4g} s")
+    text = deck(env, band, vctrl, loop=False, stop=SEARCH_STOP, step=MAX_STEP[env["corner"]])
+    data = simulate(folder, name, text, SEARCH_STOP, ["v(xpll.ph0)"])
     swing = data["v(xpll.ph0)"][data["time"] > SETTLED]
     edges = measure.crossings(data["time"], data["v(xpll.ph0)"], (swing.max() + swing.min()) / 2)
     edges = edges[edges > SETTLED]
     if len(edges) < 4:
         raise BenchError(f"{name}: the ring gave {len(edges)} edges at band {band}, {vctrl:.4f} V")
-    return measure.frequency(edges)
+    frequency = measure.frequency(edges)
+    half = len(edges) // 2
+    spread = measure.frequency(edges[half:]) / measure.frequency(edges[:half + 1]) - 1
+    if abs(spread) > SETTLED_SPREAD:
+        raise BenchError(f"{name}: the ring frequency still moves by {spread * 100:.3f}% across the window")
+    print(f"{name}: band {band}, {vctrl:.5f} V, {frequency / 1e9:.5f} GHz", flush=True)
+    return frequency
 
 
 def find_start(env, folder, vdd):
-    """Band by the controller's rule at the preset voltage, then vctrl by bisection to 0.1%."""
+    """Band by the controller's rule at the preset voltage, then vctrl for 4.5 GHz to 0.1% by secant steps
+    from the nominal tuning gain. Returns the band, vctrl and every (vctrl, frequency) point measured on that band."""
     preset = 0.325 * vdd / 0.70
-    runs = iter(range(1000))
+    runs = iter(range(100))
     faster = 0
+    at_preset = {}
     for bit in reversed(range(BAND_BITS)):
         trial = faster | 1 << bit
-        if oscillator(env, folder, trial, preset, next(runs)) > TARGET_HZ:
+        at_preset[trial] = oscillator(env, folder, trial, preset, next(runs))
+        if at_preset[trial] > TARGET_HZ:
             faster = trial
-    band = 0 if faster == 0 and oscillator(env, folder, 0, preset, next(runs)) <= TARGET_HZ else faster + 1
+    band = faster + 1
+    if faster == 0:
+        at_preset[0] = oscillator(env, folder, 0, preset, next(runs))
+        band = 0 if at_preset[0] <= TARGET_HZ else 1
     if band >= 1 << BAND_BITS:
         raise BenchError("every band runs above 4.5 GHz at the preset voltage")
     print(f"band: {band}", flush=True)
 
-    low, high = preset, 0.45
-    f_high = oscillator(env, folder, band, high, next(runs))
-    if f_high < TARGET_HZ:
-        raise BenchError(f"band {band} reaches only {f_high / 1e9:.4f} GHz at 0.45 V")
-    for _ in range(BISECTIONS):
-        middle = (low + high) / 2
-        frequency = oscillator(env, folder, band, middle, next(runs))
-        print(f"bisection: {middle:.5f} V {frequency / 1e9:.5f} GHz", flush=True)
-        if abs(frequency / TARGET_HZ - 1) <= ACCURACY:
-            return band, middle
-        low, high = (middle, high) if frequency < TARGET_HZ else (low, middle)
-    raise BenchError(f"bisection did not reach 0.1% in {BISECTIONS} steps")
+    points = [(preset, at_preset[band] if band in at_preset else oscillator(env, folder, band, preset, next(runs)))]
+    guess = preset + (TARGET_HZ / points[0][1] - 1) / FRACTIONAL_GAIN
+    for _ in range(SEARCH_RUNS):
+        guess = min(max(guess, preset), VCTRL_HIGH)
+        points.append((guess, oscillator(env, folder, band, guess, next(runs))))
+        if abs(points[-1][1] / TARGET_HZ - 1) <= ACCURACY:
+            return band, guess, points
+        if guess == VCTRL_HIGH and points[-1][1] < TARGET_HZ:
+            raise BenchError(f"band {band} reaches only {points[-1][1] / 1e9:.4f} GHz at {VCTRL_HIGH} V")
+        (v1, f1), (v2, f2) = points[-2:]
+        guess = v2 + (TARGET_HZ - f2) * (v2 - v1) / (f2 - f1)
+    raise BenchError(f"no control voltage within 0.1% of 4.5 GHz in {SEARCH_RUNS} steps")
 
 
 def first_feedback_edge(env, folder, band, vctrl, vdd):
-    text = top(env, band, vctrl, loop=False, stop=CONFIRM_STOP, release_divider=True)
-    data = waves.read_wrdata(simulate(folder, "confirm", text), ["v(fb)"])
-    if stopped_short(data, CONFIRM_STOP):
-        raise BenchError("the confirming run stopped short")
+    text = deck(env, band, vctrl, loop=False, stop=CONFIRM_STOP, step=MAX_STEP[env["corner"]], release_divider=True)
+    data = simulate(folder, "confirm", text, CONFIRM_STOP, ["v(fb)"])
     edges = measure.crossings(data["time"], data["v(fb)"], vdd / 2)
     edges = edges[edges > RST_FALL]
     if len(edges) < 1:
@@ -274,81 +244,185 @@ def first_feedback_edge(env, folder, band, vctrl, vdd):
     return edges[0]
 
 
-def state_nodes(env, folder, band, codes=(DCC_MID,) * 8):
-    """Every node of the netlist that a later segment starts from: all but the driven controls and the devices' inner nodes."""
-    text = top(env, band, 0.0, loop=False, stop=2e-12, codes=codes, saved="all").replace(".tran 1p", ".tran 0.1p")
-    with open(simulate(folder, "nodes", text)) as handle:
-        names = handle.readline().split()
-        points = sum(1 for line in handle if line.strip())
-    driven = {"time", "vdd", "vddl", "rst", "osc_en", "cp_en", "ref_source", "vctrl", *static_controls(band, codes)}
-    nodes = [name for name in names if "#" not in name and "(" not in name and name not in driven]
-    if points < 2 or "ref" not in nodes or "xpll.xfilter.zero" not in nodes:
-        raise BenchError(f"the node list of {len(nodes)} names lacks the reference or the filter")
-    return nodes + ["vctrl"]
+def settle(env, folder, band, vctrl, fit, vdd):
+    """The settling run, made longer until the phase error has stopped drifting. Returns errors, counts and the waveforms."""
+    names = ["v(vctrl)", "v(xpll.slip)"]
+    if not SETTLE_OSDI.is_file():
+        raise BenchError(f"{SETTLE_OSDI} is missing; run make osdi")
+    fb_first = SETTLE_FIRST_EDGE
+    phase0 = (-fb_first * TARGET_HZ / RATIO) % 1.0
+    params = (f"fnom={TARGET_HZ:.12g} f0={fit['f0']:.12g} vfit={fit['vfit']:.12g} gain={fit['gain']:.12g} "
+              f"curvature={fit['curvature']:.12g} divide={RATIO} phase0={phase0:.12g} "
+              f"fine_step={MAX_STEP[env['corner']]} fine_until={SETTLE_RAMP + 1e-9:.4g}")
+    for attempt, stop in enumerate(SETTLE_STOPS):
+        # the supplies rise over a nanosecond here, because the bias and the amplifier stop a run with a
+        # largest step of 20 ps when powered up in 100 ps
+        text = deck(env, band, vctrl, loop=True, stop=stop, step=SETTLE_STEP, ref_start=fb_first - REF_SHIFT,
+                    saved=" ".join(names), pump_on=fb_first + PUMP_DELAY, top=SETTLE_TOP, params=params,
+                    levels=SETTLE_LEVELS, osdi=SETTLE_OSDI, ramp=SETTLE_RAMP, options=SETTLE_OPTIONS)
+        data = simulate(folder, f"settle{attempt}", text, stop, names)
+        time = data["time"]
+        # fb edges come from the integrator's phase, which is smooth between the time points
+        fb = measure.whole_crossings(time, phase0 + (TARGET_HZ * time + data["v(xpll.slip)"]) / RATIO)
+        errors, counts = edge_errors(env, data, fb_first - REF_SHIFT, vdd, fb)
+        ref = reference_edges(env, fb_first - REF_SHIFT, time[-1])[:len(errors)]
+        np.savetxt(folder / "phase_errors.txt", np.c_[ref, errors, counts], header="time error count", comments="")
+        drift = measure.tail_drift(errors)
+        print(f"settle{attempt}: {stop * 1e9:.0f} ns, drift of the last 10 cycles {drift * 1e12:.3f} ps; "
+              f"cpu {cpu_minutes():.1f} min", flush=True)
+        if drift <= SETTLE_DRIFT:
+            return errors, counts, data
+    raise BenchError(f"the settling run still drifts by {drift * 1e12:.3f} ps at {stop * 1e9:.0f} ns")
 
 
-def joins(ref_start):
-    """Segment ends: in the low half of a reference cycle, the first after FIRST_JOIN, then every SEGMENT_CYCLES cycles."""
-    first = ref_start + JOIN_AFTER_EDGE
-    while first < FIRST_JOIN:
-        first += REF_PERIOD
-    ends = []
-    while first + SEGMENT_CYCLES * REF_PERIOD * 0.5 < LOOP_STOP:
-        ends.append(first)
-        first += SEGMENT_CYCLES * REF_PERIOD
-    return ends + [LOOP_STOP]
+def reference_edges(env, ref_start, stop):
+    """Reference edges at the detector input up to stop: the source's mid-points delayed by the 50 ohm and the pad.
+
+    Crossings of the sampled ref node came out up to 0.9 ps off at a largest step of 20 ps. The source's corners
+    are breakpoints, and the delay of a ramp through one pole is known.
+    """
+    tau = 50 * float(env["rscale"]) * PAD * float(env["cscale"])
+    count = int((stop - ref_start) / REF_PERIOD) + 1
+    return ref_start + REF_PERIOD * np.arange(count) + measure.ramp_rc_delay(REF_EDGE, tau)
 
 
-def closed_loop(env, folder, band, vctrl, fb_first, vdd):
-    """The loop run from power-up to LOOP_STOP, in segments that each start from the last one's end."""
-    ref_start = fb_first - REF_SHIFT
-    names = ["v(ref)", "v(fb)", "v(vctrl)", "i(vdd)"]
-    ends = joins(ref_start) if SEGMENT_CYCLES else [LOOP_STOP]
-    nodes = state_nodes(env, folder, band) if SEGMENT_CYCLES else None
-    start, parts, state = 0.0, [], None
-    for index, stop in enumerate(ends):
-        if state is None:
-            text = top(env, band, vctrl, loop=True, ref_start=ref_start, stop=stop, release_divider=True,
-                       pump_on=fb_first + PUMP_DELAY, nodes=nodes)
-        else:
-            text = segment(env, band, ref_start, start, stop, state)
-        # a segment that stops is run again from its own start, so a stop costs one segment rather than the whole run
-        run, step = step_ladder(folder, f"loop{index:02d}", text, SEGMENT_STEPS)
-        data = waves.read_wrdata(folder / f"{run}.txt", names)
-        if stopped_short(data, stop - start):
-            raise BenchError(f"{run} stopped at {start + data['time'][-1]:.4g} s")
-        parts.append((start, data))
-        print(f"{run}: {start * 1e9:.3f} to {stop * 1e9:.3f} ns at a largest step of {step}", flush=True)
-        if nodes:
-            state = waves.read_state(folder / f"{run}.state", nodes)
-        start = stop
-    data = waves.join_segments(parts)
-    waves.write_wrdata(folder / "loop.txt", data, names)
+def edge_errors(env, data, ref_start, vdd, fb=None):
     time = data["time"]
-    ref = measure.crossings(time, data["v(ref)"], vdd / 2)
+    ref = reference_edges(env, ref_start, time[-1])
+    if fb is None:
+        fb = measure.crossings(time, data["v(fb)"], vdd / 2)
+    return measure.phase_errors(ref, fb, REF_PERIOD, record=(time[0], time[-1]))
+
+
+def fit_oscillator(points, vctrl):
+    """Frequency against vctrl at the start: value, slope and curvature of a parabola through the three
+    measured points nearest 4.5 GHz, or of a line where there are two."""
+    points = sorted(points, key=lambda point: abs(point[1] - TARGET_HZ))[:3]
+    if len(points) < 2:
+        raise BenchError("fewer than two points to fit the oscillator")
+    offsets = np.array([point[0] for point in points]) - vctrl
+    freqs = np.array([point[1] for point in points])
+    curvature, gain, f0 = np.polyfit(offsets, freqs, 2) if len(points) == 3 else (0.0, *np.polyfit(offsets, freqs, 1))
+    if not gain > 0:
+        raise BenchError(f"the fitted tuning gain is {gain:.4g} Hz/V")
+    return {"f0": float(f0), "vfit": vctrl, "gain": float(gain), "curvature": float(curvature)}
+
+
+def check_run(env, folder, band, vctrl, fb_first, vdd):
+    """Ten reference cycles of the whole transistor PLL after the pump is enabled, started at the settled vctrl."""
+    names = ["v(fb)", "v(xpll.tap)", "v(vctrl)", "i(vdd)"]
+    ref_start = fb_first - REF_SHIFT
+    stop = ref_start + (CHECK_CYCLES + 1.5) * REF_PERIOD
+    text = deck(env, band, vctrl, loop=True, stop=stop, step=MAX_STEP[env["corner"]], ref_start=ref_start,
+                release_divider=True, saved=" ".join(names), pump_on=fb_first + PUMP_DELAY)
+    data = simulate(folder, "check", text, stop, names)
+    time = data["time"]
+    errors, counts = edge_errors(env, data, ref_start, vdd)
+    ref = reference_edges(env, ref_start, time[-1])
     fb = measure.crossings(time, data["v(fb)"], vdd / 2)
-    errors, counts = measure.phase_errors(ref, fb, REF_PERIOD, record=(time[0], time[-1]))
-    # the joined time ends within rounding of LOOP_STOP, so the window is taken from the last point
-    power = measure.average_power(time, -vdd * data["i(vdd)"], time[-1] - POWER_WINDOW, time[-1])
-    return errors, counts, power, data["v(vctrl)"][-1]
+    tap = measure.crossings(time, data["v(xpll.tap)"], vdd / 2)
+    pumped = ref[1:CHECK_CYCLES + 1]
+    if pumped.size < CHECK_CYCLES or errors.size < CHECK_CYCLES + 1:
+        raise BenchError(f"the check run holds {pumped.size} pumped reference edges")
+    counted = measure.count_cycles(pumped, fb, tap, REF_PERIOD, RATIO)
+    vctrl_at = np.interp(pumped, time, data["v(vctrl)"])
+    right = measure.correction_right(errors[1:CHECK_CYCLES + 1], vctrl_at)
+    power = measure.average_power(time, -vdd * data["i(vdd)"], pumped[-1 - POWER_CYCLES], pumped[-1])
+    return errors, counts, counted, right, vctrl_at, power
+
+
+def whole_run(env, folder, band, vctrl, fb_first, vdd, top=TOP, levels=()):
+    """The closed loop of top for WHOLE_STOP in one run from power-up: the whole transistor PLL for make lock,
+    or a swap stage."""
+    names = ["v(fb)", "v(vctrl)", "i(vdd)"]
+    text = deck(env, band, vctrl, loop=True, stop=WHOLE_STOP, step=MAX_STEP[env["corner"]], ref_start=fb_first - REF_SHIFT,
+                release_divider=True, saved=" ".join(names), pump_on=fb_first + PUMP_DELAY, top=top, levels=levels)
+    data = simulate(folder, "whole", text, WHOLE_STOP, names)
+    power = measure.average_power(data["time"], -vdd * data["i(vdd)"], WHOLE_STOP - WHOLE_POWER_WINDOW, WHOLE_STOP)
+    return data, power
+
+
+def model_agreement(env, folder, vctrl, fit, errors, vdd, stop):
+    """Agreement of the loop model with the settling run's phase errors up to stop. The model starts from the
+    settling run's start with the pump and filter that the model bench's own characterisation measures at the corner."""
+    # the model bench imports the loop equations of model/ under the name loop, which is this file's name too
+    ours = sys.modules.pop("loop", None)
+    try:
+        spec = importlib.util.spec_from_file_location("model_bench", ROOT / "bench" / "model.py")
+        model_bench = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(model_bench)
+    finally:
+        if ours is not None:
+            sys.modules["loop"] = ours
+    loopmodel = sys.modules["loopmodel"]
+    work = folder / "model"
+    work.mkdir(exist_ok=True)
+    model_bench.spiceinit(work, os.environ["PDK_ROOT"])
+    # the model's reference has no pad, so it leads by the shift less the pad's delay, as at this detector's input
+    shift = REF_SHIFT - (reference_edges(env, 0.0, 0.0)[0])
+    try:
+        up, dn, reset = model_bench.characterise_pump(dict(env, pdk=os.environ["PDK_ROOT"]), work, vctrl, vdd)
+        r, c1, c2 = model_bench.characterise_filter(dict(env, pdk=os.environ["PDK_ROOT"]), work, vdd)
+        print(f"model: UP {up * 1e6:.2f} uA, DN {dn * 1e6:.2f} uA, reset {reset * 1e12:.1f} ps, R {r:.1f} ohm, "
+              f"C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.4f} pF", flush=True)
+        model = loopmodel.run_model(folder / "model_loop", f_start=fit["f0"], gain=fit["gain"] / fit["f0"], v_start=vctrl,
+                                    icp_up=up, icp_dn=dn, r=r, c1=c1, c2=c2, n=RATIO, ref_shift=shift,
+                                    reset_width=reset, stop=stop, vdd=vdd)
+    except (model_bench.BenchError, loopmodel.ModelError) as error:
+        raise BenchError(f"model run: {error}") from None
+    # both runs start their cycles at the reference edge that resets the detector, so cycle k is cycle k
+    count = min(len(model), len(errors))
+    for cycle in range(0, count, 10):
+        print(f"model cycle {cycle}: {model[cycle] * 1e12:.3f} ps (settling run {errors[cycle] * 1e12:.3f} ps)")
+    return measure.agreement_pct(model[:count], errors[:count])
+
+
+def cpu_minutes():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
 
 
 def main():
     env = environment()
     folder = Path(env["dir"])
     vdd = float(env["vdd"])
-    band, vctrl = find_start(env, folder, vdd)
-    print(f"start: band {band}, vctrl {vctrl:.5f} V")
-    fb_first = first_feedback_edge(env, folder, band, vctrl, vdd)
-    errors, counts, power, vctrl_end = closed_loop(env, folder, band, vctrl, fb_first, vdd)
+    band, vctrl, points = find_start(env, folder, vdd)
+    fit = fit_oscillator(points, vctrl)
+    print(f"start: band {band}, vctrl {vctrl:.5f} V; fit {fit['f0'] / 1e9:.5f} GHz, {fit['gain'] / 1e9:.4f} GHz/V, "
+          f"{fit['curvature'] / 1e9:.3f} GHz/V2; cpu {cpu_minutes():.1f} min", flush=True)
+
+    # settling run
+    errors, counts, data = settle(env, folder, band, vctrl, fit, vdd)
+    waves.write_wrdata(folder / "loop.txt", data, ["v(vctrl)"])
     for cycle, (error, count) in enumerate(zip(errors, counts)):
-        print(f"cycle {cycle}: {error * 1e12:.3f} ps, {count} edges")
-    print(f"vctrl at the end: {vctrl_end:.5f} V")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu: {cpu.ru_utime + cpu.ru_stime:.0f} s")
+        print(f"settle cycle {cycle}: {error * 1e12:.3f} ps, {count} edges")
+    vctrl_end = float(np.mean(data["v(vctrl)"][data["time"] > data["time"][-1] - REF_PERIOD]))
+    print(f"settling run: vctrl over the last cycle {vctrl_end:.5f} V; cpu {cpu_minutes():.1f} min", flush=True)
+
+    # check run, from the settled vctrl
+    fb_first = first_feedback_edge(env, folder, band, vctrl_end, vdd)
+    print(f"first divider edge: {fb_first * 1e9:.4f} ns; cpu {cpu_minutes():.1f} min", flush=True)
+    check_errors, check_counts, counted, right, vctrl_at, power = check_run(env, folder, band, vctrl_end, fb_first, vdd)
+    for cycle in range(min(len(check_errors), CHECK_CYCLES + 1)):
+        print(f"check cycle {cycle}: {check_errors[cycle] * 1e12:.3f} ps, {check_counts[cycle]} edges")
+    print(f"check run: vctrl {vctrl_at[0]:.5f} V to {vctrl_at[-1]:.5f} V; cpu {cpu_minutes():.1f} min")
+
+    # the model and its characterisation belong to the model bench, so a failure there leaves agreement_pct
+    # unprinted, which fails its row, and keeps the figures of this bench's own runs
+    try:
+        agreement = model_agreement(env, folder, vctrl, fit, errors, vdd, AGREEMENT_STOP)
+        print(f"model run: cpu {cpu_minutes():.1f} min")
+    except (BenchError, ValueError) as error:
+        agreement = None
+        print(f"model agreement not measured: {error}", file=sys.stderr)
+
     print(f"locked_cycles = {measure.locked_cycles(errors, counts)}")
     print(f"static_phase_ps = {measure.static_phase(errors) * 1e12:.3f}")
+    print(f"count_cycles = {counted}")
+    print(f"correction_right = {int(right)}")
     print(f"power_mw = {power * 1e3:.4f}")
+    if agreement is not None:
+        print(f"agreement_pct = {agreement:.2f}")
 
 
 if __name__ == "__main__":

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
-"""Plot the lock transient of one loop bench run: phase error per reference cycle and the control voltage."""
+"""Plot the lock transient of the loop bench's settling run: phase error per reference cycle and the control voltage."""
 
 import argparse
 import sys
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -13,28 +14,33 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from rxpll import measure, waves  # noqa: E402
+from rxpll import waves  # noqa: E402
 
-PERIOD = 4e-9
+
+def read_errors(path):
+    """The bench's table of reference edge time, phase error and feedback edge count, one row a cycle."""
+    with open(path) as handle:
+        if handle.readline().split() != ["time", "error", "count"]:
+            raise ValueError(f"{path}: not a phase error table")
+        table = np.loadtxt(handle, ndmin=2)
+    if table.shape[0] < 2 or table.shape[1] != 3:
+        raise ValueError(f"{path}: {table.shape[0]} rows of {table.shape[1]} columns")
+    return table[:, 0], table[:, 1]
 
 
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("waves", type=Path, help="the loop run's joined waveforms (loop.txt in the bench's folder)")
+    parser.add_argument("folder", type=Path, help="the bench's folder, holding loop.txt and phase_errors.txt")
     parser.add_argument("png", type=Path)
     parser.add_argument("--title", default="")
-    parser.add_argument("--vdd", type=float, default=0.7)
     args = parser.parse_args(argv)
 
-    data = waves.read_wrdata(args.waves, ["v(ref)", "v(fb)", "v(vctrl)"])
+    data = waves.read_wrdata(args.folder / "loop.txt", ["v(vctrl)"])
+    edges, errors = read_errors(args.folder / "phase_errors.txt")
     time = data["time"]
-    ref = measure.crossings(time, data["v(ref)"], args.vdd / 2)
-    fb = measure.crossings(time, data["v(fb)"], args.vdd / 2)
-    errors, counts = measure.phase_errors(ref, fb, PERIOD, record=(time[0], time[-1]))
-    window = ref[(ref - PERIOD / 2 >= time[0]) & (ref + PERIOD / 2 <= time[-1])]
 
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.2), dpi=100)
-    upper.plot(window * 1e9, errors * 1e12, ".", markersize=3)
+    upper.plot(edges * 1e9, errors * 1e12, ".", markersize=3)
     upper.axhline(0, color="grey", linewidth=0.5)
     upper.set_ylabel("phase error (ps)")
     step = max(1, len(time) // 4000)
@@ -48,4 +54,8 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1:])
+    try:
+        main(sys.argv[1:])
+    except ValueError as error:
+        print(f"plot_lock: {error}", file=sys.stderr)
+        sys.exit(1)

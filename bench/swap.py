@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Swap stages at the typical corner: the loop bench run on tops in which the behavioural blocks are replaced one group at a time."""
+"""Swap stages at the typical corner: the closed loop run on tops in which the behavioural blocks are replaced one
+group at a time, and the whole transistor loop as the last stage."""
 
 import os
 import resource
@@ -11,7 +12,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 
 import loop  # noqa: E402
 
-STAGES = ["rxpll_swap_detector", "rxpll_swap_pump", "rxpll_swap_divider"]
+STAGES = ["rxpll_swap_detector", "rxpll_swap_pump", "rxpll_swap_divider", "rxpll"]
 HEADER = """.include {pdk}/asap7/models/ngspice/7nm_TT.pm
 .temp 25
 .param vdd=0.7
@@ -29,26 +30,32 @@ def prepare(folder):
     lines = ["set num_threads=1", "set ng_nomodcheck", f"osdi {os.environ['PDK_ROOT']}/asap7/models/osdi/bsimcmg.osdi"]
     (folder / ".spiceinit").write_text("\n".join(lines + [f"osdi {path}" for path in osdi]) + "\n")
     return {"header": str(folder / "header.spice"), "netlist": str(folder / "cells.spice"), "dir": str(folder),
-            "corner": "tt", "vdd": "0.7"}
+            "corner": "tt", "vdd": "0.7", "rscale": "1.0", "cscale": "1.0"}
 
 
 def main(stage, base):
+    if stage not in STAGES:
+        raise loop.BenchError(f"no stage {stage}; the stages are {', '.join(STAGES)}")
     folder = base / stage
     env = prepare(folder)
     os.environ["SPICE_USERINIT_DIR"] = str(folder)
-    loop.TOP = stage
-    loop.LEVELS = loop.LEVELS + ["model/behav.spice", "model/swap.spice"]
-    # the behavioural latches need a tight tolerance to place their edges
-    loop.OPTIONS = "reltol=1e-5"
-    # the behavioural ring keeps its phase on a node inside the model, which .ic can't reach, so the loop runs in one piece
-    loop.SEGMENT_CYCLES = None
-    band, vctrl = loop.find_start(env, folder, 0.7)
+    levels = []
+    if stage != "rxpll":
+        loop.TOP = stage
+        levels = ["model/behav.spice", "model/swap.spice"]
+        loop.LEVELS = loop.LEVELS + levels
+        # the behavioural latches need a tight tolerance to place their edges
+        loop.OPTIONS["tt"] += " reltol=1e-5"
+    band, vctrl, _ = loop.find_start(env, folder, 0.7)
     fb_first = loop.first_feedback_edge(env, folder, band, vctrl, 0.7)
-    errors, counts, power, vctrl_end = loop.closed_loop(env, folder, band, vctrl, fb_first, 0.7)
+    data, power = loop.whole_run(env, folder, band, vctrl, fb_first, 0.7, top=stage)
+    loop.waves.write_wrdata(folder / "loop.txt", data, ["v(fb)", "v(vctrl)"])
+    errors, counts = loop.edge_errors(env, data, fb_first - loop.REF_SHIFT, 0.7)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"{stage}: band {band}, start {vctrl:.5f} V, end {vctrl_end:.5f} V, "
+    print(f"{stage}: band {band}, start {vctrl:.5f} V, end {data['v(vctrl)'][-1]:.5f} V, "
           f"locked_cycles {loop.measure.locked_cycles(errors, counts)}, "
-          f"static_phase_ps {loop.measure.static_phase(errors) * 1e12:.3f}, cpu {cpu.ru_utime + cpu.ru_stime:.0f} s")
+          f"static_phase_ps {loop.measure.static_phase(errors) * 1e12:.3f}, power_mw {power * 1e3:.4f}, "
+          f"cpu {(cpu.ru_utime + cpu.ru_stime) / 60:.1f} min")
 
 
 if __name__ == "__main__":

@@ -9,8 +9,8 @@ xbias osc_en vpreset isnk_cp isrc_cp isnk_amp isrc_amp isnk_det isnk_ring enb vd
 
 * detector, pump and clamp amplifier, filter
 xpfd ref fb up upb dn dnb vdd vss pfd
-xpump up upb dn dnb cp_en vctrl dummy vctrl_avg trim isnk_cp isrc_cp vdd vss pump
-xamp dummy vctrl_avg trim cp_en isnk_amp isrc_amp vdd vss pump_amp
+xpump up upb dn dnb cp_en vctrl dummy vctrl_avg balance isnk_cp isrc_cp vdd vss pump
+xamp dummy vctrl_avg balance cp_en isnk_amp isrc_amp vdd vss pump_amp
 xfilter vctrl vpreset preset vdd vss filter
 
 * oscillator
