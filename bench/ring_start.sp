@@ -1,6 +1,4 @@
 ring start-up from en rising and from equal pair levels
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.param vdd=0.7 rscale=1 cscale=1
 .include spice/params.spice
 .include build/xschem/bias.spice
 .include build/xschem/ring_stage.spice

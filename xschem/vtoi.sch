@@ -59,43 +59,43 @@ C {asap7/cap.sym} 0 300 0 0 {name=Cring value="\{500f*cscale\}"}
 C {lab_pin.sym} 0 270 0 0 {name=l29 lab=vring}
 C {lab_pin.sym} 0 330 0 0 {name=l30 lab=vss}
 T {rail decoupling} 25 340 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 400 300 0 0 {name=ptp model=pmos_lvt l=40n nfin=1}
+C {asap7/pfet.sym} 400 300 0 0 {name=ptp model=pmos_lvt l=40n nfin=4}
 C {lab_pin.sym} 420 270 0 0 {name=l31 lab=tailp}
 C {lab_pin.sym} 380 300 0 0 {name=l32 lab=iref}
 C {lab_pin.sym} 420 330 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 420 300 0 0 {name=l34 lab=vdd}
-T {pmos pair tail, 5 ua} 425 340 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 800 300 0 0 {name=pia model=pmos_lvt l=20n nfin=4}
+T {pmos pair tail, 20 ua: g settles within 2 ns of en} 425 340 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 800 300 0 0 {name=pia model=pmos_lvt l=40n nfin=2}
 C {lab_pin.sym} 820 270 0 0 {name=l35 lab=da}
 C {lab_pin.sym} 780 300 0 0 {name=l36 lab=vs}
 C {lab_pin.sym} 820 330 0 0 {name=l37 lab=tailp}
 C {lab_pin.sym} 820 300 0 0 {name=l38 lab=vdd}
-T {pmos pair: low vctrl} 825 340 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 1200 300 0 0 {name=pib model=pmos_lvt l=20n nfin=4}
+T {pmos pair: low vctrl, dense so its tail sits above g} 825 340 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 1200 300 0 0 {name=pib model=pmos_lvt l=40n nfin=2}
 C {lab_pin.sym} 1220 270 0 0 {name=l39 lab=g}
 C {lab_pin.sym} 1180 300 0 0 {name=l40 lab=vctrl}
 C {lab_pin.sym} 1220 330 0 0 {name=l41 lab=tailp}
 C {lab_pin.sym} 1220 300 0 0 {name=l42 lab=vdd}
 T {matches ia} 1225 340 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 1600 300 0 0 {name=nla model=nmos_lvt l=20n nfin=2}
+C {asap7/nfet.sym} 1600 300 0 0 {name=nla model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 1620 270 0 0 {name=l43 lab=da}
 C {lab_pin.sym} 1580 300 0 0 {name=l44 lab=da}
 C {lab_pin.sym} 1620 330 0 0 {name=l45 lab=vss}
 C {lab_pin.sym} 1620 300 0 0 {name=l46 lab=vss}
-T {mirror load, 2.5 ua} 1625 340 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 2000 300 0 0 {name=nlb model=nmos_lvt l=20n nfin=2}
+T {mirror load, 10 ua} 1625 340 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 2000 300 0 0 {name=nlb model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 2020 270 0 0 {name=l47 lab=g}
 C {lab_pin.sym} 1980 300 0 0 {name=l48 lab=da}
 C {lab_pin.sym} 2020 330 0 0 {name=l49 lab=vss}
 C {lab_pin.sym} 2020 300 0 0 {name=l50 lab=vss}
 T {matches la} 2025 340 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 2400 300 0 0 {name=pbn model=pmos_lvt l=40n nfin=1}
+C {asap7/pfet.sym} 2400 300 0 0 {name=pbn model=pmos_lvt l=40n nfin=4}
 C {lab_pin.sym} 2420 270 0 0 {name=l51 lab=nb}
 C {lab_pin.sym} 2380 300 0 0 {name=l52 lab=iref}
 C {lab_pin.sym} 2420 330 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 2420 300 0 0 {name=l54 lab=vdd}
-T {nmos tail bias, 5 ua} 2425 340 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 2800 300 0 0 {name=nbn model=nmos_lvt l=20n nfin=2}
+T {nmos tail bias, 20 ua} 2425 340 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 2800 300 0 0 {name=nbn model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 2820 270 0 0 {name=l55 lab=nb}
 C {lab_pin.sym} 2780 300 0 0 {name=l56 lab=nb}
 C {lab_pin.sym} 2820 330 0 0 {name=l57 lab=vss}
@@ -107,31 +107,31 @@ C {lab_pin.sym} -20 600 0 0 {name=l60 lab=enb}
 C {lab_pin.sym} 20 630 0 0 {name=l61 lab=vss}
 C {lab_pin.sym} 20 600 0 0 {name=l62 lab=vss}
 T {off when en low} 25 640 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 400 600 0 0 {name=ntn model=nmos_lvt l=20n nfin=2}
+C {asap7/nfet.sym} 400 600 0 0 {name=ntn model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 420 570 0 0 {name=l63 lab=tailn}
 C {lab_pin.sym} 380 600 0 0 {name=l64 lab=nb}
 C {lab_pin.sym} 420 630 0 0 {name=l65 lab=vss}
 C {lab_pin.sym} 420 600 0 0 {name=l66 lab=vss}
-T {nmos pair tail, 5 ua} 425 640 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 800 600 0 0 {name=nia model=nmos_lvt l=20n nfin=4}
+T {nmos pair tail, 20 ua} 425 640 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 800 600 0 0 {name=nia model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 820 570 0 0 {name=l67 lab=db}
 C {lab_pin.sym} 780 600 0 0 {name=l68 lab=vs}
 C {lab_pin.sym} 820 630 0 0 {name=l69 lab=tailn}
 C {lab_pin.sym} 820 600 0 0 {name=l70 lab=vss}
-T {nmos pair: high vctrl} 825 640 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 1200 600 0 0 {name=nib model=nmos_lvt l=20n nfin=4}
+T {nmos pair: high vctrl, sparse for low vgs} 825 640 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 1200 600 0 0 {name=nib model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 1220 570 0 0 {name=l71 lab=g}
 C {lab_pin.sym} 1180 600 0 0 {name=l72 lab=vctrl}
 C {lab_pin.sym} 1220 630 0 0 {name=l73 lab=tailn}
 C {lab_pin.sym} 1220 600 0 0 {name=l74 lab=vss}
 T {matches ia} 1225 640 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 1600 600 0 0 {name=pla model=pmos_lvt l=20n nfin=4}
+C {asap7/pfet.sym} 1600 600 0 0 {name=pla model=pmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 1620 570 0 0 {name=l75 lab=db}
 C {lab_pin.sym} 1580 600 0 0 {name=l76 lab=db}
 C {lab_pin.sym} 1620 630 0 0 {name=l77 lab=vdd}
 C {lab_pin.sym} 1620 600 0 0 {name=l78 lab=vdd}
-T {mirror load, weak pmos} 1625 640 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 2000 600 0 0 {name=plb model=pmos_lvt l=20n nfin=4}
+T {mirror load, 10 ua} 1625 640 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 2000 600 0 0 {name=plb model=pmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 2020 570 0 0 {name=l79 lab=g}
 C {lab_pin.sym} 1980 600 0 0 {name=l80 lab=db}
 C {lab_pin.sym} 2020 630 0 0 {name=l81 lab=vdd}
