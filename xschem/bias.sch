@@ -121,12 +121,6 @@ C {lab_pin.sym} 1180 600 0 0 {name=l64 lab=en}
 C {lab_pin.sym} 1220 630 0 0 {name=l65 lab=vdd}
 C {lab_pin.sym} 1220 600 0 0 {name=l66 lab=vdd}
 T {off when en low} 1225 640 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 1600 600 0 0 {name=psrc_cp model=pmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 1620 570 0 0 {name=l67 lab=isrc_cp}
-C {lab_pin.sym} 1580 600 0 0 {name=l68 lab=gp}
-C {lab_pin.sym} 1620 630 0 0 {name=l69 lab=vdd}
-C {lab_pin.sym} 1620 600 0 0 {name=l70 lab=vdd}
-T {20 ua} 1625 640 0 0 0.15 0.15 {}
 C {asap7/pfet.sym} 2000 600 0 0 {name=psrc_amp model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 2020 570 0 0 {name=l71 lab=isrc_amp}
 C {lab_pin.sym} 1980 600 0 0 {name=l72 lab=gp}
@@ -151,12 +145,12 @@ C {lab_pin.sym} -20 900 0 0 {name=l84 lab=enb}
 C {lab_pin.sym} 20 930 0 0 {name=l85 lab=vss}
 C {lab_pin.sym} 20 900 0 0 {name=l86 lab=vss}
 T {off when en low} 25 940 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 400 900 0 0 {name=nsnk_cp model=nmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 420 870 0 0 {name=l87 lab=isnk_cp}
+C {asap7/nfet.sym} 400 900 0 0 {name=ncp_ref model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 420 870 0 0 {name=l87 lab=cp_ref}
 C {lab_pin.sym} 380 900 0 0 {name=l88 lab=gn}
 C {lab_pin.sym} 420 930 0 0 {name=l89 lab=vss}
 C {lab_pin.sym} 420 900 0 0 {name=l90 lab=vss}
-T {20 ua} 425 940 0 0 0.15 0.15 {}
+T {20 ua into the pump's own mirror chain} 425 940 0 0 0.15 0.15 {}
 C {asap7/nfet.sym} 800 900 0 0 {name=nsnk_amp model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 820 870 0 0 {name=l91 lab=isnk_amp}
 C {lab_pin.sym} 780 900 0 0 {name=l92 lab=gn}
@@ -211,3 +205,74 @@ C {lab_pin.sym} 2800 1230 0 0 {name=l124 lab=vss}
 C {asap7/cap.sym} 0 1500 0 0 {name=Cw_x value="\{cwire*cscale\}"}
 C {lab_pin.sym} 0 1470 0 0 {name=l125 lab=x}
 C {lab_pin.sym} 0 1530 0 0 {name=l126 lab=vss}
+C {asap7/res.sym} 0 1800 0 0 {name=Rcp_ref value="\{3.5k*rscale\}"}
+C {lab_pin.sym} 0 1770 0 0 {name=l201 lab=vdd}
+C {lab_pin.sym} 0 1830 0 0 {name=l202 lab=cp_ref_deg}
+T {70 mV at 20 uA} 25 1840 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 400 1800 0 0 {name=pcp_ref model=pmos_lvt l=40n nfin=400}
+C {lab_pin.sym} 420 1770 0 0 {name=l203 lab=cp_ref}
+C {lab_pin.sym} 380 1800 0 0 {name=l204 lab=cp_ref}
+C {lab_pin.sym} 420 1830 0 0 {name=l205 lab=cp_ref_deg}
+C {lab_pin.sym} 420 1800 0 0 {name=l206 lab=vdd}
+T {400 fins l=40n: diode of the pump chain, low vt mismatch} 425 1840 0 0 0.15 0.15 {}
+C {asap7/res.sym} 800 1800 0 0 {name=Rsrc_cp value="\{3.5k*rscale\}"}
+C {lab_pin.sym} 800 1770 0 0 {name=l207 lab=vdd}
+C {lab_pin.sym} 800 1830 0 0 {name=l208 lab=src_cp_deg}
+T {70 mV at 20 uA} 825 1840 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 1200 1800 0 0 {name=psrc_cp model=pmos_lvt l=40n nfin=400}
+C {lab_pin.sym} 1220 1770 0 0 {name=l209 lab=isrc_cp}
+C {lab_pin.sym} 1180 1800 0 0 {name=l210 lab=cp_ref}
+C {lab_pin.sym} 1220 1830 0 0 {name=l211 lab=src_cp_deg}
+C {lab_pin.sym} 1220 1800 0 0 {name=l212 lab=vdd}
+T {400 fins l=40n: 20 uA to the dn reference} 1225 1840 0 0 0.15 0.15 {}
+C {asap7/res.sym} 1600 1800 0 0 {name=Rcp_mid value="\{3.5k*rscale\}"}
+C {lab_pin.sym} 1600 1770 0 0 {name=l213 lab=vdd}
+C {lab_pin.sym} 1600 1830 0 0 {name=l214 lab=cp_mid_deg}
+T {70 mV at 20 uA} 1625 1840 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 0 2100 0 0 {name=pcp_mid model=pmos_lvt l=40n nfin=400}
+C {lab_pin.sym} 20 2070 0 0 {name=l215 lab=cp_mid}
+C {lab_pin.sym} -20 2100 0 0 {name=l216 lab=cp_ref}
+C {lab_pin.sym} 20 2130 0 0 {name=l217 lab=cp_mid_deg}
+C {lab_pin.sym} 20 2100 0 0 {name=l218 lab=vdd}
+T {400 fins l=40n: 20 uA to the nmos diode} 25 2140 0 0 0.15 0.15 {}
+C {asap7/res.sym} 400 2100 0 0 {name=Rncp_mid value="\{3.5k*rscale\}"}
+C {lab_pin.sym} 400 2070 0 0 {name=l219 lab=ncp_mid_deg}
+C {lab_pin.sym} 400 2130 0 0 {name=l220 lab=vss}
+T {70 mV at 20 uA} 425 2140 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 800 2100 0 0 {name=ncp_mid model=nmos_lvt l=40n nfin=400}
+C {lab_pin.sym} 820 2070 0 0 {name=l221 lab=cp_mid}
+C {lab_pin.sym} 780 2100 0 0 {name=l222 lab=cp_mid}
+C {lab_pin.sym} 820 2130 0 0 {name=l223 lab=ncp_mid_deg}
+C {lab_pin.sym} 820 2100 0 0 {name=l224 lab=vss}
+T {400 fins l=40n: nmos diode of the pump chain} 825 2140 0 0 0.15 0.15 {}
+C {asap7/res.sym} 1200 2100 0 0 {name=Rsnk_cp value="\{3.5k*rscale\}"}
+C {lab_pin.sym} 1200 2070 0 0 {name=l225 lab=snk_cp_deg}
+C {lab_pin.sym} 1200 2130 0 0 {name=l226 lab=vss}
+T {70 mV at 20 uA} 1225 2140 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 1600 2100 0 0 {name=nsnk_up model=nmos_lvt l=40n nfin=400}
+C {lab_pin.sym} 1620 2070 0 0 {name=l227 lab=isnk_cp}
+C {lab_pin.sym} 1580 2100 0 0 {name=l228 lab=cp_mid}
+C {lab_pin.sym} 1620 2130 0 0 {name=l229 lab=snk_cp_deg}
+C {lab_pin.sym} 1620 2100 0 0 {name=l230 lab=vss}
+T {400 fins l=40n: 20 uA from the up reference} 1625 2140 0 0 0.15 0.15 {}
+C {asap7/cap.sym} 0 2400 0 0 {name=Cw_cp_ref value="\{cwire*cscale\}"}
+C {lab_pin.sym} 0 2370 0 0 {name=l231 lab=cp_ref}
+C {lab_pin.sym} 0 2430 0 0 {name=l232 lab=vss}
+C {asap7/cap.sym} 400 2400 0 0 {name=Cw_cp_mid value="\{cwire*cscale\}"}
+C {lab_pin.sym} 400 2370 0 0 {name=l233 lab=cp_mid}
+C {lab_pin.sym} 400 2430 0 0 {name=l234 lab=vss}
+C {asap7/cap.sym} 800 2400 0 0 {name=Cw_cp_ref_deg value="\{cwire*cscale\}"}
+C {lab_pin.sym} 800 2370 0 0 {name=l235 lab=cp_ref_deg}
+C {lab_pin.sym} 800 2430 0 0 {name=l236 lab=vss}
+C {asap7/cap.sym} 1200 2400 0 0 {name=Cw_src_cp_deg value="\{cwire*cscale\}"}
+C {lab_pin.sym} 1200 2370 0 0 {name=l237 lab=src_cp_deg}
+C {lab_pin.sym} 1200 2430 0 0 {name=l238 lab=vss}
+C {asap7/cap.sym} 1600 2400 0 0 {name=Cw_cp_mid_deg value="\{cwire*cscale\}"}
+C {lab_pin.sym} 1600 2370 0 0 {name=l239 lab=cp_mid_deg}
+C {lab_pin.sym} 1600 2430 0 0 {name=l240 lab=vss}
+C {asap7/cap.sym} 2000 2400 0 0 {name=Cw_ncp_mid_deg value="\{cwire*cscale\}"}
+C {lab_pin.sym} 2000 2370 0 0 {name=l241 lab=ncp_mid_deg}
+C {lab_pin.sym} 2000 2430 0 0 {name=l242 lab=vss}
+C {asap7/cap.sym} 2400 2400 0 0 {name=Cw_snk_cp_deg value="\{cwire*cscale\}"}
+C {lab_pin.sym} 2400 2370 0 0 {name=l243 lab=snk_cp_deg}
+C {lab_pin.sym} 2400 2430 0 0 {name=l244 lab=vss}
