@@ -60,7 +60,7 @@ def main(stage, base):
 
 if __name__ == "__main__":
     try:
-        main(sys.argv[1], Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "build" / "swap")
+        main(sys.argv[1], Path(sys.argv[2]).resolve() if len(sys.argv) > 2 else ROOT / "build" / "swap")
     except (loop.BenchError, ValueError) as error:
         print(f"swap stage failed: {error}", file=sys.stderr)
         sys.exit(1)
