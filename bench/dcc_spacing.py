@@ -13,42 +13,28 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 
-import loop  # noqa: E402
-from loop import measure, waves  # noqa: E402
+import phases  # noqa: E402
 
 BAND = 34
-CODES = (0, 31, 0, 31, 0, 31, 0, 31)
-STOP = 6e-9
-SETTLED = 3.5e-9
+CODES = (0, 31) * 4
+PERIOD = 1 / 4.5e9
 
 
 def main():
-    env = loop.environment()
-    folder = Path(env["dir"])
-    vdd = float(env["vdd"])
-    clocks = [f"v(clk{k})" for k in range(8)]
-    text = loop.top(env, BAND, 0.325 * vdd / 0.70, loop=False, stop=STOP, codes=CODES, saved=" ".join(clocks))
-    data = waves.read_wrdata(loop.simulate(folder, "dcc", text), clocks)
-    time = data["time"]
-    if time[-1] < STOP * (1 - 1e-6):
-        raise loop.BenchError(f"the run stopped at {time[-1]:.4g} s")
-
-    rises = [measure.crossings(time, data[name], vdd / 2) for name in clocks]
-    falls = [measure.crossings(time, data[name], vdd / 2, rising=False) for name in clocks]
-    rises = [edges[edges > SETTLED] for edges in rises]
-    period = 1 / np.mean([measure.frequency(edges) for edges in rises])
-    worst = measure.spacing_error(rises, period)
-    duty = [measure.duty_cycle(rise, fall, period) * 100 for rise, fall in zip(rises, falls)]
+    env = phases.environment()
+    deck = phases.Deck(env, phases.read_cells(env))
+    preset = 0.325 * deck.vdd / 0.70
+    duty, spacing, (_, period) = phases.fixed(deck, Path(env["dir"]), None, BAND, preset, PERIOD, CODES, "mixed")
     print(f"frequency: {1 / period / 1e9:.4f} GHz")
-    print("duty by path: " + " ".join(f"{value:.2f}" for value in duty))
-    print(f"spacing_mixed_ps = {worst * 1e12:.4f}")
-    print(f"duty_code0_pct = {np.mean(duty[0::2]):.3f}")
-    print(f"duty_code31_pct = {np.mean(duty[1::2]):.3f}")
+    print("duty by path: " + " ".join(f"{value * 100:.2f}" for value in duty))
+    print(f"spacing_mixed_ps = {spacing * 1e12:.4f}")
+    print(f"duty_code0_pct = {np.mean(duty[0::2]) * 100:.3f}")
+    print(f"duty_code31_pct = {np.mean(duty[1::2]) * 100:.3f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (loop.BenchError, ValueError) as error:
+    except (phases.BenchError, ValueError) as error:
         print(f"dcc bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,6 +1,4 @@
 duty detector: duty_hi for clocks at 53% and 47% duty, with chop low and high
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.param vdd=0.7 rscale=1 cscale=1
 .include spice/params.spice
 .include build/xschem/phbuf.spice
 .include build/xschem/duty_mux.spice

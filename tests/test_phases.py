@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from rxpll.measure import duty_cycle, frequency, spacing_error
+from rxpll.measure import chopped_trim, duty_cycle, frequency, sar_code, spacing_error, trip_point, window_duty
+from rxpll.mismatch import draw, instantiate, read_subckts
 
 PERIOD = 222.2e-12
 
@@ -70,3 +71,175 @@ def test_duty_cycle_known_and_not_swapped():
 def test_duty_cycle_needs_a_falling_edge():
     with pytest.raises(ValueError):
         duty_cycle([1e-9, 2e-9], [0.5e-9], PERIOD)
+
+
+def test_spacing_error_keeps_the_worst_cycle_not_the_last():
+    # phase 3 is 1.5 ps late in the second cycle alone; later cycles are 0.2 ps off
+    edges = phases([0, 0, 0, 0.2e-12, 0, 0, 0, 0])
+    edges[3][1] += 1.3e-12
+    assert spacing_error(edges, PERIOD) == pytest.approx(1.5e-12, rel=1e-6)
+    edges = phases([0, 0, 0, 0.2e-12, 0, 0, 0, 0])
+    edges[3][-2] += 1.3e-12
+    assert spacing_error(edges, PERIOD) == pytest.approx(1.5e-12, rel=1e-6)
+
+
+# duty and level in a window
+
+def trapezoid(duty, rise=10e-12, fall=30e-12, cycles=6, vdd=0.7):
+    """A clock of the given duty at half swing with straight edges of unequal length, sampled finely."""
+    time = np.linspace(0, cycles * PERIOD, cycles * 2000 + 1)
+    phase = (time - 20e-12) % PERIOD
+    high = duty * PERIOD
+    values = np.interp(phase, [0, rise / 2, high - fall / 2, high + fall / 2, PERIOD - rise / 2, PERIOD],
+                       [vdd / 2, vdd, vdd, 0, 0, vdd / 2])
+    return time, values
+
+
+def test_window_duty_known_clock():
+    time, values = trapezoid(0.4)
+    duty, level = window_duty(time, values, 0.35, PERIOD, 5 * PERIOD)
+    assert duty == pytest.approx(0.4, abs=1e-4)
+    # straight edges give a mean level equal to the duty
+    assert level / 0.7 == pytest.approx(0.4, abs=1e-4)
+
+
+def test_window_duty_inverted_clock_is_the_other_share():
+    time, values = trapezoid(0.4)
+    duty, level = window_duty(time, 0.7 - values, 0.35, PERIOD, 5 * PERIOD)
+    assert duty == pytest.approx(0.6, abs=1e-4)
+    assert level / 0.7 == pytest.approx(0.6, abs=1e-4)
+
+
+def test_window_duty_needs_two_rising_edges():
+    time, values = trapezoid(0.5)
+    with pytest.raises(ValueError):
+        window_duty(time, values, 0.35, PERIOD, 1.5 * PERIOD)
+
+
+def test_window_duty_rejects_a_glitch():
+    time, values = trapezoid(0.5)
+    glitch = (time > 1.2 * PERIOD) & (time < 1.2 * PERIOD + 5e-12)
+    values = np.where(glitch, 0.0, values)
+    with pytest.raises(ValueError):
+        window_duty(time, values, 0.35, PERIOD, 5 * PERIOD)
+
+
+# trim rule
+
+def ramp_table(low=0.44, high=0.56, vdd=0.7):
+    """Detector input levels that rise evenly with the code."""
+    return np.linspace(low, high, 32) * vdd
+
+
+def test_sar_code_finds_the_last_code_below():
+    levels = ramp_table()
+    # the largest code whose level does not exceed half the supply
+    expected = int(np.nonzero(levels <= 0.35)[0][-1])
+    assert sar_code(lambda code: levels[code] > 0.35) == expected
+    assert sar_code(lambda code: True) == 0
+    assert sar_code(lambda code: False) == 31
+
+
+def test_chopped_trim_cancels_an_offset():
+    levels = ramp_table()
+    step = levels[1] - levels[0]
+    below = int(np.nonzero(levels <= 0.35)[0][-1])
+    # an offset of three steps moves the two searches three codes apart each way, and the kept code is the
+    # one above the last code below the crossing
+    low, high, kept = chopped_trim(levels, 0.35 + 3 * step, 0.35 - 3 * step)
+    assert (low, high) == (below + 3, below - 3)
+    assert kept == below + 1
+    low, high, kept = chopped_trim(levels, 0.35 - 3 * step, 0.35 + 3 * step)
+    assert (low, high) == (below - 3, below + 3)
+    assert kept == below + 1
+
+
+def test_chopped_trim_rounds_an_odd_sum_down_and_holds_the_top():
+    levels = ramp_table()
+    step = levels[1] - levels[0]
+    low, high, kept = chopped_trim(levels, 0.35 + 3.5 * step, 0.35 - 2.5 * step)
+    assert (low, high, kept) == (18, 13, 16)
+    assert chopped_trim(levels, 1.0, 1.0) == (31, 31, 31)
+    assert chopped_trim(levels, 0.0, 0.0) == (0, 0, 1)
+
+
+@pytest.mark.parametrize("levels", [np.linspace(0.3, 0.4, 30), np.append(ramp_table()[:-1], np.nan), [0.35]])
+def test_chopped_trim_rejects_a_bad_table(levels):
+    with pytest.raises(ValueError):
+        chopped_trim(levels, 0.35, 0.35)
+
+
+def test_trip_point_either_direction():
+    inputs = np.linspace(0.3, 0.4, 101)
+    rising = np.clip((inputs - 0.352) * 100, 0, 0.7)
+    assert trip_point(inputs, rising, 0.35) == pytest.approx(0.352 + 0.0035, abs=1e-9)
+    assert trip_point(inputs, 0.7 - rising, 0.35) == pytest.approx(0.352 + 0.0035, abs=1e-9)
+
+
+def test_trip_point_rejects_two_crossings_or_none():
+    inputs = np.linspace(0.3, 0.4, 101)
+    with pytest.raises(ValueError):
+        trip_point(inputs, 0.7 * (np.abs(inputs - 0.35) < 0.01), 0.35)
+    with pytest.raises(ValueError):
+        trip_point(inputs, np.zeros_like(inputs), 0.35)
+    with pytest.raises(ValueError):
+        trip_point(inputs[::-1], inputs, 0.35)
+
+
+# mismatch draws
+
+CELLS = """
+.subckt inv in out vdd vss
+Np out in vdd vdd pmos_lvt l=20n nfin=4
+Nn out in vss vss nmos_lvt l=20n
++ nfin=1
+Cw out vss {cwire*cscale}
+.ends inv
+* a chain of two
+.subckt chain a b vdd vss
+x1 a m vdd vss inv
+x2 m b vdd vss inv
+.ends chain
+"""
+
+
+def test_instantiate_gives_every_finfet_its_own_draw():
+    subckts = read_subckts(CELLS)
+    copies, top, offsets = instantiate(subckts, ["xa in out vdd 0 chain", "xb out in2 vdd 0 inv"], seed=3)
+    assert sorted(offsets) == ["xa.x1.nn", "xa.x1.np", "xa.x2.nn", "xa.x2.np", "xb.nn", "xb.np"]
+    assert len(set(offsets.values())) == 6
+    # four copies of inv and one of chain, each named once
+    assert copies.count(".subckt inv_") == 3 and copies.count(".subckt chain_") == 1
+    assert top[0].split()[-1].startswith("chain_") and top[1].split()[-1].startswith("inv_")
+    assert "{cwire*cscale}" in copies
+
+
+def test_draws_follow_the_path_and_seed_alone():
+    subckts = read_subckts(CELLS)
+    _, _, first = instantiate(subckts, ["xa in out vdd 0 chain", "xb out in2 vdd 0 inv"], seed=3)
+    _, _, alone = instantiate(subckts, ["xb out in2 vdd 0 inv"], seed=3)
+    _, _, other = instantiate(subckts, ["xb out in2 vdd 0 inv"], seed=4)
+    assert alone["xb.np"] == first["xb.np"]
+    assert other["xb.np"] != first["xb.np"]
+    _, _, plain = instantiate(subckts, ["xb out in2 vdd 0 inv"], seed=None)
+    assert plain == {}
+
+
+def test_draw_sigma_scales_with_fins():
+    one = np.array([draw(seed, "x.n", 1) for seed in range(4000)])
+    four = np.array([draw(seed, "x.n", 4) for seed in range(4000)])
+    assert np.std(one) == pytest.approx(12e-3, rel=0.05)
+    assert np.std(four) == pytest.approx(6e-3, rel=0.05)
+    assert abs(np.mean(one)) < 1e-3
+
+
+@pytest.mark.parametrize("text, top", [
+    (CELLS, ["xa in out 0 chain"]),
+    (CELLS, ["xa in out vdd 0 missing"]),
+    (CELLS.replace(".ends chain", ""), ["xa in out vdd 0 chain"]),
+    (CELLS + CELLS, ["xa in out vdd 0 chain"]),
+    (CELLS.replace("nfin=4", "w=4"), ["xa in out vdd 0 chain"]),
+])
+def test_instantiate_rejects_a_bad_netlist(text, top):
+    with pytest.raises(ValueError):
+        instantiate(read_subckts(text), top, seed=1)

@@ -14,66 +14,66 @@ C {opin.sym} -400 240 0 0 {name=p7 lab=tap}
 C {opin.sym} -400 280 0 0 {name=p8 lab=clkb}
 C {iopin.sym} -400 320 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -400 360 0 0 {name=p10 lab=vss}
-C {asap7/pfet.sym} 0 0 0 0 {name=inp model=pmos_lvt l=20n nfin=2}
+C {asap7/pfet.sym} 0 0 0 0 {name=inp model=pmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=n1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ph}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {2 fins: the ring is sized for this load} 25 40 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 320 0 0 0 {name=inn model=nmos_lvt l=20n nfin=2}
+T {4 fins: with inn, input threshold near the ring mid swing} 25 40 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 320 0 0 0 {name=inn model=nmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 340 -30 0 0 {name=l5 lab=n1}
 C {lab_pin.sym} 300 0 0 0 {name=l6 lab=ph}
 C {lab_pin.sym} 340 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 340 0 0 0 {name=l8 lab=vss}
-T {2 fins: the ring is sized for this load} 345 40 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 640 0 0 0 {name=a1p model=pmos_lvt l=20n nfin=1}
+T {6 fins: threshold near the ring mid swing centres the mid code} 345 40 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 640 0 0 0 {name=a1p model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 660 -30 0 0 {name=l9 lab=n2}
 C {lab_pin.sym} 620 0 0 0 {name=l10 lab=n1}
 C {lab_pin.sym} 660 30 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 660 0 0 0 {name=l12 lab=vdd}
-T {1 fin: clean edge delay} 665 40 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 960 0 0 0 {name=a1n model=nmos_lvt l=20n nfin=1}
+T {2 fins: rising-edge delay and its mismatch} 665 40 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 960 0 0 0 {name=a1n model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 980 -30 0 0 {name=l13 lab=n2}
 C {lab_pin.sym} 940 0 0 0 {name=l14 lab=n1}
 C {lab_pin.sym} 980 30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 980 0 0 0 {name=l16 lab=vss}
-T {1 fin: clean edge delay} 985 40 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 1280 0 0 0 {name=a2p model=pmos_lvt l=20n nfin=1}
+T {2 fins: matches a1p} 985 40 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 1280 0 0 0 {name=a2p model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 1300 -30 0 0 {name=l17 lab=tap}
 C {lab_pin.sym} 1260 0 0 0 {name=l18 lab=n2}
 C {lab_pin.sym} 1300 30 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 1300 0 0 0 {name=l20 lab=vdd}
-T {1 fin: drives a3 and the divider input} 1305 40 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 1600 0 0 0 {name=a2n model=nmos_lvt l=20n nfin=1}
+T {2 fins: drives a3 and the divider input} 1305 40 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 1600 0 0 0 {name=a2n model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 1620 -30 0 0 {name=l21 lab=tap}
 C {lab_pin.sym} 1580 0 0 0 {name=l22 lab=n2}
 C {lab_pin.sym} 1620 30 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 1620 0 0 0 {name=l24 lab=vss}
-T {1 fin: drives a3 and the divider input} 1625 40 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 1920 0 0 0 {name=a3p model=pmos_lvt l=20n nfin=1}
+T {2 fins: drives a3 and the divider input} 1625 40 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 1920 0 0 0 {name=a3p model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 1940 -30 0 0 {name=l25 lab=a}
 C {lab_pin.sym} 1900 0 0 0 {name=l26 lab=tap}
 C {lab_pin.sym} 1940 30 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 1940 0 0 0 {name=l28 lab=vdd}
-T {1 fin: late rising a holds the merge margin} 1945 40 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 2240 0 0 0 {name=a3n model=nmos_lvt l=20n nfin=1}
+T {2 fins: late rising a holds the merge margin} 1945 40 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 2240 0 0 0 {name=a3n model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 2260 -30 0 0 {name=l29 lab=a}
 C {lab_pin.sym} 2220 0 0 0 {name=l30 lab=tap}
 C {lab_pin.sym} 2260 30 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 2260 0 0 0 {name=l32 lab=vss}
-T {1 fin: late a fall is harmless} 2265 40 0 0 0.15 0.15 {}
+T {2 fins: matches a3p} 2265 40 0 0 0.15 0.15 {}
 C {asap7/pfet.sym} 0 240 0 0 {name=y0p model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 20 210 0 0 {name=l33 lab=y1}
 C {lab_pin.sym} -20 240 0 0 {name=l34 lab=n1}
 C {lab_pin.sym} 20 270 0 0 {name=l35 lab=vdd}
 C {lab_pin.sym} 20 240 0 0 {name=l36 lab=vdd}
 T {1 fin: slow y1 rise delays y rise} 25 280 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 320 240 0 0 {name=y0n model=nmos_lvt l=20n nfin=4}
+C {asap7/nfet.sym} 320 240 0 0 {name=y0n model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 340 210 0 0 {name=l37 lab=y1}
 C {lab_pin.sym} 300 240 0 0 {name=l38 lab=n1}
 C {lab_pin.sym} 340 270 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 340 240 0 0 {name=l40 lab=vss}
-T {4 fins: fast y1 fall} 345 280 0 0 0.15 0.15 {}
+T {8 fins: fast y1 fall shortens the falling path} 345 280 0 0 0.15 0.15 {}
 C {asap7/pfet.sym} 640 240 0 0 {name=y1p model=pmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 660 210 0 0 {name=l41 lab=y2}
 C {lab_pin.sym} 620 240 0 0 {name=l42 lab=y1}
@@ -136,58 +136,58 @@ C {asap7/cap.sym} 1600 480 0 0 {name=Cdec4 value="\{160f*cscale\}"}
 C {lab_pin.sym} 1600 450 0 0 {name=l77 lab=code4}
 C {lab_pin.sym} 1600 510 0 0 {name=l78 lab=vss}
 T {holds code line against varactor kickback} 1615 520 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 1920 480 0 0 {name=y2p model=pmos_lvt l=20n nfin=1}
+C {asap7/pfet.sym} 1920 480 0 0 {name=y2p model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 1940 450 0 0 {name=l79 lab=y}
 C {lab_pin.sym} 1900 480 0 0 {name=l80 lab=y2}
 C {lab_pin.sym} 1940 510 0 0 {name=l81 lab=yr}
 C {lab_pin.sym} 1940 480 0 0 {name=l82 lab=vdd}
-T {1 fin: y must rise after clk rises} 1945 520 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 2240 480 0 0 {name=y2n model=nmos_lvt l=20n nfin=3}
+T {2 fins: y rises before the next falling edge at ss_hot and 4.5 GHz} 1945 520 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 2240 480 0 0 {name=y2n model=nmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 2260 450 0 0 {name=l83 lab=y}
 C {lab_pin.sym} 2220 480 0 0 {name=l84 lab=y2}
 C {lab_pin.sym} 2260 510 0 0 {name=l85 lab=vss}
 C {lab_pin.sym} 2260 480 0 0 {name=l86 lab=vss}
-T {3 fins: trimmed edge kept sharp} 2265 520 0 0 0.15 0.15 {}
+T {6 fins: trimmed edge kept sharp} 2265 520 0 0 0.15 0.15 {}
 C {asap7/res.sym} 0 720 0 0 {name=RY value="\{10k*rscale\}"}
 C {lab_pin.sym} 0 690 0 0 {name=l87 lab=vdd}
 C {lab_pin.sym} 0 750 0 0 {name=l88 lab=yr}
 T {slows y rise only, keeps y off the rising edge} 15 760 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 320 720 0 0 {name=aoia model=nmos_lvt l=20n nfin=3}
+C {asap7/nfet.sym} 320 720 0 0 {name=aoia model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 340 690 0 0 {name=l89 lab=clkb}
 C {lab_pin.sym} 300 720 0 0 {name=l90 lab=a}
 C {lab_pin.sym} 340 750 0 0 {name=l91 lab=m}
 C {lab_pin.sym} 340 720 0 0 {name=l92 lab=vss}
-T {3 fins: rising clk edge from a and b} 345 760 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 640 720 0 0 {name=aoib model=nmos_lvt l=20n nfin=3}
+T {4 fins: rising clk edge from a and b, low mismatch} 345 760 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 640 720 0 0 {name=aoib model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 660 690 0 0 {name=l93 lab=m}
 C {lab_pin.sym} 620 720 0 0 {name=l94 lab=n2}
 C {lab_pin.sym} 660 750 0 0 {name=l95 lab=vss}
 C {lab_pin.sym} 660 720 0 0 {name=l96 lab=vss}
-T {3 fins: stack partner of aoia} 665 760 0 0 0.15 0.15 {}
+T {4 fins: stack partner of aoia} 665 760 0 0 0.15 0.15 {}
 C {asap7/nfet.sym} 960 720 0 0 {name=aoiy model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 980 690 0 0 {name=l97 lab=clkb}
 C {lab_pin.sym} 940 720 0 0 {name=l98 lab=y}
 C {lab_pin.sym} 980 750 0 0 {name=l99 lab=vss}
 C {lab_pin.sym} 980 720 0 0 {name=l100 lab=vss}
 T {1 fin: only holds clkb low while y is high} 985 760 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 1280 720 0 0 {name=aoipy model=pmos_lvt l=20n nfin=8}
+C {asap7/pfet.sym} 1280 720 0 0 {name=aoipy model=pmos_lvt l=20n nfin=14}
 C {lab_pin.sym} 1300 690 0 0 {name=l101 lab=pu}
 C {lab_pin.sym} 1260 720 0 0 {name=l102 lab=y}
 C {lab_pin.sym} 1300 750 0 0 {name=l103 lab=vdd}
 C {lab_pin.sym} 1300 720 0 0 {name=l104 lab=vdd}
-T {8 fins: fast clk fall, centres the code range} 1305 760 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 1600 720 0 0 {name=aoipa model=pmos_lvt l=20n nfin=8}
+T {14 fins: fast clk fall, centres the mid code} 1305 760 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 1600 720 0 0 {name=aoipa model=pmos_lvt l=20n nfin=14}
 C {lab_pin.sym} 1620 690 0 0 {name=l105 lab=clkb}
 C {lab_pin.sym} 1580 720 0 0 {name=l106 lab=a}
 C {lab_pin.sym} 1620 750 0 0 {name=l107 lab=pu}
 C {lab_pin.sym} 1620 720 0 0 {name=l108 lab=vdd}
-T {8 fins: series with aoipy} 1625 760 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 1920 720 0 0 {name=aoipb model=pmos_lvt l=20n nfin=8}
+T {14 fins: series with aoipy} 1625 760 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 1920 720 0 0 {name=aoipb model=pmos_lvt l=20n nfin=14}
 C {lab_pin.sym} 1940 690 0 0 {name=l109 lab=clkb}
 C {lab_pin.sym} 1900 720 0 0 {name=l110 lab=n2}
 C {lab_pin.sym} 1940 750 0 0 {name=l111 lab=pu}
 C {lab_pin.sym} 1940 720 0 0 {name=l112 lab=vdd}
-T {8 fins: series with aoipy} 1945 760 0 0 0.15 0.15 {}
+T {14 fins: series with aoipy} 1945 760 0 0 0.15 0.15 {}
 C {asap7/cap.sym} 2240 720 0 0 {name=Cw_a value="\{cwire*cscale\}"}
 C {lab_pin.sym} 2240 690 0 0 {name=l113 lab=a}
 C {lab_pin.sym} 2240 750 0 0 {name=l114 lab=vss}
