@@ -32,9 +32,9 @@ clean:
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
-# main job: the closed transistor loop at the typical corner
+# the whole transistor loop for 500 ns at the typical corner, about an hour of cpu
 lock: deps all
-	signoff sim signoff/rxpll.toml loop --corner tt
+	$(PYTHON) bench/swap.py rxpll $(BUILD)/lock
 
 test: deps all
 	$(PYTHON) -m pytest -q tests
@@ -54,5 +54,68 @@ swap: all
 	for stage in $(SWAP_STAGES); do $(PYTHON) bench/swap.py $$stage $(BUILD)/swap || exit 1; done
 
 # lock transient of a loop run, for the docs
-doc/lock_tt.png: $(BUILD)/signoff/rxpll.sim.loop/spec/loop/tt/loop.txt
-	$(PYTHON) bench/plot_lock.py $< $@ --title "closed transistor loop, tt, N = 18 (schematic)"
+LOCK_RUN := $(BUILD)/signoff/rxpll.sim.loop/spec/loop/tt
+doc/lock_tt.png: $(LOCK_RUN)/loop.txt $(LOCK_RUN)/phase_errors.txt
+	$(PYTHON) bench/plot_lock.py $(LOCK_RUN) $@ --title "settling run of the loop bench, tt, N = 18 (schematic with fitted ring)"
+
+# tuning curves at tt for the docs, from the tuning bench's table
+TUNING_TT := $(BUILD)/tuning_tt/spec/tuning/tt/tuning.csv
+
+# signoff exits non-zero while a row is missed, and the table is still written
+$(TUNING_TT): bench/tuning.py $(NETLISTS) spice/params.spice spice/ring.spice spice/phasegen.spice
+	signoff sim signoff/rxpll.toml tuning --corner tt --out $(BUILD)/tuning_tt || test -f $@
+
+doc/tuning.png: $(TUNING_TT) bench/plot_tuning.py
+	$(PYTHON) bench/plot_tuning.py $< $@ --title "ring tuning curves with the phase-generator load, tt (schematic)"
+
+# ring benches once at the crossings of the specification's ranges, outside CI; a missed row stops none of them
+CROSSINGS := $(BUILD)/crossings
+.PHONY: tuning-crossings
+tuning-crossings: all
+	-TUNING_SKIP_HOLD=1 signoff sim signoff/rxpll.toml tuning ringstart --corner ss_hot --at temp=-40 --out $(CROSSINGS)/ss_cold
+	-TUNING_SKIP_HOLD=1 signoff sim signoff/rxpll.toml tuning ringstart --corner ff_cold --at temp=110 --at vdd=0.665 --out $(CROSSINGS)/ff_hot_low_supply
+	-TUNING_SKIP_HOLD=1 signoff sim signoff/rxpll.toml tuning ringstart --corner ss_hot --at rscale=0.8 --at cscale=0.8 --out $(CROSSINGS)/ss_small_passives
+	-TUNING_SKIP_HOLD=1 signoff sim signoff/rxpll.toml tuning ringstart --corner ff_cold --at rscale=1.2 --at cscale=1.2 --out $(CROSSINGS)/ff_large_passives
+
+# divider bench once at the crossings of the specification's ranges, outside CI
+.PHONY: divider-crossings
+divider-crossings: all
+	signoff sim signoff/rxpll.toml divider --corner ss_hot --at temp=-40 --out $(CROSSINGS)/divider_ss_cold
+	signoff sim signoff/rxpll.toml divider --corner ff_cold --at temp=110 --at vdd=0.665 --out $(CROSSINGS)/divider_ff_hot_low_supply
+	signoff sim signoff/rxpll.toml divider --corner ss_hot --at rscale=0.8 --at cscale=0.8 --out $(CROSSINGS)/divider_ss_small_passives
+	signoff sim signoff/rxpll.toml divider --corner ff_cold --at rscale=1.2 --at cscale=1.2 --out $(CROSSINGS)/divider_ff_large_passives
+
+# controller benches outside signoff, and a synthesis check of the RTL
+.PHONY: logic logic-synth
+logic:
+	$(PYTHON) bench/logic/run.py $(BUILD)/logic
+
+logic-synth:
+	@mkdir -p $(BUILD)/logic
+	TMPDIR=/tmp yosys -q -l $(BUILD)/logic/synth.log -p "read_slang rtl/rxpll_fb_counter.sv rtl/rxpll_ctrl.sv --top rxpll_ctrl; synth -top rxpll_ctrl; stat"
+
+# model bench at the typical corner, and the slow tail of a phase step from the loop equations
+.PHONY: model tail
+model: deps all
+	signoff sim signoff/rxpll.toml model --corner tt
+
+tail: osdi
+	$(PYTHON) model/loop.py tail
+	$(PYTHON) model/loopmodel.py $(BUILD)/tail
+
+# phase noise estimate by source from the model bench's tt run, for the docs
+doc/phase_noise.png: $(BUILD)/signoff/rxpll.sim.model/spec/model/tt/work/phase_noise.txt
+	$(PYTHON) bench/plot_noise.py $< $@ --title "phase noise estimate by source, tt, N = 18 (model)"
+
+# phases bench once with one sample at the crossings of the specification's ranges, outside CI
+.PHONY: phases-crossings
+phases-crossings: all
+	PHASES_SAMPLES=1 signoff sim signoff/rxpll.toml phases --corner ss_hot --at temp=-40 --out $(CROSSINGS)/phases_ss_cold
+	PHASES_SAMPLES=1 signoff sim signoff/rxpll.toml phases --corner ff_cold --at temp=110 --at vdd=0.665 --out $(CROSSINGS)/phases_ff_hot_low_supply
+	PHASES_SAMPLES=1 signoff sim signoff/rxpll.toml phases --corner ss_hot --at rscale=0.8 --at cscale=0.8 --out $(CROSSINGS)/phases_ss_small_passives
+	PHASES_SAMPLES=1 signoff sim signoff/rxpll.toml phases --corner ff_cold --at rscale=1.2 --at cscale=1.2 --out $(CROSSINGS)/phases_ff_large_passives
+
+# trim of one path through the transistor detector at tt on one seed, beside the replay of the same sample
+.PHONY: phases-closed-trim
+phases-closed-trim: all
+	PHASES_CLOSED=1 signoff sim signoff/rxpll.toml phases --corner tt --out $(BUILD)/phases_closed_trim

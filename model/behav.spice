@@ -62,10 +62,10 @@ Bfb fb vss V=V(fi,vss)
 .ends divider_behav
 
 .subckt pump_behav up upb dn dnb en vctrl vdd vss
-+ params: icp=80u vsoft=0.02 vsat=0.05
++ params: icp=80u up_ratio=1 dn_ratio=1 vsoft=0.02 vsat=0.05
 * the pump current follows a reference voltage across an ideal resistor
-Bsource vdd vctrl I=icp/rscale*high(V(en,vss))*high(V(up,vss))*tanh(V(vdd,vctrl)/vsat)
-Bsink vctrl vss I=icp/rscale*high(V(en,vss))*high(V(dn,vss))*tanh(V(vctrl,vss)/vsat)
+Bsource vdd vctrl I=icp*up_ratio/rscale*high(V(en,vss))*high(V(up,vss))*tanh(V(vdd,vctrl)/vsat)
+Bsink vctrl vss I=icp*dn_ratio/rscale*high(V(en,vss))*high(V(dn,vss))*tanh(V(vctrl,vss)/vsat)
 .func high(x) {0.5*(1+tanh((x-V(vdd,vss)/2)/vsoft))}
 .ends pump_behav
 

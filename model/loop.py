@@ -119,11 +119,13 @@ def _expm(matrix):
     return result
 
 
-def step_response(loop, step, cycles):
+def step_response(loop, step, cycles, frequency_error=0.0):
     """Phase error in seconds (fb lag) at each reference edge after a step.
 
     The pump charge Icp * error is dropped onto C2 at each reference edge,
-    so the reset pulse and the finite up/dn widths are ignored.
+    so the reset pulse and the finite up/dn widths are ignored. A nonzero
+    frequency_error starts the oscillator that fraction fast, with both
+    filter capacitors charged to the matching control voltage.
     """
     period = 1 / loop.fref
     fout = loop.n * loop.fref
@@ -134,7 +136,8 @@ def step_response(loop, step, cycles):
         [0, -loop.kvco / fout, 0],
     ])
     transition = _expm(matrix * period)
-    state = np.array([0.0, 0.0, float(step)])
+    offset = frequency_error * fout / loop.kvco
+    state = np.array([offset, offset, float(step)])
     errors = np.empty(cycles)
     for cycle in range(cycles):
         errors[cycle] = state[2]
@@ -143,7 +146,37 @@ def step_response(loop, step, cycles):
     return errors
 
 
+def slow_poles(loop):
+    """Time constants in seconds of the two real closed-loop poles of the loop without C2 and delay,
+    slowest first, or an empty list when the loop is underdamped."""
+    omega = 2 * math.pi * natural_frequency(loop)
+    zeta = damping(loop)
+    if zeta <= 1:
+        return []
+    root = math.sqrt(zeta ** 2 - 1)
+    return [1 / (omega * (zeta - root)), 1 / (omega * (zeta + root))]
+
+
+def tail(loop=None, step=50e-12, cycles=125):
+    """Print what sets the slow tail of a phase-step response: the closed-loop poles, the filter zero and
+    the responses from the exact frequency and from small start frequency errors."""
+    loop = loop or Loop()
+    period = 1 / loop.fref
+    print(f"natural frequency {natural_frequency(loop) / 1e6:.3f} MHz, damping {damping(loop):.3f}")
+    print("closed-loop poles: " + ", ".join(f"{tau * 1e9:.1f} ns" for tau in slow_poles(loop)))
+    print(f"filter zero R C1: {loop.r * loop.c1 * 1e9:.1f} ns")
+    for error in (0.0, 2e-4, 3.5e-4, 5e-4, 1e-3):
+        errors = step_response(loop, step, cycles, frequency_error=error)
+        low = int(np.argmin(errors))
+        later = [errors[int(t / period)] * 1e12 for t in (200e-9, 300e-9, 400e-9)]
+        print(f"start {error * 100:+.3f}% fast: least {errors[low] * 1e12:7.2f} ps at {low * period * 1e9:5.0f} ns, "
+              f"then {later[0]:6.2f}, {later[1]:6.2f}, {later[2]:6.2f} ps at 200, 300, 400 ns")
+
+
 def main(argv):
+    if argv[:1] == ["tail"]:
+        tail()
+        return 0
     loop = Loop()
     rows = [
         ("crossover", crossover(loop) / 1e6, "MHz"),

@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
-from loop import Loop, bandwidth, crossover, damping, natural_frequency, phase_margin, step_response  # noqa: E402
+from loop import Loop, bandwidth, crossover, damping, natural_frequency, phase_margin, slow_poles, step_response  # noqa: E402
 
 
 def test_nominal_figures():
@@ -81,3 +81,24 @@ def test_step_response_settles_with_no_net_charge():
     assert abs(errors.sum()) < 1e-6 * 50e-12
     assert abs(errors[-1]) < 1e-18
     assert errors.min() == pytest.approx(-7.2e-12, abs=0.2e-12)
+
+
+def test_slow_poles_of_the_overdamped_loop():
+    slow, fast = slow_poles(Loop())
+    omega = 2 * math.pi * natural_frequency(Loop())
+    zeta = damping(Loop())
+    assert 1 / slow + 1 / fast == pytest.approx(2 * zeta * omega, rel=1e-9)
+    assert 1 / (slow * fast) == pytest.approx(omega ** 2, rel=1e-9)
+    assert slow == pytest.approx(102e-9, rel=0.02)
+    assert slow_poles(Loop(r=1.8e3)) == []
+
+
+def test_frequency_error_adds_a_ramp_response():
+    loop = Loop()
+    both = step_response(loop, 50e-12, 200, frequency_error=3.5e-4)
+    step = step_response(loop, 50e-12, 200)
+    ramp = step_response(loop, 0.0, 200, frequency_error=3.5e-4)
+    assert both == pytest.approx(step + ramp, abs=1e-18)
+    # a fast start makes fb lead, so the first cycle's error falls by about 4 ns times the error
+    assert ramp[1] == pytest.approx(-3.5e-4 * 4e-9, rel=0.05)
+    assert both.min() == pytest.approx(-15.35e-12, abs=0.1e-12)

@@ -1,0 +1,610 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "model"))
+
+import loop as equations  # noqa: E402
+import loopmodel  # noqa: E402
+from rxpll import extract, measure, noise, waves  # noqa: E402
+
+REF_HZ = 250e6
+DIVIDES = (14, 15, 16, 17, 18)
+BAND_BITS = 7
+DCC_MID = 16
+LEVELS = ["spice/params.spice", "spice/ring.spice", "spice/phasegen.spice"]
+
+# oscillator runs
+EN_RISE = 300e-12
+SETTLED = 3.5e-9
+GUARD = 0.6e-9
+CYCLES_READ = 2.2
+SLOWEST = 1.5e9
+COARSE_BANDS = list(range(0, 128, 16)) + [127]
+FINE_REACH = 1
+NEAR = 0.015
+FINE_ROUNDS = 3
+LOCK_STEPS = (0.0, 0.035, 0.07)
+MAX_STEPS = ("2p", "1p")
+TAIL = 50e-12
+
+# pump run
+PUMP_OFFSET = 300e-12
+PUMP_CYCLES = 30
+PUMP_AVERAGE = 10
+
+# impulse sensitivity
+KICKS = 16
+KICK_SPACING = 3
+KICK_CHARGE = 1e-15
+KICK_WIDTH = 2e-12
+NOISE_POINTS = 16
+
+# lock run from a 1% frequency error after the band search
+LOCK_ERROR = 0.01
+LOCK_BAND = 45
+LOCK_BAND_STEP = 0.015
+LOCK_AFTER_SEARCH = 2.6e-6
+LOCK_STEP = 20e-12
+
+JITTER_BAND = (1e6, 100e6)
+REFERENCE_FLOOR_DBC = -150.0
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    try:
+        env = {key: os.environ[f"SIGNOFF_{key.upper()}"] for key in ("header", "netlist", "dir", "corner", "vdd")}
+        env["pdk"] = os.environ["PDK_ROOT"]
+    except KeyError as missing:
+        raise BenchError(f"{missing} is not set; run this bench through signoff (signoff sim signoff/rxpll.toml model)") from None
+    return env
+
+
+def spiceinit(folder, pdk):
+    lines = ["set num_threads=1", "set ng_nomodcheck", f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi"]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def head(env, title, levels=LEVELS):
+    return [f"* rxpll model bench, {title}", f'.include "{env["header"]}"', f'.include "{env["netlist"]}"'] + \
+        [f'.include "{ROOT / level}"' for level in levels]
+
+
+def run(folder, name, text, stop=None, vectors=None):
+    """Run a deck in folder and check that it finished; returns its waveforms when vectors are given."""
+    (folder / f"{name}.sp").write_text(text)
+    with (folder / f"{name}.log").open("w") as out:
+        code = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT).returncode
+    log = (folder / f"{name}.log").read_text(errors="replace")
+    failed = [line for line in log.splitlines()
+              if line.lower().startswith(("error", "fatal")) or "aborted" in line or "Timestep too small" in line]
+    # ngspice has given up on the very last step of a long run, after every point that the bench reads, and
+    # then reports the netlist as empty; such a stop is kept, and any earlier one still fails the run
+    late = stop is not None and any((stopped_at(line) or 0) >= stop for line in failed)
+    if late:
+        failed = [line for line in failed if (stopped_at(line) or stop) < stop and "incomplete or empty" not in line]
+    if (code and not late) or failed or f"{name}_end_reached" not in log:
+        raise BenchError(f"ngspice failed in {name}: {failed[:2] or f'exit code {code}'}; see {folder / name}.log")
+    if vectors is None:
+        return None
+    data = waves.read_wrdata(folder / f"{name}.txt", vectors)
+    if stop is not None and data["time"][-1] < stop * (1 - 1e-9):
+        raise BenchError(f"{name} stopped at {data['time'][-1]:.6g} s, short of {stop:.6g} s")
+    return data
+
+
+def stopped_at(line):
+    """Time at which a 'Timestep too small' line says the run stopped, or None."""
+    match = re.search(r"Timestep too small; time = ([0-9.eE+-]+)", line)
+    return float(match.group(1)) if match else None
+
+
+def transient(folder, name, text_for_step, stop, vectors):
+    """A transient down the ladder of largest steps, repeated only when ngspice stops with too small a step."""
+    for attempt, step in enumerate(MAX_STEPS):
+        try:
+            return run(folder, f"{name}_{attempt}" if attempt else name, text_for_step(step), stop, vectors)
+        except BenchError as error:
+            if "Timestep too small" not in str(error) or attempt == len(MAX_STEPS) - 1:
+                raise
+            print(f"{name}: time step too small at a largest step of {step}", flush=True)
+    raise BenchError(f"{name} did not run")
+
+
+def bits(value, count):
+    return [(value >> k) & 1 for k in range(count)]
+
+
+def pwl(points):
+    """A piecewise-linear source from (time, value) steps with 10 ps edges."""
+    words = [f"0 {points[0][1]:.6g}"]
+    for time, value in points[1:]:
+        words.append(f"{time - 5e-12:.12g} {words[-1].split()[1]}")
+        words.append(f"{time + 5e-12:.12g} {value:.6g}")
+    return "pwl(" + " ".join(words) + ")"
+
+
+# oscillator
+
+def oscillator_deck(env, schedule, stop, kicks=(), saved="v(ph0)"):
+    """The ring with its phase-generator load on a schedule of (start, band, vctrl) segments, from power-up.
+
+    The divider input on tap is a tap_dummy, as on the other seven paths. Unused bias outputs go into diode loads.
+    """
+    vdd = float(env["vdd"])
+    lines = head(env, f"oscillator at {env['corner']}")
+    lines += ["vdd vdd 0 {vdd}", "vddl vddl 0 {vdd}",
+              f"ven en 0 pwl(0 0 {EN_RISE - 10e-12:.4g} 0 {EN_RISE + 10e-12:.4g} {{vdd}})"]
+    lines.append("vctrl vctrl 0 " + pwl([(start, vctrl) for start, _, vctrl in schedule]))
+    for bit in range(BAND_BITS):
+        levels = [(start, vdd * bits(band, BAND_BITS)[bit]) for start, band, _ in schedule]
+        if len({value for _, value in levels}) == 1:
+            lines.append(f"vband{bit} band{bit} 0 {levels[0][1]:.6g}")
+        else:
+            lines.append(f"vband{bit} band{bit} 0 " + pwl(levels))
+    codes = [f"dcc{path}_{k}" for path in range(8) for k in range(5)]
+    lines += [f"v{name} {name} 0 {vdd * bits(DCC_MID, 5)[int(name[-1])]:.6g}" for name in codes]
+    lines += [
+        "xbias en vpreset isnk_cp isrc_cp isnk_amp isrc_amp isnk_det isnk_ring enb vdd 0 bias",
+        "Ndcp isnk_cp isnk_cp vdd vdd pmos_lvt l=20n nfin=4",
+        "Nscp isrc_cp isrc_cp 0 0 nmos_lvt l=20n nfin=4",
+        "Ndamp isnk_amp isnk_amp vdd vdd pmos_lvt l=20n nfin=2",
+        "Nsamp isrc_amp isrc_amp 0 0 nmos_lvt l=20n nfin=2",
+        "Nddet isnk_det isnk_det vdd vdd pmos_lvt l=20n nfin=2",
+        "xring en vctrl band0 band1 band2 band3 band4 band5 band6 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 enb isnk_ring vdd 0 ring",
+        "xphasegen ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 " + " ".join(codes)
+        + " clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 tap vdd vddl 0 phasegen",
+        "xtap tap vdd 0 tap_dummy",
+    ]
+    for index, (time, charge) in enumerate(kicks):
+        amplitude = charge / KICK_WIDTH
+        lines.append(f"ikick{index} 0 ph0 pwl(0 0 {time:.12g} 0 {time + 1e-13:.12g} {amplitude:.6g} "
+                     f"{time + KICK_WIDTH - 1e-13:.12g} {amplitude:.6g} {time + KICK_WIDTH:.12g} 0)")
+    # the run goes on past the last segment, because a stop at a source breakpoint ended once with too small a step
+    return lambda step: "\n".join(lines + [
+        ".option method=trap klu rshunt=1e10",
+        f".tran 1p {stop + TAIL:.12g} 0 {step} uic",
+        ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
+        f"wrdata NAME.txt {saved}", "echo NAME_end_reached", ".endc", ".end"]) + "\n"
+
+
+def named(text_for_step, name):
+    return lambda step: text_for_step(step).replace("NAME", name + ("" if step == MAX_STEPS[0] else f"_{MAX_STEPS.index(step)}"))
+
+
+def segment_frequencies(data, schedule, stop, vdd):
+    """Frequency of ph0 in each segment of the schedule, from the rising edges after a guard time."""
+    edges = measure.crossings(data["time"], data["v(ph0)"], vdd / 2)
+    ends = [start for start, _, _ in schedule[1:]] + [stop]
+    result = []
+    for (start, band, vctrl), end in zip(schedule, ends):
+        first = max(start, SETTLED) + GUARD
+        inside = edges[(edges > first) & (edges < end)]
+        if inside.size < 2:
+            raise BenchError(f"band {band} at {vctrl:.4f} V gave {inside.size} edges")
+        result.append(measure.frequency(inside))
+    return result
+
+
+def sweep(env, folder, name, points, vdd):
+    """Frequencies of (band, vctrl, expected frequency) points measured one after another in one run.
+
+    Each point lasts the guard time and CYCLES_READ cycles at its expected frequency, the first also the start-up.
+    """
+    schedule, end = [], SETTLED
+    for band, vctrl, expected in points:
+        schedule.append((0.0 if not schedule else end, band, vctrl))
+        end += GUARD + CYCLES_READ / expected
+    data = transient(folder, name, named(oscillator_deck(env, schedule, end), name), end, ["v(ph0)"])
+    return segment_frequencies(data, schedule, end, vdd)
+
+
+def characterise_ring(env, folder, vdd):
+    """Band by the controller's rule at the preset voltage and the lock point with its gain, for every N."""
+    preset = 0.325 * vdd / 0.70
+    coarse = dict(zip(COARSE_BANDS, sweep(env, folder, "coarse", [(band, preset, SLOWEST) for band in COARSE_BANDS], vdd)))
+    codes = np.array(sorted(coarse))
+    logs = np.log([coarse[code] for code in codes])
+    if np.any(np.diff(logs) >= 0):
+        raise BenchError("the band frequencies at the preset voltage do not fall with the code")
+
+    wanted = set()
+    for n in DIVIDES:
+        guess = int(round(np.interp(math.log(n * REF_HZ), logs[::-1], codes[::-1])))
+        wanted |= set(range(max(guess - FINE_REACH, 0), min(guess + FINE_REACH, 127) + 1))
+    measured = dict(coarse)
+
+    class Missing(Exception):
+        pass
+
+    def frequency_of(band, target):
+        if band in measured:
+            return measured[band]
+        value = float(np.exp(np.interp(band, codes, logs)))
+        if abs(value / target - 1) < NEAR:
+            raise Missing(band)
+        return value
+
+    # the search is replayed on measured bands, and a band that it needs near a target is measured in a further run
+    bands = {}
+    for round_ in range(FINE_ROUNDS):
+        wanted = {band for band in wanted if 0 <= band < 1 << BAND_BITS} - set(measured)
+        if wanted:
+            chosen = sorted(wanted)
+            points = [(band, preset, float(np.exp(np.interp(band, codes, logs)))) for band in chosen]
+            measured |= dict(zip(chosen, sweep(env, folder, f"fine{round_}", points, vdd)))
+        wanted = set()
+        for n in DIVIDES:
+            target = n * REF_HZ
+            try:
+                band, _ = extract.search_band(lambda code: frequency_of(code, target), target, BAND_BITS)
+            except Missing as missing:
+                wanted |= {missing.args[0] - 1, missing.args[0], missing.args[0] + 1}
+                continue
+            except ValueError as error:
+                raise BenchError(f"N = {n}: {error}") from None
+            if band not in measured or band - 1 not in measured:
+                wanted |= {band - 1, band}
+                continue
+            bands[n] = band
+        if not wanted:
+            break
+    if len(bands) != len(DIVIDES):
+        raise BenchError(f"the band search still needed bands {sorted(wanted)} after {FINE_ROUNDS} runs")
+    for n in DIVIDES:
+        band = bands[n]
+        print(f"N = {n}: band {band}, {measured[band] / 1e9:.4f} GHz at the preset, "
+              f"band {band - 1} {measured[band - 1] / 1e9:.4f} GHz", flush=True)
+
+    points = [(bands[n], preset + step, n * REF_HZ) for n in DIVIDES for step in LOCK_STEPS]
+    frequencies = sweep(env, folder, "lock", points, vdd)
+    result = {}
+    for index, n in enumerate(DIVIDES):
+        chunk = slice(index * len(LOCK_STEPS), (index + 1) * len(LOCK_STEPS))
+        voltages = [vctrl for _, vctrl, _ in points[chunk]]
+        try:
+            vlock, gain = extract.lock_point(voltages, frequencies[chunk], n * REF_HZ)
+        except ValueError as error:
+            raise BenchError(f"N = {n}, band {bands[n]}: {error}") from None
+        result[n] = {"band": bands[n], "vlock": vlock, "gain": gain, "preset_hz": measured[bands[n]],
+                     "step": measured[bands[n] - 1] / measured[bands[n]] - 1}
+        print(f"N = {n}: lock at {vlock:.4f} V, fractional gain {gain:.4f} /V, "
+              f"band step {result[n]['step'] * 100:.2f}%", flush=True)
+    return result, preset
+
+
+# pump and detector
+
+def pump_deck(env, vctrl, stop, power_up=False):
+    """Detector, pump and clamp amplifier into a held control voltage; the reference leads, then the feedback."""
+    half = PUMP_CYCLES * 4e-9
+    ref_edges = [4e-9 * (k + 1) for k in range(2 * PUMP_CYCLES)]
+    fb_edges = [edge + (PUMP_OFFSET if edge < half else -PUMP_OFFSET) for edge in ref_edges]
+
+    def clock(edges):
+        words = ["0 0"]
+        for edge in edges:
+            words += [f"{edge - 10e-12:.12g} 0", f"{edge + 10e-12:.12g} {{vdd}}",
+                      f"{edge + 2e-9 - 10e-12:.12g} {{vdd}}", f"{edge + 2e-9 + 10e-12:.12g} 0"]
+        return "pwl(" + " ".join(words) + ")"
+
+    lines = head(env, f"pump at {env['corner']}", ["spice/params.spice"])
+    lines += [
+        "vdd vdd 0 {vdd}",
+        "ven en 0 {vdd}",
+        "vcp_en cp_en 0 {vdd}",
+        f"vref_source ref_source 0 {clock(ref_edges)}",
+        "rref ref_source ref {50*rscale}",
+        "cpad ref 0 {100f*cscale}",
+        f"vfb_source fb_source 0 {clock(fb_edges)}",
+        "rfb fb_source fb {50*rscale}",
+        "cfb fb 0 {cwire*cscale}",
+        "xbias en vpreset isnk_cp isrc_cp isnk_amp isrc_amp isnk_det isnk_ring enb vdd 0 bias",
+        "Nddet isnk_det isnk_det vdd vdd pmos_lvt l=20n nfin=2",
+        "Ndring isnk_ring isnk_ring vdd vdd pmos_lvt l=40n nfin=4",
+        "xpfd ref fb up upb dn dnb vdd 0 pfd",
+        "xpump up upb dn dnb cp_en vctrl dummy vctrl_avg trim isnk_cp isrc_cp vdd 0 pump",
+        "xamp dummy vctrl_avg trim cp_en isnk_amp isrc_amp vdd 0 pump_amp",
+        f"vhold vctrl 0 {vctrl:.6f}",
+        f".ic v(dummy)={vctrl:.6f} v(vctrl_avg)={vctrl:.6f}",
+        ".option method=trap rshunt=1e10",
+        f".tran 1p {stop:.12g} 0 4p{' uic' if power_up else ''}",
+        ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
+        "wrdata pump.txt v(up) v(dn) i(vhold)", "echo pump_end_reached", ".endc", ".end",
+    ]
+    return "\n".join(lines) + "\n", ref_edges
+
+
+def characterise_pump(env, folder, vctrl, vdd):
+    """UP and DN currents and the reset pulse width from the charge and the pulse widths of two phase offsets."""
+    stop = 4e-9 * (2 * PUMP_CYCLES + 1)
+    text, ref_edges = pump_deck(env, vctrl, stop)
+    try:
+        data = run(folder, "pump", text, stop, ["v(up)", "v(dn)", "i(vhold)"])
+    except BenchError as error:
+        # the detector's dynamic nodes leave no operating point at ff_cold, so the run powers up from zero
+        # instead; the first reference and feedback edges reset the detector long before the cycles read
+        if "operating point" not in str(error):
+            raise
+        print("pump: no operating point, powered up from zero", flush=True)
+        text, ref_edges = pump_deck(env, vctrl, stop, power_up=True)
+        data = run(folder, "pump_1", text.replace("pump.txt", "pump_1.txt").replace("pump_end", "pump_1_end"), stop,
+                   ["v(up)", "v(dn)", "i(vhold)"])
+    time = data["time"]
+    rows, charges = [], []
+    for first in (PUMP_CYCLES - PUMP_AVERAGE, 2 * PUMP_CYCLES - PUMP_AVERAGE):
+        start, end = ref_edges[first] - 1e-9, ref_edges[first + PUMP_AVERAGE - 1] + 3e-9
+        window = (time >= start) & (time <= end)
+        charge = np.trapezoid(data["i(vhold)"][window], time[window]) / PUMP_AVERAGE
+        widths = []
+        for name in ("v(up)", "v(dn)"):
+            rises = measure.crossings(time, data[name], vdd / 2)
+            falls = measure.crossings(time, data[name], vdd / 2, rising=False)
+            rises = rises[(rises > start) & (rises < end)]
+            falls = falls[(falls > start) & (falls < end)]
+            if rises.size != PUMP_AVERAGE or falls.size != PUMP_AVERAGE or np.any(falls <= rises):
+                raise BenchError(f"{name} gave {rises.size} pulses where {PUMP_AVERAGE} were expected")
+            widths.append(float(np.mean(falls - rises)))
+        rows.append(widths)
+        charges.append(charge)
+    try:
+        up, dn = extract.pump_currents(rows, charges)
+    except ValueError as error:
+        raise BenchError(f"pump: {error}") from None
+    return up, dn, (rows[0][1] + rows[1][0]) / 2
+
+
+# filter
+
+def characterise_filter(env, folder, vdd):
+    """R, C1 and C2 fitted to the filter cell's admittance from an AC run with the preset gate off."""
+    lines = head(env, f"filter at {env['corner']}", ["spice/params.spice"])
+    lines += [
+        "vdd vdd 0 {vdd}",
+        "vpreset_level vpreset 0 {0.325*vdd/0.7}",
+        "vpreset_off preset 0 0",
+        "vdrive vctrl 0 dc {0.325*vdd/0.7} ac 1",
+        "xfilter vctrl vpreset preset vdd 0 filter",
+        ".ac dec 20 1k 10g",
+        ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
+        "let yr = -real(i(vdrive))", "let yi = -imag(i(vdrive))",
+        "wrdata filter.txt yr yi", "echo filter_end_reached", ".endc", ".end",
+    ]
+    run(folder, "filter", "\n".join(lines) + "\n")
+    table = noise.read_columns(folder / "filter.txt", ["frequency", "yr", "yi"])
+    try:
+        return extract.fit_filter(table["frequency"], table["yr"] + 1j * table["yi"])
+    except ValueError as error:
+        raise BenchError(f"filter: {error}") from None
+
+
+# noise
+
+def kick_schedule(start, period):
+    """Kick times spread over one cycle, KICK_SPACING cycles apart, starting after start."""
+    return [start + period * (KICK_SPACING * k + k / KICKS) for k in range(KICKS)]
+
+
+def ring_isf(env, folder, band, vctrl, frequency, vdd):
+    """Time shift per unit charge on ph0 against the phase of the kick, from KICKS kicks in one run and a quiet run."""
+    period = 1 / frequency
+    first = SETTLED + 2 * period
+    stop = first + period * (KICK_SPACING * KICKS + 3)
+    schedule = [(0.0, band, vctrl)]
+    times = kick_schedule(first, period)
+    saved = "v(ph0) v(ph3) v(ph4) v(ph7) v(xring.vring)"
+    names = ["v(ph0)", "v(ph3)", "v(ph4)", "v(ph7)", "v(xring.vring)"]
+    quiet = transient(folder, "quiet", named(oscillator_deck(env, schedule, stop, saved=saved), "quiet"), stop, names)
+    kicked = transient(folder, "kicked", named(oscillator_deck(env, schedule, stop, [(t, KICK_CHARGE) for t in times],
+                                                               saved=saved), "kicked"), stop, names)
+    reference = measure.crossings(quiet["time"], quiet["v(ph0)"], vdd / 2)
+    shifted = measure.crossings(kicked["time"], kicked["v(ph0)"], vdd / 2)
+    try:
+        phases, sensitivity = noise.isf_from_edges(reference, shifted, times, KICK_CHARGE, KICK_WIDTH)
+    except ValueError as error:
+        raise BenchError(f"impulse sensitivity: {error}") from None
+    return phases, sensitivity, quiet, reference
+
+
+def bias_points(quiet, reference, period):
+    """Node voltages of one stage at NOISE_POINTS phases of one cycle before the first kick."""
+    start = reference[reference > SETTLED][0]
+    phases = np.arange(NOISE_POINTS) / NOISE_POINTS
+    points = []
+    for phase in phases:
+        time = start + phase * period
+        points.append({name: float(np.interp(time, quiet["time"], quiet[f"v({name})"]))
+                       for name in ("ph0", "ph3", "ph4", "ph7", "xring.vring")})
+    return phases, points
+
+
+def stage_noise(env, folder, points):
+    """Noise current into ph0 of one ring stage held at each bias point, from .noise (default solver)."""
+    lines = head(env, f"ring stage noise at {env['corner']}", ["spice/params.spice"])
+    first = points[0]
+    lines += [
+        "vdd vdd 0 {vdd}", "ven en 0 {vdd}", "venb enb 0 0",
+        f"vina ina 0 dc {first['ph3']:.6f} ac 1", f"vinb inb 0 {first['ph7']:.6f}",
+        f"vouta outa_held 0 {first['ph0']:.6f}", f"voutb outb 0 {first['ph4']:.6f}",
+        f"vrail vring 0 {first['xring.vring']:.6f}",
+        "vsense outa_held outa 0",
+        "hsense sense 0 vsense 1",
+        "xstage ina inb outa outb en enb vring vdd 0 ring_stage",
+        ".option rshunt=1e10",
+        ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+    ]
+    for index, point in enumerate(points):
+        lines += [f"alter vina {point['ph3']:.6f}", f"alter vinb {point['ph7']:.6f}",
+                  f"alter vouta {point['ph0']:.6f}", f"alter voutb {point['ph4']:.6f}",
+                  f"alter vrail {point['xring.vring']:.6f}",
+                  "noise v(sense) vina dec 10 100k 10g", "setplot previous",
+                  f"wrdata stage{index:02d}.txt onoise_spectrum"]
+    lines += ["echo stage_end_reached", ".endc", ".end"]
+    run(folder, "stage", "\n".join(lines) + "\n")
+    spectra = []
+    for index in range(len(points)):
+        table = noise.read_columns(folder / f"stage{index:02d}.txt", ["frequency", "onoise_spectrum"])
+        spectra.append((table["frequency"], table["onoise_spectrum"] ** 2))
+    return spectra
+
+
+def tuning_noise(env, folder, vctrl, vring):
+    """Input-referred noise at vctrl of the V-to-I and the bias that feed the ring's rail (V^2/Hz)."""
+    lines = head(env, f"V-to-I noise at {env['corner']}", ["spice/params.spice"])
+    lines += [
+        "vdd vdd 0 {vdd}", "ven en 0 {vdd}",
+        f"vctrl vctrl 0 dc {vctrl:.6f} ac 1",
+        "xbias en vpreset isnk_cp isrc_cp isnk_amp isrc_amp isnk_det isnk_ring enb vdd 0 bias",
+        "Ndcp isnk_cp isnk_cp vdd vdd pmos_lvt l=20n nfin=4",
+        "Nscp isrc_cp isrc_cp 0 0 nmos_lvt l=20n nfin=4",
+        "Ndamp isnk_amp isnk_amp vdd vdd pmos_lvt l=20n nfin=2",
+        "Nsamp isrc_amp isrc_amp 0 0 nmos_lvt l=20n nfin=2",
+        "Nddet isnk_det isnk_det vdd vdd pmos_lvt l=20n nfin=2",
+        "xvtoi en enb vctrl isnk_ring vring vdd 0 vtoi",
+        f"vrail rail 0 {vring:.6f}", "vsense vring rail 0", "hsense sense 0 vsense 1",
+        ".option rshunt=1e10",
+        ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+        "noise v(sense) vctrl dec 10 100k 10g", "setplot previous",
+        "wrdata tuning.txt inoise_spectrum", "echo tuning_end_reached", ".endc", ".end",
+    ]
+    run(folder, "tuning", "\n".join(lines) + "\n")
+    table = noise.read_columns(folder / "tuning.txt", ["frequency", "inoise_spectrum"])
+    return table["frequency"], table["inoise_spectrum"] ** 2
+
+
+def pump_noise(env, folder, vctrl):
+    """Output noise current of the pump with UP and DN both on, as during the reset pulse in lock (A^2/Hz)."""
+    lines = head(env, f"pump noise at {env['corner']}", ["spice/params.spice"])
+    lines += [
+        "vdd vdd 0 {vdd}", "ven en 0 {vdd}", "vcp_en cp_en 0 {vdd}",
+        "vup up 0 dc {vdd} ac 1", "vupb upb 0 0", "vdn dn 0 {vdd}", "vdnb dnb 0 0",
+        "xbias en vpreset isnk_cp isrc_cp isnk_amp isrc_amp isnk_det isnk_ring enb vdd 0 bias",
+        "Nddet isnk_det isnk_det vdd vdd pmos_lvt l=20n nfin=2",
+        "Ndring isnk_ring isnk_ring vdd vdd pmos_lvt l=40n nfin=4",
+        "xpump up upb dn dnb cp_en vctrl dummy vctrl_avg trim isnk_cp isrc_cp vdd 0 pump",
+        "xamp dummy vctrl_avg trim cp_en isnk_amp isrc_amp vdd 0 pump_amp",
+        f"vhold held 0 {vctrl:.6f}", "vsense held vctrl 0", "hsense sense 0 vsense 1",
+        ".option rshunt=1e10",
+        ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+        "noise v(sense) vup dec 10 100k 10g", "setplot previous",
+        "wrdata pumpnoise.txt onoise_spectrum", "echo pumpnoise_end_reached", ".endc", ".end",
+    ]
+    run(folder, "pumpnoise", "\n".join(lines) + "\n")
+    table = noise.read_columns(folder / "pumpnoise.txt", ["frequency", "onoise_spectrum"])
+    return table["frequency"], table["onoise_spectrum"] ** 2
+
+
+# lock time
+
+def lock_time(folder, ring, pump, filter_values, vdd, preset):
+    """Lock time of the model with the controller from a band search that ends 1% below the target."""
+    up, dn, reset = pump
+    r, c1, c2 = filter_values
+    library = loopmodel.build_controller(folder / "controller")
+    target = 18 * REF_HZ
+    f0 = (1 - LOCK_ERROR) * target / (1 - LOCK_BAND_STEP) ** LOCK_BAND
+    lock_folder = folder / "lock"
+    lock_folder.mkdir(exist_ok=True)
+    loopmodel.spiceinit(lock_folder)
+    stop = loopmodel.SEARCH_TIME + LOCK_AFTER_SEARCH
+    text = loopmodel.lock_deck(library=library, f0=f0, band_step=LOCK_BAND_STEP, gain=ring[18]["gain"] / (1 - LOCK_ERROR), vmid=preset, icp_up=up, icp_dn=dn, r=r, c1=c1, c2=c2, reset_width=reset, vdd=vdd,
+        vpreset=preset, stop=stop, max_step=LOCK_STEP)
+    try:
+        result = loopmodel.lock_result(lock_folder, text, stop, vdd)
+    except loopmodel.ModelError as error:
+        raise BenchError(str(error)) from None
+    if result["band"] != LOCK_BAND:
+        raise BenchError(f"the controller's search ended on band {result['band']}, not {LOCK_BAND}")
+    return result
+
+
+def main():
+    env = environment()
+    folder = Path(env["dir"]) / "work"
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder, env["pdk"])
+    vdd = float(env["vdd"])
+
+    # blocks at the corner
+    ring, preset = characterise_ring(env, folder, vdd)
+    vlocks = sorted(ring[n]["vlock"] for n in DIVIDES)
+    up, dn, reset = characterise_pump(env, folder, vlocks[len(vlocks) // 2], vdd)
+    print(f"pump: UP {up * 1e6:.2f} uA, DN {dn * 1e6:.2f} uA, reset pulse {reset * 1e12:.1f} ps", flush=True)
+    r, c1, c2 = characterise_filter(env, folder, vdd)
+    print(f"filter: R {r:.1f} ohm, C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.4f} pF", flush=True)
+
+    # loop equations at every N
+    icp = (up + dn) / 2
+    rows = {}
+    for n in DIVIDES:
+        fout = n * REF_HZ
+        loop = equations.Loop(icp=icp, r=r, c1=c1, c2=c2, kvco=ring[n]["gain"] * fout, n=n, fref=REF_HZ)
+        rows[n] = {"bw": equations.bandwidth(loop), "pm": equations.phase_margin(loop),
+                   "fc": equations.crossover(loop), "loop": loop, "k": icp * r * ring[n]["gain"] * fout / n}
+        print(f"N = {n}: crossover {rows[n]['fc'] / 1e6:.3f} MHz, bandwidth {rows[n]['bw'] / 1e6:.3f} MHz, "
+              f"margin {rows[n]['pm']:.2f} deg, Icp R Kvco / N {rows[n]['k'] / 1e6:.3f} MHz", flush=True)
+    worst = extract.loop_rows(rows)
+    print(f"bw_min_mhz = {worst['bw_min'] / 1e6:.4f}")
+    print(f"bw_max_mhz = {worst['bw_max'] / 1e6:.4f}")
+    print(f"pm_min_deg = {worst['pm_min']:.3f}")
+    print(f"loop_gain_spread_pct = {worst['spread'] * 100:.2f}")
+    print(f"gain_min_per_v = {min(ring[n]['gain'] for n in DIVIDES):.4f}")
+    print(f"gain_max_per_v = {max(ring[n]['gain'] for n in DIVIDES):.4f}")
+    print(f"icp_up_ua = {up * 1e6:.3f}")
+    print(f"icp_dn_ua = {dn * 1e6:.3f}")
+    print(f"reset_ps = {reset * 1e12:.2f}")
+    print(f"filter_r_kohm = {r / 1e3:.4f}")
+    print(f"filter_c1_pf = {c1 * 1e12:.4f}")
+    print(f"filter_c2_pf = {c2 * 1e12:.5f}", flush=True)
+
+    # noise estimate at N = 18
+    lock = ring[18]
+    phases, sensitivity, quiet, reference = ring_isf(env, folder, lock["band"], lock["vlock"], 18 * REF_HZ, vdd)
+    _, points = bias_points(quiet, reference, 1 / (18 * REF_HZ))
+    spectra = stage_noise(env, folder, points)
+    vring = float(np.mean([point["xring.vring"] for point in points]))
+    tuning = tuning_noise(env, folder, lock["vlock"], vring)
+    pumped = pump_noise(env, folder, lock["vlock"])
+    budget = noise.Budget(loop=rows[18]["loop"], fout=18 * REF_HZ, kvco=lock["gain"] * 18 * REF_HZ,
+                          isf=(phases, sensitivity), stage_spectra=spectra, nodes=8, tuning=tuning, pump=pumped,
+                          pump_duty=reset * REF_HZ, reference_dbc=REFERENCE_FLOOR_DBC, fref=REF_HZ,
+                          temperature=float(os.environ["SIGNOFF_TEMP"]))
+    jitter = budget.jitter(*JITTER_BAND)
+    budget.save(folder / "phase_noise.txt")
+    print(f"impulse sensitivity of ph0: rms {budget.isf_rms * 1e-3:.4f} ps/fC, mean {budget.isf_mean * 1e-3:.4f} ps/fC")
+    print(f"rj_ps = {jitter['total'] * 1e12:.4f}")
+    for name, value in jitter.items():
+        if name != "total":
+            print(f"rj_{name}_ps = {value * 1e12:.4f}")
+
+    # lock time with the controller
+    result = lock_time(folder, ring, (up, dn, reset), (r, c1, c2), vdd, preset)
+    print(f"lock: band {result['band']}, pump enabled at {result['acquire'] * 1e6:.3f} us, "
+          f"controller locked at {result['locked'] * 1e6 if result['locked'] else float('nan'):.3f} us")
+    if not result["settled"]:
+        print("lock: the phase error had not settled by the end of the run, so lock_us is the whole record")
+    print(f"lock_us = {result['lock'] * 1e6:.4f}")
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu: {cpu.ru_utime + cpu.ru_stime:.0f} s")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

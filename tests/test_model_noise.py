@@ -1,0 +1,127 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "model"))
+
+from loop import Loop  # noqa: E402
+from rxpll import noise  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+PERIOD = 222e-12
+CHARGE = 0.5e-15
+
+
+def sensitivity(phase):
+    return 3e3 * math.sin(2 * math.pi * phase) + 1e3
+
+
+def kicked_edges(kicks, cycles=90):
+    reference = PERIOD * np.arange(1, cycles + 1)
+    kicked = reference.copy()
+    for time in kicks:
+        phase = (time % PERIOD) / PERIOD
+        kicked[reference > time] += sensitivity(phase) * CHARGE
+    return reference, kicked
+
+
+def test_isf_recovers_known_function():
+    kicks = [PERIOD * (3 * k + 2 + k / 24) for k in range(24)]
+    reference, kicked = kicked_edges(kicks)
+    phases, values = noise.isf_from_edges(reference, kicked, kicks, CHARGE)
+    assert np.all(np.diff(phases) > 0)
+    assert phases == pytest.approx(np.arange(24) / 24, abs=1e-9)
+    assert values == pytest.approx([sensitivity(p) for p in phases], rel=1e-6, abs=1e-3)
+
+
+def test_isf_sign_follows_the_delay():
+    kicks = [PERIOD * (3 * k + 2.25) for k in range(4)]
+    reference, kicked = kicked_edges(kicks)
+    _, later = noise.isf_from_edges(reference, kicked, kicks, CHARGE)
+    _, earlier = noise.isf_from_edges(reference, 2 * reference - kicked, kicks, CHARGE)
+    assert later == pytest.approx(4e3, rel=1e-6)
+    assert earlier == pytest.approx(-4e3, rel=1e-6)
+
+
+def test_isf_refuses_unpaired_or_large_shifts():
+    kicks = [PERIOD * (3 * k + 2.5) for k in range(6)]
+    reference, kicked = kicked_edges(kicks)
+    with pytest.raises(ValueError):
+        noise.isf_from_edges(reference, kicked[:-5], kicks, CHARGE)
+    with pytest.raises(ValueError):
+        noise.isf_from_edges(reference, kicked + PERIOD / 2, kicks, CHARGE)
+    with pytest.raises(ValueError):
+        noise.isf_from_edges(reference, kicked, kicks, 0.0)
+
+
+def test_rms_of_flat_and_falling_spectra():
+    f = np.geomspace(1e5, 1e9, 801)
+    assert noise.rms(f, np.full(f.size, 1e-30), 1e6, 1e8) == pytest.approx(math.sqrt(1e-30 * 99e6), rel=1e-4)
+    expected = math.sqrt(1e-18 * (1 / 1e6 - 1 / 1e8))
+    assert noise.rms(f, 1e-18 / f ** 2, 1e6, 1e8) == pytest.approx(expected, rel=1e-4)
+    with pytest.raises(ValueError):
+        noise.rms(f[f > 2e6], np.full((f > 2e6).sum(), 1e-30), 1e6, 1e8)
+
+
+def test_flicker_fit():
+    f = np.geomspace(1e5, 1e10, 51)
+    white, flicker = noise.fit_flicker(f, 4e-24 + 2e-17 / f)
+    assert white == pytest.approx(4e-24, rel=1e-6)
+    assert flicker == pytest.approx(2e-17, rel=1e-6)
+
+
+def test_read_columns_refuses_garbled_and_missing(tmp_path):
+    table = noise.read_columns(CASES / "model_noise_good.txt", ["frequency", "onoise_spectrum"])
+    assert table["onoise_spectrum"][0] == pytest.approx(2.5e-12)
+    with pytest.raises(ValueError):
+        noise.read_columns(CASES / "model_noise_garbled.txt", ["frequency", "onoise_spectrum"])
+    with pytest.raises(ValueError):
+        noise.read_columns(CASES / "model_noise_good.txt", ["frequency", "inoise_spectrum"])
+    with pytest.raises(ValueError):
+        noise.read_columns(tmp_path / "absent.txt", ["frequency", "onoise_spectrum"])
+
+
+def budget(**changes):
+    f = np.geomspace(1e5, 1e10, 51)
+    quiet = (f, np.zeros(f.size))
+    arguments = dict(
+        # a loop far below 1 MHz leaves the ring's noise unfiltered over the jitter band
+        loop=Loop(icp=1e-9, fref=250e6), fout=4.5e9, kvco=1.8e9,
+        isf=(np.arange(16) / 16, np.full(16, 2e3)), stage_spectra=[(f, np.full(f.size, 1e-22))] * 16, nodes=8,
+        tuning=quiet, pump=quiet, pump_duty=0.02, reference_dbc=-400.0, fref=250e6, temperature=25.0)
+    arguments.update(changes)
+    return noise.Budget(**arguments)
+
+
+def test_ring_white_noise_against_closed_form():
+    jitter = budget().jitter(1e6, 1e8)
+    expected = math.sqrt(8 * 2e3 ** 2 * 1e-22 / (4 * math.pi ** 2) * (1 / 1e6 - 1 / 1e8))
+    assert jitter["ring_thermal"] == pytest.approx(expected, rel=1e-3)
+    assert jitter["ring_flicker"] == pytest.approx(0, abs=1e-18)
+    doubled = budget(nodes=16).jitter(1e6, 1e8)
+    assert doubled["ring_thermal"] == pytest.approx(expected * math.sqrt(2), rel=1e-3)
+
+
+def test_flicker_follows_the_mean_sensitivity():
+    f = np.geomspace(1e5, 1e10, 51)
+    spectra = [(f, 1e-13 / f)] * 16
+    odd = (np.arange(16) / 16, 2e3 * np.sin(2 * math.pi * np.arange(16) / 16))
+    assert budget(isf=odd, stage_spectra=spectra).jitter(1e6, 1e8)["ring_flicker"] < 1e-20
+    flat = budget(stage_spectra=spectra).jitter(1e6, 1e8)["ring_flicker"]
+    expected = math.sqrt(8 * 2e3 ** 2 * 1e-13 / (4 * math.pi ** 2) * (1 / (2 * 1e6 ** 2) - 1 / (2 * 1e8 ** 2)))
+    assert flat == pytest.approx(expected, rel=1e-3)
+
+
+def test_reference_floor_inside_a_wide_loop():
+    # a loop far above 100 MHz passes the reference unchanged
+    wide = Loop(icp=80e-3, c1=43e-15, c2=1.43e-15, fref=1e30)
+    jitter = budget(loop=wide, reference_dbc=-150.0, stage_spectra=[(np.geomspace(1e5, 1e10, 51), np.full(51, 1e-40))] * 16)
+    value = jitter.jitter(1e6, 1e8)["reference"]
+    expected = math.sqrt(2e-15 / (2 * math.pi * 250e6) ** 2 * 99e6)
+    assert value == pytest.approx(expected, rel=0.02)
+    assert 0.2e-12 < value < 0.35e-12
