@@ -1,4 +1,4 @@
-import sys
+import importlib.util
 from pathlib import Path
 
 import numpy as np
@@ -6,9 +6,10 @@ import pytest
 
 from rxpll.measure import agreement_pct, correction_right, count_cycles, ramp_rc_delay, tail_drift, whole_crossings
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
-
-import loop  # noqa: E402
+# loaded by path, because model/loop.py holds the loop equations under the same module name
+_SPEC = importlib.util.spec_from_file_location("loop_bench", Path(__file__).resolve().parents[1] / "bench" / "loop.py")
+loop = importlib.util.module_from_spec(_SPEC)
+_SPEC.loader.exec_module(loop)
 
 PERIOD = 4e-9
 RATIO = 18
