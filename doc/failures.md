@@ -14,7 +14,11 @@ Each note gives what failed, why, and the fix. All were seen in schematic simula
 ## Detector and pump
 
 - **A plain dummy-node clamp cannot match UP and DN.** Drain-voltage sensitivity of the l=20n sources gave 9% mismatch at 0.20 V and -3.5% at 0.45 V with the dummy node held at vctrl, and l=40n still gave 4%. The clamp amplifier now drives a small trim source in parallel with UP, so that UP equals DN at a drain voltage equal to vctrl. The UP mirror is 3:1 plus a trim of 0 to 40 uA.
-- **Clamp amplifier output window too narrow.** With 24-fin pairs and a 12-fin trim device, the pmos pair's output device sat in triode at 0.20 V, giving 9.4 mV of offset and 0.61% mismatch. A 9-fin trim device centres the trim gate voltage. The window is still too narrow at ss_hot and 0.45 V, where the mismatch is -3.6%.
+- **Clamp amplifier output window too narrow.** With 24-fin pairs and a 12-fin trim device, the pmos pair's output device sat in triode at 0.20 V, giving 9.4 mV of offset and 0.61% mismatch. A 9-fin trim device centred the gate voltage at tt, but at ss_hot and 0.45 V the mismatch still reached -3.6% (-2.4% in the pump bench).
+- **Clamp output window at ss_hot.** The amplifier's two input pairs drove one output node directly, so at 0.20 V the pmos pair could not lift it much above 0.38 V and at 0.45 V the nmos pair could not pull it much below 0.27 V, while the pmos balance gate needed about 0.42 V at ss_hot and its 3.5 kΩ resistor dropped 140 mV. The amplifier is now mirror-coupled, each pair reaching the output only through current mirrors, and the balance source moved to the DN side as a 16-fin nmos whose gate sits near 0.3 V. At ss_hot balance sources of 4, 8, 16 and 32 fins gave +2.65, +0.94, -0.87 and -1.49% without mismatch, and the mirror-coupled amplifier then gave -0.09% (pump bench).
+- **The bias's two pump currents did not match.** They came from separate 4-fin mirrors of the bias master, and with mismatch the worst tt sample drove the balance source to a rail (233 mV of clamp offset) and reached 11%. Both currents now come from one chain of 400-fin, l=40n, degenerated mirrors.
+- **Amplifier offset.** Each millivolt of offset costs up to 0.09% of mismatch near the ends of the control range. With l=40n pump sources, the worst sample at ss_hot gave 2.41% with 16-fin pairs, 1.30% with 48 fins and 0.86% with 128 fins, which are used.
+- **Detector with no operating point at ff_cold.** The detector alone fails its operating point at ff_cold even without mismatch, through gmin and source stepping and KLU. The cause is not found. The pump bench holds its nodes at their idle levels by `.ic` while the operating point is found.
 - **PFD with no operating point.** The transient failed at its start because the output node had no DC path while idle. A 1-fin keeper gated by the first buffer stage was added.
 - **Dummy node swinging.** Without a capacitor, switch kicks moved the dummy node by up to 0.3 V, which took nanoseconds to recover and left 0.66 to 0.93 fC of static charge a cycle. 10 pF on the dummy node fixed it and is also the clamp loop's dominant pole.
 - **Clamp following vctrl ripple.** A 1 ns UP pulse delivered 100 fC instead of 80 fC because the clamp tracked vctrl during the pulse. The amplifier's reference input now takes vctrl through a 25 ns RC inside the pump.
@@ -25,6 +29,17 @@ Each note gives what failed, why, and the fix. All were seen in schematic simula
 - **Charge sharing miscounted P = 3.** The clocked pmos of each TSPC flip-flop first sat on the vdd side of the pull-up network. While the clock was high, a changing counter input shared the charge of the pull-up nodes onto the first-stage node and lifted it to 0.4 V, so N = 14 and 15 both divided by 10. The clocked pmos now sits next to that node in every flip-flop.
 - **No operating point with dynamic nodes.** The TSPC dynamic nodes have no DC path, so the operating point failed at t = 0. Every deck with the divider sets `.option rshunt=1e10`.
 
+- **Reset edge on a clock edge.** With rst falling exactly on the falling edge of the clock source, a tt divider run stopped with too small a time step at the end of that edge, at a 1 ps largest step and with chgtol 1e-16 as well. The divider bench now places every rst and control edge 0.7 of a period after a rising clock edge.
+- **No operating point for the divider bench at ff_cold.** With the duty corrector, divider and detector together, gmin and source stepping both failed at ff_cold. The divider bench powers up from zero with `uic` and a 100 ps ramp, with rst high.
+- **Time step too small in the divider bench at ff_cold.** At a 4 ps largest step, runs stop at the first fb edge after release. chgtol 1e-16, a 100 fF pad on the clock source, pump-switch loads on the detector outputs, gear integration and trtol 1 did not move it, and a 2 ps step completes. The divider bench falls back to 2 ps and then 1 ps. The cause is not found.
+
+## Controller
+
+- **An open loop 0.75% off read as locked.** The lock detector zeroed the accumulated count error whenever it left ±1, and since a restart always falls just after a count step, any error up to 0.78% passed in 256 cycles. The error is now clamped to ±1 at a restart, and an error above 0.39% never locks.
+- **The logic bench's detector model missed changes.** Its change detection used `always @(dcc or sel or chop)`, which Verilator 5.046 did not re-run, so a trim that waited only 10 cycles passed. Changes are now compared on every falling ref edge, and a wait of 49 cycles fails.
+- **Register writes lost after reset.** The first bench writes came before the reset synchroniser released the registers. Writes are taken from the third ref edge after `rst_n` is released.
+- **Verilator internal error.** Verilator stopped with "Unexpected Call" on `int'(dcc[5*phase+:5])` inside a function. A local variable avoids it.
+
 ## Behavioural model
 
 - **Phase node singular in the operating point.** `analysis("static")` never reads true under ngspice's OSDI, which left the ring's phase node singular and the ring starting at the wrong phase. The node is now pinned through the operating point with `$abstime > 0`.
@@ -34,7 +49,7 @@ Each note gives what failed, why, and the fix. All were seen in schematic simula
 ## Top level and loop bench
 
 - **No operating point for the whole PLL.** With the divider's dynamic nodes, the ring held by en and the pump's large nodes, the operating point of the whole PLL converged only by source stepping at tt and failed outright at ff_cold and at one control voltage at ss_hot. The loop bench now powers the PLL up from zero with `uic`, ramping the supply and every high control level over 100 ps, and starts the filter, the pump's dummy node and its averaged vctrl at the start voltage through `.ic`.
-- **Time step too small at ff_cold.** With a largest step of 4 ps, runs at ff_cold stop a few hundred picoseconds after en with too small a time step, on a node that changes from run to run. Adding or removing any one block, or ten isolated devices, moves or removes the failure, and neither the solver, gmin, pivot tolerances, iteration limits nor gear integration changed it. A largest step of 2 ps completes. The bench repeats a run that stops this way with 2 ps and then 1 ps. The cause is not found.
+- **Time step too small at ff_cold.** With a largest step of 4 ps, runs of the whole PLL at ff_cold stopped a few hundred picoseconds after en with too small a time step, on a node that changed from run to run, and neither the solver, gmin, pivot tolerances, iteration limits nor gear integration changed it. Read at ff_cold with a 0.25 ps step, 43 full-swing nets switch in 2.6 to 4 ps (10 to 90%). The dummy taps on paths 1 to 7 drove only wire and switched in 2.5 to 2.8 ps where the divider input that they copy switches in 7 to 9 ps, and duty_hi was unloaded. ngspice's default chgtol (1e-14 C) is about a hundred times the charge on such a node, so the step control never shortened the step and Newton failed across a whole edge. Each dummy tap now copies the divider's clock buffer and its clock-gate load (8.2 and 6.7 ps edges), duty_hi drives an inverter, and the loop bench's transistor runs at ff_cold set chgtol to 1e-16. Without chgtol a 4 ps oscillator run still stopped at 0.86 ns. The step ladder and the segments of the loop bench were then removed.
 - **Frequency search too slow.** A 4.5 ns ring run of the whole PLL took 87 s with a largest step of 1 ps and the default sparse solver. KLU and a largest step of 4 ps, about 55 steps a cycle, bring it to about 30 s. The frequency then reads 0.2% lower than with 1 ps, the same in the search and the loop.
 - **Stand-in ring edges mislead the duty figures.** A bench with a 0.5 V ring stand-in of 15 ps edges gave duties near 10% at the lane inputs, while the real ring, which swings 0 to 0.51 V with slower edges, gives 47.7% at mid code. The duty corrector's bench now drives it from the ring itself.
 - **Pump enabled before the detector was reset.** Powered up from zero, the detector woke with DN asserted, and with the pump enabled from the start vctrl fell from 0.344 V to 0.20 V before the first divider edge, so the tt loop did not lock in 500 ns. The pump is now enabled 1 ns after the first reference and divider edges, which reset the detector, and the loop's first pumped comparison is the second reference edge.
@@ -43,3 +58,8 @@ Each note gives what failed, why, and the fix. All were seen in schematic simula
 - **Raced loop runs all lost.** The bench then started the loop run at once with largest steps of 4, 3.7 and 3.4 ps and kept the first that completed. In CI the 4 ps run stopped at 248.9 ns as before, and no run completed, so lock_typical gave no value. Reading the stops again: the reported step, 5e-24 s, is ngspice's smallest step (1e-11 of the largest) cut once more by 8, so Newton failed at every step down to it, and the node named differs with the solver (ref under KLU, enb under the sparse solver), so it names the first node of the matrix that failed rather than a cause. In a 5.5 ns ff_cold ring run, none of abstol 1e-10 or 1e-11, vntol 1e-5, reltol 1e-4, itl4 100, xmu 0.45 or a smaller tstep moved the stop at 408 ps, gear moved it to 372 ps, and only chgtol 1e-16, which takes about 1.6 times the steps, passed it. The loop run is now made of segments of 10 reference cycles, each ending in the low half of a reference cycle. A segment prints the voltage of every node of the netlist at its end, and the next starts from them through `.ic`, with the devices' inner nodes solved by the operating point. A segment that stops is run again from its own start at 3.7, 3.4, 2 and 1 ps, so a stop costs one segment. A 60 ns tt run in three segments gave the same phase errors as one run within 0.1 ps, and the same power within 2 ppm.
 - **Segment end written to six digits.** The end time of each run went into the deck as `{stop:.6g}`, so a segment whose length rounded down ran up to 0.05 fs short of the bench's end time and was judged to have stopped short; the tt run of the segmented bench failed this way after its last segment had run to 500 ns. The deck now carries twelve digits, and the power window is taken back from the joined run's last point, which sums the segments' lengths within rounding of 500 ns.
 - **Every start stops at ff_cold.** In the segmented ff_cold run every 40 ns segment stopped with too small a time step 9 to 216 ps after its start at 4, 3.7 and 3.4 ps and completed at 2 ps, as the power-up runs do a few hundred picoseconds after en. The stops come with the start, not with the loop, but a segment can't change its largest step once started in this bench; the run at 2 ps takes about 9 minutes for 40 ns and does not fit in the bench's 85 minutes.
+- **The whole transistor loop too long for CI.** The 500 ns run of the whole PLL took 52 to 73 CPU minutes a corner. The loop is now judged in the two runs that the specification allows: a settling run around the transistor detector, bias, pump, amplifier and filter with a fitted phase integrator for the ring and divider, and ten pumped reference cycles of the whole transistor PLL.
+- **Settling run at large steps.** A 20 or 50 ps largest step with a 100 ps supply ramp stopped during power-up, so the settling run ramps its supplies over 1 ns. At ff_cold fixed steps of 10 and 20 ps stopped during pumping, so the integrator bounds the step to 4 ps near each divider edge. At ss_hot a run without chgtol stopped 240 ps after a reference edge, so the settling run sets chgtol 1e-16 at every corner.
+- **Sampled reference crossings.** At a 20 ps step the reference crossings read from the sampled node were off by up to 0.9 ps. Reference edges are now the source's edges plus the pad's delay (4.74 ps at tt), and divider edges come from the integrator's phase.
+- **Slow tail of the settling run.** At tt the settling run undershoots to -8.3 ps and creeps back with a time constant near 400 ns, which the model, with the same fitted oscillator, does not show. A 500 ns run still moved 0.39 ps in ten cycles, so the settling run lasts 1200 ns. The cause is not found, and it is the main part of the agreement figure's miss.
+
