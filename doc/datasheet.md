@@ -1,6 +1,6 @@
 # rxpll datasheet
 
-rxpll is an integer-N charge-pump PLL that multiplies a 250 MHz reference by N = 14 to 18 and drives eight phases at 3.5 to 4.5 GHz into the lane inputs of a four-lane receiver. This sheet gives the first transistor cut at the typical corner. Every figure comes from the schematic with 0.15 fF of wire load on each local net, and names the run that made it. Block figures were read from the block probes in `bench/*_probe` and `bench/ring_start.sp` while sizing, and are not re-run in CI unless a row of `signoff/rxpll.toml` holds them.
+rxpll is an integer-N charge-pump PLL that multiplies a 250 MHz reference by N = 14 to 18 and drives eight phases at 3.5 to 4.5 GHz into the lane inputs of a four-lane receiver. Every figure below comes from a bench that signoff or a make target runs, on the schematic with 0.15 fF of wire load on each local net, unless it is marked as a model figure, and each names its bench and corner. No layout is drawn. The controller's ports, registers and sequence are in `rtl/README.md`.
 
 ## Ports
 
@@ -14,7 +14,7 @@ rxpll is an integer-N charge-pump PLL that multiplies a 250 MHz reference by N =
 | `cp_en` | input | pump enable |
 | `preset` | input | connects vctrl to the preset voltage (0.325 V at 0.70 V) |
 | `band[6:0]` | input | capacitor band, a higher code is slower |
-| `prog[2:0]`, `swallow[1:0]` | input | N = 4P + S; P = 1 to 4 (`prog2` is not used) |
+| `prog[2:0]`, `swallow[1:0]` | input | N = 4P + S; P = 1 to 4 (`prog2` has no load) |
 | `dccK[4:0]`, K = 0 to 7 | input | duty code of path K, 16 is mid scale, a higher code gives a longer high time |
 | `sel[2:0]`, `chop` | input | duty detector phase select and chop |
 | `clk[7:0]` | output | lane clocks, rising edges T/8 apart |
@@ -24,50 +24,69 @@ rxpll is an integer-N charge-pump PLL that multiplies a 250 MHz reference by N =
 
 ## Loop
 
-| Parameter | Value | Source |
-|---|---|---|
-| Icp | 80 µA, 20 µA reference from the bias mirrored 1:4 (DN) and 3:1 plus clamp trim (UP) | pump probe, tt |
-| R, C1, C2 | 3.6 kΩ, 43 pF, 1.43 pF, times rscale and cscale | `xschem/filter.sch` |
-| Fractional tuning gain Kvco/f | 0.37 to 0.45 per volt over 0.25 to 0.40 V, band 0 to 127 | ring probe, tt |
-| Crossover, bandwidth, phase margin | 4.51 MHz, 6.66 MHz, 65.9° | model, `make equations`, nominal values |
-
-## Blocks at tt
-
-| Block | Figure | Value | Source |
+| Parameter | tt | ss_hot | Source |
 |---|---|---|---|
-| ring | slowest band at 0.20 V | 2.245 GHz | ring probe |
-| ring | fastest band at 0.45 V | 6.851 GHz | ring probe |
-| ring | band for 4.5 GHz at the preset, its step | 34, 0.95% | ring probe |
-| ring | rail and phase swing at 4.5 GHz | 0.50 V rail, 0 to 0.51 V | ring probe |
-| ring and V-to-I | power at 4.5 GHz | 0.82 mW | ring probe |
-| ring | cycles from 2 to 4 ns after en rises, and after an equal-level start | 9 and 9 | `bench/ring_start.sp` |
-| bias | reference currents | 20.0 µA (pump), 10.0 µA (amplifier, detector), 19.6 µA (ring) | ring probe |
-| pfd | reset pulse | 69 ps | pump probe |
-| pump | UP/DN mismatch, DC, 0.20 / 0.325 / 0.45 V | +0.42% / -0.05% / -0.39% | pump probe |
-| pump | charge per cycle at zero phase, 0.20 / 0.325 / 0.45 V | 0.78 / 0.29 / -0.04 fC | pump probe |
-| pfd, pump, amplifier | power | 95 µW | pump probe |
-| divider | ratio at 3.5, 4.5 and 5 GHz, N = 14 to 18 | exact | divider probe |
-| divider | power at 4.5 GHz, N = 18 | 19 µW | divider probe |
-| phase generator | duty at code 0 / 16 / 31 | 42.9% / 49.0% / 53.7% | phase generator probe, ideal 15 ps ring edges |
-| phase generator | rising-edge shift over the whole code range | 0.03 ps | phase generator probe |
-| phase generator | power from vdd, 8 paths and 7 dummies | 0.32 mW | phase generator probe |
-| duty detector | wait after a change of code, sel or chop | 200 ns | detector probe, slowest RC at rscale = cscale = 1.2 |
+| UP and DN current at 0.35 V, no mismatch | 88.97 / 90.76 µA | 76.56 / 78.44 µA | model bench |
+| R, C1, C2, fitted from an AC run of the filter cell | 3.600 kΩ, 43.00 pF, 1.430 pF | 4.320 kΩ, 51.60 pF, 1.716 pF | model bench |
+| Fractional tuning gain at the lock point, N = 14 to 18 | 0.414 to 0.433 per volt | 0.356 to 0.383 per volt | model bench |
+| Closed-loop bandwidth over N = 14 to 18 | 7.84 to 8.23 MHz | 6.96 to 7.56 MHz | model bench, model |
+| Least phase margin over N | 65.7° | 65.8° | model bench, model |
+| Loop gain spread over N | 4.6% | 7.5% | model bench, model |
+| Lock from a 1% frequency error after band search | 0.60 µs | 0.77 µs | model bench, model with the controller in Verilator |
 
-The stage delay is T/8 for a four-stage ring with eight phases, 27.8 ps at 4.5 GHz. The plan's window of 28 to 36 ps therefore cannot hold at 4.5 GHz itself, and is met below 4.46 GHz.
+At ff_cold the model bench's pump deck finds no operating point, so no model figure is given there. The lock transient's slow tail is the slower real pole of the overdamped closed loop (damping about 1.06 to 1.1), near 102 ns at nominal values and 112 ns with the tt values of the model bench, while the faster pole lies near 53 ns. The filter zero at R·C1 (155 ns) is not the time constant itself, but the slow pole approaches it as the damping grows. A 50 ps phase step excites the tail only weakly (the model reaches -4.7 ps at 120 ns), and a start frequency 0.05% fast, within the search's 0.1%, reproduces a dip of -15.4 ps at 96 ns that decays with a time constant of 115 ns (`make tail`, model at the tt values).
+
+## Noise
+
+Random jitter from 1 to 100 MHz is an estimate from simulated sensitivities and device noise, not a simulation of noise, because ngspice's devices are silent in transient. The ring's impulse sensitivity comes from 16 charge kicks on the transistor ring in one transient against a quiet run, and the stage noise from `.noise` at 16 bias points of the cycle, fitted as white plus flicker. The input-referred noise of the V-to-I and bias, the pump noise weighted by the reset pulse's share of the cycle, the filter resistor's thermal noise and a -150 dBc/Hz reference floor are added, each shaped by the model's transfer functions. The phase generator and the divider are not in the estimate.
+
+| Source | tt (ps rms) | ss_hot (ps rms) |
+|---|---|---|
+| ring, white | 1.35 | 1.84 |
+| ring, flicker | 0.02 | 0.01 |
+| V-to-I and bias | 6.85 | 6.43 |
+| filter resistor | 0.28 | 0.32 |
+| pump | 0.39 | 0.47 |
+| reference floor | 0.09 | 0.08 |
+| total, estimate (limit 4) | 7.00 | 6.71 |
+
+The estimate misses the limit. The fixed starving current is a 4:190 mirror of the bias reference, so noise on the reference reaches the ring rail about 47 times larger, and it refers to about 160 nV/√Hz at vctrl from 1 to 100 MHz. A low-pass on the mirror gate well below 1 MHz or a smaller ratio is the intended fix.
+
+![phase noise by source at tt](phase_noise.png)
+
+## Blocks
+
+| Block | Figure | tt | ss_hot | ff_cold | Source |
+|---|---|---|---|---|---|
+| ring | bands covering 3.5 to 4.5 GHz at the preset | 28 to 54 | 8 to 26 | about 72 to 117 | tuning bench |
+| ring | band span at 0.325 V | 6.45 to 2.15 GHz | | | tuning bench |
+| ring | largest band step | 1.13% | 1.73% | | tuning bench |
+| ring | fractional gain over 0.20 to 0.45 V, bands in use | 0.405 to 0.445 per volt | 0.353 to 0.388 per volt | | tuning bench |
+| ring | cycles from 2 to 4 ns after en, and after an equal-level start | 9 and 9 | | | ringstart bench |
+| pfd | reset pulse in lock | 72.5 ps | 103.5 ps | 50.7 ps | pump bench |
+| pump | worst UP/DN mismatch, 20 samples, 0.20 to 0.45 V | 0.665% | 0.846% | 0.570% | pump bench |
+| pump | reference spur | -88.0 dBc | -84.9 dBc | -81.9 dBc | pump bench |
+| detector, bias, pump, amplifier | power | 273 µW | 215 µW | 368 µW | pump bench |
+| divider | ratio at 3.5, 4.5 and 5 GHz, N = 14 to 18 | exact | exact | exact | divider bench |
+| divider | power at 4.5 GHz, N = 18 | 19.2 µW | 17.7 µW | 21.7 µW | divider bench |
+| phase generator | rising-edge spacing error, 8 samples, worse of mid code and trimmed | 1.87 ps | | | phases bench |
+| phase generator | duty error at mid code, 8 samples | 2.31% | | | phases bench |
+| phase generator | duty error after trim, 8 samples | 1.11% | | | phases bench |
+| duty corrector | mean step, and reach from mid code at codes 0 and 31 | 0.31%, -4.20% and +3.42% | | | phases bench |
+| duty detector | worst offset after the chop mean | 0.015% | | | phases bench |
+
+The ss_hot tuning figures were measured before the last widening of the bank (×1.15). The detector reads clk0 to clk3 about 0.94% low and clk4 to clk7 about 0.22% high at tt, because the high level of clk0 to clk3 sits about 12 mV below the supply and the low level of clk4 to clk7 about 6 mV above ground, so paths 0 to 3 trim 0.5 to 1.5% high. That is most of the duty error after trim, and its cause is not found. The wait after a change of code, sel or chop is 200 ns, from the detector's slowest RC at rscale = cscale = 1.2, and the controller holds it as 50 reference cycles.
+
+![tuning curves at tt](tuning.png)
 
 ## Closed loop
 
-The loop bench's runs are named as in the README. Runs D (tt) and E (ss_hot) are runs of the bench as it now stands, on the schematic.
+The loop is judged in two runs at each corner, as the README describes: a settling run with a fitted phase integrator for the ring and divider around the transistor detector, bias, pump, amplifier and filter, and ten pumped reference cycles of the whole transistor PLL.
 
-| Figure | tt (D) | ss_hot (E) | Limit |
-|---|---|---|---|
-| Locked reference cycles at the end of 500 ns | 62 | 49 | at least 10 |
-| Static phase error | 3.86 ps | 2.64 ps | at most 10 ps |
-| Power from vdd, lane inputs excluded | 1.37 mW | 1.04 mW | at most 18 mW at tt |
-| Band and start voltage | 34, 0.3445 V | 9, 0.3485 V | |
+LOOP_TABLE
 
-The loop was not measured at ff_cold, where every start of the whole PLL, from power-up or from a segment's operating point, stops with too small a time step unless the largest step is 2 ps, and the 500 ns run at 2 ps does not fit in the bench's 85 minutes. At tt the phase error overshoots to -16 ps and creeps back over about 100 ns; the slow tail is not explained yet. Random jitter is not given, because ngspice's devices are silent in transient and the noise estimate is not built yet.
+![settling run at tt](lock_tt.png)
 
-## Known limits of this cut
+## Known limits
 
-The clamp amplifier's output range is too narrow at ss_hot and 0.45 V, where the DC mismatch reaches -3.6%. Mid-scale duty is 1% low with ideal ring edges and moves with the ring's real edge rates, so the duty corrector needs re-centring on the ring. The detector reads about 0.3% duty low in both chop states, which chop cannot remove. The ring current is not compensated for temperature or supply. No mismatch sample has been run on any block.
+Random jitter (estimate) and the model's agreement with the settling run miss their limits. A band found at one temperature extreme does not hold at the other within 0.20 to 0.45 V, because at equal current the ring runs 11 to 13% slower hot. No model figure is given at ff_cold. The doubled-wire-load study is not built. `signoff/pending` lists each open item with its figure.

@@ -11,6 +11,12 @@ Each note gives what failed, why, and the fix. All were seen in schematic simula
 - **Carry step too large.** With purely binary bank capacitors the 31 to 32 step was 2.15%, because the 0.15 fF wire load on each bottom plate left the LSB only 76% effective. The small capacitors are now sized above binary, and the carry step is 1.0%.
 - **vpreset high.** vpreset read 0.334 V because of the enable switch's resistance. The lower divider resistor was trimmed to 12.3 kohm, which gives 0.3245 V.
 
+- **Tuning gain read with the wrong sign.** At ss, 0.665 V and -40 °C, band 16 seemed to turn over (4.537 GHz at 0.35 V, 4.493 GHz at 0.45 V). Frequencies were read 3.5 to 5.5 ns after en, while the V-to-I's gate was still slewing from vdd, because its 5 µA tails had to move about 100 fF. Settled, band 16 with cscale 1.2 runs 4.589 GHz at 0.309 V and 4.906 GHz at 0.45 V. The tails are now 20 µA, and the gate settles within 2 ns of en at every corner.
+- **V-to-I lost the low end at ff, 0.665 V, 110 °C.** With vctrl at 0.20 V the resistor node stuck at 0.246 V, because the pmos pair's output cannot rise above its tail (vctrl + Vsg, 0.44 V) while the pass gate needs about 0.43 V. The pmos pair is now 2 fins at l=40n, whose larger Vsg lifts the tail, and the node reaches 0.212 V.
+- **Slowest band above 3.5 GHz at ff_cold.** Band 127 ran 3.615 GHz at 0.341 V. Every bank capacitor is now 1.15 times larger, and band 127 runs 3.326 GHz.
+- **Time step too small in the tuning bench at ff_cold.** Runs stopped at a 4 ps step, first on `en` driven through 100 Ω. `en` is now driven directly, and the bands run in chunks of 8, a chunk that stops being repeated with chgtol 1e-16 and then at 2 ps.
+- **Band not held over temperature.** At the same band, current and rail (ss, band 8, 0.90 mA and 0.49 V) the ring runs 13% slower at 110 °C than at -40 °C, and it needs 16% more charge a cycle when hot, so the rail voltage is not the cause. A starving current made all PTAT (the ΔVgs of a 4-fin and a 64-fin l=40n nmos across 4.6 kΩ) cut the drift to 8.1%, and 1.5 times PTAT less 10 µA cut it to 4.8% but spread the fractional gain from 0.27 per volt hot to 0.56 per volt cold. Neither was adopted, and the band-hold rows stay open.
+
 ## Detector and pump
 
 - **A plain dummy-node clamp cannot match UP and DN.** Drain-voltage sensitivity of the l=20n sources gave 9% mismatch at 0.20 V and -3.5% at 0.45 V with the dummy node held at vctrl, and l=40n still gave 4%. The clamp amplifier now drives a small trim source in parallel with UP, so that UP equals DN at a drain voltage equal to vctrl. The UP mirror is 3:1 plus a trim of 0 to 40 uA.
@@ -33,6 +39,15 @@ Each note gives what failed, why, and the fix. All were seen in schematic simula
 - **No operating point for the divider bench at ff_cold.** With the duty corrector, divider and detector together, gmin and source stepping both failed at ff_cold. The divider bench powers up from zero with `uic` and a 100 ps ramp, with rst high.
 - **Time step too small in the divider bench at ff_cold.** At a 4 ps largest step, runs stop at the first fb edge after release. chgtol 1e-16, a 100 fF pad on the clock source, pump-switch loads on the detector outputs, gear integration and trtol 1 did not move it, and a 2 ps step completes. The divider bench falls back to 2 ps and then 1 ps. The cause is not found.
 
+## Phase generator and duty detector
+
+- **Mid code low on the real ring.** The duty corrector's input inverter switched above the ring's mid swing (0 to 0.51 V), giving 47.3% duty at mid code. A 4-fin pmos and 6-fin nmos centre it.
+- **Spacing of 3.6 ps.** 1-fin stages carried the rising edge. Upsizing them, with a faster falling path to hold the centre, gave 1.87 ps at tt with 8 samples.
+- **No trim range at ss_hot, 4.5 GHz.** The corrector's y node rose too late through a 1-fin pull-up, so code 31 gave only 48.5%. It is now 2 fins.
+- **Detector trip run.** The operating point failed with mismatch, and a `.dc` sweep failed at the trip point. The run now powers up from zero, holds the input low for 200 ns, and sets chgtol 1e-17 and reltol 1e-4.
+- **Decks at tt values at every corner.** The chop and ring start decks set `.param vdd=0.7 rscale=1 cscale=1` after signoff's header, which overrode the corner's values. The lines are removed, with the absolute model includes.
+- **Detector reads the upper four clocks low.** At tt the detector reads clk0 to clk3 about 0.94% low and clk4 to clk7 about 0.22% high, because the high level of clk0 to clk3 sits about 12 mV below the supply and the low level of clk4 to clk7 about 6 mV above ground. The cause is not found, and it is most of the duty error after trim.
+
 ## Controller
 
 - **An open loop 0.75% off read as locked.** The lock detector zeroed the accumulated count error whenever it left ±1, and since a restart always falls just after a count step, any error up to 0.78% passed in 256 cycles. The error is now clamped to ±1 at a restart, and an error above 0.39% never locks.
@@ -45,6 +60,12 @@ Each note gives what failed, why, and the fix. All were seen in schematic simula
 - **Phase node singular in the operating point.** `analysis("static")` never reads true under ngspice's OSDI, which left the ring's phase node singular and the ring starting at the wrong phase. The node is now pinned through the operating point with `$abstime > 0`.
 - **`idt` initial value lost.** `idt(x, ic)` dropped its initial value after the first time step in OpenVAF, so it is not used.
 - **Phase error stuck at the default tolerance.** At reltol 1e-3 to 1e-4 the behavioural loop's phase error stuck near -6.35 ps for 25 cycles. reltol 1e-6 agrees with a 0.5 ps step run within 0.07 ps.
+
+- **Stop at the end time.** Long oscillator runs of the model bench stopped with too small a time step exactly at their end time and exited with code 1 with their data complete. The bench runs 50 ps past the last window and accepts such a stop only after that point.
+- **Frequency read too soon after a band or vctrl step.** The first cycles after a switch read 0.3 to 0.4% low while the ring rail settled. The guard before each reading is 0.6 ns.
+- **Shadowed module.** `bench/loop.py` hides `model/loop.py` for scripts in `bench/` and for one pytest run, so the loop equations are loaded by path where both are needed.
+- **Verilator timescale.** The `d_cosim` wrapper needs the RTL's timescale, or Verilator stops with TIMESCALEMOD.
+- **No pump operating point in the model bench at ff_cold.** The model bench's pump deck has no operating point at ff_cold, and its power-up retry stops with too small a time step on `ref` at 28.3 ns, so no model figure is given there. Not fixed.
 
 ## Top level and loop bench
 
