@@ -30,7 +30,8 @@ Nloadp load duty_hi vdd vdd pmos_lvt l=20n nfin=2
 Nloadn load duty_hi 0 0 nmos_lvt l=20n nfin=2
 cload load 0 {1f*cscale}
 
-.option method=trap
+* the buffered clocks switch faster than the 4 ps step at ss_hot, so chgtol is set to the nodes' charge
+.option method=trap chgtol=1e-16
 .tran 4p 650n 0 4p
 .meas tran level0 find v(duty_hi) at=1.95e-07
 .meas tran level1 find v(duty_hi) at=3.45e-07

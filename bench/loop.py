@@ -58,8 +58,9 @@ MAX_STEP = {"tt": "4p", "ss_hot": "4p", "ff_cold": "4p"}
 
 # at ff_cold full-swing nodes switch in 2.6 to 4 ps, below the largest step, and ngspice's default chgtol of
 # 1e-14 C is about a hundred times the charge of such a node, so the step control would never shorten the step
-# at their edges; chgtol is set to the nodes' scale there, which costs about half as many time points again
-OPTIONS = {"tt": "", "ss_hot": "", "ff_cold": "chgtol=1e-16"}
+# at their edges; chgtol is set to the nodes' scale there, which costs about half as many time points again.
+# At ss_hot the check run of the whole PLL stopped the same way 51 ns into its run, so ss_hot takes it too
+OPTIONS = {"tt": "", "ss_hot": "chgtol=1e-16", "ff_cold": "chgtol=1e-16"}
 
 TOP = "rxpll"
 SETTLE_TOP = "rxpll_settle"

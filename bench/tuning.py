@@ -38,6 +38,8 @@ MIN_EDGES = 2
 MAX_DRIFT = 5e-3
 # a stop at ff_cold came with edges shorter than the largest step, and chgtol at the scale of a node's charge passes it
 LADDER = (("4p", ""), ("4p", "chgtol=1e-16"), ("2p", "chgtol=1e-16"))
+# every chunk at ff_cold stopped on the first rung, which cost a whole run each, so ff_cold starts on the second
+FIRST_RUNG = {"ff_cold": 1}
 CHUNK_BANDS = 8
 WIDENINGS = 4
 
@@ -152,9 +154,9 @@ def deck(env, pairs, lengths, supply, first_settle=FIRST_SETTLE, settle=SETTLE, 
     return "\n".join(lines) + "\n", windows
 
 
-def simulate(folder, name, text):
+def simulate(folder, name, text, first=0):
     """Run a deck, again at each smaller largest step where ngspice stops with too small a time step. Returns the waves' path."""
-    for attempt, (step, options) in enumerate(LADDER):
+    for attempt, (step, options) in enumerate(LADDER[first:], start=first):
         run = f"{name}_{attempt}" if attempt else name
         (folder / f"{run}.sp").write_text(text.replace("MAX_STEP", step).replace("OPTIONS", options).replace("waves.txt", f"{run}.txt"))
         with (folder / f"{run}.log").open("w") as out:
@@ -198,7 +200,7 @@ def window_means(time, wave, windows):
 def run_pairs(env, folder, name, pairs, lengths, supply, first_settle=FIRST_SETTLE, settle=SETTLE, temp=None):
     text, windows = deck(env, pairs, lengths, supply, first_settle, settle, temp)
     names = ["v(ph0)", "v(xring.vring)", "i(vddr)"]
-    data = waves.read_wrdata(simulate(folder, name, text), names)
+    data = waves.read_wrdata(simulate(folder, name, text, FIRST_RUNG.get(env["corner"], 0)), names)
     frequencies = window_frequencies(data["time"], data["v(ph0)"], windows)
     rails = window_means(data["time"], data["v(xring.vring)"], windows)
     currents = [-value for value in window_means(data["time"], data["i(vddr)"], windows)]

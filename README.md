@@ -11,76 +11,122 @@ rxpll is the receive clock of a four-lane serial receiver with lanes at 7 to 9 G
                              └── PHASE GENERATOR ◄┘
                                  8 × (DCC ─► buffers) ──► clk[7:0] to lanes
                                  8:1 mux ─► DUTY DETECTOR ─► duty_hi
- CONTROLLER (SystemVerilog, ref clock): not written yet; the loop starts from preset codes
+ CONTROLLER (SystemVerilog in rtl/, ref clock): sequencer, band search, lock detect, duty trim, registers
 ```
+
+The controller is described in `rtl/README.md` and the analog blocks in `doc/datasheet.md`.
 
 ## Results
 
-Each figure names the run that made it. Runs D (tt) and E (ss_hot) are runs of the loop bench as it now stands, through `signoff sim` on the schematic, with three corners sharing the 8 cores. Run D's bench exited non-zero after its last segment had run to 500 ns, because the end time was written into the deck to six digits and the run was judged short by 0.04 fs; its figures were computed from its segment files by the bench's own join and measurement code, and the rounding is fixed. Run C is a run of `.ci/run` on a clean clone, stopped before its loop runs ended; its short benches are unchanged since. `signoff run` in CI makes the figures of the current bench at every corner.
+Every figure below comes from the schematic with 0.15 fF of wire load on each local net, unless it says model, and no layout is drawn. Run G is a run of `.ci/run` on a clean clone of commit f5c25d9 with an empty HOME; its benches ran at every corner through `signoff run`. Run H is `signoff sim` of the loop bench at ss_hot after the change that closes its check run there (chgtol at ss_hot), The tuning bench at ff_cold stopped at its limit of 60 minutes in run G, so no tuning figure is given there, and the model bench did not finish within its 30 minutes at any corner of run G on the loaded cores. The model figures come from run M, `signoff sim` of the same model bench at tt and ss_hot with the same cells on the day of run G; at ff_cold the bench's pump deck has no operating point. Random jitter is an estimate from simulated sensitivities and device noise, not a simulation of noise.
 
-| Row or figure | tt | ss_hot | ff_cold | Limit | Run, source |
+| Row | tt | ss_hot | ff_cold | Limit | Bench, source |
 |---|---|---|---|---|---|
-| Locked cycles at the end of the loop run | 62 (D) | 49 (E) | not measured | at least 10 | loop bench, schematic |
-| Static phase error | 3.86 ps (D) | 2.64 ps (E) | not measured | at most 10 ps | loop bench, schematic |
-| Power of the PLL at 4.5 GHz | 1.37 mW (D) | 1.04 mW (E) | not measured | at most 18 mW at tt | loop bench, schematic |
-| Band and start voltage for 4.5 GHz | 34, 0.3445 V | 9, 0.3485 V | 84, 0.3481 V | | loop bench, schematic |
-| Ring cycles from 2 to 4 ns after en rises | 9 | 7 | 13 | at least 4 | ringstart bench, schematic, run C |
-| Ring cycles after an equal-level start | 9 | 6 | 12 | at least 4 | ringstart bench, schematic, run C |
-| Rising-edge spacing, codes 0 and 31 on alternate paths | 0.32 ps | 0.36 ps | 0.31 ps | at most 0.5 ps | dcc bench, schematic, run C |
-| Right duty_hi decisions, 53% and 47% duty, both chop states | 4 | 4 | 4 | 4 of 4 | chop bench, schematic, run C |
-| Behavioural loop: locked cycles, static phase | 75, 0.43 ps | | | | `make behavioural`, model |
-| Crossover, closed-loop bandwidth, phase margin | 4.51 MHz, 6.66 MHz, 65.9° | | | | `make equations`, model at nominal values |
+| range_low: lowest frequency of continuous coverage at the preset | 3.440 GHz | 3.430 GHz | not measured | at most 3.5 GHz | tuning, G |
+| range_high: highest frequency of continuous coverage at the preset | 4.599 GHz | 4.614 GHz | not measured | at least 4.5 GHz | tuning, G |
+| band_overlap | 9.65% | 7.26% | not measured | at least 1% | tuning, G |
+| tuning_gain_min: least fractional gain over 0.20 to 0.45 V, bands in use | 0.405 per volt | 0.345 per volt | not measured | at least 0.30 per volt | tuning, G |
+| tuning_hold_low, tuning_hold_high: vctrl for a band found at the other temperature extreme | 0.074 V, 0.758 V | 0.011 V, 0.890 V | not measured | 0.20 to 0.45 V, not met | tuning, G |
+| bandwidth over N = 14 to 18 | 7.84 to 8.23 MHz | 6.96 to 7.56 MHz | not measured | 4 to 12 MHz | model bench, model, run M |
+| phase_margin, least over N | 65.7° | 65.8° | not measured | at least 55° | model bench, model, run M |
+| lock_time from a 1% frequency error after band search | 0.60 µs | 0.77 µs | not measured | at most 2 µs | model bench, model with the controller, run M |
+| random_jitter, 1 to 100 MHz, estimate | 7.00 ps | 6.71 ps | not measured | at most 4 ps, not met | model bench, model, run M |
+| phase_spacing, 8 samples, worse of mid code and trimmed | 1.87 ps | 2.49 ps | 1.57 ps | at most 2 ps | phases, G |
+| duty_trimmed, 8 samples | 1.11% | 1.64% | 0.59% | at most 2% | phases, G |
+| duty_untrimmed, 8 samples (reported) | 2.31% | 2.25% | 3.80% | | phases, G |
+| pump_mismatch, 20 samples, 0.20 to 0.45 V | 0.665% | 0.846% | 0.570% | at most 2% | pump, G |
+| reference_spur | -88.0 dBc | -84.9 dBc | -81.5 dBc | at most -35 dBc | pump, G |
+| lock_typical, lock_corners: locked cycles at the end of the settling run | 253 | RH_LOCK | 247 | at least 10 | loop, settling run, G (ss_hot H) |
+| static_phase_error | 1.38 ps | RH_SPE | 1.30 ps | at most 10 ps | loop, settling run, G (ss_hot H) |
+| loop_check_count: pumped cycles with one divider edge after exactly 18 divider-input edges | 10 | RH_COUNT | 10 | at least 10 | loop, check run on transistors, G (ss_hot H) |
+| loop_check_correction | right | RH_CORR | right | right | loop, check run on transistors, G (ss_hot H) |
+| power of the PLL at 4.5 GHz | 1.55 mW | RH_POWER | 2.11 mW | at most 18 mW at tt | loop, check run on transistors, G (ss_hot H) |
+| model_agreement | 31.8% | RH_AGREE | not measured | at most 20%, not met | loop, model against the settling run, G (ss_hot H) |
+| divider_ratio, divider_reset: wrong ratios and reset errors, N = 14 to 18 at 3.5, 4.5 and 5 GHz | 0, 0 | 0, 0 | 0, 0 | 0 | divider, G |
+| ring_start_enable, ring_start_equal: ring cycles from 2 to 4 ns | 9, 9 | 6, 6 | 12, 12 | at least 4 | ringstart, G |
+| dcc_spacing_mixed: codes 0 and 31 on alternate paths, no mismatch | 0.43 ps | 0.71 ps | 0.32 ps | at most 0.5 ps, not met at ss_hot | dcc, G |
+| duty_chop_polarity | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | chop, G |
+| logic_bench, logic_reset | 0 failures of 244 checks, 0 unknown outputs | | | 0, 0 | logic, RTL, G |
 
-At ff_cold the whole PLL stops with too small a time step within the first 0.4 ns of every start, from power-up and from each segment's operating point, at largest steps of 4, 3.7 and 3.4 ps, and runs at 2 ps. In the ff_cold run beside D and E every segment fell back to 2 ps and took about 9 minutes for 40 ns, so the 500 ns run does not fit in the bench's 85 minutes and the loop is not measured there. lock_corners and static_phase_error stay pending until they hold at every corner. The rows of the tuning, pump, phases, model, logic and flow benches are not built yet and are listed in `signoff/pending`, which also names the controller and the four planted faults that are still to come.
+The plots show the tuning curves at tt (tuning bench), the settling run at tt (loop bench) and the phase noise by source at tt (model bench, estimate).
 
-The swap stages of `make swap` ran at tt with the behavioural ring and the rest as named: the filter and detector as transistors locked for 68 cycles with 0.49 ps, adding the bias, pump and clamp amplifier gave 69 cycles and 4.09 ps, and adding the divider gave 69 cycles and 2.63 ps (schematic with the behavioural ring).
+![tuning curves at tt](doc/tuning.png)
 
-![lock transient at tt](doc/lock_tt.png)
+![settling run at tt](doc/lock_tt.png)
 
-The plot shows run D. It is made by `bench/plot_lock.py` from the joined waveforms that the bench writes to `loop.txt` in its folder. After the first correction the phase error overshoots to -16 ps at about 100 ns and then creeps back with a time constant near 100 ns, still moving by about 0.04 ps a cycle at the end of the run; the cause of the slow tail is not found yet.
+![phase noise by source at tt](doc/phase_noise.png)
 
-Every figure comes from the schematic with 0.15 fF of wire load on each local net, unless it says model. No layout is drawn. The loop run's random jitter is not given, because ngspice's devices are silent in transient.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make lock` | Builds the netlists and models, then runs the closed transistor loop at the typical corner through `signoff sim` (about an hour of CPU). |
-| `make test` | Builds everything and runs the project's own tests (`pytest`). |
-| `make behavioural` | Runs the behavioural loop of `model/` at N = 18 and scores its lock. |
-| `make equations` | Prints crossover, phase margin and bandwidth of the linear loop at nominal values. |
+| `make test` | Installs the Python packages, builds the netlists and Verilog-A models, and runs the project's own tests (`pytest`) |
+| `make lock` | Runs the whole transistor loop at tt for 500 ns, outside CI (about an hour of CPU) |
+| `make model`, `make tail` | The model bench at tt outside signoff, and the loop equations and model run that explain the slow tail of the lock transient |
+| `make logic`, `make logic-synth` | The logic bench and reset test outside signoff, and a Yosys synthesis of the controller |
+| `make tuning-crossings`, `make phases-crossings`, `make divider-crossings` | The tuning, phases and divider benches at the crossings of the specification's ranges |
+| `make phases-closed-trim` | The closed duty trim through the transistor detector at tt on one seed |
+| `make swap` | The behavioural loop with blocks swapped for transistors one group at a time, at tt |
+| `make behavioural`, `make equations` | The behavioural loop at N = 18, and crossover, margin and bandwidth of the linear loop at nominal values |
+| `make doc/lock_tt.png`, `make doc/tuning.png`, `make doc/phase_noise.png` | The plots of the documentation |
 
 `.ci/run` installs the packages it uses, builds everything from source, runs `make test`, then `signoff run signoff/rxpll.toml` whole, and prints `signoff/pending`.
 
+## Benches
+
+Every bench is run by `signoff run` at tt, ss_hot and ff_cold (the logic bench once), on the schematic with 0.15 fF of wire load on each local net. Mismatch is a `delvtrand` on every FinFET with σ = 12 mV/√nfin, drawn from fixed seeds inside the bench.
+
+| Bench | Simulates | Rows | CPU minutes a corner: tt, ss_hot, ff_cold |
+|---|---|---|---|
+| `tuning` | bias, V-to-I and ring with the whole phase generator and a divider-input load, bands in reach of 3.5 to 4.5 GHz at five control voltages, and the hold runs at both temperature extremes and both supply ends | range_low, range_high, band_overlap, tuning_gain_min, tuning_lock_voltage, tuning_hold_low, tuning_hold_high | 17.8, 10.8, over 60 (G, stopped at its limit) |
+| `pump` | detector, bias, pump, clamp amplifier and filter with 20 samples in one DC deck, a spur transient and two ring runs for the gain | pump_mismatch, reference_spur | 2.6, 2.3, 4.5 (G) |
+| `phases` | ring, phase generator, duty corrector and detector with 8 samples at 3.5 and 4.5 GHz on two workers: mid code, all 32 codes stepped, detector trip points, trim replay and a confirming run | phase_spacing, duty_trimmed, duty_untrimmed | 57.4, 51.2, 81.6 (G) |
+| `model` | ring bands and gain near every N's lock point, pump currents, an AC fit of the filter, the ring's impulse sensitivity and `.noise`, then the model with the controller in `d_cosim` | bandwidth_low, bandwidth_high, phase_margin, lock_time, random_jitter | 18.5, 16.1 (earlier `signoff sim` runs of the same bench), stops at ff_cold |
+| `loop` | band search and start on the whole transistor PLL, the settling run, the check run on transistors and the model from the same start | lock_typical, lock_corners, static_phase_error, power, model_agreement, loop_check_count, loop_check_correction | 23.3 (G), LOOP_SS (H), 43.6 and the model run (G) (G) |
+| `divider` | the divider from the duty corrector's tap into the detector, every N at 3.5, 4.5 and 5 GHz with resets | divider_ratio, divider_reset, divider_power | 5.7, 5.6, 9.1 (G) |
+| `ringstart`, `dcc`, `chop` | ring start-up from en and from equal levels; rising-edge spacing with mixed codes; duty_hi polarity in both chop states | ring_start_enable, ring_start_equal, dcc_spacing_mixed, duty_chop_polarity | under 3 each |
+| `logic` | the controller around its behavioural model in Verilator, and the reset test in Icarus, once | logic_bench, logic_reset | about 1 |
+
+Run G took about 80 (the spec check alone 77) minutes from start to end on 8 cores, against the 30 minutes that CI aims at. The tuning bench at ff_cold did not finish within its 60 minutes there, because every chunk of bands stopped at a 4 ps step and ran again with chgtol, each chunk taking 9 to 15 minutes on the loaded cores. Its runs at ff_cold now start with chgtol and its limit is 105 minutes, which keeps `.ci/run` under two hours. The bench as changed was not run again at ff_cold to its end.
+
+
+## The loop bench
+
+The loop bench is the command bench `loop`. At its corner it first picks the band by the controller's rule at the preset voltage, the fastest band whose frequency does not exceed 4.5 GHz, and then finds the control voltage for 4.5 GHz within 0.1% by secant steps on the corner's own transistor oscillator with its full load. Each oscillator run powers the whole PLL up from zero and reads the ring frequency from 2.5 to 4.5 ns. A reading whose two halves differ by more than 0.05% fails the bench.
+
+The settling run closes the loop at N = 18 on the transistor detector, bias, pump, clamp amplifier and filter (`rxpll_settle` in `model/swap.spice`). The ring and divider are replaced by the phase integrator `model/ring_divided.va`, whose frequency is a line or parabola through the search points nearest 4.5 GHz. The divider's delay is left out, because it shifts the loop's phase by less than a degree at crossover. The run starts at the searched control voltage with the reference leading by 50 ps, the pump is enabled 1 ns after the first divider edge, and the run lasts 1200 ns. If the mean phase error of the last 10 cycles still moves by more than 0.1 ps from the 10 before, the run is repeated at 2400 ns.
+
+The check run is the whole transistor PLL for ten pumped reference cycles. It starts at the settling run's final control voltage with the reference leading by 50 ps, and a short confirming run gives the time of the first divider edge. The model of `model/loopmodel.py` runs from the settling run's start with the pump and filter values that the model bench measures at the corner, and is compared with the settling run over the first 500 ns.
+
+The reference enters through 50 Ω with 20 ps edges into a 100 fF pad, and its edges are taken as the source's edges plus the pad's delay. `duty_hi` drives an inverter of the controller's input size.
+
+| Figure | Run | Definition |
+|---|---|---|
+| `loop.locked_cycles` | settling | Cycles at the end with exactly one divider edge and a phase error within 5 ps of the mean of the last 10 |
+| `loop.static_phase_ps` | settling | Magnitude of that mean |
+| `loop.count_cycles` | check | Pumped cycles with exactly one divider edge, the next following after exactly 18 edges at the divider input |
+| `loop.correction_right` | check | 1 when the mean error of the last three cycles is below the first error and vctrl has moved with the sign of the first error |
+| `loop.power_mw` | check | Average power from the PLL supply over the last 8 pumped cycles, the lane inputs on their own supply excluded |
+| `loop.agreement_pct` | model against settling | RMS of the cycle-by-cycle difference as a share of the settling run's RMS |
+
+Transistor runs use the trapezoidal rule with a 4 ps largest step, about 55 steps a cycle. At ff_cold full-swing nodes switch in 2.6 to 4 ps, so chgtol is set to 1e-16 there, because the default is about a hundred times the charge on such a node. The settling run ramps its supplies over 1 ns and sets chgtol to 1e-16. Its step may grow to 50 ps, except within 0.06 divided cycles of each divider edge, where the integrator holds it at 4 ps. A failed measure, a stop or a run short of its end time fails the bench. If the model run fails, `agreement_pct` is not printed and that row fails, while the other figures are kept.
+
+
 ## Tools
 
-The project needs ngspice 45 with OSDI, OpenVAF, xschem, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command, with the ASAP7 kit under `$PDK_ROOT`. These come with the machine image, except NumPy and pytest, which `.ci/run` installs. Every tool that the plan names is served on this machine, so none was replaced. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Until every row of the specification is met, the run ends in `SIGNOFF OPEN` with the open items listed in `signoff/pending`.
+The project needs ngspice 45 with OSDI, OpenVAF, xschem, Verilator, Icarus Verilog, Yosys, Python 3 with NumPy, matplotlib and pytest, and `signoff`, the project's sign-off command, with the ASAP7 kit under `$PDK_ROOT`. These come with the machine image, except the Python packages, which `make test`, `make lock` and `.ci/run` install from `requirements.txt`. Every tool that the specification names is served on this machine, so none was replaced. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Until every row of the specification is met, the run ends in `SIGNOFF OPEN` with the open items listed in `signoff/pending`.
 
 ## Layout of the sources
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | Leaf cells, one schematic and symbol each, with the reason for each size beside the device. Project symbols for the FinFETs and ideal passives are in `xschem/asap7/`. |
-| `spice/` | The levels above the leaves: `ring`, `phasegen`, `duty_detector`, `divider` and the top level `rxpll`, and the shared wire-load parameter. |
-| `model/` | Verilog-A ring and filter, the behavioural blocks and loop deck, and the loop equations (`model/loop.py`). |
-| `rxpll/` | Measurement code: `wrdata` reader, edge times, per-cycle phase error, lock count, power. |
-| `bench/` | The closed-loop bench (`bench/loop.py`), the ring start-up deck and the block probes used while sizing. |
-| `signoff/` | The configuration, the locked limits (an equal copy) and the pending list. |
-| `tests/` | Tests of the measurement code and the loop equations, with their inputs in `tests/cases/`. |
-| `doc/` | The design review table and the design failures met so far. |
-
-Schematics of the pump side (`pfd`, `pump`, `pump_amp`, `filter`) are generated by `bench/pump_probe/cells.py`, and each says so. The other leaf schematics are edited directly.
-
-## The loop bench
-
-The loop bench is the command bench `loop`. At its corner it powers up the whole transistor PLL from zero, searches the band with the controller's rule at the preset voltage (the fastest band whose frequency does not exceed 4.5 GHz), and finds the control voltage for 4.5 GHz within 0.1% by bisection on the corner's own oscillator with its full load. A confirming run gives the time of the divider's first edge after reset. The closed loop then runs for 500 ns at N = 18 from that start, with the reference leading by 50 ps. The reference enters through 50 Ω with 20 ps edges into a 100 fF pad. The detector wakes from power-up in any state, so the first reference and divider edges only reset it, and the pump is enabled 1 ns later. The clamp amplifier settles during the first tens of nanoseconds of the loop run.
-
-| Figure | Definition |
-|---|---|
-| `loop.locked_cycles` | Reference cycles at the end of the run in which the divider gives exactly one edge and the phase error lies within 5 ps of its mean over the last 10 cycles |
-| `loop.static_phase_ps` | Magnitude of that mean |
-| `loop.power_mw` | Average power from the PLL supply over the last 100 ns, phase-generator outputs included, the lane inputs on their own supply excluded |
-
-Transients use the trapezoidal rule with a largest step of 4 ps, about 55 steps a cycle at 4.5 GHz. ngspice stops some runs of this circuit with too small a time step at an edge, at a point that moves with the step. A short run that stops this way is repeated with 2 ps and then 1 ps. The 500 ns loop run is made of segments of 10 reference cycles that end in the low half of a reference cycle; each prints the voltage of every node of the netlist at its end, and the next starts from them through `.ic`. A segment that stops is run again from its own start with 3.7, 3.4, 2 and then 1 ps. The bench prints the step that served each segment. A 60 ns tt run in three segments gave the same phase errors as one run within 0.1 ps. The bench exits non-zero when a simulation fails or stops short of its end time.
-
-Run D took 78 minutes from start to end at tt for the search, the confirming run and the 500 ns loop run in 13 segments, all at 4 ps, with two other corners' runs sharing the 8 cores; run E took 65 minutes (65 CPU minutes by the bench's own count) at ss_hot. Run F, a whole `.ci/run` of the final bench on a clean clone with an empty HOME, ended in SIGNOFF OPEN with lock_typical and power met at tt (62 cycles, 3.865 ps, 1.367 mW, the same as run D) after 73 CPU minutes of the bench's 85; there ss_hot gave 49 cycles and 2.64 ps again, and ff_cold ran at 2 ps to 300 ns before the bench's time ran out. A 15 ns stretch of the tt loop run alone took 93 s of CPU, which gives about 52 minutes for 500 ns. The loop run itself is about 720 FinFETs over about 125,000 time steps at about 4.8 Newton iterations a step. The run exceeds the 30 minutes a corner that the specification allows before its two-run form takes over, so that form is due at every corner in a later issue. The bench stops a corner at 85 minutes.
+| `spice/` | The levels above the leaves: `ring`, `phasegen`, `duty_detector`, `divider` and the top level `rxpll`, and the shared wire-load parameter |
+| `rtl/` | The controller in SystemVerilog |
+| `model/` | Verilog-A ring, filter and phase integrators, the behavioural blocks, the model deck (`model/loopmodel.py`), the controller's `d_cosim` wrapper and the loop equations (`model/loop.py`) |
+| `rxpll/` | Measurement code: waveform reader, edge times, phase error, lock count, power, spacing and duty, trim replay, mismatch draws, filter extraction and the noise budget |
+| `bench/` | The command benches and decks that signoff runs, and the scripts of the make targets |
+| `signoff/` | The configuration, the locked limits (an equal copy) and the pending list |
+| `tests/` | Tests of the measurement code, the loop equations, the ring start deck and the controller's benches, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | The datasheet, the design review table, the design failures and the plots |
