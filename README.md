@@ -36,12 +36,12 @@ Every figure below comes from the schematic with 0.15 fF of wire load on each lo
 | duty_untrimmed, 8 samples (reported) | 2.31% | 2.25% | 3.80% | | phases, G |
 | pump_mismatch, 20 samples, 0.20 to 0.45 V | 0.665% | 0.846% | 0.570% | at most 2% | pump, G |
 | reference_spur | -88.0 dBc | -84.9 dBc | -81.5 dBc | at most -35 dBc | pump, G |
-| lock_typical, lock_corners: locked cycles at the end of the settling run | 253 | RH_LOCK | 247 | at least 10 | loop, settling run, G (ss_hot H) |
-| static_phase_error | 1.38 ps | RH_SPE | 1.30 ps | at most 10 ps | loop, settling run, G (ss_hot H) |
-| loop_check_count: pumped cycles with one divider edge after exactly 18 divider-input edges | 10 | RH_COUNT | 10 | at least 10 | loop, check run on transistors, G (ss_hot H) |
-| loop_check_correction | right | RH_CORR | right | right | loop, check run on transistors, G (ss_hot H) |
-| power of the PLL at 4.5 GHz | 1.55 mW | RH_POWER | 2.11 mW | at most 18 mW at tt | loop, check run on transistors, G (ss_hot H) |
-| model_agreement | 31.8% | RH_AGREE | not measured | at most 20%, not met | loop, model against the settling run, G (ss_hot H) |
+| lock_typical, lock_corners: locked cycles at the end of the settling run | 253 | 216 | 247 | at least 10 | loop, settling run, G (ss_hot H) |
+| static_phase_error | 1.38 ps | 0.81 ps | 1.30 ps | at most 10 ps | loop, settling run, G (ss_hot H) |
+| loop_check_count: pumped cycles with one divider edge after exactly 18 divider-input edges | 10 | 10 | 10 | at least 10 | loop, check run on transistors, G (ss_hot H) |
+| loop_check_correction | right | right | right | right | loop, check run on transistors, G (ss_hot H) |
+| power of the PLL at 4.5 GHz | 1.55 mW | 1.20 mW | 2.11 mW | at most 18 mW at tt | loop, check run on transistors, G (ss_hot H) |
+| model_agreement | 31.8% | 20.8% | not measured | at most 20%, not met | loop, model against the settling run, G (ss_hot H) |
 | divider_ratio, divider_reset: wrong ratios and reset errors, N = 14 to 18 at 3.5, 4.5 and 5 GHz | 0, 0 | 0, 0 | 0, 0 | 0 | divider, G |
 | ring_start_enable, ring_start_equal: ring cycles from 2 to 4 ns | 9, 9 | 6, 6 | 12, 12 | at least 4 | ringstart, G |
 | dcc_spacing_mixed: codes 0 and 31 on alternate paths, no mismatch | 0.43 ps | 0.71 ps | 0.32 ps | at most 0.5 ps, not met at ss_hot | dcc, G |
@@ -83,7 +83,7 @@ Every bench is run by `signoff run` at tt, ss_hot and ff_cold (the logic bench o
 | `pump` | detector, bias, pump, clamp amplifier and filter with 20 samples in one DC deck, a spur transient and two ring runs for the gain | pump_mismatch, reference_spur | 2.6, 2.3, 4.5 (G) |
 | `phases` | ring, phase generator, duty corrector and detector with 8 samples at 3.5 and 4.5 GHz on two workers: mid code, all 32 codes stepped, detector trip points, trim replay and a confirming run | phase_spacing, duty_trimmed, duty_untrimmed | 57.4, 51.2, 81.6 (G) |
 | `model` | ring bands and gain near every N's lock point, pump currents, an AC fit of the filter, the ring's impulse sensitivity and `.noise`, then the model with the controller in `d_cosim` | bandwidth_low, bandwidth_high, phase_margin, lock_time, random_jitter | 18.5, 16.1 (earlier `signoff sim` runs of the same bench), stops at ff_cold |
-| `loop` | band search and start on the whole transistor PLL, the settling run, the check run on transistors and the model from the same start | lock_typical, lock_corners, static_phase_error, power, model_agreement, loop_check_count, loop_check_correction | 23.3 (G), LOOP_SS (H), 43.6 and the model run (G) (G) |
+| `loop` | band search and start on the whole transistor PLL, the settling run, the check run on transistors and the model from the same start | lock_typical, lock_corners, static_phase_error, power, model_agreement, loop_check_count, loop_check_correction | 23.3 (G), 28.7 (H), 43.6 and the model run (G) (G) |
 | `divider` | the divider from the duty corrector's tap into the detector, every N at 3.5, 4.5 and 5 GHz with resets | divider_ratio, divider_reset, divider_power | 5.7, 5.6, 9.1 (G) |
 | `ringstart`, `dcc`, `chop` | ring start-up from en and from equal levels; rising-edge spacing with mixed codes; duty_hi polarity in both chop states | ring_start_enable, ring_start_equal, dcc_spacing_mixed, duty_chop_polarity | under 3 each |
 | `logic` | the controller around its behavioural model in Verilator, and the reset test in Icarus, once | logic_bench, logic_reset | about 1 |

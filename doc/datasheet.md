@@ -1,6 +1,6 @@
 # rxpll datasheet
 
-rxpll is an integer-N charge-pump PLL that multiplies a 250 MHz reference by N = 14 to 18 and drives eight phases at 3.5 to 4.5 GHz into the lane inputs of a four-lane receiver. Every figure below comes from a bench that signoff or a make target runs, on the schematic with 0.15 fF of wire load on each local net, unless it is marked as a model figure, and each names its bench and corner. No layout is drawn. The controller's ports, registers and sequence are in `rtl/README.md`.
+rxpll is an integer-N charge-pump PLL that multiplies a 250 MHz reference by N = 14 to 18 and drives eight phases at 3.5 to 4.5 GHz into the lane inputs of a four-lane receiver. Every figure below comes from a bench that signoff or a make target runs (run G is a run of `.ci/run` on a clean clone, run M and run H are `signoff sim` runs of the model and loop benches, and unmarked pump, divider and tuning figures at tt come from run G as well), on the schematic with 0.15 fF of wire load on each local net, unless it is marked as a model figure, and each names its bench and corner. No layout is drawn. The controller's ports, registers and sequence are in `rtl/README.md`.
 
 ## Ports
 
@@ -58,24 +58,24 @@ The estimate misses the limit. The fixed starving current is a 4:190 mirror of t
 
 | Block | Figure | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
-| ring | bands covering 3.5 to 4.5 GHz at the preset | 28 to 54 | 8 to 26 | about 72 to 117 | tuning bench |
+| ring | bands for N = 14 to 18 at the preset | 55 to 29 | 23 to 7 | 117 to 72 | model bench, run M and run G |
 | ring | band span at 0.325 V | 6.45 to 2.15 GHz | | | tuning bench |
-| ring | largest band step | 1.13% | 1.73% | | tuning bench |
-| ring | fractional gain over 0.20 to 0.45 V, bands in use | 0.405 to 0.445 per volt | 0.353 to 0.388 per volt | | tuning bench |
-| ring | cycles from 2 to 4 ns after en, and after an equal-level start | 9 and 9 | | | ringstart bench |
+| ring | largest band step | 1.13% | 1.85% | | tuning bench, run G |
+| ring | fractional gain over 0.20 to 0.45 V, bands in use | 0.405 to 0.445 per volt | 0.345 to 0.398 per volt | | tuning bench, run G |
+| ring | cycles from 2 to 4 ns after en, and after an equal-level start | 9 and 9 | 6 and 6 | 12 and 12 | ringstart bench, run G |
 | pfd | reset pulse in lock | 72.5 ps | 103.5 ps | 50.7 ps | pump bench |
 | pump | worst UP/DN mismatch, 20 samples, 0.20 to 0.45 V | 0.665% | 0.846% | 0.570% | pump bench |
 | pump | reference spur | -88.0 dBc | -84.9 dBc | -81.9 dBc | pump bench |
 | detector, bias, pump, amplifier | power | 273 µW | 215 µW | 368 µW | pump bench |
 | divider | ratio at 3.5, 4.5 and 5 GHz, N = 14 to 18 | exact | exact | exact | divider bench |
 | divider | power at 4.5 GHz, N = 18 | 19.2 µW | 17.7 µW | 21.7 µW | divider bench |
-| phase generator | rising-edge spacing error, 8 samples, worse of mid code and trimmed | 1.87 ps | | | phases bench |
-| phase generator | duty error at mid code, 8 samples | 2.31% | | | phases bench |
-| phase generator | duty error after trim, 8 samples | 1.11% | | | phases bench |
+| phase generator | rising-edge spacing error, 8 samples, worse of mid code and trimmed | 1.87 ps | 2.49 ps | 1.57 ps | phases bench, run G |
+| phase generator | duty error at mid code, 8 samples | 2.31% | 2.25% | 3.80% | phases bench, run G |
+| phase generator | duty error after trim, 8 samples | 1.11% | 1.64% | 0.59% | phases bench, run G |
 | duty corrector | mean step, and reach from mid code at codes 0 and 31 | 0.31%, -4.20% and +3.42% | | | phases bench |
 | duty detector | worst offset after the chop mean | 0.015% | | | phases bench |
 
-The ss_hot tuning figures were measured before the last widening of the bank (×1.15). The detector reads clk0 to clk3 about 0.94% low and clk4 to clk7 about 0.22% high at tt, because the high level of clk0 to clk3 sits about 12 mV below the supply and the low level of clk4 to clk7 about 6 mV above ground, so paths 0 to 3 trim 0.5 to 1.5% high. That is most of the duty error after trim, and its cause is not found. The wait after a change of code, sel or chop is 200 ns, from the detector's slowest RC at rscale = cscale = 1.2, and the controller holds it as 50 reference cycles.
+The tuning bench did not finish at ff_cold in run G. The ss_hot band step exceeds the 1.5% that the bank was designed for. The detector reads clk0 to clk3 about 0.94% low and clk4 to clk7 about 0.22% high at tt, because the high level of clk0 to clk3 sits about 12 mV below the supply and the low level of clk4 to clk7 about 6 mV above ground, so paths 0 to 3 trim 0.5 to 1.5% high. That is most of the duty error after trim, and its cause is not found. The wait after a change of code, sel or chop is 200 ns, from the detector's slowest RC at rscale = cscale = 1.2, and the controller holds it as 50 reference cycles.
 
 ![tuning curves at tt](tuning.png)
 
@@ -83,7 +83,17 @@ The ss_hot tuning figures were measured before the last widening of the bank (×
 
 The loop is judged in two runs at each corner, as the README describes: a settling run with a fitted phase integrator for the ring and divider around the transistor detector, bias, pump, amplifier and filter, and ten pumped reference cycles of the whole transistor PLL.
 
-LOOP_TABLE
+| Figure | tt | ss_hot | ff_cold | Limit | Run |
+|---|---|---|---|---|---|
+| Band and start voltage for 4.5 GHz | 28, 0.3256 V | 7, 0.3345 V | 72, 0.3539 V | | search |
+| Locked reference cycles at the end of 1200 ns | 253 | 216 | 247 | at least 10 | settling run |
+| Static phase error | 1.38 ps | 0.81 ps | 1.30 ps | at most 10 ps | settling run |
+| Pumped cycles with the right count, of 10 | 10 | 10 | 10 | 10 | check run, transistors |
+| Correction of the right sign | yes | yes | yes | | check run, transistors |
+| Power from vdd, lane inputs excluded | 1.55 mW | 1.20 mW | 2.11 mW | at most 18 mW at tt | check run, transistors |
+| Agreement of the model with the settling run | 31.8% | 20.8% | not measured | at most 20% | model against settling run |
+
+The tt and ff_cold figures come from run G, a run of `.ci/run` on a clean clone, and the ss_hot figures from run H, `signoff sim` of the loop bench at ss_hot after chgtol was set there (in run G the check run at ss_hot stopped with too small a time step). The settling run's figures come from the transistor detector, bias, pump, amplifier and filter with the ring and divider fitted at the corner, and the check run's from the whole transistor PLL.
 
 ![settling run at tt](lock_tt.png)
 
