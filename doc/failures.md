@@ -83,4 +83,7 @@ Each note gives what failed, why, and the fix. All were seen in schematic simula
 - **Settling run at large steps.** A 20 or 50 ps largest step with a 100 ps supply ramp stopped during power-up, so the settling run ramps its supplies over 1 ns. At ff_cold fixed steps of 10 and 20 ps stopped during pumping, so the integrator bounds the step to 4 ps near each divider edge. At ss_hot a run without chgtol stopped 240 ps after a reference edge, so the settling run sets chgtol 1e-16 at every corner.
 - **Sampled reference crossings.** At a 20 ps step the reference crossings read from the sampled node were off by up to 0.9 ps. Reference edges are now the source's edges plus the pad's delay (4.74 ps at tt), and divider edges come from the integrator's phase.
 - **Slow tail of the settling run.** At tt the settling run undershoots to -8.3 ps and creeps back with a time constant near 400 ns, which the model, with the same fitted oscillator, does not show. A 500 ns run still moved 0.39 ps in ten cycles, so the settling run lasts 1200 ns. The cause is not found, and it is the main part of the agreement figure's miss.
+- **Check run stopped at ss_hot in CI.** In run G the whole-PLL check run at ss_hot stopped with too small a time step 51 ns into its run, at a largest step of 4 ps without chgtol. The loop bench now sets chgtol 1e-16 at ss_hot as at ff_cold, and run H completed there.
+- **Chop deck stopped at ss_hot.** Once the chop deck ran at the corner's own values, its ss_hot run stopped with too small a time step on clk7 at 6.03 ns. The deck now sets chgtol 1e-16, and a `signoff sim` at ss_hot gave 4 of 4.
+- **Benches over their time limits in CI.** In run G, with every bench sharing the 8 cores, the model bench did not finish within 30 minutes at any corner and the tuning bench did not finish within 60 minutes at ff_cold, where every chunk of bands stopped at a 4 ps step and ran again with chgtol. The limits are now 60 and 105 minutes, and the tuning runs at ff_cold start with chgtol. Neither change was run again through `.ci/run`.
 
