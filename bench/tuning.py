@@ -5,6 +5,7 @@ import os
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -41,6 +42,7 @@ LADDER = (("4p", ""), ("4p", "chgtol=1e-16"), ("2p", "chgtol=1e-16"))
 # every chunk at ff_cold stopped on the first rung, which cost a whole run each, so ff_cold starts on the second
 FIRST_RUNG = {"ff_cold": 1}
 CHUNK_BANDS = 8
+CHUNK_WORKERS = 2
 WIDENINGS = 4
 
 HOLD_TEMPS = (-40, 110)
@@ -422,10 +424,17 @@ def main():
     # bands in reach at five control voltages, widened until one band lies beyond each end
     # runs of a few bands each, so a run that stops costs only its own bands
     bands = band_set(coarse, preset)
+    chunks = [bands[first:first + CHUNK_BANDS] for first in range(0, len(bands), CHUNK_BANDS)]
+
+    def chunk_rows(index):
+        pairs = serpentine(chunks[index], levels)
+        return run_pairs(env, folder, f"bands{index}", pairs, window_lengths(pairs, coarse, preset), supply)
+
+    # two runs at once, because the many bands in reach at ff_cold would otherwise outlast the rest of CI
     rows = []
-    for first in range(0, len(bands), CHUNK_BANDS):
-        pairs = serpentine(bands[first:first + CHUNK_BANDS], levels)
-        rows += run_pairs(env, folder, f"bands{first // CHUNK_BANDS}", pairs, window_lengths(pairs, coarse, preset), supply)
+    with ThreadPoolExecutor(CHUNK_WORKERS) as pool:
+        for part in pool.map(chunk_rows, range(len(chunks))):
+            rows += part
     for count in range(WIDENINGS):
         missing = widen(curves_of(rows), preset)
         if not missing:
