@@ -88,7 +88,7 @@ Every bench is run by `signoff run` at tt, ss_hot and ff_cold (the logic bench o
 | `ringstart`, `dcc`, `chop` | ring start-up from en and from equal levels; rising-edge spacing with mixed codes; duty_hi polarity in both chop states | ring_start_enable, ring_start_equal, dcc_spacing_mixed, duty_chop_polarity | under 3 each |
 | `logic` | the controller around its behavioural model in Verilator, and the reset test in Icarus, once | logic_bench, logic_reset | about 1 |
 
-Run G took about 80 (the spec check alone 77) minutes from start to end on 8 cores, against the 30 minutes that CI aims at. The tuning bench at ff_cold did not finish within its 60 minutes there, because every chunk of bands stopped at a 4 ps step and ran again with chgtol, each chunk taking 9 to 15 minutes on the loaded cores. Its runs at ff_cold now start with chgtol and its limit is 105 minutes, which keeps `.ci/run` under two hours. The bench as changed was not run again at ff_cold to its end.
+In run G the spec check took 77 minutes on 8 cores and the faults check ran after it for more than 20 minutes, against the 30 minutes that CI aims at. The tuning bench at ff_cold did not finish within its 60 minutes there, because every chunk of bands stopped at a 4 ps step and ran again with chgtol, each chunk taking 9 to 15 minutes on the loaded cores. Its runs at ff_cold now start with chgtol, two chunks run at once, and its limit is 105 minutes, which keeps `.ci/run` under two hours. The bench as changed was not run again at ff_cold to its end.
 
 
 ## The loop bench
