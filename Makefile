@@ -104,7 +104,7 @@ tail: osdi
 	$(PYTHON) model/loopmodel.py $(BUILD)/tail
 
 # phase noise estimate by source from the model bench's tt run, for the docs
-doc/phase_noise.png: $(BUILD)/signoff/rxpll.sim.model/spec/model/tt/work/phase_noise.txt
+doc/phase_noise.png: $(BUILD)/signoff/rxpll.sim.model/spec/model/tt/runs/phase_noise.txt
 	$(PYTHON) bench/plot_noise.py $< $@ --title "phase noise estimate by source, tt, N = 18 (model)"
 
 # phases bench once with one sample at the crossings of the specification's ranges, outside CI

@@ -533,7 +533,7 @@ def lock_time(folder, ring, pump, filter_values, vdd, preset):
 
 def main():
     env = environment()
-    folder = Path(env["dir"]) / "work"
+    folder = Path(env["dir"]) / "runs"
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder, env["pdk"])
     vdd = float(env["vdd"])
