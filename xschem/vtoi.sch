@@ -4,163 +4,176 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 0 0 0 {name=p1 lab=en}
-C {ipin.sym} -400 40 0 0 {name=p2 lab=enb}
-C {ipin.sym} -400 80 0 0 {name=p3 lab=vctrl}
-C {iopin.sym} -400 120 0 0 {name=p4 lab=iref}
-C {opin.sym} -400 160 0 0 {name=p5 lab=vring}
-C {iopin.sym} -400 200 0 0 {name=p6 lab=vdd}
-C {iopin.sym} -400 240 0 0 {name=p7 lab=vss}
-C {asap7/pfet.sym} 0 0 0 0 {name=pd0 model=pmos_lvt l=40n nfin=4}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=iref}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=iref}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vdd}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {i0 master: 20 ua from the bias} 25 40 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 400 0 0 0 {name=ps0 model=pmos_lvt l=40n nfin=190}
-C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=vring}
-C {lab_pin.sym} 380 0 0 0 {name=l6 lab=iref}
-C {lab_pin.sym} 420 30 0 0 {name=l7 lab=vdd}
-C {lab_pin.sym} 420 0 0 0 {name=l8 lab=vdd}
-T {i0 into the ring: about 0.9 ma} 425 40 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 800 0 0 0 {name=poff0 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 820 -30 0 0 {name=l9 lab=iref}
-C {lab_pin.sym} 780 0 0 0 {name=l10 lab=en}
-C {lab_pin.sym} 820 30 0 0 {name=l11 lab=vdd}
-C {lab_pin.sym} 820 0 0 0 {name=l12 lab=vdd}
-T {off when en low} 825 40 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 1200 0 0 0 {name=ppass model=pmos_lvt l=40n nfin=4}
-C {lab_pin.sym} 1220 -30 0 0 {name=l13 lab=vs}
-C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=g}
-C {lab_pin.sym} 1220 30 0 0 {name=l15 lab=vdd}
-C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=vdd}
-T {forces vctrl across r_vi, low density} 1225 40 0 0 0.15 0.15 {}
-C {asap7/res.sym} 1600 0 0 0 {name=Rvi value="\{50k*rscale\}"}
-C {lab_pin.sym} 1600 -30 0 0 {name=l17 lab=vs}
-C {lab_pin.sym} 1600 30 0 0 {name=l18 lab=vss}
-T {r_vi: 6.5 ua at 0.325 v} 1625 40 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 2000 0 0 0 {name=psv model=pmos_lvt l=40n nfin=213}
-C {lab_pin.sym} 2020 -30 0 0 {name=l19 lab=vring}
-C {lab_pin.sym} 1980 0 0 0 {name=l20 lab=g}
-C {lab_pin.sym} 2020 30 0 0 {name=l21 lab=vdd}
-C {lab_pin.sym} 2020 0 0 0 {name=l22 lab=vdd}
-T {v-to-i into the ring: about 50 times} 2025 40 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 2400 0 0 0 {name=poffg model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 2420 -30 0 0 {name=l23 lab=g}
-C {lab_pin.sym} 2380 0 0 0 {name=l24 lab=en}
-C {lab_pin.sym} 2420 30 0 0 {name=l25 lab=vdd}
-C {lab_pin.sym} 2420 0 0 0 {name=l26 lab=vdd}
-T {off when en low} 2425 40 0 0 0.15 0.15 {}
-C {asap7/cap.sym} 2800 0 0 0 {name=Cc value="\{50f*cscale\}"}
-C {lab_pin.sym} 2800 -30 0 0 {name=l27 lab=g}
-C {lab_pin.sym} 2800 30 0 0 {name=l28 lab=vdd}
-T {dominant pole of the v-to-i loop} 2825 40 0 0 0.15 0.15 {}
-C {asap7/cap.sym} 0 300 0 0 {name=Cring value="\{500f*cscale\}"}
-C {lab_pin.sym} 0 270 0 0 {name=l29 lab=vring}
-C {lab_pin.sym} 0 330 0 0 {name=l30 lab=vss}
-T {rail decoupling} 25 340 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 400 300 0 0 {name=ptp model=pmos_lvt l=40n nfin=4}
-C {lab_pin.sym} 420 270 0 0 {name=l31 lab=tailp}
-C {lab_pin.sym} 380 300 0 0 {name=l32 lab=iref}
-C {lab_pin.sym} 420 330 0 0 {name=l33 lab=vdd}
-C {lab_pin.sym} 420 300 0 0 {name=l34 lab=vdd}
-T {pmos pair tail, 20 ua: g settles within 2 ns of en} 425 340 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 800 300 0 0 {name=pia model=pmos_lvt l=40n nfin=2}
-C {lab_pin.sym} 820 270 0 0 {name=l35 lab=da}
-C {lab_pin.sym} 780 300 0 0 {name=l36 lab=vs}
-C {lab_pin.sym} 820 330 0 0 {name=l37 lab=tailp}
-C {lab_pin.sym} 820 300 0 0 {name=l38 lab=vdd}
-T {pmos pair: low vctrl, dense so its tail sits above g} 825 340 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 1200 300 0 0 {name=pib model=pmos_lvt l=40n nfin=2}
-C {lab_pin.sym} 1220 270 0 0 {name=l39 lab=g}
-C {lab_pin.sym} 1180 300 0 0 {name=l40 lab=vctrl}
-C {lab_pin.sym} 1220 330 0 0 {name=l41 lab=tailp}
-C {lab_pin.sym} 1220 300 0 0 {name=l42 lab=vdd}
-T {matches ia} 1225 340 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 1600 300 0 0 {name=nla model=nmos_lvt l=20n nfin=8}
-C {lab_pin.sym} 1620 270 0 0 {name=l43 lab=da}
-C {lab_pin.sym} 1580 300 0 0 {name=l44 lab=da}
-C {lab_pin.sym} 1620 330 0 0 {name=l45 lab=vss}
-C {lab_pin.sym} 1620 300 0 0 {name=l46 lab=vss}
-T {mirror load, 10 ua} 1625 340 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 2000 300 0 0 {name=nlb model=nmos_lvt l=20n nfin=8}
-C {lab_pin.sym} 2020 270 0 0 {name=l47 lab=g}
-C {lab_pin.sym} 1980 300 0 0 {name=l48 lab=da}
-C {lab_pin.sym} 2020 330 0 0 {name=l49 lab=vss}
-C {lab_pin.sym} 2020 300 0 0 {name=l50 lab=vss}
-T {matches la} 2025 340 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 2400 300 0 0 {name=pbn model=pmos_lvt l=40n nfin=4}
-C {lab_pin.sym} 2420 270 0 0 {name=l51 lab=nb}
-C {lab_pin.sym} 2380 300 0 0 {name=l52 lab=iref}
-C {lab_pin.sym} 2420 330 0 0 {name=l53 lab=vdd}
-C {lab_pin.sym} 2420 300 0 0 {name=l54 lab=vdd}
-T {nmos tail bias, 20 ua} 2425 340 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 2800 300 0 0 {name=nbn model=nmos_lvt l=20n nfin=8}
-C {lab_pin.sym} 2820 270 0 0 {name=l55 lab=nb}
-C {lab_pin.sym} 2780 300 0 0 {name=l56 lab=nb}
-C {lab_pin.sym} 2820 330 0 0 {name=l57 lab=vss}
-C {lab_pin.sym} 2820 300 0 0 {name=l58 lab=vss}
-T {tail master} 2825 340 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 0 600 0 0 {name=noffn model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 20 570 0 0 {name=l59 lab=nb}
-C {lab_pin.sym} -20 600 0 0 {name=l60 lab=enb}
-C {lab_pin.sym} 20 630 0 0 {name=l61 lab=vss}
-C {lab_pin.sym} 20 600 0 0 {name=l62 lab=vss}
-T {off when en low} 25 640 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 400 600 0 0 {name=ntn model=nmos_lvt l=20n nfin=8}
-C {lab_pin.sym} 420 570 0 0 {name=l63 lab=tailn}
-C {lab_pin.sym} 380 600 0 0 {name=l64 lab=nb}
-C {lab_pin.sym} 420 630 0 0 {name=l65 lab=vss}
-C {lab_pin.sym} 420 600 0 0 {name=l66 lab=vss}
-T {nmos pair tail, 20 ua} 425 640 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 800 600 0 0 {name=nia model=nmos_lvt l=20n nfin=16}
-C {lab_pin.sym} 820 570 0 0 {name=l67 lab=db}
-C {lab_pin.sym} 780 600 0 0 {name=l68 lab=vs}
-C {lab_pin.sym} 820 630 0 0 {name=l69 lab=tailn}
-C {lab_pin.sym} 820 600 0 0 {name=l70 lab=vss}
-T {nmos pair: high vctrl, sparse for low vgs} 825 640 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 1200 600 0 0 {name=nib model=nmos_lvt l=20n nfin=16}
-C {lab_pin.sym} 1220 570 0 0 {name=l71 lab=g}
-C {lab_pin.sym} 1180 600 0 0 {name=l72 lab=vctrl}
-C {lab_pin.sym} 1220 630 0 0 {name=l73 lab=tailn}
-C {lab_pin.sym} 1220 600 0 0 {name=l74 lab=vss}
-T {matches ia} 1225 640 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 1600 600 0 0 {name=pla model=pmos_lvt l=20n nfin=16}
-C {lab_pin.sym} 1620 570 0 0 {name=l75 lab=db}
-C {lab_pin.sym} 1580 600 0 0 {name=l76 lab=db}
-C {lab_pin.sym} 1620 630 0 0 {name=l77 lab=vdd}
-C {lab_pin.sym} 1620 600 0 0 {name=l78 lab=vdd}
-T {mirror load, 10 ua} 1625 640 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 2000 600 0 0 {name=plb model=pmos_lvt l=20n nfin=16}
-C {lab_pin.sym} 2020 570 0 0 {name=l79 lab=g}
-C {lab_pin.sym} 1980 600 0 0 {name=l80 lab=db}
-C {lab_pin.sym} 2020 630 0 0 {name=l81 lab=vdd}
-C {lab_pin.sym} 2020 600 0 0 {name=l82 lab=vdd}
-T {matches la} 2025 640 0 0 0.15 0.15 {}
-C {asap7/cap.sym} 2400 600 0 0 {name=Cw_iref value="\{cwire*cscale\}"}
-C {lab_pin.sym} 2400 570 0 0 {name=l83 lab=iref}
-C {lab_pin.sym} 2400 630 0 0 {name=l84 lab=vss}
-C {asap7/cap.sym} 2800 600 0 0 {name=Cw_da value="\{cwire*cscale\}"}
-C {lab_pin.sym} 2800 570 0 0 {name=l85 lab=da}
-C {lab_pin.sym} 2800 630 0 0 {name=l86 lab=vss}
-C {asap7/cap.sym} 0 900 0 0 {name=Cw_db value="\{cwire*cscale\}"}
-C {lab_pin.sym} 0 870 0 0 {name=l87 lab=db}
-C {lab_pin.sym} 0 930 0 0 {name=l88 lab=vss}
-C {asap7/cap.sym} 400 900 0 0 {name=Cw_g value="\{cwire*cscale\}"}
-C {lab_pin.sym} 400 870 0 0 {name=l89 lab=g}
-C {lab_pin.sym} 400 930 0 0 {name=l90 lab=vss}
-C {asap7/cap.sym} 800 900 0 0 {name=Cw_nb value="\{cwire*cscale\}"}
-C {lab_pin.sym} 800 870 0 0 {name=l91 lab=nb}
-C {lab_pin.sym} 800 930 0 0 {name=l92 lab=vss}
-C {asap7/cap.sym} 1200 900 0 0 {name=Cw_tailn value="\{cwire*cscale\}"}
-C {lab_pin.sym} 1200 870 0 0 {name=l93 lab=tailn}
-C {lab_pin.sym} 1200 930 0 0 {name=l94 lab=vss}
-C {asap7/cap.sym} 1600 900 0 0 {name=Cw_tailp value="\{cwire*cscale\}"}
-C {lab_pin.sym} 1600 870 0 0 {name=l95 lab=tailp}
-C {lab_pin.sym} 1600 930 0 0 {name=l96 lab=vss}
-C {asap7/cap.sym} 2000 900 0 0 {name=Cw_vring value="\{cwire*cscale\}"}
-C {lab_pin.sym} 2000 870 0 0 {name=l97 lab=vring}
-C {lab_pin.sym} 2000 930 0 0 {name=l98 lab=vss}
-C {asap7/cap.sym} 2400 900 0 0 {name=Cw_vs value="\{cwire*cscale\}"}
-C {lab_pin.sym} 2400 870 0 0 {name=l99 lab=vs}
-C {lab_pin.sym} 2400 930 0 0 {name=l100 lab=vss}
+C {ipin.sym} -160 640 0 0 {name=p1 lab=en}
+C {ipin.sym} -160 680 0 0 {name=p2 lab=enb}
+C {ipin.sym} -160 720 0 0 {name=p3 lab=vctrl}
+C {iopin.sym} -160 140 0 0 {name=p4 lab=iref}
+C {opin.sym} 2620 200 0 0 {name=p5 lab=vring}
+C {iopin.sym} -160 0 0 1 {name=p6 lab=vdd}
+C {iopin.sym} -160 560 0 1 {name=p7 lab=vss}
+C {asap7/pfet.sym} 80 80 2 1 {name=pd0 model=pmos_lvt l=40n nfin=4}
+C {asap7/pfet.sym} 2400 80 2 1 {name=ps0 model=pmos_lvt l=40n nfin=190}
+C {asap7/pfet.sym} 240 80 2 1 {name=poff0 model=pmos_lvt l=20n nfin=2}
+C {asap7/pfet.sym} 1900 80 2 1 {name=ppass model=pmos_lvt l=40n nfin=4}
+C {asap7/res.sym} 1920 330 0 0 {name=Rvi value="\{50k*rscale\}"}
+C {asap7/pfet.sym} 2200 80 2 1 {name=psv model=pmos_lvt l=40n nfin=213}
+C {asap7/pfet.sym} 1240 130 2 1 {name=poffg model=pmos_lvt l=20n nfin=2}
+C {asap7/cap.sym} 1060 130 2 0 {name=Cc value="\{50f*cscale\}"}
+C {asap7/cap.sym} 2520 230 0 0 {name=Cring value="\{500f*cscale\}"}
+C {asap7/pfet.sym} 780 80 2 1 {name=ptp model=pmos_lvt l=40n nfin=4}
+C {asap7/pfet.sym} 680 210 2 1 {name=pia model=pmos_lvt l=40n nfin=2}
+C {asap7/pfet.sym} 920 210 2 0 {name=pib model=pmos_lvt l=40n nfin=2}
+C {asap7/nfet.sym} 720 400 0 1 {name=nla model=nmos_lvt l=20n nfin=8}
+C {asap7/nfet.sym} 880 400 0 0 {name=nlb model=nmos_lvt l=20n nfin=8}
+C {asap7/pfet.sym} 380 80 2 1 {name=pbn model=pmos_lvt l=40n nfin=4}
+C {asap7/nfet.sym} 380 450 0 0 {name=nbn model=nmos_lvt l=20n nfin=8}
+C {asap7/nfet.sym} 500 450 0 0 {name=noffn model=nmos_lvt l=20n nfin=1}
+C {asap7/nfet.sym} 1500 430 0 0 {name=ntn model=nmos_lvt l=20n nfin=8}
+C {asap7/nfet.sym} 1640 300 0 1 {name=nia model=nmos_lvt l=20n nfin=16}
+C {asap7/nfet.sym} 1400 300 0 0 {name=nib model=nmos_lvt l=20n nfin=16}
+C {asap7/pfet.sym} 1600 80 2 1 {name=pla model=pmos_lvt l=20n nfin=16}
+C {asap7/pfet.sym} 1440 80 2 0 {name=plb model=pmos_lvt l=20n nfin=16}
+C {asap7/cap.sym} 0 820 0 0 {name=Cw_iref value="\{cwire*cscale\}"}
+C {asap7/cap.sym} 160 820 0 0 {name=Cw_da value="\{cwire*cscale\}"}
+C {asap7/cap.sym} 320 820 0 0 {name=Cw_db value="\{cwire*cscale\}"}
+C {asap7/cap.sym} 480 820 0 0 {name=Cw_g value="\{cwire*cscale\}"}
+C {asap7/cap.sym} 640 820 0 0 {name=Cw_nb value="\{cwire*cscale\}"}
+C {asap7/cap.sym} 800 820 0 0 {name=Cw_tailn value="\{cwire*cscale\}"}
+C {asap7/cap.sym} 960 820 0 0 {name=Cw_tailp value="\{cwire*cscale\}"}
+C {asap7/cap.sym} 1120 820 0 0 {name=Cw_vring value="\{cwire*cscale\}"}
+C {asap7/cap.sym} 1280 820 0 0 {name=Cw_vs value="\{cwire*cscale\}"}
+C {lab_pin.sym} 100 80 0 1 {name=l1 lab=vdd}
+T {i0 master: 20 ua from the bias} 105 102 0 0 0.15 0.15 {}
+C {lab_pin.sym} 260 80 0 1 {name=l2 lab=vdd}
+T {off when en low} 265 102 0 0 0.15 0.15 {}
+C {lab_pin.sym} 220 80 0 0 {name=l3 lab=en}
+C {lab_pin.sym} 400 80 0 1 {name=l4 lab=vdd}
+T {nmos tail bias, 20 ua} 405 102 0 0 0.15 0.15 {}
+C {lab_pin.sym} 400 450 0 1 {name=l5 lab=vss}
+T {tail master} 405 472 0 0 0.15 0.15 {}
+C {lab_wire.sym} 400 250 0 0 {name=l6 lab=nb}
+C {lab_pin.sym} 520 450 0 1 {name=l7 lab=vss}
+T {off when en low} 525 472 0 0 0.15 0.15 {}
+C {lab_pin.sym} 480 450 0 0 {name=l8 lab=enb}
+C {lab_pin.sym} 800 80 0 1 {name=l9 lab=vdd}
+T {pmos pair tail, 20 ua: g settles within 2 ns of en} 805 102 0 0 0.15 0.15 {}
+C {lab_pin.sym} 760 80 0 0 {name=l10 lab=iref}
+C {lab_wire.sym} 750 150 0 0 {name=l11 lab=tailp}
+C {lab_pin.sym} 700 210 0 1 {name=l12 lab=vdd}
+T {pmos pair: low vctrl, dense so its tail sits above g} 470 262 0 0 0.15 0.15 {}
+C {lab_pin.sym} 900 210 0 0 {name=l13 lab=vdd}
+T {matches ia} 945 232 0 0 0.15 0.15 {}
+C {lab_pin.sym} 660 210 0 0 {name=l14 lab=vs}
+C {lab_pin.sym} 940 210 0 1 {name=l15 lab=vctrl}
+C {lab_pin.sym} 700 400 0 0 {name=l16 lab=vss}
+T {mirror load, 10 ua} 560 452 0 0 0.15 0.15 {}
+C {lab_pin.sym} 900 400 0 1 {name=l17 lab=vss}
+T {matches la} 905 422 0 0 0.15 0.15 {}
+C {lab_wire.sym} 700 300 0 0 {name=l18 lab=da}
+C {lab_pin.sym} 1420 80 0 0 {name=l19 lab=vdd}
+T {matches la} 1465 102 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1620 80 0 1 {name=l20 lab=vdd}
+T {mirror load, 10 ua} 1625 102 0 0 0.15 0.15 {}
+C {lab_wire.sym} 1620 150 0 0 {name=l21 lab=db}
+C {lab_pin.sym} 1420 300 0 1 {name=l22 lab=vss}
+T {matches ia} 1425 322 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1620 300 0 0 {name=l23 lab=vss}
+T {nmos pair: high vctrl, sparse for low vgs} 1665 322 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1380 300 0 0 {name=l24 lab=vctrl}
+C {lab_pin.sym} 1660 300 0 1 {name=l25 lab=vs}
+C {lab_pin.sym} 1520 430 0 1 {name=l26 lab=vss}
+T {nmos pair tail, 20 ua} 1525 452 0 0 0.15 0.15 {}
+C {lab_wire.sym} 1470 360 0 0 {name=l27 lab=tailn}
+C {lab_pin.sym} 1480 430 0 0 {name=l28 lab=nb}
+C {lab_wire.sym} 1060 260 0 0 {name=l29 lab=g}
+T {dominant pole of the v-to-i loop} 1080 40 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1260 130 0 1 {name=l30 lab=vdd}
+T {off when en low} 1265 152 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1220 130 0 0 {name=l31 lab=en}
+C {lab_pin.sym} 1920 80 0 1 {name=l32 lab=vdd}
+T {forces vctrl across r_vi, low density} 1925 102 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1880 80 0 0 {name=l33 lab=g}
+T {r_vi: 6.5 ua at 0.325 v} 1935 342 0 0 0.15 0.15 {}
+C {lab_wire.sym} 1920 200 0 0 {name=l34 lab=vs}
+C {lab_pin.sym} 2220 80 0 1 {name=l35 lab=vdd}
+T {v-to-i into the ring: about 50 times} 2225 102 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2180 80 0 0 {name=l36 lab=g}
+C {lab_pin.sym} 2420 80 0 1 {name=l37 lab=vdd}
+T {i0 into the ring: about 0.9 ma} 2425 102 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2380 80 0 0 {name=l38 lab=iref}
+T {rail decoupling} 2535 242 0 0 0.15 0.15 {}
+T {wire load on every local net} 0 750 0 0 0.15 0.15 {}
+C {lab_pin.sym} 0 790 0 1 {name=l39 lab=iref}
+C {lab_pin.sym} 160 790 0 1 {name=l40 lab=da}
+C {lab_pin.sym} 320 790 0 1 {name=l41 lab=db}
+C {lab_pin.sym} 480 790 0 1 {name=l42 lab=g}
+C {lab_pin.sym} 640 790 0 1 {name=l43 lab=nb}
+C {lab_pin.sym} 800 790 0 1 {name=l44 lab=tailn}
+C {lab_pin.sym} 960 790 0 1 {name=l45 lab=tailp}
+C {lab_pin.sym} 1120 790 0 1 {name=l46 lab=vring}
+C {lab_pin.sym} 1280 790 0 1 {name=l47 lab=vs}
+C {lab_pin.sym} -40 850 0 0 {name=l48 lab=vss}
+N -160 0 2420 0 {}
+N -160 560 2520 560 {}
+N 100 50 100 0 {}
+N 60 80 40 80 {}
+N 40 80 40 140 {}
+N 100 110 100 140 {}
+N -160 140 40 140 {}
+N 40 140 100 140 {}
+N 100 140 260 140 {}
+N 260 140 340 140 {}
+N 340 140 340 80 {}
+N 260 50 260 0 {}
+N 260 110 260 140 {}
+N 340 80 360 80 {}
+N 400 50 400 0 {}
+N 400 110 400 420 {}
+N 360 450 340 450 {}
+N 340 450 340 380 {}
+N 340 380 400 380 {}
+N 400 480 400 560 {}
+N 520 420 520 380 {}
+N 520 380 400 380 {}
+N 520 480 520 560 {}
+N 800 50 800 0 {}
+N 800 110 800 150 {}
+N 700 150 900 150 {}
+N 700 150 700 180 {}
+N 900 150 900 180 {}
+N 700 240 700 370 {}
+N 900 240 900 370 {}
+N 740 400 860 400 {}
+N 700 300 770 300 {}
+N 770 300 770 400 {}
+N 700 430 700 560 {}
+N 900 430 900 560 {}
+N 1420 50 1420 0 {}
+N 1620 50 1620 0 {}
+N 1460 80 1580 80 {}
+N 1620 150 1540 150 {}
+N 1540 150 1540 80 {}
+N 1420 110 1420 270 {}
+N 1620 110 1620 270 {}
+N 1420 330 1420 360 {}
+N 1420 360 1620 360 {}
+N 1620 360 1620 330 {}
+N 1520 360 1520 400 {}
+N 1520 460 1520 560 {}
+N 900 320 1060 320 {}
+N 1060 320 1060 160 {}
+N 1060 190 1420 190 {}
+N 1060 100 1060 0 {}
+N 1260 100 1260 0 {}
+N 1260 160 1260 190 {}
+N 1920 50 1920 0 {}
+N 1920 110 1920 300 {}
+N 1920 360 1920 560 {}
+N 2220 50 2220 0 {}
+N 2420 50 2420 0 {}
+N 2220 110 2220 200 {}
+N 2220 200 2420 200 {}
+N 2420 200 2620 200 {}
+N 2420 110 2420 200 {}
+N 2520 260 2520 560 {}
+N -40 850 1280 850 {}
