@@ -27,21 +27,35 @@ BAND_BITS = 7
 DCC_MID = 16
 GRID_HZ = 1e6
 
-COARSE_BANDS = (0, 32, 64, 96, 127)
+# the period is close to linear in the code, so three bands place the rest
+COARSE_BANDS = (0, 64, 127)
+# sized for ss_hot, the slowest corner, at 1.6 periods or more
+COARSE_WINDOWS = (0.35e-9, 0.75e-9, 1.2e-9)
+# at ss_hot band 127 was still 0.5% off 0.3 ns after the jump from band 64
 COARSE_SETTLE = 0.8e-9
-COARSE_WINDOWS = (0.5e-9, 0.75e-9, 1.0e-9, 1.25e-9, 1.5e-9)
 FIRST_SETTLE = 1.0e-9
-SETTLE = 0.3e-9
-WINDOW = 0.4e-9
-SLOW_MARGIN = 1.15
+# a band change settles to 0.05% within 150 ps, a vctrl step needs about 300 ps for 0.1%
+BAND_SETTLE = 0.15e-9
+# a carry that turns several bits off settles with a tail of about 80 ps (band 32 was still 0.3% off at 240 ps),
+# so each bit turned off past the first adds this much
+CARRY_SETTLE = 60e-12
+LEVEL_SETTLE = 0.4e-9
+WINDOW = 0.2e-9
+SLOW_MARGIN = 1.1
 EDGE = 20e-12
-MIN_EDGES = 2
-MAX_DRIFT = 5e-3
-# a stop at ff_cold came with edges shorter than the largest step, and chgtol at the scale of a node's charge passes it
-LADDER = (("4p", ""), ("4p", "chgtol=1e-16"), ("2p", "chgtol=1e-16"))
-# every chunk at ff_cold stopped on the first rung, which cost a whole run each, so ff_cold starts on the second
+PHASES = 8
+SAVED = [f"v(ph{k})" for k in range(PHASES)] + ["v(xring.vring)", "i(vddr)"]
+# with eight phases a window of 1.25 periods holds at least two whole periods of each direction
+WINDOW_PERIODS = 1.25
+MIN_PERIODS = 4
+MAX_SPREAD = 5e-3
+# a run that stops with too small a time step is repeated on the next rung, with a largest step under the fastest
+# edge and chgtol nearer the charge of the smallest nodes (a few tenths of a femtofarad)
+LADDER = (("4p", ""), ("2.5p", "chgtol=1e-15"), ("2.5p", "chgtol=1e-16"), ("2p", "chgtol=1e-16"))
+# ff_cold starts on the second rung so that no run is repeated. At 4p its runs stopped just after a band or vctrl
+# step, with or without chgtol=1e-15, and the second rung passed both stops for about 20% more iterations, where
+# chgtol=1e-16 at 4p took 2.4 times as many.
 FIRST_RUNG = {"ff_cold": 1}
-CHUNK_BANDS = 8
 CHUNK_WORKERS = 2
 WIDENINGS = 4
 
@@ -66,51 +80,76 @@ def preset_voltage(supply):
     return PRESET * supply / NOMINAL_SUPPLY
 
 
-def control_levels(supply):
-    """Five control voltages: the clamp ends, the preset, and the midpoints between them."""
+def band_levels(supply):
+    """Three control voltages for the band curves and the hold runs: the clamp ends and the preset."""
     low, high = CLAMP
-    preset = preset_voltage(supply)
-    return [low, (low + preset) / 2, preset, (preset + high) / 2, high]
+    return [low, preset_voltage(supply), high]
 
 
-def serpentine(bands, levels):
-    """(band, vctrl) pairs, sweeping vctrl up on one band and down on the next, so each change is one small step."""
-    pairs = []
-    for index, band in enumerate(bands):
-        pairs += [(band, level) for level in (levels if index % 2 == 0 else levels[::-1])]
-    return pairs
+def level_major(bands, levels):
+    """(band, vctrl) pairs and whether each is measured, sweeping the bands up at each vctrl in turn.
+
+    Every band is entered from the band below it, with an unmeasured pair on that band where the sweep does not
+    pass it. A band entered from above ran up to 0.3% apart, enough to bend its gain.
+    """
+    pairs, measured = [], []
+    for level in levels:
+        previous = None
+        for band in sorted(bands):
+            if band > 0 and previous != band - 1:
+                pairs.append((band - 1, level))
+                measured.append(False)
+            pairs.append((band, level))
+            measured.append(True)
+            previous = band
+    return pairs, measured
 
 
-def timetable(lengths, first_settle, settle):
-    """Start and measurement window (from, to) of each pair of a run, given each window's length."""
+def settles(pairs, first=FIRST_SETTLE, band=BAND_SETTLE, level=LEVEL_SETTLE, carry=CARRY_SETTLE):
+    """Settling time ahead of each pair's window: the start, a vctrl step, or a band change by the bits it turns off."""
+    waits = [first]
+    for (before, vctrl_before), (after, vctrl_after) in zip(pairs, pairs[1:]):
+        if vctrl_after != vctrl_before:
+            waits.append(level)
+        else:
+            turned_off = bin(before & ~after).count("1")
+            waits.append(band + carry * max(0, turned_off - 1))
+    return waits
+
+
+def timetable(lengths, waits):
+    """Start and measurement window (from, to) of each pair of a run, given each window's length and settling time."""
     starts, windows, time = [], [], 0.0
-    for index, length in enumerate(lengths):
+    for length, wait in zip(lengths, waits):
         starts.append(time)
-        time += first_settle if index == 0 else settle
+        time += wait
         windows.append((time, time + length))
         time += length
     return starts, windows
 
 
 def window_lengths(pairs, coarse, preset, margin=SLOW_MARGIN):
-    """Windows that hold two periods of each band, from its coarse frequency at the preset less a margin."""
+    """Windows of WINDOW_PERIODS periods of each band, from its coarse frequency at the preset less a margin."""
     codes = sorted(coarse)
     periods = [1 / frequency_at(coarse[code], preset) for code in codes]
-    return [max(WINDOW, 2 * margin * float(np.interp(band, codes, periods))) for band, _ in pairs]
+    return [max(WINDOW, WINDOW_PERIODS * margin * float(np.interp(band, codes, periods))) for band, _ in pairs]
 
 
 def steps(starts, values):
-    """PWL points of a piecewise-constant waveform that changes at each start with an edge of EDGE."""
+    """PWL points of a piecewise-constant waveform that changes at each start with an edge of EDGE.
+
+    The edge follows the start, so it falls in the settling time and never in the window before it.
+    """
     points = [(0.0, values[0])]
     for start, before, after in zip(starts[1:], values, values[1:]):
         if after != before:
-            points += [(start - EDGE, before), (start, after)]
+            points += [(start, before), (start + EDGE, after)]
     return "pwl(" + " ".join(f"{time:.12g} {value:.6g}" for time, value in points) + ")"
 
 
-def deck(env, pairs, lengths, supply, first_settle=FIRST_SETTLE, settle=SETTLE, temp=None):
+def deck(env, pairs, lengths, waits, supply, temp=None):
     """Bias, ring and phase generator with the tap on a divider-input copy, stepping the band and vctrl through pairs."""
-    starts, windows = timetable(lengths, first_settle, settle)
+    starts, windows = timetable(lengths, waits)
     # the run goes a little past the last window, so rounding of its end never cuts the window short
     stop = windows[-1][1] + 10e-12
     lines = [f"* rxpll tuning at {env['corner']}", f'.include "{env["header"]}"', f'.include "{env["netlist"]}"']
@@ -150,14 +189,15 @@ def deck(env, pairs, lengths, supply, first_settle=FIRST_SETTLE, settle=SETTLE, 
     # the ring starts from one conflict rather than from its balanced point, so it oscillates at once
     lines.append(".ic " + " ".join(f"v(ph{k})={supply if k < 4 else 0}" for k in range(8)))
 
-    lines += [".option method=trap klu OPTIONS", ".save v(ph0) v(xring.vring) i(vddr)", f".tran 1p {stop:.12g} 0 MAX_STEP",
+    saved = " ".join(SAVED)
+    lines += [".option method=trap klu OPTIONS", f".save {saved}", f".tran 1p {stop:.12g} 0 MAX_STEP",
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
-              "wrdata waves.txt v(ph0) v(xring.vring) i(vddr)", "echo tuning_end_reached", ".endc", ".end"]
+              f"wrdata waves.txt {saved}", "echo tuning_end_reached", ".endc", ".end"]
     return "\n".join(lines) + "\n", windows
 
 
 def simulate(folder, name, text, first=0):
-    """Run a deck, again at each smaller largest step where ngspice stops with too small a time step. Returns the waves' path."""
+    """Run a deck, again on the next rung of LADDER where ngspice stops with too small a time step. Returns the waves' path."""
     for attempt, (step, options) in enumerate(LADDER[first:], start=first):
         run = f"{name}_{attempt}" if attempt else name
         (folder / f"{run}.sp").write_text(text.replace("MAX_STEP", step).replace("OPTIONS", options).replace("waves.txt", f"{run}.txt"))
@@ -174,24 +214,32 @@ def simulate(folder, name, text, first=0):
     raise BenchError(f"ngspice failed in {run}: {(failed or [f'exit code {code}, end not reached'])[:2]}")
 
 
-def window_frequencies(time, wave, windows):
-    """Frequency of wave in each window from its rising and falling edges at mid-swing, with a check that the ring has settled."""
+def window_frequencies(time, phases, windows):
+    """Frequency in each window from the whole periods of every phase, each edge direction on its own, at mid-swing.
+
+    Each phase contributes the periods between its own rising edges and between its own falling edges, so a window
+    little longer than one period holds several. The spread of the periods checks that the ring has settled.
+    """
     if time[-1] < windows[-1][1] * (1 - 1e-9):
         raise BenchError(f"the run stopped at {time[-1]:.4g} s, before {windows[-1][1]:.4g} s")
     result = []
     for start, stop in windows:
         inside = (time >= start) & (time <= stop)
-        swing = wave[inside]
-        if swing.size < 2 or swing.max() - swing.min() < 0.1:
-            raise BenchError(f"the ring does not swing from {start:.4g} s to {stop:.4g} s")
-        middle = (swing.max() + swing.min()) / 2
-        edges = [measure.crossings(time[inside], swing, middle, rising) for rising in (True, False)]
-        if min(found.size for found in edges) < MIN_EDGES:
-            raise BenchError(f"fewer than {MIN_EDGES} edges of each direction from {start:.4g} s to {stop:.4g} s")
-        periods = sorted((first, second - first) for found in edges for first, second in zip(found[:-1], found[1:]))
-        if abs(periods[-1][1] / periods[0][1] - 1) > MAX_DRIFT:
-            raise BenchError(f"the period moves by {100 * (periods[-1][1] / periods[0][1] - 1):.2f}% from {start:.4g} s to {stop:.4g} s")
-        result.append(len(periods) / sum(period for _, period in periods))
+        periods = []
+        for wave in phases:
+            swing = wave[inside]
+            if swing.size < 2 or swing.max() - swing.min() < 0.1:
+                raise BenchError(f"the ring does not swing from {start:.4g} s to {stop:.4g} s")
+            middle = (swing.max() + swing.min()) / 2
+            for rising in (True, False):
+                found = measure.crossings(time[inside], swing, middle, rising)
+                periods += list(np.diff(found))
+        if len(periods) < MIN_PERIODS:
+            raise BenchError(f"{len(periods)} whole periods from {start:.4g} s to {stop:.4g} s, fewer than {MIN_PERIODS}")
+        spread = max(periods) / min(periods) - 1
+        if spread > MAX_SPREAD:
+            raise BenchError(f"the periods spread by {100 * spread:.2f}% from {start:.4g} s to {stop:.4g} s")
+        result.append(len(periods) / sum(periods))
     return result
 
 
@@ -199,11 +247,13 @@ def window_means(time, wave, windows):
     return [measure.average_power(time, wave, start, stop) for start, stop in windows]
 
 
-def run_pairs(env, folder, name, pairs, lengths, supply, first_settle=FIRST_SETTLE, settle=SETTLE, temp=None):
-    text, windows = deck(env, pairs, lengths, supply, first_settle, settle, temp)
-    names = ["v(ph0)", "v(xring.vring)", "i(vddr)"]
-    data = waves.read_wrdata(simulate(folder, name, text, FIRST_RUNG.get(env["corner"], 0)), names)
-    frequencies = window_frequencies(data["time"], data["v(ph0)"], windows)
+def run_pairs(env, folder, name, pairs, lengths, waits, supply, temp=None):
+    """Rows of the pairs with a window; a pair whose window is empty only sets the state ahead of the next."""
+    text, windows = deck(env, pairs, lengths, waits, supply, temp)
+    data = waves.read_wrdata(simulate(folder, name, text, FIRST_RUNG.get(env["corner"], 0)), SAVED)
+    kept = [index for index, length in enumerate(lengths) if length > 0]
+    pairs, windows = [pairs[index] for index in kept], [windows[index] for index in kept]
+    frequencies = window_frequencies(data["time"], [data[f"v(ph{k})"] for k in range(PHASES)], windows)
     rails = window_means(data["time"], data["v(xring.vring)"], windows)
     currents = [-value for value in window_means(data["time"], data["i(vddr)"], windows)]
     return [(band, vctrl, frequency, rail, current)
@@ -349,7 +399,10 @@ def lock_voltage_any(curve, target):
 
 
 def band_set(coarse, preset):
-    """Bands expected from the band for HIGH_HZ less one to the band for LOW_HZ plus one, by interpolating the period in code."""
+    """Bands expected from the band for HIGH_HZ less one to the band for LOW_HZ plus one, by interpolating the period in code.
+
+    Half a band is added at each end for the error of the interpolation.
+    """
     codes = np.array(sorted(coarse))
     periods = np.array([1 / frequency_at(coarse[code], preset) for code in codes])
     if np.any(np.diff(periods) <= 0):
@@ -358,20 +411,32 @@ def band_set(coarse, preset):
     def code_for(frequency):
         return float(np.interp(1 / frequency, periods, codes))
 
-    first = int(np.clip(np.floor(code_for(HIGH_HZ)) - 1, 0, 2 ** BAND_BITS - 1))
-    last = int(np.clip(np.ceil(code_for(LOW_HZ)) + 1, 0, 2 ** BAND_BITS - 1))
+    first = int(np.clip(np.ceil(code_for(HIGH_HZ) - 0.5) - 1, 0, 2 ** BAND_BITS - 1))
+    last = int(np.clip(np.ceil(code_for(LOW_HZ) + 0.5) + 1, 0, 2 ** BAND_BITS - 1))
     return list(range(first, last + 1))
 
 
+def ends(curves, preset):
+    """The band for HIGH_HZ less one and the band for LOW_HZ plus one, within the codes; None where no band is picked."""
+    top, bottom = pick(curves, preset, HIGH_HZ), pick(curves, preset, LOW_HZ)
+    return (None if top is None else max(top - 1, 0)), (None if bottom is None else min(bottom + 1, 2 ** BAND_BITS - 1))
+
+
 def widen(curves, preset):
-    """Bands still missing: one faster than the fastest band above HIGH_HZ, one slower than the slowest below LOW_HZ."""
-    fastest, slowest = min(curves), max(curves)
-    missing = []
-    if fastest > 0 and frequency_at(curves[fastest], preset) <= HIGH_HZ:
-        missing += [fastest - 2, fastest - 1]
-    if slowest < 2 ** BAND_BITS - 1 and frequency_at(curves[slowest], preset) >= LOW_HZ:
-        missing += [slowest + 1, slowest + 2]
+    """Bands still missing from the bands in use and one beyond each end."""
+    first, last = ends(curves, preset)
+    missing = {band for band in (first, last) if band is not None}
+    if last is None:
+        missing.add(max(curves) + 1)
     return sorted(band for band in missing if 0 <= band < 2 ** BAND_BITS and band not in curves)
+
+
+def row_bands(curves, preset):
+    """The curves of the bands in use and one beyond each end, which every row reads, so extra bands move no figure."""
+    first, last = ends(curves, preset)
+    first = min(curves) if first is None else first
+    last = max(curves) if last is None else last
+    return {band: curve for band, curve in curves.items() if first <= band <= last}
 
 
 def write_table(path, rows):
@@ -413,69 +478,74 @@ def main():
     folder = Path(env["dir"])
     supply = float(env["vdd"])
     preset = preset_voltage(supply)
-    levels = control_levels(supply)
+    levels = band_levels(supply)
 
     # coarse bands at the preset, to place the bands in reach
     pairs = [(band, preset) for band in COARSE_BANDS]
-    coarse = curves_of(run_pairs(env, folder, "coarse", pairs, COARSE_WINDOWS, supply, COARSE_SETTLE, COARSE_SETTLE))
+    waits = settles(pairs, band=COARSE_SETTLE)
+    coarse = curves_of(run_pairs(env, folder, "coarse", pairs, COARSE_WINDOWS, waits, supply))
     for band in sorted(coarse):
         print(f"coarse band {band}: {frequency_at(coarse[band], preset) / 1e9:.4f} GHz at {preset:.4f} V")
 
-    # bands in reach at five control voltages, widened until one band lies beyond each end
-    # runs of a few bands each, so a run that stops costs only its own bands
+    def band_rows(name, bands):
+        pairs, measured = level_major(bands, levels)
+        lengths = [length if keep else 0.0 for keep, length in zip(measured, window_lengths(pairs, coarse, preset))]
+        return run_pairs(env, folder, name, pairs, lengths, settles(pairs), supply)
+
+    # bands in reach split between the workers, then widened until one band lies beyond each end
     bands = band_set(coarse, preset)
-    chunks = [bands[first:first + CHUNK_BANDS] for first in range(0, len(bands), CHUNK_BANDS)]
-
-    def chunk_rows(index):
-        pairs = serpentine(chunks[index], levels)
-        return run_pairs(env, folder, f"bands{index}", pairs, window_lengths(pairs, coarse, preset), supply)
-
-    # two runs at once, because the many bands in reach at ff_cold would otherwise outlast the rest of CI
+    size = -(-len(bands) // CHUNK_WORKERS)
+    chunks = [bands[first:first + size] for first in range(0, len(bands), size)]
     rows = []
     with ThreadPoolExecutor(CHUNK_WORKERS) as pool:
-        for part in pool.map(chunk_rows, range(len(chunks))):
+        for part in pool.map(band_rows, [f"bands{index}" for index in range(len(chunks))], chunks):
             rows += part
     for count in range(WIDENINGS):
         missing = widen(curves_of(rows), preset)
         if not missing:
             break
-        pairs = serpentine(missing, levels)
-        rows += run_pairs(env, folder, f"wider{count}", pairs, window_lengths(pairs, coarse, preset), supply)
+        rows += band_rows(f"wider{count}", missing)
     else:
         raise BenchError(f"the band set still lacks a band beyond an end after {WIDENINGS} widenings")
     print_rows(rows, f"bands at {env['corner']}")
     write_table(folder / "tuning.csv", rows)
-    curves = curves_of(rows)
+    curves = row_bands(curves_of(rows), preset)
 
     low, high = coverage(curves, preset)
     use = bands_in_use(curves, preset)
     gains = np.concatenate([fractional_gains(curves[band]) for band in use])
     step = largest_step(curves, use, preset)
-    print(f"bands in use: {use[0]} to {use[-1]}")
+    print(f"bands read: {min(curves)} to {max(curves)}, in use: {use[0]} to {use[-1]}")
     print(f"slowest band in use at the preset: {frequency_at(curves[use[-1]], preset) / 1e9:.4f} GHz")
     print(f"fastest band in use at the preset: {frequency_at(curves[use[0]], preset) / 1e9:.4f} GHz")
 
     # band held across temperature: the band for HIGH_HZ at both extremes and both supply ends
     band = pick(curves, preset, HIGH_HZ)
-    hold = []
     # runs at a crossing set their own temperature and supply, so they leave the hold runs out
-    supplies = () if os.environ.get("TUNING_SKIP_HOLD") else HOLD_SUPPLIES
-    for hold_supply in supplies:
-        hold_preset = preset_voltage(hold_supply)
-        hold_curves = {}
+    cases = [(hold_supply, temp) for hold_supply in HOLD_SUPPLIES for temp in HOLD_TEMPS]
+    if os.environ.get("TUNING_SKIP_HOLD"):
+        cases = []
+
+    def hold_rows(case):
+        hold_supply, temp = case
+        pairs = [(band, level) for level in band_levels(hold_supply)]
+        lengths = window_lengths(pairs, coarse, preset, HOLD_MARGIN)
+        return run_pairs(env, folder, f"hold_{hold_supply:g}_{temp}", pairs, lengths, settles(pairs), hold_supply, temp=temp)
+
+    with ThreadPoolExecutor(CHUNK_WORKERS) as pool:
+        held = dict(zip(cases, pool.map(hold_rows, cases)))
+    hold = []
+    for hold_supply in sorted({hold_supply for hold_supply, _ in cases}):
         for temp in HOLD_TEMPS:
-            pairs = serpentine([band], control_levels(hold_supply))
-            lengths = window_lengths(pairs, coarse, preset, HOLD_MARGIN)
-            found = run_pairs(env, folder, f"hold_{hold_supply:g}_{temp}", pairs, lengths, hold_supply, temp=temp)
-            print_rows(found, f"band {band} at {hold_supply} V, {temp} C")
-            hold_curves[temp] = curves_of(found)[band]
+            print_rows(held[hold_supply, temp], f"band {band} at {hold_supply} V, {temp} C")
         for search, other in (HOLD_TEMPS, HOLD_TEMPS[::-1]):
-            reach = hold_range(hold_curves[search], hold_curves[other], hold_preset, step)
+            reach = hold_range(curves_of(held[hold_supply, search])[band], curves_of(held[hold_supply, other])[band],
+                               preset_voltage(hold_supply), step)
             print(f"found at {search} C, {hold_supply} V: {reach[0]:.4f} to {reach[1]:.4f} V at {other} C")
             hold.append(reach)
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu: {cpu.ru_utime + cpu.ru_stime:.0f} s")
+    print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime) / 60:.1f}")
     print(f"low_ghz = {low / 1e9:.4f}")
     print(f"high_ghz = {high / 1e9:.4f}")
     print(f"overlap_pct = {overlap(curves):.3f}")

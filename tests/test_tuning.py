@@ -13,13 +13,14 @@ from rxpll import waves  # noqa: E402
 CASES = Path(__file__).parent / "cases"
 NAMES = ["v(ph0)", "v(xring.vring)", "i(vddr)"]
 WINDOWS = [(0.6e-9, 1.3e-9), (1.9e-9, 2.6e-9)]
+SHORT_WINDOWS = [(0.6e-9, 0.95e-9), (1.9e-9, 2.3e-9)]
 PRESET = 0.325
 STEP = 0.011
 
 
 def family(bands, gain=0.4, top=6.5e9, step=STEP, gaps=None):
-    """Curves f = top (1 - step)^band exp(gain (v - preset)) at the five control voltages of 0.70 V."""
-    levels = np.array(tuning.control_levels(0.70))
+    """Curves f = top (1 - step)^band exp(gain (v - preset)) at the control voltages of 0.70 V."""
+    levels = np.array(tuning.band_levels(0.70))
     curves = {}
     for band in bands:
         scale = top * (1 - step) ** band * (gaps or {}).get(band, 1.0)
@@ -27,13 +28,51 @@ def family(bands, gain=0.4, top=6.5e9, step=STEP, gaps=None):
     return curves
 
 
+def linear_family(bands, first=155e-12, slope=2.45e-12, gain=0.4):
+    """Curves whose period at the preset is first + slope * band, as the capacitor bank gives."""
+    levels = np.array(tuning.band_levels(0.70))
+    return {band: (levels, np.exp(gain * (levels - PRESET)) / (first + slope * band)) for band in bands}
+
+
+def eight_phases():
+    data = waves.read_wrdata(CASES / "tuning_eight_phases.txt", tuning.SAVED)
+    return data["time"], [data[f"v(ph{k})"] for k in range(tuning.PHASES)]
+
+
 # frequency windows
 
 def test_window_frequencies_known_signal():
     data = waves.read_wrdata(CASES / "tuning_two_windows.txt", NAMES)
-    found = tuning.window_frequencies(data["time"], data["v(ph0)"], WINDOWS)
+    found = tuning.window_frequencies(data["time"], [data["v(ph0)"]], [(0.6e-9, 1.3e-9), (1.7e-9, 2.6e-9)])
     assert found[0] == pytest.approx(4.0e9, rel=1e-3)
     assert found[1] == pytest.approx(3.6e9, rel=1e-3)
+
+
+def test_window_frequencies_eight_phases_in_short_windows():
+    time, phases = eight_phases()
+    found = tuning.window_frequencies(time, phases, SHORT_WINDOWS)
+    assert found[0] == pytest.approx(4.0e9, rel=1e-3)
+    assert found[1] == pytest.approx(3.6e9, rel=1e-3)
+
+
+def test_window_frequencies_eight_phases_too_short():
+    time, phases = eight_phases()
+    with pytest.raises(tuning.BenchError):
+        tuning.window_frequencies(time, phases, [(0.6e-9, 0.85e-9)])
+
+
+def test_window_frequencies_one_phase_flat():
+    time, phases = eight_phases()
+    phases[5] = np.full_like(time, 0.35)
+    with pytest.raises(tuning.BenchError):
+        tuning.window_frequencies(time, phases, SHORT_WINDOWS)
+
+
+def test_window_frequencies_phase_out_of_step():
+    time, phases = eight_phases()
+    phases[3] = 0.25 + 0.25 * np.sin(2 * np.pi * 3.8e9 * time)
+    with pytest.raises(tuning.BenchError):
+        tuning.window_frequencies(time, phases, SHORT_WINDOWS)
 
 
 def test_window_means_known_rail():
@@ -45,26 +84,42 @@ def test_window_means_known_rail():
 def test_window_frequencies_stopped_short():
     data = waves.read_wrdata(CASES / "tuning_stopped_short.txt", NAMES)
     with pytest.raises(tuning.BenchError):
-        tuning.window_frequencies(data["time"], data["v(ph0)"], WINDOWS)
+        tuning.window_frequencies(data["time"], [data["v(ph0)"]], WINDOWS)
 
 
 def test_window_frequencies_no_swing():
     data = waves.read_wrdata(CASES / "tuning_no_swing.txt", NAMES)
     with pytest.raises(tuning.BenchError):
-        tuning.window_frequencies(data["time"], data["v(ph0)"], WINDOWS)
+        tuning.window_frequencies(data["time"], [data["v(ph0)"]], WINDOWS)
 
 
 def test_window_frequencies_too_few_edges():
     data = waves.read_wrdata(CASES / "tuning_two_windows.txt", NAMES)
     with pytest.raises(tuning.BenchError):
-        tuning.window_frequencies(data["time"], data["v(ph0)"], [(0.6e-9, 0.85e-9)])
+        tuning.window_frequencies(data["time"], [data["v(ph0)"]], [(0.6e-9, 0.85e-9)])
 
 
 def test_window_frequencies_unsettled():
     time = np.arange(0, 1.5e-9, 1e-12)
     chirp = 2 * np.pi * (3.0e9 * time + 0.5e18 * time ** 2)
     with pytest.raises(tuning.BenchError):
-        tuning.window_frequencies(time, 0.25 + 0.25 * np.sin(chirp), [(0.2e-9, 1.5e-9)])
+        tuning.window_frequencies(time, [0.25 + 0.25 * np.sin(chirp)], [(0.2e-9, 1.5e-9)])
+
+
+def test_run_pairs_skips_pairs_without_a_window(tmp_path, monkeypatch):
+    monkeypatch.setattr(tuning, "simulate", lambda *args: CASES / "tuning_eight_phases.txt")
+    env = {"header": "header.spice", "netlist": "cells.spice", "corner": "tt"}
+    pairs = [(5, 0.2), (6, 0.2), (7, 0.2)]
+    rows = tuning.run_pairs(env, tmp_path, "bands0", pairs, [0.0, 0.35e-9, 0.4e-9], [0.6e-9, 0.0, 0.95e-9], 0.7)
+    assert [row[:2] for row in rows] == [(6, 0.2), (7, 0.2)]
+    assert [row[2] for row in rows] == pytest.approx([4.0e9, 3.6e9], rel=1e-3)
+    assert [row[3] for row in rows] == pytest.approx([0.48, 0.47], rel=1e-3)
+    assert [row[4] for row in rows] == pytest.approx([1.2e-3, 1.1e-3], rel=1e-3)
+
+
+def test_eight_phase_case_missing_column_fails():
+    with pytest.raises(ValueError):
+        waves.read_wrdata(CASES / "tuning_two_windows.txt", tuning.SAVED)
 
 
 def test_garbled_waves_fail():
@@ -79,43 +134,56 @@ def test_missing_waves_fail():
 
 # schedule and deck
 
-def test_control_levels_scale_with_supply():
-    assert tuning.control_levels(0.70) == pytest.approx([0.20, 0.2625, 0.325, 0.3875, 0.45])
-    assert tuning.control_levels(0.665)[2] == pytest.approx(0.30875)
+def test_band_levels_scale_with_supply():
+    assert tuning.band_levels(0.70) == pytest.approx([0.20, 0.325, 0.45])
+    assert tuning.band_levels(0.665)[1] == pytest.approx(0.30875)
 
 
-def test_serpentine_alternates():
-    assert tuning.serpentine([5, 6], [0.2, 0.3]) == [(5, 0.2), (5, 0.3), (6, 0.3), (6, 0.2)]
+def test_level_major_enters_every_band_from_below():
+    pairs, measured = tuning.level_major([5, 6], [0.2, 0.3])
+    assert pairs == [(4, 0.2), (5, 0.2), (6, 0.2), (4, 0.3), (5, 0.3), (6, 0.3)]
+    assert measured == [False, True, True, False, True, True]
+    pairs, measured = tuning.level_major([9, 0, 20], [0.2])
+    assert pairs == [(0, 0.2), (8, 0.2), (9, 0.2), (19, 0.2), (20, 0.2)]
+    assert measured == [True, False, True, False, True]
+
+
+def test_settles_by_kind_of_change():
+    pairs = [(5, 0.2), (6, 0.2), (6, 0.3), (5, 0.3), (31, 0.3), (32, 0.3), (31, 0.3)]
+    assert tuning.settles(pairs, first=1.0, band=0.1, level=0.4, carry=0.01) == pytest.approx(
+        [1.0, 0.1, 0.4, 0.1, 0.1, 0.14, 0.1])
 
 
 def test_timetable_windows():
-    starts, windows = tuning.timetable([0.7e-9, 0.7e-9, 0.9e-9], 1e-9, 0.5e-9)
+    starts, windows = tuning.timetable([0.7e-9, 0.7e-9, 0.9e-9], [1e-9, 0.5e-9, 0.2e-9])
     assert starts == pytest.approx([0, 1.7e-9, 2.9e-9])
-    assert windows[2] == pytest.approx((3.4e-9, 4.3e-9))
+    assert windows[1] == pytest.approx((2.2e-9, 2.9e-9))
+    assert windows[2] == pytest.approx((3.1e-9, 4.0e-9))
 
 
-def test_window_lengths_hold_two_slow_periods():
-    coarse = family((0, 32, 64))
+def test_window_lengths_hold_the_slow_periods():
+    coarse = family((0, 32, 64), top=12e9)
     lengths = tuning.window_lengths([(0, 0.2), (64, 0.2)], coarse, PRESET)
     assert lengths[0] == tuning.WINDOW
     slow = 1 / tuning.frequency_at(coarse[64], PRESET)
-    assert lengths[1] == pytest.approx(2 * tuning.SLOW_MARGIN * slow)
+    assert lengths[1] == pytest.approx(tuning.WINDOW_PERIODS * tuning.SLOW_MARGIN * slow)
 
 
 def test_steps_changes_only_at_starts():
     text = tuning.steps([0, 1e-9, 2e-9], [0.2, 0.2, 0.3])
     assert text.startswith("pwl(0 0.2 ")
-    assert "1.98e-09 0.2 2e-09 0.3" in text
-    assert "1e-09" not in text
+    assert "2e-09 0.2 2.02e-09 0.3" in text
+    assert "1e-09" not in text and "1.98e-09" not in text
 
 
 def test_deck_takes_models_from_the_header():
     env = {"header": "header.spice", "netlist": "cells.spice", "corner": "tt"}
-    text, windows = tuning.deck(env, [(33, 0.2), (33, 0.45)], [0.7e-9, 0.7e-9], 0.7)
+    text, windows = tuning.deck(env, [(33, 0.2), (33, 0.45)], [0.7e-9, 0.7e-9], [1e-9, 0.4e-9], 0.7)
     assert '.include "header.spice"' in text
     assert ".pm" not in text and "/opt/" not in text
-    assert len(windows) == 2
+    assert windows[1] == pytest.approx((2.1e-9, 2.8e-9))
     assert "xphasegen" in text and "tap_dummy" in text
+    assert all(name in text for name in tuning.SAVED)
 
 
 # the controller's rule and the rows
@@ -202,7 +270,7 @@ def test_largest_step_both_orders():
 
 
 def test_hold_range_follows_a_shift():
-    levels = np.array(tuning.control_levels(0.70))
+    levels = np.array(tuning.band_levels(0.70))
     search = (levels, 4e9 * np.exp(0.4 * levels))
     slower = (levels, 0.96 * 4e9 * np.exp(0.4 * levels))
     low, high = tuning.hold_range(search, slower, PRESET, STEP)
@@ -214,17 +282,48 @@ def test_hold_range_follows_a_shift():
 
 
 def test_band_set_brackets_the_range():
-    coarse = family((0, 32, 64, 96, 127))
-    bands = tuning.band_set(coarse, PRESET)
-    exact = family(range(128))
-    assert tuning.frequency_at(exact[bands[0]], PRESET) > tuning.HIGH_HZ
-    assert tuning.frequency_at(exact[bands[-1]], PRESET) < tuning.LOW_HZ
+    for slope in (2.45e-12, 1.2e-12):
+        exact = linear_family(range(128), slope=slope)
+        bands = tuning.band_set({band: exact[band] for band in tuning.COARSE_BANDS}, PRESET)
+        first, last = tuning.ends(exact, PRESET)
+        assert bands[0] <= first and bands[-1] >= last
+        assert first - bands[0] <= 1 and bands[-1] - last <= 1
 
 
-def test_widen_adds_missing_ends():
-    curves = family(range(36, 55))
-    assert tuning.widen(curves, PRESET) == [34, 35, 55, 56]
-    assert tuning.widen(family(range(30, 66)), PRESET) == []
+def test_band_set_rejects_unordered_coarse_bands():
+    exact = linear_family(range(128))
+    with pytest.raises(tuning.BenchError):
+        tuning.band_set({0: exact[64], 64: exact[0], 127: exact[127]}, PRESET)
+
+
+def test_ends_one_beyond_the_bands_in_use():
+    curves = family(range(20, 70))
+    use = tuning.bands_in_use(curves, PRESET)
+    assert tuning.ends(curves, PRESET) == (use[0] - 1, use[-1] + 1)
+
+
+def test_widen_adds_one_band_beyond_each_end():
+    exact = family(range(20, 70))
+    first, last = tuning.ends(exact, PRESET)
+    assert tuning.widen({band: exact[band] for band in range(first + 1, last)}, PRESET) == [first, last]
+    assert tuning.widen({band: exact[band] for band in range(first, last)}, PRESET) == [last]
+    assert tuning.widen({band: exact[band] for band in range(first + 1, last + 1)}, PRESET) == [first]
+    assert tuning.widen({band: exact[band] for band in range(first, last + 1)}, PRESET) == []
+
+
+def test_widen_goes_slower_when_no_band_reaches_the_bottom():
+    exact = family(range(20, 70))
+    first, last = tuning.ends(exact, PRESET)
+    assert tuning.widen({band: exact[band] for band in range(first, last - 4)}, PRESET) == [last - 4]
+
+
+def test_row_bands_drop_extra_bands():
+    exact = family(range(10, 90))
+    first, last = tuning.ends(exact, PRESET)
+    kept = tuning.row_bands(exact, PRESET)
+    assert sorted(kept) == list(range(first, last + 1))
+    assert tuning.coverage(kept, PRESET) == tuning.coverage({band: exact[band] for band in kept}, PRESET)
+    assert tuning.coverage(kept, PRESET)[1] == pytest.approx(tuning.frequency_at(exact[first], PRESET), abs=1e6)
 
 
 # result table
