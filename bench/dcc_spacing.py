@@ -17,14 +17,16 @@ import phases  # noqa: E402
 
 BAND = 34
 CODES = (0, 31) * 4
-PERIOD = 1 / 4.5e9
+# the window is four periods of this length, which holds four whole periods at ss_hot (3.01 GHz)
+PERIOD = 1 / 3.0e9
 
 
 def main():
     env = phases.environment()
     deck = phases.Deck(env, phases.read_cells(env))
     preset = 0.325 * deck.vdd / 0.70
-    duty, spacing, (_, period) = phases.fixed(deck, Path(env["dir"]), None, BAND, preset, PERIOD, CODES, "mixed")
+    mixed = phases.fixed(deck, Path(env["dir"]), None, BAND, preset, PERIOD, CODES, "mixed")
+    duty, spacing, period = mixed["duty"], mixed["spacing"], mixed["period"]
     print(f"frequency: {1 / period / 1e9:.4f} GHz")
     print("duty by path: " + " ".join(f"{value * 100:.2f}" for value in duty))
     print(f"spacing_mixed_ps = {spacing * 1e12:.4f}")

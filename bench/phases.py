@@ -4,6 +4,7 @@ signoff as the command bench 'phases'."""
 
 import argparse
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -26,14 +27,27 @@ CODES = 1 << CODE_BITS
 MID_CODE = CODES // 2
 
 EN_RISE = 100e-12
-SETTLED = 2.5e-9
-SEARCH_STOP = 4.5e-9
+SETTLED = 2.0e-9
+SEARCH_STOP = 3.5e-9
 SEARCH_ENDS = (0, 80)
 SEARCH_TRIES = 12
-CODE_CYCLES = 2
+# a sample started from the state of the no-mismatch run at its band is within 0.05 ps and 0.05% duty of
+# its own settled run after 0.8 ns
+RESUMED = 0.8e-9
 CODE_LEAD = 0.7
+# the duty step of one code at tt, used only to guess which codes the trim will read
+CODE_GUESS = 0.003
+CODE_WINDOW = 3
+CODE_PASSES = 3
 CONFIRM_CYCLES = 4
+TRIM_SETTLE = 1
 CODE_EDGE = 20e-12
+# a settled run at ff_cold wobbles by 0.1% in duty over about eight periods, so a window's first and last
+# period may differ by up to 0.3%
+SETTLE_LIMIT = 0.003
+# largest steps as fractions of the fastest 10 to 90% clock edge of the corner, and their upper limits
+FIXED_STEP = (0.4, 2e-12)
+TABLE_STEP = (0.8, 4e-12)
 MAX_STEPS = ("2p", "1p")
 TABLE_STEPS = ("4p", "2p", "1p")
 TRIP_SPAN = 0.04
@@ -54,6 +68,7 @@ DCC_PORTS = [f"dcc{path}_{bit}" for path in range(8) for bit in range(CODE_BITS)
 CLOCKS = [f"clk{path}" for path in range(8)]
 PHASES = [f"ph{path}" for path in range(8)]
 BANDS = [f"band{bit}" for bit in range(BAND_BITS)]
+HELD = re.compile(r"(vdd|vddl|en|vctrl|band\d+|dcc\d+_\d+_source|sel\d|chop)$")
 
 
 class BenchError(RuntimeError):
@@ -127,18 +142,30 @@ class Deck:
         return [f"* rxpll phases {title} at {self.env['corner']}, {sample}", f'.include "{self.env["header"]}"',
                 f'.include "{ROOT / "spice/params.spice"}"', copies, *common_lines(supply), *top]
 
-    def ring(self, title, band, vctrl, seed, codes, stop, saved, drive="1k", select=None):
-        """Ring and phase generator from en, with the code of each path given as a list of (time, code) steps
-        through a source of drive ohms. With select as (path, chop) the whole detector reads that path, its
-        averaging RCs started at half the supply."""
+    def ring(self, title, band, vctrl, seed, codes, stop, saved, drive="1k", select=None, state=None, window=0.0,
+             snapshot=False):
+        """Ring and phase generator with the code of each path given as a list of (time, code) steps through a
+        source of drive ohms. The run starts from en, or with state from the node voltages of an earlier run,
+        its code nodes at their first codes. Data before window are not kept; snapshot writes every node at
+        the end. With select as (path, chop) the whole detector reads that path."""
         lines = self.head(title, circuit_lines(detector=select is not None), seed)
         if select is not None:
             path, chop = select
             lines += [f"vsel{bit} sel{bit} 0 {{{(path >> bit) & 1}*vdd}}" for bit in range(3)]
             lines += [f"vchop chop 0 {{{chop}*vdd}}"]
-            lines += [".ic " + " ".join(f"v(xdet.avg{index})={self.vdd / 2:.6f}" for index in range(8)) +
-                      f" v(xdet.xcomp.ref)={self.vdd / 2:.6f}"]
-        lines.append(f"ven en 0 pwl(0 0 {EN_RISE:.4g} 0 {EN_RISE + 20e-12:.4g} {{vdd}})")
+        if state is None:
+            # the averaging RCs start at half the supply, where they sit in operation; from the stopped ring's
+            # levels at 0 and vdd they pull the clocks of paths 4 to 7 against those of 0 to 3 by 0.7 ps at ss_hot
+            averages = [f"xdet.avg{index}" for index in range(8)] if select else [f"avg{path}" for path in range(8)]
+            if select:
+                averages.append("xdet.xcomp.ref")
+            lines += ic_lines({name: self.vdd / 2 for name in averages})
+            lines.append(f"ven en 0 pwl(0 0 {EN_RISE:.4g} 0 {EN_RISE + 20e-12:.4g} {{vdd}})")
+        else:
+            first = {f"dcc{path}_{bit}": ((steps[0][1] >> bit) & 1) * self.vdd
+                     for path, steps in enumerate(codes) for bit in range(CODE_BITS)}
+            lines += ic_lines({**state, **first})
+            lines.append("ven en 0 {vdd}")
         lines.append(f"vctrl vctrl 0 {vctrl:.6f}")
         lines += [f"v{name} {name} 0 {{{bit}*vdd}}" for name, bit in zip(BANDS, bits(band, BAND_BITS))]
 
@@ -151,10 +178,11 @@ class Deck:
                 lines.append(f"vdcc{path}_{bit} dcc{path}_{bit}_source 0 pwl({' '.join(points)})")
                 lines.append(f"rdcc{path}_{bit} dcc{path}_{bit}_source dcc{path}_{bit} {{{drive}*rscale}}")
 
-        lines += [".option method=trap klu", f".tran 1p {stop:.12g} 0 MAX_STEP", ".control", "set wr_singlescale",
-                  "set wr_vecnames", "option numdgt=10", "run", f"wrdata RUN.txt {' '.join(saved)}", "echo RUN_end_reached",
-                  ".endc", ".end"]
-        return "\n".join(lines) + "\n"
+        control = [".option method=trap klu", f".tran 1p {stop:.12g} {window:.12g} MAX_STEP", ".control", "set wr_singlescale",
+                   "set wr_vecnames", "option numdgt=10", "run", f"wrdata RUN.txt {' '.join(saved)}"]
+        if snapshot:
+            control += ["set filetype=binary", "write RUN.raw"]
+        return "\n".join(lines + control + ["echo RUN_end_reached", ".endc", ".end"]) + "\n"
 
     def trip(self, seed):
         """The detector with its averaged input forced in slow ramps up and down across half the supply, with chop
@@ -209,15 +237,78 @@ def read_run(folder, run, names, stop):
     return data
 
 
+def step_sizes(edge, rule):
+    """Largest steps for a run, the first from the fastest clock edge and then halved for the retries."""
+    fraction, limit = rule
+    step = np.floor(min(limit, fraction * edge) * 1e13) / 1e13
+    if step < 0.2e-12:
+        raise BenchError(f"a clock edge of {edge * 1e12:.2f} ps asks for a largest step below 0.2 ps")
+    return tuple(f"{step * 1e12 / (1 << halving):.4g}p" for halving in range(3))
+
+
+def ic_lines(values):
+    items = [f"v({node})={value:.6g}" for node, value in sorted(values.items())]
+    return [(".ic " if index == 0 else "+ ") + " ".join(items[index:index + 8]) for index in range(0, len(items), 8)]
+
+
+def read_snapshot(path):
+    """Node voltages at the last point of an ngspice binary raw file, and its time. Nodes inside the devices and
+    nodes that sources hold are left out, since .ic cannot set them."""
+    if not path.is_file():
+        raise BenchError(f"{path}: no such file")
+    head, mark, body = path.read_bytes().partition(b"Binary:\n")
+    lines = head.decode(errors="replace").splitlines()
+    fields = {key.strip(): value.strip() for key, _, value in (line.partition(":") for line in lines if not line.startswith("\t"))}
+    if not mark or fields.get("Flags") != "real" or "Variables" not in fields:
+        raise BenchError(f"{path}: not a real binary raw file")
+    count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    names = [line.split()[1] for line in lines[lines.index("Variables:") + 1:]]
+    data = np.frombuffer(body, dtype="<f8")
+    if len(names) != count or names[0] != "time" or points < 1 or data.size != count * points:
+        raise BenchError(f"{path}: {len(names)} names and {data.size} values for {count} variables and {points} points")
+    last = data.reshape(points, count)[-1]
+    if not np.all(np.isfinite(last)):
+        raise BenchError(f"{path}: a value at the last point is not finite")
+    state = {}
+    for name, value in zip(names[1:], last[1:]):
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else None
+        if node and "#" not in node and not HELD.match(node):
+            state[node] = float(value)
+    if not state:
+        raise BenchError(f"{path}: no node voltages")
+    return state, float(last[0])
+
+
+def take_snapshot(folder, run):
+    raw = folder / f"{run}.raw"
+    state = read_snapshot(raw)
+    raw.unlink()
+    return state
+
+
+class Setup:
+    def __init__(self, target, band, vctrl, frequency, state, edge):
+        self.tag = f"{target / 1e9:.1f}ghz"
+        self.band, self.vctrl, self.frequency, self.state, self.edge = band, vctrl, frequency, state, edge
+        self.period = 1 / frequency
+        self.fixed_steps = step_sizes(edge, FIXED_STEP)
+        self.table_steps = step_sizes(edge, TABLE_STEP)
+
+
 def ring_frequency(deck, folder, band, vctrl, name):
+    """Frequency at mid code with no mismatch, the node voltages at the end, and the fastest clock edge."""
     codes = [[(0.0, MID_CODE)]] * 8
-    text = deck.ring(f"band {band}", band, vctrl, None, codes, SEARCH_STOP, ["v(clk0)"])
-    data = read_run(folder, run_deck(folder, name, text, TABLE_STEPS), ["clk0"], SEARCH_STOP)
+    text = deck.ring(f"band {band}", band, vctrl, None, codes, SEARCH_STOP, ["v(clk0)"], window=SETTLED, snapshot=True)
+    run = run_deck(folder, name, text, TABLE_STEPS)
+    data = read_run(folder, run, ["clk0"], SEARCH_STOP)
     edges = measure.crossings(data["time"], data["v(clk0)"], deck.vdd / 2)
     edges = edges[edges > SETTLED]
-    if len(edges) < 4:
+    # the slowest band at ss_hot gives three edges in the window, and two whole periods of a settled run are enough
+    if len(edges) < 3:
         raise BenchError(f"{name}: {len(edges)} edges at band {band}")
-    return measure.frequency(edges)
+    state, _ = take_snapshot(folder, run)
+    edge = measure.fastest_edge(data["time"], data["v(clk0)"], 0.1 * deck.vdd, 0.9 * deck.vdd)
+    return measure.frequency(edges), state, edge
 
 
 def find_bands(deck, folder, pool, targets=TARGETS_HZ):
@@ -233,10 +324,10 @@ def find_bands(deck, folder, pool, targets=TARGETS_HZ):
     def measured(band, tag="ends"):
         if band not in known:
             known[band] = ring_frequency(deck, folder, band, preset, f"search_{tag}_band{band}")
-        return known[band]
+        return known[band][0]
 
     list(pool.map(measured, SEARCH_ENDS))
-    (first, f_first), (last, f_last) = ((band, known[band]) for band in SEARCH_ENDS)
+    (first, f_first), (last, f_last) = ((band, known[band][0]) for band in SEARCH_ENDS)
     slope = (1 / f_last - 1 / f_first) / (last - first)
 
     def settle(target):
@@ -248,38 +339,12 @@ def find_bands(deck, folder, pool, targets=TARGETS_HZ):
             elif band > 0 and measured(band - 1, tag) <= target:
                 band -= 1
             else:
-                return band, preset, measured(band, tag)
+                return Setup(target, band, preset, *known[band])
             if not 0 <= band < 1 << BAND_BITS:
                 break
         raise BenchError(f"no band found for {target / 1e9:.1f} GHz in {SEARCH_TRIES} tries")
 
     return list(pool.map(settle, targets))
-
-
-def stepped(deck, folder, seed, band, vctrl, timing, tag):
-    """Every code in turn on all paths: duty and detector input level by path and code.
-
-    Each path's code changes 0.7 of a period after its rising edge, once its falling edge has passed, and the
-    next whole period is measured, so a code takes two periods. The edge times come from the run of the same
-    sample at mid code. A largest step of 4 ps reads duty within 0.1% of a 0.5 ps run, close enough to order
-    the codes; the figures themselves come from the runs at fixed codes.
-    """
-    firsts, period = timing
-    changes = [[first + (CODE_LEAD + CODE_CYCLES * code) * period for code in range(CODES)] for first in firsts]
-    stop = max(times[-1] for times in changes) + CODE_CYCLES * period
-    codes = [[(0.0, 0)] + [(time, code) for code, time in enumerate(times)] for times in changes]
-    # a stiff code drive settles every code well before the falling edge that it moves
-    text = deck.ring(f"stepped codes, {tag}", band, vctrl, seed, codes, stop, [f"v({clock})" for clock in CLOCKS],
-                     drive="100")
-    data = read_run(folder, run_deck(folder, f"stepped_{tag}_s{seed}", text, TABLE_STEPS), CLOCKS, stop)
-    time = data["time"]
-    duty = np.zeros((8, CODES))
-    level = np.zeros((8, CODES))
-    for path, clock in enumerate(CLOCKS):
-        for code, start in enumerate(changes[path]):
-            duty[path, code], level[path, code] = measure.window_duty(time, data[f"v({clock})"], deck.vdd / 2,
-                                                                      start, start + CODE_CYCLES * period)
-    return duty, level
 
 
 def spacing_in(data, vdd, start, stop):
@@ -303,38 +368,123 @@ def trip_levels(deck, folder, seed):
     return (trips[0] + trips[1]) / 2, (trips[2] + trips[3]) / 2
 
 
-def fixed(deck, folder, seed, band, vctrl, period, codes, name):
-    """Duty by path, the spacing, and the first rising edge of each path with the period, all with fixed codes."""
-    stop = SETTLED + CONFIRM_CYCLES * period
-    text = deck.ring(name, band, vctrl, seed, [[(0.0, code)] for code in codes], stop, [f"v({clock})" for clock in CLOCKS])
-    data = read_run(folder, run_deck(folder, f"{name}_s{seed}", text), CLOCKS, stop)
-    duty = [measure.window_duty(data["time"], data[f"v({clock})"], deck.vdd / 2, SETTLED, stop)[0] for clock in CLOCKS]
-    rises = [measure.crossings(data["time"], data[f"v({clock})"], deck.vdd / 2) for clock in CLOCKS]
-    rises = [edges[edges >= SETTLED] for edges in rises]
-    timing = ([float(edges[0]) for edges in rises], 1 / measure.frequency(rises[0]))
-    return np.array(duty), spacing_in(data, deck.vdd, SETTLED, stop), timing
+def fixed(deck, folder, seed, band, vctrl, period, codes, name, state=None, settle=SETTLED, steps=MAX_STEPS,
+          snapshot=False):
+    """Duty and level by path, the spacing, and the first rising edge of each path with the period, all with
+    fixed codes and read over CONFIRM_CYCLES periods after settle. The run starts from en, or from state. The
+    first and last period of the window must give the same duty within SETTLE_LIMIT."""
+    stop = settle + CONFIRM_CYCLES * period
+    text = deck.ring(name, band, vctrl, seed, [[(0.0, code)] for code in codes], stop, [f"v({clock})" for clock in CLOCKS],
+                     state=state, window=settle - 0.2 * period, snapshot=snapshot)
+    run = run_deck(folder, f"{name}_s{seed}", text, steps)
+    data = read_run(folder, run, CLOCKS, stop)
+    time = data["time"]
+    duty, level, rises = [], [], []
+    for clock in CLOCKS:
+        values = data[f"v({clock})"]
+        high, mean = measure.window_duty(time, values, deck.vdd / 2, settle, stop)
+        duty.append(high)
+        level.append(mean)
+        edges = measure.crossings(time, values, deck.vdd / 2)
+        edges = edges[edges >= settle]
+        rises.append(edges)
+        if edges.size < 3:
+            raise BenchError(f"{run}: {edges.size} rising edges of {clock} in the window, need at least 3")
+        ends = [measure.window_duty(time, values, deck.vdd / 2, edges[index], edges[index] + 1.5 * period)[0]
+                for index in (0, -2)]
+        if abs(ends[1] - ends[0]) > SETTLE_LIMIT:
+            raise BenchError(f"{run}: the duty of {clock} moves from {ends[0] * 100:.3f}% to {ends[1] * 100:.3f}% "
+                             "in the window, which is not settled")
+    return dict(duty=np.array(duty), level=np.array(level), spacing=spacing_in(data, deck.vdd, settle, stop),
+                firsts=[float(edges[0]) for edges in rises], period=1 / measure.frequency(rises[0]), end=stop,
+                state=take_snapshot(folder, run)[0] if snapshot else None)
+
+
+def stepped(deck, folder, seed, setup, mid, paths, name):
+    """The given codes of each path in turn, one period each, from the state at the end of the mid-code run:
+    {code: (duty, level)} by path.
+
+    A path's code changes CODE_LEAD of a period after its rising edge, once its falling edge has passed, and the
+    next period is read. Its falling edge comes before the following change, so the next code does not reach
+    the edge that is read; the run checks both. The edge times carry on from the mid-code run.
+    """
+    period = mid["period"]
+    firsts = [first + np.ceil((mid["end"] - first) / period) * period - mid["end"] for first in mid["firsts"]]
+    # the codes load the ring, so odd paths step down while even paths step up, which holds the load near its
+    # mean. A run of two periods a code let the ring's period wander by 2 ps and read duty up to 0.5% above
+    # fixed-code runs at tt; one period a code read within 0.13% of them.
+    paths = [sorted(codes, reverse=bool(path % 2)) for path, codes in enumerate(paths)]
+    count = max(len(codes) for codes in paths)
+    # a path with fewer codes repeats its last one
+    paths = [codes + [codes[-1]] * (count - len(codes)) for codes in paths]
+    changes = [[first + (CODE_LEAD + index) * period for index in range(count)] for first in firsts]
+    stop = max(times[-1] for times in changes) + 1.6 * period
+    steps = [[(0.0, MID_CODE)] + list(zip(times, codes)) for times, codes in zip(changes, paths)]
+    # a stiff code drive settles every code well before the falling edge that it moves
+    text = deck.ring(f"stepped codes, {setup.tag}", setup.band, setup.vctrl, seed, steps, stop,
+                     [f"v({clock})" for clock in CLOCKS], drive="100", state=mid["state"])
+    data = read_run(folder, run_deck(folder, name, text, setup.table_steps), CLOCKS, stop)
+    time = data["time"]
+    tables = []
+    for path, clock in enumerate(CLOCKS):
+        values = data[f"v({clock})"]
+        falls = measure.crossings(time, values, deck.vdd / 2, rising=False)
+        table = {}
+        for code, start in zip(paths[path], changes[path]):
+            duty, level = measure.window_duty(time, values, deck.vdd / 2, start, start + 1.5 * period)
+            fall = falls[(falls > start) & (falls < start + 1.5 * period)]
+            if fall.size != 1 or not start + 0.5 * period < fall[0] < start + 0.95 * period:
+                raise BenchError(f"{name}: the falling edge of {clock} at code {code} is not between its code "
+                                 "change and the next")
+            table[code] = (duty, level)
+        tables.append(table)
+    return tables
+
+
+def trim_codes(deck, folder, seed, setup, mid, trips):
+    """Steps the codes that the trim rule reads around the crossing guessed from the mid-code level, and the end
+    and mid codes, and replays the rule. A code that the rule reads outside them is stepped in a further run."""
+    tables = [{} for _ in range(8)]
+    wanted = []
+    for path in range(8):
+        guesses = [MID_CODE + (trip - mid["level"][path]) / (CODE_GUESS * deck.vdd) for trip in trips]
+        answers = range(max(0, int(np.floor(min(guesses))) - CODE_WINDOW), min(CODES - 1, int(np.ceil(max(guesses))) + CODE_WINDOW) + 1)
+        wanted.append(measure.sar_reads(answers, CODE_BITS) | {0, MID_CODE, CODES - 1})
+    for attempt in range(CODE_PASSES):
+        paths = [sorted(codes - set(table)) or [MID_CODE] for codes, table in zip(wanted, tables)]
+        name = f"stepped_{setup.tag}_s{seed}" + (f"_pass{attempt}" if attempt else "")
+        for table, found in zip(tables, stepped(deck, folder, seed, setup, mid, paths, name)):
+            table.update(found)
+        codes = [measure.partial_trim({code: level for code, (_, level) in table.items()}, *trips, CODE_BITS)
+                 for table in tables]
+        if not any(code[3] for code in codes):
+            return tables, [code[:3] for code in codes]
+        wanted = [set(table) | set(code[3]) for table, code in zip(tables, codes)]
+        print(f"seed {seed} {setup.tag}: the trim reads codes outside the table, "
+              + ", ".join(f"path {path} {code[3]}" for path, code in enumerate(codes) if code[3]), flush=True)
+    raise BenchError(f"seed {seed} {setup.tag}: the trim still reads codes outside the table after {CODE_PASSES} runs")
 
 
 def sample(deck, folder, seed, setups):
-    trip_low, trip_high = trip_levels(deck, folder, seed)
+    trips = trip_levels(deck, folder, seed)
     results = []
-    for tag, band, vctrl, period in setups:
-        duty_raw, spacing_raw, timing = fixed(deck, folder, seed, band, vctrl, period, [MID_CODE] * 8, f"mid_{tag}")
-        duty, level = stepped(deck, folder, seed, band, vctrl, timing, tag)
-        codes = [measure.chopped_trim(level[path], trip_low, trip_high) for path in range(8)]
-        chosen = [code[2] for code in codes]
-        duty_trimmed, spacing_trimmed, _ = fixed(deck, folder, seed, band, vctrl, period, chosen, f"trimmed_{tag}")
-        results.append(dict(seed=seed, tag=tag, trips=(trip_low, trip_high), duty=duty, level=level, codes=codes,
-                            duty_raw=duty_raw, spacing_raw=spacing_raw, spacing_trimmed=spacing_trimmed,
-                            duty_trimmed=duty_trimmed))
+    for setup in setups:
+        mid = fixed(deck, folder, seed, setup.band, setup.vctrl, setup.period, [MID_CODE] * 8, f"mid_{setup.tag}",
+                    state=setup.state, settle=RESUMED, steps=setup.fixed_steps, snapshot=True)
+        tables, codes = trim_codes(deck, folder, seed, setup, mid, trips)
+        trimmed = fixed(deck, folder, seed, setup.band, setup.vctrl, mid["period"], [code[2] for code in codes],
+                        f"trimmed_{setup.tag}", state=mid["state"], settle=TRIM_SETTLE * mid["period"],
+                        steps=setup.fixed_steps)
+        results.append(dict(seed=seed, tag=setup.tag, trips=trips, tables=tables, codes=codes, duty_raw=mid["duty"],
+                            spacing_raw=mid["spacing"], spacing_trimmed=trimmed["spacing"], duty_trimmed=trimmed["duty"]))
     return results
 
 
-def closed_decision(deck, folder, seed, band, vctrl, chop, code):
+def closed_decision(deck, folder, seed, setup, chop, code):
     """duty_hi from the transistor detector with the closed-trim path at code, the other paths at mid code."""
     stop = SETTLED + CLOSED_WAIT
     codes = [[(0.0, code if path == CLOSED_PATH else MID_CODE)] for path in range(8)]
-    text = deck.ring(f"closed trim, chop {chop}, code {code}", band, vctrl, seed, codes, stop, ["v(duty_hi)"],
+    text = deck.ring(f"closed trim, chop {chop}, code {code}", setup.band, setup.vctrl, seed, codes, stop, ["v(duty_hi)"],
                      select=(CLOSED_PATH, chop))
     run = run_deck(folder, f"closed_chop{chop}_code{code:02d}", text, TABLE_STEPS)
     data = read_run(folder, run, ["duty_hi"], stop)
@@ -353,19 +503,17 @@ def closed(deck, folder, workers):
     """The trim of one path through the transistor detector, beside the replay of the same sample."""
     seed = SEEDS[0]
     with ThreadPoolExecutor(workers) as pool:
-        ((band, vctrl, frequency),) = find_bands(deck, folder, pool, (CLOSED_TARGET_HZ,))
-        period = 1 / frequency
-        print(f"band {band} at {vctrl:.4f} V runs at {frequency / 1e9:.4f} GHz", flush=True)
+        (setup,) = find_bands(deck, folder, pool, (CLOSED_TARGET_HZ,))
+        print(f"band {setup.band} at {setup.vctrl:.4f} V runs at {setup.frequency / 1e9:.4f} GHz", flush=True)
         low, high = pool.map(lambda chop: measure.sar_code(
-            lambda code: closed_decision(deck, folder, seed, band, vctrl, chop, code), CODE_BITS), (0, 1))
+            lambda code: closed_decision(deck, folder, seed, setup, chop, code), CODE_BITS), (0, 1))
     kept = measure.kept_code(low, high, CODE_BITS)
 
-    trip_low, trip_high = trip_levels(deck, folder, seed)
-    _, _, timing = fixed(deck, folder, seed, band, vctrl, period, [MID_CODE] * 8, "closed_mid")
-    _, level = stepped(deck, folder, seed, band, vctrl, timing, "closed")
-    replay = measure.chopped_trim(level[CLOSED_PATH], trip_low, trip_high)
+    (result,) = sample(deck, folder, seed, [setup])
+    replay = result["codes"][CLOSED_PATH]
     codes = [kept if path == CLOSED_PATH else MID_CODE for path in range(8)]
-    duty, _, _ = fixed(deck, folder, seed, band, vctrl, period, codes, "closed_kept")
+    duty = fixed(deck, folder, seed, setup.band, setup.vctrl, setup.period, codes, "closed_kept", state=setup.state,
+                 settle=RESUMED, steps=setup.fixed_steps)["duty"]
     print(f"closed trim of path {CLOSED_PATH}, seed {seed}: codes {low}/{high}/{kept} (chop low/high/kept), "
           f"replay {replay[0]}/{replay[1]}/{replay[2]}, duty {duty[CLOSED_PATH] * 100:.3f}% at the kept code")
     print(f"closed_code = {kept}")
@@ -382,15 +530,19 @@ def report(results, vdd):
         print("  duty at mid code: " + " ".join(f"{value * 100:.2f}" for value in result["duty_raw"]))
         print("  codes low/high/mean: " + " ".join(f"{a}/{b}/{c}" for a, b, c in result["codes"]))
         print("  trimmed duty: " + " ".join(f"{value * 100:.2f}" for value in result["duty_trimmed"]))
-    duty = np.array([result["duty"] for result in results])
-    steps = np.diff(duty, axis=2)
+        for path, table in enumerate(result["tables"]):
+            print(f"  path {path} duty by code: " + " ".join(f"{code}:{table[code][0] * 100:.2f}" for code in sorted(table)))
+    tables = [table for result in results for table in result["tables"]]
+    ends = np.array([[table[0][0], table[MID_CODE][0], table[CODES - 1][0]] for table in tables])
+    # steps between neighbouring codes where both were stepped
+    steps = [table[code + 1][0] - table[code][0] for table in tables for code in sorted(table) if code + 1 in table]
     offsets = np.array([[low / vdd - 0.5, high / vdd - 0.5] for low, high in (result["trips"] for result in results)])
-    shape = np.array([result["level"] / vdd - result["duty"] for result in results])
-    print(f"dcc_step_pct = {np.mean(steps) * 100:.4f}")
+    shape = [level / vdd - duty for table in tables for duty, level in table.values()]
+    print(f"dcc_step_pct = {np.mean(ends[:, 2] - ends[:, 0]) / (CODES - 1) * 100:.4f}")
     print(f"dcc_step_max_pct = {np.max(steps) * 100:.4f}")
     print(f"dcc_step_min_pct = {np.min(steps) * 100:.4f}")
-    print(f"dcc_range_low_pct = {np.max(duty[:, :, 0] - duty[:, :, MID_CODE]) * 100:.4f}")
-    print(f"dcc_range_high_pct = {np.min(duty[:, :, -1] - duty[:, :, MID_CODE]) * 100:.4f}")
+    print(f"dcc_range_low_pct = {np.max(ends[:, 0] - ends[:, 1]) * 100:.4f}")
+    print(f"dcc_range_high_pct = {np.min(ends[:, 2] - ends[:, 1]) * 100:.4f}")
     raw = np.array([result["duty_raw"] for result in results])
     print(f"duty_mid_mean_pct = {np.mean(raw) * 100:.4f}")
     print(f"detector_offset_worst_pct = {np.max(np.abs(offsets)) * 100:.4f}")
@@ -427,13 +579,12 @@ def main():
 
     with ThreadPoolExecutor(args.workers) as pool:
         searches = find_bands(deck, folder, pool)
-    setups = []
-    for target, (band, vctrl, frequency) in zip(TARGETS_HZ, searches):
-        print(f"{target / 1e9:.1f} GHz: band {band} at {vctrl:.4f} V runs at {frequency / 1e9:.4f} GHz", flush=True)
-        setups.append((f"{target / 1e9:.1f}ghz", band, vctrl, 1 / frequency))
+    for setup in searches:
+        print(f"{setup.tag}: band {setup.band} at {setup.vctrl:.4f} V runs at {setup.frequency / 1e9:.4f} GHz, fastest clock "
+              f"edge {setup.edge * 1e12:.2f} ps, largest steps {setup.fixed_steps[0]} and {setup.table_steps[0]}", flush=True)
 
     with ThreadPoolExecutor(args.workers) as pool:
-        results = [item for items in pool.map(lambda seed: sample(deck, folder, seed, setups), SEEDS[:args.samples])
+        results = [item for items in pool.map(lambda seed: sample(deck, folder, seed, searches), SEEDS[:args.samples])
                    for item in items]
     report(results, deck.vdd)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)

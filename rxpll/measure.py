@@ -313,3 +313,61 @@ def ramp_rc_delay(rise, tau):
         middle = (low + high) / 2
         low, high = (middle, high) if level(middle) < 0.5 else (low, middle)
     return (low + high) / 2 - rise / 2
+
+
+def fastest_edge(t, v, low, high):
+    """Shortest time between a crossing of low and the next crossing of high (rising) or of high and the next
+    crossing of low (falling), over every whole edge in the record."""
+    times = []
+    for rising in (True, False):
+        starts = crossings(t, v, low if rising else high, rising)
+        ends = crossings(t, v, high if rising else low, rising)
+        for start in starts:
+            later = ends[ends > start]
+            if later.size:
+                times.append(later[0] - start)
+    if not times:
+        raise ValueError("no whole edge between the two levels")
+    return float(min(times))
+
+
+def partial_trim(levels, trip_low, trip_high, bits=5):
+    """The trim rule of chopped_trim on a table that holds only some codes: {code: level}.
+
+    Returns (low, high, kept, missing). A code that a search reads and the table lacks is answered from a
+    straight line through its measured neighbours so that the search can go on, and is listed in missing;
+    the codes are valid only when missing is empty.
+    """
+    if not levels:
+        raise ValueError("an empty table of levels")
+    known = sorted(levels)
+    if known[0] < 0 or known[-1] >= 1 << bits:
+        raise ValueError(f"a code outside 0 to {(1 << bits) - 1}")
+    values = [levels[code] for code in known]
+    if not all(math.isfinite(value) for value in values) or not (math.isfinite(trip_low) and math.isfinite(trip_high)):
+        raise ValueError("a level is not finite")
+    missing = set()
+
+    def above(trip):
+        def decide(code):
+            if code in levels:
+                return levels[code] > trip
+            missing.add(code)
+            return float(np.interp(code, known, values)) > trip
+        return decide
+
+    low = sar_code(above(trip_low), bits)
+    high = sar_code(above(trip_high), bits)
+    return low, high, kept_code(low, high, bits), sorted(missing)
+
+
+def sar_reads(answers, bits=5):
+    """Every code that the successive approximation reads on its way to any of the given answers."""
+    read = set()
+    for answer in answers:
+        def decide(code):
+            read.add(code)
+            return code > answer
+        if sar_code(decide, bits) != answer:
+            raise ValueError(f"answer {answer} is outside 0 to {(1 << bits) - 1}")
+    return read

@@ -3,7 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rxpll.measure import average_power, crossings, locked_cycles, phase_errors, static_phase
+from rxpll.measure import (average_power, chopped_trim, crossings, fastest_edge, locked_cycles, partial_trim,
+                           phase_errors, sar_reads, static_phase)
 from rxpll.waves import join_segments, read_state, read_wrdata, write_wrdata
 
 CASES = Path(__file__).parent / "cases"
@@ -214,3 +215,46 @@ def test_write_wrdata_reads_back(tmp_path):
     back = read_wrdata(tmp_path / "joined.txt", ["i(vdd)", "v(a)"])
     for name in data:
         assert back[name] == pytest.approx(data[name], rel=1e-11)
+
+
+# fastest edge, partial trim table
+
+def test_fastest_edge_finds_the_shorter_direction():
+    time = np.linspace(0, 400e-12, 40001)
+    phase = time % 200e-12
+    # 10 ps rise and 4 ps fall between 0 and 1 V
+    values = np.interp(phase, [0, 10e-12, 100e-12, 104e-12, 200e-12], [0, 1, 1, 0, 0])
+    assert fastest_edge(time, values, 0.1, 0.9) == pytest.approx(3.2e-12, rel=1e-3)
+    # the same clock inverted puts the short edge on the rising side
+    assert fastest_edge(time, 1 - values, 0.1, 0.9) == pytest.approx(3.2e-12, rel=1e-3)
+    with pytest.raises(ValueError):
+        fastest_edge(time, np.full_like(time, 0.5), 0.1, 0.9)
+
+
+def test_partial_trim_equals_the_full_table_where_it_has_the_codes_read():
+    levels = np.linspace(0.44, 0.56, 32) * 0.7
+    full = chopped_trim(levels, 0.352, 0.347)
+    codes = sar_reads(range(full[1] - 2, full[0] + 3)) | {0, 31}
+    low, high, kept, missing = partial_trim({code: levels[code] for code in codes}, 0.352, 0.347)
+    assert (low, high, kept) == full and missing == []
+    # trips swapped give the searches swapped
+    assert partial_trim({code: levels[code] for code in codes}, 0.347, 0.352)[:2] == (full[1], full[0])
+
+
+def test_partial_trim_lists_the_codes_it_lacks():
+    levels = np.linspace(0.44, 0.56, 32) * 0.7
+    table = {code: levels[code] for code in (0, 16, 31)}
+    low, high, kept, missing = partial_trim(table, 0.352, 0.352)
+    assert missing and 16 not in missing and all(0 < code < 31 for code in missing)
+    with pytest.raises(ValueError):
+        partial_trim({}, 0.35, 0.35)
+    with pytest.raises(ValueError):
+        partial_trim({32: 0.3}, 0.35, 0.35)
+
+
+def test_sar_reads_a_path_of_five_codes():
+    assert sar_reads([5]) == {16, 8, 4, 6, 5}
+    assert sar_reads([31]) == {16, 24, 28, 30, 31}
+    assert sar_reads([13, 14]) == {16, 8, 12, 14, 13, 15}
+    with pytest.raises(ValueError):
+        sar_reads([40])

@@ -1,8 +1,16 @@
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from rxpll.measure import chopped_trim, duty_cycle, frequency, sar_code, spacing_error, trip_point, window_duty
 from rxpll.mismatch import draw, instantiate, read_subckts
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+import phases as bench  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
 
 PERIOD = 222.2e-12
 
@@ -243,3 +251,53 @@ def test_draw_sigma_scales_with_fins():
 def test_instantiate_rejects_a_bad_netlist(text, top):
     with pytest.raises(ValueError):
         instantiate(read_subckts(text), top, seed=1)
+
+
+# snapshots and largest steps
+
+def test_read_snapshot_takes_the_last_point():
+    # phases_snapshot.raw is phases_snapshot.sp run by ngspice 45, which printed these values at its last point
+    state, time = bench.read_snapshot(CASES / "phases_snapshot.raw")
+    assert time == pytest.approx(2e-9)
+    assert state["x1.mid"] == pytest.approx(3.887751e-01, rel=1e-6)
+    assert state["b"] == pytest.approx(2.587390e-02, rel=1e-6)
+    assert state["in"] == pytest.approx(0.7)
+    assert sorted(state) == ["a", "b", "in", "x1.mid", "x2.mid"]
+
+
+def test_read_snapshot_leaves_out_held_and_internal_nodes(tmp_path):
+    text = (CASES / "phases_snapshot.raw").read_bytes()
+    renamed = text.replace(b"\tv(a)\t", b"\tv(en)\t").replace(b"\tv(x2.mid)\t", b"\tv(n.x2.m#d)\t")
+    path = tmp_path / "renamed.raw"
+    path.write_bytes(renamed)
+    state, _ = bench.read_snapshot(path)
+    assert sorted(state) == ["b", "in", "x1.mid"]
+
+
+@pytest.mark.parametrize("change", ["missing", "short", "complex", "text"])
+def test_read_snapshot_rejects_a_bad_file(tmp_path, change):
+    text = (CASES / "phases_snapshot.raw").read_bytes()
+    path = tmp_path / "bad.raw"
+    if change == "short":
+        path.write_bytes(text[:-8])
+    elif change == "complex":
+        path.write_bytes(text.replace(b"Flags: real", b"Flags: complex"))
+    elif change == "text":
+        path.write_bytes(text.replace(b"Binary:\n", b"Values:\n"))
+    with pytest.raises(bench.BenchError):
+        bench.read_snapshot(path)
+
+
+def test_ic_lines_set_every_node_once():
+    lines = bench.ic_lines({f"n{index}": index / 10 for index in range(10)})
+    assert lines[0].startswith(".ic v(n0)=0 ") and lines[1].startswith("+ ")
+    assert " ".join(lines).count("v(") == 10
+    assert "v(n9)=0.9" in lines[1]
+
+
+def test_step_sizes_follow_the_edge_and_their_limit():
+    assert bench.step_sizes(5.1e-12, (0.4, 2e-12)) == ("2p", "1p", "0.5p")
+    assert bench.step_sizes(3.0e-12, (0.4, 2e-12)) == ("1.2p", "0.6p", "0.3p")
+    assert bench.step_sizes(3.0e-12, (0.8, 4e-12)) == ("2.4p", "1.2p", "0.6p")
+    with pytest.raises(bench.BenchError):
+        bench.step_sizes(0.3e-12, (0.4, 2e-12))
