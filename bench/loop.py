@@ -1,19 +1,22 @@
 #!/usr/bin/env python3
 """Closed-loop bench of rxpll at one corner, run by signoff as the command bench 'loop'."""
 
-import importlib.util
+import math
 import os
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.append(str(ROOT / "model"))
 
-from rxpll import measure, waves  # noqa: E402
+import loopmodel  # noqa: E402
+from rxpll import extract, measure, noise, waves  # noqa: E402
 
 TARGET_HZ = 4.5e9
 REF_PERIOD = 4e-9
@@ -26,41 +29,81 @@ ACCURACY = 1e-3
 FRACTIONAL_GAIN = 0.40
 VCTRL_HIGH = 0.45
 BAND_BITS = 7
-SEARCH_RUNS = 6
 DCC_MID = 16
+
+# band search
+SEARCH_ENDS = (32, 80)
+SEARCH_TRIES = 8
+SEARCH_RUNS = 6
+# the fit's tuning gain needs points at least 10 mV apart, and the secant's points can lie within a millivolt
+GAIN_SPAN = 0.01
 
 SUPPLY_RAMP = 100e-12
 EN_RISE = 300e-12
-RST_FALL = 4e-9
-PUMP_DELAY = 1e-9
-SEARCH_STOP = 4.5e-9
-SETTLED = 2.5e-9
+# each period is within 1e-4 of the last from these times after power-up (1.5 ns at ff_cold, 2.0 ns at tt,
+# 2.8 ns at ss_hot), and the frequency is read over the window after them
+SETTLED = {"tt": 2.2e-9, "ss_hot": 2.8e-9, "ff_cold": 1.8e-9}
+SEARCH_WINDOW = 1.2e-9
+# the ends read over a longer window, because the slow end gives only about two cycles in 1.2 ns at ss_hot
+ENDS_WINDOW = 1.7e-9
 SETTLED_SPREAD = 5e-4
-CONFIRM_STOP = 6.5e-9
-SETTLE_FIRST_EDGE = 5e-9
+MIN_EDGES = 3
 
+# divider release, first divider edge and check run
+RST_FALL = 2.0e-9
+CONFIRM_STOP = RST_FALL + 1.5e-9
+PUMP_DELAY = 1e-9
+# the pump enable rises over 100 ps in runs of the whole PLL, because a check run at ff_cold with a 3 ps step
+# stopped on a 20 ps edge, and over 20 ps in the settling run, where a 100 ps edge between two 50 ps steps stopped
+# the run at ff_cold; the detector is idle then, a nanosecond after the divider edge
+ENABLE_EDGE = 100e-12
+SETTLE_ENABLE_EDGE = 20e-12
+CHECK_CYCLES = 10
+# the last pumped cycle needs its own window and the next divider edge, which fall within 1.15 periods
+CHECK_TAIL = 1.15
+POWER_CYCLES = 8
+
+# settling run
+SETTLE_FIRST_EDGE = 5e-9
 SETTLE_STOPS = (1200e-9, 2400e-9)
 SETTLE_DRIFT = 0.1e-12
 SETTLE_STEP = "50p"
 SETTLE_RAMP = 1e-9
+# the step is held at 4 ps within 0.03 divided cycles of each divider edge; at ff_cold this read the phase errors
+# of a window of 0.06 to 0.62 ps with 69% of the time points. Both edges need it, because the reference falls
+# with fb, and a run at ff_cold with the window about the rising edges alone stopped on a falling reference edge
+SETTLE_WINDOW = 0.03
 # the step grows to 50 ps away from the divided edges, where the pump's nodes are still settling, so the step
 # control must see their charge at every corner (a run at ss_hot stopped 240 ps after a reference edge without it)
 SETTLE_OPTIONS = "chgtol=1e-16"
-CHECK_CYCLES = 10
-POWER_CYCLES = 8
+
+# pump characterisation for the model
+# the settling run starts 50 ps off, and at 300 ps DN read above UP, which gave the model's static error the
+# wrong sign
+PUMP_OFFSET = 50e-12
+PUMP_CYCLES = 10
+PUMP_AVERAGE = 4
+
 WHOLE_STOP = 500e-9
 # the phase step's response has played out by then, and the model runs at a 2 ps step
 AGREEMENT_STOP = 500e-9
 WHOLE_POWER_WINDOW = 100e-9
 
-# the largest step is about a fifty-fifth of a cycle at 4.5 GHz
-MAX_STEP = {"tt": "4p", "ss_hot": "4p", "ff_cold": "4p"}
+# the largest step is about a fifty-fifth of a cycle at 4.5 GHz, and a seventy-fourth at ff_cold
+MAX_STEP = {"tt": "4p", "ss_hot": "4p", "ff_cold": "3p"}
 
-# at ff_cold full-swing nodes switch in 2.6 to 4 ps, below the largest step, and ngspice's default chgtol of
-# 1e-14 C is about a hundred times the charge of such a node, so the step control would never shorten the step
-# at their edges; chgtol is set to the nodes' scale there, which costs about half as many time points again.
-# At ss_hot the check run of the whole PLL stopped the same way 51 ns into its run, so ss_hot takes it too
-OPTIONS = {"tt": "", "ss_hot": "chgtol=1e-16", "ff_cold": "chgtol=1e-16"}
+# at ff_cold full-swing nodes switch in 2.6 to 4 ps, so the largest step there is 3 ps; without chgtol it ran an
+# oscillator deck in half the iterations of a 4 ps step with chgtol=1e-16 (7763 against 15441). At ss_hot a
+# check run at 4 ps without chgtol stopped 51 ns into its run, so ss_hot sets chgtol to the charge of a small node
+OPTIONS = {"tt": "", "ss_hot": "chgtol=1e-16", "ff_cold": ""}
+# a transistor run that stops with too small a time step is run once more this way
+FALLBACK = ("4p", "chgtol=1e-16")
+# closed-loop runs of the whole PLL at ff_cold go straight to the fallback, because two check runs there at 3 ps
+# without chgtol stopped at 4.0 and 17.7 ns
+CLOSED_LOOP = {"ff_cold": FALLBACK}
+
+# independent runs go two at a time, or one at a time with LOOP_WORKERS=1 where cores are shared
+WORKERS = 1 if os.environ.get("LOOP_WORKERS") == "1" else 2
 
 TOP = "rxpll"
 SETTLE_TOP = "rxpll_settle"
@@ -119,9 +162,9 @@ def instance(top, params=""):
     return "xpll " + " ".join(ports) + f" {top}" + (f" {params}" if params else "")
 
 
-def deck(env, band, vctrl, loop, stop, step, ref_start=None, release_divider=False, codes=(DCC_MID,) * 8,
+def deck(env, band, vctrl, loop, stop, step=None, ref_start=None, release_divider=False, codes=(DCC_MID,) * 8,
          saved="v(xpll.ph0) v(fb)", pump_on=None, top=TOP, params="", levels=(), osdi=None, ramp=SUPPLY_RAMP,
-         options=None):
+         options=None, enable_edge=ENABLE_EDGE):
     """The deck text: the PLL with its digital controls tied, powered up from zero, and either vctrl forced
     (oscillator runs) or the loop closed from vctrl."""
     lines = [f"* rxpll {'closed loop' if loop else 'oscillator'} at {env['corner']}",
@@ -136,7 +179,7 @@ def deck(env, band, vctrl, loop, stop, step, ref_start=None, release_divider=Fal
     if pump_on is None:
         lines.append("vcp_en cp_en 0 0")
     else:
-        lines.append(f"vcp_en cp_en 0 pwl(0 0 {pump_on - 10e-12:.12g} 0 {pump_on + 10e-12:.12g} {{vdd}})")
+        lines.append(f"vcp_en cp_en 0 pwl(0 0 {pump_on - enable_edge / 2:.12g} 0 {pump_on + enable_edge / 2:.12g} {{vdd}})")
     if ramp:
         lines.append(f"vosc_en osc_en 0 pulse(0 {{vdd}} {EN_RISE - 10e-12:.4g} 20p 20p 1 2)")
     else:
@@ -158,7 +201,10 @@ def deck(env, band, vctrl, loop, stop, step, ref_start=None, release_divider=Fal
     else:
         lines.append(f"vctrl_force vctrl 0 {vctrl:.6f}")
 
-    lines += [f".option method=trap klu rshunt=1e10 {OPTIONS[env['corner']] if options is None else options}", f".tran 1p {stop:.12g} 0 {step}{' uic' if ramp else ''}", ".control"]
+    options = OPTIONS[env["corner"]] if options is None else options
+    step = MAX_STEP[env["corner"]] if step is None else step
+    lines += [f".option method=trap klu rshunt=1e10 {options}", f".tran 1p {stop:.12g} 0 {step}{' uic' if ramp else ''}",
+              ".control"]
     if osdi:
         lines.append(f"pre_osdi {osdi}")
     lines += ["set wr_singlescale", "set wr_vecnames", "option numdgt=10", "run", f"wrdata waves.txt {saved}",
@@ -182,15 +228,36 @@ def simulate(folder, name, text, stop, names):
     return data
 
 
-def oscillator(env, folder, band, vctrl, count):
-    """Ring frequency at one band and control voltage, from the edges of ph0 after the start-up."""
-    name = f"osc{count:02d}"
-    text = deck(env, band, vctrl, loop=False, stop=SEARCH_STOP, step=MAX_STEP[env["corner"]])
-    data = simulate(folder, name, text, SEARCH_STOP, ["v(xpll.ph0)"])
-    swing = data["v(xpll.ph0)"][data["time"] > SETTLED]
+def transistor_run(env, folder, name, stop, names, **settings):
+    """A run of the whole transistor PLL at the corner's step and options, or those given, run once more with
+    the fallback step and chgtol if it stops with too small a time step."""
+    try:
+        return simulate(folder, name, deck(env, stop=stop, **settings), stop, names)
+    except BenchError as error:
+        step, options = FALLBACK
+        used = (settings.get("step") or MAX_STEP[env["corner"]], settings.get("options") or OPTIONS[env["corner"]])
+        if "Timestep too small" not in str(error) or used == FALLBACK:
+            raise
+        settings = {key: value for key, value in settings.items() if key not in ("step", "options")}
+        print(f"{name}: time step too small, run again at {step} with {options}", flush=True)
+        text = deck(env, stop=stop, step=step, options=options, **settings)
+        return simulate(folder, f"{name}_fallback", text, stop, names)
+
+
+def in_pairs(calls):
+    """Results of independent runs, WORKERS at a time."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return [future.result() for future in [pool.submit(call) for call in calls]]
+
+
+def oscillator(env, folder, band, vctrl, name, window=SEARCH_WINDOW):
+    """Ring frequency at one band and control voltage, from the rising edges of ph0 after the start-up."""
+    settled = SETTLED[env["corner"]]
+    data = transistor_run(env, folder, name, settled + window, ["v(xpll.ph0)"], band=band, vctrl=vctrl, loop=False)
+    swing = data["v(xpll.ph0)"][data["time"] > settled]
     edges = measure.crossings(data["time"], data["v(xpll.ph0)"], (swing.max() + swing.min()) / 2)
-    edges = edges[edges > SETTLED]
-    if len(edges) < 4:
+    edges = edges[edges > settled]
+    if len(edges) < MIN_EDGES:
         raise BenchError(f"{name}: the ring gave {len(edges)} edges at band {band}, {vctrl:.4f} V")
     frequency = measure.frequency(edges)
     half = len(edges) // 2
@@ -201,33 +268,67 @@ def oscillator(env, folder, band, vctrl, count):
     return frequency
 
 
+def first_band(ends, target=TARGET_HZ):
+    """First guess of the band for target from the frequencies of two bands, {band: Hz}, with the period taken
+    as a line in the band code."""
+    (first, f_first), (last, f_last) = sorted(ends.items())
+    slope = (1 / f_last - 1 / f_first) / (last - first)
+    if not slope > 0:
+        raise BenchError(f"band {last} runs at {f_last / 1e9:.4f} GHz, no slower than band {first}")
+    guess = math.ceil(first + (1 / target - 1 / f_first) / slope - 1e-9)
+    return min(max(guess, 0), (1 << BAND_BITS) - 1)
+
+
+def find_band(measured, guess, target=TARGET_HZ):
+    """The controller's band rule, the fastest band that does not run above target, found from a guess by
+    trying neighbours. measured(bands) returns {band: Hz} for a list of bands."""
+    band = guess
+    for _ in range(SEARCH_TRIES):
+        known = measured([b for b in (band, band - 1) if b >= 0])
+        if known[band] > target:
+            band += 1
+            if band >= 1 << BAND_BITS:
+                raise BenchError("every band runs above 4.5 GHz at the preset voltage")
+        elif band > 0 and known[band - 1] <= target:
+            band -= 1
+        else:
+            return band
+    raise BenchError(f"no band found in {SEARCH_TRIES} tries from band {guess}")
+
+
 def find_start(env, folder, vdd):
     """Band by the controller's rule at the preset voltage, then vctrl for 4.5 GHz to 0.1% by secant steps
-    from the nominal tuning gain. Returns the band, vctrl and every (vctrl, frequency) point measured on that band."""
+    from the nominal tuning gain. Returns the band, vctrl and the (vctrl, frequency) points for the fit: every
+    point measured on that band, or, when the first step lies within GAIN_SPAN of the preset voltage, the last
+    step and a point GAIN_SPAN above the first, run alongside it."""
     preset = 0.325 * vdd / 0.70
-    runs = iter(range(100))
-    faster = 0
     at_preset = {}
-    for bit in reversed(range(BAND_BITS)):
-        trial = faster | 1 << bit
-        at_preset[trial] = oscillator(env, folder, trial, preset, next(runs))
-        if at_preset[trial] > TARGET_HZ:
-            faster = trial
-    band = faster + 1
-    if faster == 0:
-        at_preset[0] = oscillator(env, folder, 0, preset, next(runs))
-        band = 0 if at_preset[0] <= TARGET_HZ else 1
-    if band >= 1 << BAND_BITS:
-        raise BenchError("every band runs above 4.5 GHz at the preset voltage")
-    print(f"band: {band}", flush=True)
 
-    points = [(preset, at_preset[band] if band in at_preset else oscillator(env, folder, band, preset, next(runs)))]
+    def measured(bands, window=SEARCH_WINDOW):
+        new = [band for band in bands if band not in at_preset]
+        runs = [lambda band=band: oscillator(env, folder, band, preset, f"band{band:03d}", window) for band in new]
+        at_preset.update(zip(new, in_pairs(runs)))
+        return at_preset
+
+    measured(SEARCH_ENDS, ENDS_WINDOW)
+    guess = first_band({band: at_preset[band] for band in SEARCH_ENDS})
+    band = find_band(measured, guess)
+    print(f"band: {band} (first guess {guess}); cpu {cpu_minutes():.1f} min", flush=True)
+
+    points = [(preset, at_preset[band])]
     guess = preset + (TARGET_HZ / points[0][1] - 1) / FRACTIONAL_GAIN
-    for _ in range(SEARCH_RUNS):
+    span = []
+    for count in range(SEARCH_RUNS):
         guess = min(max(guess, preset), VCTRL_HIGH)
-        points.append((guess, oscillator(env, folder, band, guess, next(runs))))
+        if count == 0 and guess - preset < GAIN_SPAN:
+            at_guess, at_span = in_pairs([lambda: oscillator(env, folder, band, guess, f"secant{count}"),
+                                          lambda: oscillator(env, folder, band, guess + GAIN_SPAN, "span")])
+            span = [(guess + GAIN_SPAN, at_span)]
+        else:
+            at_guess = oscillator(env, folder, band, guess, f"secant{count}")
+        points.append((guess, at_guess))
         if abs(points[-1][1] / TARGET_HZ - 1) <= ACCURACY:
-            return band, guess, points
+            return band, guess, [points[-1], *span] if span else points
         if guess == VCTRL_HIGH and points[-1][1] < TARGET_HZ:
             raise BenchError(f"band {band} reaches only {points[-1][1] / 1e9:.4f} GHz at {VCTRL_HIGH} V")
         (v1, f1), (v2, f2) = points[-2:]
@@ -236,8 +337,8 @@ def find_start(env, folder, vdd):
 
 
 def first_feedback_edge(env, folder, band, vctrl, vdd):
-    text = deck(env, band, vctrl, loop=False, stop=CONFIRM_STOP, step=MAX_STEP[env["corner"]], release_divider=True)
-    data = simulate(folder, "confirm", text, CONFIRM_STOP, ["v(fb)"])
+    data = transistor_run(env, folder, "confirm", CONFIRM_STOP, ["v(fb)"], band=band, vctrl=vctrl, loop=False,
+                          release_divider=True)
     edges = measure.crossings(data["time"], data["v(fb)"], vdd / 2)
     edges = edges[edges > RST_FALL]
     if len(edges) < 1:
@@ -254,13 +355,14 @@ def settle(env, folder, band, vctrl, fit, vdd):
     phase0 = (-fb_first * TARGET_HZ / RATIO) % 1.0
     params = (f"fnom={TARGET_HZ:.12g} f0={fit['f0']:.12g} vfit={fit['vfit']:.12g} gain={fit['gain']:.12g} "
               f"curvature={fit['curvature']:.12g} divide={RATIO} phase0={phase0:.12g} "
-              f"fine_step={MAX_STEP[env['corner']]} fine_until={SETTLE_RAMP + 1e-9:.4g}")
+              f"fine_step=4p fine_window={SETTLE_WINDOW} fine_until={SETTLE_RAMP + 1e-9:.4g}")
     for attempt, stop in enumerate(SETTLE_STOPS):
         # the supplies rise over a nanosecond here, because the bias and the amplifier stop a run with a
         # largest step of 20 ps when powered up in 100 ps
         text = deck(env, band, vctrl, loop=True, stop=stop, step=SETTLE_STEP, ref_start=fb_first - REF_SHIFT,
                     saved=" ".join(names), pump_on=fb_first + PUMP_DELAY, top=SETTLE_TOP, params=params,
-                    levels=SETTLE_LEVELS, osdi=SETTLE_OSDI, ramp=SETTLE_RAMP, options=SETTLE_OPTIONS)
+                    levels=SETTLE_LEVELS, osdi=SETTLE_OSDI, ramp=SETTLE_RAMP, options=SETTLE_OPTIONS,
+                    enable_edge=SETTLE_ENABLE_EDGE)
         data = simulate(folder, f"settle{attempt}", text, stop, names)
         time = data["time"]
         # fb edges come from the integrator's phase, which is smooth between the time points
@@ -309,14 +411,30 @@ def fit_oscillator(points, vctrl):
     return {"f0": float(f0), "vfit": vctrl, "gain": float(gain), "curvature": float(curvature)}
 
 
-def check_run(env, folder, band, vctrl, fb_first, vdd):
-    """Ten reference cycles of the whole transistor PLL after the pump is enabled, started at the settled vctrl."""
+def lock_voltage(fit, target=TARGET_HZ):
+    """Control voltage at which the fitted oscillator runs at target, the root nearest the fit's own point."""
+    offset = fit["f0"] - target
+    if fit["curvature"] == 0:
+        return fit["vfit"] - offset / fit["gain"]
+    discriminant = fit["gain"] ** 2 - 4 * fit["curvature"] * offset
+    if discriminant < 0:
+        raise BenchError(f"the fitted oscillator never reaches {target / 1e9:.3f} GHz")
+    # the form without a difference of near-equal terms when the curvature is small
+    return fit["vfit"] - 2 * offset / (fit["gain"] + math.sqrt(discriminant))
+
+
+def check_run(env, folder, band, vctrl, vdd):
+    """Ten reference cycles of the whole transistor PLL after the pump is enabled, started at vctrl after a run
+    that finds the first divider edge."""
+    fb_first = first_feedback_edge(env, folder, band, vctrl, vdd)
+    print(f"first divider edge: {fb_first * 1e9:.4f} ns; cpu {cpu_minutes():.1f} min", flush=True)
     names = ["v(fb)", "v(xpll.tap)", "v(vctrl)", "i(vdd)"]
     ref_start = fb_first - REF_SHIFT
-    stop = ref_start + (CHECK_CYCLES + 1.5) * REF_PERIOD
-    text = deck(env, band, vctrl, loop=True, stop=stop, step=MAX_STEP[env["corner"]], ref_start=ref_start,
-                release_divider=True, saved=" ".join(names), pump_on=fb_first + PUMP_DELAY)
-    data = simulate(folder, "check", text, stop, names)
+    stop = ref_start + (CHECK_CYCLES + CHECK_TAIL) * REF_PERIOD
+    step, options = CLOSED_LOOP.get(env["corner"], (None, None))
+    data = transistor_run(env, folder, "check", stop, names, band=band, vctrl=vctrl, loop=True, ref_start=ref_start,
+                          release_divider=True, saved=" ".join(names), pump_on=fb_first + PUMP_DELAY, step=step,
+                          options=options)
     time = data["time"]
     errors, counts = edge_errors(env, data, ref_start, vdd)
     ref = reference_edges(env, ref_start, time[-1])
@@ -336,40 +454,122 @@ def whole_run(env, folder, band, vctrl, fb_first, vdd, top=TOP, levels=()):
     """The closed loop of top for WHOLE_STOP in one run from power-up: the whole transistor PLL for make lock,
     or a swap stage."""
     names = ["v(fb)", "v(vctrl)", "i(vdd)"]
-    text = deck(env, band, vctrl, loop=True, stop=WHOLE_STOP, step=MAX_STEP[env["corner"]], ref_start=fb_first - REF_SHIFT,
-                release_divider=True, saved=" ".join(names), pump_on=fb_first + PUMP_DELAY, top=top, levels=levels)
-    data = simulate(folder, "whole", text, WHOLE_STOP, names)
+    data = transistor_run(env, folder, "whole", WHOLE_STOP, names, band=band, vctrl=vctrl, loop=True,
+                          ref_start=fb_first - REF_SHIFT, release_divider=True, saved=" ".join(names),
+                          pump_on=fb_first + PUMP_DELAY, top=top, levels=levels)
     power = measure.average_power(data["time"], -vdd * data["i(vdd)"], WHOLE_STOP - WHOLE_POWER_WINDOW, WHOLE_STOP)
     return data, power
 
 
+def pump_edges():
+    """Reference and feedback edges of the pump run: the reference leads by PUMP_OFFSET, then lags by it."""
+    ref = REF_PERIOD * (1 + np.arange(2 * PUMP_CYCLES))
+    fb = ref + np.where(np.arange(ref.size) < PUMP_CYCLES, PUMP_OFFSET, -PUMP_OFFSET)
+    return ref, fb
+
+
+def pump_deck(env, vctrl, step="4p"):
+    """Detector, bias, pump and clamp amplifier into a held vctrl, driven by the edges of pump_edges."""
+    ref, fb = pump_edges()
+    stop = REF_PERIOD * (2 * PUMP_CYCLES + 1)
+
+    def clock(edges):
+        words = ["0 0"]
+        for edge in edges:
+            words += [f"{edge - 10e-12:.12g} 0", f"{edge + 10e-12:.12g} {{vdd}}",
+                      f"{edge + REF_PERIOD / 2 - 10e-12:.12g} {{vdd}}", f"{edge + REF_PERIOD / 2 + 10e-12:.12g} 0"]
+        return "pwl(" + " ".join(words) + ")"
+
+    lines = [f"* rxpll pump at {env['corner']}", f'.include "{env["header"]}"', f'.include "{env["netlist"]}"',
+             f'.include "{ROOT / "spice/params.spice"}"',
+             f"vdd vdd 0 pwl(0 0 {SETTLE_RAMP:.4g} {{vdd}})",
+             f"ven en 0 pwl(0 0 {SETTLE_RAMP:.4g} {{vdd}})",
+             f"vcp_en cp_en 0 pwl(0 0 {ref[0] + PUMP_DELAY - SETTLE_ENABLE_EDGE / 2:.12g} 0 "
+             f"{ref[0] + PUMP_DELAY + SETTLE_ENABLE_EDGE / 2:.12g} {{vdd}})",
+             f"vref_source ref_source 0 {clock(ref)}", "rref ref_source ref {50*rscale}", "cpad ref 0 {100f*cscale}",
+             f"vfb_source fb_source 0 {clock(fb)}", "rfb fb_source fb {50*rscale}", "cfb fb 0 {cwire*cscale}",
+             "xbias en vpreset isnk_cp isrc_cp isnk_amp isrc_amp isnk_det isnk_ring enb vdd 0 bias",
+             # the detector's and the ring's bias outputs feed diode loads as in the PLL
+             "Nddet isnk_det isnk_det vdd vdd pmos_lvt l=20n nfin=2",
+             "Ndring isnk_ring isnk_ring vdd vdd pmos_lvt l=40n nfin=4",
+             "xpfd ref fb up upb dn dnb vdd 0 pfd",
+             "xpump up upb dn dnb cp_en vctrl dummy vctrl_avg balance isnk_cp isrc_cp vdd 0 pump",
+             "xamp dummy vctrl_avg balance cp_en isnk_amp isrc_amp vdd 0 pump_amp",
+             f"vhold vctrl 0 {vctrl:.6f}",
+             f".ic v(dummy)={vctrl:.6f} v(vctrl_avg)={vctrl:.6f}",
+             f".option method=trap klu rshunt=1e10 {SETTLE_OPTIONS}",
+             f".tran 1p {stop:.12g} 0 {step} uic",
+             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
+             "wrdata waves.txt v(up) v(dn) i(vhold)", "echo end_reached", ".endc", ".end"]
+    return "\n".join(lines) + "\n", stop
+
+
+def pump_figures(time, up, dn, current, vdd):
+    """UP and DN currents and the reset pulse width from the last PUMP_AVERAGE cycles of each offset: the net
+    charge into vctrl and the UP and DN pulse widths."""
+    ref, _ = pump_edges()
+    rows, charges = [], []
+    for first in (PUMP_CYCLES - PUMP_AVERAGE, 2 * PUMP_CYCLES - PUMP_AVERAGE):
+        start, end = ref[first] - 1e-9, ref[first + PUMP_AVERAGE - 1] + REF_PERIOD - 1e-9
+        window = (time >= start) & (time <= end)
+        charges.append(np.trapezoid(current[window], time[window]) / PUMP_AVERAGE)
+        widths = []
+        for name, wave in (("UP", up), ("DN", dn)):
+            rises = measure.crossings(time, wave, vdd / 2)
+            falls = measure.crossings(time, wave, vdd / 2, rising=False)
+            rises = rises[(rises > start) & (rises < end)]
+            falls = falls[(falls > start) & (falls < end)]
+            if rises.size != PUMP_AVERAGE or falls.size != PUMP_AVERAGE or np.any(falls <= rises):
+                raise BenchError(f"{name} gave {rises.size} pulses where {PUMP_AVERAGE} were expected")
+            widths.append(float(np.mean(falls - rises)))
+        rows.append(widths)
+    up_current, dn_current = extract.pump_currents(rows, charges)
+    return up_current, dn_current, (rows[0][1] + rows[1][0]) / 2
+
+
+def characterise_pump(env, folder, vctrl, vdd):
+    # a 4 ps step stopped this run at tt with the feedback 50 ps from the reference, so it runs at 2 ps
+    names = ["v(up)", "v(dn)", "i(vhold)"]
+    text, stop = pump_deck(env, vctrl, "2p")
+    data = simulate(folder, "pump", text, stop, names)
+    return pump_figures(data["time"], data["v(up)"], data["v(dn)"], data["i(vhold)"], vdd)
+
+
+def characterise_filter(env, folder, vdd):
+    """R, C1 and C2 fitted to the filter cell's admittance from an AC run with the preset gate off."""
+    lines = [f"* rxpll filter at {env['corner']}", f'.include "{env["header"]}"', f'.include "{env["netlist"]}"',
+             f'.include "{ROOT / "spice/params.spice"}"',
+             "vdd vdd 0 {vdd}", "vpreset_level vpreset 0 {0.325*vdd/0.7}", "vpreset_off preset 0 0",
+             "vdrive vctrl 0 dc {0.325*vdd/0.7} ac 1", "xfilter vctrl vpreset preset vdd 0 filter",
+             ".ac dec 20 1k 10g",
+             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
+             "let yr = -real(i(vdrive))", "let yi = -imag(i(vdrive))",
+             "wrdata waves.txt yr yi", "echo end_reached", ".endc", ".end"]
+    name = "filter"
+    (folder / f"{name}.sp").write_text("\n".join(lines).replace("waves.txt", f"{name}.txt")
+                                       .replace("end_reached", f"{name}_end_reached") + "\n")
+    with (folder / f"{name}.log").open("w") as out:
+        code = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT).returncode
+    if code or f"{name}_end_reached" not in (folder / f"{name}.log").read_text(errors="replace"):
+        raise BenchError(f"ngspice failed in {name} (exit code {code}); see {folder / name}.log")
+    table = noise.read_columns(folder / f"{name}.txt", ["frequency", "yr", "yi"])
+    return extract.fit_filter(table["frequency"], table["yr"] + 1j * table["yi"])
+
+
 def model_agreement(env, folder, vctrl, fit, errors, vdd, stop):
     """Agreement of the loop model with the settling run's phase errors up to stop. The model starts from the
-    settling run's start with the pump and filter that the model bench's own characterisation measures at the corner."""
-    # the model bench imports the loop equations of model/ under the name loop, which is this file's name too
-    ours = sys.modules.pop("loop", None)
-    try:
-        spec = importlib.util.spec_from_file_location("model_bench", ROOT / "bench" / "model.py")
-        model_bench = importlib.util.module_from_spec(spec)
-        spec.loader.exec_module(model_bench)
-    finally:
-        if ours is not None:
-            sys.modules["loop"] = ours
-    loopmodel = sys.modules["loopmodel"]
-    work = folder / "model"
-    work.mkdir(exist_ok=True)
-    model_bench.spiceinit(work, os.environ["PDK_ROOT"])
+    settling run's start with the pump and filter measured here at the corner."""
     # the model's reference has no pad, so it leads by the shift less the pad's delay, as at this detector's input
     shift = REF_SHIFT - (reference_edges(env, 0.0, 0.0)[0])
+    up, dn, reset = characterise_pump(env, folder, vctrl, vdd)
+    r, c1, c2 = characterise_filter(env, folder, vdd)
+    print(f"model: UP {up * 1e6:.2f} uA, DN {dn * 1e6:.2f} uA, reset {reset * 1e12:.1f} ps, R {r:.1f} ohm, "
+          f"C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.4f} pF; cpu {cpu_minutes():.1f} min", flush=True)
     try:
-        up, dn, reset = model_bench.characterise_pump(dict(env, pdk=os.environ["PDK_ROOT"]), work, vctrl, vdd)
-        r, c1, c2 = model_bench.characterise_filter(dict(env, pdk=os.environ["PDK_ROOT"]), work, vdd)
-        print(f"model: UP {up * 1e6:.2f} uA, DN {dn * 1e6:.2f} uA, reset {reset * 1e12:.1f} ps, R {r:.1f} ohm, "
-              f"C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.4f} pF", flush=True)
         model = loopmodel.run_model(folder / "model_loop", f_start=fit["f0"], gain=fit["gain"] / fit["f0"], v_start=vctrl,
                                     icp_up=up, icp_dn=dn, r=r, c1=c1, c2=c2, n=RATIO, ref_shift=shift,
                                     reset_width=reset, stop=stop, vdd=vdd)
-    except (model_bench.BenchError, loopmodel.ModelError) as error:
+    except loopmodel.ModelError as error:
         raise BenchError(f"model run: {error}") from None
     # both runs start their cycles at the reference edge that resets the detector, so cycle k is cycle k
     count = min(len(model), len(errors))
@@ -389,30 +589,30 @@ def main():
     vdd = float(env["vdd"])
     band, vctrl, points = find_start(env, folder, vdd)
     fit = fit_oscillator(points, vctrl)
+    locked_vctrl = lock_voltage(fit)
     print(f"start: band {band}, vctrl {vctrl:.5f} V; fit {fit['f0'] / 1e9:.5f} GHz, {fit['gain'] / 1e9:.4f} GHz/V, "
-          f"{fit['curvature'] / 1e9:.3f} GHz/V2; cpu {cpu_minutes():.1f} min", flush=True)
+          f"{fit['curvature'] / 1e9:.3f} GHz/V2, 4.5 GHz at {locked_vctrl:.5f} V; cpu {cpu_minutes():.1f} min", flush=True)
 
-    # settling run
-    errors, counts, data = settle(env, folder, band, vctrl, fit, vdd)
+    # the settling run ends where the fitted oscillator runs at 4.5 GHz, so the check run starts there
+    # and both run at once
+    settled, checked = in_pairs([lambda: settle(env, folder, band, vctrl, fit, vdd),
+                                 lambda: check_run(env, folder, band, locked_vctrl, vdd)])
+    errors, counts, data = settled
+    check_errors, check_counts, counted, right, vctrl_at, power = checked
+
     waves.write_wrdata(folder / "loop.txt", data, ["v(vctrl)"])
     for cycle, (error, count) in enumerate(zip(errors, counts)):
         print(f"settle cycle {cycle}: {error * 1e12:.3f} ps, {count} edges")
     vctrl_end = float(np.mean(data["v(vctrl)"][data["time"] > data["time"][-1] - REF_PERIOD]))
-    print(f"settling run: vctrl over the last cycle {vctrl_end:.5f} V; cpu {cpu_minutes():.1f} min", flush=True)
-
-    # check run, from the settled vctrl
-    fb_first = first_feedback_edge(env, folder, band, vctrl_end, vdd)
-    print(f"first divider edge: {fb_first * 1e9:.4f} ns; cpu {cpu_minutes():.1f} min", flush=True)
-    check_errors, check_counts, counted, right, vctrl_at, power = check_run(env, folder, band, vctrl_end, fb_first, vdd)
+    print(f"settling run: vctrl over the last cycle {vctrl_end:.5f} V", flush=True)
     for cycle in range(min(len(check_errors), CHECK_CYCLES + 1)):
         print(f"check cycle {cycle}: {check_errors[cycle] * 1e12:.3f} ps, {check_counts[cycle]} edges")
-    print(f"check run: vctrl {vctrl_at[0]:.5f} V to {vctrl_at[-1]:.5f} V; cpu {cpu_minutes():.1f} min")
+    print(f"check run: vctrl {vctrl_at[0]:.5f} V to {vctrl_at[-1]:.5f} V; cpu {cpu_minutes():.1f} min", flush=True)
 
-    # the model and its characterisation belong to the model bench, so a failure there leaves agreement_pct
-    # unprinted, which fails its row, and keeps the figures of this bench's own runs
+    # a failure in the model's part leaves agreement_pct unprinted, which fails its row, and keeps the
+    # figures of the loop's own runs
     try:
         agreement = model_agreement(env, folder, vctrl, fit, errors, vdd, AGREEMENT_STOP)
-        print(f"model run: cpu {cpu_minutes():.1f} min")
     except (BenchError, ValueError) as error:
         agreement = None
         print(f"model agreement not measured: {error}", file=sys.stderr)
@@ -424,6 +624,7 @@ def main():
     print(f"power_mw = {power * 1e3:.4f}")
     if agreement is not None:
         print(f"agreement_pct = {agreement:.2f}")
+    print(f"loop bench: cpu {cpu_minutes():.1f} min at {env['corner']}")
 
 
 if __name__ == "__main__":

@@ -187,3 +187,190 @@ def test_ramp_rc_delay_known_value():
 def test_ramp_rc_delay_rejects(rise, tau):
     with pytest.raises(ValueError):
         ramp_rc_delay(rise, tau)
+
+
+# band search
+
+def linear_bands(base=0.15e-9, step=0.0025e-9):
+    return lambda band: 1 / (base + step * band)
+
+
+@pytest.mark.parametrize("ends", [(32, 80), (80, 32)])
+def test_first_band_known_line(ends):
+    frequency = linear_bands()
+    # period 0.15 ns + 2.5 ps a band reaches 1/4.5 GHz at band 28.9
+    assert loop.first_band({band: frequency(band) for band in ends}) == 29
+
+
+def test_first_band_clips_and_rejects():
+    frequency = linear_bands()
+    assert loop.first_band({32: frequency(32), 80: frequency(80)}, target=20e9) == 0
+    assert loop.first_band({32: frequency(32), 80: frequency(80)}, target=1e9) == 127
+    with pytest.raises(loop.BenchError):
+        loop.first_band({32: frequency(80), 80: frequency(32)})
+
+
+def counting(frequency):
+    runs = []
+    known = {}
+
+    def measured(bands):
+        for band in bands:
+            if band not in known:
+                runs.append(band)
+                known[band] = frequency(band)
+        return known
+    return measured, runs
+
+
+@pytest.mark.parametrize("guess", [23, 29, 33])
+def test_find_band_from_any_guess(guess):
+    measured, runs = counting(linear_bands())
+    assert loop.find_band(measured, guess) == 29
+    assert len(runs) == len(set(runs)) == abs(guess - 29) + 2
+
+
+def test_find_band_takes_a_band_exactly_on_target():
+    measured, _ = counting(lambda band: 4.5e9 * (1 + 0.01 * (29 - band)))
+    assert loop.find_band(measured, 34) == 29
+
+
+def test_find_band_fastest_and_none():
+    measured, _ = counting(lambda band: 4.0e9 - 1e6 * band)
+    assert loop.find_band(measured, 3) == 0
+    measured, _ = counting(lambda band: 9e9 - 1e6 * band)
+    with pytest.raises(loop.BenchError):
+        loop.find_band(measured, 125)
+    measured, _ = counting(linear_bands())
+    with pytest.raises(loop.BenchError):
+        loop.find_band(measured, 29 + 3 * loop.SEARCH_TRIES)
+
+
+# lock voltage of the fit
+
+def test_lock_voltage_line():
+    fit = {"f0": 4.49e9, "vfit": 0.33, "gain": 2e9, "curvature": 0.0}
+    assert loop.lock_voltage(fit) == pytest.approx(0.335, abs=1e-12)
+    assert loop.lock_voltage(dict(fit, f0=4.51e9)) == pytest.approx(0.325, abs=1e-12)
+
+
+def test_lock_voltage_parabola():
+    fit = {"f0": 4.49e9, "vfit": 0.33, "gain": 2e9, "curvature": -4e9}
+    volts = loop.lock_voltage(fit)
+    dv = volts - 0.33
+    assert 4.49e9 + 2e9 * dv - 4e9 * dv ** 2 == pytest.approx(4.5e9, rel=1e-12)
+    assert 0.335 < volts < 0.336
+    with pytest.raises(loop.BenchError):
+        loop.lock_voltage({"f0": 4.0e9, "vfit": 0.33, "gain": 1e9, "curvature": -4e9})
+
+
+# pump figures from the pump run
+
+def pump_waves(up_current, dn_current, reset, vdd=0.7, swap=False):
+    """UP and DN pulses and the current into vctrl for the pump run's edges, 1 ps apart, with 2 ps edges."""
+    ref, fb = loop.pump_edges()
+    time = np.arange(0, loop.REF_PERIOD * (2 * loop.PUMP_CYCLES + 1), 1e-12)
+    up = np.zeros_like(time)
+    dn = np.zeros_like(time)
+    for r, f in zip(ref, fb):
+        late = max(r, f) + reset
+        up[(time >= r) & (time < late)] = 1
+        dn[(time >= f) & (time < late)] = 1
+    current = up_current * up - dn_current * dn
+    if swap:
+        up, dn = dn, up
+    return time, vdd * up, vdd * dn, current
+
+
+def test_pump_figures_known_currents():
+    figures = loop.pump_figures(*pump_waves(20e-6, 24e-6, 60e-12), 0.7)
+    assert figures[0] == pytest.approx(20e-6, rel=0.01)
+    assert figures[1] == pytest.approx(24e-6, rel=0.01)
+    assert figures[2] == pytest.approx(60e-12, abs=1e-12)
+    up, dn, _ = loop.pump_figures(*pump_waves(24e-6, 20e-6, 60e-12), 0.7)
+    assert (up, dn) == (pytest.approx(24e-6, rel=0.01), pytest.approx(20e-6, rel=0.01))
+
+
+def test_pump_figures_swapped_pulses_fail():
+    with pytest.raises(ValueError):
+        loop.pump_figures(*pump_waves(20e-6, 24e-6, 60e-12, swap=True), 0.7)
+
+
+def test_pump_figures_missing_pulse():
+    time, up, dn, current = pump_waves(20e-6, 24e-6, 60e-12)
+    ref, _ = loop.pump_edges()
+    up[(time > ref[-2] - 1e-10) & (time < ref[-2] + 1e-9)] = 0
+    with pytest.raises(loop.BenchError):
+        loop.pump_figures(time, up, dn, current, 0.7)
+
+
+# fallback of a stopped transistor run
+
+@pytest.mark.parametrize("corner, message, runs", [
+    ("ff_cold", "Timestep too small", ["check", "check_fallback"]),
+    ("ff_cold", "stopped at 1e-9 s", ["check"]),
+    ("ss_hot", "Timestep too small", ["check"]),
+])
+def test_transistor_run_fallback(monkeypatch, corner, message, runs):
+    called = []
+
+    def simulate(folder, name, text, stop, names):
+        called.append(name)
+        if name == "check":
+            raise loop.BenchError(f"ngspice failed in {name}: {message}")
+        assert f"0 {loop.FALLBACK[0]} uic" in text and loop.FALLBACK[1] in text
+        return {"time": np.array([0.0, stop])}
+
+    monkeypatch.setattr(loop, "simulate", simulate)
+    monkeypatch.setattr(loop, "deck", lambda env, stop, step=None, options=None, **settings:
+                        f".option {options if options is not None else loop.OPTIONS[env['corner']]}\n"
+                        f".tran 1p {stop} 0 {step or loop.MAX_STEP[env['corner']]} uic")
+    env = {"corner": corner}
+    if runs[-1] == "check":
+        with pytest.raises(loop.BenchError):
+            loop.transistor_run(env, Path("."), "check", 1e-8, [])
+    else:
+        assert loop.transistor_run(env, Path("."), "check", 1e-8, [])["time"][-1] == 1e-8
+    assert called == runs
+
+    # a run given the fallback's own settings is not run again
+    called.clear()
+    step, options = loop.FALLBACK
+    with pytest.raises(loop.BenchError):
+        loop.transistor_run(env, Path("."), "check", 1e-8, [], step=step, options=options)
+    assert called == ["check"]
+
+
+# search on a known ring
+
+def fake_ring(monkeypatch, preset_offset):
+    """A ring whose period is linear in the band and whose frequency rises 0.4/V with vctrl; band 28 sits
+    preset_offset below 4.5 GHz at the preset voltage."""
+    runs = []
+    base = 1 / (4.5e9 * (1 - preset_offset))
+
+    def oscillator(env, folder, band, vctrl, name, window=loop.SEARCH_WINDOW):
+        runs.append(name)
+        return (1 + 0.4 * (vctrl - 0.325)) / (base + 2.5e-12 * (band - 28))
+
+    monkeypatch.setattr(loop, "oscillator", oscillator)
+    return runs
+
+
+def test_find_start_close_to_preset(monkeypatch):
+    runs = fake_ring(monkeypatch, 2e-4)
+    band, vctrl, points = loop.find_start({}, Path("."), 0.7)
+    assert band == 28
+    assert abs((1 + 0.4 * (vctrl - 0.325)) * (1 - 2e-4) - 1) <= loop.ACCURACY
+    assert "span" in runs and len(points) == 2
+    assert points[1][0] - points[0][0] == pytest.approx(loop.GAIN_SPAN)
+    fit = loop.fit_oscillator(points, vctrl)
+    assert fit["gain"] == pytest.approx(0.4 * 4.5e9 * (1 - 2e-4), rel=1e-3)
+
+
+def test_find_start_far_from_preset(monkeypatch):
+    runs = fake_ring(monkeypatch, 6e-3)
+    band, vctrl, points = loop.find_start({}, Path("."), 0.7)
+    assert band == 28 and "span" not in runs
+    assert vctrl - 0.325 > loop.GAIN_SPAN
+    assert [point[0] for point in points][:2] == [0.325, pytest.approx(0.325 + 6e-3 / (1 - 6e-3) / 0.4)]
