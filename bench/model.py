@@ -5,6 +5,7 @@ import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -15,7 +16,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import loop as equations  # noqa: E402
 import loopmodel  # noqa: E402
-from rxpll import extract, measure, noise, waves  # noqa: E402
+from rxpll import extract, measure, noise, pfd, waves  # noqa: E402
 
 REF_HZ = 250e6
 DIVIDES = (14, 15, 16, 17, 18)
@@ -25,7 +26,7 @@ LEVELS = ["spice/params.spice", "spice/ring.spice", "spice/phasegen.spice"]
 
 # oscillator runs
 EN_RISE = 300e-12
-SETTLED = 3.5e-9
+SETTLED = 2.4e-9
 GUARD = 0.6e-9
 CYCLES_READ = 2.2
 SLOWEST = 1.5e9
@@ -33,18 +34,28 @@ COARSE_BANDS = list(range(0, 128, 16)) + [127]
 FINE_REACH = 1
 NEAR = 0.015
 FINE_ROUNDS = 3
-LOCK_STEPS = (0.0, 0.035, 0.07)
-MAX_STEPS = ("2p", "1p")
+LOCK_STEPS = (0.035, 0.07)
+# the coarse bands only guide the search, which reads every band near a target again at 3 ps. At 4 ps the ring
+# read 0.14% slower than at 2 ps, which moved the band found for N = 18 at tt.
+COARSE_STEPS = ("4p", "2p", "1p")
+SWEEP_STEPS = ("3p", "2p", "1p")
+# full-swing nodes switch in 2.6 to 4 ps at ff_cold, which a larger step crosses only with chgtol 1e-16, and the
+# coarse run there took 14661 points at 4 ps with chgtol against 11146 at 2 ps without, so ff_cold starts at 2 ps
+FINE_CORNERS = ("ff_cold",)
 TAIL = 50e-12
 
 # pump run
 PUMP_OFFSET = 300e-12
-PUMP_CYCLES = 30
-PUMP_AVERAGE = 10
+PUMP_CYCLES = 6
+PUMP_AVERAGE = 3
+PUMP_STEP = "10p"
 
 # impulse sensitivity
+KICK_STEPS = ("2p", "1p")
+KICK_SETTLED = 3.0e-9
 KICKS = 16
-KICK_SPACING = 3
+# 2.5 cycles keep at least one edge between kicks after the 1.2 cycles left out, and the half cycle interleaves the phases
+KICK_SPACING = 2.5
 KICK_CHARGE = 1e-15
 KICK_WIDTH = 2e-12
 NOISE_POINTS = 16
@@ -53,8 +64,9 @@ NOISE_POINTS = 16
 LOCK_ERROR = 0.01
 LOCK_BAND = 45
 LOCK_BAND_STEP = 0.015
-LOCK_AFTER_SEARCH = 2.6e-6
-LOCK_STEP = 20e-12
+# the record after the pump's enable must outlast the 2 us limit, because an unsettled loop is given the whole record
+LOCK_AFTER_SEARCH = 2.2e-6
+LOCK_STEP = 100e-12
 
 JITTER_BAND = (1e6, 100e6)
 REFERENCE_FLOOR_DBC = -150.0
@@ -112,13 +124,19 @@ def stopped_at(line):
     return float(match.group(1)) if match else None
 
 
-def transient(folder, name, text_for_step, stop, vectors):
-    """A transient down the ladder of largest steps, repeated only when ngspice stops with too small a step."""
-    for attempt, step in enumerate(MAX_STEPS):
+def transient(env, folder, name, deck, stop, vectors, steps):
+    """A transient down a ladder of largest steps, repeated only when ngspice stops with too small a step.
+
+    deck(step) gives the text with NAME in place of the run's name. At FINE_CORNERS the ladder starts at 2 ps.
+    """
+    if env["corner"] in FINE_CORNERS:
+        steps = steps[steps.index("2p"):]
+    for attempt, step in enumerate(steps):
+        tag = f"{name}_{attempt}" if attempt else name
         try:
-            return run(folder, f"{name}_{attempt}" if attempt else name, text_for_step(step), stop, vectors)
+            return run(folder, tag, deck(step).replace("NAME", tag), stop, vectors)
         except BenchError as error:
-            if "Timestep too small" not in str(error) or attempt == len(MAX_STEPS) - 1:
+            if "Timestep too small" not in str(error) or attempt == len(steps) - 1:
                 raise
             print(f"{name}: time step too small at a largest step of {step}", flush=True)
     raise BenchError(f"{name} did not run")
@@ -181,10 +199,6 @@ def oscillator_deck(env, schedule, stop, kicks=(), saved="v(ph0)"):
         f"wrdata NAME.txt {saved}", "echo NAME_end_reached", ".endc", ".end"]) + "\n"
 
 
-def named(text_for_step, name):
-    return lambda step: text_for_step(step).replace("NAME", name + ("" if step == MAX_STEPS[0] else f"_{MAX_STEPS.index(step)}"))
-
-
 def segment_frequencies(data, schedule, stop, vdd):
     """Frequency of ph0 in each segment of the schedule, from the rising edges after a guard time."""
     edges = measure.crossings(data["time"], data["v(ph0)"], vdd / 2)
@@ -199,7 +213,7 @@ def segment_frequencies(data, schedule, stop, vdd):
     return result
 
 
-def sweep(env, folder, name, points, vdd):
+def sweep(env, folder, name, points, vdd, steps=SWEEP_STEPS):
     """Frequencies of (band, vctrl, expected frequency) points measured one after another in one run.
 
     Each point lasts the guard time and CYCLES_READ cycles at its expected frequency, the first also the start-up.
@@ -208,14 +222,15 @@ def sweep(env, folder, name, points, vdd):
     for band, vctrl, expected in points:
         schedule.append((0.0 if not schedule else end, band, vctrl))
         end += GUARD + CYCLES_READ / expected
-    data = transient(folder, name, named(oscillator_deck(env, schedule, end), name), end, ["v(ph0)"])
+    data = transient(env, folder, name, oscillator_deck(env, schedule, end), end, ["v(ph0)"], steps)
     return segment_frequencies(data, schedule, end, vdd)
 
 
 def characterise_ring(env, folder, vdd):
     """Band by the controller's rule at the preset voltage and the lock point with its gain, for every N."""
     preset = 0.325 * vdd / 0.70
-    coarse = dict(zip(COARSE_BANDS, sweep(env, folder, "coarse", [(band, preset, SLOWEST) for band in COARSE_BANDS], vdd)))
+    coarse = dict(zip(COARSE_BANDS, sweep(env, folder, "coarse", [(band, preset, SLOWEST) for band in COARSE_BANDS], vdd,
+                                          COARSE_STEPS)))
     codes = np.array(sorted(coarse))
     logs = np.log([coarse[code] for code in codes])
     if np.any(np.diff(logs) >= 0):
@@ -225,7 +240,7 @@ def characterise_ring(env, folder, vdd):
     for n in DIVIDES:
         guess = int(round(np.interp(math.log(n * REF_HZ), logs[::-1], codes[::-1])))
         wanted |= set(range(max(guess - FINE_REACH, 0), min(guess + FINE_REACH, 127) + 1))
-    measured = dict(coarse)
+    measured = {}
 
     class Missing(Exception):
         pass
@@ -269,14 +284,15 @@ def characterise_ring(env, folder, vdd):
         print(f"N = {n}: band {band}, {measured[band] / 1e9:.4f} GHz at the preset, "
               f"band {band - 1} {measured[band - 1] / 1e9:.4f} GHz", flush=True)
 
+    # the band's reading at the preset is the first point of each lock fit
     points = [(bands[n], preset + step, n * REF_HZ) for n in DIVIDES for step in LOCK_STEPS]
     frequencies = sweep(env, folder, "lock", points, vdd)
     result = {}
     for index, n in enumerate(DIVIDES):
         chunk = slice(index * len(LOCK_STEPS), (index + 1) * len(LOCK_STEPS))
-        voltages = [vctrl for _, vctrl, _ in points[chunk]]
+        voltages = [preset] + [vctrl for _, vctrl, _ in points[chunk]]
         try:
-            vlock, gain = extract.lock_point(voltages, frequencies[chunk], n * REF_HZ)
+            vlock, gain = extract.lock_point(voltages, [measured[bands[n]]] + frequencies[chunk], n * REF_HZ)
         except ValueError as error:
             raise BenchError(f"N = {n}, band {bands[n]}: {error}") from None
         result[n] = {"band": bands[n], "vlock": vlock, "gain": gain, "preset_hz": measured[bands[n]],
@@ -288,11 +304,19 @@ def characterise_ring(env, folder, vdd):
 
 # pump and detector
 
-def pump_deck(env, vctrl, stop, power_up=False):
-    """Detector, pump and clamp amplifier into a held control voltage; the reference leads, then the feedback."""
-    half = PUMP_CYCLES * 4e-9
+def pump_schedule():
+    """Reference and feedback edges, the feedback late for PUMP_CYCLES cycles and then early, and the two windows
+    of PUMP_AVERAGE whole cycles at the end of each half, from 1 ns before a reference edge."""
     ref_edges = [4e-9 * (k + 1) for k in range(2 * PUMP_CYCLES)]
-    fb_edges = [edge + (PUMP_OFFSET if edge < half else -PUMP_OFFSET) for edge in ref_edges]
+    fb_edges = [edge + (PUMP_OFFSET if k < PUMP_CYCLES else -PUMP_OFFSET) for k, edge in enumerate(ref_edges)]
+    windows = [(ref_edges[first] - 1e-9, ref_edges[first + PUMP_AVERAGE - 1] + 3e-9)
+               for first in (PUMP_CYCLES - PUMP_AVERAGE, 2 * PUMP_CYCLES - PUMP_AVERAGE)]
+    return ref_edges, fb_edges, windows
+
+
+def pump_deck(env, vctrl, stop):
+    """Detector, pump and clamp amplifier into a held control voltage; the reference leads, then the feedback."""
+    ref_edges, fb_edges, _ = pump_schedule()
 
     def clock(edges):
         words = ["0 0"]
@@ -301,6 +325,8 @@ def pump_deck(env, vctrl, stop, power_up=False):
                       f"{edge + 2e-9 - 10e-12:.12g} {{vdd}}", f"{edge + 2e-9 + 10e-12:.12g} 0"]
         return "pwl(" + " ".join(words) + ")"
 
+    vdd = float(env["vdd"])
+    idle = pfd.idle_levels("xpfd", vdd) | {"up": 0, "dn": 0, "upb": vdd, "dnb": vdd}
     lines = head(env, f"pump at {env['corner']}", ["spice/params.spice"])
     lines += [
         "vdd vdd 0 {vdd}",
@@ -316,37 +342,30 @@ def pump_deck(env, vctrl, stop, power_up=False):
         "Nddet isnk_det isnk_det vdd vdd pmos_lvt l=20n nfin=2",
         "Ndring isnk_ring isnk_ring vdd vdd pmos_lvt l=40n nfin=4",
         "xpfd ref fb up upb dn dnb vdd 0 pfd",
-        "xpump up upb dn dnb cp_en vctrl dummy vctrl_avg trim isnk_cp isrc_cp vdd 0 pump",
-        "xamp dummy vctrl_avg trim cp_en isnk_amp isrc_amp vdd 0 pump_amp",
+        "xpump up upb dn dnb cp_en vctrl dummy vctrl_avg balance isnk_cp isrc_cp vdd 0 pump",
+        "xamp dummy vctrl_avg balance cp_en isnk_amp isrc_amp vdd 0 pump_amp",
         f"vhold vctrl 0 {vctrl:.6f}",
         f".ic v(dummy)={vctrl:.6f} v(vctrl_avg)={vctrl:.6f}",
-        ".option method=trap rshunt=1e10",
-        f".tran 1p {stop:.12g} 0 4p{' uic' if power_up else ''}",
+        # the detector has no operating point of its own at ff_cold, so its nodes are held at rest while it is found
+        ".ic " + " ".join(f"v({node})={level:.4f}" for node, level in idle.items()),
+        # the step grows to 10 ps between edges, and chgtol 1e-16 lets the step control shorten it across the
+        # detector's full-swing edges, whose charge the default leaves unseen; at 20 ps the ff_cold run stopped on a
+        # reference edge even so
+        ".option method=trap rshunt=1e10 chgtol=1e-16",
+        f".tran 1p {stop:.12g} 0 {PUMP_STEP}",
         ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
         "wrdata pump.txt v(up) v(dn) i(vhold)", "echo pump_end_reached", ".endc", ".end",
     ]
-    return "\n".join(lines) + "\n", ref_edges
+    return "\n".join(lines) + "\n"
 
 
 def characterise_pump(env, folder, vctrl, vdd):
     """UP and DN currents and the reset pulse width from the charge and the pulse widths of two phase offsets."""
     stop = 4e-9 * (2 * PUMP_CYCLES + 1)
-    text, ref_edges = pump_deck(env, vctrl, stop)
-    try:
-        data = run(folder, "pump", text, stop, ["v(up)", "v(dn)", "i(vhold)"])
-    except BenchError as error:
-        # the detector's dynamic nodes leave no operating point at ff_cold, so the run powers up from zero
-        # instead; the first reference and feedback edges reset the detector long before the cycles read
-        if "operating point" not in str(error):
-            raise
-        print("pump: no operating point, powered up from zero", flush=True)
-        text, ref_edges = pump_deck(env, vctrl, stop, power_up=True)
-        data = run(folder, "pump_1", text.replace("pump.txt", "pump_1.txt").replace("pump_end", "pump_1_end"), stop,
-                   ["v(up)", "v(dn)", "i(vhold)"])
+    data = run(folder, "pump", pump_deck(env, vctrl, stop), stop, ["v(up)", "v(dn)", "i(vhold)"])
     time = data["time"]
     rows, charges = [], []
-    for first in (PUMP_CYCLES - PUMP_AVERAGE, 2 * PUMP_CYCLES - PUMP_AVERAGE):
-        start, end = ref_edges[first] - 1e-9, ref_edges[first + PUMP_AVERAGE - 1] + 3e-9
+    for start, end in pump_schedule()[2]:
         window = (time >= start) & (time <= end)
         charge = np.trapezoid(data["i(vhold)"][window], time[window]) / PUMP_AVERAGE
         widths = []
@@ -399,34 +418,31 @@ def kick_schedule(start, period):
 
 
 def ring_isf(env, folder, band, vctrl, frequency, vdd):
-    """Time shift per unit charge on ph0 against the phase of the kick, from KICKS kicks in one run and a quiet run."""
+    """Time shift per unit charge on ph0 against the phase of the kick, from KICKS kicks in one run."""
     period = 1 / frequency
-    first = SETTLED + 2 * period
+    first = KICK_SETTLED + 2 * period
     stop = first + period * (KICK_SPACING * KICKS + 3)
     schedule = [(0.0, band, vctrl)]
     times = kick_schedule(first, period)
-    saved = "v(ph0) v(ph3) v(ph4) v(ph7) v(xring.vring)"
     names = ["v(ph0)", "v(ph3)", "v(ph4)", "v(ph7)", "v(xring.vring)"]
-    quiet = transient(folder, "quiet", named(oscillator_deck(env, schedule, stop, saved=saved), "quiet"), stop, names)
-    kicked = transient(folder, "kicked", named(oscillator_deck(env, schedule, stop, [(t, KICK_CHARGE) for t in times],
-                                                               saved=saved), "kicked"), stop, names)
-    reference = measure.crossings(quiet["time"], quiet["v(ph0)"], vdd / 2)
-    shifted = measure.crossings(kicked["time"], kicked["v(ph0)"], vdd / 2)
+    deck = oscillator_deck(env, schedule, stop, [(t, KICK_CHARGE) for t in times], saved=" ".join(names))
+    kicked = transient(env, folder, "kicked", deck, stop, names, KICK_STEPS)
+    edges = measure.crossings(kicked["time"], kicked["v(ph0)"], vdd / 2)
+    edges = edges[edges > KICK_SETTLED]
     try:
-        phases, sensitivity = noise.isf_from_edges(reference, shifted, times, KICK_CHARGE, KICK_WIDTH)
+        phases, sensitivity = noise.isf_from_kicks(edges, times, KICK_CHARGE, KICK_WIDTH)
     except ValueError as error:
         raise BenchError(f"impulse sensitivity: {error}") from None
-    return phases, sensitivity, quiet, reference
+    return phases, sensitivity, kicked, edges
 
 
-def bias_points(quiet, reference, period):
-    """Node voltages of one stage at NOISE_POINTS phases of one cycle before the first kick."""
-    start = reference[reference > SETTLED][0]
+def bias_points(data, edges, period):
+    """Node voltages of one stage at NOISE_POINTS phases of the cycle that starts at the first edge, before any kick."""
     phases = np.arange(NOISE_POINTS) / NOISE_POINTS
     points = []
     for phase in phases:
-        time = start + phase * period
-        points.append({name: float(np.interp(time, quiet["time"], quiet[f"v({name})"]))
+        time = edges[0] + phase * period
+        points.append({name: float(np.interp(time, data["time"], data[f"v({name})"]))
                        for name in ("ph0", "ph3", "ph4", "ph7", "xring.vring")})
     return phases, points
 
@@ -494,8 +510,8 @@ def pump_noise(env, folder, vctrl):
         "xbias en vpreset isnk_cp isrc_cp isnk_amp isrc_amp isnk_det isnk_ring enb vdd 0 bias",
         "Nddet isnk_det isnk_det vdd vdd pmos_lvt l=20n nfin=2",
         "Ndring isnk_ring isnk_ring vdd vdd pmos_lvt l=40n nfin=4",
-        "xpump up upb dn dnb cp_en vctrl dummy vctrl_avg trim isnk_cp isrc_cp vdd 0 pump",
-        "xamp dummy vctrl_avg trim cp_en isnk_amp isrc_amp vdd 0 pump_amp",
+        "xpump up upb dn dnb cp_en vctrl dummy vctrl_avg balance isnk_cp isrc_cp vdd 0 pump",
+        "xamp dummy vctrl_avg balance cp_en isnk_amp isrc_amp vdd 0 pump_amp",
         f"vhold held 0 {vctrl:.6f}", "vsense held vctrl 0", "hsense sense 0 vsense 1",
         ".option rshunt=1e10",
         ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
@@ -509,19 +525,19 @@ def pump_noise(env, folder, vctrl):
 
 # lock time
 
-def lock_time(folder, ring, pump, filter_values, vdd, preset):
+def lock_time(folder, library, ring, pump, filter_values, vdd, preset):
     """Lock time of the model with the controller from a band search that ends 1% below the target."""
     up, dn, reset = pump
     r, c1, c2 = filter_values
-    library = loopmodel.build_controller(folder / "controller")
     target = 18 * REF_HZ
     f0 = (1 - LOCK_ERROR) * target / (1 - LOCK_BAND_STEP) ** LOCK_BAND
     lock_folder = folder / "lock"
     lock_folder.mkdir(exist_ok=True)
     loopmodel.spiceinit(lock_folder)
     stop = loopmodel.SEARCH_TIME + LOCK_AFTER_SEARCH
-    text = loopmodel.lock_deck(library=library, f0=f0, band_step=LOCK_BAND_STEP, gain=ring[18]["gain"] / (1 - LOCK_ERROR), vmid=preset, icp_up=up, icp_dn=dn, r=r, c1=c1, c2=c2, reset_width=reset, vdd=vdd,
-        vpreset=preset, stop=stop, max_step=LOCK_STEP)
+    text = loopmodel.lock_deck(library=library, f0=f0, band_step=LOCK_BAND_STEP, gain=ring[18]["gain"] / (1 - LOCK_ERROR),
+                               vmid=preset, icp_up=up, icp_dn=dn, r=r, c1=c1, c2=c2, reset_width=reset, vdd=vdd,
+                               vpreset=preset, stop=stop, max_step=LOCK_STEP)
     try:
         result = loopmodel.lock_result(lock_folder, text, stop, vdd)
     except loopmodel.ModelError as error:
@@ -538,8 +554,14 @@ def main():
     spiceinit(folder, env["pdk"])
     vdd = float(env["vdd"])
 
+    # two workers: the controller builds during the ring sweeps, and the kicked run goes beside the pump and lock runs
+    workers = ThreadPoolExecutor(max_workers=2)
+    controller = workers.submit(loopmodel.build_controller, folder / "controller")
+
     # blocks at the corner
     ring, preset = characterise_ring(env, folder, vdd)
+    lock = ring[18]
+    isf = workers.submit(ring_isf, env, folder, lock["band"], lock["vlock"], 18 * REF_HZ, vdd)
     vlocks = sorted(ring[n]["vlock"] for n in DIVIDES)
     up, dn, reset = characterise_pump(env, folder, vlocks[len(vlocks) // 2], vdd)
     print(f"pump: UP {up * 1e6:.2f} uA, DN {dn * 1e6:.2f} uA, reset pulse {reset * 1e12:.1f} ps", flush=True)
@@ -570,10 +592,17 @@ def main():
     print(f"filter_c1_pf = {c1 * 1e12:.4f}")
     print(f"filter_c2_pf = {c2 * 1e12:.5f}", flush=True)
 
+    # lock time with the controller
+    result = lock_time(folder, controller.result(), ring, (up, dn, reset), (r, c1, c2), vdd, preset)
+    print(f"lock: band {result['band']}, pump enabled at {result['acquire'] * 1e6:.3f} us, "
+          f"controller locked at {result['locked'] * 1e6 if result['locked'] else float('nan'):.3f} us")
+    if not result["settled"]:
+        print("lock: the phase error had not settled by the end of the run, so lock_us is the whole record")
+    print(f"lock_us = {result['lock'] * 1e6:.4f}", flush=True)
+
     # noise estimate at N = 18
-    lock = ring[18]
-    phases, sensitivity, quiet, reference = ring_isf(env, folder, lock["band"], lock["vlock"], 18 * REF_HZ, vdd)
-    _, points = bias_points(quiet, reference, 1 / (18 * REF_HZ))
+    phases, sensitivity, kicked, edges = isf.result()
+    _, points = bias_points(kicked, edges, 1 / (18 * REF_HZ))
     spectra = stage_noise(env, folder, points)
     vring = float(np.mean([point["xring.vring"] for point in points]))
     tuning = tuning_noise(env, folder, lock["vlock"], vring)
@@ -589,14 +618,7 @@ def main():
     for name, value in jitter.items():
         if name != "total":
             print(f"rj_{name}_ps = {value * 1e12:.4f}")
-
-    # lock time with the controller
-    result = lock_time(folder, ring, (up, dn, reset), (r, c1, c2), vdd, preset)
-    print(f"lock: band {result['band']}, pump enabled at {result['acquire'] * 1e6:.3f} us, "
-          f"controller locked at {result['locked'] * 1e6 if result['locked'] else float('nan'):.3f} us")
-    if not result["settled"]:
-        print("lock: the phase error had not settled by the end of the run, so lock_us is the whole record")
-    print(f"lock_us = {result['lock'] * 1e6:.4f}")
+    workers.shutdown()
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu: {cpu.ru_utime + cpu.ru_stime:.0f} s")

@@ -35,48 +35,39 @@ def read_columns(path, names):
     return {name: table[:, k] for k, name in enumerate(names)}
 
 
-def isf_from_edges(reference, kicked, kick_times, charge, width=0.0):
-    """Impulse sensitivity of a node from kicks of equal charge at known times.
+def isf_from_kicks(edges, kick_times, charge, width=0.0, settle=1.2):
+    """Impulse sensitivity of a node from its rising edges in one run with kicks of equal charge at known times.
 
-    reference and kicked are the rising-edge times of the same node in a quiet run and in a run with the kicks,
-    which must come at least two cycles apart. Each kick's shift is the change of the mean edge displacement
-    between the cycles before it and the cycles after it, and its phase is the kick's centre measured from the
-    preceding reference edge, in cycles. Returns the phases (sorted, 0 to 1) and the edge delay per unit charge
-    (s/C) at each, so a kick that makes later edges arrive later gives a positive value.
+    The edges are fitted as a straight line in the cycle count plus one step at each kick, so the run is its own
+    reference. Edges within settle cycles after a kick are left out while its amplitude recovers, and each gap
+    between kicks must keep at least one edge. The phase of a kick is its centre measured from the preceding
+    edge, in cycles. Returns the phases (sorted, 0 to 1) and the edge delay per unit charge (s/C) at each, so a
+    kick that makes later edges arrive later gives a positive value.
     """
-    reference = np.asarray(reference, dtype=float)
-    kicked = np.asarray(kicked, dtype=float)
+    edges = np.asarray(edges, dtype=float)
     kick_times = np.sort(np.asarray(kick_times, dtype=float))
     if charge == 0 or kick_times.size < 2:
         raise ValueError("need a nonzero charge and at least two kicks")
-    count = min(reference.size, kicked.size)
-    if count < 4 or abs(reference.size - kicked.size) > 1:
-        raise ValueError(f"{reference.size} quiet and {kicked.size} kicked edges do not pair")
-    reference, kicked = reference[:count], kicked[:count]
-    period = float(np.median(np.diff(reference)))
-    shift = kicked - reference
-    if np.any(np.abs(shift) > period / 4):
-        raise ValueError("an edge moved by more than a quarter period, so the kicks are not small")
-
+    if edges.ndim != 1 or edges.size < 4 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise ValueError("need at least four increasing edge times")
+    period = float(np.median(np.diff(edges)))
+    if np.any(np.abs(np.diff(edges) / period - 1) > 0.25):
+        raise ValueError("a cycle differs from the median by more than a quarter, so the kicks are not small")
     centres = kick_times + width / 2
-    bounds = np.concatenate([[reference[0] - period], centres, [reference[-1] + period]])
-    levels = []
-    for low, high in zip(bounds[:-1], bounds[1:]):
-        # settle for one cycle after a kick before reading its level
-        inside = (reference > low + 1.2 * period) & (reference < high) if low > reference[0] else (reference < high)
-        if not inside.any():
-            raise ValueError("no edge between two kicks, space them further apart")
-        levels.append(float(np.mean(shift[inside])))
-    steps = np.diff(levels)
+    if centres[0] <= edges[0] or centres[-1] >= edges[-1]:
+        raise ValueError("a kick lies outside the edges")
 
-    phases = []
-    for centre in centres:
-        before = reference[reference <= centre]
-        after = reference[reference > centre]
-        if before.size == 0 or after.size == 0:
-            raise ValueError("a kick lies outside the edges")
-        phases.append((centre - before[-1]) / (after[0] - before[-1]))
-    phases = np.array(phases)
+    after = edges[:, None] > centres[None, :]
+    design = np.column_stack([np.ones(edges.size), np.arange(edges.size), after])
+    keep = ~np.any(after & (edges[:, None] < centres[None, :] + settle * period), axis=1)
+    if np.unique(np.searchsorted(centres, edges[keep])).size != centres.size + 1:
+        raise ValueError("no edge between two kicks, space them further apart")
+    solution, *_ = np.linalg.lstsq(design[keep], edges[keep], rcond=None)
+    fitted, steps = solution[1], solution[2:]
+    if np.any(np.abs(steps) > period / 4):
+        raise ValueError("a kick moved the edges by more than a quarter period, so the kicks are not small")
+
+    phases = np.array([(centre - edges[edges <= centre][-1]) / fitted for centre in centres])
     order = np.argsort(phases)
     return phases[order], steps[order] / charge
 

@@ -21,42 +21,60 @@ def sensitivity(phase):
     return 3e3 * math.sin(2 * math.pi * phase) + 1e3
 
 
-def kicked_edges(kicks, cycles=90):
-    reference = PERIOD * np.arange(1, cycles + 1)
-    kicked = reference.copy()
-    for time in kicks:
-        phase = (time % PERIOD) / PERIOD
-        kicked[reference > time] += sensitivity(phase) * CHARGE
-    return reference, kicked
+def kicked_edges(plan, cycles=90):
+    """Rising edges of a ring kicked at (cycle, phase) pairs, the phase counted from the edge as already moved."""
+    edges = PERIOD * np.arange(1, cycles + 1)
+    times = []
+    for cycle, phase in plan:
+        time = edges[cycle] + phase * PERIOD
+        edges[edges > time] += sensitivity(phase) * CHARGE
+        times.append(time)
+    return edges, times
 
 
 def test_isf_recovers_known_function():
-    kicks = [PERIOD * (3 * k + 2 + k / 24) for k in range(24)]
-    reference, kicked = kicked_edges(kicks)
-    phases, values = noise.isf_from_edges(reference, kicked, kicks, CHARGE)
+    kicked, kicks = kicked_edges([(3 * k + 2, k / 24) for k in range(24)])
+    phases, values = noise.isf_from_kicks(kicked, kicks, CHARGE)
     assert np.all(np.diff(phases) > 0)
-    assert phases == pytest.approx(np.arange(24) / 24, abs=1e-9)
+    assert phases == pytest.approx(np.arange(24) / 24, abs=1e-6)
     assert values == pytest.approx([sensitivity(p) for p in phases], rel=1e-6, abs=1e-3)
 
 
+def test_isf_needs_no_quiet_run_at_another_period():
+    # the run is its own reference, so an offset start and a period other than the nominal one change nothing
+    kicked, kicks = kicked_edges([(3 * k + 2, 0.25) for k in range(6)])
+    phases, values = noise.isf_from_kicks(1.3e-9 + kicked * 1.01, 1.3e-9 + np.array(kicks) * 1.01, CHARGE)
+    assert phases == pytest.approx(np.full(6, 0.25), abs=1e-6)
+    assert values == pytest.approx(np.full(6, sensitivity(0.25) * 1.01), rel=1e-6)
+
+
 def test_isf_sign_follows_the_delay():
-    kicks = [PERIOD * (3 * k + 2.25) for k in range(4)]
-    reference, kicked = kicked_edges(kicks)
-    _, later = noise.isf_from_edges(reference, kicked, kicks, CHARGE)
-    _, earlier = noise.isf_from_edges(reference, 2 * reference - kicked, kicks, CHARGE)
+    plan = [(3 * k + 2, 0.25) for k in range(4)]
+    kicked, kicks = kicked_edges(plan)
+    _, later = noise.isf_from_kicks(kicked, kicks, CHARGE)
+    quiet = PERIOD * np.arange(1, kicked.size + 1)
+    _, earlier = noise.isf_from_kicks(2 * quiet - kicked, kicks, CHARGE)
     assert later == pytest.approx(4e3, rel=1e-6)
-    assert earlier == pytest.approx(-4e3, rel=1e-6)
+    assert earlier == pytest.approx(-4e3, rel=1e-3)
 
 
-def test_isf_refuses_unpaired_or_large_shifts():
-    kicks = [PERIOD * (3 * k + 2.5) for k in range(6)]
-    reference, kicked = kicked_edges(kicks)
+def test_isf_refuses_crowded_large_or_garbled_input():
+    kicked, kicks = kicked_edges([(3 * k + 2, 0.5) for k in range(6)])
     with pytest.raises(ValueError):
-        noise.isf_from_edges(reference, kicked[:-5], kicks, CHARGE)
+        noise.isf_from_kicks(kicked[:12], kicks, CHARGE)
+    crowded, close = kicked_edges([(k + 2, 0.5) for k in range(6)])
     with pytest.raises(ValueError):
-        noise.isf_from_edges(reference, kicked + PERIOD / 2, kicks, CHARGE)
+        noise.isf_from_kicks(crowded, close, CHARGE)
+    moved = kicked.copy()
+    moved[30:] += PERIOD / 3
     with pytest.raises(ValueError):
-        noise.isf_from_edges(reference, kicked, kicks, 0.0)
+        noise.isf_from_kicks(moved, kicks, CHARGE)
+    garbled = kicked.copy()
+    garbled[5] = np.nan
+    with pytest.raises(ValueError):
+        noise.isf_from_kicks(garbled, kicks, CHARGE)
+    with pytest.raises(ValueError):
+        noise.isf_from_kicks(kicked, kicks, 0.0)
 
 
 def test_rms_of_flat_and_falling_spectra():

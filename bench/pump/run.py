@@ -12,6 +12,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import figures  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from rxpll.pfd import PFD_IDLE, PFD_RESET_IDLE  # noqa: E402
+
 SAMPLES = 20
 SWEEP = (0.20, 0.45, 0.025)
 PUMP_CELLS = ("bias", "pump", "pump_amp")
@@ -26,10 +30,6 @@ ALIGN_CYCLES = 6
 RIPPLE_CYCLES = 8
 WINDOW_CYCLES = 3
 EDGE = 1e-9
-
-PFD_IDLE = {"x": 1, "x1": 1, "b": 1, "b1": 0, "1": 0, "2": 1, "3": 0}
-PFD_RESET_IDLE = {"both": 1, "and1": 0, "delay1": 0, "delay2": 1, "delay3": 0, "delay4": 1, "delay5": 0,
-                  "delay6": 1, "rst": 0, "rstb": 1}
 
 BAND = 34
 GAIN_VCTRL = (0.30, 0.40)
