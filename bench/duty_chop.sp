@@ -1,6 +1,7 @@
 duty detector: duty_hi for clocks at 53% and 47% duty, with chop low and high
 .include spice/params.spice
 .include build/xschem/phbuf.spice
+.include build/xschem/lane_load.spice
 .include build/xschem/duty_mux.spice
 .include build/xschem/duty_rc.spice
 .include build/xschem/duty_comp.spice
@@ -12,6 +13,17 @@ vsrc7 src7 0 pulse(0 {vdd} 20p 15p 15p 455p 1n)
 xdrv7 src7 clk7 vdd 0 phbuf
 vsrc6 src6 0 pulse(0 {vdd} 20p 15p 15p 515p 1n)
 xdrv6 src6 clk6 vdd 0 phbuf
+
+* each clock drives its four lanes as in the phase generator, which also keeps its edges slower than the step
+vddl vddl 0 {vdd}
+xlane7_0 clk7 vdd vddl 0 lane_load
+xlane7_1 clk7 vdd vddl 0 lane_load
+xlane7_2 clk7 vdd vddl 0 lane_load
+xlane7_3 clk7 vdd vddl 0 lane_load
+xlane6_0 clk6 vdd vddl 0 lane_load
+xlane6_1 clk6 vdd vddl 0 lane_load
+xlane6_2 clk6 vdd vddl 0 lane_load
+xlane6_3 clk6 vdd vddl 0 lane_load
 
 * select and chop through 1 kohm, changed every 150 ns after a first 200 ns
 vsel0 seld0 0 pwl(0 {1*vdd} 2e-07 {1*vdd} 2.0005e-07 {1*vdd} 3.5e-07 {1*vdd} 3.5005e-07 {0*vdd} 5e-07 {0*vdd} 5.0005e-07 {0*vdd})
@@ -30,8 +42,7 @@ Nloadp load duty_hi vdd vdd pmos_lvt l=20n nfin=2
 Nloadn load duty_hi 0 0 nmos_lvt l=20n nfin=2
 cload load 0 {1f*cscale}
 
-* the buffered clocks switch faster than the 4 ps step at ss_hot, so chgtol is set to the nodes' charge
-.option method=trap chgtol=1e-16
+.option method=trap
 .tran 4p 650n 0 4p
 .meas tran level0 find v(duty_hi) at=1.95e-07
 .meas tran level1 find v(duty_hi) at=3.45e-07

@@ -93,11 +93,11 @@ In run G the spec check took 77 minutes on 8 cores and the faults check ran afte
 
 ## The loop bench
 
-The loop bench is the command bench `loop`. At its corner it first picks the band by the controller's rule at the preset voltage, the fastest band whose frequency does not exceed 4.5 GHz, and then finds the control voltage for 4.5 GHz within 0.1% by secant steps on the corner's own transistor oscillator with its full load. Each oscillator run powers the whole PLL up from zero and reads the ring frequency from 2.5 to 4.5 ns. A reading whose two halves differ by more than 0.05% fails the bench.
+The loop bench is the command bench `loop`. At its corner it first picks the band by the controller's rule at the preset voltage, the fastest band whose frequency does not exceed 4.5 GHz, and then finds the control voltage for 4.5 GHz within 0.1% by secant steps on the corner's own transistor oscillator with its full load. Bands 32 and 80 give a first guess, because the period is nearly linear in the band code, and neighbours are run two at a time until the rule is met. Each oscillator run powers the whole PLL up from zero and reads the ring frequency over 1.2 ns from the time its periods have settled (2.2 ns at tt, 2.8 ns at ss_hot, 1.8 ns at ff_cold). A reading whose two halves differ by more than 0.05% fails the bench. Where the secant's first step lies within 10 mV of the preset voltage, a point 10 mV above it is run beside it, so that the fitted gain rests on points at least 10 mV apart.
 
 The settling run closes the loop at N = 18 on the transistor detector, bias, pump, clamp amplifier and filter (`rxpll_settle` in `model/swap.spice`). The ring and divider are replaced by the phase integrator `model/ring_divided.va`, whose frequency is a line or parabola through the search points nearest 4.5 GHz. The divider's delay is left out, because it shifts the loop's phase by less than a degree at crossover. The run starts at the searched control voltage with the reference leading by 50 ps, the pump is enabled 1 ns after the first divider edge, and the run lasts 1200 ns. If the mean phase error of the last 10 cycles still moves by more than 0.1 ps from the 10 before, the run is repeated at 2400 ns.
 
-The check run is the whole transistor PLL for ten pumped reference cycles. It starts at the settling run's final control voltage with the reference leading by 50 ps, and a short confirming run gives the time of the first divider edge. The model of `model/loopmodel.py` runs from the settling run's start with the pump and filter values that the model bench measures at the corner, and is compared with the settling run over the first 500 ns.
+The check run is the whole transistor PLL for ten pumped reference cycles. It starts at the control voltage where the fitted oscillator runs at 4.5 GHz, which is where the settling run ends, so the two run at once. The reference leads by 50 ps, the divider is released at 2 ns, and a short confirming run gives the time of the first divider edge. The bench measures the pump's UP and DN currents and reset pulse at ±50 ps offsets, the offset that the settling run starts from, and the filter's R, C1 and C2 by an AC run, and the model of `model/loopmodel.py` runs from the settling run's start with them. It is compared with the settling run over the first 500 ns.
 
 The reference enters through 50 Ω with 20 ps edges into a 100 fF pad, and its edges are taken as the source's edges plus the pad's delay. `duty_hi` drives an inverter of the controller's input size.
 
@@ -110,7 +110,7 @@ The reference enters through 50 Ω with 20 ps edges into a 100 fF pad, and its e
 | `loop.power_mw` | check | Average power from the PLL supply over the last 8 pumped cycles, the lane inputs on their own supply excluded |
 | `loop.agreement_pct` | model against settling | RMS of the cycle-by-cycle difference as a share of the settling run's RMS |
 
-Transistor runs use the trapezoidal rule with a 4 ps largest step, about 55 steps a cycle. At ff_cold full-swing nodes switch in 2.6 to 4 ps, so chgtol is set to 1e-16 there, because the default is about a hundred times the charge on such a node. The settling run ramps its supplies over 1 ns and sets chgtol to 1e-16. Its step may grow to 50 ps, except within 0.06 divided cycles of each divider edge, where the integrator holds it at 4 ps. A failed measure, a stop or a run short of its end time fails the bench. If the model run fails, `agreement_pct` is not printed and that row fails, while the other figures are kept.
+Transistor runs use the trapezoidal rule with a 4 ps largest step, about 55 steps a cycle, and chgtol 1e-16 at ss_hot, because the default is about a hundred times the charge on a small node. At ff_cold full-swing nodes switch in 2.6 to 4 ps, so the oscillator runs there take a 3 ps step, and the closed-loop runs of the whole PLL a 4 ps step with chgtol 1e-16; any run that stops is run once more at 4 ps with chgtol 1e-16. The pump run takes a 2 ps step. The settling run ramps its supplies over 1 ns and sets chgtol to 1e-16. Its step may grow to 50 ps, except within 0.03 divided cycles of each divider edge, where the integrator holds it at 4 ps. A failed measure, a stop or a run short of its end time fails the bench. If the model run fails, `agreement_pct` is not printed and that row fails, while the other figures are kept.
 
 
 ## Tools

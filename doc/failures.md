@@ -65,7 +65,10 @@ Each note gives what failed, why, and the fix. All were seen in schematic simula
 - **Frequency read too soon after a band or vctrl step.** The first cycles after a switch read 0.3 to 0.4% low while the ring rail settled. The guard before each reading is 0.6 ns.
 - **Shadowed module.** `bench/loop.py` hides `model/loop.py` for scripts in `bench/` and for one pytest run, so the loop equations are loaded by path where both are needed.
 - **Verilator timescale.** The `d_cosim` wrapper needs the RTL's timescale, or Verilator stops with TIMESCALEMOD.
-- **No pump operating point in the model bench at ff_cold.** The model bench's pump deck has no operating point at ff_cold, and its power-up retry stops with too small a time step on `ref` at 28.3 ns, so no model figure is given there. Not fixed.
+- **No pump operating point in the model bench at ff_cold.** The model bench's pump deck had no operating point at ff_cold, and its power-up retry stopped with too small a time step on `ref` at 28.3 ns, so no model figure was given there. The deck now holds the detector's inner nodes and outputs at their idle levels through `.ic` while the operating point is found, as the pump bench does (`rxpll/pfd.py`), and the power-up retry is gone.
+- **Pump reset width read across the change of offset.** The model bench split its pump run into its two halves by time, so the last cycle of the leading half was the first with the feedback leading, and one 375 ps DN pulse was averaged into the reset pulses: 86.7 ps where they are 71 ps. The halves are now split by cycle, with a test.
+- **Pump run at a 20 ps step.** With chgtol 1e-16 the model bench's pump run at ff_cold stopped on a reference edge at 8.0 ns at a 20 ps largest step. At 10 ps it completes, and its currents agree with a 2 ps run within 0.3%.
+- **Band moved by the ring's step.** At a 4 ps largest step the ring read 0.14% slower than at 2 ps, which moved N = 18 at tt from band 29 to band 28 in the model bench. Its coarse run at 4 ps now only guides the search, and every band near a target is read again at 3 ps (2 ps at ff_cold).
 
 ## Top level and loop bench
 
@@ -82,8 +85,24 @@ Each note gives what failed, why, and the fix. All were seen in schematic simula
 - **The whole transistor loop too long for CI.** The 500 ns run of the whole PLL took 52 to 73 CPU minutes a corner. The loop is now judged in the two runs that the specification allows: a settling run around the transistor detector, bias, pump, amplifier and filter with a fitted phase integrator for the ring and divider, and ten pumped reference cycles of the whole transistor PLL.
 - **Settling run at large steps.** A 20 or 50 ps largest step with a 100 ps supply ramp stopped during power-up, so the settling run ramps its supplies over 1 ns. At ff_cold fixed steps of 10 and 20 ps stopped during pumping, so the integrator bounds the step to 4 ps near each divider edge. At ss_hot a run without chgtol stopped 240 ps after a reference edge, so the settling run sets chgtol 1e-16 at every corner.
 - **Sampled reference crossings.** At a 20 ps step the reference crossings read from the sampled node were off by up to 0.9 ps. Reference edges are now the source's edges plus the pad's delay (4.74 ps at tt), and divider edges come from the integrator's phase.
-- **Slow tail of the settling run.** At tt the settling run undershoots to -8.3 ps and creeps back with a time constant near 400 ns, which the model, with the same fitted oscillator, does not show. A 500 ns run still moved 0.39 ps in ten cycles, so the settling run lasts 1200 ns. The cause is not found, and it is the main part of the agreement figure's miss.
+- **Slow tail of the settling run.** At tt the settling run undershoots to -8.3 ps and creeps back with a time constant near 400 ns. A 500 ns run still moved 0.39 ps in ten cycles, so the settling run lasts 1200 ns. The model first seemed not to show the tail, but that came from its pump figures: measured at ±300 ps offsets they put DN above UP, so the model settled with the feedback 1.1 ps late where the transistor loop settles 1.36 ps early. With the pump measured at ±50 ps, the offset the settling run starts from, the model shows the same tail, and its agreement at tt went from 26% to 16.6%. At ss_hot it stays at 24.8%, because the transistor loop is 11 to 14 ps behind the model at cycle 10, which fits the clamp amplifier's start.
 - **Check run stopped at ss_hot in CI.** In run G the whole-PLL check run at ss_hot stopped with too small a time step 51 ns into its run, at a largest step of 4 ps without chgtol. The loop bench now sets chgtol 1e-16 at ss_hot as at ff_cold, and run H completed there.
-- **Chop deck stopped at ss_hot.** Once the chop deck ran at the corner's own values, its ss_hot run stopped with too small a time step on clk7 at 6.03 ns. The deck now sets chgtol 1e-16, and a `signoff sim` at ss_hot gave 4 of 4.
-- **Benches over their time limits in CI.** In run G, with every bench sharing the 8 cores, the model bench did not finish within 30 minutes at any corner and the tuning bench did not finish within 60 minutes at ff_cold, where every chunk of bands stopped at a 4 ps step and ran again with chgtol. The limits are now 60 and 105 minutes, and the tuning runs at ff_cold start with chgtol. Neither change was run again through `.ci/run`.
+- **Chop deck stopped at ss_hot, then at tt and ff_cold.** Once the chop deck ran at the corner's own values, its ss_hot run stopped with too small a time step on clk7 at 6.03 ns. With chgtol 1e-16 set at every corner it passed at ss_hot, but in the next `.ci/run` it stopped at tt (clk7, 478 ns) and at ff_cold (10 ns). The cause was the deck's unloaded clocks: clk6 and clk7 drove only the detector, where each clock of the PLL drives four lane inputs. Each now drives its four lane loads, and the deck passes at every corner without chgtol (4 of 4 at tt, ss_hot and ff_cold by hand, and at tt through `signoff sim`).
+- **Benches over their time limits in CI.** In run G, with every bench sharing the 8 cores, the model bench did not finish within 30 minutes at any corner and the tuning bench did not finish within 60 minutes at ff_cold, where every chunk of bands stopped at a 4 ps step and ran again with chgtol. Raising the limits only moved the failure, since the spec and faults checks then took 105 minutes. Each bench was then cut to what its rows read (tuning, phases, model and loop sections below).
+- **Check run at ff_cold without chgtol.** A 3 ps step without chgtol ran the oscillator decks of the whole PLL at ff_cold in half the iterations, but the closed-loop check run stopped at 4.0 ns, and with a slower enable edge at 17.7 ns. Closed-loop runs of the whole PLL at ff_cold keep 4 ps with chgtol 1e-16.
+- **Settling window about rising edges only.** Holding the settling run's step at 4 ps near rising divided edges alone read the phase errors within 0.12 ps at ss_hot, but at ff_cold it stopped at 58.9 ns on a falling reference edge, which falls with fb. The window keeps both edges and is 0.03 divided cycles wide.
+
+## Tuning bench
+
+- **Control steps inside the measurement window.** Each band and vctrl step began 20 ps before the next window's start, so it fell in the last 20 ps of the window being read, and in the shorter windows spread the periods by up to 1.1%. The step now follows the start and falls in the settling time.
+- **Band frequency depends on how the band is entered.** A band reached from above read up to 0.3% apart from the same band reached from below, and a sweep that alternated direction bent the gain of bands 31 and 32 (least gain 0.369 per volt at tt). A carry that turns several bits off (31 to 32, 47 to 48) settles with a tail of about 80 ps. Every band is now entered from the band below it, and the settling time grows by 60 ps for each bit turned off past the first.
+- **Time step too small at ff_cold.** At 4 ps with chgtol 1e-15 a tuning run stopped 9 ps after a band step, and at the default chgtol run G's runs stopped after vctrl steps. A 0.15 fF load on the band and vctrl nodes did not move the stop. A 2.5 ps step with chgtol 1e-15 passes both and costs about 20% more iterations than 4 ps, while chgtol 1e-16 at 4 ps took 2.4 times the iterations, so ff_cold starts on the 2.5 ps rung.
+- **Coarse settling at ss_hot.** With 0.3 ns after the jump from band 64 to band 127, band 127's periods spread by 0.56% and the bench failed. It is now 0.8 ns.
+
+## Phases bench
+
+- **dcc_spacing_mixed at ss_hot from the detector's start.** The row read 0.705 ps at ss_hot in run G. The eight averaging RCs of the detector (50 kΩ, 500 fF) started at the stopped ring's levels, 0 V on paths 0 to 3 and vdd on paths 4 to 7, and about 10 µA through each resistor lifted the low level of clk4 to clk7, which then rose 0.65 ps early. Every deck that starts from en now sets the RCs to half the supply through `.ic`, and the row reads 0.05 to 0.09 ps.
+- **Stepped codes held two periods read duty high.** Holding each code for two periods read up to 0.5% above runs at fixed codes at tt, while the ring's period wandered by 2 ps over the run. One period a code, with even paths stepping up and odd paths down, reads within 0.13% of the fixed-code runs.
+- **Fixed-code runs at a 4 ps largest step.** The spacing read 0.3 ps high at tt, so fixed-code runs keep a 2 ps largest step.
+- **Stepped table at ss_hot.** A code read in the first period after a change of several bits (16 after 15, 31 after 16) reads 0.7 to 2.5% low at ss_hot, so the replayed trim there uses some wrong levels. The rows come from the confirming runs at fixed codes. Not fixed (holding such codes two periods is the fix).
 
