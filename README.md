@@ -18,35 +18,36 @@ The controller is described in `rtl/README.md` and the analog blocks in `doc/dat
 
 ## Results
 
-Every figure below comes from the schematic with 0.15 fF of wire load on each local net, unless it says model, and no layout is drawn. Run G is a run of `.ci/run` on a clean clone of commit f5c25d9 with an empty HOME; its benches ran at every corner through `signoff run`. Run H is `signoff sim` of the loop bench at ss_hot after the change that closes its check run there (chgtol at ss_hot), The tuning bench at ff_cold stopped at its limit of 60 minutes in run G, so no tuning figure is given there, and the model bench did not finish within its 30 minutes at any corner of run G on the loaded cores. The model figures come from run M, `signoff sim` of the same model bench at tt and ss_hot with the same cells on the day of run G; at ff_cold the bench's pump deck has no operating point. Random jitter is an estimate from simulated sensitivities and device noise, not a simulation of noise.
+Every figure below comes from the schematic with 0.15 fF of wire load on each local net, unless it says model, and no layout is drawn. Run I is a run of `.ci/run` on a clean clone of commit 7c703b0 with an empty HOME; its benches ran at every corner through `signoff run`. In run I the chop deck stopped with too small a time step at tt and ff_cold, so its figures come from the deck as changed after it (its clocks loaded with their lanes), run by hand at every corner and through `signoff sim` at tt. Random jitter is an estimate from simulated sensitivities and device noise, not a simulation of noise.
 
 | Row | tt | ss_hot | ff_cold | Limit | Bench, source |
 |---|---|---|---|---|---|
-| range_low: lowest frequency of continuous coverage at the preset | 3.440 GHz | 3.430 GHz | not measured | at most 3.5 GHz | tuning, G |
-| range_high: highest frequency of continuous coverage at the preset | 4.599 GHz | 4.614 GHz | not measured | at least 4.5 GHz | tuning, G |
-| band_overlap | 9.65% | 7.26% | not measured | at least 1% | tuning, G |
-| tuning_gain_min: least fractional gain over 0.20 to 0.45 V, bands in use | 0.405 per volt | 0.345 per volt | not measured | at least 0.30 per volt | tuning, G |
-| tuning_hold_low, tuning_hold_high: vctrl for a band found at the other temperature extreme | 0.074 V, 0.758 V | 0.011 V, 0.890 V | not measured | 0.20 to 0.45 V, not met | tuning, G |
-| bandwidth over N = 14 to 18 | 7.84 to 8.23 MHz | 6.96 to 7.56 MHz | not measured | 4 to 12 MHz | model bench, model, run M |
-| phase_margin, least over N | 65.7° | 65.8° | not measured | at least 55° | model bench, model, run M |
-| lock_time from a 1% frequency error after band search | 0.60 µs | 0.77 µs | not measured | at most 2 µs | model bench, model with the controller, run M |
-| random_jitter, 1 to 100 MHz, estimate | 7.00 ps | 6.71 ps | not measured | at most 4 ps, not met | model bench, model, run M |
-| phase_spacing, 8 samples, worse of mid code and trimmed | 1.87 ps | 2.49 ps | 1.57 ps | at most 2 ps | phases, G |
-| duty_trimmed, 8 samples | 1.11% | 1.64% | 0.59% | at most 2% | phases, G |
-| duty_untrimmed, 8 samples (reported) | 2.31% | 2.25% | 3.80% | | phases, G |
-| pump_mismatch, 20 samples, 0.20 to 0.45 V | 0.665% | 0.846% | 0.570% | at most 2% | pump, G |
-| reference_spur | -88.0 dBc | -84.9 dBc | -81.5 dBc | at most -35 dBc | pump, G |
-| lock_typical, lock_corners: locked cycles at the end of the settling run | 253 | 216 | 247 | at least 10 | loop, settling run, G (ss_hot H) |
-| static_phase_error | 1.38 ps | 0.81 ps | 1.30 ps | at most 10 ps | loop, settling run, G (ss_hot H) |
-| loop_check_count: pumped cycles with one divider edge after exactly 18 divider-input edges | 10 | 10 | 10 | at least 10 | loop, check run on transistors, G (ss_hot H) |
-| loop_check_correction | right | right | right | right | loop, check run on transistors, G (ss_hot H) |
-| power of the PLL at 4.5 GHz | 1.55 mW | 1.20 mW | 2.11 mW | at most 18 mW at tt | loop, check run on transistors, G (ss_hot H) |
-| model_agreement | 31.8% | 20.8% | not measured | at most 20%, not met | loop, model against the settling run, G (ss_hot H) |
-| divider_ratio, divider_reset: wrong ratios and reset errors, N = 14 to 18 at 3.5, 4.5 and 5 GHz | 0, 0 | 0, 0 | 0, 0 | 0 | divider, G |
-| ring_start_enable, ring_start_equal: ring cycles from 2 to 4 ns | 9, 9 | 6, 6 | 12, 12 | at least 4 | ringstart, G |
-| dcc_spacing_mixed: codes 0 and 31 on alternate paths, no mismatch | 0.43 ps | 0.71 ps | 0.32 ps | at most 0.5 ps, not met at ss_hot | dcc, G |
-| duty_chop_polarity | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | chop, G |
-| logic_bench, logic_reset | 0 failures of 244 checks, 0 unknown outputs | | | 0, 0 | logic, RTL, G |
+| range_low: lowest frequency of continuous coverage at the preset | 3.468 GHz | 3.425 GHz | 3.476 GHz | at most 3.5 GHz | tuning, I |
+| range_high: highest frequency of continuous coverage at the preset | 4.548 GHz | 4.532 GHz | 4.504 GHz | at least 4.5 GHz | tuning, I |
+| band_overlap | 9.73% | 7.43% | 10.84% | at least 1% | tuning, I |
+| tuning_gain_min: least fractional gain over 0.20 to 0.45 V, bands in use | 0.409 per volt | 0.357 per volt | 0.429 per volt | at least 0.30 per volt | tuning, I |
+| tuning_lock_voltage: highest vctrl at which the preset's band reaches its target | 0.351 V | 0.358 V | 0.356 V | at most 0.40 V | tuning, I |
+| tuning_hold_low, tuning_hold_high: vctrl for a band found at the other temperature extreme | 0.078 V, 0.763 V | 0.019 V, 0.883 V | 0.106 V, 0.704 V | 0.20 to 0.45 V, not met | tuning, I |
+| bandwidth over N = 14 to 18 | 8.00 to 8.33 MHz | 7.09 to 7.56 MHz | 8.83 to 9.09 MHz | 4 to 12 MHz | model bench, model, I |
+| phase_margin, least over N | 65.7° | 65.8° | 63.8° | at least 55° | model bench, model, I |
+| lock_time from a 1% frequency error after band search | 0.61 µs | 0.79 µs | 0.40 µs | at most 2 µs | model bench, model with the controller, I |
+| random_jitter, 1 to 100 MHz, estimate | 7.08 ps | 6.72 ps | 6.45 ps | at most 4 ps, not met | model bench, model, I |
+| phase_spacing, 8 samples, worse of mid code and trimmed | 1.90 ps | 2.52 ps | 1.57 ps | at most 2 ps, not met at ss_hot | phases, I |
+| duty_trimmed, 8 samples | 0.57% | 1.22% | 0.55% | at most 2% | phases, I |
+| duty_untrimmed, 8 samples (reported) | 2.20% | 1.99% | 3.77% | | phases, I |
+| pump_mismatch, 20 samples, 0.20 to 0.45 V | 0.665% | 0.846% | 0.570% | at most 2% | pump, I |
+| reference_spur | -88.0 dBc | -84.9 dBc | -81.5 dBc | at most -35 dBc | pump, I |
+| lock_typical, lock_corners: locked cycles at the end of the settling run | 254 | 220 | 247 | at least 10 | loop, settling run, I |
+| static_phase_error | 1.36 ps | 0.77 ps | 1.34 ps | at most 10 ps | loop, settling run, I |
+| loop_check_count: pumped cycles with one divider edge after exactly 18 divider-input edges | 10 | 10 | 10 | at least 10 | loop, check run on transistors, I |
+| loop_check_correction | right | right | right | right | loop, check run on transistors, I |
+| power of the PLL at 4.5 GHz | 1.56 mW | 1.20 mW | 2.12 mW | at most 18 mW at tt | loop, check run on transistors, I |
+| model_agreement | 16.5% | 24.8% | 11.2% | at most 20%, not met at ss_hot | loop, model against the settling run, I |
+| divider_ratio, divider_reset: wrong ratios and reset errors, N = 14 to 18 at 3.5, 4.5 and 5 GHz | 0, 0 | 0, 0 | 0, 0 | 0 | divider, I |
+| ring_start_enable, ring_start_equal: ring cycles from 2 to 4 ns | 9, 9 | 6, 6 | 12, 12 | at least 4 | ringstart, I |
+| dcc_spacing_mixed: codes 0 and 31 on alternate paths, no mismatch | 0.050 ps | 0.068 ps | 0.094 ps | at most 0.5 ps | dcc, I |
+| duty_chop_polarity | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | chop, by hand and `signoff sim` after I |
+| logic_bench, logic_reset | 0 failures of 244 checks, 0 unknown outputs | | | 0, 0 | logic, RTL, I |
 
 The plots show the tuning curves at tt (tuning bench), the settling run at tt (loop bench) and the phase noise by source at tt (model bench, estimate).
 
@@ -79,16 +80,16 @@ Every bench is run by `signoff run` at tt, ss_hot and ff_cold (the logic bench o
 
 | Bench | Simulates | Rows | CPU minutes a corner: tt, ss_hot, ff_cold |
 |---|---|---|---|
-| `tuning` | bias, V-to-I and ring with the whole phase generator and a divider-input load, bands in reach of 3.5 to 4.5 GHz at five control voltages, and the hold runs at both temperature extremes and both supply ends | range_low, range_high, band_overlap, tuning_gain_min, tuning_lock_voltage, tuning_hold_low, tuning_hold_high | 17.8, 10.8, over 60 (G, stopped at its limit) |
-| `pump` | detector, bias, pump, clamp amplifier and filter with 20 samples in one DC deck, a spur transient and two ring runs for the gain | pump_mismatch, reference_spur | 2.6, 2.3, 4.5 (G) |
-| `phases` | ring, phase generator, duty corrector and detector with 8 samples at 3.5 and 4.5 GHz on two workers: mid code, all 32 codes stepped, detector trip points, trim replay and a confirming run | phase_spacing, duty_trimmed, duty_untrimmed | 57.4, 51.2, 81.6 (G) |
-| `model` | ring bands and gain near every N's lock point, pump currents, an AC fit of the filter, the ring's impulse sensitivity and `.noise`, then the model with the controller in `d_cosim` | bandwidth_low, bandwidth_high, phase_margin, lock_time, random_jitter | 18.5, 16.1 (earlier `signoff sim` runs of the same bench), stops at ff_cold |
-| `loop` | band search and start on the whole transistor PLL, the settling run, the check run on transistors and the model from the same start | lock_typical, lock_corners, static_phase_error, power, model_agreement, loop_check_count, loop_check_correction | 23.3 (G), 28.7 (H), 43.6 and the model run (G) (G) |
-| `divider` | the divider from the duty corrector's tap into the detector, every N at 3.5, 4.5 and 5 GHz with resets | divider_ratio, divider_reset, divider_power | 5.7, 5.6, 9.1 (G) |
-| `ringstart`, `dcc`, `chop` | ring start-up from en and from equal levels; rising-edge spacing with mixed codes; duty_hi polarity in both chop states | ring_start_enable, ring_start_equal, dcc_spacing_mixed, duty_chop_polarity | under 3 each |
+| `tuning` | bias, V-to-I and ring with the whole phase generator and a divider-input load: the bands in use and one beyond each end at 0.20 V, the preset and 0.45 V, each band entered from the one below, and the hold runs at both temperature extremes and both supply ends | range_low, range_high, band_overlap, tuning_gain_min, tuning_lock_voltage, tuning_hold_low, tuning_hold_high | 7.2, 4.8, 14.1 |
+| `pump` | detector, bias, pump, clamp amplifier and filter with 20 samples in one DC deck, a spur transient and two ring runs for the gain | pump_mismatch, reference_spur | 2.6, 3.1, 7.8 |
+| `phases` | ring, phase generator, duty corrector and detector with 8 samples at 3.5 and 4.5 GHz on two workers: a mid-code run resumed from the no-mismatch state at its band, the codes that the trim reads stepped one period each from that run's end, detector trip points, trim replay and a confirming run | phase_spacing, duty_trimmed, duty_untrimmed | 24.7, 22.3, 35.0 |
+| `model` | ring bands and gain near every N's lock point, pump currents, an AC fit of the filter, the ring's impulse sensitivity from one kicked run and `.noise`, then the model with the controller in `d_cosim`, on two workers | bandwidth_low, bandwidth_high, phase_margin, lock_time, random_jitter | 12.5, 9.7, 18.4 |
+| `loop` | band search on the whole transistor PLL, the settling run and the check run on transistors side by side, the pump and filter for the model, and the model from the same start | lock_typical, lock_corners, static_phase_error, power, model_agreement, loop_check_count, loop_check_correction | 26.5, 26.0, 33.9 |
+| `divider` | the divider from the duty corrector's tap into the detector, every N at 3.5, 4.5 and 5 GHz with resets | divider_ratio, divider_reset, divider_power | 6.3, 6.2, 8.6 |
+| `ringstart`, `dcc`, `chop` | ring start-up from en and from equal levels; rising-edge spacing with mixed codes; duty_hi polarity in both chop states | ring_start_enable, ring_start_equal, dcc_spacing_mixed, duty_chop_polarity | under 5 each |
 | `logic` | the controller around its behavioural model in Verilator, and the reset test in Icarus, once | logic_bench, logic_reset | about 1 |
 
-In run G the spec check took 77 minutes on 8 cores and the faults check ran after it for more than 20 minutes, against the 30 minutes that CI aims at. The tuning bench at ff_cold did not finish within its 60 minutes there, because every chunk of bands stopped at a 4 ps step and ran again with chgtol, each chunk taking 9 to 15 minutes on the loaded cores. Its runs at ff_cold now start with chgtol, two chunks run at once, and its limit is 105 minutes, which keeps `.ci/run` under two hours. The bench as changed was not run again at ff_cold to its end.
+The CPU minutes are those of run I, in which every bench shared the 8 cores; the same benches alone under `signoff sim` took a third to a half less (loop 14.1, 22.4 and about 31; phases 19.7, 20.8, 19.3; model 7.5, 6.6, 11.6; tuning 6.5, 5.0, 13.2). In run I the whole `.ci/run` took about 62 minutes on 8 cores: 47 minutes for the spec check and 15 for the faults check, which reruns the model and pump benches at every corner with a fault in place. This is twice the 30 minutes aimed at; the loop bench at ff_cold, whose check run of the whole PLL needs a 4 ps step with chgtol 1e-16, is the longest single run.
 
 
 ## The loop bench
