@@ -66,7 +66,7 @@ The plots show the tuning curves at tt (tuning bench), the settling run at tt (l
 | `make lock` | Runs the whole transistor loop at tt for 500 ns, outside CI (about an hour of CPU) |
 | `make model`, `make tail` | The model bench at tt outside signoff, and the loop equations and model run that explain the slow tail of the lock transient |
 | `make logic`, `make logic-synth` | The logic bench and reset test outside signoff, and a Yosys synthesis of the controller |
-| `make tuning-crossings`, `make phases-crossings`, `make divider-crossings` | The tuning, phases and divider benches at the crossings of the specification's ranges |
+| `make tuning-crossings`, `make phases-crossings`, `make model-crossings`, `make divider-crossings` | The tuning, phases, model and divider benches at the crossings of the specification's ranges (slow and cold, fast and hot at 0.665 V, and each transistor corner with the opposite passives); what fails there is listed in `signoff/pending` |
 | `make phases-closed-trim` | The closed duty trim through the transistor detector at tt on one seed |
 | `make swap` | The behavioural loop with blocks swapped for transistors one group at a time, at tt |
 | `make behavioural`, `make equations` | The behavioural loop at N = 18, and crossover, margin and bandwidth of the linear loop at nominal values |
