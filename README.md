@@ -18,7 +18,7 @@ The controller is described in `rtl/README.md` and the analog blocks in `doc/dat
 
 ## Results
 
-Every figure below comes from the schematic with 0.15 fF of wire load on each local net, unless it says model, and no layout is drawn. Run I is a run of `.ci/run` on a clean clone of commit 7c703b0 with an empty HOME; its benches ran at every corner through `signoff run`. In run I the chop deck stopped with too small a time step at tt and ff_cold, so its figures come from the deck as changed after it (its clocks loaded with their lanes), run by hand at every corner and through `signoff sim` at tt. Random jitter is an estimate from simulated sensitivities and device noise, not a simulation of noise.
+Every figure below comes from the schematic with 0.15 fF of wire load on each local net, unless it says model, and no layout is drawn. Run I is a run of `.ci/run` on a clean clone of commit 7c703b0 with an empty HOME; its benches ran at every corner through `signoff run`. In run I the chop deck stopped with too small a time step at tt and ff_cold, so its figures come from run J, the same `.ci/run` on a clean clone of commit 9d33b28, which loads the deck's clocks with their lanes; run J ended in `SIGNOFF OPEN` with exit 0, and its other figures equal run I's. Random jitter is an estimate from simulated sensitivities and device noise, not a simulation of noise.
 
 | Row | tt | ss_hot | ff_cold | Limit | Bench, source |
 |---|---|---|---|---|---|
@@ -46,7 +46,7 @@ Every figure below comes from the schematic with 0.15 fF of wire load on each lo
 | divider_ratio, divider_reset: wrong ratios and reset errors, N = 14 to 18 at 3.5, 4.5 and 5 GHz | 0, 0 | 0, 0 | 0, 0 | 0 | divider, I |
 | ring_start_enable, ring_start_equal: ring cycles from 2 to 4 ns | 9, 9 | 6, 6 | 12, 12 | at least 4 | ringstart, I |
 | dcc_spacing_mixed: codes 0 and 31 on alternate paths, no mismatch | 0.050 ps | 0.068 ps | 0.094 ps | at most 0.5 ps | dcc, I |
-| duty_chop_polarity | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | chop, by hand and `signoff sim` after I |
+| duty_chop_polarity | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | chop, J |
 | logic_bench, logic_reset | 0 failures of 244 checks, 0 unknown outputs | | | 0, 0 | logic, RTL, I |
 
 The plots show the tuning curves at tt (tuning bench), the settling run at tt (loop bench) and the phase noise by source at tt (model bench, estimate).
@@ -89,7 +89,7 @@ Every bench is run by `signoff run` at tt, ss_hot and ff_cold (the logic bench o
 | `ringstart`, `dcc`, `chop` | ring start-up from en and from equal levels; rising-edge spacing with mixed codes; duty_hi polarity in both chop states | ring_start_enable, ring_start_equal, dcc_spacing_mixed, duty_chop_polarity | under 5 each |
 | `logic` | the controller around its behavioural model in Verilator, and the reset test in Icarus, once | logic_bench, logic_reset | about 1 |
 
-The CPU minutes are those of run I, in which every bench shared the 8 cores; the same benches alone under `signoff sim` took a third to a half less (loop 14.1, 22.4 and about 31; phases 19.7, 20.8, 19.3; model 7.5, 6.6, 11.6; tuning 6.5, 5.0, 13.2). In run I the whole `.ci/run` took about 62 minutes on 8 cores: 47 minutes for the spec check and 15 for the faults check, which reruns the model and pump benches at every corner with a fault in place. This is twice the 30 minutes aimed at; the loop bench at ff_cold, whose check run of the whole PLL needs a 4 ps step with chgtol 1e-16, is the longest single run.
+The CPU minutes are those of run I, in which every bench shared the 8 cores; the same benches alone under `signoff sim` took a third to a half less (loop 14.1, 22.4 and about 31; phases 19.7, 20.8, 19.3; model 7.5, 6.6, 11.6; tuning 6.5, 5.0, 13.2). In run I the whole `.ci/run` took about 62 minutes on 8 cores: 47 minutes for the spec check and 15 for the faults check, which reruns the model and pump benches at every corner with a fault in place. Run J took about 62 minutes as well (spec 44, faults 17), beside low-priority runs of the crossings. This is twice the 30 minutes aimed at; the loop bench at ff_cold, whose check run of the whole PLL needs a 4 ps step with chgtol 1e-16, is the longest single run.
 
 
 ## The loop bench
