@@ -87,7 +87,7 @@ Each note gives what failed, why, and the fix. All were seen in schematic simula
 - **Sampled reference crossings.** At a 20 ps step the reference crossings read from the sampled node were off by up to 0.9 ps. Reference edges are now the source's edges plus the pad's delay (4.74 ps at tt), and divider edges come from the integrator's phase.
 - **Slow tail of the settling run.** At tt the settling run undershoots to -8.3 ps and creeps back with a time constant near 400 ns. A 500 ns run still moved 0.39 ps in ten cycles, so the settling run lasts 1200 ns. The model first seemed not to show the tail, but that came from its pump figures: measured at ±300 ps offsets they put DN above UP, so the model settled with the feedback 1.1 ps late where the transistor loop settles 1.36 ps early. With the pump measured at ±50 ps, the offset the settling run starts from, the model shows the same tail, and its agreement at tt went from 26% to 16.6%. At ss_hot it stays at 24.8%, because the transistor loop is 11 to 14 ps behind the model at cycle 10, which fits the clamp amplifier's start.
 - **Check run stopped at ss_hot in CI.** In run G the whole-PLL check run at ss_hot stopped with too small a time step 51 ns into its run, at a largest step of 4 ps without chgtol. The loop bench now sets chgtol 1e-16 at ss_hot as at ff_cold, and run H completed there.
-- **Chop deck stopped at ss_hot, then at tt and ff_cold.** Once the chop deck ran at the corner's own values, its ss_hot run stopped with too small a time step on clk7 at 6.03 ns. With chgtol 1e-16 set at every corner it passed at ss_hot, but in the next `.ci/run` it stopped at tt (clk7, 478 ns) and at ff_cold (10 ns). The cause was the deck's unloaded clocks: clk6 and clk7 drove only the detector, where each clock of the PLL drives four lane inputs. Each now drives its four lane loads, and the deck passes at every corner without chgtol (4 of 4 at tt, ss_hot and ff_cold by hand, and at tt through `signoff sim`).
+- **Chop deck stopped at ss_hot, then at tt and ff_cold.** Once the chop deck ran at the corner's own values, its ss_hot run stopped with too small a time step on clk7 at 6.03 ns. With chgtol 1e-16 set at every corner it passed at ss_hot, but in the next `.ci/run` it stopped at tt (clk7, 478 ns) and at ff_cold (10 ns). The cause was the deck's unloaded clocks: clk6 and clk7 drove only the detector, where each clock of the PLL drives four lane inputs. Each now drives its four lane loads, and the deck passes at every corner without chgtol (4 of 4 at tt, ss_hot and ff_cold by hand, and in run J of `.ci/run`).
 - **Benches over their time limits in CI.** In run G, with every bench sharing the 8 cores, the model bench did not finish within 30 minutes at any corner and the tuning bench did not finish within 60 minutes at ff_cold, where every chunk of bands stopped at a 4 ps step and ran again with chgtol. Raising the limits only moved the failure, since the spec and faults checks then took 105 minutes. Each bench was then cut to what its rows read (tuning, phases, model and loop sections below).
 - **Check run at ff_cold without chgtol.** A 3 ps step without chgtol ran the oscillator decks of the whole PLL at ff_cold in half the iterations, but the closed-loop check run stopped at 4.0 ns, and with a slower enable edge at 17.7 ns. Closed-loop runs of the whole PLL at ff_cold keep 4 ps with chgtol 1e-16.
 - **Settling window about rising edges only.** Holding the settling run's step at 4 ps near rising divided edges alone read the phase errors within 0.12 ps at ss_hot, but at ff_cold it stopped at 58.9 ns on a falling reference edge, which falls with fb. The window keeps both edges and is 0.03 divided cycles wide.
