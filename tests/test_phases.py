@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -255,9 +256,20 @@ def test_instantiate_rejects_a_bad_netlist(text, top):
 
 # snapshots and largest steps
 
-def test_read_snapshot_takes_the_last_point():
-    # phases_snapshot.raw is phases_snapshot.sp run by ngspice 45, which printed these values at its last point
-    state, time = bench.read_snapshot(CASES / "phases_snapshot.raw")
+@pytest.fixture(scope="module")
+def snapshot_raw(tmp_path_factory):
+    """The binary raw file that ngspice writes from phases_snapshot.sp."""
+    folder = tmp_path_factory.mktemp("snapshot")
+    deck = folder / "phases_snapshot.sp"
+    deck.write_text((CASES / "phases_snapshot.sp").read_text())
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    assert result.returncode == 0 and (folder / "rc.raw").exists(), result.stdout[-2000:]
+    return folder / "rc.raw"
+
+
+def test_read_snapshot_takes_the_last_point(snapshot_raw):
+    # ngspice 45 printed these values at the deck's last point
+    state, time = bench.read_snapshot(snapshot_raw)
     assert time == pytest.approx(2e-9)
     assert state["x1.mid"] == pytest.approx(3.887751e-01, rel=1e-6)
     assert state["b"] == pytest.approx(2.587390e-02, rel=1e-6)
@@ -265,8 +277,8 @@ def test_read_snapshot_takes_the_last_point():
     assert sorted(state) == ["a", "b", "in", "x1.mid", "x2.mid"]
 
 
-def test_read_snapshot_leaves_out_held_and_internal_nodes(tmp_path):
-    text = (CASES / "phases_snapshot.raw").read_bytes()
+def test_read_snapshot_leaves_out_held_and_internal_nodes(tmp_path, snapshot_raw):
+    text = snapshot_raw.read_bytes()
     renamed = text.replace(b"\tv(a)\t", b"\tv(en)\t").replace(b"\tv(x2.mid)\t", b"\tv(n.x2.m#d)\t")
     path = tmp_path / "renamed.raw"
     path.write_bytes(renamed)
@@ -275,8 +287,8 @@ def test_read_snapshot_leaves_out_held_and_internal_nodes(tmp_path):
 
 
 @pytest.mark.parametrize("change", ["missing", "short", "complex", "text"])
-def test_read_snapshot_rejects_a_bad_file(tmp_path, change):
-    text = (CASES / "phases_snapshot.raw").read_bytes()
+def test_read_snapshot_rejects_a_bad_file(tmp_path, change, snapshot_raw):
+    text = snapshot_raw.read_bytes()
     path = tmp_path / "bad.raw"
     if change == "short":
         path.write_bytes(text[:-8])

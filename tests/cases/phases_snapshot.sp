@@ -1,5 +1,5 @@
 * rc ladder for the snapshot reader's test case
-* tests/cases/phases_snapshot.raw is the binary raw file that ngspice 45 writes from this deck (as rc.raw)
+* the snapshot tests run this deck with ngspice and read the binary rc.raw that it writes
 .subckt stage in out
 r1 in mid 1k
 c1 mid 0 1p
