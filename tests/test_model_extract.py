@@ -1,4 +1,5 @@
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -33,9 +34,13 @@ def test_filter_fit_small_resistor():
     assert c1 == pytest.approx(43e-12, rel=1e-4)
 
 
-def test_filter_fit_from_ngspice_table():
+def test_filter_fit_from_ngspice_table(tmp_path):
     # ac run of 3.6k, 43p and 1.43p in ngspice, written by wrdata
-    f, y = admittance_table(CASES / "model_filter_ac.txt")
+    deck = tmp_path / "model_filter_ac.sp"
+    deck.write_text((CASES / "model_filter_ac.sp").read_text())
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0 and (tmp_path / "model_filter_ac.txt").exists(), result.stdout[-2000:]
+    f, y = admittance_table(tmp_path / "model_filter_ac.txt")
     r, c1, c2 = extract.fit_filter(f, y)
     assert r == pytest.approx(3.6e3, rel=1e-3)
     assert c1 == pytest.approx(43e-12, rel=1e-3)
