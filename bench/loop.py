@@ -559,8 +559,12 @@ def characterise_filter(env, folder, vdd):
 def model_agreement(env, folder, vctrl, fit, errors, vdd, stop):
     """Agreement of the loop model with the settling run's phase errors up to stop. The model starts from the
     settling run's start with the pump and filter measured here at the corner."""
-    # the model's reference has no pad, so it leads by the shift less the pad's delay, as at this detector's input
-    shift = REF_SHIFT - (reference_edges(env, 0.0, 0.0)[0])
+    # the first error is read at the detector's input, where the model's padless reference is. It is not the
+    # shift less the pad's delay, because the ring runs from power-up to the first edge a little off 4.5 GHz
+    # (6.5 ps more at ss_hot in run J)
+    shift = float(errors[0])
+    if not math.isfinite(shift):
+        raise BenchError("the settling run has no first phase error to start the model from")
     up, dn, reset = characterise_pump(env, folder, vctrl, vdd)
     r, c1, c2 = characterise_filter(env, folder, vdd)
     print(f"model: UP {up * 1e6:.2f} uA, DN {dn * 1e6:.2f} uA, reset {reset * 1e12:.1f} ps, R {r:.1f} ohm, "
@@ -571,7 +575,7 @@ def model_agreement(env, folder, vctrl, fit, errors, vdd, stop):
                                     reset_width=reset, stop=stop, vdd=vdd)
     except loopmodel.ModelError as error:
         raise BenchError(f"model run: {error}") from None
-    # both runs start their cycles at the reference edge that resets the detector, so cycle k is cycle k
+    # both lists start at the reference edge that resets the detector, so cycle k is cycle k
     count = min(len(model), len(errors))
     for cycle in range(0, count, 10):
         print(f"model cycle {cycle}: {model[cycle] * 1e12:.3f} ps (settling run {errors[cycle] * 1e12:.3f} ps)")

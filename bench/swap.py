@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
 """Swap stages at the typical corner: the closed loop run on tops in which the behavioural blocks are replaced one
-group at a time, and the whole transistor loop as the last stage."""
+group at a time, and the whole transistor loop as the last stage. The last stage is also compared with the loop
+model from the same start, with the pump and filter measured at the corner, cycle by cycle over the run."""
 
 import os
 import resource
 import sys
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
@@ -46,16 +49,24 @@ def main(stage, base):
         loop.LEVELS = loop.LEVELS + levels
         # the behavioural latches need a tight tolerance to place their edges
         loop.OPTIONS["tt"] += " reltol=1e-5"
-    band, vctrl, _ = loop.find_start(env, folder, 0.7)
+    band, vctrl, points = loop.find_start(env, folder, 0.7)
     fb_first = loop.first_feedback_edge(env, folder, band, vctrl, 0.7)
     data, power = loop.whole_run(env, folder, band, vctrl, fb_first, 0.7, top=stage)
     loop.waves.write_wrdata(folder / "loop.txt", data, ["v(fb)", "v(vctrl)"])
     errors, counts = loop.edge_errors(env, data, fb_first - loop.REF_SHIFT, 0.7)
+    ref = loop.reference_edges(env, fb_first - loop.REF_SHIFT, data["time"][-1])[:len(errors)]
+    np.savetxt(folder / "phase_errors.txt", np.c_[ref, errors, counts], header="time error count", comments="")
+    agreement = None
+    if stage == "rxpll":
+        fit = loop.fit_oscillator(points, vctrl)
+        agreement = loop.model_agreement(env, folder, vctrl, fit, errors, 0.7, loop.WHOLE_STOP)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"{stage}: band {band}, start {vctrl:.5f} V, end {data['v(vctrl)'][-1]:.5f} V, "
           f"locked_cycles {loop.measure.locked_cycles(errors, counts)}, "
           f"static_phase_ps {loop.measure.static_phase(errors) * 1e12:.3f}, power_mw {power * 1e3:.4f}, "
           f"cpu {(cpu.ru_utime + cpu.ru_stime) / 60:.1f} min")
+    if agreement is not None:
+        print(f"{stage}: agreement with the model over {loop.WHOLE_STOP * 1e9:.0f} ns {agreement:.2f}%")
 
 
 if __name__ == "__main__":

@@ -143,7 +143,9 @@ def simulate_model(folder, *, f_start, gain, v_start, icp_up, icp_dn, r, c1, c2,
     time = data["time"]
     ref = measure.crossings(time, data["v(ref)"], vdd / 2)
     fb = measure.crossings(time, data["v(fb)"], vdd / 2)
-    errors, counts = measure.phase_errors(ref, fb, REF_PERIOD, record=(time[0], time[-1]))
+    # the divider starts at t = 0 with no edge before it, so the first reference edge's window is complete
+    # although it opens before the run
+    errors, counts = measure.phase_errors(ref, fb, REF_PERIOD, record=(-np.inf, time[-1]))
     return {"time": time, "vctrl": data["v(vctrl)"], "ref": data["v(ref)"], "fb": data["v(fb)"],
             "errors": errors, "counts": counts, "fb_first": fb_first, "ref_first": ref_first}
 

@@ -374,3 +374,48 @@ def test_find_start_far_from_preset(monkeypatch):
     assert band == 28 and "span" not in runs
     assert vctrl - 0.325 > loop.GAIN_SPAN
     assert [point[0] for point in points][:2] == [0.325, pytest.approx(0.325 + 6e-3 / (1 - 6e-3) / 0.4)]
+
+
+# model agreement
+
+def agreement_inputs(monkeypatch, model_errors):
+    calls = {}
+    monkeypatch.setattr(loop, "characterise_pump", lambda env, folder, vctrl, vdd: (90e-6, 88e-6, 70e-12))
+    monkeypatch.setattr(loop, "characterise_filter", lambda env, folder, vdd: (3600.0, 43e-12, 1.43e-12))
+
+    def run_model(folder, **settings):
+        calls.update(settings)
+        return np.asarray(model_errors)
+
+    monkeypatch.setattr(loop.loopmodel, "run_model", run_model)
+    return calls
+
+
+def test_model_agreement_starts_at_the_first_error(monkeypatch, tmp_path):
+    # the model's reference leads by the settling run's first error, not the nominal shift
+    settling = np.array([53.4e-12, 59.6e-12, 61.9e-12, 50e-12])
+    calls = agreement_inputs(monkeypatch, settling)
+    env = {"corner": "ss_hot", "rscale": "1.2", "cscale": "1.2"}
+    fit = {"f0": 4.496e9, "gain": 1.64e9, "vfit": 0.334, "curvature": 0.0}
+    assert loop.model_agreement(env, tmp_path, 0.334, fit, settling, 0.665, 500e-9) == pytest.approx(0.0)
+    assert calls["ref_shift"] == pytest.approx(53.4e-12)
+    assert calls["v_start"] == 0.334 and calls["f_start"] == 4.496e9
+
+
+def test_model_agreement_compares_cycle_by_cycle(monkeypatch, tmp_path):
+    # a model one cycle behind the settling run reads as a difference
+    settling = np.array([50e-12, 40e-12, 30e-12, 20e-12])
+    agreement_inputs(monkeypatch, np.r_[settling[1:], 10e-12])
+    env = {"corner": "tt", "rscale": "1", "cscale": "1"}
+    fit = {"f0": 4.5e9, "gain": 1.8e9, "vfit": 0.33, "curvature": 0.0}
+    assert loop.model_agreement(env, tmp_path, 0.33, fit, settling, 0.7, 500e-9) == pytest.approx(
+        agreement_pct(np.r_[settling[1:], 10e-12], settling))
+    assert agreement_pct(np.r_[settling[1:], 10e-12], settling) > 20
+
+
+def test_model_agreement_needs_a_first_error(monkeypatch, tmp_path):
+    agreement_inputs(monkeypatch, [50e-12])
+    env = {"corner": "tt", "rscale": "1", "cscale": "1"}
+    fit = {"f0": 4.5e9, "gain": 1.8e9, "vfit": 0.33, "curvature": 0.0}
+    with pytest.raises(loop.BenchError):
+        loop.model_agreement(env, tmp_path, 0.33, fit, np.array([np.nan, 40e-12]), 0.7, 500e-9)

@@ -34,21 +34,23 @@ def test_reset_width_mapping():
 
 @needs_osdi
 def test_model_follows_the_linear_loop(tmp_path):
-    # the first cycles of a 50 ps step from the exact frequency, against the sampled linear loop
-    errors = loopmodel.run_model(tmp_path, f_start=4.5e9, stop=40e-9, reset_width=69e-12, **NOMINAL)
+    # the first cycles of a 50 ps step from the exact frequency, against the sampled linear loop; the pump is
+    # enabled after the first reference edge, so the linear loop's cycle k is the model's k + 1
+    errors = loopmodel.run_model(tmp_path, f_start=4.5e9, stop=44e-9, reset_width=69e-12, **NOMINAL)
     linear = step_response(Loop(kvco=0.40 * 4.5e9), 50e-12, errors.size)
     assert errors[0] == pytest.approx(50e-12, abs=0.3e-12)
-    assert errors[:9] == pytest.approx(linear[:9], abs=0.8e-12)
-    assert np.all(np.diff(errors[:9]) < 0)
+    assert errors[1:10] == pytest.approx(linear[:9], abs=0.8e-12)
+    assert np.all(np.diff(errors[1:10]) < 0)
 
 
 @needs_osdi
 def test_model_frequency_offset_without_pump(tmp_path):
     # with the pump all but off, an oscillator 0.1% fast brings fb earlier by 4 ps a cycle; the first entry is
-    # the second reference edge, because the first has no full window inside the run
+    # the first reference edge, which leads the first divider edge by the shift
     errors = loopmodel.run_model(tmp_path, f_start=4.5e9 * 1.001, stop=24e-9, reset_width=69e-12,
                                  **{**NOMINAL, "icp_up": 1e-12, "icp_dn": 1e-12})
-    assert errors[0] == pytest.approx(50e-12 - 4e-12 / 1.001, abs=0.3e-12)
+    assert errors[0] == pytest.approx(50e-12, abs=0.3e-12)
+    assert errors[1] == pytest.approx(50e-12 - 4e-12 / 1.001, abs=0.3e-12)
     assert np.diff(errors) == pytest.approx(np.full(errors.size - 1, -4e-12 / 1.001), abs=0.1e-12)
 
 
