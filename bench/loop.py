@@ -556,17 +556,23 @@ def characterise_filter(env, folder, vdd):
     return extract.fit_filter(table["frequency"], table["yr"] + 1j * table["yi"])
 
 
-def model_agreement(env, folder, vctrl, fit, errors, vdd, stop):
+def model_blocks(env, folder, vctrl, vdd):
+    """The pump's UP and DN currents and reset width, and the filter's R, C1 and C2, measured at the corner."""
+    up, dn, reset = characterise_pump(env, folder, vctrl, vdd)
+    r, c1, c2 = characterise_filter(env, folder, vdd)
+    return up, dn, reset, r, c1, c2
+
+
+def model_agreement(env, folder, vctrl, fit, errors, vdd, stop, blocks=None):
     """Agreement of the loop model with the settling run's phase errors up to stop. The model starts from the
-    settling run's start with the pump and filter measured here at the corner."""
+    settling run's start with the pump and filter measured here at the corner (blocks, or measured now)."""
     # the first error is read at the detector's input, where the model's padless reference is. It is not the
     # shift less the pad's delay, because the ring runs from power-up to the first edge a little off 4.5 GHz
     # (6.5 ps more at ss_hot in run J)
     shift = float(errors[0])
     if not math.isfinite(shift):
         raise BenchError("the settling run has no first phase error to start the model from")
-    up, dn, reset = characterise_pump(env, folder, vctrl, vdd)
-    r, c1, c2 = characterise_filter(env, folder, vdd)
+    up, dn, reset, r, c1, c2 = blocks if blocks is not None else model_blocks(env, folder, vctrl, vdd)
     print(f"model: UP {up * 1e6:.2f} uA, DN {dn * 1e6:.2f} uA, reset {reset * 1e12:.1f} ps, R {r:.1f} ohm, "
           f"C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.4f} pF; cpu {cpu_minutes():.1f} min", flush=True)
     try:
@@ -597,10 +603,16 @@ def main():
     print(f"start: band {band}, vctrl {vctrl:.5f} V; fit {fit['f0'] / 1e9:.5f} GHz, {fit['gain'] / 1e9:.4f} GHz/V, "
           f"{fit['curvature'] / 1e9:.3f} GHz/V2, 4.5 GHz at {locked_vctrl:.5f} V; cpu {cpu_minutes():.1f} min", flush=True)
 
-    # the settling run ends where the fitted oscillator runs at 4.5 GHz, so the check run starts there
-    # and both run at once
-    settled, checked = in_pairs([lambda: settle(env, folder, band, vctrl, fit, vdd),
-                                 lambda: check_run(env, folder, band, locked_vctrl, vdd)])
+    # the settling run ends where the fitted oscillator runs at 4.5 GHz, so the check run starts there. Both run
+    # at once, and the model's pump and filter runs follow the settling run while the longer check run goes on
+    def blocks():
+        try:
+            return model_blocks(env, folder, vctrl, vdd)
+        except (BenchError, ValueError) as error:
+            return error
+
+    settled, checked, measured = in_pairs([lambda: settle(env, folder, band, vctrl, fit, vdd),
+                                           lambda: check_run(env, folder, band, locked_vctrl, vdd), blocks])
     errors, counts, data = settled
     check_errors, check_counts, counted, right, vctrl_at, power = checked
 
@@ -616,7 +628,9 @@ def main():
     # a failure in the model's part leaves agreement_pct unprinted, which fails its row, and keeps the
     # figures of the loop's own runs
     try:
-        agreement = model_agreement(env, folder, vctrl, fit, errors, vdd, AGREEMENT_STOP)
+        if isinstance(measured, Exception):
+            raise measured
+        agreement = model_agreement(env, folder, vctrl, fit, errors, vdd, AGREEMENT_STOP, blocks=measured)
     except (BenchError, ValueError) as error:
         agreement = None
         print(f"model agreement not measured: {error}", file=sys.stderr)
