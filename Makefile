@@ -115,10 +115,11 @@ phases-crossings: all
 	PHASES_SAMPLES=1 signoff sim signoff/rxpll.toml phases --corner ss_hot --at rscale=0.8 --at cscale=0.8 --out $(CROSSINGS)/phases_ss_small_passives
 	PHASES_SAMPLES=1 signoff sim signoff/rxpll.toml phases --corner ff_cold --at rscale=1.2 --at cscale=1.2 --out $(CROSSINGS)/phases_ff_large_passives
 
-# trim of one path through the transistor detector at tt on one seed, beside the replay of the same sample
+# trim of one path through the transistor detector at tt on one seed, beside the replay of the same sample;
+# ten 200 ns decisions take longer than the phases bench's time-out, so it runs outside signoff sim
 .PHONY: phases-closed-trim
-phases-closed-trim: all
-	PHASES_CLOSED=1 signoff sim signoff/rxpll.toml phases --corner tt --out $(BUILD)/phases_closed_trim
+phases-closed-trim: deps all
+	$(PYTHON) bench/typical.py $(BUILD)/phases_closed_trim $(PYTHON) bench/phases.py --closed
 
 # model bench once at the crossings of the specification's ranges, outside CI
 .PHONY: model-crossings

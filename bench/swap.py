@@ -14,26 +14,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 
 import loop  # noqa: E402
+from typical import prepare  # noqa: E402
 
 STAGES = ["rxpll_swap_detector", "rxpll_swap_pump", "rxpll_swap_divider", "rxpll"]
-HEADER = """.include {pdk}/asap7/models/ngspice/7nm_TT.pm
-.temp 25
-.param vdd=0.7
-.param rscale=1.0
-.param cscale=1.0
-"""
-
-
-def prepare(folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(HEADER.format(pdk=os.environ["PDK_ROOT"]))
-    netlists = sorted((ROOT / "build" / "xschem").glob("*.spice"))
-    (folder / "cells.spice").write_text("".join(path.read_text() for path in netlists))
-    osdi = [ROOT / "build" / "osdi" / f"{name}.osdi" for name in ("ring", "filter")]
-    lines = ["set num_threads=1", "set ng_nomodcheck", f"osdi {os.environ['PDK_ROOT']}/asap7/models/osdi/bsimcmg.osdi"]
-    (folder / ".spiceinit").write_text("\n".join(lines + [f"osdi {path}" for path in osdi]) + "\n")
-    return {"header": str(folder / "header.spice"), "netlist": str(folder / "cells.spice"), "dir": str(folder),
-            "corner": "tt", "vdd": "0.7", "rscale": "1.0", "cscale": "1.0"}
 
 
 def main(stage, base):
