@@ -63,7 +63,7 @@ The plots show the tuning curves at tt (tuning bench), the settling run at tt (l
 | Command | What it does |
 |---|---|
 | `make test` | Installs the Python packages, builds the netlists and Verilog-A models, and runs the project's own tests (`pytest`) |
-| `make lock` | Runs the whole transistor loop at tt for 500 ns, outside CI (about an hour of CPU) |
+| `make lock` | Runs the whole transistor loop at tt for 500 ns and compares it with the model, outside CI (about 90 CPU minutes) |
 | `make model`, `make tail` | The model bench at tt outside signoff, and the loop equations and model run that explain the slow tail of the lock transient |
 | `make logic`, `make logic-synth` | The logic bench and reset test outside signoff, and a Yosys synthesis of the controller |
 | `make tuning-crossings`, `make phases-crossings`, `make model-crossings`, `make divider-crossings` | The tuning, phases, model and divider benches at the crossings of the specification's ranges (slow and cold, fast and hot at 0.665 V, and each transistor corner with the opposite passives); what fails there is listed in `signoff/pending` |
@@ -112,6 +112,8 @@ The reference enters through 50 Ω with 20 ps edges into a 100 fF pad, and its e
 | `loop.agreement_pct` | model against settling | RMS of the cycle-by-cycle difference as a share of the settling run's RMS |
 
 Transistor runs use the trapezoidal rule with a 4 ps largest step, about 55 steps a cycle, and chgtol 1e-16 at ss_hot, because the default is about a hundred times the charge on a small node. At ff_cold full-swing nodes switch in 2.6 to 4 ps, so the oscillator runs there take a 3 ps step, and the closed-loop runs of the whole PLL a 4 ps step with chgtol 1e-16; any run that stops is run once more at 4 ps with chgtol 1e-16. The pump run takes a 2 ps step. The settling run ramps its supplies over 1 ns and sets chgtol to 1e-16. Its step may grow to 50 ps, except within 0.03 divided cycles of each divider edge, where the integrator holds it at 4 ps. A failed measure, a stop or a run short of its end time fails the bench. If the model run fails, `agreement_pct` is not printed and that row fails, while the other figures are kept.
+
+The whole transistor loop at tt is the make target `make lock`: one 500 ns run of the whole PLL from the loop bench's start (band 28, 0.32557 V, the reference 50 ps ahead), compared with the model from the same start as the settling run is. On the circuits of commit f147072 it ended with 63 locked cycles, a static phase error of 1.07 ps and 1.546 mW (schematic), and agreed with the model to 17.2% over the 500 ns, in 86 CPU minutes. Its phase error crosses zero near 400 ns and ends at +1.15 ps, still rising by about 0.05 ps a cycle, while the model settles near -1.8 ps, so most of the difference is that slow tail. The agreement was computed from the run's phase errors with the comparison of commit 651372d. The comparison that the run itself printed read 21.5%, because it set the model one reference cycle apart.
 
 
 ## Tools
