@@ -14,8 +14,8 @@ C {iopin.sym} -160 560 0 1 {name=p7 lab=vss}
 C {asap7/pfet.sym} 80 80 2 1 {name=pd0 model=pmos_lvt l=40n nfin=4}
 C {asap7/pfet.sym} 2400 80 2 1 {name=ps0 model=pmos_lvt l=40n nfin=190}
 C {asap7/pfet.sym} 240 80 2 1 {name=poff0 model=pmos_lvt l=20n nfin=2}
-C {asap7/pfet.sym} 1900 80 2 1 {name=ppass model=pmos_lvt l=40n nfin=4}
-C {asap7/res.sym} 1920 330 0 0 {name=Rvi value="\{50k*rscale\}"}
+C {asap7/pfet.sym} 1900 80 2 1 {name=ppass model=pmos_lvt l=40n nfin=32}
+C {asap7/res.sym} 1920 330 0 0 {name=Rvi value="\{6.25k*rscale\}"}
 C {asap7/pfet.sym} 2200 80 2 1 {name=psv model=pmos_lvt l=40n nfin=213}
 C {asap7/pfet.sym} 1240 130 2 1 {name=poffg model=pmos_lvt l=20n nfin=2}
 C {asap7/cap.sym} 1060 130 2 0 {name=Cc value="\{50f*cscale\}"}
@@ -43,7 +43,7 @@ C {asap7/cap.sym} 960 820 0 0 {name=Cw_tailp value="\{cwire*cscale\}"}
 C {asap7/cap.sym} 1120 820 0 0 {name=Cw_vring value="\{cwire*cscale\}"}
 C {asap7/cap.sym} 1280 820 0 0 {name=Cw_vs value="\{cwire*cscale\}"}
 C {lab_pin.sym} 100 80 0 1 {name=l1 lab=vdd}
-T {i0 master: 20 ua from the bias} 105 102 0 0 0.15 0.15 {}
+T {tail master: 20 ua from the bias} 105 102 0 0 0.15 0.15 {}
 C {lab_pin.sym} 260 80 0 1 {name=l2 lab=vdd}
 T {off when en low} 265 102 0 0 0.15 0.15 {}
 C {lab_pin.sym} 220 80 0 0 {name=l3 lab=en}
@@ -91,16 +91,16 @@ C {lab_pin.sym} 1260 130 0 1 {name=l30 lab=vdd}
 T {off when en low} 1265 152 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 130 0 0 {name=l31 lab=en}
 C {lab_pin.sym} 1920 80 0 1 {name=l32 lab=vdd}
-T {forces vctrl across r_vi, low density} 1925 102 0 0 0.15 0.15 {}
+T {forces vctrl across r_vi at the density of psv, 32 fins so its noise is small in the 6.7:1 copy} 1925 102 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1880 80 0 0 {name=l33 lab=g}
-T {r_vi: 6.5 ua at 0.325 v} 1935 342 0 0 0.15 0.15 {}
+T {r_vi: 52 ua at 0.325 v} 1935 342 0 0 0.15 0.15 {}
 C {lab_wire.sym} 1920 200 0 0 {name=l34 lab=vs}
 C {lab_pin.sym} 2220 80 0 1 {name=l35 lab=vdd}
-T {v-to-i into the ring: about 50 times} 2225 102 0 0 0.15 0.15 {}
+T {v-to-i into the ring: 6.7 times ppass} 2225 102 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2180 80 0 0 {name=l36 lab=g}
 C {lab_pin.sym} 2420 80 0 1 {name=l37 lab=vdd}
-T {i0 into the ring: about 0.9 ma} 2425 102 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2380 80 0 0 {name=l38 lab=iref}
+T {i0 into the ring: 5 times pring, about 0.8 ma} 2425 102 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2380 80 0 0 {name=l38 lab=ring_gate}
 T {rail decoupling} 2535 242 0 0 0.15 0.15 {}
 T {wire load on every local net} 0 750 0 0 0.15 0.15 {}
 C {lab_pin.sym} 0 790 0 1 {name=l39 lab=iref}
@@ -113,6 +113,60 @@ C {lab_pin.sym} 960 790 0 1 {name=l45 lab=tailp}
 C {lab_pin.sym} 1120 790 0 1 {name=l46 lab=vring}
 C {lab_pin.sym} 1280 790 0 1 {name=l47 lab=vs}
 C {lab_pin.sym} -40 850 0 0 {name=l48 lab=vss}
+C {asap7/pfet.sym} 2880 80 2 1 {name=ptail_ring model=pmos_lvt l=40n nfin=32}
+C {asap7/pfet.sym} 2780 210 2 1 {name=pin_sense model=pmos_lvt l=40n nfin=32}
+C {asap7/pfet.sym} 3020 210 2 0 {name=pin_ref model=pmos_lvt l=40n nfin=32}
+C {asap7/nfet.sym} 2820 400 0 1 {name=nload_diode model=nmos_lvt l=20n nfin=32}
+C {asap7/nfet.sym} 2980 400 0 0 {name=nload_out model=nmos_lvt l=20n nfin=32}
+C {asap7/pfet.sym} 3320 80 2 1 {name=pring model=pmos_lvt l=40n nfin=38}
+C {asap7/res.sym} 3340 330 0 0 {name=Rring value="\{1.096k*rscale\}"}
+C {asap7/pfet.sym} 3140 130 2 1 {name=poff_ring model=pmos_lvt l=20n nfin=2}
+C {asap7/res.sym} 3600 130 0 0 {name=Rref_top value="\{5k*rscale\}"}
+C {asap7/res.sym} 3600 270 0 0 {name=Rref_bottom value="\{2k*rscale\}"}
+C {asap7/nfet.sym} 3580 400 0 0 {name=nsw_ring model=nmos_lvt l=20n nfin=40}
+C {asap7/cap.sym} 1440 820 0 0 {name=Cw_ring_gate value="\{cwire*cscale\}"}
+C {asap7/cap.sym} 1600 820 0 0 {name=Cw_ring_tail value="\{cwire*cscale\}"}
+C {asap7/cap.sym} 1760 820 0 0 {name=Cw_ring_mirror value="\{cwire*cscale\}"}
+C {asap7/cap.sym} 1920 820 0 0 {name=Cw_ring_sense value="\{cwire*cscale\}"}
+C {asap7/cap.sym} 2080 820 0 0 {name=Cw_ring_vref value="\{cwire*cscale\}"}
+C {asap7/cap.sym} 2240 820 0 0 {name=Cw_ring_switch value="\{cwire*cscale\}"}
+T {ring reference: vdd/3.5 forced across r_ring, copied 5:1 into the ring as i0} 2760 -60 0 0 0.2 0.2 {}
+T {its own divider, amplifier and pass device keep the bias master's noise off i0} 2760 -35 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2860 80 0 0 {name=l49 lab=iref}
+C {lab_pin.sym} 2900 80 0 1 {name=l50 lab=vdd}
+T {160 ua tail from iref: the amplifier's noise falls with its current} 2905 102 0 0 0.15 0.15 {}
+C {lab_wire.sym} 2850 150 0 0 {name=l51 lab=ring_tail}
+C {lab_pin.sym} 2760 210 0 0 {name=l52 lab=ring_sense}
+C {lab_pin.sym} 2800 210 0 1 {name=l53 lab=vdd}
+T {pmos pair for the 0.2 v input, wide for low noise} 2580 262 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3040 210 0 1 {name=l54 lab=ring_vref}
+C {lab_pin.sym} 3000 210 0 0 {name=l55 lab=vdd}
+T {matches pin_sense} 3045 232 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2800 400 0 0 {name=l56 lab=vss}
+T {mirror load: 32 fins hold its vgs below ring_gate, so the output stays saturated} 2520 452 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3000 400 0 1 {name=l57 lab=vss}
+T {matches nload_diode} 3005 422 0 0 0.15 0.15 {}
+C {lab_wire.sym} 2800 300 0 0 {name=l58 lab=ring_mirror}
+C {lab_wire.sym} 3100 320 0 0 {name=l59 lab=ring_gate}
+C {lab_pin.sym} 3120 130 0 0 {name=l60 lab=en}
+C {lab_pin.sym} 3160 130 0 1 {name=l61 lab=vdd}
+T {off when en low} 3165 152 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3340 80 0 1 {name=l62 lab=vdd}
+T {190 ua at the density of ps0, large so its noise is small in the 5:1 copy} 3345 102 0 0 0.15 0.15 {}
+C {lab_wire.sym} 3340 200 0 0 {name=l63 lab=ring_sense}
+T {r_ring: i0 as the bias chain gave it at tt} 3355 342 0 0 0.15 0.15 {}
+T {0.2 v at 0.7 v, 5k:2k for low noise} 3615 142 0 0 0.15 0.15 {}
+C {lab_wire.sym} 3600 200 0 0 {name=l64 lab=ring_vref}
+C {lab_wire.sym} 3600 335 0 0 {name=l65 lab=ring_switch}
+C {lab_pin.sym} 3560 400 0 0 {name=l66 lab=en}
+C {lab_pin.sym} 3600 400 0 1 {name=l67 lab=vss}
+T {divider off with en, 40 fins as the bias's 4 at ten times the current} 3625 422 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1440 790 0 1 {name=l68 lab=ring_gate}
+C {lab_pin.sym} 1600 790 0 1 {name=l69 lab=ring_tail}
+C {lab_pin.sym} 1760 790 0 1 {name=l70 lab=ring_mirror}
+C {lab_pin.sym} 1920 790 0 1 {name=l71 lab=ring_sense}
+C {lab_pin.sym} 2080 790 0 1 {name=l72 lab=ring_vref}
+C {lab_pin.sym} 2240 790 0 1 {name=l73 lab=ring_switch}
 N -160 0 2420 0 {}
 N -160 560 2520 560 {}
 N 100 50 100 0 {}
@@ -177,3 +231,29 @@ N 2420 200 2620 200 {}
 N 2420 110 2420 200 {}
 N 2520 260 2520 560 {}
 N -40 850 1280 850 {}
+N 2420 0 3600 0 {}
+N 2520 560 3600 560 {}
+N 2900 50 2900 0 {}
+N 2900 110 2900 150 {}
+N 2800 150 3000 150 {}
+N 2800 150 2800 180 {}
+N 3000 150 3000 180 {}
+N 2800 240 2800 370 {}
+N 3000 240 3000 370 {}
+N 2840 400 2960 400 {}
+N 2800 300 2870 300 {}
+N 2870 300 2870 400 {}
+N 2800 430 2800 560 {}
+N 3000 430 3000 560 {}
+N 3000 320 3300 320 {}
+N 3300 320 3300 80 {}
+N 3160 100 3160 0 {}
+N 3160 160 3160 320 {}
+N 3340 50 3340 0 {}
+N 3340 110 3340 300 {}
+N 3340 360 3340 560 {}
+N 3600 0 3600 100 {}
+N 3600 160 3600 240 {}
+N 3600 300 3600 370 {}
+N 3600 430 3600 560 {}
+N 1280 850 2240 850 {}

@@ -6,7 +6,7 @@ Each note gives what failed, why, and the fix. All were seen in schematic simula
 
 - **Ring devices too small.** A ring of 4- and 6-fin inverters fed from a 1 to 4 mA starving source pushed its rail far above the supply in simulation, because the devices could not carry milliamps at a sane rail voltage. The main and cross-coupled inverters were resized to 48 and 96 fins, which holds the rail near 0.5 V.
 - **Equal-level latch.** With the cross-coupled inverters at one third or one half of the main strength, a start with both nodes of every pair equal stayed latched. At 0.75 the ring started, and equal strength was chosen for margin. en low now also forces opposite levels on each pair.
-- **V-to-I out of gate drive.** A 2-fin pass device with R_vi = 25 kohm ran out of gate drive, and the resistor node stuck at 0.37 V for vctrl = 0.45 V. A 4-fin pass device with 50 kohm halves the current density and tracks vctrl within 2 mV at 0.45 V.
+- **V-to-I out of gate drive.** A 2-fin pass device with R_vi = 25 kohm ran out of gate drive, and the resistor node stuck at 0.37 V for vctrl = 0.45 V. A 4-fin pass device with 50 kohm halves the current density and tracks vctrl within 2 mV at 0.45 V. The tuning path is now 32 fins into 6.25 kohm, at the same 1.75 µA a fin and the same gain.
 - **Frequency read too early.** The frequency seemed to fall as vctrl rose because it was read 2 ns after en, while the V-to-I gate was still slewing from vdd. Ring frequency is now read from 3.5 ns on.
 - **Carry step too large.** With purely binary bank capacitors the 31 to 32 step was 2.15%, because the 0.15 fF wire load on each bottom plate left the LSB only 76% effective. The small capacitors are now sized above binary, and the carry step is 1.0%.
 - **vpreset high.** vpreset read 0.334 V because of the enable switch's resistance. The lower divider resistor was trimmed to 12.3 kohm, which gives 0.3245 V.
@@ -16,6 +16,9 @@ Each note gives what failed, why, and the fix. All were seen in schematic simula
 - **Slowest band above 3.5 GHz at ff_cold.** Band 127 ran 3.615 GHz at 0.341 V. Every bank capacitor is now 1.15 times larger, and band 127 runs 3.326 GHz.
 - **Time step too small in the tuning bench at ff_cold.** Runs stopped at a 4 ps step, first on `en` driven through 100 Ω. `en` is now driven directly, and the bands run in chunks of 8, a chunk that stops being repeated with chgtol 1e-16 and then at 2 ps.
 - **Band not held over temperature.** At the same band, current and rail (ss, band 8, 0.90 mA and 0.49 V) the ring runs 13% slower at 110 °C than at -40 °C, and it needs 16% more charge a cycle when hot, so the rail voltage is not the cause. A starving current made all PTAT (the ΔVgs of a 4-fin and a 64-fin l=40n nmos across 4.6 kΩ) cut the drift to 8.1%, and 1.5 times PTAT less 10 µA cut it to 4.8% but spread the fractional gain from 0.27 per volt hot to 0.56 per volt cold. Neither was adopted, and the band-hold rows stay open.
+- **Random jitter from the shared bias chain.** The estimate read 7.08 ps at tt against 4 ps, 6.94 ps of it from the V-to-I and bias. Per-device `.noise` at the lock point, weighted over 1 to 100 MHz, put 88% of that power in the bias chain that fed the ring's fixed current, almost all thermal: the shared bias master 37%, the shared `gn` mirror 24%, and the ring's own 4-fin sink and 4-fin diode 26%. A mirror copies the relative noise of its input branch whatever its ratio, and a low-pass below 1 MHz could not charge from the 20 µA sink within the ring's 1.2 ns start. The fixed current now has its own reference in the V-to-I cell, 2/7 of vdd from a 5k over 2k divider forced across 1.096 kohm by a 160 µA amplifier and copied 5:1, and the tuning path was scaled up eight times in current at the same gain. The estimate is 2.39 ps at tt, 2.78 ps at ss_hot and 1.96 ps at ff_cold (model bench, signoff sim), for 0.47 mA more at tt.
+- **Ring reference amplifier short of gain.** With 8-fin l=40n nmos loads the reference amplifier's output device sat at 0.29 V, its sense node stayed 12 mV below the reference at tt and 36 mV at ss_hot, and I0 read 8.7% low at ss_hot. 32-fin l=20n loads hold the error within 0.6 mV, and I0 stays within 0.8% of the old bias chain's at every corner.
+- **I0 drift over temperature from the ring reference.** The reference's pass device has about 0.5 V of headroom where the ring's mirror has 0.2 V, so I0 falls 3.1% from -40 to 110 °C at tt where the old mirror's rose 3.9%, and the band-hold rows moved further out (0.033 and 0.798 V at tt). A replica drop above the reference resistor restores 0.075 and 0.750 V at a cost of 0.48 ps of jitter, and was not adopted, because the hold rows miss either way.
 
 ## Detector and pump
 
