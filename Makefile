@@ -124,7 +124,7 @@ phases-closed-trim: deps all
 # model bench once at the crossings of the specification's ranges, outside CI
 .PHONY: model-crossings
 model-crossings: all
-	-signoff sim signoff/rxpll.toml model --corner ss_hot --at temp=-40 --out $(CROSSINGS)/model_ss_cold
-	-signoff sim signoff/rxpll.toml model --corner ff_cold --at temp=110 --at vdd=0.665 --out $(CROSSINGS)/model_ff_hot_low_supply
-	-signoff sim signoff/rxpll.toml model --corner ss_hot --at rscale=0.8 --at cscale=0.8 --out $(CROSSINGS)/model_ss_small_passives
-	-signoff sim signoff/rxpll.toml model --corner ff_cold --at rscale=1.2 --at cscale=1.2 --out $(CROSSINGS)/model_ff_large_passives
+	-MODEL_WORKERS=1 signoff sim signoff/rxpll.toml model --corner ss_hot --at temp=-40 --out $(CROSSINGS)/model_ss_cold
+	-MODEL_WORKERS=1 signoff sim signoff/rxpll.toml model --corner ff_cold --at temp=110 --at vdd=0.665 --out $(CROSSINGS)/model_ff_hot_low_supply
+	-MODEL_WORKERS=1 signoff sim signoff/rxpll.toml model --corner ss_hot --at rscale=0.8 --at cscale=0.8 --out $(CROSSINGS)/model_ss_small_passives
+	-MODEL_WORKERS=1 signoff sim signoff/rxpll.toml model --corner ff_cold --at rscale=1.2 --at cscale=1.2 --out $(CROSSINGS)/model_ff_large_passives

@@ -5,7 +5,7 @@ import re
 import resource
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -48,7 +48,9 @@ TAIL = 50e-12
 PUMP_OFFSET = 300e-12
 PUMP_CYCLES = 6
 PUMP_AVERAGE = 3
-PUMP_STEP = "10p"
+# the largest step follows the detector's fastest edge (xpfd.both rose in 2.1 ps at ff_cold with 1.2 passives);
+# at 10 ps that crossing stopped with too small a step on a reference edge at 12 ns
+PUMP_STEP = "2p"
 
 # impulse sensitivity
 KICK_STEPS = ("2p", "1p")
@@ -83,6 +85,29 @@ def environment():
     except KeyError as missing:
         raise BenchError(f"{missing} is not set; run this bench through signoff (signoff sim signoff/rxpll.toml model)") from None
     return env
+
+
+class Inline:
+    """An executor that runs each call at once in the calling thread, so that one ngspice runs at a time."""
+
+    def submit(self, function, *args):
+        future = Future()
+        try:
+            future.set_result(function(*args))
+        except Exception as error:
+            future.set_exception(error)
+        return future
+
+    def shutdown(self):
+        pass
+
+
+def worker_count():
+    """Workers from MODEL_WORKERS, two when it is unset."""
+    text = os.environ.get("MODEL_WORKERS", "2")
+    if not text.isdigit() or int(text) < 1:
+        raise BenchError(f"MODEL_WORKERS is {text!r}, not a whole number of at least 1")
+    return int(text)
 
 
 def spiceinit(folder, pdk):
@@ -348,9 +373,8 @@ def pump_deck(env, vctrl, stop):
         f".ic v(dummy)={vctrl:.6f} v(vctrl_avg)={vctrl:.6f}",
         # the detector has no operating point of its own at ff_cold, so its nodes are held at rest while it is found
         ".ic " + " ".join(f"v({node})={level:.4f}" for node, level in idle.items()),
-        # the step grows to 10 ps between edges, and chgtol 1e-16 lets the step control shorten it across the
-        # detector's full-swing edges, whose charge the default leaves unseen; at 20 ps the ff_cold run stopped on a
-        # reference edge even so
+        # chgtol 1e-16 lets the step control see the charge of the detector's full-swing edges, which the default
+        # leaves unseen
         ".option method=trap rshunt=1e10 chgtol=1e-16",
         f".tran 1p {stop:.12g} 0 {PUMP_STEP}",
         ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
@@ -427,9 +451,11 @@ def ring_isf(env, folder, band, vctrl, frequency, vdd):
     names = ["v(ph0)", "v(ph3)", "v(ph4)", "v(ph7)", "v(xring.vring)"]
     deck = oscillator_deck(env, schedule, stop, [(t, KICK_CHARGE) for t in times], saved=" ".join(names))
     kicked = transient(env, folder, "kicked", deck, stop, names, KICK_STEPS)
-    edges = measure.crossings(kicked["time"], kicked["v(ph0)"], vdd / 2)
-    edges = edges[edges > KICK_SETTLED]
     try:
+        # at ss_hot with 0.8 passives a kick on a falling edge lifted ph0 back over vdd/2 and a plain crossing read
+        # an extra edge, so an edge is counted only after ph0 has fallen below vdd/4
+        edges = noise.rising_edges(kicked["time"], kicked["v(ph0)"], vdd / 2, vdd / 4)
+        edges = edges[edges > KICK_SETTLED]
         phases, sensitivity = noise.isf_from_kicks(edges, times, KICK_CHARGE, KICK_WIDTH)
     except ValueError as error:
         raise BenchError(f"impulse sensitivity: {error}") from None
@@ -555,7 +581,8 @@ def main():
     vdd = float(env["vdd"])
 
     # two workers: the controller builds during the ring sweeps, and the kicked run goes beside the pump and lock runs
-    workers = ThreadPoolExecutor(max_workers=2)
+    count = worker_count()
+    workers = ThreadPoolExecutor(max_workers=count) if count > 1 else Inline()
     controller = workers.submit(loopmodel.build_controller, folder / "controller")
 
     # blocks at the corner

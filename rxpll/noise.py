@@ -35,6 +35,38 @@ def read_columns(path, names):
     return {name: table[:, k] for k, name in enumerate(names)}
 
 
+def rising_edges(time, values, level, low):
+    """Times at which values rises through level, linearly interpolated, each counted only when values has been
+    below low since the edge before it.
+
+    A kick that lands on a falling edge just below level can lift the node back over it for a picosecond, and a
+    plain crossing would count that as an extra edge.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
+        raise ValueError("need matching time and value records of at least two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))) or np.any(np.diff(time) <= 0):
+        raise ValueError("time must increase and every value must be finite")
+    if not low < level:
+        raise ValueError(f"the arming level {low:.4g} V must lie below the edge level {level:.4g} V")
+
+    above = values >= level
+    candidates = np.nonzero(~above[:-1] & above[1:])[0]
+    armed = np.nonzero(values < low)[0]
+    kept = []
+    last = -1
+    for index in candidates:
+        position = np.searchsorted(armed, last, side="right")
+        if position < armed.size and armed[position] <= index:
+            kept.append(index)
+            last = index
+    kept = np.array(kept, dtype=int)
+    v0, v1 = values[kept], values[kept + 1]
+    t0, t1 = time[kept], time[kept + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
 def isf_from_kicks(edges, kick_times, charge, width=0.0, settle=1.2):
     """Impulse sensitivity of a node from its rising edges in one run with kicks of equal charge at known times.
 

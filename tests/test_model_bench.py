@@ -35,6 +35,9 @@ def test_pump_deck_holds_the_detector_at_rest():
     assert "v(xpfd.ux)=0.7350" in text and "v(xpfd.rst)=0.0000" in text
     assert " balance " in text and " trim " not in text
     assert "chgtol=1e-16" in text
+    # the detector's fastest edge took 2.1 ps at ff_cold with 1.2 passives
+    step = text.split(".tran ")[1].split()[3]
+    assert step.endswith("p") and float(step[:-1]) <= 2.1
 
 
 def test_bench_outside_signoff_fails(monkeypatch):
@@ -42,3 +45,27 @@ def test_bench_outside_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(model.BenchError):
         model.environment()
+
+
+def test_workers_from_the_environment(monkeypatch):
+    model = bench()
+    monkeypatch.delenv("MODEL_WORKERS", raising=False)
+    assert model.worker_count() == 2
+    monkeypatch.setenv("MODEL_WORKERS", "1")
+    assert model.worker_count() == 1
+    for text in ("0", "two", "", "-1"):
+        monkeypatch.setenv("MODEL_WORKERS", text)
+        with pytest.raises(model.BenchError):
+            model.worker_count()
+
+
+def test_inline_runs_in_order_and_keeps_errors():
+    model = bench()
+    order = []
+    inline = model.Inline()
+    first = inline.submit(lambda value: order.append(value) or value * 2, 3)
+    order.append("after")
+    assert order == [3, "after"] and first.result() == 6
+    failed = inline.submit(lambda: 1 / 0)
+    with pytest.raises(ZeroDivisionError):
+        failed.result()

@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "model"))
 
 from loop import Loop  # noqa: E402
-from rxpll import noise  # noqa: E402
+from rxpll import measure, noise  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 PERIOD = 222e-12
@@ -75,6 +75,43 @@ def test_isf_refuses_crowded_large_or_garbled_input():
         noise.isf_from_kicks(garbled, kicks, CHARGE)
     with pytest.raises(ValueError):
         noise.isf_from_kicks(kicked, kicks, 0.0)
+
+
+def ring_wave(glitch_at=None, period=PERIOD, vdd=0.665, points=40000):
+    """A sine that rises through vdd/2 at whole periods, with an optional 40 mV pulse of 2 ps on one falling edge."""
+    time = np.linspace(0, 6 * period, points)
+    values = vdd / 2 + 0.26 * np.sin(2 * math.pi * time / period)
+    if glitch_at is not None:
+        values += 0.04 * (np.abs(time - glitch_at) < 1e-12)
+    return time, values
+
+
+def test_rising_edges_at_whole_periods():
+    time, values = ring_wave()
+    edges = noise.rising_edges(time, values, 0.665 / 2, 0.665 / 4)
+    assert edges == pytest.approx(PERIOD * np.arange(1, 6), abs=1e-15)
+
+
+def test_rising_edges_skip_a_kick_on_a_falling_edge():
+    # the falling edge of the third cycle crosses vdd/2 at 2.5 periods, and the pulse lifts it back over for a moment
+    time, values = ring_wave(glitch_at=2.5 * PERIOD + 3e-12)
+    assert measure.crossings(time, values, 0.665 / 2).size == 6
+    edges = noise.rising_edges(time, values, 0.665 / 2, 0.665 / 4)
+    assert edges == pytest.approx(PERIOD * np.arange(1, 6), abs=1e-15)
+
+
+def test_rising_edges_refuse_garbled_input():
+    time, values = ring_wave()
+    garbled = values.copy()
+    garbled[100] = np.nan
+    with pytest.raises(ValueError):
+        noise.rising_edges(time, garbled, 0.3325, 0.166)
+    with pytest.raises(ValueError):
+        noise.rising_edges(time[:-1], values, 0.3325, 0.166)
+    with pytest.raises(ValueError):
+        noise.rising_edges(time[::-1], values, 0.3325, 0.166)
+    with pytest.raises(ValueError):
+        noise.rising_edges(time, values, 0.166, 0.3325)
 
 
 def test_rms_of_flat_and_falling_spectra():
