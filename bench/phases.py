@@ -42,6 +42,10 @@ CODE_PASSES = 3
 CONFIRM_CYCLES = 4
 TRIM_SETTLE = 1
 CODE_EDGE = 20e-12
+# at ss_hot a code read in the first period after a change of one of the two top bits, or of this many bits
+# or more, read 0.7 to 3% low (16 after 15, 31 after 16). Such a code is held for a second period and read
+# there, which came within 0.2% of fixed-code runs at seed 1 and 4.5 GHz.
+HOLD_BITS = 3
 # a settled run at ff_cold wobbles by 0.1% in duty over about eight periods, so a window's first and last
 # period may differ by up to 0.3%
 SETTLE_LIMIT = 0.003
@@ -55,7 +59,10 @@ TRIP_RAMP = 100e-9
 TRIP_CHOP = 420e-9
 TRIP_RAMPS = ((200e-9, True), (310e-9, False), (440e-9, True), (550e-9, False))
 TRIP_STOP = 660e-9
-TRIP_STEPS = ("200p", "50p")
+# at ss and -40 C the comparator's output chain switches in 4 to 20 ps (hi_load 4 ps, duty_hi 9 ps) when the
+# slow input crosses, and a 50 ps step stopped there at 615 ns with too small a time step, so a 10 ps step is
+# tried last. At seed 1 it gives the same trip levels as a 20 ps step to 0.0001% duty.
+TRIP_STEPS = ("200p", "50p", "10p")
 POWER_UP = "pwl(0 0 1n {vdd})"
 
 CLOSED_TARGET_HZ = 4.5e9
@@ -295,16 +302,16 @@ class Setup:
         self.table_steps = step_sizes(edge, TABLE_STEP)
 
 
-def ring_frequency(deck, folder, band, vctrl, name):
-    """Frequency at mid code with no mismatch, the node voltages at the end, and the fastest clock edge."""
+def ring_frequency(deck, folder, band, vctrl, name, least=3):
+    """Frequency at mid code with no mismatch, the node voltages at the end, and the fastest clock edge, from at
+    least this many rising edges in the window."""
     codes = [[(0.0, MID_CODE)]] * 8
     text = deck.ring(f"band {band}", band, vctrl, None, codes, SEARCH_STOP, ["v(clk0)"], window=SETTLED, snapshot=True)
     run = run_deck(folder, name, text, TABLE_STEPS)
     data = read_run(folder, run, ["clk0"], SEARCH_STOP)
     edges = measure.crossings(data["time"], data["v(clk0)"], deck.vdd / 2)
     edges = edges[edges > SETTLED]
-    # the slowest band at ss_hot gives three edges in the window, and two whole periods of a settled run are enough
-    if len(edges) < 3:
+    if len(edges) < least:
         raise BenchError(f"{name}: {len(edges)} edges at band {band}")
     state, _ = take_snapshot(folder, run)
     edge = measure.fastest_edge(data["time"], data["v(clk0)"], 0.1 * deck.vdd, 0.9 * deck.vdd)
@@ -323,7 +330,11 @@ def find_bands(deck, folder, pool, targets=TARGETS_HZ):
 
     def measured(band, tag="ends"):
         if band not in known:
-            known[band] = ring_frequency(deck, folder, band, preset, f"search_{tag}_band{band}")
+            # two whole periods of a settled run give a band's frequency, and one is enough for a first guess.
+            # The preset frequency moves with the V-to-I, and one revision ran band 80 at 1.85 GHz at ss_hot,
+            # which left two edges in the window.
+            least = 2 if band in SEARCH_ENDS else 3
+            known[band] = ring_frequency(deck, folder, band, preset, f"search_{tag}_band{band}", least)
         return known[band][0]
 
     list(pool.map(measured, SEARCH_ENDS))
@@ -401,8 +412,8 @@ def fixed(deck, folder, seed, band, vctrl, period, codes, name, state=None, sett
 
 
 def stepped(deck, folder, seed, setup, mid, paths, name):
-    """The given codes of each path in turn, one period each, from the state at the end of the mid-code run:
-    {code: (duty, level)} by path.
+    """The given codes of each path in turn, one period each or two after a large change (see held), from the
+    state at the end of the mid-code run: {code: (duty, level)} by path.
 
     A path's code changes CODE_LEAD of a period after its rising edge, once its falling edge has passed, and the
     next period is read. Its falling edge comes before the following change, so the next code does not reach
@@ -412,8 +423,9 @@ def stepped(deck, folder, seed, setup, mid, paths, name):
     firsts = [first + np.ceil((mid["end"] - first) / period) * period - mid["end"] for first in mid["firsts"]]
     # the codes load the ring, so odd paths step down while even paths step up, which holds the load near its
     # mean. A run of two periods a code let the ring's period wander by 2 ps and read duty up to 0.5% above
-    # fixed-code runs at tt; one period a code read within 0.13% of them.
-    paths = [sorted(codes, reverse=bool(path % 2)) for path, codes in enumerate(paths)]
+    # fixed-code runs at tt, so only a code after a large change gets two. At tt, 3.5 GHz and seed 1 the
+    # table read 0.1 to 0.4% above fixed-code runs with or without the held codes.
+    paths = [held(sorted(codes, reverse=bool(path % 2))) for path, codes in enumerate(paths)]
     count = max(len(codes) for codes in paths)
     # a path with fewer codes repeats its last one
     paths = [codes + [codes[-1]] * (count - len(codes)) for codes in paths]
@@ -430,6 +442,7 @@ def stepped(deck, folder, seed, setup, mid, paths, name):
         values = data[f"v({clock})"]
         falls = measure.crossings(time, values, deck.vdd / 2, rising=False)
         table = {}
+        # a held code is read again in its second period, which replaces the first
         for code, start in zip(paths[path], changes[path]):
             duty, level = measure.window_duty(time, values, deck.vdd / 2, start, start + 1.5 * period)
             fall = falls[(falls > start) & (falls < start + 1.5 * period)]
@@ -439,6 +452,18 @@ def stepped(deck, folder, seed, setup, mid, paths, name):
             table[code] = (duty, level)
         tables.append(table)
     return tables
+
+
+def held(codes, first=MID_CODE):
+    """The codes with each one that follows a large change repeated, so that it is read in its second period."""
+    if not codes or any(not 0 <= code < CODES for code in [first, *codes]):
+        raise ValueError(f"codes {[first, *codes]} are not codes of {CODE_BITS} bits")
+    out = []
+    for before, after in zip([first] + codes[:-1], codes):
+        flipped = before ^ after
+        large = flipped >> (CODE_BITS - 2) or bin(flipped).count("1") >= HOLD_BITS
+        out += [after] * (2 if large else 1)
+    return out
 
 
 def trim_codes(deck, folder, seed, setup, mid, trips):

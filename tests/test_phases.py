@@ -1,6 +1,7 @@
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -313,3 +314,84 @@ def test_step_sizes_follow_the_edge_and_their_limit():
     assert bench.step_sizes(3.0e-12, (0.8, 4e-12)) == ("2.4p", "1.2p", "0.6p")
     with pytest.raises(bench.BenchError):
         bench.step_sizes(0.3e-12, (0.4, 2e-12))
+
+
+# stepped codes
+
+def test_held_repeats_a_code_after_a_large_change():
+    # 16 to 0 and 0 to 8 flip a top bit and 15 to 16 flips five, while 8 to 12, 12 to 13 and 13 to 15 flip one
+    assert bench.held([0, 8, 12, 13, 15, 16]) == [0, 0, 8, 8, 12, 13, 15, 16, 16]
+    # 31 to 24 flips three low bits and 18 to 17 two
+    assert bench.held([31, 24, 18, 17, 16]) == [31, 31, 24, 24, 18, 18, 17, 16]
+    # the code after the change is the one repeated
+    assert bench.held([4], first=3) == [4, 4]
+    assert bench.held([6], first=5) == [6]
+
+
+@pytest.mark.parametrize("codes, first", [([], 16), ([32], 16), ([-1], 16), ([5], 40)])
+def test_held_rejects_codes_out_of_range(codes, first):
+    with pytest.raises(ValueError):
+        bench.held(codes, first)
+
+
+def stepped_clocks(steps, firsts, stop, vdd=0.7, edge=10e-12):
+    """Clocks that rise every PERIOD from their first edge with a duty of 0.4 + 0.01 code, where code is the
+    last one set before the rising edge. The first period after a change of a top bit or of three or more
+    bits reads 0.05 low."""
+    time = np.arange(0, stop + 2 * PERIOD, 0.1e-12)
+    data = {"time": time}
+    for path, (changes, first) in enumerate(zip(steps, firsts)):
+        times = np.array([when for when, _ in changes])
+        codes = [code for _, code in changes]
+        knots, before = [], codes[0]
+        for rise in first + PERIOD * np.arange(int((time[-1] - first) / PERIOD)):
+            code = codes[int(np.nonzero(times <= rise)[0][-1])]
+            flipped = before ^ code
+            duty = 0.4 + 0.01 * code - (0.05 if flipped >= 8 or bin(flipped).count("1") >= 3 else 0)
+            before = code
+            fall = rise + duty * PERIOD
+            knots += [(rise - edge / 2, 0), (rise + edge / 2, vdd), (fall - edge / 2, vdd), (fall + edge / 2, 0)]
+        data[f"v(clk{path})"] = np.interp(time, *zip(*knots))
+    return data
+
+
+def test_stepped_reads_a_held_code_in_its_second_period(monkeypatch):
+    firsts = [30e-12 + path * PERIOD / 8 for path in range(8)]
+    runs = {}
+
+    def ring(*args, **options):
+        runs["steps"] = args[4]
+        return "deck"
+
+    def read_run(folder, run, names, stop):
+        return stepped_clocks(runs["steps"], firsts, stop)
+
+    monkeypatch.setattr(bench, "run_deck", lambda folder, name, text, steps: name)
+    monkeypatch.setattr(bench, "read_run", read_run)
+    deck = SimpleNamespace(vdd=0.7, ring=ring)
+    setup = SimpleNamespace(tag="4.5ghz", band=7, vctrl=0.31, table_steps=("4p",))
+    mid = dict(period=PERIOD, firsts=firsts, end=0.0, state={})
+    codes = [12, 14, 15, 16, 17, 24]
+    tables = bench.stepped(deck, None, 1, setup, mid, [codes] * 8, "stepped")
+    for table in tables:
+        assert sorted(table) == codes
+        for code, (duty, level) in table.items():
+            assert duty == pytest.approx(0.4 + 0.01 * code, abs=1e-4)
+            assert level / 0.7 == pytest.approx(duty, abs=1e-3)
+
+
+def test_ring_frequency_needs_the_edges_asked_for(monkeypatch):
+    period = 541e-12
+    time = np.arange(0, bench.SEARCH_STOP, 0.1e-12)
+    # rising edges at 2.45 and 2.991 ns in the window, and the next one after the end of the run
+    phase = (time - 2.45e-9 + 5e-12) % period
+    values = np.interp(phase, [0, 10e-12, 0.5 * period, 0.5 * period + 10e-12, period], [0, 0.7, 0.7, 0, 0])
+    monkeypatch.setattr(bench, "run_deck", lambda folder, name, text, steps: name)
+    monkeypatch.setattr(bench, "read_run", lambda folder, run, names, stop: {"time": time, "v(clk0)": values})
+    monkeypatch.setattr(bench, "take_snapshot", lambda folder, run: ({"ph0": 0.0}, bench.SEARCH_STOP))
+    deck = SimpleNamespace(vdd=0.7, ring=lambda *args, **options: "deck")
+    frequency, state, edge = bench.ring_frequency(deck, None, 80, 0.31, "search", least=2)
+    assert frequency == pytest.approx(1 / period, rel=1e-4)
+    assert edge == pytest.approx(8e-12, rel=0.05)
+    with pytest.raises(bench.BenchError):
+        bench.ring_frequency(deck, None, 80, 0.31, "search")

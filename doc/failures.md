@@ -108,7 +108,9 @@ Each note gives what failed, why, and the fix. All were seen in schematic simula
 ## Phases bench
 
 - **dcc_spacing_mixed at ss_hot from the detector's start.** The row read 0.705 ps at ss_hot in run G. The eight averaging RCs of the detector (50 kΩ, 500 fF) started at the stopped ring's levels, 0 V on paths 0 to 3 and vdd on paths 4 to 7, and about 10 µA through each resistor lifted the low level of clk4 to clk7, which then rose 0.65 ps early. Every deck that starts from en now sets the RCs to half the supply through `.ic`, and the row reads 0.05 to 0.09 ps.
-- **Stepped codes held two periods read duty high.** Holding each code for two periods read up to 0.5% above runs at fixed codes at tt, while the ring's period wandered by 2 ps over the run. One period a code, with even paths stepping up and odd paths down, reads within 0.13% of the fixed-code runs.
+- **Stepped codes held two periods read duty high.** Holding each code for two periods read up to 0.5% above runs at fixed codes at tt, while the ring's period wandered by 2 ps over the run. One period a code, with even paths stepping up and odd paths down, keeps the ring's period steady.
 - **Fixed-code runs at a 4 ps largest step.** The spacing read 0.3 ps high at tt, so fixed-code runs keep a 2 ps largest step.
-- **Stepped table at ss_hot.** A code read in the first period after a change of several bits (16 after 15, 31 after 16) reads 0.7 to 2.5% low at ss_hot, so the replayed trim there uses some wrong levels. The rows come from the confirming runs at fixed codes. Not fixed (holding such codes two periods is the fix).
+- **Stepped table at ss_hot.** A code read in the first period after a change of a top bit or of three or more bits (16 after 15, 31 after 16, 24 after 18) read 0.7 to 3% low at ss_hot, so the replayed trim there used some wrong levels. Such a code is now held two periods and read in the second, and at seed 1 and 4.5 GHz it reads within 0.18% of fixed-code runs. At tt stepped readings lie 0.1 to 0.4% above fixed-code runs with or without the hold, an offset of the stepped method itself.
+- **Trip run at ss and -40 °C.** The detector's trip run stopped with too small a time step at 425 ns with a 200 ps step and at 615 ns with 50 ps, where the comparator chain switched in 4 to 20 ps (the node named, isnk_cp, does not switch). The run now steps down to 10 ps, which gives the same trip levels as 20 ps.
+- **Band search with a slower slowest band.** With the V-to-I's own ring reference band 80 ran at 1.85 to 1.92 GHz at ss_hot, only two edges fell in the window, and the bench failed. The two bands that only seed the search now need two edges.
 
