@@ -75,7 +75,7 @@ The estimate misses the limit. The fixed starving current is a 4:190 mirror of t
 | duty corrector | mean step, and reach from mid code at codes 0 and 31 | 0.31%, -4.26% and +3.37% | | | phases bench |
 | duty detector | worst offset after the chop mean | 0.015% | | | phases bench |
 
-The ss_hot band step exceeds the 1.5% that the bank was designed for. At ss_hot a code read in the first period after a change of several bits reads 0.7 to 2.5% low in the phases bench's stepped table, so the replayed trim there uses some wrong levels; the duty figures come from the confirming runs at fixed codes. The detector's averaging RCs must start near half the supply in a bench: started at the stopped ring's levels, their current through the 50 kΩ resistors pulled the high level of clk0 to clk3 down and the low level of clk4 to clk7 up, which made clk4 to clk7 rise 0.65 ps early and stay high 0.28% longer at ss_hot. The detector's reading of clk0 to clk3 about 0.94% low and clk4 to clk7 about 0.22% high at tt, seen before, came from runs with the same start and was not measured again after it was changed. The wait after a change of code, sel or chop is 200 ns, from the detector's slowest RC at rscale = cscale = 1.2, and the controller holds it as 50 reference cycles.
+The ss_hot band step exceeds the 1.5% that the bank was designed for. In the phases bench's stepped table a code that follows a change of a top bit or of three or more bits is held two periods and read in the second, because at ss_hot the first period read up to 3% low; the duty figures come from the confirming runs at fixed codes. The closed trim through the transistor detector (make phases-closed-trim, commit 8ed4465, tt, seed 1, path 0 at 4.5 GHz) kept code 17, from 17 with chop low and 16 with chop high, one code above the trim rule replayed on the same sample's table, and read 50.53% duty there (schematic). The detector's averaging RCs must start near half the supply in a bench: started at the stopped ring's levels, their current through the 50 kΩ resistors pulled the high level of clk0 to clk3 down and the low level of clk4 to clk7 up, which made clk4 to clk7 rise 0.65 ps early and stay high 0.28% longer at ss_hot. The detector's reading of clk0 to clk3 about 0.94% low and clk4 to clk7 about 0.22% high at tt, seen before, came from runs with the same start and was not measured again after it was changed. The wait after a change of code, sel or chop is 200 ns, from the detector's slowest RC at rscale = cscale = 1.2, and the controller holds it as 50 reference cycles.
 
 ![tuning curves at tt](tuning.png)
 
