@@ -94,8 +94,10 @@ MAX_STEP = {"tt": "4p", "ss_hot": "4p", "ff_cold": "3p"}
 
 # at ff_cold full-swing nodes switch in 2.6 to 4 ps, so the largest step there is 3 ps; without chgtol it ran an
 # oscillator deck in half the iterations of a 4 ps step with chgtol=1e-16 (7763 against 15441). At ss_hot a
-# check run at 4 ps without chgtol stopped 51 ns into its run, so ss_hot sets chgtol to the charge of a small node
-OPTIONS = {"tt": "", "ss_hot": "chgtol=1e-16", "ff_cold": ""}
+# check run at 4 ps without chgtol stopped 51 ns into its run, so ss_hot sets chgtol to the charge of a small node.
+# tt does too: its check run stopped at its end time without chgtol and ran again with it, where the ring ran
+# about 0.2% faster than in the search runs without chgtol, so the check started off lock and failed its sign
+OPTIONS = {"tt": "chgtol=1e-16", "ss_hot": "chgtol=1e-16", "ff_cold": ""}
 # a transistor run that stops with too small a time step is run once more this way
 FALLBACK = ("4p", "chgtol=1e-16")
 # closed-loop runs of the whole PLL at ff_cold go straight to the fallback, because two check runs there at 3 ps
