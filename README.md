@@ -18,36 +18,38 @@ The controller is described in `rtl/README.md` and the analog blocks in `doc/dat
 
 ## Results
 
-Every figure below comes from the schematic with 0.15 fF of wire load on each local net, unless it says model, and no layout is drawn. Run I is a run of `.ci/run` on a clean clone of commit 7c703b0 with an empty HOME; its benches ran at every corner through `signoff run`. In run I the chop deck stopped with too small a time step at tt and ff_cold, so its figures come from run J, the same `.ci/run` on a clean clone of commit 9d33b28, which loads the deck's clocks with their lanes; run J ended in `SIGNOFF OPEN` with exit 0, and its other figures equal run I's. Random jitter is an estimate from simulated sensitivities and device noise, not a simulation of noise.
+Every figure below comes from the schematic with 0.15 fF of wire load on each local net, unless it says model, and no layout is drawn. Run L is a run of `.ci/run` on a clean clone of commit b6e8942 with an empty HOME; its benches ran at every corner through `signoff run`. Random jitter is an estimate from simulated sensitivities and device noise, not a simulation of noise.
 
 | Row | tt | ss_hot | ff_cold | Limit | Bench, source |
 |---|---|---|---|---|---|
-| range_low: lowest frequency of continuous coverage at the preset | 3.468 GHz | 3.425 GHz | 3.476 GHz | at most 3.5 GHz | tuning, I |
-| range_high: highest frequency of continuous coverage at the preset | 4.548 GHz | 4.532 GHz | 4.504 GHz | at least 4.5 GHz | tuning, I |
-| band_overlap | 9.73% | 7.43% | 10.84% | at least 1% | tuning, I |
-| tuning_gain_min: least fractional gain over 0.20 to 0.45 V, bands in use | 0.409 per volt | 0.357 per volt | 0.429 per volt | at least 0.30 per volt | tuning, I |
-| tuning_lock_voltage: highest vctrl at which the preset's band reaches its target | 0.351 V | 0.358 V | 0.356 V | at most 0.40 V | tuning, I |
-| tuning_hold_low, tuning_hold_high: vctrl for a band found at the other temperature extreme | 0.078 V, 0.763 V | 0.019 V, 0.883 V | 0.106 V, 0.704 V | 0.20 to 0.45 V, not met | tuning, I |
-| bandwidth over N = 14 to 18 | 8.00 to 8.33 MHz | 7.09 to 7.56 MHz | 8.83 to 9.09 MHz | 4 to 12 MHz | model bench, model, I |
-| phase_margin, least over N | 65.7° | 65.8° | 63.8° | at least 55° | model bench, model, I |
-| lock_time from a 1% frequency error after band search | 0.61 µs | 0.79 µs | 0.40 µs | at most 2 µs | model bench, model with the controller, I |
-| random_jitter, 1 to 100 MHz, estimate | 7.08 ps | 6.72 ps | 6.45 ps | at most 4 ps, not met | model bench, model, I |
-| phase_spacing, 8 samples, worse of mid code and trimmed | 1.90 ps | 2.52 ps | 1.57 ps | at most 2 ps, not met at ss_hot | phases, I |
-| duty_trimmed, 8 samples | 0.57% | 1.22% | 0.55% | at most 2% | phases, I |
-| duty_untrimmed, 8 samples (reported) | 2.20% | 1.99% | 3.77% | | phases, I |
-| pump_mismatch, 20 samples, 0.20 to 0.45 V | 0.665% | 0.846% | 0.570% | at most 2% | pump, I |
-| reference_spur | -88.0 dBc | -84.9 dBc | -81.5 dBc | at most -35 dBc | pump, I |
-| lock_typical, lock_corners: locked cycles at the end of the settling run | 254 | 220 | 247 | at least 10 | loop, settling run, I |
-| static_phase_error | 1.36 ps | 0.77 ps | 1.34 ps | at most 10 ps | loop, settling run, I |
-| loop_check_count: pumped cycles with one divider edge after exactly 18 divider-input edges | 10 | 10 | 10 | at least 10 | loop, check run on transistors, I |
-| loop_check_correction | right | right | right | right | loop, check run on transistors, I |
-| power of the PLL at 4.5 GHz | 1.56 mW | 1.20 mW | 2.12 mW | at most 18 mW at tt | loop, check run on transistors, I |
-| model_agreement | 16.5% | 24.8% | 11.2% | at most 20%, not met at ss_hot | loop, model against the settling run, I |
-| divider_ratio, divider_reset: wrong ratios and reset errors, N = 14 to 18 at 3.5, 4.5 and 5 GHz | 0, 0 | 0, 0 | 0, 0 | 0 | divider, I |
-| ring_start_enable, ring_start_equal: ring cycles from 2 to 4 ns | 9, 9 | 6, 6 | 12, 12 | at least 4 | ringstart, I |
-| dcc_spacing_mixed: codes 0 and 31 on alternate paths, no mismatch | 0.050 ps | 0.068 ps | 0.094 ps | at most 0.5 ps | dcc, I |
-| duty_chop_polarity | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | chop, J |
-| logic_bench, logic_reset | 0 failures of 244 checks, 0 unknown outputs | | | 0, 0 | logic, RTL, I |
+| range_low: lowest frequency of continuous coverage at the preset | 3.470 GHz | 3.418 GHz | 3.479 GHz | at most 3.5 GHz | tuning, L |
+| range_high: highest frequency of continuous coverage at the preset | 4.500 GHz | 4.521 GHz | 4.508 GHz | at least 4.5 GHz | tuning, L |
+| band_overlap | 9.75% | 7.57% | 10.80% | at least 1% | tuning, L |
+| tuning_gain_min: least fractional gain over 0.20 to 0.45 V, bands in use | 0.409 per volt | 0.360 per volt | 0.428 per volt | at least 0.30 per volt | tuning, L |
+| tuning_lock_voltage: highest vctrl at which the preset's band reaches its target | 0.351 V | 0.358 V | 0.356 V | at most 0.40 V | tuning, L |
+| tuning_hold_low, tuning_hold_high: vctrl for a band found at the other temperature extreme | 0.033 V, 0.798 V | -0.023 V, 0.909 V | 0.053 V, 0.749 V | 0.20 to 0.45 V, not met | tuning, L |
+| bandwidth over N = 14 to 18 | 7.96 to 8.30 MHz | 7.11 to 7.59 MHz | 8.72 to 9.08 MHz | 4 to 12 MHz | model bench, model, L |
+| phase_margin, least over N | 65.7° | 65.7° | 63.7° | at least 55° | model bench, model, L |
+| lock_time from a 1% frequency error after band search | 0.60 µs | 0.79 µs | 0.40 µs | at most 2 µs | model bench, model with the controller, L |
+| random_jitter, 1 to 100 MHz, estimate | 2.39 ps | 2.78 ps | 1.96 ps | at most 4 ps | model bench, model, L |
+| phase_spacing, 8 samples, worse of mid code and trimmed | 1.84 ps | 2.48 ps | 1.57 ps | at most 2 ps, not met at ss_hot | phases, L |
+| duty_trimmed, 8 samples | 0.57% | 1.00% | 0.38% | at most 2% | phases, L |
+| duty_untrimmed, 8 samples (reported) | 1.57% | 2.03% | 2.52% | | phases, L |
+| pump_mismatch, 20 samples, 0.20 to 0.45 V | 0.665% | 0.846% | 0.570% | at most 2% | pump, L |
+| reference_spur | -88.0 dBc | -84.8 dBc | -81.9 dBc | at most -35 dBc | pump, L |
+| lock_typical, lock_corners: locked cycles at the end of the settling run | 229 | 212 | 249 | at least 10 | loop, settling run, L |
+| static_phase_error | 1.15 ps | 0.81 ps | 1.40 ps | at most 10 ps | loop, settling run, L |
+| loop_check_count: pumped cycles with one divider edge after exactly 18 divider-input edges | 10 | 10 | 10 | at least 10 | loop, check run on transistors, L |
+| loop_check_correction | right | right | right | right | loop, check run on transistors, L |
+| power of the PLL at 4.5 GHz | 1.89 mW | 1.44 mW | 2.57 mW | at most 18 mW at tt | loop, check run on transistors, L |
+| model_agreement | 5.5% | 16.4% | 7.2% | at most 20% | loop, model against the settling run, L |
+| divider_ratio, divider_reset: wrong ratios and reset errors, N = 14 to 18 at 3.5, 4.5 and 5 GHz | 0, 0 | 0, 0 | 0, 0 | 0 | divider, L |
+| ring_start_enable, ring_start_equal: ring cycles from 2 to 4 ns | 9, 9 | 6, 6 | 12, 12 | at least 4 | ringstart, L |
+| dcc_spacing_mixed: codes 0 and 31 on alternate paths, no mismatch | 0.045 ps | 0.069 ps | 0.097 ps | at most 0.5 ps | dcc, L |
+| duty_chop_polarity | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | chop, L |
+| logic_bench, logic_reset | 0 failures of 244 checks, 0 unknown outputs | | | 0, 0 | logic, RTL, L |
+
+range_high reads 4.500 GHz at tt because the tuning bench simulates one band beyond each end of the range, and at tt that band, 28, runs 4.501 GHz at the preset, so coverage above it is not measured.
 
 The plots show the tuning curves at tt (tuning bench), the settling run at tt (loop bench) and the phase noise by source at tt (model bench, estimate).
 
@@ -80,16 +82,16 @@ Every bench is run by `signoff run` at tt, ss_hot and ff_cold (the logic bench o
 
 | Bench | Simulates | Rows | CPU minutes a corner: tt, ss_hot, ff_cold |
 |---|---|---|---|
-| `tuning` | bias, V-to-I and ring with the whole phase generator and a divider-input load: the bands in use and one beyond each end at 0.20 V, the preset and 0.45 V, each band entered from the one below, and the hold runs at both temperature extremes and both supply ends | range_low, range_high, band_overlap, tuning_gain_min, tuning_lock_voltage, tuning_hold_low, tuning_hold_high | 7.2, 4.8, 14.1 |
-| `pump` | detector, bias, pump, clamp amplifier and filter with 20 samples in one DC deck, a spur transient and two ring runs for the gain | pump_mismatch, reference_spur | 2.6, 3.1, 7.8 |
-| `phases` | ring, phase generator, duty corrector and detector with 8 samples at 3.5 and 4.5 GHz on two workers: a mid-code run resumed from the no-mismatch state at its band, the codes that the trim reads stepped one period each from that run's end, detector trip points, trim replay and a confirming run | phase_spacing, duty_trimmed, duty_untrimmed | 24.7, 22.3, 35.0 |
-| `model` | ring bands and gain near every N's lock point, pump currents, an AC fit of the filter, the ring's impulse sensitivity from one kicked run and `.noise`, then the model with the controller in `d_cosim`, on two workers | bandwidth_low, bandwidth_high, phase_margin, lock_time, random_jitter | 12.5, 9.7, 18.4 |
-| `loop` | band search on the whole transistor PLL, the settling run and the check run on transistors side by side, the pump and filter for the model, and the model from the same start | lock_typical, lock_corners, static_phase_error, power, model_agreement, loop_check_count, loop_check_correction | 26.5, 26.0, 33.9 |
-| `divider` | the divider from the duty corrector's tap into the detector, every N at 3.5, 4.5 and 5 GHz with resets | divider_ratio, divider_reset, divider_power | 6.3, 6.2, 8.6 |
+| `tuning` | bias, V-to-I and ring with the whole phase generator and a divider-input load: the bands in use and one beyond each end at 0.20 V, the preset and 0.45 V, each band entered from the one below, and the hold runs at both temperature extremes and both supply ends | range_low, range_high, band_overlap, tuning_gain_min, tuning_lock_voltage, tuning_hold_low, tuning_hold_high | 7.4, 5.1, 15.0 |
+| `pump` | detector, bias, pump, clamp amplifier and filter with 20 samples in one DC deck, a spur transient and two ring runs for the gain | pump_mismatch, reference_spur | 2.3, 2.2, 4.7 |
+| `phases` | ring, phase generator, duty corrector and detector with 8 samples at 3.5 and 4.5 GHz on two workers: a mid-code run resumed from the no-mismatch state at its band, the codes that the trim reads stepped one period each from that run's end, detector trip points, trim replay and a confirming run | phase_spacing, duty_trimmed, duty_untrimmed | 24.5, 23.1, 32.5 |
+| `model` | ring bands and gain near every N's lock point, pump currents, an AC fit of the filter, the ring's impulse sensitivity from one kicked run and `.noise`, then the model with the controller in `d_cosim`, on two workers | bandwidth_low, bandwidth_high, phase_margin, lock_time, random_jitter | 11.3, 10.1, 15.7 |
+| `loop` | band search on the whole transistor PLL, the settling run and the check run on transistors side by side, the pump and filter for the model, and the model from the same start | lock_typical, lock_corners, static_phase_error, power, model_agreement, loop_check_count, loop_check_correction | 26.6, 21.3, 32.4 |
+| `divider` | the divider from the duty corrector's tap into the detector, every N at 3.5, 4.5 and 5 GHz with resets | divider_ratio, divider_reset, divider_power | 5.6, 4.9, 7.3 |
 | `ringstart`, `dcc`, `chop` | ring start-up from en and from equal levels; rising-edge spacing with mixed codes; duty_hi polarity in both chop states | ring_start_enable, ring_start_equal, dcc_spacing_mixed, duty_chop_polarity | under 5 each |
 | `logic` | the controller around its behavioural model in Verilator, and the reset test in Icarus, once | logic_bench, logic_reset | about 1 |
 
-The CPU minutes are those of run I, in which every bench shared the 8 cores; the same benches alone under `signoff sim` took a third to a half less (loop 14.1, 22.4 and about 31; phases 19.7, 20.8, 19.3; model 7.5, 6.6, 11.6; tuning 6.5, 5.0, 13.2). In run I the whole `.ci/run` took about 62 minutes on 8 cores: 47 minutes for the spec check and 15 for the faults check, which reruns the model and pump benches at every corner with a fault in place. Run J took about 62 minutes as well (spec 44, faults 17), beside low-priority runs of the crossings. This is twice the 30 minutes aimed at; the loop bench at ff_cold, whose check run of the whole PLL needs a 4 ps step with chgtol 1e-16, is the longest single run.
+The CPU minutes are those of run L, in which every bench shared the 8 cores. In run L the whole `.ci/run` took about 64 minutes on 8 cores: 44 minutes for the spec check and 19 for the faults check, which reruns the model and pump benches at every corner with a fault in place. This is about twice the 30 minutes aimed at. signoff starts the benches in the order of the limits file's rows, so the loop bench starts after the tuning, model, phases and pump benches, and its check run of the whole PLL at ff_cold, which needs a 4 ps step with chgtol 1e-16, is the longest single run.
 
 
 ## The loop bench
@@ -111,7 +113,7 @@ The reference enters through 50 Ω with 20 ps edges into a 100 fF pad, and its e
 | `loop.power_mw` | check | Average power from the PLL supply over the last 8 pumped cycles, the lane inputs on their own supply excluded |
 | `loop.agreement_pct` | model against settling | RMS of the cycle-by-cycle difference as a share of the settling run's RMS |
 
-Transistor runs use the trapezoidal rule with a 4 ps largest step, about 55 steps a cycle, and chgtol 1e-16 at ss_hot, because the default is about a hundred times the charge on a small node. At ff_cold full-swing nodes switch in 2.6 to 4 ps, so the oscillator runs there take a 3 ps step, and the closed-loop runs of the whole PLL a 4 ps step with chgtol 1e-16; any run that stops is run once more at 4 ps with chgtol 1e-16. The pump run takes a 2 ps step. The settling run ramps its supplies over 1 ns and sets chgtol to 1e-16. Its step may grow to 50 ps, except within 0.03 divided cycles of each divider edge, where the integrator holds it at 4 ps. A failed measure, a stop or a run short of its end time fails the bench. If the model run fails, `agreement_pct` is not printed and that row fails, while the other figures are kept.
+Transistor runs use the trapezoidal rule with a 4 ps largest step, about 55 steps a cycle, and chgtol 1e-16 at tt and ss_hot, because the default is about a hundred times the charge on a small node, and because the ring's frequency moves by about 0.2% with the step control, so the search and the check run must share it. At ff_cold full-swing nodes switch in 2.6 to 4 ps, so the oscillator runs there take a 3 ps step, and the closed-loop runs of the whole PLL a 4 ps step with chgtol 1e-16; any run that stops is run once more at 4 ps with chgtol 1e-16. The pump and filter runs for the model follow the settling run while the check run goes on, and the pump run takes a 2 ps step. The settling run ramps its supplies over 1 ns and sets chgtol to 1e-16. Its step may grow to 50 ps, except within 0.03 divided cycles of each divider edge, where the integrator holds it at 4 ps. A failed measure, a stop or a run short of its end time fails the bench. If the model run fails, `agreement_pct` is not printed and that row fails, while the other figures are kept.
 
 The whole transistor loop at tt is the make target `make lock`: one 500 ns run of the whole PLL from the loop bench's start (band 28, 0.32557 V, the reference 50 ps ahead), compared with the model from the same start as the settling run is. On the circuits of commit f147072 it ended with 63 locked cycles, a static phase error of 1.07 ps and 1.546 mW (schematic), and agreed with the model to 17.2% over the 500 ns, in 86 CPU minutes. Its phase error crosses zero near 400 ns and ends at +1.15 ps, still rising by about 0.05 ps a cycle, while the model settles near -1.8 ps, so most of the difference is that slow tail. The agreement was computed from the run's phase errors with the comparison of commit 651372d. The comparison that the run itself printed read 21.5%, because it set the model one reference cycle apart.
 

@@ -96,6 +96,7 @@ Each note gives what failed, why, and the fix. All were seen in schematic simula
 - **Benches over their time limits in CI.** In run G, with every bench sharing the 8 cores, the model bench did not finish within 30 minutes at any corner and the tuning bench did not finish within 60 minutes at ff_cold, where every chunk of bands stopped at a 4 ps step and ran again with chgtol. Raising the limits only moved the failure, since the spec and faults checks then took 105 minutes. Each bench was then cut to what its rows read (tuning, phases, model and loop sections below).
 - **Check run at ff_cold without chgtol.** A 3 ps step without chgtol ran the oscillator decks of the whole PLL at ff_cold in half the iterations, but the closed-loop check run stopped at 4.0 ns, and with a slower enable edge at 17.7 ns. Closed-loop runs of the whole PLL at ff_cold keep 4 ps with chgtol 1e-16.
 - **Settling window about rising edges only.** Holding the settling run's step at 4 ps near rising divided edges alone read the phase errors within 0.12 ps at ss_hot, but at ff_cold it stopped at 58.9 ns on a falling reference edge, which falls with fb. The window keeps both edges and is 0.03 divided cycles wide.
+- **Check run at tt started off lock.** In run K the check run at tt stopped with too small a time step exactly at its end time, without chgtol, and ran again with chgtol 1e-16. The ring then ran about 0.2% faster than in the search runs without chgtol that had set the start voltage, so the phase error fell from 41 ps through zero to -34 ps in ten cycles, vctrl fell, and loop_check_correction failed. Every transistor run of the loop bench at tt now sets chgtol 1e-16, so the search and the check run share the step control.
 - **Agreement compared shifted cycles.** model_agreement read 24.8% at ss_hot in run J. The model's list of phase errors began at its second reference edge, because the first edge's window opened before the run and was dropped, while the settling run's list began at its first, so cycle k of the model was set against cycle k + 1. The model's reference also led by the nominal 50 ps less the pad's delay, but the settling run's ring had run from power-up to its first divider edge slightly off 4.5 GHz, with vctrl 3 mV low after the supply ramp at ss_hot, and its first error was 53.4 ps where the model's was 46.8 ps. The model now keeps its first reference edge (its divider has no edge before the run) and its reference leads by the settling run's first error. Recomputed from run J's settling runs, the agreement is 5.3% at tt, 16.6% at ss_hot and 7.1% at ff_cold.
 
 ## Tuning bench
