@@ -128,3 +128,18 @@ model-crossings: all
 	-MODEL_WORKERS=1 signoff sim signoff/rxpll.toml model --corner ff_cold --at temp=110 --at vdd=0.665 --out $(CROSSINGS)/model_ff_hot_low_supply
 	-MODEL_WORKERS=1 signoff sim signoff/rxpll.toml model --corner ss_hot --at rscale=0.8 --at cscale=0.8 --out $(CROSSINGS)/model_ss_small_passives
 	-MODEL_WORKERS=1 signoff sim signoff/rxpll.toml model --corner ff_cold --at rscale=1.2 --at cscale=1.2 --out $(CROSSINGS)/model_ff_large_passives
+
+# every bench of the configuration at tt, ss_hot and ff_cold with the wire load of each local net doubled to
+# 0.30 fF (still times cscale), outside CI, beside the last signoff run at 0.15 fF; the margin table compares the two.
+# signoff exits non-zero while a row is missed and still writes the values; a bench that can't run leaves its rows
+# without a value, which the margin table reports and fails on
+WIRELOAD := $(BUILD)/wireload
+WIRELOAD_BASE ?= $(BUILD)/signoff/rxpll/spec/values.csv
+BENCHES = $(shell $(PYTHON) -c "import tomllib; print(' '.join(b['name'] for b in tomllib.load(open('signoff/rxpll.toml', 'rb'))['bench']))")
+.PHONY: wireload wireload-table
+wireload: deps all
+	-signoff sim signoff/rxpll.toml $(BENCHES) --corner tt,ss_hot,ff_cold --at cwire=3e-16 --out $(WIRELOAD)
+	$(MAKE) wireload-table
+
+wireload-table:
+	$(PYTHON) bench/margins.py signoff/rxpll.toml $(WIRELOAD_BASE) $(WIRELOAD)/spec/values.csv --out $(WIRELOAD)/margins.md

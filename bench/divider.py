@@ -116,8 +116,8 @@ def deck(env, frequency):
     codes = {f"code{k}": bit for k, bit in enumerate(bits(DCC_MID, 5))}
 
     lines = [f"* rxpll divider at {env['corner']}, {frequency / 1e9:g} GHz",
-             f'.include "{env["header"]}"', f'.include "{env["netlist"]}"']
-    lines += [f'.include "{ROOT / level}"' for level in LEVELS]
+             f'.include "{ROOT / LEVELS[0]}"', f'.include "{env["header"]}"', f'.include "{env["netlist"]}"']
+    lines += [f'.include "{ROOT / level}"' for level in LEVELS[1:]]
 
     # supplies, the divider on its own
     lines += [f"vdd vdd 0 {ramped(1)}", f"vddl vddl 0 {ramped(1)}", f"vdiv vddd 0 {ramped(1)}"]

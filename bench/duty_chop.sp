@@ -28,12 +28,16 @@ xlane6_3 clk6 vdd vddl 0 lane_load
 * select and chop through 1 kohm, changed every 150 ns after a first 200 ns
 vsel0 seld0 0 pwl(0 {1*vdd} 2e-07 {1*vdd} 2.0005e-07 {1*vdd} 3.5e-07 {1*vdd} 3.5005e-07 {0*vdd} 5e-07 {0*vdd} 5.0005e-07 {0*vdd})
 rsel0 seld0 sel0 {1k*rscale}
+cwsel0 sel0 0 {cwire*cscale}
 vsel1 seld1 0 pwl(0 {1*vdd} 2e-07 {1*vdd} 2.0005e-07 {1*vdd} 3.5e-07 {1*vdd} 3.5005e-07 {1*vdd} 5e-07 {1*vdd} 5.0005e-07 {1*vdd})
 rsel1 seld1 sel1 {1k*rscale}
+cwsel1 sel1 0 {cwire*cscale}
 vsel2 seld2 0 pwl(0 {1*vdd} 2e-07 {1*vdd} 2.0005e-07 {1*vdd} 3.5e-07 {1*vdd} 3.5005e-07 {1*vdd} 5e-07 {1*vdd} 5.0005e-07 {1*vdd})
 rsel2 seld2 sel2 {1k*rscale}
+cwsel2 sel2 0 {cwire*cscale}
 vchop chopd 0 pwl(0 {0*vdd} 2e-07 {0*vdd} 2.0005e-07 {1*vdd} 3.5e-07 {1*vdd} 3.5005e-07 {1*vdd} 5e-07 {1*vdd} 5.0005e-07 {0*vdd})
 rchop chopd chop {1k*rscale}
+cwchop chop 0 {cwire*cscale}
 
 * the bias cell's 10 uA sink, as a bench current
 ibias isnk 0 10u
@@ -41,6 +45,7 @@ xdet 0 0 0 0 0 0 clk6 clk7 sel0 sel1 sel2 chop isnk duty_hi vdd 0 duty_detector
 Nloadp load duty_hi vdd vdd pmos_lvt l=20n nfin=2
 Nloadn load duty_hi 0 0 nmos_lvt l=20n nfin=2
 cload load 0 {1f*cscale}
+cwload load 0 {cwire*cscale}
 
 .option method=trap
 .tran 4p 650n 0 4p

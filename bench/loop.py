@@ -170,8 +170,8 @@ def deck(env, band, vctrl, loop, stop, step=None, ref_start=None, release_divide
     """The deck text: the PLL with its digital controls tied, powered up from zero, and either vctrl forced
     (oscillator runs) or the loop closed from vctrl."""
     lines = [f"* rxpll {'closed loop' if loop else 'oscillator'} at {env['corner']}",
-             f'.include "{env["header"]}"', f'.include "{env["netlist"]}"']
-    lines += [f'.include "{ROOT / level}"' for level in [*LEVELS, *levels]]
+             f'.include "{ROOT / LEVELS[0]}"', f'.include "{env["header"]}"', f'.include "{env["netlist"]}"']
+    lines += [f'.include "{ROOT / level}"' for level in [*LEVELS[1:], *levels]]
 
     # supplies and controls
     lines += [level_source("dd", "vdd", 1, ramp), level_source("ddl", "vddl", 1, ramp)]
@@ -482,8 +482,8 @@ def pump_deck(env, vctrl, step="4p"):
                       f"{edge + REF_PERIOD / 2 - 10e-12:.12g} {{vdd}}", f"{edge + REF_PERIOD / 2 + 10e-12:.12g} 0"]
         return "pwl(" + " ".join(words) + ")"
 
-    lines = [f"* rxpll pump at {env['corner']}", f'.include "{env["header"]}"', f'.include "{env["netlist"]}"',
-             f'.include "{ROOT / "spice/params.spice"}"',
+    lines = [f"* rxpll pump at {env['corner']}", f'.include "{ROOT / "spice/params.spice"}"', f'.include "{env["header"]}"',
+             f'.include "{env["netlist"]}"',
              f"vdd vdd 0 pwl(0 0 {SETTLE_RAMP:.4g} {{vdd}})",
              f"ven en 0 pwl(0 0 {SETTLE_RAMP:.4g} {{vdd}})",
              f"vcp_en cp_en 0 pwl(0 0 {ref[0] + PUMP_DELAY - SETTLE_ENABLE_EDGE / 2:.12g} 0 "
@@ -539,8 +539,8 @@ def characterise_pump(env, folder, vctrl, vdd):
 
 def characterise_filter(env, folder, vdd):
     """R, C1 and C2 fitted to the filter cell's admittance from an AC run with the preset gate off."""
-    lines = [f"* rxpll filter at {env['corner']}", f'.include "{env["header"]}"', f'.include "{env["netlist"]}"',
-             f'.include "{ROOT / "spice/params.spice"}"',
+    lines = [f"* rxpll filter at {env['corner']}", f'.include "{ROOT / "spice/params.spice"}"', f'.include "{env["header"]}"',
+             f'.include "{env["netlist"]}"',
              "vdd vdd 0 {vdd}", "vpreset_level vpreset 0 {0.325*vdd/0.7}", "vpreset_off preset 0 0",
              "vdrive vctrl 0 dc {0.325*vdd/0.7} ac 1", "xfilter vctrl vpreset preset vdd 0 filter",
              ".ac dec 20 1k 10g",

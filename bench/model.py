@@ -22,7 +22,8 @@ REF_HZ = 250e6
 DIVIDES = (14, 15, 16, 17, 18)
 BAND_BITS = 7
 DCC_MID = 16
-LEVELS = ["spice/params.spice", "spice/ring.spice", "spice/phasegen.spice"]
+PARAMETERS = "spice/params.spice"
+LEVELS = [PARAMETERS, "spice/ring.spice", "spice/phasegen.spice"]
 
 # oscillator runs
 EN_RISE = 300e-12
@@ -116,8 +117,10 @@ def spiceinit(folder, pdk):
 
 
 def head(env, title, levels=LEVELS):
-    return [f"* rxpll model bench, {title}", f'.include "{env["header"]}"', f'.include "{env["netlist"]}"'] + \
-        [f'.include "{ROOT / level}"' for level in levels]
+    """The project's parameters come before signoff's header, so that a parameter that signoff sets (the doubled
+    wire load) takes the place of the project's value: ngspice keeps the last value given."""
+    return [f"* rxpll model bench, {title}", f'.include "{ROOT / PARAMETERS}"', f'.include "{env["header"]}"',
+            f'.include "{env["netlist"]}"'] + [f'.include "{ROOT / level}"' for level in levels if level != PARAMETERS]
 
 
 def run(folder, name, text, stop=None, vectors=None):

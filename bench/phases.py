@@ -146,8 +146,8 @@ class Deck:
     def head(self, title, instances, seed, supply="{vdd}"):
         copies, top, _ = mismatch.instantiate(self.subckts, instances, seed)
         sample = "no mismatch" if seed is None else f"seed {seed}"
-        return [f"* rxpll phases {title} at {self.env['corner']}, {sample}", f'.include "{self.env["header"]}"',
-                f'.include "{ROOT / "spice/params.spice"}"', copies, *common_lines(supply), *top]
+        return [f"* rxpll phases {title} at {self.env['corner']}, {sample}", f'.include "{ROOT / "spice/params.spice"}"',
+                f'.include "{self.env["header"]}"', copies, *common_lines(supply), *top]
 
     def ring(self, title, band, vctrl, seed, codes, stop, saved, drive="1k", select=None, state=None, window=0.0,
              snapshot=False):

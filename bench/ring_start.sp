@@ -7,7 +7,7 @@ ring start-up from en rising and from equal pair levels
 .include spice/ring.spice
 .option method=trap
 
-* ring with its bias, unused bias outputs into diodes, one phase-generator input on each phase
+* ring with its bias, unused bias outputs into diodes, one phase-generator input with its wire load on each phase
 .subckt harness en vctrl band0 band1 band2 band3 band4 band5 band6 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
 xbias en vpreset isnk_cp isrc_cp isnk_amp isrc_amp isnk_det isnk_ring enb vdd vss bias
 Ndcp isnk_cp isnk_cp vdd vdd pmos_lvt l=20n nfin=4
@@ -19,27 +19,35 @@ xring en vctrl band0 band1 band2 band3 band4 band5 band6 ph0 ph1 ph2 ph3 ph4 ph5
 Nloadn0 q0 ph0 vss vss nmos_lvt l=20n nfin=2
 Nloadp0 q0 ph0 vdd vdd pmos_lvt l=20n nfin=2
 Cload0 q0 vss {1f*cscale}
+Cwq0 q0 vss {cwire*cscale}
 Nloadn1 q1 ph1 vss vss nmos_lvt l=20n nfin=2
 Nloadp1 q1 ph1 vdd vdd pmos_lvt l=20n nfin=2
 Cload1 q1 vss {1f*cscale}
+Cwq1 q1 vss {cwire*cscale}
 Nloadn2 q2 ph2 vss vss nmos_lvt l=20n nfin=2
 Nloadp2 q2 ph2 vdd vdd pmos_lvt l=20n nfin=2
 Cload2 q2 vss {1f*cscale}
+Cwq2 q2 vss {cwire*cscale}
 Nloadn3 q3 ph3 vss vss nmos_lvt l=20n nfin=2
 Nloadp3 q3 ph3 vdd vdd pmos_lvt l=20n nfin=2
 Cload3 q3 vss {1f*cscale}
+Cwq3 q3 vss {cwire*cscale}
 Nloadn4 q4 ph4 vss vss nmos_lvt l=20n nfin=2
 Nloadp4 q4 ph4 vdd vdd pmos_lvt l=20n nfin=2
 Cload4 q4 vss {1f*cscale}
+Cwq4 q4 vss {cwire*cscale}
 Nloadn5 q5 ph5 vss vss nmos_lvt l=20n nfin=2
 Nloadp5 q5 ph5 vdd vdd pmos_lvt l=20n nfin=2
 Cload5 q5 vss {1f*cscale}
+Cwq5 q5 vss {cwire*cscale}
 Nloadn6 q6 ph6 vss vss nmos_lvt l=20n nfin=2
 Nloadp6 q6 ph6 vdd vdd pmos_lvt l=20n nfin=2
 Cload6 q6 vss {1f*cscale}
+Cwq6 q6 vss {cwire*cscale}
 Nloadn7 q7 ph7 vss vss nmos_lvt l=20n nfin=2
 Nloadp7 q7 ph7 vdd vdd pmos_lvt l=20n nfin=2
 Cload7 q7 vss {1f*cscale}
+Cwq7 q7 vss {cwire*cscale}
 .ends
 
 vdd vdd 0 {vdd}

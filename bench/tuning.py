@@ -152,8 +152,9 @@ def deck(env, pairs, lengths, waits, supply, temp=None):
     starts, windows = timetable(lengths, waits)
     # the run goes a little past the last window, so rounding of its end never cuts the window short
     stop = windows[-1][1] + 10e-12
-    lines = [f"* rxpll tuning at {env['corner']}", f'.include "{env["header"]}"', f'.include "{env["netlist"]}"']
-    lines += [f'.include "{ROOT / level}"' for level in LEVELS]
+    lines = [f"* rxpll tuning at {env['corner']}", f'.include "{ROOT / LEVELS[0]}"', f'.include "{env["header"]}"',
+             f'.include "{env["netlist"]}"']
+    lines += [f'.include "{ROOT / level}"' for level in LEVELS[1:]]
     if temp is not None:
         lines.append(f".temp {temp}")
 

@@ -107,8 +107,8 @@ def mismatch_deck(env, cells, seeds):
     The idle copy closes the clamp loop, and its amplifier output drives the balance gates of the other
     two, which draw no current, so each meter reads its current at exactly the balance that the clamp sets.
     """
-    lines = [f"* pump mismatch at {env['corner']}", f'.include "{env["header"]}"',
-             f'.include "{ROOT / "spice" / "params.spice"}"', "vdd vdd 0 {vdd}", f"vvctrl vctrl 0 {SWEEP[0]}"]
+    lines = [f"* pump mismatch at {env['corner']}", f'.include "{ROOT / "spice" / "params.spice"}"',
+             f'.include "{env["header"]}"', "vdd vdd 0 {vdd}", f"vvctrl vctrl 0 {SWEEP[0]}"]
     steer = {"idle": ("0", "vdd", "0", "vdd"), "up": ("vdd", "0", "0", "vdd"), "dn": ("0", "vdd", "vdd", "0")}
     for seed in seeds:
         for cell in PUMP_CELLS:
@@ -162,8 +162,8 @@ def spur_deck(env, cells, seed, shift, cycles, name):
     that stands in for the divider's output stage. Both edges come EDGE into each cycle.
     """
     stop = cycles * PERIOD
-    lines = [f"* pump ripple at {env['corner']}", f'.include "{env["header"]}"',
-             f'.include "{ROOT / "spice" / "params.spice"}"', "vdd vdd 0 {vdd}"]
+    lines = [f"* pump ripple at {env['corner']}", f'.include "{ROOT / "spice" / "params.spice"}"',
+             f'.include "{env["header"]}"', "vdd vdd 0 {vdd}"]
     for cell in SPUR_CELLS:
         lines += sample_cell(cells, cell, seed)
     lines += [f"vref ref_source 0 pulse(0 {{vdd}} {EDGE - 10e-12:.6g} 20p 20p {PERIOD / 2 - 20e-12:.6g} {PERIOD:.6g})",
@@ -200,8 +200,8 @@ def spur_deck(env, cells, seed, shift, cycles, name):
 
 def ring_deck(env, cells, vctrl, name):
     """The ring at BAND with its phase generator at mid code, and a divider input copy on the tap, vctrl forced."""
-    lines = [f"* ring gain at {env['corner']}", f'.include "{env["header"]}"',
-             f'.include "{ROOT / "spice" / "params.spice"}"', f'.include "{ROOT / "spice" / "ring.spice"}"',
+    lines = [f"* ring gain at {env['corner']}", f'.include "{ROOT / "spice" / "params.spice"}"',
+             f'.include "{env["header"]}"', f'.include "{ROOT / "spice" / "ring.spice"}"',
              f'.include "{ROOT / "spice" / "phasegen.spice"}"',
              f'.include "{env["netlist"]}"', "vdd vdd 0 {vdd}", "vddl vddl 0 {vdd}",
              "ven en 0 pulse(0 {vdd} 290p 20p 20p 1 2)", f"vctrl vctrl 0 {vctrl:.6f}"]
