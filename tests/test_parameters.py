@@ -4,6 +4,7 @@ ngspice keeps the last value given to a parameter, so the project's parameters a
 header. The first test shows that on ngspice itself; the others read the heads of the benches' decks.
 """
 
+import importlib.util
 import shutil
 import subprocess
 import sys
@@ -16,9 +17,13 @@ sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT))
 
 import divider  # noqa: E402
-import loop  # noqa: E402
 import model  # noqa: E402
 import tuning  # noqa: E402
+
+# loaded by path, because model/loop.py holds the loop equations under the same module name
+_SPEC = importlib.util.spec_from_file_location("loop_bench", ROOT / "bench" / "loop.py")
+loop = importlib.util.module_from_spec(_SPEC)
+_SPEC.loader.exec_module(loop)
 
 PARAMETERS = f'.include "{ROOT / "spice/params.spice"}"'
 HEADER = '.include "header.spice"'

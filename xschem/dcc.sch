@@ -25,7 +25,7 @@ C {asap7/nfet.sym} 1540 150 0 0 {name=a3n model=nmos_lvt l=20n nfin=2}
 C {asap7/pfet.sym} 500 550 2 1 {name=y0p model=pmos_lvt l=20n nfin=1}
 C {asap7/nfet.sym} 500 650 0 0 {name=y0n model=nmos_lvt l=20n nfin=8}
 C {asap7/pfet.sym} 1020 550 2 1 {name=y1p model=pmos_lvt l=20n nfin=3}
-C {asap7/nfet.sym} 1020 650 0 0 {name=y1n model=nmos_lvt l=20n nfin=3}
+C {asap7/nfet.sym} 1020 650 0 0 {name=y1n model=nmos_lvt l=20n nfin=6}
 C {asap7/pfet.sym} 1380 550 0 0 {name=var0 model=pmos_lvt l=20n nfin=7}
 C {asap7/cap.sym} 1500 630 0 0 {name=Cdec0 value="\{10f*cscale\}"}
 C {asap7/pfet.sym} 1800 550 0 0 {name=var1 model=pmos_lvt l=20n nfin=14}
@@ -137,8 +137,8 @@ C {lab_pin.sym} 520 700 0 1 {name=l22 lab=vss}
 C {lab_pin.sym} 520 500 0 1 {name=l23 lab=vdd}
 T {3 fins: sets trim step
 with the varactors} 1065 538 0 0 0.15 0.15 {}
-T {3 fins: y2 settles
-before next rise} 1065 638 0 0 0.15 0.15 {}
+T {6 fins: y2 reaches 0 before next rise
+at code 31, ss_hot, 4.5 GHz, 0.30 fF} 1065 638 0 0 0.15 0.15 {}
 N 1040 520 1040 500 {}
 N 1040 580 1040 600 {}
 N 1040 600 1040 620 {}
