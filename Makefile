@@ -136,10 +136,17 @@ model-crossings: all
 WIRELOAD := $(BUILD)/wireload
 WIRELOAD_BASE ?= $(BUILD)/signoff/rxpll/spec/values.csv
 BENCHES = $(shell $(PYTHON) -c "import tomllib; print(' '.join(b['name'] for b in tomllib.load(open('signoff/rxpll.toml', 'rb'))['bench']))")
-.PHONY: wireload wireload-table
+# a bench that gave no value at a corner (a time-out on a shared machine) runs again with
+# make wireload-again BENCH=model CORNER=ff_cold, and the table then takes
+# WIRELOAD_MORE="build/wireload-again/model_ff_cold/spec/values.csv"
+WIRELOAD_MORE ?=
+.PHONY: wireload wireload-table wireload-again
 wireload: deps all
 	-signoff sim signoff/rxpll.toml $(BENCHES) --corner tt,ss_hot,ff_cold --at cwire=3e-16 --out $(WIRELOAD)
 	$(MAKE) wireload-table
 
 wireload-table:
-	$(PYTHON) bench/margins.py signoff/rxpll.toml $(WIRELOAD_BASE) $(WIRELOAD)/spec/values.csv --out $(WIRELOAD)/margins.md
+	$(PYTHON) bench/margins.py signoff/rxpll.toml --base $(WIRELOAD_BASE) --doubled $(WIRELOAD)/spec/values.csv $(WIRELOAD_MORE) --out $(WIRELOAD)/margins.md
+
+wireload-again: deps all
+	-signoff sim signoff/rxpll.toml $(BENCH) --corner $(CORNER) --at cwire=3e-16 --out $(BUILD)/wireload-again/$(BENCH)_$(CORNER)

@@ -82,12 +82,27 @@ def test_bad_input_fails(name):
         margins.read_values(CASES / name)
 
 
+def test_runs_of_one_load_join():
+    joined = margins.read_runs([CASES / "doubled_missing_row.csv", CASES / "doubled_spur_rerun.csv"])
+    assert joined == margins.read_values(CASES / "doubled.csv")
+
+
+def test_runs_of_one_load_must_not_repeat_a_value():
+    with pytest.raises(margins.TableError, match="spur at tt"):
+        margins.read_runs([CASES / "doubled.csv", CASES / "doubled_spur_rerun.csv"])
+
+
+def run(config, base, doubled, *more):
+    return margins.main([str(CASES / config), "--base", *[str(CASES / name) for name in base],
+                         "--doubled", *[str(CASES / name) for name in doubled], *more])
+
+
 def test_main_exit_status(tmp_path):
-    out = tmp_path / "table.md"
-    config = str(CASES / "config.toml")
-    assert margins.main([config, str(CASES / "base.csv"), str(CASES / "doubled.csv"), "--out", str(out)]) == 0
-    assert "| gain | tt | at least 4 |" in out.read_text()
-    assert margins.main([config, str(CASES / "base.csv"), str(CASES / "doubled_missing_row.csv"), "--out", str(out)]) == 1
-    assert "Problem: spur at tt has no value in the 0.30 fF run." in out.read_text()
-    assert margins.main([config, str(CASES / "base.csv"), str(CASES / "doubled_garbled.csv")]) == 2
-    assert margins.main([str(CASES / "absent.toml"), str(CASES / "base.csv"), str(CASES / "doubled.csv")]) == 2
+    out = str(tmp_path / "table.md")
+    assert run("config.toml", ["base.csv"], ["doubled.csv"], "--out", out) == 0
+    assert "| gain | tt | at least 4 |" in Path(out).read_text()
+    assert run("config.toml", ["base.csv"], ["doubled_missing_row.csv"], "--out", out) == 1
+    assert "Problem: spur at tt has no value in the 0.30 fF run." in Path(out).read_text()
+    assert run("config.toml", ["base.csv"], ["doubled_missing_row.csv", "doubled_spur_rerun.csv"]) == 0
+    assert run("config.toml", ["base.csv"], ["doubled_garbled.csv"]) == 2
+    assert run("absent.toml", ["base.csv"], ["doubled.csv"]) == 2
