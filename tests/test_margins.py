@@ -19,8 +19,8 @@ def at_root(monkeypatch):
 
 
 def table(base, doubled):
-    rows = margins.read_rows(CASES / "config.toml")
-    return margins.compare(rows, margins.read_values(CASES / base), margins.read_values(CASES / doubled))
+    rows, corners = margins.read_config(CASES / "config.toml")
+    return margins.compare(rows, margins.read_values(CASES / base), margins.read_values(CASES / doubled), corners)
 
 
 def line(lines, name, corner):
@@ -30,7 +30,9 @@ def line(lines, name, corner):
 
 
 def test_included_rows_come_first():
-    assert list(margins.read_rows(CASES / "config.toml")) == ["gain", "spur", "wrong", "untrimmed", "slack", "spacing"]
+    rows, corners = margins.read_config(CASES / "config.toml")
+    assert list(rows) == ["gain", "spur", "wrong", "untrimmed", "slack", "spacing"]
+    assert corners == ["tt", "ss_hot"]
 
 
 def test_known_margins():
@@ -50,6 +52,9 @@ def test_known_margins():
                         "spacing at tt (80%).")
     assert notes[1] == "Rows missed with the doubled load: gain at ss_hot, wrong at tt."
     assert notes[2] == "Rows with no value in either run: slack."
+    # spur is judged at tt alone, so its ss_hot value from a run at every corner is left out
+    assert notes[3] == "Values at corners where the configuration does not judge the row, left out: spur at ss_hot."
+    assert not [text for text in lines if text.startswith("| spur | ss_hot")]
 
 
 def test_swapped_runs_gain_margin():
@@ -88,7 +93,7 @@ def test_runs_of_one_load_join():
 
 
 def test_runs_of_one_load_must_not_repeat_a_value():
-    with pytest.raises(margins.TableError, match="spur at tt"):
+    with pytest.raises(margins.TableError, match="spur at"):
         margins.read_runs([CASES / "doubled.csv", CASES / "doubled_spur_rerun.csv"])
 
 

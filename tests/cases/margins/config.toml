@@ -6,4 +6,5 @@ name = "spacing"
 figure = "phases.spacing_ps"
 max = 2
 unit = "ps"
+corners = ["tt"]
 about = "a row with a greatest value"

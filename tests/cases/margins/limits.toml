@@ -1,4 +1,10 @@
 # limits for the margin table's tests
+[[corner]]
+name = "tt"
+
+[[corner]]
+name = "ss_hot"
+
 [[spec]]
 name = "gain"
 figure = "tuning.gain_min_per_v"
@@ -11,6 +17,7 @@ name = "spur"
 figure = "pump.spur_dbc"
 max = -35
 unit = "dBc"
+corners = ["tt"]
 about = "a negative limit"
 
 [[spec]]
@@ -18,12 +25,14 @@ name = "wrong"
 figure = "divider.wrong_ratios"
 max = 0
 unit = "cases"
+corners = ["tt"]
 about = "a limit of zero"
 
 [[spec]]
 name = "untrimmed"
 figure = "phases.duty_raw_err_pct"
 unit = "%"
+corners = ["tt"]
 about = "no limit"
 
 [[spec]]
