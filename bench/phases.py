@@ -34,7 +34,11 @@ SEARCH_TRIES = 12
 # a sample started from the state of the no-mismatch run at its band is within 0.05 ps and 0.05% duty of
 # its own settled run after 0.8 ns
 RESUMED = 0.8e-9
-CODE_LEAD = 0.7
+# a code changes this share of a period after its path's rising edge. The next falling edge, which the code
+# moves, must come before the following change, so duty up to CODE_LEAD - 0.05 is read: 0.7 stopped the
+# stepped run at ss_hot and 4.5 GHz once code 31 gave 60.9% and the ring's period had drifted 0.4 ps a cycle
+# from the mid-code run's
+CODE_LEAD = 0.8
 # the duty step of one code at tt, used only to guess which codes the trim will read
 CODE_GUESS = 0.003
 CODE_WINDOW = 3

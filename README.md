@@ -69,6 +69,7 @@ The plots show the tuning curves at tt (tuning bench), the settling run at tt (l
 | `make model`, `make tail` | The model bench at tt outside signoff, and the loop equations and model run that explain the slow tail of the lock transient |
 | `make logic`, `make logic-synth` | The logic bench and reset test outside signoff, and a Yosys synthesis of the controller |
 | `make tuning-crossings`, `make phases-crossings`, `make model-crossings`, `make divider-crossings` | The tuning, phases, model and divider benches at the crossings of the specification's ranges (slow and cold, fast and hot at 0.665 V, and each transistor corner with the opposite passives); what fails there is listed in `signoff/pending` |
+| `make wireload`, `make wireload-table` | Every bench at tt, ss_hot and ff_cold with 0.30 fF of wire load on each local net, outside CI (about an hour on 8 cores), and the margin table against the last `signoff run` at 0.15 fF (`bench/margins.py`) |
 | `make phases-closed-trim` | The closed duty trim through the transistor detector at tt on one seed |
 | `make swap` | The behavioural loop with blocks swapped for transistors one group at a time, at tt |
 | `make behavioural`, `make equations` | The behavioural loop at N = 18, and crossover, margin and bandwidth of the linear loop at nominal values |
