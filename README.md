@@ -51,6 +51,8 @@ Every figure below comes from the schematic with 0.15 fF of wire load on each lo
 
 range_high reads 4.500 GHz at tt because the tuning bench simulates one band beyond each end of the range, and at tt that band, 28, runs 4.501 GHz at the preset, so coverage above it is not measured.
 
+With the wire load of every local net doubled to 0.30 fF (`make wireload`, run W2 on commit 28c1735, schematic, every bench at the three corners), the ring still covers 3.5 to 4.5 GHz at the preset at every corner (band 0 at ss_hot runs 4.853 GHz, band 127 at ff_cold 3.327 GHz), and every row that is met at 0.15 fF stays met except phase_spacing at tt (2.03 ps) and model_agreement at ss_hot (20.89%). The duty corrector's y2 pull-down went from 3 to 6 fins for it, after run L: in the first doubled-load run its top codes folded over at ss_hot and duty_trimmed read 2.57%. The datasheet's section on the doubled wire load gives every row's margin at both loads and the causes; the 0.15 fF phases figures with the new corrector are not recorded yet.
+
 The plots show the tuning curves at tt (tuning bench), the settling run at tt (loop bench) and the phase noise by source at tt (model bench, estimate).
 
 ![tuning curves at tt](doc/tuning.png)

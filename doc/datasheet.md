@@ -1,6 +1,6 @@
 # rxpll datasheet
 
-rxpll is an integer-N charge-pump PLL that multiplies a 250 MHz reference by N = 14 to 18 and drives eight phases at 3.5 to 4.5 GHz into the lane inputs of a four-lane receiver. Every figure below comes from a bench that signoff or a make target runs (run L is a run of `.ci/run` on a clean clone of commit b6e8942, and unmarked figures come from run L as well), on the schematic with 0.15 fF of wire load on each local net, unless it is marked as a model figure, and each names its bench and corner. No layout is drawn. The controller's ports, registers and sequence are in `rtl/README.md`.
+rxpll is an integer-N charge-pump PLL that multiplies a 250 MHz reference by N = 14 to 18 and drives eight phases at 3.5 to 4.5 GHz into the lane inputs of a four-lane receiver. Every figure below comes from a bench that signoff or a make target runs (run L is a run of `.ci/run` on a clean clone of commit b6e8942, and unmarked figures come from run L as well), on the schematic with 0.15 fF of wire load on each local net, unless it is marked as a model figure, and each names its bench and corner. No layout is drawn. The duty corrector's y2 pull-down went from 3 to 6 fins after run L (commit 28c1735); the phases and dcc figures of this datasheet outside the doubled-load section come from run L, before that change. The controller's ports, registers and sequence are in `rtl/README.md`.
 
 ## Ports
 
@@ -97,6 +97,156 @@ The figures come from run L. The settling run's figures come from the transistor
 
 ![settling run at tt](lock_tt.png)
 
+## Doubled wire load
+
+No analog block is drawn on ASAP7, so the wire-load study stands in for extraction: every local net carries 0.15 fF·cscale in the schematics and benches, and `make wireload` runs every bench of `signoff/rxpll.toml` at tt, ss_hot and ff_cold through `signoff sim` with `cwire` set to 0.30 fF. Run W2 is `make wireload` on a clean clone of commit 28c1735 (58 minutes on 8 cores, 326 CPU minutes, schematic); its 0.15 fF counterpart is run M, `.ci/run` on a clean clone of commit 0a182d6, whose circuits are the same. In run M the phases bench stopped at ss_hot (its stepped table lost a falling edge at code 31, `doc/failures.md`), so signoff wrote no 0.15 fF value of phase_spacing, duty_trimmed or duty_untrimmed at any corner, and the table shows them as "no value"; the bench now changes a code 0.8 of a period after the rising edge, and its 0.15 fF figures with this corrector are not yet recorded. W2's phases figures come from the bench before that change (codes changed 0.7 of a period after the rising edge). The model bench and the loop bench's settling run measure the pump, filter and ring themselves in the same run, so the bandwidth, margin, lock time, jitter and agreement at 0.30 fF come from blocks at 0.30 fF. The project's parameters are included before signoff's header in every deck, so that signoff's value of `cwire` is the one that ngspice keeps (tests/test_parameters.py).
+
+The ring still covers 3.5 to 4.5 GHz at the preset voltage at every corner with the doubled load. The range rows read only the bands in use and one beyond each end, so their margins are a band step, not the bank's reach; the bank's ends at the preset, from the tuning bench's coarse runs in run M and run W2 (schematic), are:
+
+| Corner | band 0, 0.15 fF | band 0, 0.30 fF | band 127, 0.15 fF | band 127, 0.30 fF |
+|---|---|---|---|---|
+| tt | 6.447 GHz | 6.252 GHz | 2.148 GHz | 2.145 GHz |
+| ss_hot | 5.051 GHz | 4.853 GHz | 1.402 GHz | 1.399 GHz |
+| ff_cold | 8.075 GHz | 7.901 GHz | 3.332 GHz | 3.327 GHz |
+
+The fastest band loses 2.2 to 3.9% of its frequency and band 127 about 0.15%, because the wire load adds a fixed capacitance that weighs most where the bank adds least. At ss_hot band 0 still runs 7.8% above 4.5 GHz, and at ff_cold band 127 runs 4.9% below 3.5 GHz. Band overlap stays at 7.0% or more.
+
+Rows that lose more than a quarter of their margin, and why:
+- range_low at ss_hot and range_high at ff_cold: the figure is the end of the bands simulated, one band beyond the bands in use, so it moves by up to a band step when the band for 3.5 or 4.5 GHz changes; the bank's reach is in the table above.
+- tuning_lock_voltage at tt and ss_hot (0.369 and 0.373 V against 0.40 V): the largest band step in use grows from 1.11 to 1.86% at tt and from 1.83 to 2.50% at ss_hot, and at tt it lies at the carry from band 31 to 32, where at 0.15 fF every step in use lies within 1.07 to 1.11%. Each bank bit's switch node carries one wire load whatever the bit's weight, and the bank's capacitors (0.656, 1.196, 2.243 fF and on) are sized to give even steps with 0.15 fF there, so the doubled load moves the weights apart at the major carries. A band picked at the preset then needs up to a larger step of vctrl to reach its target.
+- phase_spacing at tt (2.03 ps, missed): a threshold offset moves an edge by the offset over the edge's slope, and the doubled load slows the ring's and phase generator's edges; 2.84 ps at ss_hot, where it is missed at 0.15 fF too.
+- model_agreement at ss_hot (20.89%, missed; 17.09% in run M): the settling run falls more slowly than the model over its first 30 cycles (40.4 against 31.5 ps at cycle 10). The detector's reset pulse grows from 99.7 to 139.2 ps there, because its delay chain of 1-fin inverters carries about as much wire as gate load, but it is not the cause: a run with that chain's wire held at 0.15 fF (signoff sim of the loop bench at ss_hot on a scratch copy, outside the make target) gave a 114.8 ps pulse and 20.36%. The pump currents move by under 1% and the fitted ring gain by 1.2%; the cause is not found.
+
+Rows missed at 0.30 fF: phase_spacing at tt and ss_hot, model_agreement at ss_hot, and tuning_hold_low and tuning_hold_high at every corner, which are missed at 0.15 fF as well. Each stands in `signoff/pending`. pump_mismatch does not move, because the pump bench reads its currents from a DC operating point, which no capacitance reaches.
+
+An earlier run, W1 (commit b9f389b, before the duty corrector's change), read duty_trimmed 2.57% at ss_hot: at 4.5 GHz codes 0 to 31 gave only 42.2 to 49.8% duty, because the corrector's y2 node did not reach ground before the next rise at high codes. Its pull-down is now 6 fins, and W2 reads 0.78% there (`doc/failures.md`). W1's model, loop and divider benches at ff_cold timed out, because W2 and a loop run shared the machine with it.
+
+The margin is the distance to the limit as a percentage of the limit (in the row's unit where the limit is 0), and the margin lost is the share of the 0.15 fF margin that the doubled load takes. The table, its notes and its problems are the output of `make wireload-table` for these two runs:
+
+Generated by bench/margins.py (make wireload-table) from the two runs below; not edited by hand.
+
+Runs: 0.15 fF from run M's spec/values.csv (conditions: none); 0.30 fF from run W2's spec/values.csv (conditions: cwire=3e-16).
+
+| Row | Corner | Limit | 0.15 fF | Margin | 0.30 fF | Margin | Margin lost |
+|---|---|---|---|---|---|---|---|
+| range_low | tt | at most 3.5 | 3.47 GHz | 0.9% | 3.47 GHz | 0.9% | 0% |
+| range_low | ss_hot | at most 3.5 | 3.418 GHz | 2.3% | 3.451 GHz | 1.4% | 40% |
+| range_low | ff_cold | at most 3.5 | 3.479 GHz | 0.6% | 3.484 GHz | 0.5% | 24% |
+| range_high | tt | at least 4.5 | 4.5 GHz | 0.0% | 4.537 GHz | 0.8% |  |
+| range_high | ss_hot | at least 4.5 | 4.521 GHz | 0.5% | 4.533 GHz | 0.7% | -57% |
+| range_high | ff_cold | at least 4.5 | 4.508 GHz | 0.2% | 4.501 GHz | 0.0% | 87% |
+| band_overlap | tt | at least 1 | 9.751 % | 875.1% | 9.015 % | 801.5% | 8% |
+| band_overlap | ss_hot | at least 1 | 7.572 % | 657.2% | 7.007 % | 600.7% | 9% |
+| band_overlap | ff_cold | at least 1 | 10.8 % | 980.2% | 10.63 % | 962.9% | 2% |
+| bandwidth_low | tt | at least 4 | 7.963 MHz | 99.1% | 7.886 MHz | 97.2% | 2% |
+| bandwidth_low | ss_hot | at least 4 | 7.114 MHz | 77.8% | 7.248 MHz | 81.2% | -4% |
+| bandwidth_low | ff_cold | at least 4 | 8.723 MHz | 118.1% | 8.841 MHz | 121.0% | -2% |
+| bandwidth_high | tt | at most 12 | 8.299 MHz | 30.8% | 8.316 MHz | 30.7% | 0% |
+| bandwidth_high | ss_hot | at most 12 | 7.587 MHz | 36.8% | 7.728 MHz | 35.6% | 3% |
+| bandwidth_high | ff_cold | at most 12 | 9.084 MHz | 24.3% | 9.09 MHz | 24.2% | 0% |
+| phase_margin | tt | at least 55 | 65.71 deg | 19.5% | 65.7 deg | 19.5% | 0% |
+| phase_margin | ss_hot | at least 55 | 65.74 deg | 19.5% | 65.63 deg | 19.3% | 1% |
+| phase_margin | ff_cold | at least 55 | 63.72 deg | 15.9% | 63.77 deg | 15.9% | -1% |
+| lock_time | tt | at most 2 | 0.604 us | 69.8% | 0.604 us | 69.8% | 0% |
+| lock_time | ss_hot | at most 2 | 0.788 us | 60.6% | 0.776 us | 61.2% | -1% |
+| lock_time | ff_cold | at most 2 | 0.404 us | 79.8% | 0.404 us | 79.8% | 0% |
+| random_jitter | tt | at most 4 | 2.395 ps | 40.1% | 2.435 ps | 39.1% | 3% |
+| random_jitter | ss_hot | at most 4 | 2.779 ps | 30.5% | 2.807 ps | 29.8% | 2% |
+| random_jitter | ff_cold | at most 4 | 1.963 ps | 50.9% | 1.953 ps | 51.2% | -1% |
+| random_jitter_stretch (stretch) | tt | at most 3 | 2.395 ps | 20.2% | 2.435 ps | 18.8% | 7% |
+| random_jitter_stretch (stretch) | ss_hot | at most 3 | 2.779 ps | 7.4% | 2.807 ps | 6.4% | 13% |
+| random_jitter_stretch (stretch) | ff_cold | at most 3 | 1.963 ps | 34.6% | 1.953 ps | 34.9% | -1% |
+| phase_spacing | tt | at most 2 | no value |  | 2.033 ps | -1.6% |  |
+| phase_spacing | ss_hot | at most 2 | no value |  | 2.838 ps | -41.9% |  |
+| phase_spacing | ff_cold | at most 2 | no value |  | 1.596 ps | 20.2% |  |
+| phase_spacing_stretch (stretch) | tt | at most 1 | no value |  | 2.033 ps | -103.3% |  |
+| phase_spacing_stretch (stretch) | ss_hot | at most 1 | no value |  | 2.838 ps | -183.8% |  |
+| phase_spacing_stretch (stretch) | ff_cold | at most 1 | no value |  | 1.596 ps | -59.6% |  |
+| duty_trimmed | tt | at most 2 | no value |  | 0.534 % | 73.3% |  |
+| duty_trimmed | ss_hot | at most 2 | no value |  | 0.78 % | 61.0% |  |
+| duty_trimmed | ff_cold | at most 2 | no value |  | 0.4916 % | 75.4% |  |
+| duty_untrimmed (stretch) | tt | no limit | no value |  | 1.578 % |  |  |
+| duty_untrimmed (stretch) | ss_hot | no limit | no value |  | 2.244 % |  |  |
+| duty_untrimmed (stretch) | ff_cold | no limit | no value |  | 2.595 % |  |  |
+| pump_mismatch | tt | at most 2 | 0.665 % | 66.8% | 0.665 % | 66.8% | 0% |
+| pump_mismatch | ss_hot | at most 2 | 0.846 % | 57.7% | 0.846 % | 57.7% | 0% |
+| pump_mismatch | ff_cold | at most 2 | 0.57 % | 71.5% | 0.57 % | 71.5% | 0% |
+| reference_spur | tt | at most -35 | -88 dBc | 151.4% | -76.85 dBc | 119.6% | 21% |
+| reference_spur | ss_hot | at most -35 | -84.77 dBc | 142.2% | -83.4 dBc | 138.3% | 3% |
+| reference_spur | ff_cold | at most -35 | -81.9 dBc | 134.0% | -89.12 dBc | 154.6% | -15% |
+| lock_typical | tt | at least 10 | 235 cycles | 2250.0% | 235 cycles | 2250.0% | 0% |
+| lock_corners | tt | at least 10 | 235 cycles | 2250.0% | 235 cycles | 2250.0% | 0% |
+| lock_corners | ss_hot | at least 10 | 220 cycles | 2100.0% | 239 cycles | 2290.0% | -9% |
+| lock_corners | ff_cold | at least 10 | 249 cycles | 2390.0% | 246 cycles | 2360.0% | 1% |
+| static_phase_error | tt | at most 10 | 1.145 ps | 88.6% | 1.305 ps | 87.0% | 2% |
+| static_phase_error | ss_hot | at most 10 | 0.811 ps | 91.9% | 1.067 ps | 89.3% | 3% |
+| static_phase_error | ff_cold | at most 10 | 1.403 ps | 86.0% | 1.588 ps | 84.1% | 2% |
+| power | tt | at most 18 | 1.901 mW | 89.4% | 1.941 mW | 89.2% | 0% |
+| model_agreement | tt | at most 20 | 5.2 % | 74.0% | 8.36 % | 58.2% | 21% |
+| model_agreement | ss_hot | at most 20 | 17.09 % | 14.6% | 20.89 % | -4.5% | 131% |
+| model_agreement | ff_cold | at most 20 | 5.72 % | 71.4% | 6.36 % | 68.2% | 4% |
+| logic_bench | tt | at most 0 | 0 failures | 0 failures | 0 failures | 0 failures |  |
+| logic_reset | tt | at most 0 | 0 outputs | 0 outputs | 0 outputs | 0 outputs |  |
+| flow_setup_slack | | at least 0 | not measured | | not measured | | |
+| flow_hold_slack | | at least 0 | not measured | | not measured | | |
+| flow_route_violations | | at most 0 | not measured | | not measured | | |
+| ring_start_enable | tt | at least 4 | 9 cycles | 125.0% | 8 cycles | 100.0% | 20% |
+| ring_start_enable | ss_hot | at least 4 | 6 cycles | 50.0% | 6 cycles | 50.0% | 0% |
+| ring_start_enable | ff_cold | at least 4 | 12 cycles | 200.0% | 12 cycles | 200.0% | 0% |
+| ring_start_equal | tt | at least 4 | 9 cycles | 125.0% | 8 cycles | 100.0% | 20% |
+| ring_start_equal | ss_hot | at least 4 | 6 cycles | 50.0% | 7 cycles | 75.0% | -50% |
+| ring_start_equal | ff_cold | at least 4 | 12 cycles | 200.0% | 12 cycles | 200.0% | 0% |
+| dcc_spacing_mixed | tt | at most 0.5 | 0.0523 ps | 89.5% | 0.0306 ps | 93.9% | -5% |
+| dcc_spacing_mixed | ss_hot | at most 0.5 | 0.0801 ps | 84.0% | 0.0647 ps | 87.1% | -4% |
+| dcc_spacing_mixed | ff_cold | at most 0.5 | 0.1028 ps | 79.4% | 0.054 ps | 89.2% | -12% |
+| duty_chop_polarity | tt | at least 4 | 4 cases | 0.0% | 4 cases | 0.0% |  |
+| duty_chop_polarity | ss_hot | at least 4 | 4 cases | 0.0% | 4 cases | 0.0% |  |
+| duty_chop_polarity | ff_cold | at least 4 | 4 cases | 0.0% | 4 cases | 0.0% |  |
+| divider_ratio | tt | at most 0 | 0 cases | 0 cases | 0 cases | 0 cases |  |
+| divider_ratio | ss_hot | at most 0 | 0 cases | 0 cases | 0 cases | 0 cases |  |
+| divider_ratio | ff_cold | at most 0 | 0 cases | 0 cases | 0 cases | 0 cases |  |
+| divider_reset | tt | at most 0 | 0 cases | 0 cases | 0 cases | 0 cases |  |
+| divider_reset | ss_hot | at most 0 | 0 cases | 0 cases | 0 cases | 0 cases |  |
+| divider_reset | ff_cold | at most 0 | 0 cases | 0 cases | 0 cases | 0 cases |  |
+| divider_power | tt | at most 1000 | 19.22 uW | 98.1% | 25.17 uW | 97.5% | 1% |
+| divider_power | ss_hot | at most 1000 | 17.69 uW | 98.2% | 24.48 uW | 97.6% | 1% |
+| divider_power | ff_cold | at most 1000 | 21.72 uW | 97.8% | 27.01 uW | 97.3% | 1% |
+| tuning_gain_min | tt | at least 0.3 | 0.4091 1/V | 36.4% | 0.4076 1/V | 35.9% | 1% |
+| tuning_gain_min | ss_hot | at least 0.3 | 0.3604 1/V | 20.1% | 0.3576 1/V | 19.2% | 5% |
+| tuning_gain_min | ff_cold | at least 0.3 | 0.4282 1/V | 42.7% | 0.4282 1/V | 42.7% | 0% |
+| tuning_lock_voltage | tt | at most 0.4 | 0.351 V | 12.3% | 0.3685 V | 7.9% | 36% |
+| tuning_lock_voltage | ss_hot | at most 0.4 | 0.3575 V | 10.6% | 0.3734 V | 6.7% | 37% |
+| tuning_lock_voltage | ff_cold | at most 0.4 | 0.3559 V | 11.0% | 0.3613 V | 9.7% | 12% |
+| tuning_hold_low | tt | at least 0.2 | 0.0326 V | -83.7% | 0.0306 V | -84.7% |  |
+| tuning_hold_low | ss_hot | at least 0.2 | -0.0227 V | -111.3% | -0.0274 V | -113.7% |  |
+| tuning_hold_low | ff_cold | at least 0.2 | 0.053 V | -73.5% | 0.0533 V | -73.3% |  |
+| tuning_hold_high | tt | at most 0.45 | 0.7983 V | -77.4% | 0.826 V | -83.6% |  |
+| tuning_hold_high | ss_hot | at most 0.45 | 0.9087 V | -101.9% | 0.9417 V | -109.3% |  |
+| tuning_hold_high | ff_cold | at most 0.45 | 0.749 V | -66.4% | 0.7572 V | -68.3% |  |
+| loop_check_count | tt | at least 10 | 10 cycles | 0.0% | 10 cycles | 0.0% |  |
+| loop_check_count | ss_hot | at least 10 | 10 cycles | 0.0% | 10 cycles | 0.0% |  |
+| loop_check_count | ff_cold | at least 10 | 10 cycles | 0.0% | 10 cycles | 0.0% |  |
+| loop_check_correction | tt | at least 1 | 1 runs | 0.0% | 1 runs | 0.0% |  |
+| loop_check_correction | ss_hot | at least 1 | 1 runs | 0.0% | 1 runs | 0.0% |  |
+| loop_check_correction | ff_cold | at least 1 | 1 runs | 0.0% | 1 runs | 0.0% |  |
+
+Rows that lose more than a quarter of their margin: range_low at ss_hot (40%), range_high at ff_cold (87%), model_agreement at ss_hot (131%), tuning_lock_voltage at tt (36%), tuning_lock_voltage at ss_hot (37%).
+Rows missed with the doubled load: phase_spacing at tt, phase_spacing at ss_hot, phase_spacing_stretch at tt, phase_spacing_stretch at ss_hot, phase_spacing_stretch at ff_cold, model_agreement at ss_hot, tuning_hold_low at tt, tuning_hold_low at ss_hot, tuning_hold_low at ff_cold, tuning_hold_high at tt, tuning_hold_high at ss_hot, tuning_hold_high at ff_cold.
+Rows with no value in either run: flow_setup_slack, flow_hold_slack, flow_route_violations.
+Values at corners where the configuration does not judge the row, left out: lock_typical at ff_cold, lock_typical at ss_hot, logic_bench at ff_cold, logic_bench at ss_hot, logic_reset at ff_cold, logic_reset at ss_hot, power at ff_cold, power at ss_hot.
+Problem: phase_spacing at tt has no value in the 0.15 fF run.
+Problem: phase_spacing at ss_hot has no value in the 0.15 fF run.
+Problem: phase_spacing at ff_cold has no value in the 0.15 fF run.
+Problem: phase_spacing_stretch at tt has no value in the 0.15 fF run.
+Problem: phase_spacing_stretch at ss_hot has no value in the 0.15 fF run.
+Problem: phase_spacing_stretch at ff_cold has no value in the 0.15 fF run.
+Problem: duty_trimmed at tt has no value in the 0.15 fF run.
+Problem: duty_trimmed at ss_hot has no value in the 0.15 fF run.
+Problem: duty_trimmed at ff_cold has no value in the 0.15 fF run.
+Problem: duty_untrimmed at tt has no value in the 0.15 fF run.
+Problem: duty_untrimmed at ss_hot has no value in the 0.15 fF run.
+Problem: duty_untrimmed at ff_cold has no value in the 0.15 fF run.
+
 ## Known limits
 
-The phase spacing misses its limit at ss_hot (2.48 ps in run L against 2 ps), from ring and phase-generator mismatch. A band found at one temperature extreme does not hold at the other within 0.20 to 0.45 V, because at equal current the ring runs 11 to 13% slower hot. At ss_hot with 0.8 passives, a crossing of the specification's ranges, the least tuning gain is 0.259 per volt, because the ring's copies of the fixed and tuning currents have about 0.13 V of headroom there; the model bench still gives 5.26 to 5.45 MHz and 59.1° at that crossing. The doubled-wire-load study is not built. `signoff/pending` lists each open item with its figure.
+The phase spacing misses its limit at ss_hot (2.48 ps in run L against 2 ps), from ring and phase-generator mismatch. A band found at one temperature extreme does not hold at the other within 0.20 to 0.45 V, because at equal current the ring runs 11 to 13% slower hot. At ss_hot with 0.8 passives, a crossing of the specification's ranges, the least tuning gain is 0.259 per volt, because the ring's copies of the fixed and tuning currents have about 0.13 V of headroom there; the model bench still gives 5.26 to 5.45 MHz and 59.1° at that crossing. With 0.30 fF of wire load (run W2) the phase spacing is missed at tt as well (2.03 ps), and the model's agreement at ss_hot reads 20.89% against 20%, with its cause not found. `signoff/pending` lists each open item with its figure.
