@@ -49,7 +49,7 @@ Each note gives what failed, why, and the fix. All were seen in schematic simula
 - **No trim range at ss_hot, 4.5 GHz.** The corrector's y node rose too late through a 1-fin pull-up, so code 31 gave only 48.5%. It is now 2 fins.
 - **Detector trip run.** The operating point failed with mismatch, and a `.dc` sweep failed at the trip point. The run now powers up from zero, holds the input low for 200 ns, and sets chgtol 1e-17 and reltol 1e-4.
 - **Decks at tt values at every corner.** The chop and ring start decks set `.param vdd=0.7 rscale=1 cscale=1` after signoff's header, which overrode the corner's values. The lines are removed, with the absolute model includes.
-- **Trim range folded over at high codes.** With 0.30 fF of wire load, ss_hot at 4.5 GHz gave 42.2% duty at code 0 and only 49.8% at code 31, the step falling from 0.38% a code near 0 to 0.08% near 31, and duty_trimmed read 2.57% in the first doubled-load run. The corrector's y2 node, loaded by the varactors, fell through a 3-fin nmos and did not reach ground before the next rise, so each larger code started its rise from higher up. Six fins let it reach ground: codes 0 to 31 now give 43.1 to 56.7% at that corner with 0.30 fF and 45.1 to 58.6% with 0.15 fF, in steps of 0.42 to 0.46% (signoff sim of a fixed-code run, one sample without mismatch).
+- **Trim range folded over at high codes.** With 0.30 fF of wire load, ss_hot at 4.5 GHz gave 42.2% duty at code 0 and only 49.8% at code 31, the step falling from 0.38% a code near 0 to 0.08% near 31, and duty_trimmed read 2.57% in the first doubled-load run (W1, make wireload on commit b9f389b). The corrector's y2 node, loaded by the varactors, fell through a 3-fin nmos and did not reach ground before the next rise, so each larger code started its rise from higher up. Six fins let it reach ground: codes 0 to 31 now give 43.1 to 56.7% at that corner with 0.30 fF and 45.1 to 58.6% with 0.15 fF, in steps of 0.42 to 0.46% (signoff sim of a fixed-code run, one sample without mismatch).
 - **Stepped table cut off at code 31.** With the corrector's wider reach, code 31 gave 60.9% duty on one sample at ss_hot and 4.5 GHz, and the phases bench stopped (run M): a code changed 0.7 of a period after the rising edge, and the falling edge that it moves had to come 0.05 of a period before the next change, while the ring's period in the stepped run was 0.4 ps longer than in the mid-code run whose edges place the changes. A code now changes 0.8 of a period after the rising edge.
 - **Detector reads the upper four clocks low.** At tt the detector reads clk0 to clk3 about 0.94% low and clk4 to clk7 about 0.22% high, because the high level of clk0 to clk3 sits about 12 mV below the supply and the low level of clk4 to clk7 about 6 mV above ground. The cause is not found, and it is most of the duty error after trim.
 
