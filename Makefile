@@ -107,13 +107,14 @@ tail: osdi
 doc/phase_noise.png: $(BUILD)/signoff/rxpll.sim.model/spec/model/tt/runs/phase_noise.txt
 	$(PYTHON) bench/plot_noise.py $< $@ --title "phase noise estimate by source, tt, N = 18 (model)"
 
-# phases bench once with one sample at the crossings of the specification's ranges, outside CI
+# phases bench once with one sample at the crossings of the specification's ranges, outside CI; phase_samples
+# reads 1 there, and a missed row stops none of them
 .PHONY: phases-crossings
 phases-crossings: all
-	PHASES_SAMPLES=1 signoff sim signoff/rxpll.toml phases --corner ss_hot --at temp=-40 --out $(CROSSINGS)/phases_ss_cold
-	PHASES_SAMPLES=1 signoff sim signoff/rxpll.toml phases --corner ff_cold --at temp=110 --at vdd=0.665 --out $(CROSSINGS)/phases_ff_hot_low_supply
-	PHASES_SAMPLES=1 signoff sim signoff/rxpll.toml phases --corner ss_hot --at rscale=0.8 --at cscale=0.8 --out $(CROSSINGS)/phases_ss_small_passives
-	PHASES_SAMPLES=1 signoff sim signoff/rxpll.toml phases --corner ff_cold --at rscale=1.2 --at cscale=1.2 --out $(CROSSINGS)/phases_ff_large_passives
+	-PHASES_SAMPLES=1 signoff sim signoff/rxpll.toml phases --corner ss_hot --at temp=-40 --out $(CROSSINGS)/phases_ss_cold
+	-PHASES_SAMPLES=1 signoff sim signoff/rxpll.toml phases --corner ff_cold --at temp=110 --at vdd=0.665 --out $(CROSSINGS)/phases_ff_hot_low_supply
+	-PHASES_SAMPLES=1 signoff sim signoff/rxpll.toml phases --corner ss_hot --at rscale=0.8 --at cscale=0.8 --out $(CROSSINGS)/phases_ss_small_passives
+	-PHASES_SAMPLES=1 signoff sim signoff/rxpll.toml phases --corner ff_cold --at rscale=1.2 --at cscale=1.2 --out $(CROSSINGS)/phases_ff_large_passives
 
 # trim of one path through the transistor detector at tt on one seed, beside the replay of the same sample;
 # ten 200 ns decisions take longer than the phases bench's time-out, so it runs outside signoff sim

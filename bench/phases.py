@@ -616,6 +616,7 @@ def main():
         results = [item for items in pool.map(lambda seed: sample(deck, folder, seed, searches), SEEDS[:args.samples])
                    for item in items]
     report(results, deck.vdd)
+    print(f"samples = {len({result['seed'] for result in results})}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu: {(cpu.ru_utime + cpu.ru_stime) / 60:.1f} min")
 
