@@ -350,7 +350,7 @@ def first_feedback_edge(env, folder, band, vctrl, vdd):
 
 def settle(env, folder, band, vctrl, fit, vdd):
     """The settling run, made longer until the phase error has stopped drifting. Returns errors, counts and the waveforms."""
-    names = ["v(vctrl)", "v(xpll.slip)"]
+    names = ["v(vctrl)", "v(xpll.slip)", "v(xpll.xfilter.zero)"]
     if not SETTLE_OSDI.is_file():
         raise BenchError(f"{SETTLE_OSDI} is missing; run make osdi")
     fb_first = SETTLE_FIRST_EDGE
@@ -378,6 +378,28 @@ def settle(env, folder, band, vctrl, fit, vdd):
         if drift <= SETTLE_DRIFT:
             return errors, counts, data
     raise BenchError(f"the settling run still drifts by {drift * 1e12:.3f} ps at {stop * 1e9:.0f} ns")
+
+
+def filter_start(env, data, errors):
+    """vctrl and the filter's zero node at the settling run's first divider edge, from which the model starts.
+
+    Powering up from zero charges the pump's inner nodes from vctrl, so the filter no longer sits at the start
+    voltage when the loop begins (3.0 mV low on vctrl and 0.07 mV on C1 at ss_hot).
+    """
+    first = float(errors[0]) if len(errors) else math.nan
+    if not math.isfinite(first):
+        raise BenchError("the settling run has no first phase error to read the filter's start at")
+    time = np.asarray(data["time"], dtype=float)
+    edge = reference_edges(env, SETTLE_FIRST_EDGE - REF_SHIFT, time[-1])[0] + first
+    if not time[0] <= edge <= time[-1]:
+        raise BenchError(f"the first divider edge at {edge:.4g} s lies outside the settling run's record")
+    try:
+        start = tuple(float(np.interp(edge, time, data[name])) for name in ("v(vctrl)", "v(xpll.xfilter.zero)"))
+    except KeyError as missing:
+        raise BenchError(f"the settling run's waveforms hold no {missing}") from None
+    if not all(math.isfinite(value) for value in start):
+        raise BenchError("the filter's voltages at the first divider edge are not finite")
+    return start
 
 
 def reference_edges(env, ref_start, stop):
@@ -471,7 +493,8 @@ def pump_edges():
 
 
 def pump_deck(env, vctrl, step="4p"):
-    """Detector, bias, pump and clamp amplifier into a held vctrl, driven by the edges of pump_edges."""
+    """Detector, bias, pump and clamp amplifier into the loop filter, which starts at vctrl, driven by the edges
+    of pump_edges. The charge into the filter is read through vsense."""
     ref, fb = pump_edges()
     stop = REF_PERIOD * (2 * PUMP_CYCLES + 1)
 
@@ -495,14 +518,19 @@ def pump_deck(env, vctrl, step="4p"):
              "Nddet isnk_det isnk_det vdd vdd pmos_lvt l=20n nfin=2",
              "Ndring isnk_ring isnk_ring vdd vdd pmos_lvt l=40n nfin=4",
              "xpfd ref fb up upb dn dnb vdd 0 pfd",
-             "xpump up upb dn dnb cp_en vctrl dummy vctrl_avg balance isnk_cp isrc_cp vdd 0 pump",
+             "xpump up upb dn dnb cp_en pump_out dummy vctrl_avg balance isnk_cp isrc_cp vdd 0 pump",
              "xamp dummy vctrl_avg balance cp_en isnk_amp isrc_amp vdd 0 pump_amp",
-             f"vhold vctrl 0 {vctrl:.6f}",
-             f".ic v(dummy)={vctrl:.6f} v(vctrl_avg)={vctrl:.6f}",
+             # the pump drives the filter rather than a held vctrl, because each pulse steps vctrl by a few
+             # millivolts on C2, and the current sources' nodes carry that step's charge over to the dummy
+             # (11% of the charge at ss_hot)
+             "vsense pump_out vctrl 0",
+             "vpreset_off preset 0 0",
+             "xfilter vctrl vpreset preset vdd 0 filter",
+             ".ic " + " ".join(f"v({node})={vctrl:.6f}" for node in ("vctrl", "xfilter.zero", "dummy", "vctrl_avg")),
              f".option method=trap klu rshunt=1e10 {SETTLE_OPTIONS}",
              f".tran 1p {stop:.12g} 0 {step} uic",
              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
-             "wrdata waves.txt v(up) v(dn) i(vhold)", "echo end_reached", ".endc", ".end"]
+             "wrdata waves.txt v(up) v(dn) i(vsense)", "echo end_reached", ".endc", ".end"]
     return "\n".join(lines) + "\n", stop
 
 
@@ -531,10 +559,10 @@ def pump_figures(time, up, dn, current, vdd):
 
 def characterise_pump(env, folder, vctrl, vdd):
     # a 4 ps step stopped this run at tt with the feedback 50 ps from the reference, so it runs at 2 ps
-    names = ["v(up)", "v(dn)", "i(vhold)"]
+    names = ["v(up)", "v(dn)", "i(vsense)"]
     text, stop = pump_deck(env, vctrl, "2p")
     data = simulate(folder, "pump", text, stop, names)
-    return pump_figures(data["time"], data["v(up)"], data["v(dn)"], data["i(vhold)"], vdd)
+    return pump_figures(data["time"], data["v(up)"], data["v(dn)"], data["i(vsense)"], vdd)
 
 
 def characterise_filter(env, folder, vdd):
@@ -565,9 +593,10 @@ def model_blocks(env, folder, vctrl, vdd):
     return up, dn, reset, r, c1, c2
 
 
-def model_agreement(env, folder, vctrl, fit, errors, vdd, stop, blocks=None):
+def model_agreement(env, folder, vctrl, fit, errors, vdd, stop, blocks=None, start=None):
     """Agreement of the loop model with the settling run's phase errors up to stop. The model starts from the
-    settling run's start with the pump and filter measured here at the corner (blocks, or measured now)."""
+    settling run's start, its first phase error and the filter's voltages there (start, vctrl and C1's node, or
+    both at vctrl), with the pump and filter measured here at the corner (blocks, or measured now)."""
     # the first error is read at the detector's input, where the model's padless reference is. It is not the
     # shift less the pad's delay, because the ring runs from power-up to the first edge a little off 4.5 GHz
     # (6.5 ps more at ss_hot in run J)
@@ -575,12 +604,16 @@ def model_agreement(env, folder, vctrl, fit, errors, vdd, stop, blocks=None):
     if not math.isfinite(shift):
         raise BenchError("the settling run has no first phase error to start the model from")
     up, dn, reset, r, c1, c2 = blocks if blocks is not None else model_blocks(env, folder, vctrl, vdd)
+    vctrl_first, zero_first = start if start is not None else (vctrl, vctrl)
     print(f"model: UP {up * 1e6:.2f} uA, DN {dn * 1e6:.2f} uA, reset {reset * 1e12:.1f} ps, R {r:.1f} ohm, "
-          f"C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.4f} pF; cpu {cpu_minutes():.1f} min", flush=True)
+          f"C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.4f} pF; filter at the first divider edge "
+          f"{(vctrl_first - vctrl) * 1e3:+.3f} mV, C1 {(zero_first - vctrl) * 1e3:+.3f} mV; cpu {cpu_minutes():.1f} min",
+          flush=True)
     try:
         model = loopmodel.run_model(folder / "model_loop", f_start=fit["f0"], gain=fit["gain"] / fit["f0"], v_start=vctrl,
                                     icp_up=up, icp_dn=dn, r=r, c1=c1, c2=c2, n=RATIO, ref_shift=shift,
-                                    reset_width=reset, stop=stop, vdd=vdd)
+                                    reset_width=reset, stop=stop, vdd=vdd, vctrl_first=vctrl_first,
+                                    zero_first=zero_first)
     except loopmodel.ModelError as error:
         raise BenchError(f"model run: {error}") from None
     # both lists start at the reference edge that resets the detector, so cycle k is cycle k
@@ -632,7 +665,9 @@ def main():
     try:
         if isinstance(measured, Exception):
             raise measured
-        agreement = model_agreement(env, folder, vctrl, fit, errors, vdd, AGREEMENT_STOP, blocks=measured)
+        start = filter_start(env, data, errors)
+        agreement = model_agreement(env, folder, vctrl, fit, errors, vdd, AGREEMENT_STOP, blocks=measured,
+                                    start=start)
     except (BenchError, ValueError) as error:
         agreement = None
         print(f"model agreement not measured: {error}", file=sys.stderr)

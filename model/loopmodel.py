@@ -51,7 +51,7 @@ def spiceinit(folder):
 
 
 def deck(*, f_start, gain, v_start, icp_up, icp_dn, r, c1, c2, n, reset_width, vdd, ref_edge, pump_on, stop,
-         max_step, name):
+         max_step, name, vctrl_first=None, zero_first=None):
     prog, swallow = divider_bits(n)
     level = {0: "low", 1: "high"}
     pump = f"pwl(0 0 {pump_on - 10e-12:.12g} 0 {pump_on + 10e-12:.12g} {vdd})" if pump_on is not None else "0"
@@ -61,6 +61,8 @@ def deck(*, f_start, gain, v_start, icp_up, icp_dn, r, c1, c2, n, reset_width, v
         delay = ref_edge - REF_EDGE / 2
         reference = (f"Vref ref 0 pulse(0 {vdd} {delay:.12g} {REF_EDGE:.4g} {REF_EDGE:.4g} "
                      f"{REF_PERIOD / 2 - REF_EDGE:.12g} {REF_PERIOD:.12g})")
+    vctrl_first = v_start if vctrl_first is None else vctrl_first
+    zero_first = vctrl_first if zero_first is None else zero_first
     lines = [
         f"* rxpll loop model, N = {n}",
         ".param rscale=1 cscale=1",
@@ -74,13 +76,15 @@ def deck(*, f_start, gain, v_start, icp_up, icp_dn, r, c1, c2, n, reset_width, v
         reference,
         f"Xpfd ref fb up upb dn dnb vdd 0 pfd_behav treset={treset_for(reset_width):.6g}",
         f"Xpump up upb dn dnb cp_en vctrl vdd 0 pump_behav icp={icp_dn:.6g} up_ratio={icp_up / icp_dn:.9g}",
-        "Nfilter vctrl 0 loop_filter",
-        f".model loop_filter filter r={r:.6g} c1={c1:.6g} c2={c2:.6g}",
+        # the filter as elements, so that C1 can start at its own voltage
+        f"Rfilter vctrl zero {r:.6g}",
+        f"C1 zero 0 {c1:.6g}",
+        f"C2 vctrl 0 {c2:.6g}",
         "Nring en vctrl low low low low low low low ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 loop_ring",
         f".model loop_ring ring f0={f_start:.12g} band_step=0 gain={gain:.9g} vmid={v_start:.9g} phase0=0.75",
         "Xdivider ph0 " + " ".join(level[bit] for bit in prog) + " " + " ".join(level[bit] for bit in swallow)
         + " rst fb vdd 0 divider_behav",
-        f".ic v(vctrl)={v_start:.9g}",
+        f".ic v(vctrl)={vctrl_first:.9g} v(zero)={zero_first:.9g}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -113,7 +117,7 @@ def simulate(folder, name, text, stop):
 
 
 def simulate_model(folder, *, f_start, gain, v_start, icp_up, icp_dn, r, c1, c2, n, ref_shift=50e-12,
-                   reset_width=69e-12, stop=500e-9, vdd=0.7, max_step=2e-12):
+                   reset_width=69e-12, stop=500e-9, vdd=0.7, max_step=2e-12, vctrl_first=None, zero_first=None):
     """Run the loop model and return its waveforms and per-cycle phase errors.
 
     Returns a dict with the arrays time, vctrl, errors and counts, and the scalars fb_first and ref_first
@@ -123,7 +127,8 @@ def simulate_model(folder, *, f_start, gain, v_start, icp_up, icp_dn, r, c1, c2,
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     common = dict(f_start=f_start, gain=gain, v_start=v_start, icp_up=icp_up, icp_dn=icp_dn, r=r, c1=c1, c2=c2,
-                  n=n, reset_width=reset_width, vdd=vdd, max_step=max_step)
+                  n=n, reset_width=reset_width, vdd=vdd, max_step=max_step, vctrl_first=vctrl_first,
+                  zero_first=zero_first)
 
     # first divider edge with the pump off and no reference
     first_stop = (n // 2 + 3) / f_start + 0.5e-9
@@ -151,16 +156,18 @@ def simulate_model(folder, *, f_start, gain, v_start, icp_up, icp_dn, r, c1, c2,
 
 
 def run_model(folder, *, f_start, gain, v_start, icp_up, icp_dn, r, c1, c2, n, ref_shift=50e-12,
-              reset_width=69e-12, stop=500e-9, vdd=0.7, max_step=2e-12):
+              reset_width=69e-12, stop=500e-9, vdd=0.7, max_step=2e-12, vctrl_first=None, zero_first=None):
     """Run the loop model from a given start and return the phase error of every reference cycle.
 
-    The model is ring.va (a phase integrator on one band), filter.va and the detector, pump and divider of
-    behav.spice, run by ngspice in folder (created if needed). The ring runs at f_start (Hz) at v_start (V)
+    The model is ring.va (a phase integrator on one band), the filter's R, C1 and C2, and the detector, pump
+    and divider of behav.spice, run by ngspice in folder (created if needed). The ring runs at f_start (Hz) at v_start (V)
     and changes by the fraction gain (1/V) per volt from there. icp_up and icp_dn are the pump currents (A),
     r, c1 and c2 the filter (ohm, F) as measured, with no further scaling. n is the divide ratio, 14 to 18.
     The reference leads the first divider edge by ref_shift (s) and the pump is enabled 1 ns after that
     edge, so the first pumped comparison is the second reference edge. reset_width is the detector's
     reset pulse width (s), vdd the supply (V), stop the run's end time (s) and max_step its largest step.
+    vctrl_first and zero_first are the voltages (V) on C2 and C1 when the run starts, v_start and vctrl_first
+    when not given.
 
     Returns a numpy array with one entry per reference cycle whose window of half a period either side
     lies inside the run: the divider edge time minus the reference edge time in seconds, positive when fb
@@ -169,7 +176,7 @@ def run_model(folder, *, f_start, gain, v_start, icp_up, icp_dn, r, c1, c2, n, r
     """
     return simulate_model(folder, f_start=f_start, gain=gain, v_start=v_start, icp_up=icp_up, icp_dn=icp_dn,
                           r=r, c1=c1, c2=c2, n=n, ref_shift=ref_shift, reset_width=reset_width, stop=stop,
-                          vdd=vdd, max_step=max_step)["errors"]
+                          vdd=vdd, max_step=max_step, vctrl_first=vctrl_first, zero_first=zero_first)["errors"]
 
 
 # controller co-simulation

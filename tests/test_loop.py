@@ -304,6 +304,53 @@ def test_pump_figures_missing_pulse():
         loop.pump_figures(time, up, dn, current, 0.7)
 
 
+ENV_TT = {"corner": "tt", "header": "header.spice", "netlist": "cells.spice", "rscale": "1", "cscale": "1"}
+
+
+def test_pump_deck_drives_the_filter():
+    lines = loop.pump_deck(ENV_TT, 0.325)[0].splitlines()
+    assert "vsense pump_out vctrl 0" in lines and "xfilter vctrl vpreset preset vdd 0 filter" in lines
+    assert not any(line.startswith("vhold") for line in lines)
+    start = next(line for line in lines if line.startswith(".ic"))
+    assert "v(vctrl)=0.325000" in start and "v(xfilter.zero)=0.325000" in start
+
+
+# filter voltages at the settling run's first divider edge
+
+def settling_waves(vctrl_slope=-2e5, zero_slope=-1e4):
+    time = np.linspace(0, 20e-9, 2001)
+    return {"time": time, "v(vctrl)": 0.33 + vctrl_slope * time, "v(xpll.slip)": np.zeros_like(time),
+            "v(xpll.xfilter.zero)": 0.33 + zero_slope * time}
+
+
+def test_filter_start_known_values():
+    # the first reference edge is the source's at 4.95 ns delayed by the pad, and the divider edge 53 ps after it
+    edge = 4.95e-9 + ramp_rc_delay(20e-12, 5e-12) + 53e-12
+    vctrl, zero = loop.filter_start(ENV_TT, settling_waves(), np.array([53e-12, 40e-12]))
+    assert vctrl == pytest.approx(0.33 - 2e5 * edge, abs=1e-7)
+    assert zero == pytest.approx(0.33 - 1e4 * edge, abs=1e-7)
+    swapped = loop.filter_start(ENV_TT, settling_waves(-1e4, -2e5), np.array([53e-12, 40e-12]))
+    assert swapped == (pytest.approx(zero, abs=1e-9), pytest.approx(vctrl, abs=1e-9))
+
+
+@pytest.mark.parametrize("change, errors", [
+    ({"v(xpll.xfilter.zero)": None}, [53e-12]),
+    ({}, [np.nan, 40e-12]),
+    ({}, []),
+    ({"time": np.linspace(6e-9, 20e-9, 2001)}, [53e-12]),
+    ({"v(vctrl)": np.full(2001, np.nan)}, [53e-12]),
+])
+def test_filter_start_rejects(change, errors):
+    data = settling_waves()
+    for name, value in change.items():
+        if value is None:
+            del data[name]
+        else:
+            data[name] = value
+    with pytest.raises(loop.BenchError):
+        loop.filter_start(ENV_TT, data, np.array(errors))
+
+
 # fallback of a stopped transistor run
 
 @pytest.mark.parametrize("corner, message, runs", [
@@ -400,6 +447,18 @@ def test_model_agreement_starts_at_the_first_error(monkeypatch, tmp_path):
     assert loop.model_agreement(env, tmp_path, 0.334, fit, settling, 0.665, 500e-9) == pytest.approx(0.0)
     assert calls["ref_shift"] == pytest.approx(53.4e-12)
     assert calls["v_start"] == 0.334 and calls["f_start"] == 4.496e9
+    assert calls["vctrl_first"] == 0.334 and calls["zero_first"] == 0.334
+
+
+def test_model_agreement_starts_from_the_filter_voltages(monkeypatch, tmp_path):
+    # the ring keeps its fit at the searched voltage, and only the filter starts where the settling run's was
+    settling = np.array([53.4e-12, 59.6e-12, 61.9e-12, 50e-12])
+    calls = agreement_inputs(monkeypatch, settling)
+    env = {"corner": "ss_hot", "rscale": "1.2", "cscale": "1.2"}
+    fit = {"f0": 4.496e9, "gain": 1.64e9, "vfit": 0.334, "curvature": 0.0}
+    loop.model_agreement(env, tmp_path, 0.334, fit, settling, 0.665, 500e-9, start=(0.331, 0.3339))
+    assert calls["v_start"] == 0.334
+    assert (calls["vctrl_first"], calls["zero_first"]) == (0.331, 0.3339)
 
 
 def test_model_agreement_compares_cycle_by_cycle(monkeypatch, tmp_path):

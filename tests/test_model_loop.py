@@ -54,6 +54,30 @@ def test_model_frequency_offset_without_pump(tmp_path):
     assert np.diff(errors) == pytest.approx(np.full(errors.size - 1, -4e-12 / 1.001), abs=0.1e-12)
 
 
+@needs_osdi
+def test_model_starts_from_the_filter_voltages(tmp_path):
+    # with the pump all but off, both capacitors 5 mV below v_start slow the ring by 0.2%, which brings fb
+    # 8.02 ps later a cycle
+    quiet = {**NOMINAL, "icp_up": 1e-12, "icp_dn": 1e-12}
+    low = quiet["v_start"] - 5e-3
+    errors = loopmodel.run_model(tmp_path / "both", f_start=4.5e9, stop=24e-9, vctrl_first=low, zero_first=low,
+                                 **quiet)
+    assert errors[0] == pytest.approx(50e-12, abs=0.3e-12)
+    assert np.diff(errors) == pytest.approx(np.full(errors.size - 1, 4e-9 * (1 / 0.998 - 1)), abs=0.1e-12)
+
+    # C2 alone shares its 5 mV with C1 with a 5 ns time constant, which leaves vctrl 0.161 mV low, 0.26 ps a
+    # cycle; C1 alone leaves it 4.84 mV low
+    alone = {"C2": (low, quiet["v_start"]), "C1": (quiet["v_start"], low)}
+    drift = {}
+    for name, (vctrl, zero) in alone.items():
+        errors = loopmodel.run_model(tmp_path / name, f_start=4.5e9, stop=60e-9, vctrl_first=vctrl,
+                                     zero_first=zero, **quiet)
+        drift[name] = errors[-1] - errors[-2]
+    shared = 5e-3 * 1.43 / 44.43
+    assert drift["C2"] == pytest.approx(4e-9 * 0.40 * shared, abs=0.05e-12)
+    assert drift["C1"] == pytest.approx(4e-9 * 0.40 * (5e-3 - shared), rel=0.02)
+
+
 def test_model_refuses_a_missing_model(tmp_path, monkeypatch):
     monkeypatch.setattr(loopmodel, "OSDI", ["no_such_model"])
     with pytest.raises(loopmodel.ModelError):
