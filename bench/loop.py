@@ -606,9 +606,9 @@ def model_agreement(env, folder, vctrl, fit, errors, vdd, stop, blocks=None, sta
     up, dn, reset, r, c1, c2 = blocks if blocks is not None else model_blocks(env, folder, vctrl, vdd)
     vctrl_first, zero_first = start if start is not None else (vctrl, vctrl)
     print(f"model: UP {up * 1e6:.2f} uA, DN {dn * 1e6:.2f} uA, reset {reset * 1e12:.1f} ps, R {r:.1f} ohm, "
-          f"C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.4f} pF; filter at the first divider edge "
-          f"{(vctrl_first - vctrl) * 1e3:+.3f} mV, C1 {(zero_first - vctrl) * 1e3:+.3f} mV; cpu {cpu_minutes():.1f} min",
-          flush=True)
+          f"C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.4f} pF; at the first divider edge vctrl "
+          f"{(vctrl_first - vctrl) * 1e3:+.3f} mV and C1 {(zero_first - vctrl) * 1e3:+.3f} mV from the start; "
+          f"cpu {cpu_minutes():.1f} min", flush=True)
     try:
         model = loopmodel.run_model(folder / "model_loop", f_start=fit["f0"], gain=fit["gain"] / fit["f0"], v_start=vctrl,
                                     icp_up=up, icp_dn=dn, r=r, c1=c1, c2=c2, n=RATIO, ref_shift=shift,

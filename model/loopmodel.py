@@ -160,9 +160,10 @@ def run_model(folder, *, f_start, gain, v_start, icp_up, icp_dn, r, c1, c2, n, r
     """Run the loop model from a given start and return the phase error of every reference cycle.
 
     The model is ring.va (a phase integrator on one band), the filter's R, C1 and C2, and the detector, pump
-    and divider of behav.spice, run by ngspice in folder (created if needed). The ring runs at f_start (Hz) at v_start (V)
-    and changes by the fraction gain (1/V) per volt from there. icp_up and icp_dn are the pump currents (A),
-    r, c1 and c2 the filter (ohm, F) as measured, with no further scaling. n is the divide ratio, 14 to 18.
+    and divider of behav.spice, run by ngspice in folder (created if needed). The ring runs at f_start (Hz)
+    at v_start (V) and changes by the fraction gain (1/V) per volt from there. icp_up and icp_dn are the pump
+    currents (A), r, c1 and c2 the filter (ohm, F) as measured, with no further scaling. n is the divide ratio,
+    14 to 18.
     The reference leads the first divider edge by ref_shift (s) and the pump is enabled 1 ns after that
     edge, so the first pumped comparison is the second reference edge. reset_width is the detector's
     reset pulse width (s), vdd the supply (V), stop the run's end time (s) and max_step its largest step.
