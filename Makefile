@@ -151,3 +151,17 @@ wireload-table:
 
 wireload-again: deps all
 	-signoff sim signoff/rxpll.toml $(BENCH) --corner $(CORNER) --at cwire=3e-16 --out $(BUILD)/wireload-again/$(BENCH)_$(CORNER)
+
+# the datasheet's margin table compares two recorded runs, whose spec/values.csv files are kept in doc/runs as
+# signoff wrote them (make record-run RUN=N FROM=build/signoff/rxpll/spec/values.csv); every csv file of a run's
+# folder belongs to that run, so a bench run again at a corner adds a file beside it
+BASE_RUN ?= N
+DOUBLED_RUN ?= W3
+.PHONY: record-run
+record-run:
+	@test -n "$(RUN)" && test -f "$(FROM)" || { echo "usage: make record-run RUN=NAME FROM=spec/values.csv [AS=values.csv]"; exit 1; }
+	mkdir -p doc/runs/$(RUN)
+	cp $(FROM) doc/runs/$(RUN)/$(or $(AS),values.csv)
+
+doc/margins.md: $(wildcard doc/runs/$(BASE_RUN)/*.csv doc/runs/$(DOUBLED_RUN)/*.csv) bench/margins.py signoff/rxpll.toml signoff/rxpll.limits.toml
+	$(PYTHON) bench/margins.py signoff/rxpll.toml --base $(wildcard doc/runs/$(BASE_RUN)/*.csv) --doubled $(wildcard doc/runs/$(DOUBLED_RUN)/*.csv) --out $@ > /dev/null

@@ -45,8 +45,9 @@ SWEEP_STEPS = ("3p", "2p", "1p")
 FINE_CORNERS = ("ff_cold",)
 TAIL = 50e-12
 
-# pump run
-PUMP_OFFSET = 300e-12
+# pump run into the filter, at the offset that the loop bench measures; held at 300 ps into a fixed vctrl the
+# currents read 10% above the charge that reaches the filter (doc/failures.md)
+PUMP_OFFSET = 50e-12
 PUMP_CYCLES = 6
 PUMP_AVERAGE = 3
 # the largest step follows the detector's fastest edge (xpfd.both rose in 2.1 ps at ff_cold with 1.2 passives);
@@ -343,7 +344,8 @@ def pump_schedule():
 
 
 def pump_deck(env, vctrl, stop):
-    """Detector, pump and clamp amplifier into a held control voltage; the reference leads, then the feedback."""
+    """Detector, pump and clamp amplifier into the loop filter, which starts at vctrl; the reference leads, then
+    the feedback. The charge into the filter is read through vsense."""
     ref_edges, fb_edges, _ = pump_schedule()
 
     def clock(edges):
@@ -370,10 +372,12 @@ def pump_deck(env, vctrl, stop):
         "Nddet isnk_det isnk_det vdd vdd pmos_lvt l=20n nfin=2",
         "Ndring isnk_ring isnk_ring vdd vdd pmos_lvt l=40n nfin=4",
         "xpfd ref fb up upb dn dnb vdd 0 pfd",
-        "xpump up upb dn dnb cp_en vctrl dummy vctrl_avg balance isnk_cp isrc_cp vdd 0 pump",
+        "xpump up upb dn dnb cp_en pump_out dummy vctrl_avg balance isnk_cp isrc_cp vdd 0 pump",
         "xamp dummy vctrl_avg balance cp_en isnk_amp isrc_amp vdd 0 pump_amp",
-        f"vhold vctrl 0 {vctrl:.6f}",
-        f".ic v(dummy)={vctrl:.6f} v(vctrl_avg)={vctrl:.6f}",
+        "vsense pump_out vctrl 0",
+        "vpreset_off preset 0 0",
+        "xfilter vctrl vpreset preset vdd 0 filter",
+        ".ic " + " ".join(f"v({node})={vctrl:.6f}" for node in ("vctrl", "xfilter.zero", "dummy", "vctrl_avg")),
         # the detector has no operating point of its own at ff_cold, so its nodes are held at rest while it is found
         ".ic " + " ".join(f"v({node})={level:.4f}" for node, level in idle.items()),
         # chgtol 1e-16 lets the step control see the charge of the detector's full-swing edges, which the default
@@ -381,7 +385,7 @@ def pump_deck(env, vctrl, stop):
         ".option method=trap rshunt=1e10 chgtol=1e-16",
         f".tran 1p {stop:.12g} 0 {PUMP_STEP}",
         ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
-        "wrdata pump.txt v(up) v(dn) i(vhold)", "echo pump_end_reached", ".endc", ".end",
+        "wrdata pump.txt v(up) v(dn) i(vsense)", "echo pump_end_reached", ".endc", ".end",
     ]
     return "\n".join(lines) + "\n"
 
@@ -389,12 +393,12 @@ def pump_deck(env, vctrl, stop):
 def characterise_pump(env, folder, vctrl, vdd):
     """UP and DN currents and the reset pulse width from the charge and the pulse widths of two phase offsets."""
     stop = 4e-9 * (2 * PUMP_CYCLES + 1)
-    data = run(folder, "pump", pump_deck(env, vctrl, stop), stop, ["v(up)", "v(dn)", "i(vhold)"])
+    data = run(folder, "pump", pump_deck(env, vctrl, stop), stop, ["v(up)", "v(dn)", "i(vsense)"])
     time = data["time"]
     rows, charges = [], []
     for start, end in pump_schedule()[2]:
         window = (time >= start) & (time <= end)
-        charge = np.trapezoid(data["i(vhold)"][window], time[window]) / PUMP_AVERAGE
+        charge = np.trapezoid(data["i(vsense)"][window], time[window]) / PUMP_AVERAGE
         widths = []
         for name in ("v(up)", "v(dn)"):
             rises = measure.crossings(time, data[name], vdd / 2)

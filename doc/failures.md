@@ -79,6 +79,7 @@ Each note gives what failed, why, and the fix. All were seen in schematic simula
 - **Pump run at a 20 ps step.** With chgtol 1e-16 the model bench's pump run at ff_cold stopped on a reference edge at 8.0 ns at a 20 ps largest step. At 10 ps it completes, and its currents agree with a 2 ps run within 0.3%.
 - **Band moved by the ring's step.** At a 4 ps largest step the ring read 0.14% slower than at 2 ps, which moved N = 18 at tt from band 29 to band 28 in the model bench. Its coarse run at 4 ps now only guides the search, and every band near a target is read again at 3 ps (2 ps at ff_cold).
 - **Pump run at a 10 ps step at the crossings.** At ff_cold with 1.2 passives the model bench's pump run stopped with too small a time step on `ref` at 12.0 ns, although chgtol was 1e-16. The detector's fastest edge (`xpfd.both`) rose there in 2.1 ps, five times shorter than the step. The largest step is now 2 ps. Against 10 ps the currents move by 0.2% or less at every corner and the reset pulse by about 2% at tt, which moves the tt lock time from 0.61 to 0.60 µs.
+- **Model bench pump held at a fixed vctrl.** The model bench measured the pump at ±300 ps offsets into a held vctrl, which reads about 10% more current than reaches the filter in the loop (see the loop bench note on the model at ss_hot). Its pump run now drives the filter cell through a sense source at ±50 ps, as the loop bench does. At tt UP and DN went from 88.76 and 90.71 µA (run L) to 79.31 and 78.39 µA, the bandwidth from 7.96 to 8.30 MHz to 6.92 to 7.20 MHz and the jitter estimate from 2.39 to 2.52 ps (signoff sim of the model bench, schematic).
 - **Extra edge from a kick.** At ss_hot with 0.8 passives one kick landed on ph0's falling edge just after it passed half the supply and lifted it back over that level for about 2 ps. A plain crossing read an extra rising edge, and the fit rejected the run as "kicks not small", though the largest step was 0.4% of a period. The kicked run now counts a rising edge only after ph0 has fallen below a quarter of the supply.
 
 ## Top level and loop bench
