@@ -150,3 +150,15 @@ wireload-table:
 
 wireload-again: deps all
 	-signoff sim signoff/rxpll.toml $(BENCH) --corner $(CORNER) --at cwire=3e-16 --out $(BUILD)/wireload-again/$(BENCH)_$(CORNER)
+
+# mid-code spacing of the phases bench with mismatch on one device group at a time, and each group's share of
+# the variance of one interval, outside CI; make phases-attribution ATTRIBUTION_CORNER=tt ATTRIBUTION_GHZ=4.5
+# ATTRIBUTION_AT="--at cwire=3e-16". signoff exits non-zero because the bench's rows get no value
+ATTRIBUTION_CORNER ?= ss_hot
+ATTRIBUTION_GHZ ?= 3.5
+ATTRIBUTION_AT ?=
+ATTRIBUTION := $(BUILD)/phases_attribution
+.PHONY: phases-attribution
+phases-attribution: all
+	-PHASES_ATTRIBUTION=$(ATTRIBUTION_GHZ) signoff sim signoff/rxpll.toml phases --corner $(ATTRIBUTION_CORNER) $(ATTRIBUTION_AT) --out $(ATTRIBUTION)
+	cat $(ATTRIBUTION)/spec/phases/$(ATTRIBUTION_CORNER)/attribution.txt

@@ -46,6 +46,9 @@ CODE_PASSES = 3
 CONFIRM_CYCLES = 4
 TRIM_SETTLE = 1
 CODE_EDGE = 20e-12
+# the stepped run's code drive in ohms. The corrector's top bit carries 960 fF of decoupling, and 100 ohms
+# left a held code 16 reading 1.3% low at ss_hot, so 15 ohms keep its time constant near 20 ps
+STEPPED_DRIVE = "15"
 # at ss_hot a code read in the first period after a change of one of the two top bits, or of this many bits
 # or more, read 0.7 to 3% low (16 after 15, 31 after 16). Such a code is held for a second period and read
 # there, which came within 0.2% of fixed-code runs at seed 1 and 4.5 GHz.
@@ -79,6 +82,16 @@ DCC_PORTS = [f"dcc{path}_{bit}" for path in range(8) for bit in range(CODE_BITS)
 CLOCKS = [f"clk{path}" for path in range(8)]
 PHASES = [f"ph{path}" for path in range(8)]
 BANDS = [f"band{bit}" for bit in range(BAND_BITS)]
+# device groups of the spacing attribution, by device path; the last takes what the others leave
+GROUPS = (
+    ("corrector chain", r"xpg\.xdcc\d\.na[123][pn]$"),
+    ("corrector input", r"xpg\.xdcc\d\.nin[pn]$"),
+    ("corrector y path", r"xpg\.xdcc\d\.n(y\d[pn]|var\d)$"),
+    ("aoi", r"xpg\.xdcc\d\.naoi"),
+    ("phase buffer", r"xpg\.xbuf\d\."),
+    ("ring", r"xring\."),
+    ("lanes, tap copies, bias", None),
+)
 HELD = re.compile(r"(vdd|vddl|en|vctrl|band\d+|dcc\d+_\d+_source|sel\d|chop)$")
 
 
@@ -142,13 +155,14 @@ def common_lines(supply):
 
 
 class Deck:
-    def __init__(self, env, subckts):
+    def __init__(self, env, subckts, chosen=None):
         self.env = env
         self.subckts = subckts
         self.vdd = float(env["vdd"])
+        self.chosen = chosen
 
     def head(self, title, instances, seed, supply="{vdd}"):
-        copies, top, _ = mismatch.instantiate(self.subckts, instances, seed)
+        copies, top, _ = mismatch.instantiate(self.subckts, instances, seed, self.chosen)
         sample = "no mismatch" if seed is None else f"seed {seed}"
         return [f"* rxpll phases {title} at {self.env['corner']}, {sample}", f'.include "{ROOT / "spice/params.spice"}"',
                 f'.include "{self.env["header"]}"', copies, *common_lines(supply), *top]
@@ -366,7 +380,7 @@ def spacing_in(data, vdd, start, stop):
     rises = [measure.crossings(data["time"], data[f"v({clock})"], vdd / 2) for clock in CLOCKS]
     first = rises[0][(rises[0] >= start) & (rises[0] < stop)]
     rises = [first] + [edges[edges > first[0]] for edges in rises[1:]]
-    return measure.spacing_error(rises, float(np.mean(np.diff(first))))
+    return measure.spacing_deviations(rises, float(np.mean(np.diff(first))))
 
 
 def trip_levels(deck, folder, seed):
@@ -410,9 +424,10 @@ def fixed(deck, folder, seed, band, vctrl, period, codes, name, state=None, sett
         if abs(ends[1] - ends[0]) > SETTLE_LIMIT:
             raise BenchError(f"{run}: the duty of {clock} moves from {ends[0] * 100:.3f}% to {ends[1] * 100:.3f}% "
                              "in the window, which is not settled")
-    return dict(duty=np.array(duty), level=np.array(level), spacing=spacing_in(data, deck.vdd, settle, stop),
-                firsts=[float(edges[0]) for edges in rises], period=1 / measure.frequency(rises[0]), end=stop,
-                state=take_snapshot(folder, run)[0] if snapshot else None)
+    deviations = spacing_in(data, deck.vdd, settle, stop)
+    return dict(duty=np.array(duty), level=np.array(level), spacing=float(np.abs(deviations).max()),
+                deviations=deviations, firsts=[float(edges[0]) for edges in rises],
+                period=1 / measure.frequency(rises[0]), end=stop, state=take_snapshot(folder, run)[0] if snapshot else None)
 
 
 def stepped(deck, folder, seed, setup, mid, paths, name):
@@ -438,7 +453,7 @@ def stepped(deck, folder, seed, setup, mid, paths, name):
     steps = [[(0.0, MID_CODE)] + list(zip(times, codes)) for times, codes in zip(changes, paths)]
     # a stiff code drive settles every code well before the falling edge that it moves
     text = deck.ring(f"stepped codes, {setup.tag}", setup.band, setup.vctrl, seed, steps, stop,
-                     [f"v({clock})" for clock in CLOCKS], drive="100", state=mid["state"])
+                     [f"v({clock})" for clock in CLOCKS], drive=STEPPED_DRIVE, state=mid["state"])
     data = read_run(folder, run_deck(folder, name, text, setup.table_steps), CLOCKS, stop)
     time = data["time"]
     tables = []
@@ -505,7 +520,8 @@ def sample(deck, folder, seed, setups):
                         f"trimmed_{setup.tag}", state=mid["state"], settle=TRIM_SETTLE * mid["period"],
                         steps=setup.fixed_steps)
         results.append(dict(seed=seed, tag=setup.tag, trips=trips, tables=tables, codes=codes, duty_raw=mid["duty"],
-                            spacing_raw=mid["spacing"], spacing_trimmed=trimmed["spacing"], duty_trimmed=trimmed["duty"]))
+                            spacing_raw=mid["spacing"], deviations_raw=mid["deviations"], spacing_trimmed=trimmed["spacing"],
+                            duty_trimmed=trimmed["duty"]))
     return results
 
 
@@ -580,8 +596,44 @@ def report(results, vdd):
     print(f"spacing_raw_ps = {max(result['spacing_raw'] for result in results) * 1e12:.4f}")
     print(f"spacing_trimmed_ps = {max(result['spacing_trimmed'] for result in results) * 1e12:.4f}")
     print(f"spacing_ps = {max(max(result['spacing_raw'], result['spacing_trimmed']) for result in results) * 1e12:.4f}")
+    print(f"spacing_sigma_ps = {measure.spacing_sigma([result['deviations_raw'] for result in results]) * 1e12:.4f}")
     print(f"duty_raw_err_pct = {np.max(np.abs(raw - 0.5)) * 100:.4f}")
     print(f"duty_err_pct = {max(np.max(np.abs(result['duty_trimmed'] - 0.5)) for result in results) * 100:.4f}")
+
+
+def attribution(deck, folder, workers, target, seeds):
+    """Mid-code spacing with mismatch on one device group at a time, and each group's share of the variance of one
+    interval with mismatch on every device."""
+    patterns = {name: re.compile(pattern) for name, pattern in GROUPS if pattern}
+
+    def rest(path):
+        return not any(pattern.match(path) for pattern in patterns.values())
+
+    groups = [("every device", None)] + [(name, patterns[name].match if pattern else rest) for name, pattern in GROUPS]
+    with ThreadPoolExecutor(workers) as pool:
+        (setup,) = find_bands(deck, folder, pool, (target,))
+        print(f"{setup.tag}: band {setup.band} at {setup.vctrl:.4f} V runs at {setup.frequency / 1e9:.4f} GHz", flush=True)
+
+        def run(job):
+            index, seed = job
+            part = Deck(deck.env, deck.subckts, groups[index][1])
+            return fixed(part, folder, seed, setup.band, setup.vctrl, setup.period, [MID_CODE] * 8,
+                         f"group{index}_{setup.tag}", state=setup.state, settle=RESUMED, steps=setup.fixed_steps)
+
+        jobs = [(index, seed) for index in range(len(groups)) for seed in seeds]
+        runs = list(pool.map(run, jobs))
+
+    results = [[result for (index, _), result in zip(jobs, runs) if index == group] for group in range(len(groups))]
+    sigmas = [measure.spacing_sigma([result["deviations"] for result in group]) for group in results]
+    lines = [f"spacing by device group at {deck.env['corner']}, {setup.tag}, mid code, seeds {seeds[0]} to {seeds[-1]}",
+             f"{'group':26} {'sigma ps':>9} {'worst ps':>9} {'share':>7}"]
+    for (name, _), sigma, group in zip(groups, sigmas, results):
+        worst = max(result["spacing"] for result in group)
+        lines.append(f"{name:26} {sigma * 1e12:9.3f} {worst * 1e12:9.3f} {(sigma / sigmas[0]) ** 2 * 100:6.1f}%")
+    total = sum(sigma ** 2 for sigma in sigmas[1:]) / sigmas[0] ** 2
+    lines.append(f"{'sum of the groups':26} {'':9} {'':9} {total * 100:6.1f}%")
+    (folder / "attribution.txt").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
 
 
 def main():
@@ -604,6 +656,9 @@ def main():
     deck = Deck(env, read_cells(env))
     if args.closed:
         closed(deck, folder, args.workers)
+        return
+    if os.environ.get("PHASES_ATTRIBUTION"):
+        attribution(deck, folder, args.workers, float(os.environ["PHASES_ATTRIBUTION"]) * 1e9, SEEDS[:args.samples])
         return
 
     with ThreadPoolExecutor(args.workers) as pool:

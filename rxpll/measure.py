@@ -105,8 +105,8 @@ def frequency(edges):
     return float((edges.size - 1) / (edges[-1] - edges[0]))
 
 
-def spacing_error(rises, period):
-    """Largest deviation of adjacent rising edges from period / len(rises).
+def spacing_deviations(rises, period):
+    """Deviation of each adjacent rising-edge interval from period / len(rises), one row a cycle.
 
     rises holds one array of rising-edge times for each phase, in phase order. Each cycle starts at an
     edge of phase 0 and takes the first edge of every other phase after it, then the next edge of phase 0.
@@ -115,7 +115,7 @@ def spacing_error(rises, period):
         raise ValueError("need at least two phases")
     rises = [np.asarray(edges, dtype=float) for edges in rises]
     step = period / len(rises)
-    worst, cycles = 0.0, 0
+    rows = []
     for start, end in zip(rises[0][:-1], rises[0][1:]):
         following = [edges[edges > start] for edges in rises[1:]]
         if any(edges.size == 0 for edges in following):
@@ -123,11 +123,28 @@ def spacing_error(rises, period):
         sequence = np.array([start, *(edges[0] for edges in following), end])
         if np.any(np.diff(sequence) <= 0):
             raise ValueError("the phases do not rise in order")
-        worst = max(worst, float(np.abs(np.diff(sequence) - step).max()))
-        cycles += 1
-    if cycles == 0:
+        rows.append(np.diff(sequence) - step)
+    if not rows:
         raise ValueError("no full cycle of every phase")
-    return worst
+    return np.array(rows)
+
+
+def spacing_error(rises, period):
+    """Largest deviation of adjacent rising edges from period / len(rises) (see spacing_deviations)."""
+    return float(np.abs(spacing_deviations(rises, period)).max())
+
+
+def spacing_sigma(deviations):
+    """RMS of interval deviations pooled over runs, each run an array from spacing_deviations."""
+    runs = [np.asarray(run, dtype=float) for run in deviations]
+    if not runs or any(run.ndim != 2 or run.size == 0 for run in runs):
+        raise ValueError("need at least one run of interval deviations, one row a cycle")
+    if len({run.shape[1] for run in runs}) != 1:
+        raise ValueError("the runs do not have the same number of phases")
+    pooled = np.concatenate([run.ravel() for run in runs])
+    if not np.all(np.isfinite(pooled)):
+        raise ValueError("an interval deviation is not finite")
+    return float(np.sqrt(np.mean(pooled ** 2)))
 
 
 def duty_cycle(rises, falls, period):

@@ -66,11 +66,12 @@ def draw(seed, path, nfin):
     return SIGMA_ONE_FIN / math.sqrt(nfin) * float(generator.standard_normal())
 
 
-def instantiate(subckts, top_lines, seed):
+def instantiate(subckts, top_lines, seed, chosen=None):
     """Copies of every subcircuit that top_lines reach, one per instance, each FinFET with its own delvtrand.
 
     Instance names are kept, so v(xa.xb.node) still reaches the same node. Returns the copies' text, the
-    top lines pointed at them, and the offsets by device path. Seed None gives plain copies.
+    top lines pointed at them, and the offsets by device path. Seed None gives plain copies. With chosen, a
+    test of the device path such as "xpg.xdcc0.na1p", only the FinFETs that pass it get their draw.
     """
     copies, offsets, counter = [], {}, [0]
 
@@ -96,7 +97,7 @@ def instantiate(subckts, top_lines, seed):
                 inner = expand(body, f"{path}.")
                 copies.append("\n".join([f".subckt {copy} {' '.join(ports)}", *inner, f".ends {copy}"]))
                 result.append(" ".join(fields[:-1] + [copy]))
-            elif letter == "n" and seed is not None:
+            elif letter == "n" and seed is not None and (chosen is None or chosen(path)):
                 offset = draw(seed, path, fins(line))
                 offsets[path] = offset
                 result.append(f"{line} delvtrand={offset:.6e}")

@@ -6,7 +6,8 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from rxpll.measure import chopped_trim, duty_cycle, frequency, sar_code, spacing_error, trip_point, window_duty
+from rxpll.measure import (chopped_trim, duty_cycle, frequency, sar_code, spacing_deviations, spacing_error, spacing_sigma,
+                           trip_point, window_duty)
 from rxpll.mismatch import draw, instantiate, read_subckts
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
@@ -92,6 +93,47 @@ def test_spacing_error_keeps_the_worst_cycle_not_the_last():
     edges[3][-2] += 1.3e-12
     assert spacing_error(edges, PERIOD) == pytest.approx(1.5e-12, rel=1e-6)
 
+
+
+def test_spacing_deviations_one_row_a_cycle():
+    deviations = spacing_deviations(phases([0, 0, 0, 1e-12, 0, 0, 0, 0]), PERIOD)
+    assert deviations.shape == (5, 8)
+    assert deviations[:, 2] == pytest.approx(np.full(5, 1e-12), abs=1e-18)
+    assert deviations[:, 3] == pytest.approx(np.full(5, -1e-12), abs=1e-18)
+    assert np.abs(deviations[:, [0, 1, 4, 5, 6, 7]]).max() < 1e-18
+
+
+def test_spacing_sigma_of_one_late_phase_pooled_with_an_even_sample():
+    # two of eight intervals off by 1 ps give 0.5 ps; an even sample beside it halves the mean square
+    late = spacing_deviations(phases([0, 0, 0, 1e-12, 0, 0, 0, 0]), PERIOD)
+    even = spacing_deviations(phases([0] * 8), PERIOD)
+    assert spacing_sigma([late]) == pytest.approx(0.5e-12, rel=1e-6)
+    assert spacing_sigma([late, even]) == pytest.approx(0.5e-12 / np.sqrt(2), rel=1e-6)
+
+
+def test_spacing_sigma_is_taken_from_the_period_given():
+    # edges 1% slower than the period given put every interval 1% of T/8 long
+    edges = [edges * 1.01 for edges in phases([0] * 8, start=0)]
+    assert spacing_sigma([spacing_deviations(edges, PERIOD)]) == pytest.approx(0.01 * PERIOD / 8, rel=1e-6)
+
+
+def test_spacing_deviations_reject_a_swapped_edge():
+    edges = phases([0] * 8)
+    edges[4], edges[5] = edges[5], edges[4]
+    with pytest.raises(ValueError):
+        spacing_deviations(edges, PERIOD)
+
+
+@pytest.mark.parametrize("runs", [
+    [],
+    [np.array([])],
+    [np.zeros(8)],
+    [np.zeros((3, 8)), np.zeros((3, 7))],
+    [np.array([[0.0] * 7 + [np.nan]])],
+])
+def test_spacing_sigma_rejects_garbled_or_missing_runs(runs):
+    with pytest.raises(ValueError):
+        spacing_sigma(runs)
 
 # duty and level in a window
 
@@ -242,6 +284,15 @@ def test_draw_sigma_scales_with_fins():
     assert np.std(four) == pytest.approx(6e-3, rel=0.05)
     assert abs(np.mean(one)) < 1e-3
 
+
+
+def test_instantiate_draws_only_the_devices_chosen():
+    subckts = read_subckts(CELLS)
+    top = ["xa in out vdd 0 chain", "xb out in2 vdd 0 inv"]
+    _, _, every = instantiate(subckts, top, seed=3)
+    copies, _, chosen = instantiate(subckts, top, seed=3, chosen=lambda path: path.startswith("xa.x2."))
+    assert chosen == {path: every[path] for path in ("xa.x2.nn", "xa.x2.np")}
+    assert copies.count("delvtrand") == 2
 
 @pytest.mark.parametrize("text, top", [
     (CELLS, ["xa in out 0 chain"]),

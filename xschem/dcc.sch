@@ -14,37 +14,37 @@ C {opin.sym} 1300 100 0 0 {name=p7 lab=tap}
 C {opin.sym} 4400 200 0 0 {name=p8 lab=clkb}
 C {iopin.sym} -200 -100 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -200 1000 0 0 {name=p10 lab=vss}
-C {asap7/pfet.sym} -20 50 2 1 {name=inp model=pmos_lvt l=20n nfin=4}
-C {asap7/nfet.sym} -20 150 0 0 {name=inn model=nmos_lvt l=20n nfin=6}
-C {asap7/pfet.sym} 500 50 2 1 {name=a1p model=pmos_lvt l=20n nfin=2}
-C {asap7/nfet.sym} 500 150 0 0 {name=a1n model=nmos_lvt l=20n nfin=2}
-C {asap7/pfet.sym} 1020 50 2 1 {name=a2p model=pmos_lvt l=20n nfin=2}
-C {asap7/nfet.sym} 1020 150 0 0 {name=a2n model=nmos_lvt l=20n nfin=2}
-C {asap7/pfet.sym} 1540 50 2 1 {name=a3p model=pmos_lvt l=20n nfin=2}
-C {asap7/nfet.sym} 1540 150 0 0 {name=a3n model=nmos_lvt l=20n nfin=2}
-C {asap7/pfet.sym} 500 550 2 1 {name=y0p model=pmos_lvt l=20n nfin=1}
-C {asap7/nfet.sym} 500 650 0 0 {name=y0n model=nmos_lvt l=20n nfin=8}
-C {asap7/pfet.sym} 1020 550 2 1 {name=y1p model=pmos_lvt l=20n nfin=3}
-C {asap7/nfet.sym} 1020 650 0 0 {name=y1n model=nmos_lvt l=20n nfin=6}
-C {asap7/pfet.sym} 1380 550 0 0 {name=var0 model=pmos_lvt l=20n nfin=7}
-C {asap7/cap.sym} 1500 630 0 0 {name=Cdec0 value="\{10f*cscale\}"}
-C {asap7/pfet.sym} 1800 550 0 0 {name=var1 model=pmos_lvt l=20n nfin=14}
-C {asap7/cap.sym} 1920 630 0 0 {name=Cdec1 value="\{20f*cscale\}"}
-C {asap7/pfet.sym} 2220 550 0 0 {name=var2 model=pmos_lvt l=20n nfin=28}
-C {asap7/cap.sym} 2340 630 0 0 {name=Cdec2 value="\{40f*cscale\}"}
-C {asap7/pfet.sym} 2640 550 0 0 {name=var3 model=pmos_lvt l=20n nfin=56}
-C {asap7/cap.sym} 2760 630 0 0 {name=Cdec3 value="\{80f*cscale\}"}
-C {asap7/pfet.sym} 3060 550 0 0 {name=var4 model=pmos_lvt l=20n nfin=112}
-C {asap7/cap.sym} 3180 630 0 0 {name=Cdec4 value="\{160f*cscale\}"}
-C {asap7/pfet.sym} 3680 550 2 1 {name=y2p model=pmos_lvt l=20n nfin=2}
-C {asap7/nfet.sym} 3680 650 0 0 {name=y2n model=nmos_lvt l=20n nfin=6}
-C {asap7/res.sym} 3700 470 0 0 {name=RY value="\{10k*rscale\}"}
-C {asap7/nfet.sym} 3980 250 0 0 {name=aoia model=nmos_lvt l=20n nfin=4}
-C {asap7/nfet.sym} 3980 350 0 0 {name=aoib model=nmos_lvt l=20n nfin=4}
-C {asap7/nfet.sym} 4180 250 0 0 {name=aoiy model=nmos_lvt l=20n nfin=1}
-C {asap7/pfet.sym} 3980 50 2 1 {name=aoipy model=pmos_lvt l=20n nfin=14}
-C {asap7/pfet.sym} 3980 150 2 1 {name=aoipa model=pmos_lvt l=20n nfin=14}
-C {asap7/pfet.sym} 4180 150 2 1 {name=aoipb model=pmos_lvt l=20n nfin=14}
+C {asap7/pfet.sym} -20 50 2 1 {name=inp model=pmos_lvt l=20n nfin=16}
+C {asap7/nfet.sym} -20 150 0 0 {name=inn model=nmos_lvt l=20n nfin=24}
+C {asap7/pfet.sym} 500 50 2 1 {name=a1p model=pmos_lvt l=20n nfin=16}
+C {asap7/nfet.sym} 500 150 0 0 {name=a1n model=nmos_lvt l=20n nfin=16}
+C {asap7/pfet.sym} 1020 50 2 1 {name=a2p model=pmos_lvt l=20n nfin=16}
+C {asap7/nfet.sym} 1020 150 0 0 {name=a2n model=nmos_lvt l=20n nfin=16}
+C {asap7/pfet.sym} 1540 50 2 1 {name=a3p model=pmos_lvt l=20n nfin=16}
+C {asap7/nfet.sym} 1540 150 0 0 {name=a3n model=nmos_lvt l=20n nfin=16}
+C {asap7/pfet.sym} 500 550 2 1 {name=y0p model=pmos_lvt l=20n nfin=6}
+C {asap7/nfet.sym} 500 650 0 0 {name=y0n model=nmos_lvt l=20n nfin=48}
+C {asap7/pfet.sym} 1020 550 2 1 {name=y1p model=pmos_lvt l=20n nfin=18}
+C {asap7/nfet.sym} 1020 650 0 0 {name=y1n model=nmos_lvt l=20n nfin=36}
+C {asap7/pfet.sym} 1380 550 0 0 {name=var0 model=pmos_lvt l=20n nfin=42}
+C {asap7/cap.sym} 1500 630 0 0 {name=Cdec0 value="\{60f*cscale\}"}
+C {asap7/pfet.sym} 1800 550 0 0 {name=var1 model=pmos_lvt l=20n nfin=84}
+C {asap7/cap.sym} 1920 630 0 0 {name=Cdec1 value="\{120f*cscale\}"}
+C {asap7/pfet.sym} 2220 550 0 0 {name=var2 model=pmos_lvt l=20n nfin=168}
+C {asap7/cap.sym} 2340 630 0 0 {name=Cdec2 value="\{240f*cscale\}"}
+C {asap7/pfet.sym} 2640 550 0 0 {name=var3 model=pmos_lvt l=20n nfin=336}
+C {asap7/cap.sym} 2760 630 0 0 {name=Cdec3 value="\{480f*cscale\}"}
+C {asap7/pfet.sym} 3060 550 0 0 {name=var4 model=pmos_lvt l=20n nfin=672}
+C {asap7/cap.sym} 3180 630 0 0 {name=Cdec4 value="\{960f*cscale\}"}
+C {asap7/pfet.sym} 3680 550 2 1 {name=y2p model=pmos_lvt l=20n nfin=12}
+C {asap7/nfet.sym} 3680 650 0 0 {name=y2n model=nmos_lvt l=20n nfin=36}
+C {asap7/res.sym} 3700 470 0 0 {name=RY value="\{1.67k*rscale\}"}
+C {asap7/nfet.sym} 3980 250 0 0 {name=aoia model=nmos_lvt l=20n nfin=24}
+C {asap7/nfet.sym} 3980 350 0 0 {name=aoib model=nmos_lvt l=20n nfin=24}
+C {asap7/nfet.sym} 4180 250 0 0 {name=aoiy model=nmos_lvt l=20n nfin=6}
+C {asap7/pfet.sym} 3980 50 2 1 {name=aoipy model=pmos_lvt l=20n nfin=168}
+C {asap7/pfet.sym} 3980 150 2 1 {name=aoipa model=pmos_lvt l=20n nfin=168}
+C {asap7/pfet.sym} 4180 150 2 1 {name=aoipb model=pmos_lvt l=20n nfin=168}
 C {asap7/cap.sym} 0 930 0 0 {name=Cw_a value="\{cwire*cscale\}"}
 C {asap7/cap.sym} 200 930 0 0 {name=Cw_clkb value="\{cwire*cscale\}"}
 C {asap7/cap.sym} 400 930 0 0 {name=Cw_m value="\{cwire*cscale\}"}
@@ -56,10 +56,10 @@ C {asap7/cap.sym} 1400 930 0 0 {name=Cw_y value="\{cwire*cscale\}"}
 C {asap7/cap.sym} 1600 930 0 0 {name=Cw_y1 value="\{cwire*cscale\}"}
 C {asap7/cap.sym} 1800 930 0 0 {name=Cw_y2 value="\{cwire*cscale\}"}
 C {asap7/cap.sym} 2000 930 0 0 {name=Cw_yr value="\{cwire*cscale\}"}
-T {4 fins: with inn, input threshold
-near the ring mid swing} 25 38 0 0 0.15 0.15 {}
-T {6 fins: threshold near the ring mid
-swing centres the mid code} 25 138 0 0 0.15 0.15 {}
+T {16 fins: with inn, input threshold near the
+ring mid swing, wide for a small offset} 25 38 0 0 0.15 0.15 {}
+T {24 fins: each fin loads the ring's phase
+node, so the input grows less than the chain} 25 138 0 0 0.15 0.15 {}
 N 0 20 0 0 {}
 N 0 80 0 100 {}
 N 0 100 0 120 {}
@@ -70,9 +70,9 @@ C {lab_pin.sym} 0 50 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 150 0 1 {name=l2 lab=vss}
 C {lab_pin.sym} 0 200 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 0 0 0 1 {name=l4 lab=vdd}
-T {2 fins: rising-edge delay
-and its mismatch} 545 38 0 0 0.15 0.15 {}
-T {2 fins: matches a1p} 545 138 0 0 0.15 0.15 {}
+T {16 fins: rising-edge delay,
+wide to average its mismatch} 545 38 0 0 0.15 0.15 {}
+T {16 fins: matches a1p} 545 138 0 0 0.15 0.15 {}
 N 520 20 520 0 {}
 N 520 80 520 100 {}
 N 520 100 520 120 {}
@@ -83,9 +83,9 @@ C {lab_pin.sym} 520 50 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 520 150 0 1 {name=l6 lab=vss}
 C {lab_pin.sym} 520 200 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 520 0 0 1 {name=l8 lab=vdd}
-T {2 fins: drives a3 and
+T {16 fins: drives a3 and
 the divider input} 1065 38 0 0 0.15 0.15 {}
-T {2 fins: drives a3 and
+T {16 fins: drives a3 and
 the divider input} 1065 138 0 0 0.15 0.15 {}
 N 1040 20 1040 0 {}
 N 1040 80 1040 100 {}
@@ -97,9 +97,9 @@ C {lab_pin.sym} 1040 50 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 1040 150 0 1 {name=l10 lab=vss}
 C {lab_pin.sym} 1040 200 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 1040 0 0 1 {name=l12 lab=vdd}
-T {2 fins: late rising a holds
+T {16 fins: late rising a holds
 the merge margin} 1585 38 0 0 0.15 0.15 {}
-T {2 fins: matches a3p} 1585 138 0 0 0.15 0.15 {}
+T {16 fins: matches a3p} 1585 138 0 0 0.15 0.15 {}
 N 1560 20 1560 0 {}
 N 1560 80 1560 100 {}
 N 1560 100 1560 120 {}
@@ -121,9 +121,9 @@ N 1560 100 1800 100 {}
 C {lab_pin.sym} 240 100 0 0 {name=l17 lab=n1}
 C {lab_pin.sym} 760 100 0 0 {name=l18 lab=n2}
 C {lab_pin.sym} 1800 100 0 1 {name=l19 lab=a}
-T {1 fin: slow y1 rise
+T {6 fins: slow y1 rise
 delays y rise} 545 538 0 0 0.15 0.15 {}
-T {8 fins: fast y1 fall shortens
+T {48 fins: fast y1 fall shortens
 the falling path} 545 638 0 0 0.15 0.15 {}
 N 520 520 520 500 {}
 N 520 580 520 600 {}
@@ -135,9 +135,9 @@ C {lab_pin.sym} 520 550 0 1 {name=l20 lab=vdd}
 C {lab_pin.sym} 520 650 0 1 {name=l21 lab=vss}
 C {lab_pin.sym} 520 700 0 1 {name=l22 lab=vss}
 C {lab_pin.sym} 520 500 0 1 {name=l23 lab=vdd}
-T {3 fins: sets trim step
+T {18 fins: sets trim step
 with the varactors} 1065 538 0 0 0.15 0.15 {}
-T {6 fins: y2 reaches 0 before next rise
+T {36 fins: y2 reaches 0 before next rise
 at code 31, ss_hot, 4.5 GHz, 0.30 fF} 1065 638 0 0 0.15 0.15 {}
 N 1040 520 1040 500 {}
 N 1040 580 1040 600 {}
@@ -155,7 +155,7 @@ N 520 600 1000 600 {}
 C {lab_pin.sym} 520 600 0 0 {name=l28 lab=y1}
 N 1040 600 1200 600 {}
 N 1200 600 1200 460 {}
-T {7 fins: binary varactor, inverted
+T {42 fins: binary varactor, inverted
 below 0.45 v when code0 is high} 1340 700 0 0 0.15 0.15 {}
 T {holds code line
 against varactor
@@ -168,7 +168,7 @@ N 1400 600 1500 600 {}
 N 1360 460 1360 550 {}
 C {lab_pin.sym} 1400 550 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 1500 660 0 1 {name=l30 lab=vss}
-T {14 fins: binary varactor, inverted
+T {84 fins: binary varactor, inverted
 below 0.45 v when code1 is high} 1760 700 0 0 0.15 0.15 {}
 T {holds code line
 against varactor
@@ -181,7 +181,7 @@ N 1820 600 1920 600 {}
 N 1780 460 1780 550 {}
 C {lab_pin.sym} 1820 550 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 1920 660 0 1 {name=l32 lab=vss}
-T {28 fins: binary varactor, inverted
+T {168 fins: binary varactor, inverted
 below 0.45 v when code2 is high} 2180 700 0 0 0.15 0.15 {}
 T {holds code line
 against varactor
@@ -194,7 +194,7 @@ N 2240 600 2340 600 {}
 N 2200 460 2200 550 {}
 C {lab_pin.sym} 2240 550 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 2340 660 0 1 {name=l34 lab=vss}
-T {56 fins: binary varactor, inverted
+T {336 fins: binary varactor, inverted
 below 0.45 v when code3 is high} 2600 700 0 0 0.15 0.15 {}
 T {holds code line
 against varactor
@@ -207,7 +207,7 @@ N 2660 600 2760 600 {}
 N 2620 460 2620 550 {}
 C {lab_pin.sym} 2660 550 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 2760 660 0 1 {name=l36 lab=vss}
-T {112 fins: binary varactor, inverted
+T {672 fins: binary varactor, inverted
 below 0.45 v when code4 is high} 3020 700 0 0 0.15 0.15 {}
 T {holds code line
 against varactor
@@ -220,9 +220,9 @@ N 3080 600 3180 600 {}
 N 3040 460 3040 550 {}
 C {lab_pin.sym} 3080 550 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 3180 660 0 1 {name=l38 lab=vss}
-T {2 fins: y rises before the next
+T {12 fins: y rises before the next
 falling edge at ss_hot and 4.5 GHz} 3725 538 0 0 0.15 0.15 {}
-T {6 fins: trimmed edge kept sharp} 3725 638 0 0 0.15 0.15 {}
+T {36 fins: trimmed edge kept sharp} 3725 638 0 0 0.15 0.15 {}
 T {slows y rise only,
 keeps y off the rising edge} 3440 380 0 0 0.15 0.15 {}
 N 3700 520 3700 500 {}
@@ -246,18 +246,20 @@ N 2620 460 3040 460 {}
 N 3040 460 3660 460 {}
 N 3660 460 3660 550 {}
 C {lab_pin.sym} 1200 460 0 0 {name=l45 lab=y2}
-T {4 fins: rising clk edge
-from a and b, low mismatch} 4025 238 0 0 0.15 0.15 {}
-T {4 fins: stack
+T {24 fins: rising clk edge
+from a and n2, low mismatch} 4025 238 0 0 0.15 0.15 {}
+T {24 fins: stack
 partner of aoia} 4025 338 0 0 0.15 0.15 {}
-T {1 fin: only holds clkb
+T {6 fins: only holds clkb
 low while y is high} 4225 238 0 0 0.15 0.15 {}
-T {14 fins: fast clk fall,
+T {168 fins: fast clk fall,
 centres the mid code} 4025 38 0 0 0.15 0.15 {}
-T {14 fins: series
-with aoipy} 4025 138 0 0 0.15 0.15 {}
-T {14 fins: series
-with aoipy} 4225 138 0 0 0.15 0.15 {}
+T {168 fins: series with aoipy, its
+gate load on a sets the rising delay
+that the falling path matches} 4025 138 0 0 0.15 0.15 {}
+T {168 fins: series with aoipy,
+its gate load on n2 sets
+the rising delay} 4225 138 0 0 0.15 0.15 {}
 N 4000 20 4000 0 {}
 N 4000 80 4000 100 {}
 N 4000 100 4000 120 {}

@@ -51,6 +51,7 @@ Each note gives what failed, why, and the fix. All were seen in schematic simula
 - **Decks at tt values at every corner.** The chop and ring start decks set `.param vdd=0.7 rscale=1 cscale=1` after signoff's header, which overrode the corner's values. The lines are removed, with the absolute model includes.
 - **Trim range folded over at high codes.** With 0.30 fF of wire load, ss_hot at 4.5 GHz gave 42.2% duty at code 0 and only 49.8% at code 31, the step falling from 0.38% a code near 0 to 0.08% near 31, and duty_trimmed read 2.57% in the first doubled-load run (W1, make wireload on commit b9f389b). The corrector's y2 node, loaded by the varactors, fell through a 3-fin nmos and did not reach ground before the next rise, so each larger code started its rise from higher up. Six fins let it reach ground: codes 0 to 31 now give 43.1 to 56.7% at that corner with 0.30 fF and 45.1 to 58.6% with 0.15 fF, in steps of 0.42 to 0.46% (signoff sim of a fixed-code run, one sample without mismatch).
 - **Stepped table cut off at code 31.** With the corrector's wider reach, code 31 gave 60.9% duty on one sample at ss_hot and 4.5 GHz, and the phases bench stopped (run M): a code changed 0.7 of a period after the rising edge, and the falling edge that it moves had to come 0.05 of a period before the next change, while the ring's period in the stepped run was 0.4 ps longer than in the mid-code run whose edges place the changes. A code now changes 0.8 of a period after the rising edge.
+- **Spacing of 2.5 ps at ss_hot.** At mid code one interval had a sigma of 1.0 ps at ss_hot and 3.5 GHz, and `make phases-attribution` put 60% of its variance in the 2-fin stages a1 to a3 and 21% in the input inverter. a1 and a3 drove the 14-fin pull-ups of the AOI, so their threshold offsets fell on slow edges. Widening the chain alone cut the sigma to 0.37 ps but raised the mid code to 61 to 64% at ss_hot, because the falling path keeps its delay: the varactor-loaded y2 node takes about 44 of its 65 ps at ss_hot and 3.5 GHz, and that delay is tied to the trim step. The corrector was scaled with its delays kept instead: the chain 8 times, the AOI pull-down and the y path with its varactors and decoupling 6 times (RY at a sixth), and the AOI pull-ups 12 times, whose gate load on a and n2 gives back the rising delay. The input inverter grew only 4 times, because each fin loads the ring's phase node. phase_spacing now reads 0.89 to 1.28 ps over the three corners at 0.15 and 0.30 fF. The sigma at ss_hot and 3.5 GHz is 0.48 ps, of which the chain takes 35%, the input inverter 26% and the ring 18%.
 - **Detector reads the upper four clocks low.** At tt the detector reads clk0 to clk3 about 0.94% low and clk4 to clk7 about 0.22% high, because the high level of clk0 to clk3 sits about 12 mV below the supply and the low level of clk4 to clk7 about 6 mV above ground. The cause is not found, and it is most of the duty error after trim.
 
 ## Doubled wire load
@@ -120,4 +121,5 @@ Each note gives what failed, why, and the fix. All were seen in schematic simula
 - **Stepped table at ss_hot.** A code read in the first period after a change of a top bit or of three or more bits (16 after 15, 31 after 16, 24 after 18) read 0.7 to 3% low at ss_hot, so the replayed trim there used some wrong levels. Such a code is now held two periods and read in the second, and at seed 1 and 4.5 GHz it reads within 0.18% of fixed-code runs. At tt stepped readings lie 0.1 to 0.4% above fixed-code runs with or without the hold, an offset of the stepped method itself.
 - **Trip run at ss and -40 °C.** The detector's trip run stopped with too small a time step at 425 ns with a 200 ps step and at 615 ns with 50 ps, where the comparator chain switched in 4 to 20 ps (the node named, isnk_cp, does not switch). The run now steps down to 10 ps, which gives the same trip levels as 20 ps.
 - **Band search with a slower slowest band.** With the V-to-I's own ring reference band 80 ran at 1.85 to 1.92 GHz at ss_hot, only two edges fell in the window, and the bench failed. The two bands that only seed the search now need two edges.
+- **Held codes read low after the corrector's resize.** The corrector's decoupling on the top code bit grew to 960 fF, and through the stepped run's 100 Ω code drive it settled with a time constant of about 140 ps at ss_hot. A held code 16 then read 1.3% below its fixed-code run, the trim replay kept code 17 on one path, and duty_trimmed read 2.07%. The stepped run now drives the codes through 15 Ω, which keeps the time constant near 20 ps as before.
 
