@@ -98,11 +98,13 @@ MAX_STEP = {"tt": "4p", "ss_hot": "4p", "ff_cold": "3p"}
 # tt does too: its check run stopped at its end time without chgtol and ran again with it, where the ring ran
 # about 0.2% faster than in the search runs without chgtol, so the check started off lock and failed its sign
 OPTIONS = {"tt": "chgtol=1e-16", "ss_hot": "chgtol=1e-16", "ff_cold": ""}
-# a transistor run that stops with too small a time step is run once more this way
-FALLBACK = ("4p", "chgtol=1e-16")
-# closed-loop runs of the whole PLL at ff_cold go straight to the fallback, because two check runs there at 3 ps
-# without chgtol stopped at 4.0 and 17.7 ns
-CLOSED_LOOP = {"ff_cold": FALLBACK}
+# a transistor run that stops with too small a time step is run again at each of these that it has not used.
+# The check run at tt with 0.30 fF of wire load stopped at osc_en's rise at 4 ps with chgtol 1e-16 and passed at
+# 3 ps, where an oscillator deck ran within 0.003% of its 4 ps frequency
+FALLBACKS = (("4p", "chgtol=1e-16"), ("3p", "chgtol=1e-16"))
+# closed-loop runs of the whole PLL at ff_cold go straight to the first fallback, because two check runs there at
+# 3 ps without chgtol stopped at 4.0 and 17.7 ns
+CLOSED_LOOP = {"ff_cold": FALLBACKS[0]}
 
 # independent runs go two at a time, or one at a time with LOOP_WORKERS=1 where cores are shared
 WORKERS = 1 if os.environ.get("LOOP_WORKERS") == "1" else 2
@@ -231,19 +233,26 @@ def simulate(folder, name, text, stop, names):
 
 
 def transistor_run(env, folder, name, stop, names, **settings):
-    """A run of the whole transistor PLL at the corner's step and options, or those given, run once more with
-    the fallback step and chgtol if it stops with too small a time step."""
+    """A run of the whole transistor PLL at the corner's step and options, or those given, run again at each
+    fallback step and chgtol that it has not used while it stops with too small a time step."""
     try:
         return simulate(folder, name, deck(env, stop=stop, **settings), stop, names)
     except BenchError as error:
-        step, options = FALLBACK
-        used = (settings.get("step") or MAX_STEP[env["corner"]], settings.get("options") or OPTIONS[env["corner"]])
-        if "Timestep too small" not in str(error) or used == FALLBACK:
+        if "Timestep too small" not in str(error):
             raise
-        settings = {key: value for key, value in settings.items() if key not in ("step", "options")}
+        stopped = error
+    used = (settings.get("step") or MAX_STEP[env["corner"]], settings.get("options") or OPTIONS[env["corner"]])
+    settings = {key: value for key, value in settings.items() if key not in ("step", "options")}
+    for index, (step, options) in enumerate(fallback for fallback in FALLBACKS if fallback != used):
         print(f"{name}: time step too small, run again at {step} with {options}", flush=True)
         text = deck(env, stop=stop, step=step, options=options, **settings)
-        return simulate(folder, f"{name}_fallback", text, stop, names)
+        try:
+            return simulate(folder, f"{name}_fallback" + (f"{index}" if index else ""), text, stop, names)
+        except BenchError as error:
+            if "Timestep too small" not in str(error):
+                raise
+            stopped = error
+    raise stopped
 
 
 def in_pairs(calls):

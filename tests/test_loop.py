@@ -353,19 +353,26 @@ def test_filter_start_rejects(change, errors):
 
 # fallback of a stopped transistor run
 
-@pytest.mark.parametrize("corner, message, runs", [
-    ("ff_cold", "Timestep too small", ["check", "check_fallback"]),
-    ("ff_cold", "stopped at 1e-9 s", ["check"]),
-    ("ss_hot", "Timestep too small", ["check"]),
+@pytest.mark.parametrize("corner, message, stops, runs, passes", [
+    ("ff_cold", "Timestep too small", 1, ["check", "check_fallback"], True),
+    ("ff_cold", "Timestep too small", 2, ["check", "check_fallback", "check_fallback1"], True),
+    ("ff_cold", "Timestep too small", 3, ["check", "check_fallback", "check_fallback1"], False),
+    ("ff_cold", "stopped at 1e-9 s", 1, ["check"], False),
+    ("ss_hot", "Timestep too small", 1, ["check", "check_fallback"], True),
+    ("ss_hot", "Timestep too small", 2, ["check", "check_fallback"], False),
 ])
-def test_transistor_run_fallback(monkeypatch, corner, message, runs):
+def test_transistor_run_fallback(monkeypatch, corner, message, stops, runs, passes):
     called = []
+    # the corner's own settings first, then every fallback that it has not used, in order
+    own = (loop.MAX_STEP[corner], loop.OPTIONS[corner])
+    expected = [own] + [fallback for fallback in loop.FALLBACKS if fallback != own]
 
     def simulate(folder, name, text, stop, names):
+        step, options = expected[len(called)]
+        assert f"0 {step} uic" in text and f".option {options}" in text
         called.append(name)
-        if name == "check":
+        if len(called) <= stops:
             raise loop.BenchError(f"ngspice failed in {name}: {message}")
-        assert f"0 {loop.FALLBACK[0]} uic" in text and loop.FALLBACK[1] in text
         return {"time": np.array([0.0, stop])}
 
     monkeypatch.setattr(loop, "simulate", simulate)
@@ -373,19 +380,32 @@ def test_transistor_run_fallback(monkeypatch, corner, message, runs):
                         f".option {options if options is not None else loop.OPTIONS[env['corner']]}\n"
                         f".tran 1p {stop} 0 {step or loop.MAX_STEP[env['corner']]} uic")
     env = {"corner": corner}
-    if runs[-1] == "check":
-        with pytest.raises(loop.BenchError):
-            loop.transistor_run(env, Path("."), "check", 1e-8, [])
-    else:
+    if passes:
         assert loop.transistor_run(env, Path("."), "check", 1e-8, [])["time"][-1] == 1e-8
+    else:
+        with pytest.raises(loop.BenchError, match=message):
+            loop.transistor_run(env, Path("."), "check", 1e-8, [])
     assert called == runs
 
-    # a run given the fallback's own settings is not run again
-    called.clear()
-    step, options = loop.FALLBACK
-    with pytest.raises(loop.BenchError):
-        loop.transistor_run(env, Path("."), "check", 1e-8, [], step=step, options=options)
-    assert called == ["check"]
+
+
+def test_transistor_run_skips_the_fallback_it_was_given(monkeypatch):
+    """A run given the last fallback's settings that stops every time runs the other fallbacks, once each."""
+    used = []
+
+    def simulate(folder, name, text, stop, names):
+        used.append((name, text.split()[-2], text.splitlines()[0]))
+        raise loop.BenchError(f"ngspice failed in {name}: Timestep too small")
+
+    monkeypatch.setattr(loop, "simulate", simulate)
+    monkeypatch.setattr(loop, "deck", lambda env, stop, step=None, options=None, **settings:
+                        f".option {options}\n.tran 1p {stop} 0 {step} uic")
+    step, options = loop.FALLBACKS[-1]
+    with pytest.raises(loop.BenchError, match="Timestep too small"):
+        loop.transistor_run({"corner": "tt"}, Path("."), "check", 1e-8, [], step=step, options=options)
+    assert used == [("check", step, f".option {options}")] + [
+        (f"check_fallback{index or ''}", other, f".option {more}")
+        for index, (other, more) in enumerate(loop.FALLBACKS[:-1])]
 
 
 # search on a known ring
