@@ -89,22 +89,17 @@ WHOLE_STOP = 500e-9
 AGREEMENT_STOP = 500e-9
 WHOLE_POWER_WINDOW = 100e-9
 
-# the largest step is about a fifty-fifth of a cycle at 4.5 GHz, and a seventy-fourth at ff_cold
-MAX_STEP = {"tt": "4p", "ss_hot": "4p", "ff_cold": "3p"}
-
-# at ff_cold full-swing nodes switch in 2.6 to 4 ps, so the largest step there is 3 ps; without chgtol it ran an
-# oscillator deck in half the iterations of a 4 ps step with chgtol=1e-16 (7763 against 15441). At ss_hot a
-# check run at 4 ps without chgtol stopped 51 ns into its run, so ss_hot sets chgtol to the charge of a small node.
-# tt does too: its check run stopped at its end time without chgtol and ran again with it, where the ring ran
-# about 0.2% faster than in the search runs without chgtol, so the check started off lock and failed its sign
-OPTIONS = {"tt": "chgtol=1e-16", "ss_hot": "chgtol=1e-16", "ff_cold": ""}
+# the largest step is about a fifty-fifth of a cycle at 4.5 GHz. Every corner sets chgtol to the charge of a small
+# node, and the search, the fit and the check run share the step control, because the ring's frequency moves with
+# it: at tt without chgtol the ring ran about 0.2% slower than with it, and at ff_cold with 0.30 fF of wire load a
+# search at 3 ps without chgtol left the check run at 4 ps with chgtol off lock, so vctrl fell against a positive
+# first error. Full-swing nodes switch in 2.6 to 4 ps at ff_cold, which a 4 ps step crosses only with chgtol.
+MAX_STEP = {"tt": "4p", "ss_hot": "4p", "ff_cold": "4p"}
+OPTIONS = {"tt": "chgtol=1e-16", "ss_hot": "chgtol=1e-16", "ff_cold": "chgtol=1e-16"}
 # a transistor run that stops with too small a time step is run again at each of these that it has not used.
 # The check run at tt with 0.30 fF of wire load stopped at osc_en's rise at 4 ps with chgtol 1e-16 and passed at
 # 3 ps, where an oscillator deck ran within 0.003% of its 4 ps frequency
 FALLBACKS = (("4p", "chgtol=1e-16"), ("3p", "chgtol=1e-16"))
-# closed-loop runs of the whole PLL at ff_cold go straight to the first fallback, because two check runs there at
-# 3 ps without chgtol stopped at 4.0 and 17.7 ns
-CLOSED_LOOP = {"ff_cold": FALLBACKS[0]}
 
 # independent runs go two at a time, or one at a time with LOOP_WORKERS=1 where cores are shared
 WORKERS = 1 if os.environ.get("LOOP_WORKERS") == "1" else 2
@@ -464,10 +459,8 @@ def check_run(env, folder, band, vctrl, vdd):
     names = ["v(fb)", "v(xpll.tap)", "v(vctrl)", "i(vdd)"]
     ref_start = fb_first - REF_SHIFT
     stop = ref_start + (CHECK_CYCLES + CHECK_TAIL) * REF_PERIOD
-    step, options = CLOSED_LOOP.get(env["corner"], (None, None))
     data = transistor_run(env, folder, "check", stop, names, band=band, vctrl=vctrl, loop=True, ref_start=ref_start,
-                          release_divider=True, saved=" ".join(names), pump_on=fb_first + PUMP_DELAY, step=step,
-                          options=options)
+                          release_divider=True, saved=" ".join(names), pump_on=fb_first + PUMP_DELAY)
     time = data["time"]
     errors, counts = edge_errors(env, data, ref_start, vdd)
     ref = reference_edges(env, ref_start, time[-1])

@@ -355,11 +355,10 @@ def test_filter_start_rejects(change, errors):
 
 @pytest.mark.parametrize("corner, message, stops, runs, passes", [
     ("ff_cold", "Timestep too small", 1, ["check", "check_fallback"], True),
-    ("ff_cold", "Timestep too small", 2, ["check", "check_fallback", "check_fallback1"], True),
-    ("ff_cold", "Timestep too small", 3, ["check", "check_fallback", "check_fallback1"], False),
+    ("ff_cold", "Timestep too small", 2, ["check", "check_fallback"], False),
     ("ff_cold", "stopped at 1e-9 s", 1, ["check"], False),
     ("ss_hot", "Timestep too small", 1, ["check", "check_fallback"], True),
-    ("ss_hot", "Timestep too small", 2, ["check", "check_fallback"], False),
+    ("tt", "Timestep too small", 2, ["check", "check_fallback"], False),
 ])
 def test_transistor_run_fallback(monkeypatch, corner, message, stops, runs, passes):
     called = []
