@@ -71,7 +71,9 @@ The plots show the tuning curves at tt (tuning bench), the settling run at tt (l
 | `make model`, `make tail` | The model bench at tt outside signoff, and the loop equations and model run that explain the slow tail of the lock transient |
 | `make logic`, `make logic-synth` | The logic bench and reset test outside signoff, and a Yosys synthesis of the controller |
 | `make tuning-crossings`, `make phases-crossings`, `make model-crossings`, `make divider-crossings` | The tuning, phases, model and divider benches at the crossings of the specification's ranges (slow and cold, fast and hot at 0.665 V, and each transistor corner with the opposite passives); what fails there is listed in `signoff/pending` |
-| `make wireload`, `make wireload-table` | Every bench at tt, ss_hot and ff_cold with 0.30 fF of wire load on each local net, outside CI (about an hour on 8 cores), and the margin table against the last `signoff run` at 0.15 fF (`bench/margins.py`) |
+| `make wireload`, `make wireload-table`, `make wireload-again` | Every bench at tt, ss_hot and ff_cold with 0.30 fF of wire load on each local net, outside CI (about an hour on 8 cores), the margin table against the last `signoff run` at 0.15 fF (`bench/margins.py`), and one bench at one corner again |
+| `make record-run`, `make doc/margins.md` | Keep a run's `spec/values.csv` in `doc/runs`, and make the datasheet's margin table from the two runs kept there |
+| `make phases-attribution` | The phases bench's mid-code spacing at one corner with mismatch on one device group at a time, and each group's share of the variance of one interval |
 | `make phases-closed-trim` | The closed duty trim through the transistor detector at tt on one seed |
 | `make swap` | The behavioural loop with blocks swapped for transistors one group at a time, at tt |
 | `make behavioural`, `make equations` | The behavioural loop at N = 18, and crossover, margin and bandwidth of the linear loop at nominal values |
@@ -103,7 +105,7 @@ The loop bench is the command bench `loop`. At its corner it first picks the ban
 
 The settling run closes the loop at N = 18 on the transistor detector, bias, pump, clamp amplifier and filter (`rxpll_settle` in `model/swap.spice`). The ring and divider are replaced by the phase integrator `model/ring_divided.va`, whose frequency is a line or parabola through the search points nearest 4.5 GHz. The divider's delay is left out, because it shifts the loop's phase by less than a degree at crossover. The run starts at the searched control voltage with the reference leading by 50 ps, the pump is enabled 1 ns after the first divider edge, and the run lasts 1200 ns. If the mean phase error of the last 10 cycles still moves by more than 0.1 ps from the 10 before, the run is repeated at 2400 ns.
 
-The check run is the whole transistor PLL for ten pumped reference cycles. It starts at the control voltage where the fitted oscillator runs at 4.5 GHz, which is where the settling run ends, so the two run at once. The reference leads by 50 ps, the divider is released at 2 ns, and a short confirming run gives the time of the first divider edge. The bench measures the pump's UP and DN currents and reset pulse at ±50 ps offsets, the offset that the settling run starts from, and the filter's R, C1 and C2 by an AC run, and the model of `model/loopmodel.py` runs from the settling run's start with them. It is compared with the settling run over the first 500 ns.
+The check run is the whole transistor PLL for ten pumped reference cycles. It starts at the control voltage where the fitted oscillator runs at 4.5 GHz, which is where the settling run ends, so the two run at once. The reference leads by 50 ps, the divider is released at 2 ns, and a short confirming run gives the time of the first divider edge. The bench measures the pump's UP and DN currents and reset pulse at ±50 ps offsets, the offset that the settling run starts from, with the pump driving the filter cell, and the filter's R, C1 and C2 by an AC run. The pump is measured into the filter because each pulse steps vctrl on C2 and the current sources' nodes return part of that step's charge to the dummy, so a held vctrl reads about 10% more current than the loop receives. The model of `model/loopmodel.py` runs from the settling run's start with them: its first phase error, and vctrl and the zero node of the filter at the first divider edge, which lie a few millivolts from the searched voltage after power-up. It is compared with the settling run over the first 500 ns.
 
 The reference enters through 50 Ω with 20 ps edges into a 100 fF pad, and its edges are taken as the source's edges plus the pad's delay. `duty_hi` drives an inverter of the controller's input size.
 
@@ -116,9 +118,9 @@ The reference enters through 50 Ω with 20 ps edges into a 100 fF pad, and its e
 | `loop.power_mw` | check | Average power from the PLL supply over the last 8 pumped cycles, the lane inputs on their own supply excluded |
 | `loop.agreement_pct` | model against settling | RMS of the cycle-by-cycle difference as a share of the settling run's RMS |
 
-Transistor runs use the trapezoidal rule with a 4 ps largest step, about 55 steps a cycle, and chgtol 1e-16 at tt and ss_hot, because the default is about a hundred times the charge on a small node, and because the ring's frequency moves by about 0.2% with the step control, so the search and the check run must share it. At ff_cold full-swing nodes switch in 2.6 to 4 ps, so the oscillator runs there take a 3 ps step, and the closed-loop runs of the whole PLL a 4 ps step with chgtol 1e-16; any run that stops is run once more at 4 ps with chgtol 1e-16. The pump and filter runs for the model follow the settling run while the check run goes on, and the pump run takes a 2 ps step. The settling run ramps its supplies over 1 ns and sets chgtol to 1e-16. Its step may grow to 50 ps, except within 0.03 divided cycles of each divider edge, where the integrator holds it at 4 ps. A failed measure, a stop or a run short of its end time fails the bench. If the model run fails, `agreement_pct` is not printed and that row fails, while the other figures are kept.
+Transistor runs use the trapezoidal rule with a 4 ps largest step, about 55 steps a cycle, and chgtol 1e-16 at every corner, because the default is about a hundred times the charge on a small node, full-swing nodes switch in 2.6 to 4 ps at ff_cold, and the ring's frequency moves by up to 0.2% with the step control, so the search, the fit and the check run must share it. A run that stops with too small a time step is run again at 3 ps with chgtol 1e-16, which moves the ring's frequency by about 0.003%. The pump and filter runs for the model follow the settling run while the check run goes on, and the pump run takes a 2 ps step. The settling run ramps its supplies over 1 ns and sets chgtol to 1e-16. Its step may grow to 50 ps, except within 0.03 divided cycles of each divider edge, where the integrator holds it at 4 ps. A failed measure, a stop or a run short of its end time fails the bench. If the model run fails, `agreement_pct` is not printed and that row fails, while the other figures are kept.
 
-The whole transistor loop at tt is the make target `make lock`: one 500 ns run of the whole PLL from the loop bench's start (band 28, 0.32557 V, the reference 50 ps ahead), compared with the model from the same start as the settling run is. On the circuits of commit f147072 it ended with 63 locked cycles, a static phase error of 1.07 ps and 1.546 mW (schematic), and agreed with the model to 17.2% over the 500 ns, in 86 CPU minutes. Its phase error crosses zero near 400 ns and ends at +1.15 ps, still rising by about 0.05 ps a cycle, while the model settles near -1.8 ps, so most of the difference is that slow tail. The agreement was computed from the run's phase errors with the comparison of commit 651372d. The comparison that the run itself printed read 21.5%, because it set the model one reference cycle apart.
+The whole transistor loop at tt is the make target `make lock`: one 500 ns run of the whole PLL from the loop bench's start (band 28, 0.32557 V, the reference 50 ps ahead), compared with the model from the same start as the settling run is. On the circuits of commit f147072 it ended with 63 locked cycles, a static phase error of 1.07 ps and 1.546 mW (schematic), and agreed with the model to 17.2% over the 500 ns, in 86 CPU minutes. Its phase error crosses zero near 400 ns and ends at +1.15 ps, still rising by about 0.05 ps a cycle, while the model settles near -1.8 ps, so most of the difference is that slow tail. The agreement was computed from the run's phase errors with the comparison of commit 651372d. The comparison that the run itself printed read 21.5%, because it set the model one reference cycle apart. It has not been run again since the duty corrector was scaled and the pump was measured into the filter.
 
 
 ## Tools

@@ -107,6 +107,8 @@ Each note gives what failed, why, and the fix. All were seen in schematic simula
 - **Check run at tt started off lock.** In run K the check run at tt stopped with too small a time step exactly at its end time, without chgtol, and ran again with chgtol 1e-16. The ring then ran about 0.2% faster than in the search runs without chgtol that had set the start voltage, so the phase error fell from 41 ps through zero to -34 ps in ten cycles, vctrl fell, and loop_check_correction failed. Every transistor run of the loop bench at tt now sets chgtol 1e-16, so the search and the check run share the step control.
 - **Agreement compared shifted cycles.** model_agreement read 24.8% at ss_hot in run J. The model's list of phase errors began at its second reference edge, because the first edge's window opened before the run and was dropped, while the settling run's list began at its first, so cycle k of the model was set against cycle k + 1. The model's reference also led by the nominal 50 ps less the pad's delay, but the settling run's ring had run from power-up to its first divider edge slightly off 4.5 GHz, with vctrl 3 mV low after the supply ramp at ss_hot, and its first error was 53.4 ps where the model's was 46.8 ps. The model now keeps its first reference edge (its divider has no edge before the run) and its reference leads by the settling run's first error. Recomputed from run J's settling runs, the agreement is 5.3% at tt, 16.6% at ss_hot and 7.1% at ff_cold.
 - **Model faster than the settling run at ss_hot.** model_agreement read 17.09% at ss_hot, 20.89% with 0.30 fF of wire load and 20.56% at N = 14, and the settling run fell more slowly than the model over its first 30 cycles (40.4 against 31.5 ps at cycle 10 with 0.30 fF). The settling run's own waveforms showed two causes. First, the pump delivered about 11% less charge per cycle than the currents the model was given, which the bench measured into a held vctrl. Each pulse steps vctrl by 2 to 4 mV on C2 (1.7 pF at ss_hot), the nodes of the current sources follow that step while they are switched to vctrl, and they take its charge to the dummy when they are switched back. Into the filter cell UP and DN read 69.24 and 68.58 µA at ss_hot with 0.30 fF, against 77.80 and 77.05 µA held, and the settling run's charge per cycle against its own UP and DN widths fits 69.1 µA. With C2 raised to 20 pF they read 75.80 and 75.11 µA. Second, powering up from zero charges the pump's inner nodes from vctrl, so vctrl stood 3.0 mV low (C1 0.07 mV) at the first divider edge, which slows the ring by 0.1%, while the model started at the searched voltage. The bench now measures the pump into the filter, and the model starts from the settling run's filter voltages at its first divider edge. The agreement is then 3.69% and 7.01% at ss_hot with 0.15 and 0.30 fF, 8.53% at N = 14 (ss_hot), 10.46% at tt and 6.77% at ff_cold. The held currents were 10% high at tt as well, and the 5.5% of run L came partly from that error offsetting the slow tail, which the model still places 1 to 2 ps low.
+- **Check run stopped at the ring's enable with 0.30 fF.** After the duty corrector was scaled, the check run at tt with 0.30 fF of wire load (run W3) stopped with too small a time step 1 ps after osc_en rose, with singular-matrix warnings at the internal drain node of path 0's code-0 varactor, at 4 ps with chgtol 1e-16, where the bench had no further fallback. The same deck passed at 3 ps, at 2 ps, with chgtol 1e-17, without chgtol, with the sparse solver and with gear, and failed with gmin 1e-10 or looser pivot tolerances, so the stop is a matter of the step sequence rather than of the circuit's behaviour. A run that stops now goes down a ladder of fallbacks, 4 ps and then 3 ps with chgtol 1e-16; an oscillator deck at 3 ps ran within 0.003% of its frequency at 4 ps.
+- **Check run off lock at ff_cold with 0.30 fF.** In run W3 the search at ff_cold ran the oscillator decks at 3 ps without chgtol and the check run at 4 ps with chgtol 1e-16, and the check run's ring ran about 0.07% faster than the fit, so its phase error crossed zero in the seventh cycle and vctrl fell by 0.2 mV against a positive first error (loop_check_correction 0). Every transistor run of the loop bench now takes 4 ps with chgtol 1e-16 at every corner. The start voltage at ff_cold with 0.30 fF moved from 0.34828 to 0.34660 V, vctrl rose by 0.67 mV over the check run, and the bench took 20.4 CPU minutes there against 17.6.
 
 ## Tuning bench
 
