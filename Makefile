@@ -159,9 +159,9 @@ BASE_RUN ?= N
 DOUBLED_RUN ?= W3
 .PHONY: record-run
 record-run:
-	@test -n "$(RUN)" && test -f "$(FROM)" || { echo "usage: make record-run RUN=NAME FROM=spec/values.csv [AS=values.csv]"; exit 1; }
+	@test -n "$(RUN)" && test -f "$(FROM)" || { echo "usage: make record-run RUN=NAME FROM=spec/values.csv [RUN_FILE=values.csv]"; exit 1; }
 	mkdir -p doc/runs/$(RUN)
-	cp $(FROM) doc/runs/$(RUN)/$(or $(AS),values.csv)
+	cp $(FROM) doc/runs/$(RUN)/$(or $(RUN_FILE),values.csv)
 
 doc/margins.md: $(wildcard doc/runs/$(BASE_RUN)/*.csv doc/runs/$(DOUBLED_RUN)/*.csv) bench/margins.py signoff/rxpll.toml signoff/rxpll.limits.toml
 	$(PYTHON) bench/margins.py signoff/rxpll.toml --base $(wildcard doc/runs/$(BASE_RUN)/*.csv) --doubled $(wildcard doc/runs/$(DOUBLED_RUN)/*.csv) --out $@ > /dev/null

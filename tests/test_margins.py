@@ -111,3 +111,16 @@ def test_main_exit_status(tmp_path):
     assert run("config.toml", ["base.csv"], ["doubled_missing_row.csv", "doubled_spur_rerun.csv"]) == 0
     assert run("config.toml", ["base.csv"], ["doubled_garbled.csv"]) == 2
     assert run("absent.toml", ["base.csv"], ["doubled.csv"]) == 2
+
+
+def test_datasheet_margin_table_is_made_from_the_recorded_runs(tmp_path):
+    """doc/margins.md is exactly what margins.py makes from the runs kept in doc/runs that it names."""
+    kept = Path("doc/margins.md").read_text()
+    named = [line for line in kept.splitlines() if line.startswith("Runs: 0.15 fF from ")]
+    assert len(named) == 1
+    base, _, doubled = named[0].removeprefix("Runs: 0.15 fF from ").partition("; 0.30 fF from ")
+    base, doubled = (text.split(" (conditions:")[0].split(" and ") for text in (base, doubled))
+    assert all(path.startswith("doc/runs/") for path in base + doubled)
+    out = tmp_path / "margins.md"
+    margins.main(["signoff/rxpll.toml", "--base", *base, "--doubled", *doubled, "--out", str(out)])
+    assert out.read_text() == kept
