@@ -78,6 +78,6 @@ N1 en vctrl band0 band1 band2 band3 band4 band5 band6
 .ends ring_behav
 
 .subckt filter_behav vctrl vss
-N1 vctrl vss filter_model
+N1 vctrl zero vss filter_model
 .model filter_model filter rscale={rscale} cscale={cscale}
 .ends filter_behav

@@ -1,10 +1,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module filter(vctrl, vss);
-    inout vctrl, vss;
-    electrical vctrl, vss;
-    electrical zero;
+// zero is a port so that a deck can start C1 at its own voltage
+module filter(vctrl, zero, vss);
+    inout vctrl, zero, vss;
+    electrical vctrl, zero, vss;
 
     parameter real r = 3.6e3 from (0:inf);
     parameter real c1 = 43e-12 from (0:inf);

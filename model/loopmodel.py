@@ -76,10 +76,8 @@ def deck(*, f_start, gain, v_start, icp_up, icp_dn, r, c1, c2, n, reset_width, v
         reference,
         f"Xpfd ref fb up upb dn dnb vdd 0 pfd_behav treset={treset_for(reset_width):.6g}",
         f"Xpump up upb dn dnb cp_en vctrl vdd 0 pump_behav icp={icp_dn:.6g} up_ratio={icp_up / icp_dn:.9g}",
-        # the filter as elements, so that C1 can start at its own voltage
-        f"Rfilter vctrl zero {r:.6g}",
-        f"C1 zero 0 {c1:.6g}",
-        f"C2 vctrl 0 {c2:.6g}",
+        "Nfilter vctrl zero 0 loop_filter",
+        f".model loop_filter filter r={r:.6g} c1={c1:.6g} c2={c2:.6g}",
         "Nring en vctrl low low low low low low low ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 loop_ring",
         f".model loop_ring ring f0={f_start:.12g} band_step=0 gain={gain:.9g} vmid={v_start:.9g} phase0=0.75",
         "Xdivider ph0 " + " ".join(level[bit] for bit in prog) + " " + " ".join(level[bit] for bit in swallow)
@@ -159,7 +157,7 @@ def run_model(folder, *, f_start, gain, v_start, icp_up, icp_dn, r, c1, c2, n, r
               reset_width=69e-12, stop=500e-9, vdd=0.7, max_step=2e-12, vctrl_first=None, zero_first=None):
     """Run the loop model from a given start and return the phase error of every reference cycle.
 
-    The model is ring.va (a phase integrator on one band), the filter's R, C1 and C2, and the detector, pump
+    The model is ring.va (a phase integrator on one band), filter.va, and the detector, pump
     and divider of behav.spice, run by ngspice in folder (created if needed). The ring runs at f_start (Hz)
     at v_start (V) and changes by the fraction gain (1/V) per volt from there. icp_up and icp_dn are the pump
     currents (A), r, c1 and c2 the filter (ohm, F) as measured, with no further scaling. n is the divide ratio,
@@ -232,7 +230,7 @@ def lock_deck(*, library, f0, band_step, gain, vmid, icp_up, icp_dn, r, c1, c2, 
         # loop
         f"Xpfd ref fb up upb dn dnb vdd 0 pfd_behav treset={treset_for(reset_width):.6g}",
         f"Xpump up upb dn dnb cp_en vctrl vdd 0 pump_behav icp={icp_dn:.6g} up_ratio={icp_up / icp_dn:.9g}",
-        "Nfilter vctrl 0 loop_filter",
+        "Nfilter vctrl zero 0 loop_filter",
         f".model loop_filter filter r={r:.6g} c1={c1:.6g} c2={c2:.6g}",
         f"Bpreset vctrl 0 I={PRESET_CONDUCTANCE:.6g}*V(preset)/{vdd}*(V(vctrl)-{vpreset:.6g})",
         "Nring osc_en vctrl band0 band1 band2 band3 band4 band5 band6 prog0 prog1 prog2 swallow0 swallow1 fb vdd 0"
