@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.append(str(ROOT / "model"))
 
 import loopmodel  # noqa: E402
-from rxpll import extract, measure, noise, waves  # noqa: E402
+from rxpll import extract, measure, noise, pfd, waves  # noqa: E402
 
 TARGET_HZ = 4.5e9
 REF_PERIOD = 4e-9
@@ -520,15 +520,7 @@ def pump_deck(env, vctrl, step="4p"):
              "Nddet isnk_det isnk_det vdd vdd pmos_lvt l=20n nfin=2",
              "Ndring isnk_ring isnk_ring vdd vdd pmos_lvt l=40n nfin=4",
              "xpfd ref fb up upb dn dnb vdd 0 pfd",
-             "xpump up upb dn dnb cp_en pump_out dummy vctrl_avg balance isnk_cp isrc_cp vdd 0 pump",
-             "xamp dummy vctrl_avg balance cp_en isnk_amp isrc_amp vdd 0 pump_amp",
-             # the pump drives the filter rather than a held vctrl, because each pulse steps vctrl by a few
-             # millivolts on C2, and the current sources' nodes carry that step's charge over to the dummy
-             # (11% of the charge at ss_hot)
-             "vsense pump_out vctrl 0",
-             "vpreset_off preset 0 0",
-             "xfilter vctrl vpreset preset vdd 0 filter",
-             ".ic " + " ".join(f"v({node})={vctrl:.6f}" for node in ("vctrl", "xfilter.zero", "dummy", "vctrl_avg")),
+             *pfd.pump_into_filter(vctrl),
              f".option method=trap klu rshunt=1e10 {SETTLE_OPTIONS}",
              f".tran 1p {stop:.12g} 0 {step} uic",
              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",

@@ -372,12 +372,7 @@ def pump_deck(env, vctrl, stop):
         "Nddet isnk_det isnk_det vdd vdd pmos_lvt l=20n nfin=2",
         "Ndring isnk_ring isnk_ring vdd vdd pmos_lvt l=40n nfin=4",
         "xpfd ref fb up upb dn dnb vdd 0 pfd",
-        "xpump up upb dn dnb cp_en pump_out dummy vctrl_avg balance isnk_cp isrc_cp vdd 0 pump",
-        "xamp dummy vctrl_avg balance cp_en isnk_amp isrc_amp vdd 0 pump_amp",
-        "vsense pump_out vctrl 0",
-        "vpreset_off preset 0 0",
-        "xfilter vctrl vpreset preset vdd 0 filter",
-        ".ic " + " ".join(f"v({node})={vctrl:.6f}" for node in ("vctrl", "xfilter.zero", "dummy", "vctrl_avg")),
+        *pfd.pump_into_filter(vctrl),
         # the detector has no operating point of its own at ff_cold, so its nodes are held at rest while it is found
         ".ic " + " ".join(f"v({node})={level:.4f}" for node, level in idle.items()),
         # chgtol 1e-16 lets the step control see the charge of the detector's full-swing edges, which the default
