@@ -32,7 +32,7 @@ clean:
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
-# the whole transistor loop for 500 ns at the typical corner, about an hour of cpu
+# the whole transistor loop for 500 ns at the typical corner, about 90 cpu minutes
 lock: deps all
 	$(PYTHON) bench/swap.py rxpll $(BUILD)/lock
 
@@ -72,10 +72,30 @@ doc/tuning.png: $(TUNING_TT) bench/plot_tuning.py
 CROSSINGS := $(BUILD)/crossings
 .PHONY: tuning-crossings
 tuning-crossings: all
-	-TUNING_SKIP_HOLD=1 signoff sim signoff/rxpll.toml tuning ringstart --corner ss_hot --at temp=-40 --out $(CROSSINGS)/ss_cold
-	-TUNING_SKIP_HOLD=1 signoff sim signoff/rxpll.toml tuning ringstart --corner ff_cold --at temp=110 --at vdd=0.665 --out $(CROSSINGS)/ff_hot_low_supply
-	-TUNING_SKIP_HOLD=1 signoff sim signoff/rxpll.toml tuning ringstart --corner ss_hot --at rscale=0.8 --at cscale=0.8 --out $(CROSSINGS)/ss_small_passives
-	-TUNING_SKIP_HOLD=1 signoff sim signoff/rxpll.toml tuning ringstart --corner ff_cold --at rscale=1.2 --at cscale=1.2 --out $(CROSSINGS)/ff_large_passives
+	-signoff sim signoff/rxpll.toml tuning ringstart --corner ss_hot --at temp=-40 --out $(CROSSINGS)/ss_cold
+	-signoff sim signoff/rxpll.toml tuning ringstart --corner ff_cold --at temp=110 --at vdd=0.665 --out $(CROSSINGS)/ff_hot_low_supply
+	-signoff sim signoff/rxpll.toml tuning ringstart --corner ss_hot --at rscale=0.8 --at cscale=0.8 --out $(CROSSINGS)/ss_small_passives
+	-signoff sim signoff/rxpll.toml tuning ringstart --corner ff_cold --at rscale=1.2 --at cscale=1.2 --out $(CROSSINGS)/ff_large_passives
+
+# the four crossings by name, for the benches that run each as its own target
+CROSSING_ss_cold := --corner ss_hot --at temp=-40
+CROSSING_ff_hot_low_supply := --corner ff_cold --at temp=110 --at vdd=0.665
+CROSSING_ss_small_passives := --corner ss_hot --at rscale=0.8 --at cscale=0.8
+CROSSING_ff_large_passives := --corner ff_cold --at rscale=1.2 --at cscale=1.2
+CROSSING_NAMES := ss_cold ff_hot_low_supply ss_small_passives ff_large_passives
+
+# pump bench once at the crossings, outside CI
+.PHONY: pump-crossings
+pump-crossings: $(addprefix pump-crossing-,$(CROSSING_NAMES))
+pump-crossing-%: all
+	-signoff sim signoff/rxpll.toml pump $(CROSSING_$*) --out $(CROSSINGS)/pump_$*
+
+# loop bench once at the crossings, outside CI, at N = 14 and N = 18 as in CI; each crossing is its own target
+# with one worker, so make -j4 loop-crossings runs them side by side on four cores
+.PHONY: loop-crossings
+loop-crossings: $(addprefix loop-crossing-,$(CROSSING_NAMES))
+loop-crossing-%: all
+	-LOOP_WORKERS=1 signoff sim signoff/rxpll.toml loop $(CROSSING_$*) --out $(CROSSINGS)/loop_$*
 
 # divider bench once at the crossings of the specification's ranges, outside CI
 .PHONY: divider-crossings

@@ -18,10 +18,11 @@ sys.path.append(str(ROOT / "model"))
 import loopmodel  # noqa: E402
 from rxpll import extract, measure, noise, pfd, waves  # noqa: E402
 
-TARGET_HZ = 4.5e9
 REF_PERIOD = 4e-9
-PROG, SWALLOW = 4, 2
-RATIO = 4 * PROG + SWALLOW
+# the settling and agreement runs are made at both ends of N, and the check run at N = 18
+RATIO = 18
+RATIOS = (18, 14)
+TARGET_HZ = RATIO / REF_PERIOD
 REF_SHIFT = 50e-12
 REF_EDGE = 20e-12
 PAD = 100e-15
@@ -31,7 +32,7 @@ VCTRL_HIGH = 0.45
 BAND_BITS = 7
 DCC_MID = 16
 
-# band search
+# band search; both ends serve every N
 SEARCH_ENDS = (32, 80)
 SEARCH_TRIES = 8
 SEARCH_RUNS = 6
@@ -59,6 +60,9 @@ PUMP_DELAY = 1e-9
 ENABLE_EDGE = 100e-12
 SETTLE_ENABLE_EDGE = 20e-12
 CHECK_CYCLES = 10
+# the ring of the check run must start at the fitted frequency, read over its cycles between the start-up and the
+# pump's enable, because a start off lock can move vctrl against the first error
+CHECK_START_LIMIT = 2e-4
 # the last pumped cycle needs its own window and the next divider edge, which fall within 1.15 periods
 CHECK_TAIL = 1.15
 POWER_CYCLES = 8
@@ -134,10 +138,20 @@ def level_source(name, node, high, ramp=SUPPLY_RAMP):
     return f"v{name} {node} 0 pwl(0 0 {ramp:.4g} {{vdd}})" if ramp else f"v{name} {node} 0 {{vdd}}"
 
 
-def static_controls(band, codes):
+def target(ratio):
+    return ratio / REF_PERIOD
+
+
+def tag(ratio):
+    """Prefix of the run files at ratio; the runs at N = 18 keep their bare names."""
+    return "" if ratio == RATIO else f"n{ratio}_"
+
+
+def static_controls(band, codes, ratio=RATIO):
+    prog, swallow = divmod(ratio, 4)
     controls = {f"band{k}": bit for k, bit in enumerate(bits(band, BAND_BITS))}
-    controls |= {f"prog{k}": bit for k, bit in enumerate(bits(PROG, 3))}
-    controls |= {f"swallow{k}": bit for k, bit in enumerate(bits(SWALLOW, 2))}
+    controls |= {f"prog{k}": bit for k, bit in enumerate(bits(prog, 3))}
+    controls |= {f"swallow{k}": bit for k, bit in enumerate(bits(swallow, 2))}
     controls |= {f"dcc{path}_{k}": bit for path in range(8) for k, bit in enumerate(bits(codes[path], 5))}
     controls |= {"sel0": 0, "sel1": 0, "sel2": 0, "chop": 0, "preset": 0}
     return controls
@@ -163,7 +177,7 @@ def instance(top, params=""):
 
 def deck(env, band, vctrl, loop, stop, step=None, ref_start=None, release_divider=False, codes=(DCC_MID,) * 8,
          saved="v(xpll.ph0) v(fb)", pump_on=None, top=TOP, params="", levels=(), osdi=None, ramp=SUPPLY_RAMP,
-         options=None, enable_edge=ENABLE_EDGE):
+         options=None, enable_edge=ENABLE_EDGE, ratio=RATIO):
     """The deck text: the PLL with its digital controls tied, powered up from zero, and either vctrl forced
     (oscillator runs) or the loop closed from vctrl."""
     lines = [f"* rxpll {'closed loop' if loop else 'oscillator'} at {env['corner']}",
@@ -172,7 +186,7 @@ def deck(env, band, vctrl, loop, stop, step=None, ref_start=None, release_divide
 
     # supplies and controls
     lines += [level_source("dd", "vdd", 1, ramp), level_source("ddl", "vddl", 1, ramp)]
-    lines += [level_source(name, name, high, ramp) for name, high in static_controls(band, codes).items()]
+    lines += [level_source(name, name, high, ramp) for name, high in static_controls(band, codes, ratio).items()]
 
     # the detector wakes in any state, so the pump is enabled only after the first reference and divider edges have reset it
     if pump_on is None:
@@ -256,10 +270,11 @@ def in_pairs(calls):
         return [future.result() for future in [pool.submit(call) for call in calls]]
 
 
-def oscillator(env, folder, band, vctrl, name, window=SEARCH_WINDOW):
+def oscillator(env, folder, band, vctrl, name, window=SEARCH_WINDOW, ratio=RATIO):
     """Ring frequency at one band and control voltage, from the rising edges of ph0 after the start-up."""
     settled = SETTLED[env["corner"]]
-    data = transistor_run(env, folder, name, settled + window, ["v(xpll.ph0)"], band=band, vctrl=vctrl, loop=False)
+    data = transistor_run(env, folder, name, settled + window, ["v(xpll.ph0)"], band=band, vctrl=vctrl, loop=False,
+                          ratio=ratio)
     swing = data["v(xpll.ph0)"][data["time"] > settled]
     edges = measure.crossings(data["time"], data["v(xpll.ph0)"], (swing.max() + swing.min()) / 2)
     edges = edges[edges > settled]
@@ -302,44 +317,55 @@ def find_band(measured, guess, target=TARGET_HZ):
     raise BenchError(f"no band found in {SEARCH_TRIES} tries from band {guess}")
 
 
-def find_start(env, folder, vdd):
-    """Band by the controller's rule at the preset voltage, then vctrl for 4.5 GHz to 0.1% by secant steps
-    from the nominal tuning gain. Returns the band, vctrl and the (vctrl, frequency) points for the fit: every
-    point measured on that band, or, when the first step lies within GAIN_SPAN of the preset voltage, the last
-    step and a point GAIN_SPAN above the first, run alongside it."""
+def search_ends(env, folder, vdd):
+    """Frequencies of the search's two end bands at the preset voltage, {band: Hz}, shared by every N."""
     preset = 0.325 * vdd / 0.70
-    at_preset = {}
+    runs = [lambda band=band: oscillator(env, folder, band, preset, f"band{band:03d}", ENDS_WINDOW)
+            for band in SEARCH_ENDS]
+    return dict(zip(SEARCH_ENDS, in_pairs(runs)))
 
-    def measured(bands, window=SEARCH_WINDOW):
+
+def find_start(env, folder, vdd, ratio=RATIO, ends=None):
+    """Band by the controller's rule at the preset voltage, then vctrl for N times the reference to 0.1% by
+    secant steps from the nominal tuning gain. Returns the band, vctrl and the (vctrl, frequency) points for the
+    fit: every point measured on that band, or, when the first step lies within GAIN_SPAN of the preset voltage,
+    the last step and a point GAIN_SPAN above the first, run alongside it."""
+    preset = 0.325 * vdd / 0.70
+    goal = target(ratio)
+    prefix = tag(ratio)
+    at_preset = dict(ends) if ends is not None else search_ends(env, folder, vdd)
+
+    def measured(bands):
         new = [band for band in bands if band not in at_preset]
-        runs = [lambda band=band: oscillator(env, folder, band, preset, f"band{band:03d}", window) for band in new]
+        runs = [lambda band=band: oscillator(env, folder, band, preset, f"{prefix}band{band:03d}", ratio=ratio)
+                for band in new]
         at_preset.update(zip(new, in_pairs(runs)))
         return at_preset
 
-    measured(SEARCH_ENDS, ENDS_WINDOW)
-    guess = first_band({band: at_preset[band] for band in SEARCH_ENDS})
-    band = find_band(measured, guess)
-    print(f"band: {band} (first guess {guess}); cpu {cpu_minutes():.1f} min", flush=True)
+    guess = first_band({band: at_preset[band] for band in SEARCH_ENDS}, goal)
+    band = find_band(measured, guess, goal)
+    print(f"{prefix}band: {band} (first guess {guess}); cpu {cpu_minutes():.1f} min", flush=True)
 
     points = [(preset, at_preset[band])]
-    guess = preset + (TARGET_HZ / points[0][1] - 1) / FRACTIONAL_GAIN
+    guess = preset + (goal / points[0][1] - 1) / FRACTIONAL_GAIN
     span = []
     for count in range(SEARCH_RUNS):
         guess = min(max(guess, preset), VCTRL_HIGH)
         if count == 0 and guess - preset < GAIN_SPAN:
-            at_guess, at_span = in_pairs([lambda: oscillator(env, folder, band, guess, f"secant{count}"),
-                                          lambda: oscillator(env, folder, band, guess + GAIN_SPAN, "span")])
+            at_guess, at_span = in_pairs([
+                lambda: oscillator(env, folder, band, guess, f"{prefix}secant{count}", ratio=ratio),
+                lambda: oscillator(env, folder, band, guess + GAIN_SPAN, f"{prefix}span", ratio=ratio)])
             span = [(guess + GAIN_SPAN, at_span)]
         else:
-            at_guess = oscillator(env, folder, band, guess, f"secant{count}")
+            at_guess = oscillator(env, folder, band, guess, f"{prefix}secant{count}", ratio=ratio)
         points.append((guess, at_guess))
-        if abs(points[-1][1] / TARGET_HZ - 1) <= ACCURACY:
+        if abs(points[-1][1] / goal - 1) <= ACCURACY:
             return band, guess, [points[-1], *span] if span else points
-        if guess == VCTRL_HIGH and points[-1][1] < TARGET_HZ:
+        if guess == VCTRL_HIGH and points[-1][1] < goal:
             raise BenchError(f"band {band} reaches only {points[-1][1] / 1e9:.4f} GHz at {VCTRL_HIGH} V")
         (v1, f1), (v2, f2) = points[-2:]
-        guess = v2 + (TARGET_HZ - f2) * (v2 - v1) / (f2 - f1)
-    raise BenchError(f"no control voltage within 0.1% of 4.5 GHz in {SEARCH_RUNS} steps")
+        guess = v2 + (goal - f2) * (v2 - v1) / (f2 - f1)
+    raise BenchError(f"no control voltage within 0.1% of {goal / 1e9:.1f} GHz in {SEARCH_RUNS} steps")
 
 
 def first_feedback_edge(env, folder, band, vctrl, vdd):
@@ -352,15 +378,17 @@ def first_feedback_edge(env, folder, band, vctrl, vdd):
     return edges[0]
 
 
-def settle(env, folder, band, vctrl, fit, vdd):
+def settle(env, folder, band, vctrl, fit, vdd, ratio=RATIO):
     """The settling run, made longer until the phase error has stopped drifting. Returns errors, counts and the waveforms."""
     names = ["v(vctrl)", "v(xpll.slip)", "v(xpll.xfilter.zero)"]
     if not SETTLE_OSDI.is_file():
         raise BenchError(f"{SETTLE_OSDI} is missing; run make osdi")
     fb_first = SETTLE_FIRST_EDGE
-    phase0 = (-fb_first * TARGET_HZ / RATIO) % 1.0
-    params = (f"fnom={TARGET_HZ:.12g} f0={fit['f0']:.12g} vfit={fit['vfit']:.12g} gain={fit['gain']:.12g} "
-              f"curvature={fit['curvature']:.12g} divide={RATIO} phase0={phase0:.12g} "
+    goal = target(ratio)
+    prefix = tag(ratio)
+    phase0 = (-fb_first * goal / ratio) % 1.0
+    params = (f"fnom={goal:.12g} f0={fit['f0']:.12g} vfit={fit['vfit']:.12g} gain={fit['gain']:.12g} "
+              f"curvature={fit['curvature']:.12g} divide={ratio} phase0={phase0:.12g} "
               f"fine_step=4p fine_window={SETTLE_WINDOW} fine_until={SETTLE_RAMP + 1e-9:.4g}")
     for attempt, stop in enumerate(SETTLE_STOPS):
         # the supplies rise over a nanosecond here, because the bias and the amplifier stop a run with a
@@ -368,16 +396,17 @@ def settle(env, folder, band, vctrl, fit, vdd):
         text = deck(env, band, vctrl, loop=True, stop=stop, step=SETTLE_STEP, ref_start=fb_first - REF_SHIFT,
                     saved=" ".join(names), pump_on=fb_first + PUMP_DELAY, top=SETTLE_TOP, params=params,
                     levels=SETTLE_LEVELS, osdi=SETTLE_OSDI, ramp=SETTLE_RAMP, options=SETTLE_OPTIONS,
-                    enable_edge=SETTLE_ENABLE_EDGE)
-        data = simulate(folder, f"settle{attempt}", text, stop, names)
+                    enable_edge=SETTLE_ENABLE_EDGE, ratio=ratio)
+        data = simulate(folder, f"{prefix}settle{attempt}", text, stop, names)
         time = data["time"]
         # fb edges come from the integrator's phase, which is smooth between the time points
-        fb = measure.whole_crossings(time, phase0 + (TARGET_HZ * time + data["v(xpll.slip)"]) / RATIO)
+        fb = measure.whole_crossings(time, phase0 + (goal * time + data["v(xpll.slip)"]) / ratio)
         errors, counts = edge_errors(env, data, fb_first - REF_SHIFT, vdd, fb)
         ref = reference_edges(env, fb_first - REF_SHIFT, time[-1])[:len(errors)]
-        np.savetxt(folder / "phase_errors.txt", np.c_[ref, errors, counts], header="time error count", comments="")
+        np.savetxt(folder / f"{prefix}phase_errors.txt", np.c_[ref, errors, counts], header="time error count",
+                   comments="")
         drift = measure.tail_drift(errors)
-        print(f"settle{attempt}: {stop * 1e9:.0f} ns, drift of the last 10 cycles {drift * 1e12:.3f} ps; "
+        print(f"{prefix}settle{attempt}: {stop * 1e9:.0f} ns, drift of the last 10 cycles {drift * 1e12:.3f} ps; "
               f"cpu {cpu_minutes():.1f} min", flush=True)
         if drift <= SETTLE_DRIFT:
             return errors, counts, data
@@ -425,10 +454,10 @@ def edge_errors(env, data, ref_start, vdd, fb=None):
     return measure.phase_errors(ref, fb, REF_PERIOD, record=(time[0], time[-1]))
 
 
-def fit_oscillator(points, vctrl):
+def fit_oscillator(points, vctrl, goal=TARGET_HZ):
     """Frequency against vctrl at the start: value, slope and curvature of a parabola through the three
-    measured points nearest 4.5 GHz, or of a line where there are two."""
-    points = sorted(points, key=lambda point: abs(point[1] - TARGET_HZ))[:3]
+    measured points nearest goal, or of a line where there are two."""
+    points = sorted(points, key=lambda point: abs(point[1] - goal))[:3]
     if len(points) < 2:
         raise BenchError("fewer than two points to fit the oscillator")
     offsets = np.array([point[0] for point in points]) - vctrl
@@ -473,7 +502,17 @@ def check_run(env, folder, band, vctrl, vdd):
     vctrl_at = np.interp(pumped, time, data["v(vctrl)"])
     right = measure.correction_right(errors[1:CHECK_CYCLES + 1], vctrl_at)
     power = measure.average_power(time, -vdd * data["i(vdd)"], pumped[-1 - POWER_CYCLES], pumped[-1])
-    return errors, counts, counted, right, vctrl_at, power
+    start = start_offset(tap, SETTLED[env["corner"]], fb_first + PUMP_DELAY - ENABLE_EDGE / 2)
+    return errors, counts, counted, right, vctrl_at, power, start
+
+
+def start_offset(clock, begin, end, goal=TARGET_HZ):
+    """Fractional offset from goal of the clock's frequency over its rising edges from begin to end."""
+    edges = np.asarray(clock, dtype=float)
+    edges = edges[(edges >= begin) & (edges <= end)]
+    if edges.size < MIN_EDGES:
+        raise BenchError(f"the check run gives {edges.size} clock edges before the pump's enable")
+    return measure.frequency(edges) / goal - 1
 
 
 def whole_run(env, folder, band, vctrl, fb_first, vdd, top=TOP, levels=()):
@@ -551,11 +590,11 @@ def pump_figures(time, up, dn, current, vdd):
     return up_current, dn_current, (rows[0][1] + rows[1][0]) / 2
 
 
-def characterise_pump(env, folder, vctrl, vdd):
+def characterise_pump(env, folder, vctrl, vdd, name="pump"):
     # a 4 ps step stopped this run at tt with the feedback 50 ps from the reference, so it runs at 2 ps
     names = ["v(up)", "v(dn)", "i(vsense)"]
     text, stop = pump_deck(env, vctrl, "2p")
-    data = simulate(folder, "pump", text, stop, names)
+    data = simulate(folder, name, text, stop, names)
     return pump_figures(data["time"], data["v(up)"], data["v(dn)"], data["i(vsense)"], vdd)
 
 
@@ -587,7 +626,7 @@ def model_blocks(env, folder, vctrl, vdd):
     return up, dn, reset, r, c1, c2
 
 
-def model_agreement(env, folder, vctrl, fit, errors, vdd, stop, blocks=None, start=None):
+def model_agreement(env, folder, vctrl, fit, errors, vdd, stop, blocks=None, start=None, ratio=RATIO):
     """Agreement of the loop model with the settling run's phase errors up to stop. The model starts from the
     settling run's start, its first phase error and the filter's voltages there (start, vctrl and C1's node, or
     both at vctrl), with the pump and filter measured here at the corner (blocks, or measured now)."""
@@ -599,13 +638,13 @@ def model_agreement(env, folder, vctrl, fit, errors, vdd, stop, blocks=None, sta
         raise BenchError("the settling run has no first phase error to start the model from")
     up, dn, reset, r, c1, c2 = blocks if blocks is not None else model_blocks(env, folder, vctrl, vdd)
     vctrl_first, zero_first = start if start is not None else (vctrl, vctrl)
-    print(f"model: UP {up * 1e6:.2f} uA, DN {dn * 1e6:.2f} uA, reset {reset * 1e12:.1f} ps, R {r:.1f} ohm, "
+    print(f"{tag(ratio)}model: UP {up * 1e6:.2f} uA, DN {dn * 1e6:.2f} uA, reset {reset * 1e12:.1f} ps, R {r:.1f} ohm, "
           f"C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.4f} pF; at the first divider edge vctrl "
           f"{(vctrl_first - vctrl) * 1e3:+.3f} mV and C1 {(zero_first - vctrl) * 1e3:+.3f} mV from the start; "
           f"cpu {cpu_minutes():.1f} min", flush=True)
     try:
-        model = loopmodel.run_model(folder / "model_loop", f_start=fit["f0"], gain=fit["gain"] / fit["f0"], v_start=vctrl,
-                                    icp_up=up, icp_dn=dn, r=r, c1=c1, c2=c2, n=RATIO, ref_shift=shift,
+        model = loopmodel.run_model(folder / f"{tag(ratio)}model_loop", f_start=fit["f0"], gain=fit["gain"] / fit["f0"],
+                                    v_start=vctrl, icp_up=up, icp_dn=dn, r=r, c1=c1, c2=c2, n=ratio, ref_shift=shift,
                                     reset_width=reset, stop=stop, vdd=vdd, vctrl_first=vctrl_first,
                                     zero_first=zero_first)
     except loopmodel.ModelError as error:
@@ -613,7 +652,7 @@ def model_agreement(env, folder, vctrl, fit, errors, vdd, stop, blocks=None, sta
     # both lists start at the reference edge that resets the detector, so cycle k is cycle k
     count = min(len(model), len(errors))
     for cycle in range(0, count, 10):
-        print(f"model cycle {cycle}: {model[cycle] * 1e12:.3f} ps (settling run {errors[cycle] * 1e12:.3f} ps)")
+        print(f"{tag(ratio)}model cycle {cycle}: {model[cycle] * 1e12:.3f} ps (settling run {errors[cycle] * 1e12:.3f} ps)")
     return measure.agreement_pct(model[:count], errors[:count])
 
 
@@ -622,58 +661,97 @@ def cpu_minutes():
     return (usage.ru_utime + usage.ru_stime) / 60
 
 
-def main():
-    env = environment()
-    folder = Path(env["dir"])
-    vdd = float(env["vdd"])
-    band, vctrl, points = find_start(env, folder, vdd)
-    fit = fit_oscillator(points, vctrl)
-    locked_vctrl = lock_voltage(fit)
-    print(f"start: band {band}, vctrl {vctrl:.5f} V; fit {fit['f0'] / 1e9:.5f} GHz, {fit['gain'] / 1e9:.4f} GHz/V, "
-          f"{fit['curvature'] / 1e9:.3f} GHz/V2, 4.5 GHz at {locked_vctrl:.5f} V; cpu {cpu_minutes():.1f} min", flush=True)
-
-    # the settling run ends where the fitted oscillator runs at 4.5 GHz, so the check run starts there. Both run
-    # at once, and the model's pump and filter runs follow the settling run while the longer check run goes on
-    def blocks():
-        try:
-            return model_blocks(env, folder, vctrl, vdd)
-        except (BenchError, ValueError) as error:
-            return error
-
-    settled, checked, measured = in_pairs([lambda: settle(env, folder, band, vctrl, fit, vdd),
-                                           lambda: check_run(env, folder, band, locked_vctrl, vdd), blocks])
-    errors, counts, data = settled
-    check_errors, check_counts, counted, right, vctrl_at, power = checked
-
-    waves.write_wrdata(folder / "loop.txt", data, ["v(vctrl)"])
+def settled_loop(env, folder, vdd, ratio, found, blocks):
+    """Settling run at ratio from its start, found = (band, vctrl, fit), and the model's agreement with it,
+    blocks giving the pump and filter. Returns the phase errors, counts, waveforms and the agreement, None
+    where the model's part failed."""
+    band, vctrl, fit = found
+    prefix = tag(ratio)
+    errors, counts, data = settle(env, folder, band, vctrl, fit, vdd, ratio)
     for cycle, (error, count) in enumerate(zip(errors, counts)):
-        print(f"settle cycle {cycle}: {error * 1e12:.3f} ps, {count} edges")
+        print(f"{prefix}settle cycle {cycle}: {error * 1e12:.3f} ps, {count} edges")
     vctrl_end = float(np.mean(data["v(vctrl)"][data["time"] > data["time"][-1] - REF_PERIOD]))
-    print(f"settling run: vctrl over the last cycle {vctrl_end:.5f} V", flush=True)
-    for cycle in range(min(len(check_errors), CHECK_CYCLES + 1)):
-        print(f"check cycle {cycle}: {check_errors[cycle] * 1e12:.3f} ps, {check_counts[cycle]} edges")
-    print(f"check run: vctrl {vctrl_at[0]:.5f} V to {vctrl_at[-1]:.5f} V; cpu {cpu_minutes():.1f} min", flush=True)
+    print(f"{prefix}settling run: vctrl over the last cycle {vctrl_end:.5f} V", flush=True)
 
     # a failure in the model's part leaves agreement_pct unprinted, which fails its row, and keeps the
     # figures of the loop's own runs
     try:
-        if isinstance(measured, Exception):
-            raise measured
+        measured = blocks()
         start = filter_start(env, data, errors)
         agreement = model_agreement(env, folder, vctrl, fit, errors, vdd, AGREEMENT_STOP, blocks=measured,
-                                    start=start)
+                                    start=start, ratio=ratio)
     except (BenchError, ValueError) as error:
         agreement = None
-        print(f"model agreement not measured: {error}", file=sys.stderr)
+        print(f"{prefix}model agreement not measured: {error}", file=sys.stderr)
+    return errors, counts, data, agreement
 
-    print(f"locked_cycles = {measure.locked_cycles(errors, counts)}")
-    print(f"static_phase_ps = {measure.static_phase(errors) * 1e12:.3f}")
+
+def main():
+    env = environment()
+    folder = Path(env["dir"])
+    vdd = float(env["vdd"])
+
+    # the searches for every N start from the same two end bands and run side by side
+    ends = search_ends(env, folder, vdd)
+    starts = {}
+    for ratio, (band, vctrl, points) in zip(RATIOS, in_pairs([
+            lambda ratio=ratio: find_start(env, folder, vdd, ratio, ends) for ratio in RATIOS])):
+        fit = fit_oscillator(points, vctrl, target(ratio))
+        starts[ratio] = (band, vctrl, fit)
+        print(f"{tag(ratio)}start: band {band}, vctrl {vctrl:.5f} V; fit {fit['f0'] / 1e9:.5f} GHz, "
+              f"{fit['gain'] / 1e9:.4f} GHz/V, {fit['curvature'] / 1e9:.3f} GHz/V2, {target(ratio) / 1e9:.1f} GHz at "
+              f"{lock_voltage(fit, target(ratio)):.5f} V; cpu {cpu_minutes():.1f} min", flush=True)
+    band, vctrl, fit = starts[RATIO]
+    locked_vctrl = lock_voltage(fit)
+
+    # the check run starts where the fitted oscillator runs at 4.5 GHz and is the longest, so it goes first, and
+    # the settling runs follow each other beside it. The filter is fitted once, and the pump is measured at each
+    # N's start voltage
+    filtered = capture(lambda: characterise_filter(env, folder, vdd))
+
+    def blocks(ratio):
+        if isinstance(filtered, Exception):
+            raise filtered
+        return (*characterise_pump(env, folder, starts[ratio][1], vdd, f"{tag(ratio)}pump"), *filtered)
+
+    checked, *settled = in_pairs([
+        lambda: check_run(env, folder, band, locked_vctrl, vdd),
+        *(lambda ratio=ratio: settled_loop(env, folder, vdd, ratio, starts[ratio], lambda: blocks(ratio))
+          for ratio in RATIOS)])
+    settled = dict(zip(RATIOS, settled))
+    waves.write_wrdata(folder / "loop.txt", settled[RATIO][2], ["v(vctrl)"])
+
+    check_errors, check_counts, counted, right, vctrl_at, power, start = checked
+    for cycle in range(min(len(check_errors), CHECK_CYCLES + 1)):
+        print(f"check cycle {cycle}: {check_errors[cycle] * 1e12:.3f} ps, {check_counts[cycle]} edges")
+    print(f"check run: ring {start * 100:+.4f}% from 4.5 GHz before the pump's enable, vctrl {vctrl_at[0]:.5f} V "
+          f"to {vctrl_at[-1]:.5f} V; cpu {cpu_minutes():.1f} min", flush=True)
+
+    # each row of the settling and agreement runs takes the worse of the two N
+    locked = {ratio: measure.locked_cycles(*settled[ratio][:2]) for ratio in RATIOS}
+    static = {ratio: measure.static_phase(settled[ratio][0]) for ratio in RATIOS}
+    agreements = {ratio: settled[ratio][3] for ratio in RATIOS}
+    for ratio in RATIOS:
+        agreement = "not measured" if agreements[ratio] is None else f"{agreements[ratio]:.2f}%"
+        print(f"at N {ratio}: {locked[ratio]} locked cycles, static phase {static[ratio] * 1e12:.3f} ps, "
+              f"model agreement {agreement}")
+    print(f"locked_cycles = {min(locked.values())}")
+    print(f"static_phase_ps = {max(static.values()) * 1e12:.3f}")
     print(f"count_cycles = {counted}")
     print(f"correction_right = {int(right)}")
+    print(f"check_start_pct = {abs(start) * 100:.4f}")
     print(f"power_mw = {power * 1e3:.4f}")
-    if agreement is not None:
-        print(f"agreement_pct = {agreement:.2f}")
+    if None not in agreements.values():
+        print(f"agreement_pct = {max(agreements.values()):.2f}")
     print(f"loop bench: cpu {cpu_minutes():.1f} min at {env['corner']}")
+
+
+def capture(call):
+    """The call's result, or the bench's error that it raised, so that runs side by side all finish."""
+    try:
+        return call()
+    except (BenchError, ValueError) as error:
+        return error
 
 
 if __name__ == "__main__":

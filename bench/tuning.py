@@ -522,10 +522,7 @@ def main():
 
     # band held across temperature: the band for HIGH_HZ at both extremes and both supply ends
     band = pick(curves, preset, HIGH_HZ)
-    # runs at a crossing set their own temperature and supply, so they leave the hold runs out
     cases = [(hold_supply, temp) for hold_supply in HOLD_SUPPLIES for temp in HOLD_TEMPS]
-    if os.environ.get("TUNING_SKIP_HOLD"):
-        cases = []
 
     def hold_rows(case):
         hold_supply, temp = case
@@ -554,9 +551,8 @@ def main():
     print(f"gain_max_per_v = {gains.max():.4f}")
     print(f"step_max_pct = {100 * step:.3f}")
     print(f"lock_vmax_v = {lock_voltage_max(curves, preset):.4f}")
-    if hold:
-        print(f"hold_vmin_v = {min(low for low, _ in hold):.4f}")
-        print(f"hold_vmax_v = {max(high for _, high in hold):.4f}")
+    print(f"hold_vmin_v = {min(low for low, _ in hold):.4f}")
+    print(f"hold_vmax_v = {max(high for _, high in hold):.4f}")
 
 
 if __name__ == "__main__":

@@ -415,7 +415,7 @@ def fake_ring(monkeypatch, preset_offset):
     runs = []
     base = 1 / (4.5e9 * (1 - preset_offset))
 
-    def oscillator(env, folder, band, vctrl, name, window=loop.SEARCH_WINDOW):
+    def oscillator(env, folder, band, vctrl, name, window=loop.SEARCH_WINDOW, ratio=loop.RATIO):
         runs.append(name)
         return (1 + 0.4 * (vctrl - 0.325)) / (base + 2.5e-12 * (band - 28))
 
@@ -440,6 +440,46 @@ def test_find_start_far_from_preset(monkeypatch):
     assert band == 28 and "span" not in runs
     assert vctrl - 0.325 > loop.GAIN_SPAN
     assert [point[0] for point in points][:2] == [0.325, pytest.approx(0.325 + 6e-3 / (1 - 6e-3) / 0.4)]
+
+
+def test_find_start_at_n14_shares_the_ends(monkeypatch):
+    # band 28 runs 4.5 GHz, so 3.5 GHz falls at band 53.4 of the line, and band 54 is the fastest not above it
+    runs = fake_ring(monkeypatch, 0.0)
+    ends = loop.search_ends({}, Path("."), 0.7)
+    assert runs == ["band032", "band080"]
+    band, vctrl, points = loop.find_start({}, Path("."), 0.7, 14, ends)
+    assert band == 54
+    assert "band032" not in runs[2:] and all(name.startswith("n14_") for name in runs[2:])
+    assert abs(points[-1][1] / 3.5e9 - 1) <= loop.ACCURACY
+    assert vctrl > 0.325
+
+
+def test_divider_controls_of_each_ratio():
+    for ratio, prog, swallow in ((18, 4, 2), (14, 3, 2), (16, 4, 0), (15, 3, 3)):
+        controls = loop.static_controls(5, (16,) * 8, ratio)
+        assert sum(controls[f"prog{k}"] << k for k in range(3)) == prog
+        assert sum(controls[f"swallow{k}"] << k for k in range(2)) == swallow
+    assert loop.tag(18) == "" and loop.tag(14) == "n14_"
+
+
+# start of the check run
+
+def test_start_offset_known_frequency():
+    edges = 1e-9 + np.arange(20) / (4.5e9 * (1 + 3e-4))
+    assert loop.start_offset(edges, 1.5e-9, 5e-9) == pytest.approx(3e-4, rel=1e-6)
+    slow = 1e-9 + np.arange(20) / (4.5e9 * (1 - 1e-4))
+    assert loop.start_offset(slow, 1.5e-9, 5e-9) == pytest.approx(-1e-4, rel=1e-6)
+    assert loop.start_offset(slow, 1.5e-9, 5e-9, goal=3.5e9) == pytest.approx(4.5 / 3.5 * (1 - 1e-4) - 1, rel=1e-9)
+
+
+def test_start_offset_window():
+    # edges outside the window are not read, and too few inside fail
+    edges = np.r_[1e-9 + np.arange(10) / 4.0e9, 4e-9 + np.arange(10) / 4.5e9]
+    assert loop.start_offset(edges, 4e-9, 7e-9) == pytest.approx(0, abs=1e-9)
+    with pytest.raises(loop.BenchError):
+        loop.start_offset(edges, 4e-9, 4.3e-9)
+    with pytest.raises(loop.BenchError):
+        loop.start_offset([], 0, 1)
 
 
 # model agreement

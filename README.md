@@ -63,6 +63,10 @@ The plots show the tuning curves at tt (tuning bench), the settling run at tt (l
 ![phase noise by source at tt](doc/phase_noise.png)
 
 
+## Tools
+
+The project needs ngspice 45 with OSDI, OpenVAF, xschem, Verilator, Icarus Verilog, Yosys, Python 3 with NumPy, matplotlib and pytest, and `signoff`, the project's sign-off command, with the ASAP7 kit under `$PDK_ROOT`. These come with the machine image, except the Python packages, which `make test`, `make lock` and `.ci/run` install from `requirements.txt`. Every tool that the specification names is served on this machine, so none was replaced. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Until every row of the specification is met, the run ends in `SIGNOFF OPEN` with the open items listed in `signoff/pending`.
+
 ## Commands
 
 | Command | What it does |
@@ -121,12 +125,8 @@ The reference enters through 50 Ω with 20 ps edges into a 100 fF pad, and its e
 
 Transistor runs use the trapezoidal rule with a 4 ps largest step, about 55 steps a cycle, and chgtol 1e-16 at every corner, because the default is about a hundred times the charge on a small node, full-swing nodes switch in 2.6 to 4 ps at ff_cold, and the ring's frequency moves by up to 0.2% with the step control, so the search, the fit and the check run must share it. A run that stops with too small a time step is run again at 3 ps with chgtol 1e-16, which moves the ring's frequency by about 0.003%. The pump and filter runs for the model follow the settling run while the check run goes on, and the pump run takes a 2 ps step. The settling run ramps its supplies over 1 ns and sets chgtol to 1e-16. Its step may grow to 50 ps, except within 0.03 divided cycles of each divider edge, where the integrator holds it at 4 ps. A failed measure, a stop or a run short of its end time fails the bench. If the model run fails, `agreement_pct` is not printed and that row fails, while the other figures are kept.
 
-The whole transistor loop at tt is the make target `make lock`: one 500 ns run of the whole PLL from the loop bench's start (band 28, 0.32557 V, the reference 50 ps ahead), compared with the model from the same start as the settling run is. On the circuits of commit f147072 it ended with 63 locked cycles, a static phase error of 1.07 ps and 1.546 mW (schematic), and agreed with the model to 17.2% over the 500 ns, in 86 CPU minutes. Its phase error crosses zero near 400 ns and ends at +1.15 ps, still rising by about 0.05 ps a cycle, while the model settles near -1.8 ps, so most of the difference is that slow tail. The agreement was computed from the run's phase errors with the comparison of commit 651372d. The comparison that the run itself printed read 21.5%, because it set the model one reference cycle apart. It has not been run again since the duty corrector was scaled and the pump was measured into the filter.
+The whole transistor loop at tt is the make target `make lock`: one 500 ns run of the whole PLL from the loop bench's start (band 28, 0.32557 V, the reference 50 ps ahead), compared with the model from the same start as the settling run is. On the circuits of commit f147072 it ended with 63 locked cycles, a static phase error of 1.07 ps and 1.546 mW (schematic), and agreed with the model to 17.2% over the 500 ns. Its phase error crosses zero near 400 ns and ends at +1.15 ps, still rising by about 0.05 ps a cycle, while the model settles near -1.8 ps, so most of the difference is that slow tail. The agreement was computed from the run's phase errors with the comparison of commit 651372d. The comparison that the run itself printed read 21.5%, because it set the model one reference cycle apart. It has not been run again since the duty corrector was scaled and the pump was measured into the filter.
 
-
-## Tools
-
-The project needs ngspice 45 with OSDI, OpenVAF, xschem, Verilator, Icarus Verilog, Yosys, Python 3 with NumPy, matplotlib and pytest, and `signoff`, the project's sign-off command, with the ASAP7 kit under `$PDK_ROOT`. These come with the machine image, except the Python packages, which `make test`, `make lock` and `.ci/run` install from `requirements.txt`. Every tool that the specification names is served on this machine, so none was replaced. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Until every row of the specification is met, the run ends in `SIGNOFF OPEN` with the open items listed in `signoff/pending`.
 
 ## Layout of the sources
 
