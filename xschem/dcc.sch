@@ -56,8 +56,9 @@ C {asap7/cap.sym} 1400 930 0 0 {name=Cw_y value="\{cwire*cscale\}"}
 C {asap7/cap.sym} 1600 930 0 0 {name=Cw_y1 value="\{cwire*cscale\}"}
 C {asap7/cap.sym} 1800 930 0 0 {name=Cw_y2 value="\{cwire*cscale\}"}
 C {asap7/cap.sym} 2000 930 0 0 {name=Cw_yr value="\{cwire*cscale\}"}
-T {16 fins: with inn, input threshold near the
-ring mid swing, wide for a small offset} 25 38 0 0 0.15 0.15 {}
+T {16 fins: with inn, input threshold 0.31 V at ss
+and 0.34 V at ff, 60 to 80 mV above the ring's
+mid swing; wide for a small offset} 25 38 0 0 0.15 0.15 {}
 T {24 fins: each fin loads the ring's phase
 node, so the input grows less than the chain} 25 138 0 0 0.15 0.15 {}
 N 0 20 0 0 {}

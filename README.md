@@ -75,7 +75,7 @@ The project needs ngspice 45 with OSDI, OpenVAF, xschem, Verilator, Icarus Veril
 | `make lock` | Runs the whole transistor loop at tt for 500 ns and compares it with the model, outside CI (about 90 CPU minutes) |
 | `make model`, `make tail` | The model bench at tt outside signoff, and the loop equations and model run that explain the slow tail of the lock transient |
 | `make logic`, `make logic-synth` | The logic bench and reset test outside signoff, and a Yosys synthesis of the controller |
-| `make tuning-crossings`, `make phases-crossings`, `make model-crossings`, `make divider-crossings` | The tuning, phases, model and divider benches at the crossings of the specification's ranges (slow and cold, fast and hot at 0.665 V, and each transistor corner with the opposite passives); what fails there is listed in `signoff/pending` |
+| `make tuning-crossings`, `make phases-crossings`, `make model-crossings`, `make divider-crossings`, `make pump-crossings`, `make -j4 loop-crossings` | The tuning, phases, model, divider, pump and loop benches at the crossings of the specification's ranges (slow and cold, fast and hot at 0.665 V, and each transistor corner with the opposite passives); what fails there is listed in `signoff/pending` |
 | `make wireload`, `make wireload-table`, `make wireload-again` | Every bench at tt, ss_hot and ff_cold with 0.30 fF of wire load on each local net, outside CI (about an hour on 8 cores), the margin table against the last `signoff run` at 0.15 fF (`bench/margins.py`), and one bench at one corner again |
 | `make record-run`, `make doc/margins.md` | Keep a run's `spec/values.csv` in `doc/runs`, and make the datasheet's margin table from the two runs kept there |
 | `make phases-attribution` | The phases bench's mid-code spacing at one corner with mismatch on one device group at a time, and each group's share of the variance of one interval |
@@ -106,24 +106,25 @@ The CPU minutes are those that each bench printed in run N, in which every bench
 
 ## The loop bench
 
-The loop bench is the command bench `loop`. At its corner it first picks the band by the controller's rule at the preset voltage, the fastest band whose frequency does not exceed 4.5 GHz, and then finds the control voltage for 4.5 GHz within 0.1% by secant steps on the corner's own transistor oscillator with its full load. Bands 32 and 80 give a first guess, because the period is nearly linear in the band code, and neighbours are run two at a time until the rule is met. Each oscillator run powers the whole PLL up from zero and reads the ring frequency over 1.2 ns from the time its periods have settled (2.2 ns at tt, 2.8 ns at ss_hot, 1.8 ns at ff_cold). A reading whose two halves differ by more than 0.05% fails the bench. Where the secant's first step lies within 10 mV of the preset voltage, a point 10 mV above it is run beside it, so that the fitted gain rests on points at least 10 mV apart.
+The loop bench is the command bench `loop`. At its corner it first picks the band by the controller's rule at the preset voltage, the fastest band whose frequency does not exceed 4.5 GHz, and then finds the control voltage for 4.5 GHz within 0.1% by secant steps on the corner's own transistor oscillator with its full load. Bands 32 and 80 give a first guess, because the period is nearly linear in the band code, and neighbours are run two at a time until the rule is met. The same search is made for 3.5 GHz at N = 14, from the same two end bands and beside the search at N = 18. Each oscillator run powers the whole PLL up from zero and reads the ring frequency over 1.2 ns from the time its periods have settled (2.2 ns at tt, 2.8 ns at ss_hot, 1.8 ns at ff_cold). A reading whose two halves differ by more than 0.05% fails the bench. Where the secant's first step lies within 10 mV of the preset voltage, a point 10 mV above it is run beside it, so that the fitted gain rests on points at least 10 mV apart.
 
-The settling run closes the loop at N = 18 on the transistor detector, bias, pump, clamp amplifier and filter (`rxpll_settle` in `model/swap.spice`). The ring and divider are replaced by the phase integrator `model/ring_divided.va`, whose frequency is a line or parabola through the search points nearest 4.5 GHz. The divider's delay is left out, because it shifts the loop's phase by less than a degree at crossover. The run starts at the searched control voltage with the reference leading by 50 ps, the pump is enabled 1 ns after the first divider edge, and the run lasts 1200 ns. If the mean phase error of the last 10 cycles still moves by more than 0.1 ps from the 10 before, the run is repeated at 2400 ns.
+The settling run closes the loop at N = 18, and again at N = 14, on the transistor detector, bias, pump, clamp amplifier and filter (`rxpll_settle` in `model/swap.spice`). The ring and divider are replaced by the phase integrator `model/ring_divided.va`, whose frequency is a line or parabola through the search points nearest the target. The divider's delay is left out, because it shifts the loop's phase by less than a degree at crossover. The run starts at the searched control voltage with the reference leading by 50 ps, the pump is enabled 1 ns after the first divider edge, and the run lasts 1200 ns. If the mean phase error of the last 10 cycles still moves by more than 0.1 ps from the 10 before, the run is repeated at 2400 ns.
 
-The check run is the whole transistor PLL for ten pumped reference cycles. It starts at the control voltage where the fitted oscillator runs at 4.5 GHz, which is where the settling run ends, so the two run at once. The reference leads by 50 ps, the divider is released at 2 ns, and a short confirming run gives the time of the first divider edge. The bench measures the pump's UP and DN currents and reset pulse at ±50 ps offsets, the offset that the settling run starts from, with the pump driving the filter cell, and the filter's R, C1 and C2 by an AC run. The pump is measured into the filter because each pulse steps vctrl on C2 and the current sources' nodes return part of that step's charge to the dummy, so a held vctrl reads about 10% more current than the loop receives. The model of `model/loopmodel.py` runs from the settling run's start with them: its first phase error, and vctrl and the zero node of the filter at the first divider edge, which lie a few millivolts from the searched voltage after power-up. It is compared with the settling run over the first 500 ns.
+The check run is the whole transistor PLL for ten pumped reference cycles at N = 18. It starts at the control voltage where the fitted oscillator runs at 4.5 GHz, which is where the settling run ends, so the check run and the two settling runs run at once. The ring's frequency over its cycles between the start-up and the pump's enable must lie within 0.02% of 4.5 GHz, so that a check run that starts off lock cannot pass or fail on the start's own drift. The reference leads by 50 ps, the divider is released at 2 ns, and a short confirming run gives the time of the first divider edge. For each N the bench measures the pump's UP and DN currents and reset pulse at ±50 ps offsets, the offset that the settling run starts from, with the pump driving the filter cell, and the filter's R, C1 and C2 by an AC run. The pump is measured into the filter because each pulse steps vctrl on C2 and the current sources' nodes return part of that step's charge to the dummy, so a held vctrl reads about 10% more current than the loop receives. The model of `model/loopmodel.py` runs from the settling run's start with them: its first phase error, and vctrl and the zero node of the filter at the first divider edge, which lie a few millivolts from the searched voltage after power-up. It is compared with the settling run over the first 500 ns. The rows of the settling and agreement runs take the worse of the two N.
 
 The reference enters through 50 Ω with 20 ps edges into a 100 fF pad, and its edges are taken as the source's edges plus the pad's delay. `duty_hi` drives an inverter of the controller's input size.
 
 | Figure | Run | Definition |
 |---|---|---|
-| `loop.locked_cycles` | settling | Cycles at the end with exactly one divider edge and a phase error within 5 ps of the mean of the last 10 |
-| `loop.static_phase_ps` | settling | Magnitude of that mean |
+| `loop.locked_cycles` | settling, N = 14 and 18 | Cycles at the end with exactly one divider edge and a phase error within 5 ps of the mean of the last 10, the fewer of the two N |
+| `loop.static_phase_ps` | settling, N = 14 and 18 | Magnitude of that mean, the larger of the two N |
 | `loop.count_cycles` | check | Pumped cycles with exactly one divider edge, the next following after exactly 18 edges at the divider input |
 | `loop.correction_right` | check | 1 when the mean error of the last three cycles is below the first error and vctrl has moved with the sign of the first error |
+| `loop.check_start_pct` | check | Offset of the ring's frequency from 4.5 GHz between the start-up and the pump's enable, a project row held to 0.02% |
 | `loop.power_mw` | check | Average power from the PLL supply over the last 8 pumped cycles, the lane inputs on their own supply excluded |
-| `loop.agreement_pct` | model against settling | RMS of the cycle-by-cycle difference as a share of the settling run's RMS |
+| `loop.agreement_pct` | model against settling, N = 14 and 18 | RMS of the cycle-by-cycle difference as a share of the settling run's RMS, the larger of the two N |
 
-Transistor runs use the trapezoidal rule with a 4 ps largest step, about 55 steps a cycle, and chgtol 1e-16 at every corner, because the default is about a hundred times the charge on a small node, full-swing nodes switch in 2.6 to 4 ps at ff_cold, and the ring's frequency moves by up to 0.2% with the step control, so the search, the fit and the check run must share it. A run that stops with too small a time step is run again at 3 ps with chgtol 1e-16, which moves the ring's frequency by about 0.003%. The pump and filter runs for the model follow the settling run while the check run goes on, and the pump run takes a 2 ps step. The settling run ramps its supplies over 1 ns and sets chgtol to 1e-16. Its step may grow to 50 ps, except within 0.03 divided cycles of each divider edge, where the integrator holds it at 4 ps. A failed measure, a stop or a run short of its end time fails the bench. If the model run fails, `agreement_pct` is not printed and that row fails, while the other figures are kept.
+Transistor runs use the trapezoidal rule with a 4 ps largest step, about 55 steps a cycle, and chgtol 1e-16 at every corner, because the default is about a hundred times the charge on a small node, full-swing nodes switch in 2.6 to 4 ps at ff_cold, and the ring's frequency moves by up to 0.2% with the step control, so the search, the fit and the check run must share it. A run that stops with too small a time step is run again at 3 ps with chgtol 1e-16, which moves the ring's frequency by about 0.003%. The filter's AC run comes first, the pump run of each N follows its settling run while the check run goes on, and the pump run takes a 2 ps step. The settling run ramps its supplies over 1 ns and sets chgtol to 1e-16. Its step may grow to 50 ps, except within 0.03 divided cycles of each divider edge, where the integrator holds it at 4 ps. A failed measure, a stop or a run short of its end time fails the bench. If the model run fails, `agreement_pct` is not printed and that row fails, while the other figures are kept.
 
 The whole transistor loop at tt is the make target `make lock`: one 500 ns run of the whole PLL from the loop bench's start (band 28, 0.32557 V, the reference 50 ps ahead), compared with the model from the same start as the settling run is. On the circuits of commit f147072 it ended with 63 locked cycles, a static phase error of 1.07 ps and 1.546 mW (schematic), and agreed with the model to 17.2% over the 500 ns. Its phase error crosses zero near 400 ns and ends at +1.15 ps, still rising by about 0.05 ps a cycle, while the model settles near -1.8 ps, so most of the difference is that slow tail. The agreement was computed from the run's phase errors with the comparison of commit 651372d. The comparison that the run itself printed read 21.5%, because it set the model one reference cycle apart. It has not been run again since the duty corrector was scaled and the pump was measured into the filter.
 
