@@ -184,8 +184,8 @@ CONTROL_BITS = ["band6", "band5", "band4", "band3", "band2", "band1", "band0", "
                 "swallow1", "swallow0", "osc_en", "cp_en", "preset", "locked", "state2", "state1", "state0"]
 RESET_RELEASE = 10e-9
 PRESET_CONDUCTANCE = 1 / 2e3
-# reset, bias and the search with the RTL's windows take about 1210 reference cycles
-SEARCH_TIME = 4.9e-6
+# reset, bias and the search with the RTL's windows take about 1980 reference cycles
+SEARCH_TIME = 8.0e-6
 LOCK_VECTORS = ["v(ref)", "v(fb)", "v(vctrl)", "v(cp_en)", "v(locked)"] + [f"v(band{k})" for k in range(7)]
 
 

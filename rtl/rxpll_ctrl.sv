@@ -46,8 +46,10 @@ module rxpll_ctrl #(
   localparam int BIAS_CYCLES = 64;
   localparam int PRESET_CYCLES = 64;
   localparam int BAND_SETTLE_CYCLES = 8;
-  localparam int COARSE_WINDOW = 64;
-  localparam int FINE_WINDOW = 256;
+  // a 256-cycle window counts in steps of 0.39%, so a trial band that gives as many fb edges as the
+  // window has cycles is taken as too fast. No band above the target is then kept and the lock point
+  // never falls below the preset, but a band up to 0.39% below the target can be passed over.
+  localparam int SEARCH_WINDOW = 256;
   localparam int LOCK_CYCLES = 256;
   localparam int COUNT_WIDTH = 12;
 
@@ -178,7 +180,6 @@ module rxpll_ctrl #(
   logic [2:0] search_bit;
   logic [6:0] faster, faster_next;
   logic [COUNT_WIDTH-1:0] window_start, window_count;
-  logic [8:0] window_cycles;
   logic too_fast;
   logic signed [3:0] error_sum, error_next;
   logic [8:0] hold_count;
@@ -188,14 +189,14 @@ module rxpll_ctrl #(
   logic [4:0] trim_next, trim_mean;
 
   assign window_count = fb_count - window_start;
-  assign window_cycles = (search_bit >= 3 && !zero_check) ? 9'(COARSE_WINDOW) : 9'(FINE_WINDOW);
-  assign too_fast = window_count > COUNT_WIDTH'(window_cycles);
+  assign too_fast = window_count >= COUNT_WIDTH'(SEARCH_WINDOW);
   assign faster_next = too_fast ? band_trial : faster;
   assign error_next = error_sum + $signed({2'b0, delta}) - 4'sd1;
 
   // duty_hi means duty above 50% in both chop states, so a high decision clears the trial bit
   assign trim_next = duty_sync ? (trim_code & ~(5'd1 << trim_bit)) : trim_code;
-  // mean of the two chop codes, rounded to nearest and held at 31
+  // each search stops on the last code below its crossing, about half a code short, so the mean of the
+  // two chop codes is raised by half a code before it is rounded to nearest (halves up) and held at 31
   assign trim_half = 6'((7'(trim_low) + 7'(trim_next) + 7'd2) >> 1);
   assign trim_mean = trim_half[5] ? 5'd31 : trim_half[4:0];
 
@@ -257,7 +258,7 @@ module rxpll_ctrl #(
             end
           end
 
-          // one-sided search, faster holds the slowest band found above the target so far
+          // one-sided search, faster holds the slowest band found too fast so far
           S_SEARCH: begin
             if (timer != 0) begin
               timer <= timer - 1'b1;
@@ -268,7 +269,7 @@ module rxpll_ctrl #(
             end else if (!counting) begin
               counting     <= 1'b1;
               window_start <= fb_count;
-              timer        <= window_cycles - 1'b1;
+              timer        <= 9'(SEARCH_WINDOW - 1);
             end else begin
               counting <= 1'b0;
               timer    <= 9'(BAND_SETTLE_CYCLES);
@@ -293,7 +294,7 @@ module rxpll_ctrl #(
                   cal_fail   <= 1'b1;
                   fsm_state  <= S_FAIL;
                 end else if (faster_next == 7'd0) begin
-                  // every trial was at or below the target, so band 0 itself decides
+                  // no trial was too fast, so band 0 itself decides
                   zero_check <= 1'b1;
                   band_trial <= 7'd0;
                 end else begin

@@ -104,8 +104,10 @@ def search_band(frequency_of, target, bits=7):
     """Band that the controller's search picks: the fastest band whose frequency does not exceed target.
 
     frequency_of(band) gives the frequency at the preset voltage, and a larger code is slower. Bits are decided
-    from the top, each keeping the trial band when it runs above the target, as the RTL does. Returns the band
-    and the list of (band, frequency) pairs it read. Raises ValueError when no band brackets the target.
+    from the top, each keeping the trial band when it runs above the target, as the RTL does. The RTL's count
+    can also pass over a band that runs less than 0.39% below the target, which this exact rule never does.
+    Returns the band and the list of (band, frequency) pairs it read. Raises ValueError when no band brackets
+    the target.
     """
     read = []
     faster = 0

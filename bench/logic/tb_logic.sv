@@ -19,7 +19,8 @@ module tb_logic;
   localparam logic [2:0] S_HOLD = 3'd6;
   localparam logic [2:0] S_FAIL = 3'd7;
 
-  // start-up to LOCKED takes about 6,000 cycles with the trim
+  // start-up to lock takes about 2,200 cycles, and to LOCKED about 6,500 with the trim
+  localparam int ACQUIRE_LIMIT = 6000;
   localparam int LOCK_LIMIT = 12000;
 
   logic ref_clk = 1'b0;
@@ -150,6 +151,22 @@ module tb_logic;
     return 128;
   endfunction
 
+  // a band less than one count (1/256) below the target can read as too fast, and the next slower band
+  // is then kept
+  function automatic bit band_by_rule(int found, int divide);
+    int ideal;
+    ideal = expected_band(divide);
+    return found == ideal || found == ideal + 1 &&
+        model.scale * model.band_frequency(ideal) > divide * REF_HZ * (1 - 1.0 / 256);
+  endfunction
+
+  // scale that puts the target halfway between band code - 1 and one count above band code, so that
+  // the search ends on band code at any phase of its windows
+  function automatic real scale_for_band(int code, int divide);
+    return divide * REF_HZ /
+        (0.5 * (model.band_frequency(code - 1) + (1 + 1.0 / 256) * model.band_frequency(code)));
+  endfunction
+
   task automatic start(logic [7:0] ctrl);
     rst_n = 1'b0;
     model.clear();
@@ -181,12 +198,9 @@ module tb_logic;
     check(4 * int'(prog) + int'(swallow) == divide,
           $sformatf("%s: N = 4P + S gives %0d", name, 4 * int'(prog) + int'(swallow)));
     ideal = expected_band(divide);
-    // a count of exactly 256 is not above the target, so a band up to 1/256 fast is kept
-    check(int'(band) == ideal || int'(band) == ideal - 1 &&
-          model.scale * model.band_frequency(int'(band)) <= divide * REF_HZ * (1 + 1.0 / 256),
-          $sformatf("%s: band %0d, the rule gives %0d", name, band, ideal));
-    check(model.vctrl > 0.31 && model.vctrl < 0.37,
-          $sformatf("%s: lock point %.4f V between 0.31 and 0.37 V", name, model.vctrl));
+    check(band_by_rule(int'(band), divide), $sformatf("%s: band %0d, the rule gives %0d", name, band, ideal));
+    check(model.vctrl >= model.V_PRESET && model.vctrl < 0.37,
+          $sformatf("%s: lock point %.4f V between the preset and 0.37 V", name, model.vctrl));
     fb_ratio(1000, edges);
     check(edges >= 999 && edges <= 1001, $sformatf("%s: %0d fb edges in 1000 cycles", name, edges));
     for (int k = 0; k < 8; k++) begin
@@ -229,8 +243,31 @@ module tb_logic;
 
   // rings scaled so that the search ends at band 1, which needs the band 0 window, and at band 127
   task automatic case_band_ends();
-    lock_from_reset("lock at band 1", 18, 0.733);
-    lock_from_reset("lock at band 127", 14, 1.343);
+    lock_from_reset("lock at band 1", 18, scale_for_band(1, 18));
+    lock_from_reset("lock at band 127", 14, scale_for_band(127, 14));
+  endtask
+
+  // targets just below bands 32, 64 and 96 at the preset, where one window decides the band
+  task automatic case_near_band(int code, real below);
+    string name;
+    int taken;
+    int ideal;
+    name = $sformatf("%.1f%% below band %0d", 100 * below, code);
+    start(8'h03);
+    model.scale = 18 * REF_HZ / ((1.0 - below) * model.band_frequency(code));
+    ideal = expected_band(18);
+    wait_state(S_TRIM, ACQUIRE_LIMIT, taken);
+    $display("%s: lock after %0d cycles, band %0d, vctrl %.4f V", name, taken, band, model.vctrl);
+    check(taken >= 0, {name, ": locks"});
+    check(band_by_rule(int'(band), 18), $sformatf("%s: band %0d, the rule gives %0d", name, band, ideal));
+    check(model.vctrl >= model.V_PRESET,
+          $sformatf("%s: lock point %.4f V at or above the preset", name, model.vctrl));
+  endtask
+
+  task automatic case_near_bands();
+    int codes[3] = '{32, 64, 96};
+    real belows[5] = '{0.002, 0.005, 0.008, 0.011, 0.014};
+    foreach (codes[k]) foreach (belows[j]) case_near_band(codes[k], belows[j]);
   endtask
 
   // targets beyond either end of the bands
@@ -440,6 +477,7 @@ module tb_logic;
     case_chop_polarity();
     case_every_n();
     case_band_ends();
+    case_near_bands();
     case_cal_fail("beyond the slowest band", 2.0, 127);
     case_cal_fail("beyond the fastest band", 0.6, 0);
     case_step("step with auto_recal", 1);

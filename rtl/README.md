@@ -57,11 +57,13 @@ Other addresses read as zero and ignore writes. The band in use is the manual va
 
 ## Start-up and calibration
 
-After `rst_n` is released with `enable` set, BIAS enables the bias and the ring for 64 cycles while the divider is held in reset. SEARCH then releases the divider, holds vctrl at the preset voltage and waits 64 cycles for the filter to settle. The band search is a one-sided binary search over the seven band bits for the fastest band whose count does not exceed the target. Each trial band settles for 8 cycles, and then the fb edges in a window are compared with the window length: 64 cycles for the upper four bits and 256 for the lower three. A count above the window length marks the trial band as too fast, and the result is the band after the slowest band found too fast. When no trial is too fast, a further 256-cycle window on band 0 decides between band 1 and `cal_fail`. The search takes about 1,140 cycles, or 1,410 with the window on band 0.
+After `rst_n` is released with `enable` set, BIAS enables the bias and the ring for 64 cycles while the divider is held in reset. SEARCH then releases the divider, holds vctrl at the preset voltage and waits 64 cycles for the filter to settle. The band search is a one-sided binary search over the seven band bits for the fastest band that runs below the target. Each trial band settles for 8 cycles, and then the fb edges are counted in a window of 256 cycles. A count of 256 or more marks the trial band as too fast, and the result is the band after the slowest band found too fast. When no trial is too fast, a further window on band 0 decides between band 1 and `cal_fail`. The search takes about 1,910 cycles (7.6 µs), or 2,180 cycles (8.7 µs) with the window on band 0.
+
+The count of a window is exact to one edge, which is 0.39% of the target. A band that runs at or above the target always gives 256 edges or more, so the search never keeps it and the lock point never lies below the preset voltage. A band that runs less than 0.39% below the target can give 256 edges as well, and the search then ends one band slower. The lock point therefore lies between the preset voltage and a voltage above it by the band step plus 0.39%, divided by the fractional gain. With the behavioural model's largest step (1.1% at band 0) and gain (0.40 per volt) that is 0.362 V. Every bit uses the full window, because a decision is never revisited and a shorter window would let a faster band through.
 
 ACQUIRE releases the preset and enables the pump. The accumulated count error is the sum of the fb count less one over every reference cycle. Lock is declared when it stays within ±1 for 256 cycles in a row. When it leaves ±1 it is clamped to ±1 and the 256 cycles start again. A frequency error above one count in 256 cycles (0.39%) therefore never reads as locked. The error is cleared at lock.
 
-TRIM then sets the eight duty codes in turn. For each phase, `sel` selects it and a 5-bit SAR runs first with `chop` low and then with `chop` high. Each trial sets the next bit, and a high `duty_hi` clears it again. The phase keeps the mean of the two results, rounded to the nearer code, which cancels the comparator's offset. After every change of code, `sel` or `chop` the trim waits `DETECTOR_SETTLE_CYCLES` (50 cycles, 200 ns) before the synchroniser samples `duty_hi`, because the detector needs 200 ns to settle at rscale = cscale = 1.2. The trim takes 4,240 cycles, after which the controller is LOCKED.
+TRIM then sets the eight duty codes in turn. For each phase, `sel` selects it and a 5-bit SAR runs first with `chop` low and then with `chop` high. Each trial sets the next bit, and a high `duty_hi` clears it again. Each search ends on the last code below its crossing, about half a code short of it, so the phase keeps the mean of the two results raised by half a code, rounded to the nearer code (a half rounds up) and held at 31. The mean cancels the comparator's offset. After every change of code, `sel` or `chop` the trim waits `DETECTOR_SETTLE_CYCLES` (50 cycles, 200 ns) before the synchroniser samples `duty_hi`, because the detector needs 200 ns to settle at rscale = cscale = 1.2. The trim takes 4,240 cycles, after which the controller is LOCKED.
 
 ## Loss of lock and special cases
 
@@ -83,12 +85,13 @@ A write of N outside 14 to 18 is refused, sets `err` and changes nothing else. A
 
 The command bench `logic` (`bench/logic/run.py`) builds both benches from source in its own folder and prints `failures` and `reset_unknowns`. `make logic` runs it outside signoff, and `make logic-synth` synthesises the RTL with Yosys.
 
-The Verilator bench `bench/logic/tb_logic.sv` closes the controller's loops around the behavioural model `bench/logic/pll_model.sv`. The model has a ring whose frequency follows the band and vctrl with a fractional gain of 0.40 per volt, the divider from `prog` and `swallow`, a tri-state detector, the pump and the R, C1, C2 filter with its preset switch, and a duty detector with a settable offset whose sign follows `chop`. The detector model gives the wrong answer until 200 ns after a change of code, `sel` or `chop`, so a trim that waits one cycle less fails. The bench is bounded by a watchdog of 400,000 reference cycles and draws the phases' untrimmed duty errors (±4%) from a fixed seed, which `+seed=N` on the simulator's command line replaces.
+The Verilator bench `bench/logic/tb_logic.sv` closes the controller's loops around the behavioural model `bench/logic/pll_model.sv`. The model has a ring whose frequency follows the band and vctrl with a fractional gain of 0.40 per volt, the divider from `prog` and `swallow`, a tri-state detector, the pump and the R, C1, C2 filter with its preset switch, and a duty detector with a settable offset whose sign follows `chop`. The detector model gives the wrong answer until 200 ns after a change of code, `sel` or `chop`, so a trim that waits one cycle less fails. The band by the search rule is the fastest band that does not run above the target, or the next slower band when that band runs less than 1/256 below the target. The rings of the band-end cases are scaled to put the target halfway between the next faster band and one count above the end band, so that their searches do not depend on the phase of a window. The bench is bounded by a watchdog of 400,000 reference cycles and draws the phases' untrimmed duty errors (±4%) from a fixed seed, which `+seed=N` on the simulator's command line replaces.
 
 | Case | Checked |
 |---|---|
-| lock at N = 14 to 18 | LOCKED, N = 4P + S, band by the search rule, lock point between 0.31 and 0.37 V, 1000 ± 1 fb edges in 1000 cycles, every duty within one code of 50%, clean STATUS |
+| lock at N = 14 to 18 | LOCKED, N = 4P + S, band by the search rule, lock point between the preset voltage and 0.37 V, 1000 ± 1 fb edges in 1000 cycles, every duty within one code of 50%, clean STATUS |
 | rings scaled to end the search at band 1 and at band 127 | the same as above, band 1 through the window on band 0 |
+| targets 0.2, 0.5, 0.8, 1.1 and 1.4% below the frequencies of bands 32, 64 and 96 at the preset voltage, N = 18 | lock, band by the search rule, lock point at or above the preset voltage |
 | target beyond the slowest and the fastest band | FAIL with STATUS showing only `cal_fail`, BAND at the end code, pump off, then a new search that locks |
 | 10% frequency step | `lol` set and cleared on read, a new search to a slower band with `auto_recal`, HOLD without it |
 | DIV writes of 13, 19, 0 and 31 while locked | `err` set and cleared on read, DIV, `prog`, `swallow` and the state unchanged |
@@ -100,24 +103,42 @@ The Verilator bench `bench/logic/tb_logic.sv` closes the controller's loops arou
 | fb edge-aligned with ref | LOCKED 256 cycles after ACQUIRE and held for 3,000 cycles |
 | registers | reset values, manual band and code, `enable` low gives RESET |
 
+The pytest `tests/test_trim.py` runs the trim in Icarus with `bench/logic/tb_trim.sv`. It takes the detector level at every code and the trip levels with `chop` low and high for four trims of eight phases from `tests/cases/trim_levels.txt`, drives `duty_hi` high where the level of the code in use is above the trip of the chop state in use, and compares every settled code with the replay `rxpll.measure.partial_trim` that gives the phases bench's duty_trimmed. The table includes codes at both ends, the hold at 31, sums of the two codes that are odd and even, trips in reverse order, a duty that falls with the code, and levels drawn at random, so that every decision depends on the exact code read.
+
 The Icarus reset test `bench/logic/tb_reset.sv` drives `rst_n` low before any reference edge and counts the output bits that are unknown or floating at any sample from 1 ns later, through eight cycles in reset and 200 cycles after release.
 
 ## Results
 
 | Figure | Value | Run |
 |---|---|---|
-| `logic.failures` | 0 of 244 checks | logic bench, `signoff sim`, tt, RTL with the behavioural model |
+| `logic.failures` | 0 of 289 checks | logic bench, `signoff sim`, tt, RTL with the behavioural model |
 | `logic.reset_unknowns` | 0 of 72 output bits | logic bench, `signoff sim`, tt, RTL in Icarus |
-| CPU time | 35 to 51 s in four runs, nearly all of it the Verilator build (simulation 1.8 s, Icarus below 1 s) | logic bench, `signoff sim` and `make logic` |
-| Start of BIAS to lock, to LOCKED | 1,463 and 5,703 cycles at every N | logic bench, behavioural model |
-| Synthesis | 1,267 generic cells with 306 flip-flops and no latch | `make logic-synth` |
+| CPU time | 27 to 33 s in four runs, nearly all of it the Verilator build (simulation 1.9 s, Icarus below 1 s) | logic bench, `signoff sim` and `make logic` |
+| Start of BIAS to lock, to LOCKED | 2,231 and 6,471 cycles at every N | logic bench, behavioural model |
+| Synthesis | 1,264 generic cells with 306 flip-flops and no latch | `make logic-synth` |
+| Trim test | 32 codes equal to the replay, about 1 s | `tests/test_trim.py` |
 
 The bench passed with seeds 1 to 12 as well. It was also run on copies of the RTL with one change each, and each copy failed it.
 
 | Change | Failed checks |
 |---|---|
-| band search comparison inverted (the planted fault) | 34 |
-| `DETECTOR_SETTLE_CYCLES` = 49 | 88 |
+| band search comparison inverted (the planted fault) | 64 |
+| 64-cycle windows for the upper four search bits | 20 |
+| a count of exactly 256 taken as not too fast | 8 |
+| `DETECTOR_SETTLE_CYCLES` = 49 | 86 |
 | chop-high code kept in place of the mean | 16 |
 | count error zeroed at a restart of ACQUIRE | 2 |
 | `swallow` taken from N[4:3] | 11 |
+
+The trim test was run on copies of the RTL with one change each in the trim, and each copy settled to codes other than the replay's.
+
+| Change | Codes unlike the replay, of 32 |
+|---|---|
+| `duty_hi` polarity swapped | 27 |
+| 1 in place of 2 added to the sum of the two codes | 15 |
+| 3 in place of 2 added to the sum of the two codes | 15 |
+| no hold at 31 | 1 |
+| trial bit one place too high | 29 |
+| chop-high search started at code 15 | 28 |
+| chop-low code taken before its last decision | 5 |
+| chop-high code kept in place of the mean | 22 |
