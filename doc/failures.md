@@ -63,6 +63,7 @@ Each note gives what failed, why, and the fix. All were seen in schematic simula
 - **An open loop 0.75% off read as locked.** The lock detector zeroed the accumulated count error whenever it left ±1, and since a restart always falls just after a count step, any error up to 0.78% passed in 256 cycles. The error is now clamped to ±1 at a restart, and an error above 0.39% never locks.
 - **The logic bench's detector model missed changes.** Its change detection used `always @(dcc or sel or chop)`, which Verilator 5.046 did not re-run, so a trim that waited only 10 cycles passed. Changes are now compared on every falling ref edge, and a wait of 49 cycles fails.
 - **Register writes lost after reset.** The first bench writes came before the reset synchroniser released the registers. Writes are taken from the third ref edge after `rst_n` is released.
+- **Band search windows.** With targets 0.2 to 1.4% below bands 32, 64 and 96, the controller kept the faster band in 5 of 15 searches and locked at 0.298 V (band 96, 1.1% fast) and 0.305 V (band 32, 0.8% fast), below the 0.325 V preset. The upper four search bits counted fb edges over 64 reference cycles, in which a band up to 1.56% fast still gives a count of 64, and the search never revisits a decision. Every bit now counts over 256 cycles, and a count equal to the window marks the band as too fast, because a band at or above the target always gives 256 edges. With 256-cycle windows and the old comparison, 3 of the 15 searches still kept a band 0.05 to 0.3% fast. The search no longer keeps a band above the target, so the lock point never lies below the preset, and a band less than 0.39% below the target can be passed over for the next slower one. The search now takes about 1,910 reference cycles (7.6 µs), or 2,180 (8.7 µs) with the window on band 0.
 - **Verilator internal error.** Verilator stopped with "Unexpected Call" on `int'(dcc[5*phase+:5])` inside a function. A local variable avoids it.
 
 ## Behavioural model
