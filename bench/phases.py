@@ -61,6 +61,10 @@ FIXED_STEP = (0.4, 2e-12)
 TABLE_STEP = (0.8, 4e-12)
 MAX_STEPS = ("2p", "1p")
 TABLE_STEPS = ("4p", "2p", "1p")
+# at ff_cold the search and stepped runs stopped with too small a time step at their first largest step in 19 of
+# 22 runs, the stepped ones about three quarters of the way through, so both start at the second step there. The
+# three stepped runs that finished at the first step read duty up to 0.5% away from the same runs at the second.
+SECOND_STEP_CORNERS = ("ff_cold",)
 TRIP_SPAN = 0.04
 TRIP_RAMP = 100e-9
 TRIP_CHOP = 420e-9
@@ -271,6 +275,15 @@ def step_sizes(edge, rule):
     return tuple(f"{step * 1e12 / (1 << halving):.4g}p" for halving in range(3))
 
 
+def ladder(steps, corner):
+    """The largest steps that a search or stepped run tries in turn at corner."""
+    if corner not in SECOND_STEP_CORNERS:
+        return tuple(steps)
+    if len(steps) < 2:
+        raise BenchError(f"{corner} starts at the second largest step, and {tuple(steps)} has none")
+    return tuple(steps[1:])
+
+
 def ic_lines(values):
     items = [f"v({node})={value:.6g}" for node, value in sorted(values.items())]
     return [(".ic " if index == 0 else "+ ") + " ".join(items[index:index + 8]) for index in range(0, len(items), 8)]
@@ -312,12 +325,12 @@ def take_snapshot(folder, run):
 
 
 class Setup:
-    def __init__(self, target, band, vctrl, frequency, state, edge):
+    def __init__(self, target, band, vctrl, frequency, state, edge, corner):
         self.tag = f"{target / 1e9:.1f}ghz"
         self.band, self.vctrl, self.frequency, self.state, self.edge = band, vctrl, frequency, state, edge
         self.period = 1 / frequency
         self.fixed_steps = step_sizes(edge, FIXED_STEP)
-        self.table_steps = step_sizes(edge, TABLE_STEP)
+        self.table_steps = ladder(step_sizes(edge, TABLE_STEP), corner)
 
 
 def ring_frequency(deck, folder, band, vctrl, name, least=3):
@@ -325,7 +338,7 @@ def ring_frequency(deck, folder, band, vctrl, name, least=3):
     least this many rising edges in the window."""
     codes = [[(0.0, MID_CODE)]] * 8
     text = deck.ring(f"band {band}", band, vctrl, None, codes, SEARCH_STOP, ["v(clk0)"], window=SETTLED, snapshot=True)
-    run = run_deck(folder, name, text, TABLE_STEPS)
+    run = run_deck(folder, name, text, ladder(TABLE_STEPS, deck.env["corner"]))
     data = read_run(folder, run, ["clk0"], SEARCH_STOP)
     edges = measure.crossings(data["time"], data["v(clk0)"], deck.vdd / 2)
     edges = edges[edges > SETTLED]
@@ -368,7 +381,7 @@ def find_bands(deck, folder, pool, targets=TARGETS_HZ):
             elif band > 0 and measured(band - 1, tag) <= target:
                 band -= 1
             else:
-                return Setup(target, band, preset, *known[band])
+                return Setup(target, band, preset, *known[band], deck.env["corner"])
             if not 0 <= band < 1 << BAND_BITS:
                 break
         raise BenchError(f"no band found for {target / 1e9:.1f} GHz in {SEARCH_TRIES} tries")

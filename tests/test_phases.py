@@ -367,6 +367,14 @@ def test_step_sizes_follow_the_edge_and_their_limit():
         bench.step_sizes(0.3e-12, (0.4, 2e-12))
 
 
+def test_ladder_leaves_out_the_first_step_at_ff_cold_alone():
+    assert bench.ladder(("4p", "2p", "1p"), "tt") == ("4p", "2p", "1p")
+    assert bench.ladder(("4p", "2p", "1p"), "ss_hot") == ("4p", "2p", "1p")
+    assert bench.ladder(bench.step_sizes(4.25e-12, bench.TABLE_STEP), "ff_cold") == ("1.7p", "0.85p")
+    with pytest.raises(bench.BenchError):
+        bench.ladder(("2p",), "ff_cold")
+
+
 # stepped codes
 
 def test_held_repeats_a_code_after_a_large_change():
@@ -440,7 +448,7 @@ def test_ring_frequency_needs_the_edges_asked_for(monkeypatch):
     monkeypatch.setattr(bench, "run_deck", lambda folder, name, text, steps: name)
     monkeypatch.setattr(bench, "read_run", lambda folder, run, names, stop: {"time": time, "v(clk0)": values})
     monkeypatch.setattr(bench, "take_snapshot", lambda folder, run: ({"ph0": 0.0}, bench.SEARCH_STOP))
-    deck = SimpleNamespace(vdd=0.7, ring=lambda *args, **options: "deck")
+    deck = SimpleNamespace(vdd=0.7, env={"corner": "tt"}, ring=lambda *args, **options: "deck")
     frequency, state, edge = bench.ring_frequency(deck, None, 80, 0.31, "search", least=2)
     assert frequency == pytest.approx(1 / period, rel=1e-4)
     assert edge == pytest.approx(8e-12, rel=0.05)
