@@ -127,4 +127,4 @@ Each note gives what failed, why, and the fix. All were seen in schematic simula
 - **Trip run at ss and -40 °C.** The detector's trip run stopped with too small a time step at 425 ns with a 200 ps step and at 615 ns with 50 ps, where the comparator chain switched in 4 to 20 ps (the node named, isnk_cp, does not switch). The run now steps down to 10 ps, which gives the same trip levels as 20 ps.
 - **Band search with a slower slowest band.** With the V-to-I's own ring reference band 80 ran at 1.85 to 1.92 GHz at ss_hot, only two edges fell in the window, and the bench failed. The two bands that only seed the search now need two edges.
 - **Held codes read low after the corrector's resize.** The corrector's decoupling on the top code bit grew to 960 fF, and through the stepped run's 100 Ω code drive it settled with a time constant of about 140 ps at ss_hot. A held code 16 then read 1.3% below its fixed-code run, the trim replay kept code 17 on one path, and duty_trimmed read 2.07%. The stepped run now drives the codes through 15 Ω, which keeps the time constant near 20 ps as before.
-
+- **Stepped runs at ff_cold stopped at their first step.** At ff_cold the largest step that the edge rule gives (3.1 to 3.4 ps) stopped 13 of 16 stepped runs, every search run and 6 of 8 trip runs with too small a time step, about three quarters of the way through, and each was run again at half the step, which cost about 5 CPU minutes. The three stepped runs that finished at the first step read duty up to 0.5% from the same runs at half the step, and one of them set duty_trimmed (0.455%, against 0.437% at half the step). At ff_cold the search and stepped runs now start at half the step, and the trip runs keep the ladder, since they stop early and cheaply.
