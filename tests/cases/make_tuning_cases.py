@@ -1,0 +1,85 @@
+#!/usr/bin/env python3
+"""Write the synthetic ring waveforms that tests/test_tuning.py reads.
+
+The files are tuning_two_windows.txt, tuning_eight_phases.txt, tuning_stopped_short.txt,
+tuning_no_swing.txt and tuning_garbled.txt, in the form ngspice wrdata gives with
+wr_singlescale and wr_vecnames. They are written to the folder given as the only
+argument, or next to this script. The reader takes the first line as the vector
+names, so the files cannot say in themselves that they are generated.
+"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+STEP = 4e-12
+POINTS = 651
+SWITCH = 1.3e-9
+FREQUENCIES = (4.0e9, 3.6e9)
+RAILS = (0.48, 0.47)
+CURRENTS = (-1.2e-3, -1.1e-3)
+PHASES = 8
+STOPPED_POINTS = 500
+FLAT = 0.02
+GARBLED_POINT = 39
+
+
+def text(names, columns):
+    lines = [" ".join(names)]
+    for row in np.column_stack(columns):
+        lines.append(" ".join(f"{value:.12e}" for value in row))
+    return "\n".join(lines) + "\n"
+
+
+def supply(time):
+    first = time < SWITCH
+    return np.where(first, RAILS[0], RAILS[1]), np.where(first, CURRENTS[0], CURRENTS[1])
+
+
+def swing(phase):
+    return 0.25 + 0.25 * np.sin(phase)
+
+
+def single_phase_cases():
+    time = STEP * np.arange(POINTS)
+    frequency = np.where(time < SWITCH, *FREQUENCIES)
+    phase = np.concatenate([[0.0], np.cumsum(2 * np.pi * frequency[:-1] * np.diff(time))])
+    rail, current = supply(time)
+    names = ["time", "v(ph0)", "v(xring.vring)", "i(vddr)"]
+
+    two_windows = text(names, [time, swing(phase), rail, current])
+    lines = two_windows.splitlines(keepends=True)
+    stopped = "".join(lines[:1 + STOPPED_POINTS])
+
+    # damage the time field, so the line still has its four fields
+    lines[1 + GARBLED_POINT] = lines[1 + GARBLED_POINT].replace("e", "x", 1)
+
+    return {
+        "tuning_two_windows.txt": two_windows,
+        "tuning_stopped_short.txt": stopped,
+        "tuning_no_swing.txt": text(names, [time, np.full(POINTS, FLAT), rail, current]),
+        "tuning_garbled.txt": "".join(lines),
+    }
+
+
+def eight_phase_case():
+    # these phases are the closed form at the times as written, not the summed phase above,
+    # and the two round differently in the last digit
+    time = np.round(STEP * np.arange(POINTS), 15)
+    cycles = FREQUENCIES[0] * np.minimum(time, SWITCH) + FREQUENCIES[1] * np.maximum(time - SWITCH, 0)
+    phases = [swing(2 * np.pi * (cycles - k / PHASES)) for k in range(PHASES)]
+    rail, current = supply(time)
+    names = ["time"] + [f"v(ph{k})" for k in range(PHASES)] + ["v(xring.vring)", "i(vddr)"]
+    return {"tuning_eight_phases.txt": text(names, [time, *phases, rail, current])}
+
+
+def main():
+    folder = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parent
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, content in {**single_phase_cases(), **eight_phase_case()}.items():
+        (folder / name).write_text(content)
+
+
+if __name__ == "__main__":
+    main()
