@@ -60,9 +60,13 @@ PUMP_DELAY = 1e-9
 ENABLE_EDGE = 100e-12
 SETTLE_ENABLE_EDGE = 20e-12
 CHECK_CYCLES = 10
-# the ring of the check run must start at the fitted frequency, read over its cycles between the start-up and the
-# pump's enable, because a start off lock can move vctrl against the first error
-CHECK_START_LIMIT = 2e-4
+# with the pump disabled its current sources' drains float, and at ff and 110 C their leakage through the off
+# switches pulled vctrl down by 2 mV in the 3 ns before the enable, so the ring started 0.055% slow. The
+# controller holds vctrl with the filter's preset gate until it enables the pump, so the check run holds vctrl at
+# its start through a switch that opens half a nanosecond after the enable, 2.5 ns before the next reference edge
+HOLD_AFTER_ENABLE = 0.5e-9
+HOLD_EDGE = 20e-12
+HOLD_RON = 10
 # the last pumped cycle needs its own window and the next divider edge, which fall within 1.15 periods
 CHECK_TAIL = 1.15
 POWER_CYCLES = 8
@@ -85,6 +89,10 @@ SETTLE_OPTIONS = "chgtol=1e-16"
 # the settling run starts 50 ps off, and at 300 ps DN read above UP, which gave the model's static error the
 # wrong sign
 PUMP_OFFSET = 50e-12
+# the aligned edges give the charge that each comparison adds besides the two currents' pulses (switch charge and
+# the detector's own offset), which sets where the loop settles: with the currents alone, at slow devices and
+# -40 C the model settled 3.2 ps below the settling run, which took model_agreement from 17.3 to 23.6%
+PUMP_OFFSETS = (PUMP_OFFSET, -PUMP_OFFSET, 0.0)
 PUMP_CYCLES = 10
 PUMP_AVERAGE = 4
 
@@ -177,7 +185,7 @@ def instance(top, params=""):
 
 def deck(env, band, vctrl, loop, stop, step=None, ref_start=None, release_divider=False, codes=(DCC_MID,) * 8,
          saved="v(xpll.ph0) v(fb)", pump_on=None, top=TOP, params="", levels=(), osdi=None, ramp=SUPPLY_RAMP,
-         options=None, enable_edge=ENABLE_EDGE, ratio=RATIO):
+         options=None, enable_edge=ENABLE_EDGE, ratio=RATIO, hold_until=None):
     """The deck text: the PLL with its digital controls tied, powered up from zero, and either vctrl forced
     (oscillator runs) or the loop closed from vctrl."""
     lines = [f"* rxpll {'closed loop' if loop else 'oscillator'} at {env['corner']}",
@@ -211,6 +219,10 @@ def deck(env, band, vctrl, loop, stop, step=None, ref_start=None, release_divide
     # the large capacitors of the filter and the pump start charged
     if loop:
         lines.append(".ic " + " ".join(f"v({node})={vctrl:.6f}" for node in ("vctrl", "xpll.xfilter.zero", "xpll.dummy", "xpll.vctrl_avg")))
+        if hold_until is not None:
+            lines += [f"vhold vctrl_hold 0 {vctrl:.6f}", "shold vctrl vctrl_hold hold 0 hold_switch",
+                      f"vhold_control hold 0 pwl(0 1 {hold_until - HOLD_EDGE:.12g} 1 {hold_until:.12g} 0)",
+                      f".model hold_switch sw vt=0.5 vh=0.1 ron={HOLD_RON} roff=1e15"]
     else:
         lines.append(f"vctrl_force vctrl 0 {vctrl:.6f}")
 
@@ -489,7 +501,8 @@ def check_run(env, folder, band, vctrl, vdd):
     ref_start = fb_first - REF_SHIFT
     stop = ref_start + (CHECK_CYCLES + CHECK_TAIL) * REF_PERIOD
     data = transistor_run(env, folder, "check", stop, names, band=band, vctrl=vctrl, loop=True, ref_start=ref_start,
-                          release_divider=True, saved=" ".join(names), pump_on=fb_first + PUMP_DELAY)
+                          release_divider=True, saved=" ".join(names), pump_on=fb_first + PUMP_DELAY,
+                          hold_until=fb_first + PUMP_DELAY + HOLD_AFTER_ENABLE)
     time = data["time"]
     errors, counts = edge_errors(env, data, ref_start, vdd)
     ref = reference_edges(env, ref_start, time[-1])
@@ -527,17 +540,18 @@ def whole_run(env, folder, band, vctrl, fb_first, vdd, top=TOP, levels=()):
 
 
 def pump_edges():
-    """Reference and feedback edges of the pump run: the reference leads by PUMP_OFFSET, then lags by it."""
-    ref = REF_PERIOD * (1 + np.arange(2 * PUMP_CYCLES))
-    fb = ref + np.where(np.arange(ref.size) < PUMP_CYCLES, PUMP_OFFSET, -PUMP_OFFSET)
-    return ref, fb
+    """Reference and feedback edges of the pump run: the reference leads by PUMP_OFFSET, then lags by it, then
+    the two coincide, PUMP_CYCLES each."""
+    offsets = np.repeat(PUMP_OFFSETS, PUMP_CYCLES)
+    ref = REF_PERIOD * (1 + np.arange(offsets.size))
+    return ref, ref + offsets
 
 
 def pump_deck(env, vctrl, step="4p"):
     """Detector, bias, pump and clamp amplifier into the loop filter, which starts at vctrl, driven by the edges
     of pump_edges. The charge into the filter is read through vsense."""
     ref, fb = pump_edges()
-    stop = REF_PERIOD * (2 * PUMP_CYCLES + 1)
+    stop = REF_PERIOD * (ref.size + 1)
 
     def clock(edges):
         words = ["0 0"]
@@ -568,11 +582,12 @@ def pump_deck(env, vctrl, step="4p"):
 
 
 def pump_figures(time, up, dn, current, vdd):
-    """UP and DN currents and the reset pulse width from the last PUMP_AVERAGE cycles of each offset: the net
-    charge into vctrl and the UP and DN pulse widths."""
+    """UP and DN currents, the charge that every comparison adds besides them, and the reset pulse width, from
+    the net charge into vctrl and the UP and DN pulse widths of the last PUMP_AVERAGE cycles of each offset."""
     ref, _ = pump_edges()
     rows, charges = [], []
-    for first in (PUMP_CYCLES - PUMP_AVERAGE, 2 * PUMP_CYCLES - PUMP_AVERAGE):
+    for segment in range(len(PUMP_OFFSETS)):
+        first = (segment + 1) * PUMP_CYCLES - PUMP_AVERAGE
         start, end = ref[first] - 1e-9, ref[first + PUMP_AVERAGE - 1] + REF_PERIOD - 1e-9
         window = (time >= start) & (time <= end)
         charges.append(np.trapezoid(current[window], time[window]) / PUMP_AVERAGE)
@@ -586,8 +601,8 @@ def pump_figures(time, up, dn, current, vdd):
                 raise BenchError(f"{name} gave {rises.size} pulses where {PUMP_AVERAGE} were expected")
             widths.append(float(np.mean(falls - rises)))
         rows.append(widths)
-    up_current, dn_current = extract.pump_currents(rows, charges)
-    return up_current, dn_current, (rows[0][1] + rows[1][0]) / 2
+    up_current, dn_current, extra = extract.pump_charges(rows, charges)
+    return up_current, dn_current, (rows[0][1] + rows[1][0]) / 2, extra
 
 
 def characterise_pump(env, folder, vctrl, vdd, name="pump"):
@@ -620,10 +635,10 @@ def characterise_filter(env, folder, vdd):
 
 
 def model_blocks(env, folder, vctrl, vdd):
-    """The pump's UP and DN currents and reset width, and the filter's R, C1 and C2, measured at the corner."""
-    up, dn, reset = characterise_pump(env, folder, vctrl, vdd)
-    r, c1, c2 = characterise_filter(env, folder, vdd)
-    return up, dn, reset, r, c1, c2
+    """The pump's UP and DN currents, reset width and charge besides them, and the filter's R, C1 and C2,
+    measured at the corner."""
+    pump = characterise_pump(env, folder, vctrl, vdd)
+    return (*pump, *characterise_filter(env, folder, vdd))
 
 
 def model_agreement(env, folder, vctrl, fit, errors, vdd, stop, blocks=None, start=None, ratio=RATIO):
@@ -636,9 +651,10 @@ def model_agreement(env, folder, vctrl, fit, errors, vdd, stop, blocks=None, sta
     shift = float(errors[0])
     if not math.isfinite(shift):
         raise BenchError("the settling run has no first phase error to start the model from")
-    up, dn, reset, r, c1, c2 = blocks if blocks is not None else model_blocks(env, folder, vctrl, vdd)
+    up, dn, reset, extra, r, c1, c2 = blocks if blocks is not None else model_blocks(env, folder, vctrl, vdd)
     vctrl_first, zero_first = start if start is not None else (vctrl, vctrl)
-    print(f"{tag(ratio)}model: UP {up * 1e6:.2f} uA, DN {dn * 1e6:.2f} uA, reset {reset * 1e12:.1f} ps, R {r:.1f} ohm, "
+    print(f"{tag(ratio)}model: UP {up * 1e6:.2f} uA, DN {dn * 1e6:.2f} uA, reset {reset * 1e12:.1f} ps, "
+          f"{extra * 1e15:+.2f} fC a comparison besides them, R {r:.1f} ohm, "
           f"C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.4f} pF; at the first divider edge vctrl "
           f"{(vctrl_first - vctrl) * 1e3:+.3f} mV and C1 {(zero_first - vctrl) * 1e3:+.3f} mV from the start; "
           f"cpu {cpu_minutes():.1f} min", flush=True)
@@ -646,7 +662,7 @@ def model_agreement(env, folder, vctrl, fit, errors, vdd, stop, blocks=None, sta
         model = loopmodel.run_model(folder / f"{tag(ratio)}model_loop", f_start=fit["f0"], gain=fit["gain"] / fit["f0"],
                                     v_start=vctrl, icp_up=up, icp_dn=dn, r=r, c1=c1, c2=c2, n=ratio, ref_shift=shift,
                                     reset_width=reset, stop=stop, vdd=vdd, vctrl_first=vctrl_first,
-                                    zero_first=zero_first)
+                                    zero_first=zero_first, extra_charge=extra)
     except loopmodel.ModelError as error:
         raise BenchError(f"model run: {error}") from None
     # both lists start at the reference edge that resets the detector, so cycle k is cycle k

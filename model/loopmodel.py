@@ -51,7 +51,7 @@ def spiceinit(folder):
 
 
 def deck(*, f_start, gain, v_start, icp_up, icp_dn, r, c1, c2, n, reset_width, vdd, ref_edge, pump_on, stop,
-         max_step, name, vctrl_first=None, zero_first=None):
+         max_step, name, vctrl_first=None, zero_first=None, extra_charge=0.0):
     prog, swallow = divider_bits(n)
     level = {0: "low", 1: "high"}
     pump = f"pwl(0 0 {pump_on - 10e-12:.12g} 0 {pump_on + 10e-12:.12g} {vdd})" if pump_on is not None else "0"
@@ -76,6 +76,8 @@ def deck(*, f_start, gain, v_start, icp_up, icp_dn, r, c1, c2, n, reset_width, v
         reference,
         f"Xpfd ref fb up upb dn dnb vdd 0 pfd_behav treset={treset_for(reset_width):.6g}",
         f"Xpump up upb dn dnb cp_en vctrl vdd 0 pump_behav icp={icp_dn:.6g} up_ratio={icp_up / icp_dn:.9g}",
+        # the charge that every comparison adds besides the two currents, spread over the cycle while enabled
+        f"Bextra 0 vctrl i={extra_charge / REF_PERIOD / vdd:.6g}*v(cp_en)",
         "Nfilter vctrl zero 0 loop_filter",
         f".model loop_filter filter r={r:.6g} c1={c1:.6g} c2={c2:.6g}",
         "Nring en vctrl low low low low low low low ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 loop_ring",
@@ -115,7 +117,8 @@ def simulate(folder, name, text, stop):
 
 
 def simulate_model(folder, *, f_start, gain, v_start, icp_up, icp_dn, r, c1, c2, n, ref_shift=50e-12,
-                   reset_width=69e-12, stop=500e-9, vdd=0.7, max_step=2e-12, vctrl_first=None, zero_first=None):
+                   reset_width=69e-12, stop=500e-9, vdd=0.7, max_step=2e-12, vctrl_first=None, zero_first=None,
+                   extra_charge=0.0):
     """Run the loop model and return its waveforms and per-cycle phase errors.
 
     Returns a dict with the arrays time, vctrl, errors and counts, and the scalars fb_first and ref_first
@@ -126,7 +129,7 @@ def simulate_model(folder, *, f_start, gain, v_start, icp_up, icp_dn, r, c1, c2,
     spiceinit(folder)
     common = dict(f_start=f_start, gain=gain, v_start=v_start, icp_up=icp_up, icp_dn=icp_dn, r=r, c1=c1, c2=c2,
                   n=n, reset_width=reset_width, vdd=vdd, max_step=max_step, vctrl_first=vctrl_first,
-                  zero_first=zero_first)
+                  zero_first=zero_first, extra_charge=extra_charge)
 
     # first divider edge with the pump off and no reference
     first_stop = (n // 2 + 3) / f_start + 0.5e-9
@@ -154,7 +157,8 @@ def simulate_model(folder, *, f_start, gain, v_start, icp_up, icp_dn, r, c1, c2,
 
 
 def run_model(folder, *, f_start, gain, v_start, icp_up, icp_dn, r, c1, c2, n, ref_shift=50e-12,
-              reset_width=69e-12, stop=500e-9, vdd=0.7, max_step=2e-12, vctrl_first=None, zero_first=None):
+              reset_width=69e-12, stop=500e-9, vdd=0.7, max_step=2e-12, vctrl_first=None, zero_first=None,
+              extra_charge=0.0):
     """Run the loop model from a given start and return the phase error of every reference cycle.
 
     The model is ring.va (a phase integrator on one band), filter.va, and the detector, pump
@@ -166,7 +170,8 @@ def run_model(folder, *, f_start, gain, v_start, icp_up, icp_dn, r, c1, c2, n, r
     edge, so the first pumped comparison is the second reference edge. reset_width is the detector's
     reset pulse width (s), vdd the supply (V), stop the run's end time (s) and max_step its largest step.
     vctrl_first and zero_first are the voltages (V) on C2 and C1 when the run starts, v_start and vctrl_first
-    when not given.
+    when not given. extra_charge (C) is the charge that each comparison adds into vctrl besides the currents'
+    pulses, given to the model as a steady current while the pump is enabled.
 
     Returns a numpy array with one entry per reference cycle whose window of half a period either side
     lies inside the run: the divider edge time minus the reference edge time in seconds, positive when fb
@@ -175,7 +180,8 @@ def run_model(folder, *, f_start, gain, v_start, icp_up, icp_dn, r, c1, c2, n, r
     """
     return simulate_model(folder, f_start=f_start, gain=gain, v_start=v_start, icp_up=icp_up, icp_dn=icp_dn,
                           r=r, c1=c1, c2=c2, n=n, ref_shift=ref_shift, reset_width=reset_width, stop=stop,
-                          vdd=vdd, max_step=max_step, vctrl_first=vctrl_first, zero_first=zero_first)["errors"]
+                          vdd=vdd, max_step=max_step, vctrl_first=vctrl_first, zero_first=zero_first,
+                          extra_charge=extra_charge)["errors"]
 
 
 # controller co-simulation

@@ -172,6 +172,31 @@ def pump_currents(widths, charges):
     return float(up), float(down)
 
 
+def pump_charges(widths, charges):
+    """UP and DN currents and the charge that every cycle adds besides them, from the net charge of pump cycles
+    and their UP and DN pulse widths.
+
+    Each case's net charge into the control node is up current times up width, less down current times down
+    width, plus the extra charge (switch charge, and any offset of the detector's pulses). Three cases whose
+    widths differ, for example the reference leading, lagging and aligned, are needed.
+    """
+    widths = np.asarray(widths, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if widths.shape != (charges.size, 2) or charges.size < 3 or not np.all(np.isfinite(widths)):
+        raise ValueError("need a pair of pulse widths for each of at least three charges")
+    if np.any(widths <= 0) or not np.all(np.isfinite(charges)):
+        raise ValueError("pulse widths must be positive and charges finite")
+    # widths in ns keep the columns of one scale, so the condition number speaks of the cases alone
+    system = np.column_stack([widths[:, 0] * 1e9, -widths[:, 1] * 1e9, np.ones(charges.size)])
+    if np.linalg.cond(system) > 1e3:
+        raise ValueError("the cases do not tell UP, DN and the extra charge apart")
+    (up, down, extra), *_ = np.linalg.lstsq(system, charges, rcond=None)
+    up, down = up * 1e9, down * 1e9
+    if not (up > 0 and down > 0):
+        raise ValueError(f"pump currents of {up:.4g} and {down:.4g} A are not both positive")
+    return float(up), float(down), float(extra)
+
+
 def loop_rows(figures):
     """Worst figures over N from per-N dicts of bandwidth (Hz), margin (degrees) and loop gain (any unit).
 

@@ -266,20 +266,32 @@ def test_lock_voltage_parabola():
 
 # pump figures from the pump run
 
-def pump_waves(up_current, dn_current, reset, vdd=0.7, swap=False):
-    """UP and DN pulses and the current into vctrl for the pump run's edges, 1 ps apart, with 2 ps edges."""
+def pump_waves(up_current, dn_current, reset, vdd=0.7, swap=False, extra=0.0):
+    """UP and DN pulses and the current into vctrl for the pump run's edges, 1 ps apart, with 2 ps edges, and
+    extra coulombs added 2 ns after each reference edge."""
     ref, fb = loop.pump_edges()
-    time = np.arange(0, loop.REF_PERIOD * (2 * loop.PUMP_CYCLES + 1), 1e-12)
+    time = np.arange(0, loop.REF_PERIOD * (ref.size + 1), 1e-12)
     up = np.zeros_like(time)
     dn = np.zeros_like(time)
+    kick = np.zeros_like(time)
     for r, f in zip(ref, fb):
         late = max(r, f) + reset
         up[(time >= r) & (time < late)] = 1
         dn[(time >= f) & (time < late)] = 1
-    current = up_current * up - dn_current * dn
+        kick[(time >= r + 2e-9) & (time < r + 2e-9 + 10e-12)] = extra / 10e-12
+    current = up_current * up - dn_current * dn + kick
     if swap:
         up, dn = dn, up
     return time, vdd * up, vdd * dn, current
+
+
+def test_pump_edges_lead_lag_and_align():
+    ref, fb = loop.pump_edges()
+    cycles = loop.PUMP_CYCLES
+    assert ref.size == 3 * cycles and np.all(np.diff(ref) == pytest.approx(loop.REF_PERIOD))
+    assert fb[:cycles] - ref[:cycles] == pytest.approx(np.full(cycles, 50e-12))
+    assert fb[cycles:2 * cycles] - ref[cycles:2 * cycles] == pytest.approx(np.full(cycles, -50e-12))
+    assert fb[2 * cycles:] - ref[2 * cycles:] == pytest.approx(np.zeros(cycles), abs=1e-18)
 
 
 def test_pump_figures_known_currents():
@@ -287,8 +299,17 @@ def test_pump_figures_known_currents():
     assert figures[0] == pytest.approx(20e-6, rel=0.01)
     assert figures[1] == pytest.approx(24e-6, rel=0.01)
     assert figures[2] == pytest.approx(60e-12, abs=1e-12)
-    up, dn, _ = loop.pump_figures(*pump_waves(24e-6, 20e-6, 60e-12), 0.7)
+    assert figures[3] == pytest.approx(0, abs=0.01 * 20e-6 * 60e-12)
+    up, dn, _, _ = loop.pump_figures(*pump_waves(24e-6, 20e-6, 60e-12), 0.7)
     assert (up, dn) == (pytest.approx(24e-6, rel=0.01), pytest.approx(20e-6, rel=0.01))
+
+
+def test_pump_figures_extra_charge_of_either_sign():
+    # 0.1 fC a cycle is a tenth of the charge of 50 ps at 20 uA, and must not leak into the currents
+    for extra in (0.1e-15, -0.1e-15):
+        up, dn, reset, found = loop.pump_figures(*pump_waves(20e-6, 24e-6, 60e-12, extra=extra), 0.7)
+        assert found == pytest.approx(extra, rel=0.02)
+        assert (up, dn) == (pytest.approx(20e-6, rel=0.01), pytest.approx(24e-6, rel=0.01))
 
 
 def test_pump_figures_swapped_pulses_fail():
@@ -305,6 +326,16 @@ def test_pump_figures_missing_pulse():
 
 
 ENV_TT = {"corner": "tt", "header": "header.spice", "netlist": "cells.spice", "rscale": "1", "cscale": "1"}
+
+
+def test_check_deck_holds_vctrl_until_after_the_enable():
+    held = loop.deck(ENV_TT, 25, 0.33723, True, 50e-9, ref_start=3e-9, pump_on=4e-9, hold_until=4.5e-9).splitlines()
+    assert "vhold vctrl_hold 0 0.337230" in held
+    assert "shold vctrl vctrl_hold hold 0 hold_switch" in held
+    control = next(line for line in held if line.startswith("vhold_control"))
+    assert control == "vhold_control hold 0 pwl(0 1 4.48e-09 1 4.5e-09 0)"
+    free = loop.deck(ENV_TT, 25, 0.33723, True, 50e-9, ref_start=3e-9, pump_on=4e-9)
+    assert "vhold" not in free and "shold" not in free
 
 
 def test_pump_deck_drives_the_filter():
@@ -486,7 +517,7 @@ def test_start_offset_window():
 
 def agreement_inputs(monkeypatch, model_errors):
     calls = {}
-    monkeypatch.setattr(loop, "characterise_pump", lambda env, folder, vctrl, vdd: (90e-6, 88e-6, 70e-12))
+    monkeypatch.setattr(loop, "characterise_pump", lambda env, folder, vctrl, vdd: (90e-6, 88e-6, 70e-12, 2e-16))
     monkeypatch.setattr(loop, "characterise_filter", lambda env, folder, vdd: (3600.0, 43e-12, 1.43e-12))
 
     def run_model(folder, **settings):

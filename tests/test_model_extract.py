@@ -176,3 +176,25 @@ def test_loop_rows_refuse_missing_figures():
         extract.loop_rows({14: {"bw": 5e6, "pm": 60.0}})
     with pytest.raises(ValueError):
         extract.loop_rows({14: {"bw": math.nan, "pm": 60.0, "k": 1.0}})
+
+
+def test_pump_charges_from_three_offsets():
+    up, down, extra = 60e-6, 57e-6, -0.2e-15
+    widths = np.array([(136e-12, 86e-12), (86e-12, 136e-12), (86e-12, 86e-12)])
+    charges = up * widths[:, 0] - down * widths[:, 1] + extra
+    assert extract.pump_charges(widths, charges) == pytest.approx((up, down, extra), rel=1e-9)
+    assert extract.pump_charges(widths[::-1], charges[::-1]) == pytest.approx((up, down, extra), rel=1e-9)
+    # the same charges read with the extra charge left out give other currents, which is why it is fitted
+    assert extract.pump_currents(widths[:2], charges[:2])[0] != pytest.approx(up, rel=1e-3)
+
+
+def test_pump_charges_refuse_bad_cases():
+    widths = [(136e-12, 86e-12), (86e-12, 136e-12), (86e-12, 86e-12)]
+    with pytest.raises(ValueError):
+        extract.pump_charges(widths[:2], [1e-15, -1e-15])
+    with pytest.raises(ValueError):
+        extract.pump_charges([(136e-12, 86e-12), (136e-12, 86e-12), (272e-12, 172e-12)], [1e-15, 1e-15, 2e-15])
+    with pytest.raises(ValueError):
+        extract.pump_charges(widths, [1e-15, np.nan, 0.0])
+    with pytest.raises(ValueError):
+        extract.pump_charges(widths, [-3e-15, 3e-15, 0.0])

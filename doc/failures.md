@@ -111,6 +111,9 @@ Each note gives what failed, why, and the fix. All were seen in schematic simula
 - **Check run stopped at the ring's enable with 0.30 fF.** After the duty corrector was scaled, the check run at tt with 0.30 fF of wire load (run W3) stopped with too small a time step 1 ps after osc_en rose, with singular-matrix warnings at the internal drain node of path 0's code-0 varactor, at 4 ps with chgtol 1e-16, where the bench had no further fallback. The same deck passed at 3 ps, at 2 ps, with chgtol 1e-17, without chgtol, with the sparse solver and with gear, and failed with gmin 1e-10 or looser pivot tolerances, so the stop is a matter of the step sequence rather than of the circuit's behaviour. A run that stops now goes down a ladder of fallbacks, 4 ps and then 3 ps with chgtol 1e-16; an oscillator deck at 3 ps ran within 0.003% of its frequency at 4 ps.
 - **Check run off lock at ff_cold with 0.30 fF.** In run W3 the search at ff_cold ran the oscillator decks at 3 ps without chgtol and the check run at 4 ps with chgtol 1e-16, and the check run's ring ran about 0.07% faster than the fit, so its phase error crossed zero in the seventh cycle and vctrl fell by 0.2 mV against a positive first error (loop_check_correction 0). Every transistor run of the loop bench now takes 4 ps with chgtol 1e-16 at every corner. The start voltage at ff_cold with 0.30 fF moved from 0.34828 to 0.34660 V, vctrl rose by 0.67 mV over the check run, and the bench took 20.4 CPU minutes there against 17.6.
 
+- **The check run's start at ff and 110 °C.** At fast devices, 110 °C and 0.665 V the check run's ring ran 0.055% below 4.5 GHz before the pump's enable, against 0.0023% at ss_hot, because with the pump disabled the drains of its current sources float, and their leakage through the off switches pulled vctrl down by 2 mV in the 3 ns before the enable. The controller never leaves vctrl floating, since the filter's preset gate holds it until the pump is enabled. The check run now holds vctrl at its start through a switch that opens half a nanosecond after the enable, and the same run then started 0.0076% from 4.5 GHz.
+- **Model agreement at slow devices and -40 °C.** With the loop bench at N = 14 and N = 18 at the crossings of the specification's ranges, model_agreement read 23.85% at ss devices, -40 °C and 0.665 V, where the model settled 3.2 ps below the settling run (-3.6 against -0.4 ps). The pump's UP and DN currents came from two offsets, ±50 ps, which cannot tell a difference of the currents from charge that every comparison adds besides them (switch charge and the detector's own offset), and the two place the lock point differently. A third segment with the edges aligned now gives that charge (-0.52 fC at that crossing), and the model takes it as a steady current while the pump is enabled. On the same settling runs the agreement went from 23.6 to 9.4% there, from 7.5 to 5.3% (N = 18) and from 10.5 to 5.8% (N = 14) at ss_hot, and from 3.1 to 6.4% at ff devices, 110 °C and 0.665 V.
+
 ## Tuning bench
 
 - **Control steps inside the measurement window.** Each band and vctrl step began 20 ps before the next window's start, so it fell in the last 20 ps of the window being read, and in the shorter windows spread the periods by up to 1.1%. The step now follows the start and falls in the settling time.
