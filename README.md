@@ -18,43 +18,44 @@ The controller is described in `rtl/README.md` and the analog blocks in `doc/dat
 
 ## Results
 
-Every figure below comes from the schematic with 0.15 fF of wire load on each local net, unless it says model, and no layout is drawn. Run N is a run of `.ci/run` on a clean clone of commit 4ce987f with an empty HOME; its benches ran at every corner through `signoff run`, and its values are kept in `doc/runs/N`. Random jitter is an estimate from simulated sensitivities and device noise, not a simulation of noise.
+Every figure below comes from the schematic with 0.15 fF of wire load on each local net, unless it says model, and no layout is drawn. Run P is a run of `.ci/run` on a clean clone of commit 55ca04b with an empty HOME; its benches ran at every corner through `signoff run`, and its values are kept in `doc/runs/P`. Every circuit, bench and the controller in that commit are those of this tree. Random jitter is an estimate from simulated sensitivities and device noise, not a simulation of noise.
 
 | Row | tt | ss_hot | ff_cold | Limit | Bench, source |
 |---|---|---|---|---|---|
-| range_low: lowest frequency of continuous coverage at the preset | 3.454 GHz | 3.436 GHz | 3.476 GHz | at most 3.5 GHz | tuning, N |
-| range_high: highest frequency of continuous coverage at the preset | 4.522 GHz | 4.548 GHz | 4.501 GHz | at least 4.5 GHz | tuning, N |
-| band_overlap | 9.77% | 7.48% | 10.81% | at least 1% | tuning, N |
-| tuning_gain_min: least fractional gain over 0.20 to 0.45 V, bands in use | 0.410 per volt | 0.361 per volt | 0.430 per volt | at least 0.30 per volt | tuning, N |
-| tuning_lock_voltage: highest vctrl at which the preset's band reaches its target | 0.351 V | 0.356 V | 0.355 V | at most 0.40 V | tuning, N |
-| tuning_hold_low, tuning_hold_high: vctrl for a band found at the other temperature extreme | 0.030 V, 0.805 V | -0.026 V, 0.917 V | 0.052 V, 0.747 V | 0.20 to 0.45 V, not met | tuning, N |
-| bandwidth over N = 14 to 18 | 6.86 to 7.16 MHz | 6.14 to 6.78 MHz | 7.57 to 7.84 MHz | 4 to 12 MHz | model bench, model, N |
-| phase_margin, least over N | 65.9° | 66.3° | 63.0° | at least 55° | model bench, model, N |
-| lock_time from a 1% frequency error after band search | 0.61 µs | 0.78 µs | 0.38 µs | at most 2 µs | model bench, model with the controller, N |
-| random_jitter, 1 to 100 MHz, estimate | 2.58 ps | 2.97 ps | 2.07 ps | at most 4 ps | model bench, model, N |
-| phase_spacing, 8 samples, worse of mid code and trimmed | 1.06 ps | 1.26 ps | 0.89 ps | at most 2 ps | phases, N |
-| phase_spacing_sigma: sigma of one interval at mid code (project row) | 0.39 ps | 0.46 ps | 0.35 ps | at most 0.55 ps | phases, N |
-| duty_trimmed, 8 samples | 0.60% | 0.81% | 0.46% | at most 2% | phases, N |
-| duty_untrimmed, 8 samples (reported) | 1.82% | 3.08% | 1.91% | | phases, N |
-| pump_mismatch, 20 samples, 0.20 to 0.45 V | 0.665% | 0.846% | 0.570% | at most 2% | pump, N |
-| reference_spur | -87.9 dBc | -84.7 dBc | -81.8 dBc | at most -35 dBc | pump, N |
-| lock_typical, lock_corners: locked cycles at the end of the settling run | 242 | 271 | 248 | at least 10 | loop, settling run, N |
-| static_phase_error | 1.19 ps | 0.70 ps | 1.35 ps | at most 10 ps | loop, settling run, N |
-| loop_check_count: pumped cycles with one divider edge after exactly 18 divider-input edges | 10 | 10 | 10 | at least 10 | loop, check run on transistors, N |
-| loop_check_correction | right | right | right | right | loop, check run on transistors, N |
-| power of the PLL at 4.5 GHz | 3.51 mW | 2.79 mW | 4.62 mW | at most 18 mW at tt | loop, check run on transistors, N |
-| model_agreement | 9.85% | 7.51% | 6.35% | at most 20% | loop, model against the settling run, N |
-| divider_ratio, divider_reset: wrong ratios and reset errors, N = 14 to 18 at 3.5, 4.5 and 5 GHz | 0, 0 | 0, 0 | 0, 0 | 0 | divider, N |
-| ring_start_enable, ring_start_equal: ring cycles from 2 to 4 ns | 9, 9 | 6, 6 | 12, 12 | at least 4 | ringstart, N |
-| dcc_spacing_mixed: codes 0 and 31 on alternate paths, no mismatch | 0.085 ps | 0.100 ps | 0.033 ps | at most 0.5 ps | dcc, N |
-| duty_chop_polarity | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | chop, N |
-| logic_bench, logic_reset | 0 failures of 244 checks, 0 unknown outputs | | | 0, 0 | logic, RTL, N |
+| range_low: lowest frequency of continuous coverage at the preset | 3.454 GHz | 3.436 GHz | 3.476 GHz | at most 3.5 GHz | tuning, P |
+| range_high: highest frequency of continuous coverage at the preset | 4.522 GHz | 4.548 GHz | 4.501 GHz | at least 4.5 GHz | tuning, P |
+| band_overlap | 9.77% | 7.48% | 10.81% | at least 1% | tuning, P |
+| tuning_gain_min: least fractional gain over 0.20 to 0.45 V, bands in use | 0.410 per volt | 0.361 per volt | 0.430 per volt | at least 0.30 per volt | tuning, P |
+| tuning_lock_voltage: highest vctrl at which the preset's band reaches its target | 0.351 V | 0.356 V | 0.355 V | at most 0.40 V | tuning, P |
+| tuning_hold_low, tuning_hold_high: vctrl for a band found at the other temperature extreme | 0.030 V, 0.805 V | -0.026 V, 0.917 V | 0.052 V, 0.747 V | 0.20 to 0.45 V, not met | tuning, P |
+| bandwidth over N = 14 to 18 | 6.86 to 7.16 MHz | 6.14 to 6.78 MHz | 7.57 to 7.84 MHz | 4 to 12 MHz | model bench, model, P |
+| phase_margin, least over N | 65.9° | 66.3° | 63.0° | at least 55° | model bench, model, P |
+| lock_time from a 1% frequency error after band search | 0.50 µs | 0.80 µs | 0.23 µs | at most 2 µs | model bench, model with the controller, P |
+| random_jitter, 1 to 100 MHz, estimate | 2.58 ps | 2.97 ps | 2.07 ps | at most 4 ps | model bench, model, P |
+| phase_spacing, 8 samples, worse of mid code and trimmed | 1.06 ps | 1.26 ps | 0.89 ps | at most 2 ps | phases, P |
+| phase_spacing_sigma: sigma of one interval at mid code (project row) | 0.39 ps | 0.46 ps | 0.35 ps | at most 0.55 ps | phases, P |
+| duty_trimmed, 8 samples | 0.60% | 0.81% | 0.44% | at most 2% | phases, P |
+| duty_untrimmed, 8 samples (reported) | 1.82% | 3.08% | 1.91% | | phases, P |
+| pump_mismatch, 20 samples, 0.20 to 0.45 V | 0.665% | 0.846% | 0.570% | at most 2% | pump, P |
+| reference_spur | -87.9 dBc | -84.7 dBc | -81.8 dBc | at most -35 dBc | pump, P |
+| lock_typical, lock_corners: locked cycles at the end of the settling run, fewer of N = 14 and 18 | 235 | 271 | 248 | at least 10 | loop, settling runs, P |
+| static_phase_error, larger of N = 14 and 18 | 1.21 ps | 0.70 ps | 1.51 ps | at most 10 ps | loop, settling runs, P |
+| loop_check_count: pumped cycles with one divider edge after exactly 18 divider-input edges | 10 | 10 | 10 | at least 10 | loop, check run on transistors, P |
+| loop_check_correction | right | right | right | right | loop, check run on transistors, P |
+| power of the PLL at 4.5 GHz | 3.51 mW | 2.79 mW | 4.62 mW | at most 18 mW at tt | loop, check run on transistors, P |
+| model_agreement, larger of N = 14 and 18 | 7.62% | 5.74% | 8.24% | at most 20% | loop, model against the settling runs, P |
+| loop_check_start: the check run's ring before the pump's enable, from 4.5 GHz (project row) | 0.0036% | 0.0148% | 0.0082% | at most 0.02% | loop, check run on transistors, P |
+| divider_ratio, divider_reset: wrong ratios and reset errors, N = 14 to 18 at 3.5, 4.5 and 5 GHz | 0, 0 | 0, 0 | 0, 0 | 0 | divider, P |
+| ring_start_enable, ring_start_equal: ring cycles from 2 to 4 ns | 9, 9 | 6, 6 | 12, 12 | at least 4 | ringstart, P |
+| dcc_spacing_mixed: codes 0 and 31 on alternate paths, no mismatch | 0.085 ps | 0.100 ps | 0.033 ps | at most 0.5 ps | dcc, P |
+| duty_chop_polarity | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | chop, P |
+| logic_bench, logic_reset | 0 failures of 289 checks, 0 unknown outputs | | | 0, 0 | logic, RTL, P |
 
 range_high reads 4.501 GHz at ff_cold because the tuning bench simulates one band beyond each end of the range, and at ff_cold that band runs 4.501 GHz at the preset, so coverage above it is not measured.
 
 With the wire load of every local net doubled to 0.30 fF (`make wireload`, run W3, schematic, every bench at the three corners), every row that is met at 0.15 fF stays met, and the ring still covers 3.5 to 4.5 GHz at the preset at every corner (band 0 at ss_hot runs 4.623 GHz, band 127 at ff_cold 3.248 GHz). The worst figures there are phase_spacing 1.28 ps, model_agreement 12.89% and tuning_lock_voltage 0.369 V. The margin table of both loads is `doc/margins.md`, and the datasheet's section on the doubled wire load gives the causes of the larger moves.
 
-The plots show the tuning curves at tt (tuning bench), the settling run at tt (loop bench) and the phase noise by source at tt (model bench, estimate), all from run N.
+The plots show the tuning curves at tt (tuning bench), the settling run at tt (loop bench) and the phase noise by source at tt (model bench, estimate), all from run P, where they came out equal to run N's.
 
 ![tuning curves at tt](doc/tuning.png)
 
@@ -92,16 +93,16 @@ Every bench is run by `signoff run` at tt, ss_hot and ff_cold (the logic bench o
 
 | Bench | Simulates | Rows | CPU minutes a corner: tt, ss_hot, ff_cold |
 |---|---|---|---|
-| `tuning` | bias, V-to-I and ring with the whole phase generator and a divider-input load: the bands in use and one beyond each end at 0.20 V, the preset and 0.45 V, each band entered from the one below, and the hold runs at both temperature extremes and both supply ends | range_low, range_high, band_overlap, tuning_gain_min, tuning_lock_voltage, tuning_hold_low, tuning_hold_high | 3.3, 2.3, 8.0 |
-| `pump` | detector, bias, pump, clamp amplifier and filter with 20 samples in one DC deck, a spur transient and two ring runs for the gain | pump_mismatch, reference_spur | 1.4, 1.2, 2.6 |
-| `phases` | ring, phase generator, duty corrector and detector with 8 samples at 3.5 and 4.5 GHz on two workers: a mid-code run resumed from the no-mismatch state at its band, the codes that the trim reads stepped one period each from that run's end, detector trip points, trim replay and a confirming run | phase_spacing, duty_trimmed, duty_untrimmed, phase_spacing_sigma, phase_samples | 12.1, 11.0, 21.4 |
-| `model` | ring bands and gain near every N's lock point, pump currents into the filter, an AC fit of the filter, the ring's impulse sensitivity from one kicked run and `.noise`, then the model with the controller in `d_cosim`, on two workers | bandwidth_low, bandwidth_high, phase_margin, lock_time, random_jitter | 5.5, 5.1, 8.6 |
-| `loop` | band search on the whole transistor PLL, the settling run and the check run on transistors side by side, the pump and filter for the model, and the model from the same start | lock_typical, lock_corners, static_phase_error, power, model_agreement, loop_check_count, loop_check_correction | 18.1, 15.0, 21.5 |
-| `divider` | the divider from the duty corrector's tap into the detector, every N at 3.5, 4.5 and 5 GHz with resets | divider_ratio, divider_reset, divider_power | 2.8, 2.8, 4.7 |
+| `tuning` | bias, V-to-I and ring with the whole phase generator and a divider-input load: the bands in use and one beyond each end at 0.20 V, the preset and 0.45 V, each band entered from the one below, and the hold runs at both temperature extremes and both supply ends | range_low, range_high, band_overlap, tuning_gain_min, tuning_lock_voltage, tuning_hold_low, tuning_hold_high | 4.2, 2.8, 9.6 |
+| `pump` | detector, bias, pump, clamp amplifier and filter with 20 samples in one DC deck, a spur transient and two ring runs for the gain | pump_mismatch, reference_spur | 1.6, 1.4, 3.2 |
+| `phases` | ring, phase generator, duty corrector and detector with 8 samples at 3.5 and 4.5 GHz on two workers: a mid-code run resumed from the no-mismatch state at its band, the codes that the trim reads stepped one period each from that run's end, detector trip points, trim replay and a confirming run | phase_spacing, duty_trimmed, duty_untrimmed, phase_spacing_sigma, phase_samples | 14.9, 13.4, 23.1 |
+| `model` | ring bands and gain near every N's lock point, pump currents into the filter, an AC fit of the filter, the ring's impulse sensitivity from one kicked run and `.noise`, then the model with the controller in `d_cosim`, on two workers | bandwidth_low, bandwidth_high, phase_margin, lock_time, random_jitter | 6.9, 6.6, 11.2 |
+| `loop` | band searches on the whole transistor PLL for N = 18 and N = 14, the check run on transistors at N = 18 beside the settling runs at both N, the pump and filter for the model, and the model from each settling run's start | lock_typical, lock_corners, static_phase_error, power, model_agreement, loop_check_count, loop_check_correction, loop_check_start | 35.5, 31.4, 41.7 |
+| `divider` | the divider from the duty corrector's tap into the detector, every N at 3.5, 4.5 and 5 GHz with resets | divider_ratio, divider_reset, divider_power | 4.1, 4.3, 7.1 |
 | `ringstart`, `dcc`, `chop` | ring start-up from en and from equal levels; rising-edge spacing with mixed codes; duty_hi polarity in both chop states | ring_start_enable, ring_start_equal, dcc_spacing_mixed, duty_chop_polarity | under 5 each |
 | `logic` | the controller around its behavioural model in Verilator, and the reset test in Icarus, once | logic_bench, logic_reset | about 1 |
 
-The CPU minutes are those that each bench printed in run N, in which every bench shared the 8 cores. In run N the whole `.ci/run` took 38 minutes on 8 cores: 27 minutes for the spec check and 10 for the faults check, which reruns the model and pump benches at every corner with a fault in place, against the 30 minutes aimed at. signoff starts the benches in the order of the limits file's rows, so the loop bench starts after the tuning, model, phases and pump benches, and its check run of the whole PLL at ff_cold is the longest single run.
+The CPU minutes are those that each bench printed in run P, in which every bench shared the 8 cores, so they run 15 to 50% above the same bench alone (the loop bench took 23.0 CPU minutes at ss_hot alone). In run P the whole `.ci/run` took 53 minutes on 8 cores and 267 CPU minutes (the user and system time of `.ci/run`): 38 minutes for the spec check and 14 for the faults check, which reruns the model and pump benches at every corner with a fault in place. That is over the 30 minutes aimed at and over 180 CPU minutes; the loop bench's runs at N = 14 added about 8 CPU minutes a corner alone, or about 13 in run P, and `signoff/pending` lists both under ci_time. signoff starts the benches in the order of the limits file's rows, so the loop bench starts after the tuning, model, phases and pump benches, and its check run of the whole PLL at ff_cold is the longest single run.
 
 
 ## The loop bench

@@ -1,6 +1,6 @@
 # rxpll datasheet
 
-rxpll is an integer-N charge-pump PLL that multiplies a 250 MHz reference by N = 14 to 18 and drives eight phases at 3.5 to 4.5 GHz into the lane inputs of a four-lane receiver. Every figure below comes from a bench that signoff or a make target runs, on the schematic with 0.15 fF of wire load on each local net, unless it is marked as a model figure, and each names its bench and corner. Unmarked figures come from run N, a run of `.ci/run` on a clean clone of commit 4ce987f with an empty HOME, whose values are kept in `doc/runs/N`. No layout is drawn. The controller's ports, registers and sequence are in `rtl/README.md`.
+rxpll is an integer-N charge-pump PLL that multiplies a 250 MHz reference by N = 14 to 18 and drives eight phases at 3.5 to 4.5 GHz into the lane inputs of a four-lane receiver. Every figure below comes from a bench that signoff or a make target runs, on the schematic with 0.15 fF of wire load on each local net, unless it is marked as a model figure, and each names its bench and corner. Unmarked figures come from run P, a run of `.ci/run` on a clean clone of commit 55ca04b with an empty HOME, whose values are kept in `doc/runs/P`. No layout is drawn. The controller's ports, registers and sequence are in `rtl/README.md`.
 
 ## Ports
 
@@ -32,7 +32,7 @@ rxpll is an integer-N charge-pump PLL that multiplies a 250 MHz reference by N =
 | Closed-loop bandwidth over N = 14 to 18 | 6.86 to 7.16 MHz | 6.14 to 6.78 MHz | 7.57 to 7.84 MHz | model bench, model |
 | Least phase margin over N | 65.9° | 66.3° | 63.0° | model bench, model |
 | Loop gain spread over N | 4.1% | 9.2% | 3.7% | model bench, model |
-| Lock from a 1% frequency error after band search | 0.61 µs | 0.78 µs | 0.38 µs | model bench, model with the controller in Verilator |
+| Lock from a 1% frequency error after band search | 0.50 µs | 0.80 µs | 0.23 µs | model bench, model with the controller in Verilator |
 
 The pump currents are measured with the pump driving the filter cell at ±50 ps offsets. Into a held vctrl the same pump reads about 10% more, because each pulse steps vctrl on C2 and the current sources' nodes return part of that step's charge to the dummy when they switch back.
 
@@ -75,7 +75,7 @@ The estimate meets the limit at every corner and the 3 ps stretch with 0.03 ps t
 | phase generator | rising-edge spacing error, 8 samples, worse of mid code and trimmed | 1.06 ps | 1.26 ps | 0.89 ps | phases bench |
 | phase generator | sigma of one interval at mid code | 0.39 ps | 0.46 ps | 0.35 ps | phases bench |
 | phase generator | mean duty at mid code, and worst duty error there, 8 samples | 50.69%, 1.82% | 51.81%, 3.08% | 48.99%, 1.91% | phases bench |
-| phase generator | duty error after trim, 8 samples | 0.60% | 0.81% | 0.46% | phases bench |
+| phase generator | duty error after trim, 8 samples | 0.60% | 0.81% | 0.44% | phases bench |
 | duty corrector | mean step, and least reach from mid code at codes 0 and 31 | 0.36%, -4.81% and +4.14% | 0.42%, -5.80% and +5.20% | 0.33%, -4.59% and +4.14% | phases bench |
 | duty detector | worst offset after the chop mean | 0.015% | 0.040% | 0.015% | phases bench |
 
@@ -85,19 +85,21 @@ The ss_hot band step exceeds the 1.5% that the bank was designed for. The duty c
 
 ## Closed loop
 
-The loop is judged in two runs at each corner, as the README describes: a settling run with a fitted phase integrator for the ring and divider around the transistor detector, bias, pump, amplifier and filter, and ten pumped reference cycles of the whole transistor PLL.
+The loop is judged in two runs at each corner, as the README describes: settling runs at N = 18 and N = 14 with a fitted phase integrator for the ring and divider around the transistor detector, bias, pump, amplifier and filter, and ten pumped reference cycles of the whole transistor PLL at N = 18.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Run |
 |---|---|---|---|---|---|
-| Band and start voltage for 4.5 GHz | 25, 0.3372 V | 4, 0.3248 V | 67, 0.3537 V | | search |
-| Locked reference cycles at the end of 1200 ns | 242 | 271 | 248 | at least 10 | settling run |
-| Static phase error | 1.19 ps | 0.70 ps | 1.35 ps | at most 10 ps | settling run |
+| Band and start voltage for 4.5 GHz, N = 18 | 25, 0.3372 V | 4, 0.3248 V | 67, 0.3537 V | | search |
+| Band and start voltage for 3.5 GHz, N = 14 | 51, 0.3350 V | 20, 0.3208 V | 112, 0.3451 V | | search |
+| Locked reference cycles at the end of 1200 ns, N = 18 and 14 | 242, 235 | 271, 283 | 248, 253 | at least 10 | settling runs |
+| Static phase error, N = 18 and 14 | 1.19, 1.21 ps | 0.70, 0.64 ps | 1.35, 1.51 ps | at most 10 ps | settling runs |
 | Pumped cycles with the right count, of 10 | 10 | 10 | 10 | 10 | check run, transistors |
 | Correction of the right sign | yes | yes | yes | | check run, transistors |
+| Ring before the pump's enable, from 4.5 GHz | +0.0036% | -0.0148% | +0.0082% | within 0.02% | check run, transistors |
 | Power from vdd, lane inputs excluded | 3.51 mW | 2.79 mW | 4.62 mW | at most 18 mW at tt | check run, transistors |
-| Agreement of the model with the settling run | 9.85% | 7.51% | 6.35% | at most 20% | model against settling run |
+| Agreement of the model with the settling run, N = 18 and 14 | 7.62, 7.21% | 5.23, 5.74% | 7.18, 8.24% | at most 20% | model against settling runs |
 
-The settling run's figures come from the transistor detector, bias, pump, amplifier and filter with the ring and divider fitted at the corner, and the check run's from the whole transistor PLL. The model is fed with the pump measured into the filter at ±50 ps offsets, the offset that the settling run starts from, and starts from the settling run's first phase error, read at the detector's input, and from its vctrl and filter zero node at the first divider edge (0.3 mV low at tt and 2.6 mV low at ss_hot after power-up). At 480 ns the model's phase error lies 0.6, 1.6 and 0.1 ps below the settling run's at tt, ss_hot and ff_cold, because its detector and pump are symmetric and ideal where the transistor detector answers fb about 1 ps sooner than the reference and the pump's charge follows the dummy's offset. The power includes the ring's own reference, about 0.33 mW at tt, and the scaled duty corrector, which added about 1.6 mW at tt. The settling run and the plot come from the loop bench at tt in run N.
+The settling runs' figures come from the transistor detector, bias, pump, amplifier and filter with the ring and divider fitted at the corner, and the check run's from the whole transistor PLL, whose vctrl is held at its start until half a nanosecond after the pump's enable. The model is fed with the pump measured into the filter with the reference 50 ps ahead, 50 ps behind and aligned: the UP and DN currents (85.1 and 78.7 µA at tt) and the charge that each comparison adds besides them (-0.42 fC at tt, -0.58 fC at ss_hot and -0.14 fC at ff_cold), which the model takes as a steady current while the pump is enabled. That charge and the difference of the fitted currents describe how the pump's charge follows the phase error across its edges, and they do not measure a static mismatch, which the pump bench reads as 0.57 to 0.85%. The model starts from the settling run's first phase error, read at the detector's input, and from its vctrl and filter zero node at the first divider edge (0.3 mV low at tt and 2.6 mV low at ss_hot after power-up). At 480 ns the model's phase error lies within 0.8 ps of the settling run's at every corner and both N. The power includes the ring's own reference, about 0.33 mW at tt, and the scaled duty corrector, about 1.7 mW at tt. The settling run and the plot come from the loop bench at tt in run P.
 
 ![settling run at tt](lock_tt.png)
 
@@ -105,7 +107,7 @@ The settling run's figures come from the transistor detector, bias, pump, amplif
 
 No analog block is drawn on ASAP7, so the wire-load study stands in for extraction: every local net carries 0.15 fF·cscale in the schematics and benches, and `make wireload` runs every bench of `signoff/rxpll.toml` at tt, ss_hot and ff_cold through `signoff sim` with `cwire` set to 0.30 fF. The project's parameters are included before signoff's header in every deck, so that signoff's value of `cwire` is the one that ngspice keeps (tests/test_parameters.py). The model bench and the loop bench's settling run measure the pump, filter and ring themselves in the same run, so the bandwidth, margin, lock time, jitter and agreement at 0.30 fF come from blocks at 0.30 fF.
 
-Run W3 is `make wireload` on a clean clone of commit b1fcd16 (schematic). Its loop bench stopped at tt, and signoff then wrote no loop row at any corner, so the loop bench was run again at each corner with `make wireload-again` on the same circuits (`doc/runs/README.md`). Its 0.15 fF counterpart is run N. The values of both runs are kept in `doc/runs`, and `make doc/margins.md` makes the margin table `doc/margins.md` from them: every row at every corner, the margin to the limit as a percentage of the limit (in the row's unit where the limit is 0), and the share of the 0.15 fF margin that the doubled load takes.
+Run W3 is `make wireload` on a clean clone of commit b1fcd16 (schematic). Its loop bench stopped at tt, and signoff then wrote no loop row at any corner, so the loop bench was run again at each corner with `make wireload-again` on the same circuits (`doc/runs/README.md`). Its 0.15 fF counterpart is run N (commit 4ce987f). Both predate the loop bench's runs at N = 14, the check run's hold of vctrl, the pump's aligned segment for the model and the band search's 256-cycle windows, so the table's loop rows and lock_time come from the earlier benches, and run P gives the present figures at 0.15 fF. The values of both runs are kept in `doc/runs`, and `make doc/margins.md` makes the margin table `doc/margins.md` from them: every row at every corner, the margin to the limit as a percentage of the limit (in the row's unit where the limit is 0), and the share of the 0.15 fF margin that the doubled load takes.
 
 Every row that is met at 0.15 fF is met at 0.30 fF. tuning_hold_low and tuning_hold_high are missed at both loads and stand in `signoff/pending`, and the stretch row phase_spacing_stretch is missed at tt and ss_hot at both loads. The ring still covers 3.5 to 4.5 GHz at the preset voltage at every corner. The range rows read only the bands in use and one beyond each end, so their margins are a band step, not the bank's reach. The bank's ends at the preset, from the tuning bench's coarse runs, are:
 
