@@ -157,19 +157,8 @@ def pump_currents(widths, charges):
     each case in coulombs, which is up current times up width less down current times down width. Two cases
     with different ratios of widths are needed, for example the reference leading and then lagging.
     """
-    widths = np.asarray(widths, dtype=float)
-    charges = np.asarray(charges, dtype=float)
-    if widths.shape != (charges.size, 2) or charges.size < 2 or not np.all(np.isfinite(widths)):
-        raise ValueError("need a pair of pulse widths for each of at least two charges")
-    if np.any(widths <= 0) or not np.all(np.isfinite(charges)):
-        raise ValueError("pulse widths must be positive and charges finite")
-    system = np.column_stack([widths[:, 0], -widths[:, 1]])
-    if np.linalg.cond(system) > 1e3:
-        raise ValueError("the cases have nearly the same ratio of widths, so UP and DN cannot be told apart")
-    (up, down), *_ = np.linalg.lstsq(system, charges, rcond=None)
-    if not (up > 0 and down > 0):
-        raise ValueError(f"pump currents of {up:.4g} and {down:.4g} A are not both positive")
-    return float(up), float(down)
+    up, down = _pump_fit(widths, charges, extra=False)
+    return up, down
 
 
 def pump_charges(widths, charges):
@@ -180,21 +169,28 @@ def pump_charges(widths, charges):
     width, plus the extra charge (switch charge, and any offset of the detector's pulses). Three cases whose
     widths differ, for example the reference leading, lagging and aligned, are needed.
     """
+    up, down, extra = _pump_fit(widths, charges, extra=True)
+    return up, down, extra
+
+
+def _pump_fit(widths, charges, extra):
+    least = 3 if extra else 2
     widths = np.asarray(widths, dtype=float)
     charges = np.asarray(charges, dtype=float)
-    if widths.shape != (charges.size, 2) or charges.size < 3 or not np.all(np.isfinite(widths)):
-        raise ValueError("need a pair of pulse widths for each of at least three charges")
+    if widths.shape != (charges.size, 2) or charges.size < least or not np.all(np.isfinite(widths)):
+        raise ValueError(f"need a pair of pulse widths for each of at least {least} charges")
     if np.any(widths <= 0) or not np.all(np.isfinite(charges)):
         raise ValueError("pulse widths must be positive and charges finite")
     # widths in ns keep the columns of one scale, so the condition number speaks of the cases alone
-    system = np.column_stack([widths[:, 0] * 1e9, -widths[:, 1] * 1e9, np.ones(charges.size)])
+    columns = [widths[:, 0] * 1e9, -widths[:, 1] * 1e9] + ([np.ones(charges.size)] if extra else [])
+    system = np.column_stack(columns)
     if np.linalg.cond(system) > 1e3:
-        raise ValueError("the cases do not tell UP, DN and the extra charge apart")
-    (up, down, extra), *_ = np.linalg.lstsq(system, charges, rcond=None)
-    up, down = up * 1e9, down * 1e9
+        raise ValueError("the cases do not tell UP, DN" + (" and the extra charge" if extra else "") + " apart")
+    solution, *_ = np.linalg.lstsq(system, charges, rcond=None)
+    up, down = solution[0] * 1e9, solution[1] * 1e9
     if not (up > 0 and down > 0):
         raise ValueError(f"pump currents of {up:.4g} and {down:.4g} A are not both positive")
-    return float(up), float(down), float(extra)
+    return (float(up), float(down), *(float(value) for value in solution[2:]))
 
 
 def loop_rows(figures):

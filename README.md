@@ -18,7 +18,7 @@ The controller is described in `rtl/README.md` and the analog blocks in `doc/dat
 
 ## Results
 
-Every figure below comes from the schematic with 0.15 fF of wire load on each local net, unless it says model, and no layout is drawn. Run P is a run of `.ci/run` on a clean clone of commit 55ca04b with an empty HOME; its benches ran at every corner through `signoff run`, and its values are kept in `doc/runs/P`. Every circuit, bench and the controller in that commit are those of this tree. Random jitter is an estimate from simulated sensitivities and device noise, not a simulation of noise.
+Every figure below comes from the schematic with 0.15 fF of wire load on each local net, unless it says model, and no layout is drawn. Run P is a run of `.ci/run` on a clean clone of commit 55ca04b with an empty HOME; its benches ran at every corner through `signoff run`, and its values are kept in `doc/runs/P`. The circuits, benches and controller of that commit are those of this tree; the commits after it change the documents, and `rxpll/extract.py` takes the two pump fits from one function, with the same results in its tests. Random jitter is an estimate from simulated sensitivities and device noise, not a simulation of noise.
 
 | Row | tt | ss_hot | ff_cold | Limit | Bench, source |
 |---|---|---|---|---|---|
