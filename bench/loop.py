@@ -6,6 +6,7 @@ import os
 import resource
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -93,6 +94,7 @@ PUMP_OFFSET = 50e-12
 # the detector's own offset), which sets where the loop settles: with the currents alone, at slow devices and
 # -40 C the model settled 3.2 ps below the settling run, which took model_agreement from 17.3 to 23.6%
 PUMP_OFFSETS = (PUMP_OFFSET, -PUMP_OFFSET, 0.0)
+# with three cycles before the four averaged, DN read 2.5% lower at tt than with six
 PUMP_CYCLES = 10
 PUMP_AVERAGE = 4
 
@@ -616,16 +618,10 @@ def characterise_pump(env, folder, vctrl, vdd, name="pump"):
 def characterise_filter(env, folder, vdd):
     """R, C1 and C2 fitted to the filter cell's admittance from an AC run with the preset gate off."""
     lines = [f"* rxpll filter at {env['corner']}", f'.include "{ROOT / "spice/params.spice"}"', f'.include "{env["header"]}"',
-             f'.include "{env["netlist"]}"',
-             "vdd vdd 0 {vdd}", "vpreset_level vpreset 0 {0.325*vdd/0.7}", "vpreset_off preset 0 0",
-             "vdrive vctrl 0 dc {0.325*vdd/0.7} ac 1", "xfilter vctrl vpreset preset vdd 0 filter",
-             ".ac dec 20 1k 10g",
-             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
-             "let yr = -real(i(vdrive))", "let yi = -imag(i(vdrive))",
-             "wrdata waves.txt yr yi", "echo end_reached", ".endc", ".end"]
+             f'.include "{env["netlist"]}"']
     name = "filter"
-    (folder / f"{name}.sp").write_text("\n".join(lines).replace("waves.txt", f"{name}.txt")
-                                       .replace("end_reached", f"{name}_end_reached") + "\n")
+    lines += extract.filter_ac_lines(name)
+    (folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
     with (folder / f"{name}.log").open("w") as out:
         code = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT).returncode
     if code or f"{name}_end_reached" not in (folder / f"{name}.log").read_text(errors="replace"):
@@ -725,10 +721,20 @@ def main():
     # N's start voltage
     filtered = capture(lambda: characterise_filter(env, folder, vdd))
 
+    # one pump run at N = 18's start serves both N: at tt the two starts lie 1.8 mV apart, and pump runs there
+    # read UP and DN within 0.03 uA of each other
+    pumped = {}
+    pumping = threading.Lock()
+
     def blocks(ratio):
         if isinstance(filtered, Exception):
             raise filtered
-        return (*characterise_pump(env, folder, starts[ratio][1], vdd, f"{tag(ratio)}pump"), *filtered)
+        with pumping:
+            if "pump" not in pumped:
+                pumped["pump"] = capture(lambda: characterise_pump(env, folder, starts[RATIO][1], vdd))
+        if isinstance(pumped["pump"], Exception):
+            raise pumped["pump"]
+        return (*pumped["pump"], *filtered)
 
     checked, *settled = in_pairs([
         lambda: check_run(env, folder, band, locked_vctrl, vdd),

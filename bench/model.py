@@ -417,17 +417,7 @@ def characterise_pump(env, folder, vctrl, vdd):
 def characterise_filter(env, folder, vdd):
     """R, C1 and C2 fitted to the filter cell's admittance from an AC run with the preset gate off."""
     lines = head(env, f"filter at {env['corner']}", ["spice/params.spice"])
-    lines += [
-        "vdd vdd 0 {vdd}",
-        "vpreset_level vpreset 0 {0.325*vdd/0.7}",
-        "vpreset_off preset 0 0",
-        "vdrive vctrl 0 dc {0.325*vdd/0.7} ac 1",
-        "xfilter vctrl vpreset preset vdd 0 filter",
-        ".ac dec 20 1k 10g",
-        ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
-        "let yr = -real(i(vdrive))", "let yi = -imag(i(vdrive))",
-        "wrdata filter.txt yr yi", "echo filter_end_reached", ".endc", ".end",
-    ]
+    lines += extract.filter_ac_lines("filter")
     run(folder, "filter", "\n".join(lines) + "\n")
     table = noise.read_columns(folder / "filter.txt", ["frequency", "yr", "yi"])
     try:

@@ -9,6 +9,18 @@ def filter_admittance(r, c1, c2, f):
     return s * c2 + s * c1 / (1 + s * r * c1)
 
 
+def filter_ac_lines(name):
+    """Sources, filter and control of the AC run that fit_filter reads: the filter cell driven at the preset
+    voltage with its preset gate off. The run writes frequency, yr and yi to name.txt and echoes
+    name_end_reached."""
+    return ["vdd vdd 0 {vdd}", "vpreset_level vpreset 0 {0.325*vdd/0.7}", "vpreset_off preset 0 0",
+            "vdrive vctrl 0 dc {0.325*vdd/0.7} ac 1", "xfilter vctrl vpreset preset vdd 0 filter",
+            ".ac dec 20 1k 10g",
+            ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
+            "let yr = -real(i(vdrive))", "let yi = -imag(i(vdrive))",
+            f"wrdata {name}.txt yr yi", f"echo {name}_end_reached", ".endc", ".end"]
+
+
 def fit_filter(f, admittance, tolerance=0.01):
     """R, C1 and C2 of a second-order loop filter from its admittance at the control node.
 

@@ -7,8 +7,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench" / "pump"))
 
-from figures import (charge_per_cycle, fractional_gain, frequency, fundamental, mismatch_pct, pulse_width,  # noqa: E402
-                     read_columns, spur_dbc, threshold_offset, worst)
+from figures import (charge_per_cycle, fractional_gain, frequency, fundamental, loop_margin, mismatch_pct,  # noqa: E402
+                     pulse_width, read_columns, spur_dbc, threshold_offset, worst)
 
 CASES = Path(__file__).parent / "cases"
 PERIOD = 4e-9
@@ -239,3 +239,46 @@ def test_pulse_width_needs_a_pulse():
     time, values = pulses([70e-12])
     with pytest.raises(ValueError):
         pulse_width(time, values, 0.35, 2e-9, 4e-9)
+
+
+# loop margin from the pump bench's figures
+
+def second_order_margin(current, kvco, r, c1, divide, reference):
+    """Margin of the loop without C2: atan(wc R C1) at the crossover wc, less the pump's half-period delay."""
+    a = current * kvco / (divide * c1)
+    tau = r * c1
+    wc = math.sqrt((a * a * tau * tau + math.sqrt(a ** 4 * tau ** 4 + 4 * a * a)) / 2)
+    return math.degrees(math.atan(wc * tau) - wc / (2 * reference))
+
+
+def test_loop_margin_matches_the_second_order_loop():
+    margin, bandwidth = loop_margin(80e-6, 0.40, 3.6e3, 43e-12, 1e-21, 250e6)
+    expected = second_order_margin(80e-6, 0.40 * 18 * 250e6, 3.6e3, 43e-12, 18, 250e6)
+    assert margin == pytest.approx(expected, abs=0.05)
+    assert 1e6 < bandwidth < 50e6
+
+
+def test_loop_margin_falls_with_the_resistor_and_the_delay():
+    margin, _ = loop_margin(80e-6, 0.40, 3.6e3, 43e-12, 1.43e-12, 250e6)
+    low_r, _ = loop_margin(80e-6, 0.40, 360.0, 43e-12, 1.43e-12, 250e6)
+    assert 55 < margin < 80
+    assert low_r < margin - 20
+
+
+def test_loop_margin_does_not_depend_on_divide():
+    assert loop_margin(80e-6, 0.40, 3.6e3, 43e-12, 1.43e-12, 250e6, 14)[0] == pytest.approx(
+        loop_margin(80e-6, 0.40, 3.6e3, 43e-12, 1.43e-12, 250e6, 18)[0], abs=1e-6)
+
+
+def test_loop_margin_bandwidth_grows_with_current():
+    _, one = loop_margin(40e-6, 0.40, 3.6e3, 43e-12, 1.43e-12, 250e6)
+    _, two = loop_margin(80e-6, 0.40, 3.6e3, 43e-12, 1.43e-12, 250e6)
+    assert 1.3 < two / one < 2.5
+
+
+@pytest.mark.parametrize("values", [(float("nan"), 0.4, 3.6e3, 43e-12, 1.43e-12, 250e6),
+                                    (80e-6, -0.4, 3.6e3, 43e-12, 1.43e-12, 250e6),
+                                    (80e-6, 0.4, 0.0, 43e-12, 1.43e-12, 250e6)])
+def test_loop_margin_refuses_bad_values(values):
+    with pytest.raises(ValueError):
+        loop_margin(*values)

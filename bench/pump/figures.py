@@ -1,7 +1,13 @@
 import math
+import sys
 import zlib
+from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "model"))
+
+import loop as equations  # noqa: E402
 
 SIGMA_ONE_FIN = 12e-3
 
@@ -136,3 +142,15 @@ def pulse_width(time, values, level, start, stop):
     if not widths:
         raise ValueError(f"no whole pulse above {level:.4g} in [{start:.6g}, {stop:.6g}]")
     return float(np.mean(widths))
+
+
+def loop_margin(current, fraction, r, c1, c2, reference, divide=18):
+    """Phase margin in degrees and closed-loop bandwidth in Hz of the loop from the pump current, the ring's
+    fractional gain (1/V) and the filter. At one fractional gain the loop gain Icp R Kvco / N, with Kvco equal
+    to the fraction times N times the reference, is the same at every N."""
+    values = (current, fraction, r, c1, c2, reference, divide)
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise ValueError(f"loop values {values} must all be finite and positive")
+    loop = equations.Loop(icp=current, r=r, c1=c1, c2=c2, kvco=fraction * divide * reference, n=divide,
+                          fref=reference)
+    return equations.phase_margin(loop), equations.bandwidth(loop)

@@ -14,6 +14,7 @@ import figures  # noqa: E402
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
+from rxpll import extract, noise  # noqa: E402
 from rxpll.pfd import PFD_IDLE, PFD_RESET_IDLE  # noqa: E402
 
 SAMPLES = 20
@@ -220,6 +221,16 @@ def ring_deck(env, cells, vctrl, name):
     return "\n".join(lines) + "\n"
 
 
+def filter_values(env, folder):
+    """R, C1 and C2 fitted to the filter cell's admittance."""
+    name = "filter"
+    lines = [f"* filter at {env['corner']}", f'.include "{ROOT / "spice" / "params.spice"}"',
+             f'.include "{env["header"]}"', f'.include "{env["netlist"]}"', *extract.filter_ac_lines(name)]
+    simulate(folder, name, "\n".join(lines) + "\n")
+    table = noise.read_columns(folder / f"{name}.txt", ["frequency", "yr", "yi"])
+    return extract.fit_filter(table["frequency"], table["yr"] + 1j * table["yi"])
+
+
 def ladder(folder, name, text):
     """Run a transient at each largest step of MAX_STEPS in turn until one reaches its end.
 
@@ -323,6 +334,13 @@ def main():
     print(f"icp_ua = {current * 1e6:.2f}")
     fraction, gain = ring_gain(env, folder, cells)
     print(f"gain_fraction = {fraction:.4f}")
+
+    # the loop's margin from this bench's own pump, ring and filter figures, a short check beside the model bench
+    r, c1, c2 = filter_values(env, folder)
+    margin, bandwidth = figures.loop_margin(current, fraction, r, c1, c2, REFERENCE)
+    print(f"filter: R {r:.1f} ohm, C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.4f} pF", flush=True)
+    print(f"loop_pm_deg = {margin:.3f}")
+    print(f"loop_bw_mhz = {bandwidth / 1e6:.4f}")
     spur_value, reset, power = spur(env, folder, cells, worst_sample, current, gain)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu: {cpu.ru_utime + cpu.ru_stime:.0f} s")

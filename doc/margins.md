@@ -111,8 +111,9 @@ Runs: 0.15 fF from doc/runs/N/values.csv (conditions: none); 0.30 fF from doc/ru
 | loop_check_correction | ss_hot | at least 1 | 1 runs | 0.0% | 1 runs | 0.0% |  |
 | loop_check_correction | ff_cold | at least 1 | 1 runs | 0.0% | 1 runs | 0.0% |  |
 | loop_check_start | | at most 0.02 | not measured | | not measured | | |
+| loop_gain_margin | | at least 55 | not measured | | not measured | | |
 
 Rows that lose more than a quarter of their margin: range_high at tt (32%), random_jitter_stretch at ss_hot (60%), model_agreement at tt (30%), tuning_lock_voltage at tt (31%), tuning_lock_voltage at ss_hot (31%).
 Rows missed with the doubled load: phase_spacing_stretch at tt, phase_spacing_stretch at ss_hot, tuning_hold_low at tt, tuning_hold_low at ss_hot, tuning_hold_low at ff_cold, tuning_hold_high at tt, tuning_hold_high at ss_hot, tuning_hold_high at ff_cold.
-Rows with no value in either run: flow_setup_slack, flow_hold_slack, flow_route_violations, loop_check_start.
+Rows with no value in either run: flow_setup_slack, flow_hold_slack, flow_route_violations, loop_check_start, loop_gain_margin.
 Values at corners where the configuration does not judge the row, left out: lock_typical at ff_cold, lock_typical at ss_hot, logic_bench at ff_cold, logic_bench at ss_hot, logic_reset at ff_cold, logic_reset at ss_hot, power at ff_cold, power at ss_hot.
