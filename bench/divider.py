@@ -145,7 +145,8 @@ def deck(env, frequency):
 
     # the operating point failed at ff_cold, so the run powers up from zero with rst high and the first hold
     # resets the divider; rshunt stays because the dynamic nodes have no DC path
-    lines += [".option method=trap rshunt=1e10", f".tran 1p {stop:.12g} 0 MAX_STEP uic", ".control",
+    lines += [".option method=trap rshunt=1e10", f".save {' '.join(SAVED)}", f".tran 1p {stop:.12g} 0 MAX_STEP uic",
+              ".control",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=10", "run",
               f"wrdata waves.txt {' '.join(SAVED)}", "echo run_end_reached", ".endc", ".end"]
     return "\n".join(lines) + "\n"

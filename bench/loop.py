@@ -230,8 +230,8 @@ def deck(env, band, vctrl, loop, stop, step=None, ref_start=None, release_divide
 
     options = OPTIONS[env["corner"]] if options is None else options
     step = MAX_STEP[env["corner"]] if step is None else step
-    lines += [f".option method=trap klu rshunt=1e10 {options}", f".tran 1p {stop:.12g} 0 {step}{' uic' if ramp else ''}",
-              ".control"]
+    lines += [f".option method=trap klu rshunt=1e10 {options}", f".save {saved}",
+              f".tran 1p {stop:.12g} 0 {step}{' uic' if ramp else ''}", ".control"]
     if osdi:
         lines.append(f"pre_osdi {osdi}")
     lines += ["set wr_singlescale", "set wr_vecnames", "option numdgt=10", "run", f"wrdata waves.txt {saved}",
@@ -576,7 +576,7 @@ def pump_deck(env, vctrl, step="4p"):
              "Ndring isnk_ring isnk_ring vdd vdd pmos_lvt l=40n nfin=4",
              "xpfd ref fb up upb dn dnb vdd 0 pfd",
              *pfd.pump_into_filter(vctrl),
-             f".option method=trap klu rshunt=1e10 {SETTLE_OPTIONS}",
+             f".option method=trap klu rshunt=1e10 {SETTLE_OPTIONS}", ".save v(up) v(dn) i(vsense)",
              f".tran 1p {stop:.12g} 0 {step} uic",
              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
              "wrdata waves.txt v(up) v(dn) i(vsense)", "echo end_reached", ".endc", ".end"]

@@ -222,7 +222,7 @@ def oscillator_deck(env, schedule, stop, kicks=(), saved="v(ph0)"):
                      f"{time + KICK_WIDTH - 1e-13:.12g} {amplitude:.6g} {time + KICK_WIDTH:.12g} 0)")
     # the run goes on past the last segment, because a stop at a source breakpoint ended once with too small a step
     return lambda step: "\n".join(lines + [
-        ".option method=trap klu rshunt=1e10",
+        ".option method=trap klu rshunt=1e10", f".save {saved}",
         f".tran 1p {stop + TAIL:.12g} 0 {step} uic",
         ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
         f"wrdata NAME.txt {saved}", "echo NAME_end_reached", ".endc", ".end"]) + "\n"
@@ -377,7 +377,7 @@ def pump_deck(env, vctrl, stop):
         ".ic " + " ".join(f"v({node})={level:.4f}" for node, level in idle.items()),
         # chgtol 1e-16 lets the step control see the charge of the detector's full-swing edges, which the default
         # leaves unseen
-        ".option method=trap rshunt=1e10 chgtol=1e-16",
+        ".option method=trap rshunt=1e10 chgtol=1e-16", ".save v(up) v(dn) i(vsense)",
         f".tran 1p {stop:.12g} 0 {PUMP_STEP}",
         ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
         "wrdata pump.txt v(up) v(dn) i(vsense)", "echo pump_end_reached", ".endc", ".end",

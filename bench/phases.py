@@ -207,7 +207,8 @@ class Deck:
                 lines.append(f"vdcc{path}_{bit} dcc{path}_{bit}_source 0 pwl({' '.join(points)})")
                 lines.append(f"rdcc{path}_{bit} dcc{path}_{bit}_source dcc{path}_{bit} {{{drive}*rscale}}")
 
-        control = [".option method=trap klu", f".tran 1p {stop:.12g} {window:.12g} MAX_STEP", ".control", "set wr_singlescale",
+        control = [".option method=trap klu", *([] if snapshot else [f".save {' '.join(saved)}"]),
+                   f".tran 1p {stop:.12g} {window:.12g} MAX_STEP", ".control", "set wr_singlescale",
                    "set wr_vecnames", "option numdgt=10", "run", f"wrdata RUN.txt {' '.join(saved)}"]
         if snapshot:
             control += ["set filetype=binary", "write RUN.raw"]
@@ -231,7 +232,8 @@ class Deck:
                   f"vchop chop 0 pwl(0 0 {TRIP_CHOP - 10e-12:.6g} 0 {TRIP_CHOP + 10e-12:.6g} {{vdd}})"]
         # the comparator's output stages switch in a few picoseconds inside steps of 50 ps or more; at the default
         # chgtol and reltol the run stopped there with too small a time step, and at 1e-16 it still did
-        lines += [".option method=trap klu chgtol=1e-17 reltol=1e-4", f".tran 10p {TRIP_STOP:.6g} 0 MAX_STEP uic", ".control",
+        lines += [".option method=trap klu chgtol=1e-17 reltol=1e-4", ".save v(xdet.avg0) v(duty_hi)",
+                  f".tran 10p {TRIP_STOP:.6g} 0 MAX_STEP uic", ".control",
                   "set wr_singlescale",
                   "set wr_vecnames", "option numdgt=10", "run", "wrdata RUN.txt v(xdet.avg0) v(duty_hi)",
                   "echo RUN_end_reached", ".endc", ".end"]

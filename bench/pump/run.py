@@ -193,7 +193,8 @@ def spur_deck(env, cells, seed, shift, cycles, name):
     idle |= {"up": 0, "dn": 0, "upb": 1, "dnb": 1}
     vdd = float(env["vdd"])
     lines.append(".ic " + " ".join(f"v({node})={level * vdd:.4f}" for node, level in idle.items()))
-    lines += [".option method=trap rshunt=1e12", f".tran 1p {stop:.12g} 0 MAX_STEP", ".control", "set wr_singlescale",
+    lines += [".option method=trap rshunt=1e12", ".save v(vctrl) i(vmeter) v(up) v(dn) v(balance) i(vdd)",
+              f".tran 1p {stop:.12g} 0 MAX_STEP", ".control", "set wr_singlescale",
               "set wr_vecnames", "option numdgt=10", "run", f"wrdata {name}.txt v(vctrl) i(vmeter) v(up) v(dn) v(balance) i(vdd)",
               f"echo {name}_end_reached", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -215,7 +216,7 @@ def ring_deck(env, cells, vctrl, name):
     lines.append("xphasegen " + " ".join(f"ph{k}" for k in range(8)) + " " + " ".join(codes) + " " +
                  " ".join(f"clk{k}" for k in range(8)) + " tap vdd vddl 0 phasegen")
     lines.append("xtap tap vdd 0 tap_dummy")
-    lines += [".option method=trap klu rshunt=1e10", f".tran 1p {RING_STOP:.6g} 0 MAX_STEP", ".control",
+    lines += [".option method=trap klu rshunt=1e10", ".save v(ph0)", f".tran 1p {RING_STOP:.6g} 0 MAX_STEP", ".control",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=10", "run", f"wrdata {name}.txt v(ph0)",
               f"echo {name}_end_reached", ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -94,10 +94,10 @@ Every bench is run by `signoff run` at tt, ss_hot and ff_cold (the logic bench o
 | Bench | Simulates | Rows | CPU minutes a corner: tt, ss_hot, ff_cold |
 |---|---|---|---|
 | `tuning` | bias, V-to-I and ring with the whole phase generator and a divider-input load: the bands in use and one beyond each end at 0.20 V, the preset and 0.45 V, each band entered from the one below, and the hold runs at both temperature extremes and both supply ends | range_low, range_high, band_overlap, tuning_gain_min, tuning_lock_voltage, tuning_hold_low, tuning_hold_high | 4.2, 2.8, 9.6 |
-| `pump` | detector, bias, pump, clamp amplifier and filter with 20 samples in one DC deck, a spur transient and two ring runs for the gain | pump_mismatch, reference_spur | 1.6, 1.4, 3.2 |
+| `pump` | detector, bias, pump, clamp amplifier and filter with 20 samples in one DC deck, a spur transient, two ring runs for the gain and an AC fit of the filter, from which the loop equations give a short check of the margin | pump_mismatch, reference_spur, loop_gain_margin | 1.6, 1.4, 3.2 |
 | `phases` | ring, phase generator, duty corrector and detector with 8 samples at 3.5 and 4.5 GHz on two workers: a mid-code run resumed from the no-mismatch state at its band, the codes that the trim reads stepped one period each from that run's end, detector trip points, trim replay and a confirming run | phase_spacing, duty_trimmed, duty_untrimmed, phase_spacing_sigma, phase_samples | 14.9, 13.4, 23.1 |
 | `model` | ring bands and gain near every N's lock point, pump currents into the filter, an AC fit of the filter, the ring's impulse sensitivity from one kicked run and `.noise`, then the model with the controller in `d_cosim`, on two workers | bandwidth_low, bandwidth_high, phase_margin, lock_time, random_jitter | 6.9, 6.6, 11.2 |
-| `loop` | band searches on the whole transistor PLL for N = 18 and N = 14, the check run on transistors at N = 18 beside the settling runs at both N, the pump and filter for the model, and the model from each settling run's start | lock_typical, lock_corners, static_phase_error, power, model_agreement, loop_check_count, loop_check_correction, loop_check_start | 35.5, 31.4, 41.7 |
+| `loop` | band searches on the whole transistor PLL for N = 18 and N = 14, the check run on transistors at N = 18 beside the settling runs at both N, the pump at N = 18's start and the filter for the model, and the model from each settling run's start | lock_typical, lock_corners, static_phase_error, power, model_agreement, loop_check_count, loop_check_correction, loop_check_start | 35.5, 31.4, 41.7 |
 | `divider` | the divider from the duty corrector's tap into the detector, every N at 3.5, 4.5 and 5 GHz with resets | divider_ratio, divider_reset, divider_power | 4.1, 4.3, 7.1 |
 | `ringstart`, `dcc`, `chop` | ring start-up from en and from equal levels; rising-edge spacing with mixed codes; duty_hi polarity in both chop states | ring_start_enable, ring_start_equal, dcc_spacing_mixed, duty_chop_polarity | under 5 each |
 | `logic` | the controller around its behavioural model in Verilator, and the reset test in Icarus, once | logic_bench, logic_reset | about 1 |
@@ -125,7 +125,7 @@ The reference enters through 50 Ω with 20 ps edges into a 100 fF pad, and its e
 | `loop.power_mw` | check | Average power from the PLL supply over the last 8 pumped cycles, the lane inputs on their own supply excluded |
 | `loop.agreement_pct` | model against settling, N = 14 and 18 | RMS of the cycle-by-cycle difference as a share of the settling run's RMS, the larger of the two N |
 
-Transistor runs use the trapezoidal rule with a 4 ps largest step, about 55 steps a cycle, and chgtol 1e-16 at every corner, because the default is about a hundred times the charge on a small node, full-swing nodes switch in 2.6 to 4 ps at ff_cold, and the ring's frequency moves by up to 0.2% with the step control, so the search, the fit and the check run must share it. A run that stops with too small a time step is run again at 3 ps with chgtol 1e-16, which moves the ring's frequency by about 0.003%. The filter's AC run comes first, the pump run of each N follows its settling run while the check run goes on, and the pump run takes a 2 ps step. The settling run ramps its supplies over 1 ns and sets chgtol to 1e-16. Its step may grow to 50 ps, except within 0.03 divided cycles of each divider edge, where the integrator holds it at 4 ps. A failed measure, a stop or a run short of its end time fails the bench. If the model run fails, `agreement_pct` is not printed and that row fails, while the other figures are kept.
+Transistor runs use the trapezoidal rule with a 4 ps largest step, about 55 steps a cycle, and chgtol 1e-16 at every corner, because the default is about a hundred times the charge on a small node, full-swing nodes switch in 2.6 to 4 ps at ff_cold, and the ring's frequency moves by up to 0.2% with the step control, so the search, the fit and the check run must share it. A run that stops with too small a time step is run again at 3 ps with chgtol 1e-16, which moves the ring's frequency by about 0.003%. The filter's AC run comes first, and the pump run follows the settling run at N = 18 while the check run goes on, takes a 2 ps step and serves the model at both N. The settling run ramps its supplies over 1 ns and sets chgtol to 1e-16. Its step may grow to 50 ps, except within 0.03 divided cycles of each divider edge, where the integrator holds it at 4 ps. A failed measure, a stop or a run short of its end time fails the bench. If the model run fails, `agreement_pct` is not printed and that row fails, while the other figures are kept.
 
 The whole transistor loop at tt is the make target `make lock`: one 500 ns run of the whole PLL from the loop bench's start (band 28, 0.32557 V, the reference 50 ps ahead), compared with the model from the same start as the settling run is. On the circuits of commit f147072 it ended with 63 locked cycles, a static phase error of 1.07 ps and 1.546 mW (schematic), and agreed with the model to 17.2% over the 500 ns. Its phase error crosses zero near 400 ns and ends at +1.15 ps, still rising by about 0.05 ps a cycle, while the model settles near -1.8 ps, so most of the difference is that slow tail. The agreement was computed from the run's phase errors with the comparison of commit 651372d. The comparison that the run itself printed read 21.5%, because it set the model one reference cycle apart. It has not been run again since the duty corrector was scaled and the pump was measured into the filter.
 

@@ -99,7 +99,7 @@ The loop is judged in two runs at each corner, as the README describes: settling
 | Power from vdd, lane inputs excluded | 3.51 mW | 2.79 mW | 4.62 mW | at most 18 mW at tt | check run, transistors |
 | Agreement of the model with the settling run, N = 18 and 14 | 7.62, 7.21% | 5.23, 5.74% | 7.18, 8.24% | at most 20% | model against settling runs |
 
-The settling runs' figures come from the transistor detector, bias, pump, amplifier and filter with the ring and divider fitted at the corner, and the check run's from the whole transistor PLL, whose vctrl is held at its start until half a nanosecond after the pump's enable. The model is fed with the pump measured into the filter with the reference 50 ps ahead, 50 ps behind and aligned: the UP and DN currents (85.1 and 78.7 µA at tt) and the charge that each comparison adds besides them (-0.42 fC at tt, -0.58 fC at ss_hot and -0.14 fC at ff_cold), which the model takes as a steady current while the pump is enabled. That charge and the difference of the fitted currents describe how the pump's charge follows the phase error across its edges, and they do not measure a static mismatch, which the pump bench reads as 0.57 to 0.85%. The model starts from the settling run's first phase error, read at the detector's input, and from its vctrl and filter zero node at the first divider edge (0.3 mV low at tt and 2.6 mV low at ss_hot after power-up). At 480 ns the model's phase error lies within 0.8 ps of the settling run's at every corner and both N. The power includes the ring's own reference, about 0.33 mW at tt, and the scaled duty corrector, about 1.7 mW at tt. The settling run and the plot come from the loop bench at tt in run P.
+The settling runs' figures come from the transistor detector, bias, pump, amplifier and filter with the ring and divider fitted at the corner, and the check run's from the whole transistor PLL, whose vctrl is held at its start until half a nanosecond after the pump's enable. The model is fed with the pump measured once, at N = 18's start voltage, into the filter with the reference 50 ps ahead, 50 ps behind and aligned: the UP and DN currents (85.1 and 78.7 µA at tt) and the charge that each comparison adds besides them (-0.42 fC at tt, -0.58 fC at ss_hot and -0.14 fC at ff_cold), which the model takes as a steady current while the pump is enabled. That charge and the difference of the fitted currents describe how the pump's charge follows the phase error across its edges, and they do not measure a static mismatch, which the pump bench reads as 0.57 to 0.85%. The model starts from the settling run's first phase error, read at the detector's input, and from its vctrl and filter zero node at the first divider edge (0.3 mV low at tt and 2.6 mV low at ss_hot after power-up). At 480 ns the model's phase error lies within 0.8 ps of the settling run's at every corner and both N. The power includes the ring's own reference, about 0.33 mW at tt, and the scaled duty corrector, about 1.7 mW at tt. The settling run and the plot come from the loop bench at tt in run P.
 
 The loop bench was run once at the four crossings of the specification's ranges with `make -j4 loop-crossings` (signoff sim on commit 55ca04b, one worker each, schematic), and every loop row is met there:
 
