@@ -18,7 +18,7 @@ The controller is described in `rtl/README.md` and the analog blocks in `doc/dat
 
 ## Results
 
-Every figure below comes from the schematic with 0.15 fF of wire load on each local net, unless it says model, and no layout is drawn. Run P is a run of `.ci/run` on a clean clone of commit 55ca04b with an empty HOME; its benches ran at every corner through `signoff run`, and its values are kept in `doc/runs/P`. The circuits, benches and controller of that commit are those of this tree; the commits after it change the documents, and `rxpll/extract.py` takes the two pump fits from one function, with the same results in its tests. Random jitter is an estimate from simulated sensitivities and device noise, not a simulation of noise.
+Every figure below comes from the schematic with 0.15 fF of wire load on each local net, unless it says model, and no layout is drawn. Run P is a run of `.ci/run` on a clean clone of commit 55ca04b with an empty HOME; its benches ran at every corner through `signoff run`, and its values are kept in `doc/runs/P`. Run Q is a run of `.ci/run` on a clean clone of commit 4556b6c on two cores, kept in `doc/runs/Q`. The circuits and controller of both commits are those of this tree. Between them the benches gained the row loop_gain_margin, the loop bench's model takes one pump run for both N, and the transient decks keep only the vectors they write; run Q gave every value of run P again except model_agreement at ss_hot and ff_cold, whose row below shows run Q. Random jitter is an estimate from simulated sensitivities and device noise, not a simulation of noise.
 
 | Row | tt | ss_hot | ff_cold | Limit | Bench, source |
 |---|---|---|---|---|---|
@@ -37,13 +37,14 @@ Every figure below comes from the schematic with 0.15 fF of wire load on each lo
 | duty_trimmed, 8 samples | 0.60% | 0.81% | 0.44% | at most 2% | phases, P |
 | duty_untrimmed, 8 samples (reported) | 1.82% | 3.08% | 1.91% | | phases, P |
 | pump_mismatch, 20 samples, 0.20 to 0.45 V | 0.665% | 0.846% | 0.570% | at most 2% | pump, P |
+| loop_gain_margin: phase margin from the pump bench's current, ring gain and filter fit (project row) | 65.9° | 65.9° | 63.3° | at least 55° | pump, loop equations, Q |
 | reference_spur | -87.9 dBc | -84.7 dBc | -81.8 dBc | at most -35 dBc | pump, P |
 | lock_typical, lock_corners: locked cycles at the end of the settling run, fewer of N = 14 and 18 | 235 | 271 | 248 | at least 10 | loop, settling runs, P |
 | static_phase_error, larger of N = 14 and 18 | 1.21 ps | 0.70 ps | 1.51 ps | at most 10 ps | loop, settling runs, P |
 | loop_check_count: pumped cycles with one divider edge after exactly 18 divider-input edges | 10 | 10 | 10 | at least 10 | loop, check run on transistors, P |
 | loop_check_correction | right | right | right | right | loop, check run on transistors, P |
 | power of the PLL at 4.5 GHz | 3.51 mW | 2.79 mW | 4.62 mW | at most 18 mW at tt | loop, check run on transistors, P |
-| model_agreement, larger of N = 14 and 18 | 7.62% | 5.74% | 8.24% | at most 20% | loop, model against the settling runs, P |
+| model_agreement, larger of N = 14 and 18 | 7.62% | 5.78% | 7.95% | at most 20% | loop, model against the settling runs, Q |
 | loop_check_start: the check run's ring before the pump's enable, from 4.5 GHz (project row) | 0.0036% | 0.0148% | 0.0082% | at most 0.02% | loop, check run on transistors, P |
 | divider_ratio, divider_reset: wrong ratios and reset errors, N = 14 to 18 at 3.5, 4.5 and 5 GHz | 0, 0 | 0, 0 | 0, 0 | 0 | divider, P |
 | ring_start_enable, ring_start_equal: ring cycles from 2 to 4 ns | 9, 9 | 6, 6 | 12, 12 | at least 4 | ringstart, P |
@@ -93,16 +94,16 @@ Every bench is run by `signoff run` at tt, ss_hot and ff_cold (the logic bench o
 
 | Bench | Simulates | Rows | CPU minutes a corner: tt, ss_hot, ff_cold |
 |---|---|---|---|
-| `tuning` | bias, V-to-I and ring with the whole phase generator and a divider-input load: the bands in use and one beyond each end at 0.20 V, the preset and 0.45 V, each band entered from the one below, and the hold runs at both temperature extremes and both supply ends | range_low, range_high, band_overlap, tuning_gain_min, tuning_lock_voltage, tuning_hold_low, tuning_hold_high | 4.2, 2.8, 9.6 |
-| `pump` | detector, bias, pump, clamp amplifier and filter with 20 samples in one DC deck, a spur transient, two ring runs for the gain and an AC fit of the filter, from which the loop equations give a short check of the margin | pump_mismatch, reference_spur, loop_gain_margin | 1.6, 1.4, 3.2 |
-| `phases` | ring, phase generator, duty corrector and detector with 8 samples at 3.5 and 4.5 GHz on two workers: a mid-code run resumed from the no-mismatch state at its band, the codes that the trim reads stepped one period each from that run's end, detector trip points, trim replay and a confirming run | phase_spacing, duty_trimmed, duty_untrimmed, phase_spacing_sigma, phase_samples | 14.9, 13.4, 23.1 |
-| `model` | ring bands and gain near every N's lock point, pump currents into the filter, an AC fit of the filter, the ring's impulse sensitivity from one kicked run and `.noise`, then the model with the controller in `d_cosim`, on two workers | bandwidth_low, bandwidth_high, phase_margin, lock_time, random_jitter | 6.9, 6.6, 11.2 |
-| `loop` | band searches on the whole transistor PLL for N = 18 and N = 14, the check run on transistors at N = 18 beside the settling runs at both N, the pump at N = 18's start and the filter for the model, and the model from each settling run's start | lock_typical, lock_corners, static_phase_error, power, model_agreement, loop_check_count, loop_check_correction, loop_check_start | 35.5, 31.4, 41.7 |
-| `divider` | the divider from the duty corrector's tap into the detector, every N at 3.5, 4.5 and 5 GHz with resets | divider_ratio, divider_reset, divider_power | 4.1, 4.3, 7.1 |
+| `tuning` | bias, V-to-I and ring with the whole phase generator and a divider-input load: the bands in use and one beyond each end at 0.20 V, the preset and 0.45 V, each band entered from the one below, and the hold runs at both temperature extremes and both supply ends | range_low, range_high, band_overlap, tuning_gain_min, tuning_lock_voltage, tuning_hold_low, tuning_hold_high | 4.5, 2.9, 10.0 |
+| `pump` | detector, bias, pump, clamp amplifier and filter with 20 samples in one DC deck, a spur transient, two ring runs for the gain and an AC fit of the filter, from which the loop equations give a short check of the margin | pump_mismatch, reference_spur, loop_gain_margin | 1.5, 1.3, 2.6 |
+| `phases` | ring, phase generator, duty corrector and detector with 8 samples at 3.5 and 4.5 GHz on two workers: a mid-code run resumed from the no-mismatch state at its band, the codes that the trim reads stepped one period each from that run's end, detector trip points, trim replay and a confirming run | phase_spacing, duty_trimmed, duty_untrimmed, phase_spacing_sigma, phase_samples | 18.2, 15.7, 21.5 |
+| `model` | ring bands and gain near every N's lock point, pump currents into the filter, an AC fit of the filter, the ring's impulse sensitivity from one kicked run and `.noise`, then the model with the controller in `d_cosim`, on two workers | bandwidth_low, bandwidth_high, phase_margin, lock_time, random_jitter | 6.8, 6.2, 12.5 |
+| `loop` | band searches on the whole transistor PLL for N = 18 and N = 14, the check run on transistors at N = 18 beside the settling runs at both N, the pump at N = 18's start and the filter for the model, and the model from each settling run's start | lock_typical, lock_corners, static_phase_error, power, model_agreement, loop_check_count, loop_check_correction, loop_check_start | 28.4, 24.3, 38.5 |
+| `divider` | the divider from the duty corrector's tap into the detector, every N at 3.5, 4.5 and 5 GHz with resets | divider_ratio, divider_reset, divider_power | 4.2, 3.6, 5.2 |
 | `ringstart`, `dcc`, `chop` | ring start-up from en and from equal levels; rising-edge spacing with mixed codes; duty_hi polarity in both chop states | ring_start_enable, ring_start_equal, dcc_spacing_mixed, duty_chop_polarity | under 5 each |
 | `logic` | the controller around its behavioural model in Verilator, and the reset test in Icarus, once | logic_bench, logic_reset | about 1 |
 
-The CPU minutes are those that each bench printed in run P, in which every bench shared the 8 cores, so they run 15 to 50% above the same bench alone (the loop bench took 23.0 CPU minutes at ss_hot alone). In run P the whole `.ci/run` took 53 minutes on 8 cores and 267 CPU minutes (the user and system time of `.ci/run`): 38 minutes for the spec check and 14 for the faults check, which reruns the model and pump benches at every corner with a fault in place. That is over the 30 minutes aimed at and over 180 CPU minutes; the loop bench's runs at N = 14 added about 8 CPU minutes a corner alone, or about 13 in run P, and `signoff/pending` lists both under ci_time. signoff starts the benches in the order of the limits file's rows, so the loop bench starts after the tuning, model, phases and pump benches, and its check run of the whole PLL at ff_cold is the longest single run.
+The CPU minutes are those that each bench printed in run Q, `.ci/run` on two cores (`taskset -c 0,1`) with nothing else running on the machine but a reference deck once every ten minutes on another core. Run Q took 119.3 minutes and 233 CPU minutes (the user and system time of `.ci/run`): 111.6 minutes for the spec check and 6.8 for the faults check, which reruns the pump bench at every corner for two faults and the logic bench for the third. That is inside CI's 120 minutes by 0.7 minutes and over the 180 CPU minutes aimed at, and `signoff/pending` lists it under ci_time. The machine's own speed moved during the run: the reference deck, one oscillator run of the loop bench on one core, took 40.9 to 61.7 s over the run's last 90 minutes, against 41.7 s at a quiet time earlier, so CPU minutes read here vary by up to half between runs of the same code. Run P, on 8 cores, took 53 minutes and 267 CPU minutes on the benches of commit 55ca04b, where the faults check reran the model bench at every corner and every bench shared the cores. signoff starts the benches in the order of the limits file's rows, so the loop bench starts after the tuning, model, phases and pump benches, and its check run of the whole PLL at ff_cold is the longest single run.
 
 
 ## The loop bench

@@ -1,6 +1,6 @@
 # rxpll datasheet
 
-rxpll is an integer-N charge-pump PLL that multiplies a 250 MHz reference by N = 14 to 18 and drives eight phases at 3.5 to 4.5 GHz into the lane inputs of a four-lane receiver. Every figure below comes from a bench that signoff or a make target runs, on the schematic with 0.15 fF of wire load on each local net, unless it is marked as a model figure, and each names its bench and corner. Unmarked figures come from run P, a run of `.ci/run` on a clean clone of commit 55ca04b with an empty HOME, whose values are kept in `doc/runs/P`. No layout is drawn. The controller's ports, registers and sequence are in `rtl/README.md`.
+rxpll is an integer-N charge-pump PLL that multiplies a 250 MHz reference by N = 14 to 18 and drives eight phases at 3.5 to 4.5 GHz into the lane inputs of a four-lane receiver. Every figure below comes from a bench that signoff or a make target runs, on the schematic with 0.15 fF of wire load on each local net, unless it is marked as a model figure, and each names its bench and corner. Unmarked figures come from run P, a run of `.ci/run` on a clean clone of commit 55ca04b with an empty HOME, whose values are kept in `doc/runs/P`. Run Q, `.ci/run` on a clean clone of commit 4556b6c on two cores (`doc/runs/Q`), gave every value of run P again except the model's agreement at ss_hot and ff_cold, which is marked with it, and adds the pump bench's loop-gain margin. No layout is drawn. The controller's ports, registers and sequence are in `rtl/README.md`.
 
 ## Ports
 
@@ -70,6 +70,7 @@ The estimate meets the limit at every corner and the 3 ps stretch with 0.03 ps t
 | pump | worst UP/DN mismatch, 20 samples, 0.20 to 0.45 V | 0.665% | 0.846% | 0.570% | pump bench |
 | pump | reference spur | -87.9 dBc | -84.7 dBc | -81.8 dBc | pump bench |
 | detector, bias, pump, amplifier | power | 273 µW | 215 µW | 368 µW | pump bench |
+| loop | phase margin and bandwidth from the pump bench's current at 0.345 V, its ring gain at band 34 and the filter's fit | 65.9°, 7.71 MHz | 65.9°, 7.42 MHz | 63.3°, 7.96 MHz | pump bench, loop equations, run Q |
 | divider | ratio at 3.5, 4.5 and 5 GHz, N = 14 to 18 | exact | exact | exact | divider bench |
 | divider | power at 4.5 GHz, N = 18 | 19.3 µW | 17.7 µW | 21.7 µW | divider bench |
 | phase generator | rising-edge spacing error, 8 samples, worse of mid code and trimmed | 1.06 ps | 1.26 ps | 0.89 ps | phases bench |
@@ -97,7 +98,7 @@ The loop is judged in two runs at each corner, as the README describes: settling
 | Correction of the right sign | yes | yes | yes | | check run, transistors |
 | Ring before the pump's enable, from 4.5 GHz | +0.0036% | -0.0148% | +0.0082% | within 0.02% | check run, transistors |
 | Power from vdd, lane inputs excluded | 3.51 mW | 2.79 mW | 4.62 mW | at most 18 mW at tt | check run, transistors |
-| Agreement of the model with the settling run, N = 18 and 14 | 7.62, 7.21% | 5.23, 5.74% | 7.18, 8.24% | at most 20% | model against settling runs |
+| Agreement of the model with the settling run, N = 18 and 14 | 7.62, 7.23% | 5.23, 5.78% | 7.18, 7.95% | at most 20% | model against settling runs, run Q |
 
 The settling runs' figures come from the transistor detector, bias, pump, amplifier and filter with the ring and divider fitted at the corner, and the check run's from the whole transistor PLL, whose vctrl is held at its start until half a nanosecond after the pump's enable. The model is fed with the pump measured once, at N = 18's start voltage, into the filter with the reference 50 ps ahead, 50 ps behind and aligned: the UP and DN currents (85.1 and 78.7 µA at tt) and the charge that each comparison adds besides them (-0.42 fC at tt, -0.58 fC at ss_hot and -0.14 fC at ff_cold), which the model takes as a steady current while the pump is enabled. That charge and the difference of the fitted currents describe how the pump's charge follows the phase error across its edges, and they do not measure a static mismatch, which the pump bench reads as 0.57 to 0.85%. The model starts from the settling run's first phase error, read at the detector's input, and from its vctrl and filter zero node at the first divider edge (0.3 mV low at tt and 2.6 mV low at ss_hot after power-up). At 480 ns the model's phase error lies within 0.8 ps of the settling run's at every corner and both N. The power includes the ring's own reference, about 0.33 mW at tt, and the scaled duty corrector, about 1.7 mW at tt. The settling run and the plot come from the loop bench at tt in run P.
 
@@ -142,4 +143,4 @@ Two earlier runs on older circuits found misses that are mended now (`doc/failur
 
 ## Known limits
 
-A band found at one temperature extreme does not hold at the other within 0.20 to 0.45 V, because at equal current the ring runs 11 to 13% slower hot, and the ring's frequency follows the supply at about 2.3 times its tuning gain. At ss_hot with 0.8 passives, a crossing of the specification's ranges, the least tuning gain is 0.259 per volt, because the ring's copies of the fixed and tuning currents have about 0.13 V of headroom there; the model bench gives 4.73 to 4.92 MHz and 57.4° at that crossing (make model-crossings, commit e8b30ed), and the loop bench locks there with every loop row met. The duty corrector's output dips 0.21 V below ground at ff_cold and code 0 (the review of the scaled duty corrector), which no row reads. `.ci/run` takes 53 minutes and 267 CPU minutes on 8 cores, over the 30 minutes and 180 CPU minutes aimed at. `signoff/pending` lists each open item with its figure.
+A band found at one temperature extreme does not hold at the other within 0.20 to 0.45 V, because at equal current the ring runs 11 to 13% slower hot, and the ring's frequency follows the supply at about 2.3 times its tuning gain. At ss_hot with 0.8 passives, a crossing of the specification's ranges, the least tuning gain is 0.259 per volt, because the ring's copies of the fixed and tuning currents have about 0.13 V of headroom there; the model bench gives 4.73 to 4.92 MHz and 57.4° at that crossing (make model-crossings, commit e8b30ed), and the loop bench locks there with every loop row met. The duty corrector's output dips 0.21 V below ground at ff_cold and code 0 (the review of the scaled duty corrector), which no row reads. `.ci/run` took 53 minutes and 267 CPU minutes on 8 cores in run P, and 119.3 minutes and 233 CPU minutes on two cores in run Q, over the 30 minutes and 180 CPU minutes aimed at. `signoff/pending` lists each open item with its figure.
