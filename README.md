@@ -103,7 +103,7 @@ Every bench is run by `signoff run` at tt, ss_hot and ff_cold (the logic bench o
 | `ringstart`, `dcc`, `chop` | ring start-up from en and from equal levels; rising-edge spacing with mixed codes; duty_hi polarity in both chop states | ring_start_enable, ring_start_equal, dcc_spacing_mixed, duty_chop_polarity | under 5 each |
 | `logic` | the controller around its behavioural model in Verilator, and the reset test in Icarus, once | logic_bench, logic_reset | about 1 |
 
-The CPU minutes are those that each bench printed in run Q, `.ci/run` on two cores (`taskset -c 0,1`) with nothing else running on the machine but a reference deck once every ten minutes on another core. Run Q took 119.3 minutes and 233 CPU minutes (the user and system time of `.ci/run`): 111.6 minutes for the spec check and 6.8 for the faults check, which reruns the pump bench at every corner for two faults and the logic bench for the third. That is inside CI's 120 minutes by 0.7 minutes and over the 180 CPU minutes aimed at, and `signoff/pending` lists it under ci_time. The machine's own speed moved during the run: the reference deck, one oscillator run of the loop bench on one core, took 40.9 to 61.7 s over the run's last 90 minutes, against 41.7 s at a quiet time earlier, so CPU minutes read here vary by up to half between runs of the same code. Run P, on 8 cores, took 53 minutes and 267 CPU minutes on the benches of commit 55ca04b, where the faults check reran the model bench at every corner and every bench shared the cores. signoff starts the benches in the order of the limits file's rows, so the loop bench starts after the tuning, model, phases and pump benches, and its check run of the whole PLL at ff_cold is the longest single run.
+The CPU minutes are those that each bench printed in run Q, `.ci/run` on two cores (`taskset -c 0,1`) with nothing else running on the machine but a reference deck once every ten minutes on another core. Run Q took 119.3 minutes and 233 CPU minutes (the user and system time of `.ci/run`): 111.6 minutes for the spec check and 6.8 for the faults check, which reruns the pump bench at every corner for two faults and the logic bench for the third. That is inside CI's 120 minutes by 0.7 minutes and over the 180 CPU minutes aimed at, and `signoff/pending` lists it under ci_time. The machine's own speed moved during the run: the reference deck, one oscillator run of the loop bench on one core, took 40.9 to 61.7 s over the run's last 90 minutes, against 41.7 s at a quiet time earlier, so CPU minutes read here vary by up to half between runs of the same code. Run R, `.ci/run` on a clean clone of the same commit on 8 cores, took 43.8 minutes and 241 CPU minutes (spec check 38.2, faults check 4.7), with the pump bench at the crossings beside it at nice 19; every failing row was pending and the faults check passed 3 of 3. Run P, on 8 cores, took 53 minutes and 267 CPU minutes on the benches of commit 55ca04b, where the faults check reran the model bench at every corner. signoff starts the benches in the order of the limits file's rows, so the loop bench starts after the tuning, model, phases and pump benches, and its check run of the whole PLL at ff_cold is the longest single run.
 
 
 ## The loop bench

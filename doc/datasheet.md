@@ -143,4 +143,4 @@ Two earlier runs on older circuits found misses that are mended now (`doc/failur
 
 ## Known limits
 
-A band found at one temperature extreme does not hold at the other within 0.20 to 0.45 V, because at equal current the ring runs 11 to 13% slower hot, and the ring's frequency follows the supply at about 2.3 times its tuning gain. At ss_hot with 0.8 passives, a crossing of the specification's ranges, the least tuning gain is 0.259 per volt, because the ring's copies of the fixed and tuning currents have about 0.13 V of headroom there; the model bench gives 4.73 to 4.92 MHz and 57.4° at that crossing (make model-crossings, commit e8b30ed), and the loop bench locks there with every loop row met. The duty corrector's output dips 0.21 V below ground at ff_cold and code 0 (the review of the scaled duty corrector), which no row reads. `.ci/run` took 53 minutes and 267 CPU minutes on 8 cores in run P, and 119.3 minutes and 233 CPU minutes on two cores in run Q, over the 30 minutes and 180 CPU minutes aimed at. `signoff/pending` lists each open item with its figure.
+A band found at one temperature extreme does not hold at the other within 0.20 to 0.45 V, because at equal current the ring runs 11 to 13% slower hot, and the ring's frequency follows the supply at about 2.3 times its tuning gain. At ss_hot with 0.8 passives, a crossing of the specification's ranges, the least tuning gain is 0.259 per volt, because the ring's copies of the fixed and tuning currents have about 0.13 V of headroom there; the model bench gives 4.73 to 4.92 MHz and 57.4° at that crossing (make model-crossings, commit e8b30ed), and the loop bench locks there with every loop row met. The duty corrector's output dips 0.21 V below ground at ff_cold and code 0 (the review of the scaled duty corrector), which no row reads. `.ci/run` took 53 minutes and 267 CPU minutes on 8 cores in run P, 43.8 minutes and 241 CPU minutes on 8 cores in run R (commit 4556b6c), and 119.3 minutes and 233 CPU minutes on two cores in run Q, over the 30 minutes and 180 CPU minutes aimed at. `signoff/pending` lists each open item with its figure.
