@@ -74,7 +74,9 @@ POWER_CYCLES = 8
 
 # settling run
 SETTLE_FIRST_EDGE = 5e-9
-SETTLE_STOPS = (1200e-9, 2400e-9)
+# 800 ns hold about 200 reference cycles; the settling runs of run Q, cut at 800 ns, drift by 0.003 to 0.028 ps
+# at every corner and both N (0.1 ps allowed), and a run that still drifts is made again at 2400 ns
+SETTLE_STOPS = (800e-9, 2400e-9)
 SETTLE_DRIFT = 0.1e-12
 SETTLE_STEP = "50p"
 SETTLE_RAMP = 1e-9

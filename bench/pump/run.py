@@ -132,7 +132,9 @@ def mismatch_deck(env, cells, seeds):
                      "vdd": "vdd", "vss": "0"}
         lines.append(place(cells, "pump_amp", f"xamp_{tag}", amplifier, seed))
     saved = " ".join(f"i(vmeter_s{seed}_up) i(vmeter_s{seed}_dn) v(balance_s{seed}) v(dummy_s{seed})" for seed in seeds)
-    lines += [".option rshunt=1e12", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+    # KLU solves this flat deck of every sample 6 times as fast as the default solver (4.8 against 28.8 s at tt,
+    # 10.1 against 61.9 s at ff_cold, every written value within 1e-7 of the other's)
+    lines += [".option klu rshunt=1e12", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
               f"dc vvctrl {SWEEP[0]} {SWEEP[1] + SWEEP[2] / 2:.4f} {SWEEP[2]}",
               f"wrdata mismatch.txt v(vctrl) {saved}", "echo mismatch_end_reached", ".endc", ".end"]
     return "\n".join(lines) + "\n"
