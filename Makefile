@@ -114,6 +114,30 @@ logic-synth:
 	@mkdir -p $(BUILD)/logic
 	TMPDIR=/tmp yosys -q -l $(BUILD)/logic/synth.log -p "read_slang rtl/rxpll_fb_counter.sv rtl/rxpll_ctrl.sv --top rxpll_ctrl; synth -top rxpll_ctrl; stat"
 
+# controller through the stock OpenROAD flow outside signoff, into build/flow
+.PHONY: flow
+flow:
+	SIGNOFF_DIR= bash flow/run.sh
+
+# the routed controller from make flow around the logic bench's model in Icarus: its start-up and lock case at
+# N = 18 on the cells' own Verilog models, which carry no delays
+ROUTED := $(BUILD)/flow/results/asap7/rxpll_ctrl/base
+CELL_MODELS = $(wildcard $(FLOW_HOME)/platforms/asap7/verilog/stdcell/asap7sc7p5t_*.v)
+.PHONY: gate-level
+gate-level:
+	@test -f $(ROUTED)/6_final.v || { echo "no routed netlist in $(ROUTED); run make flow"; exit 1; }
+	@test -n "$(CELL_MODELS)" || { echo "no cell models under $(FLOW_HOME)"; exit 1; }
+	@mkdir -p $(BUILD)/gate_level
+	iverilog -g2012 -DGATE_LEVEL -o $(BUILD)/gate_level/tb.vvp bench/logic/tb_logic.sv bench/logic/pll_model.sv \
+	  $(ROUTED)/6_final.v $(CELL_MODELS) > $(BUILD)/gate_level/build.log 2>&1
+	vvp -n $(BUILD)/gate_level/tb.vvp | tee $(BUILD)/gate_level/run.log
+	grep -q '^checks = [1-9]' $(BUILD)/gate_level/run.log && grep -qx 'failures = 0' $(BUILD)/gate_level/run.log
+
+# picture of the routed controller for the docs, metal 1 to 5
+doc/controller_layout.png: bench/plot_layout.py
+	@test -f $(ROUTED)/6_final.gds || { echo "no routed layout in $(ROUTED); run make flow"; exit 1; }
+	$(PYTHON_EXE) bench/plot_layout.py $(ROUTED)/6_final.gds $(FLOW_HOME)/platforms/asap7/KLayout/asap7.lyp M1,M2,M3,M4,M5 $@
+
 # model bench at the typical corner, and the slow tail of a phase step from the loop equations
 .PHONY: model tail
 model: deps all

@@ -472,7 +472,14 @@ module tb_logic;
     check(state == S_RESET && !osc_en && preset && !cp_en && rst_div, "registers: enable low gives RESET");
   endtask
 
+  // the routed netlist runs the start-up and lock case alone (make gate-level)
   initial begin
+`ifdef GATE_LEVEL
+    // four-state flops hold x until a real falling edge of rst_n
+    rst_n = 1'bx;
+    #100;
+    lock_from_reset("gate level, lock N=18", 18);
+`else
     case_registers();
     case_chop_polarity();
     case_every_n();
@@ -492,6 +499,7 @@ module tb_logic;
     case_open_loop("open loop on frequency", 0.0, 1);
     case_drift();
     case_aligned();
+`endif
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $finish;
