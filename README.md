@@ -18,45 +18,47 @@ The controller is described in `rtl/README.md` and the analog blocks in `doc/dat
 
 ## Results
 
-Every figure below comes from the schematic with 0.15 fF of wire load on each local net, unless it says model, and no layout is drawn. Run P is a run of `.ci/run` on a clean clone of commit 55ca04b with an empty HOME; its benches ran at every corner through `signoff run`, and its values are kept in `doc/runs/P`. Run Q is a run of `.ci/run` on a clean clone of commit 4556b6c on two cores, kept in `doc/runs/Q`. The circuits and controller of both commits are those of this tree. Between them the benches gained the row loop_gain_margin, the loop bench's model takes one pump run for both N, and the transient decks keep only the vectors they write; run Q gave every value of run P again except model_agreement at ss_hot and ff_cold, whose row below shows run Q. Random jitter is an estimate from simulated sensitivities and device noise, not a simulation of noise.
+Every figure below comes from the schematic with 0.15 fF of wire load on each local net, unless it says model, and no layout is drawn but the controller's, routed by the kit's OpenROAD flow. Run S is a run of `.ci/run` on a clean clone of commit be1aeaf with an empty HOME; its benches ran at every corner through `signoff run`, and its values are kept in `doc/runs/S`. It gave every value of run Q (commit 4556b6c, `doc/runs/Q`) and run P (commit 55ca04b, `doc/runs/P`) again, except model_agreement at ss_hot and ff_cold, which changed in run Q when the loop bench's model took one pump run for both N, and the settling runs' locked cycles and static phase error, which changed in run S when the settling runs were cut from 1200 to 800 ns. The circuits and controller of those commits are those of this tree. Random jitter is an estimate from simulated sensitivities and device noise, not a simulation of noise.
 
 | Row | tt | ss_hot | ff_cold | Limit | Bench, source |
 |---|---|---|---|---|---|
-| range_low: lowest frequency of continuous coverage at the preset | 3.454 GHz | 3.436 GHz | 3.476 GHz | at most 3.5 GHz | tuning, P |
-| range_high: highest frequency of continuous coverage at the preset | 4.522 GHz | 4.548 GHz | 4.501 GHz | at least 4.5 GHz | tuning, P |
-| band_overlap | 9.77% | 7.48% | 10.81% | at least 1% | tuning, P |
-| tuning_gain_min: least fractional gain over 0.20 to 0.45 V, bands in use | 0.410 per volt | 0.361 per volt | 0.430 per volt | at least 0.30 per volt | tuning, P |
-| tuning_lock_voltage: highest vctrl at which the preset's band reaches its target | 0.351 V | 0.356 V | 0.355 V | at most 0.40 V | tuning, P |
-| tuning_hold_low, tuning_hold_high: vctrl for a band found at the other temperature extreme | 0.030 V, 0.805 V | -0.026 V, 0.917 V | 0.052 V, 0.747 V | 0.20 to 0.45 V, not met | tuning, P |
-| bandwidth over N = 14 to 18 | 6.86 to 7.16 MHz | 6.14 to 6.78 MHz | 7.57 to 7.84 MHz | 4 to 12 MHz | model bench, model, P |
-| phase_margin, least over N | 65.9° | 66.3° | 63.0° | at least 55° | model bench, model, P |
-| lock_time from a 1% frequency error after band search | 0.50 µs | 0.80 µs | 0.23 µs | at most 2 µs | model bench, model with the controller, P |
-| random_jitter, 1 to 100 MHz, estimate | 2.58 ps | 2.97 ps | 2.07 ps | at most 4 ps | model bench, model, P |
-| phase_spacing, 8 samples, worse of mid code and trimmed | 1.06 ps | 1.26 ps | 0.89 ps | at most 2 ps | phases, P |
-| phase_spacing_sigma: sigma of one interval at mid code (project row) | 0.39 ps | 0.46 ps | 0.35 ps | at most 0.55 ps | phases, P |
-| duty_trimmed, 8 samples | 0.60% | 0.81% | 0.44% | at most 2% | phases, P |
-| duty_untrimmed, 8 samples (reported) | 1.82% | 3.08% | 1.91% | | phases, P |
-| pump_mismatch, 20 samples, 0.20 to 0.45 V | 0.665% | 0.846% | 0.570% | at most 2% | pump, P |
-| loop_gain_margin: phase margin from the pump bench's current, ring gain and filter fit (project row) | 65.9° | 65.9° | 63.3° | at least 55° | pump, loop equations, Q |
-| reference_spur | -87.9 dBc | -84.7 dBc | -81.8 dBc | at most -35 dBc | pump, P |
-| lock_typical, lock_corners: locked cycles at the end of the settling run, fewer of N = 14 and 18 | 235 | 271 | 248 | at least 10 | loop, settling runs, P |
-| static_phase_error, larger of N = 14 and 18 | 1.21 ps | 0.70 ps | 1.51 ps | at most 10 ps | loop, settling runs, P |
-| loop_check_count: pumped cycles with one divider edge after exactly 18 divider-input edges | 10 | 10 | 10 | at least 10 | loop, check run on transistors, P |
-| loop_check_correction | right | right | right | right | loop, check run on transistors, P |
-| power of the PLL at 4.5 GHz | 3.51 mW | 2.79 mW | 4.62 mW | at most 18 mW at tt | loop, check run on transistors, P |
-| model_agreement, larger of N = 14 and 18 | 7.62% | 5.78% | 7.95% | at most 20% | loop, model against the settling runs, Q |
-| loop_check_start: the check run's ring before the pump's enable, from 4.5 GHz (project row) | 0.0036% | 0.0148% | 0.0082% | at most 0.02% | loop, check run on transistors, P |
-| divider_ratio, divider_reset: wrong ratios and reset errors, N = 14 to 18 at 3.5, 4.5 and 5 GHz | 0, 0 | 0, 0 | 0, 0 | 0 | divider, P |
-| ring_start_enable, ring_start_equal: ring cycles from 2 to 4 ns | 9, 9 | 6, 6 | 12, 12 | at least 4 | ringstart, P |
-| dcc_spacing_mixed: codes 0 and 31 on alternate paths, no mismatch | 0.085 ps | 0.100 ps | 0.033 ps | at most 0.5 ps | dcc, P |
-| duty_chop_polarity | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | chop, P |
-| logic_bench, logic_reset | 0 failures of 289 checks, 0 unknown outputs | | | 0, 0 | logic, RTL, P |
+| range_low: lowest frequency of continuous coverage at the preset | 3.454 GHz | 3.436 GHz | 3.476 GHz | at most 3.5 GHz | tuning, S |
+| range_high: highest frequency of continuous coverage at the preset | 4.522 GHz | 4.548 GHz | 4.501 GHz | at least 4.5 GHz | tuning, S |
+| band_overlap | 9.77% | 7.48% | 10.81% | at least 1% | tuning, S |
+| tuning_gain_min: least fractional gain over 0.20 to 0.45 V, bands in use | 0.410 per volt | 0.361 per volt | 0.430 per volt | at least 0.30 per volt | tuning, S |
+| tuning_lock_voltage: highest vctrl at which the preset's band reaches its target | 0.351 V | 0.356 V | 0.355 V | at most 0.40 V | tuning, S |
+| tuning_hold_low, tuning_hold_high: vctrl for a band found at the other temperature extreme | 0.030 V, 0.805 V | -0.026 V, 0.917 V | 0.052 V, 0.747 V | 0.20 to 0.45 V, not met | tuning, S |
+| bandwidth over N = 14 to 18 | 6.86 to 7.16 MHz | 6.14 to 6.78 MHz | 7.57 to 7.84 MHz | 4 to 12 MHz | model bench, model, S |
+| phase_margin, least over N | 65.9° | 66.3° | 63.0° | at least 55° | model bench, model, S |
+| lock_time from a 1% frequency error after band search | 0.50 µs | 0.80 µs | 0.23 µs | at most 2 µs | model bench, model with the controller, S |
+| random_jitter, 1 to 100 MHz, estimate | 2.58 ps | 2.97 ps | 2.07 ps | at most 4 ps | model bench, model, S |
+| phase_spacing, 8 samples, worse of mid code and trimmed | 1.06 ps | 1.26 ps | 0.89 ps | at most 2 ps | phases, S |
+| phase_spacing_sigma: sigma of one interval at mid code (project row) | 0.39 ps | 0.46 ps | 0.35 ps | at most 0.55 ps | phases, S |
+| duty_trimmed, 8 samples | 0.60% | 0.81% | 0.44% | at most 2% | phases, S |
+| duty_untrimmed, 8 samples (reported) | 1.82% | 3.08% | 1.91% | | phases, S |
+| pump_mismatch, 20 samples, 0.20 to 0.45 V | 0.665% | 0.846% | 0.570% | at most 2% | pump, S |
+| loop_gain_margin: phase margin from the pump bench's current, ring gain and filter fit (project row) | 65.9° | 65.9° | 63.3° | at least 55° | pump, loop equations, S |
+| reference_spur | -87.9 dBc | -84.7 dBc | -81.8 dBc | at most -35 dBc | pump, S |
+| lock_typical, lock_corners: locked cycles at the end of the 800 ns settling run, fewer of N = 14 and 18 | 136 | 171 | 148 | at least 10 | loop, settling runs, S |
+| static_phase_error, larger of N = 14 and 18 | 1.28 ps | 0.75 ps | 1.51 ps | at most 10 ps | loop, settling runs, S |
+| loop_check_count: pumped cycles with one divider edge after exactly 18 divider-input edges | 10 | 10 | 10 | at least 10 | loop, check run on transistors, S |
+| loop_check_correction | right | right | right | right | loop, check run on transistors, S |
+| power of the PLL at 4.5 GHz | 3.51 mW | 2.79 mW | 4.62 mW | at most 18 mW at tt | loop, check run on transistors, S |
+| model_agreement, larger of N = 14 and 18 | 7.62% | 5.78% | 7.95% | at most 20% | loop, model against the settling runs, S |
+| loop_check_start: the check run's ring before the pump's enable, from 4.5 GHz (project row) | 0.0036% | 0.0148% | 0.0082% | at most 0.02% | loop, check run on transistors, S |
+| divider_ratio, divider_reset: wrong ratios and reset errors, N = 14 to 18 at 3.5, 4.5 and 5 GHz | 0, 0 | 0, 0 | 0, 0 | 0 | divider, S |
+| ring_start_enable, ring_start_equal: ring cycles from 2 to 4 ns | 9, 9 | 6, 6 | 12, 12 | at least 4 | ringstart, S |
+| dcc_spacing_mixed: codes 0 and 31 on alternate paths, no mismatch | 0.085 ps | 0.100 ps | 0.033 ps | at most 0.5 ps | dcc, S |
+| duty_chop_polarity | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | chop, S |
+| logic_bench, logic_reset | 0 failures of 289 checks, 0 unknown outputs | | | 0, 0 | logic, RTL, S |
+| flow_setup_slack, flow_hold_slack: worst over the slow and fast Liberty corners with a 5% derate | 0.092 ns, 0.016 ns | | | at least 0 | flow, routed controller, S |
+| flow_route_violations | 0 | | | 0 | flow, routed controller, S |
 
 range_high reads 4.501 GHz at ff_cold because the tuning bench simulates one band beyond each end of the range, and at ff_cold that band runs 4.501 GHz at the preset, so coverage above it is not measured.
 
 With the wire load of every local net doubled to 0.30 fF (`make wireload`, run W3, schematic, every bench at the three corners), every row that is met at 0.15 fF stays met, and the ring still covers 3.5 to 4.5 GHz at the preset at every corner (band 0 at ss_hot runs 4.623 GHz, band 127 at ff_cold 3.248 GHz). The worst figures there are phase_spacing 1.28 ps, model_agreement 12.89% and tuning_lock_voltage 0.369 V. The margin table of both loads is `doc/margins.md`, and the datasheet's section on the doubled wire load gives the causes of the larger moves.
 
-The plots show the tuning curves at tt (tuning bench), the settling run at tt (loop bench) and the phase noise by source at tt (model bench, estimate), all from run P, where they came out equal to run N's.
+The plots show the tuning curves at tt (tuning bench), the settling run at tt (loop bench) and the phase noise by source at tt (model bench, estimate), all from run P, where they came out equal to run N's; the settling run in the plot lasts 1200 ns, as it did then. The picture of the routed controller comes from `make flow` on commit be1aeaf.
 
 ![tuning curves at tt](doc/tuning.png)
 
@@ -64,10 +66,23 @@ The plots show the tuning curves at tt (tuning bench), the settling run at tt (l
 
 ![phase noise by source at tt](doc/phase_noise.png)
 
+![routed controller, metal 1 to 5](doc/controller_layout.png)
+
+### Open items at a release
+
+`signoff run signoff/rxpll.toml --release` was run once, on a clean clone of commit be1aeaf beside run S, and ended in `SIGNOFF FAIL`: 37 of 39 spec items passed and the faults check passed 4 of 4. The two items that fail are the rows tuning_hold_low and tuning_hold_high, which a release cannot carry while they are pending:
+
+| Item | Figure | Reason |
+|---|---|---|
+| tuning_hold_low | a band found at 110 °C needs -0.026 V at -40 °C at ss_hot (0.030 V at tt, 0.052 V at ff_cold), against at least 0.20 V | at equal current the ring runs 11 to 13% slower hot, while its fixed current does not rise with temperature; three recorded attempts (I0 all PTAT, 1.5 times PTAT less 10 µA, a replica drop above the reference resistor) fell short of the row or spread the tuning gain or added random jitter, and none was adopted |
+| tuning_hold_high | a band found at -40 °C needs 0.917 V at 110 °C at ss_hot (0.805 V at tt, 0.747 V at ff_cold), against at most 0.45 V | the same cause and attempts |
+
+Their records stand in `signoff/pending`, and the rows can stand at a release only once their `out_of_reach` records are in the locked limits file. The project's own open items, which signoff does not judge, are listed there too: the duty corrector's output dip, the supply pushing, which has no row yet, the crossings with tuning_gain_min missed at ss_hot with 0.8 passives, the margin table's runs, the loop bench's CPU minutes and CI's CPU minutes.
+
 
 ## Tools
 
-The project needs ngspice 45 with OSDI, OpenVAF, xschem, Verilator, Icarus Verilog, Yosys, Python 3 with NumPy, matplotlib and pytest, and `signoff`, the project's sign-off command, with the ASAP7 kit under `$PDK_ROOT`. These come with the machine image, except the Python packages, which `make test`, `make lock` and `.ci/run` install from `requirements.txt`. Every tool that the specification names is served on this machine, so none was replaced. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Until every row of the specification is met, the run ends in `SIGNOFF OPEN` with the open items listed in `signoff/pending`.
+The project needs ngspice 45 with OSDI, OpenVAF, xschem, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts at `$FLOW_HOME`, Python 3 with NumPy, matplotlib and pytest, KLayout's Python module in `$PYTHON_EXE` for the layout picture, and `signoff`, the project's sign-off command, with the ASAP7 kit under `$PDK_ROOT`. These come with the machine image, except the Python packages, which `make test`, `make lock` and `.ci/run` install from `requirements.txt`. Every tool that the specification names is served on this machine, so none was replaced. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Until every row of the specification is met, the run ends in `SIGNOFF OPEN` with the open items listed in `signoff/pending`.
 
 ## Commands
 
@@ -77,6 +92,7 @@ The project needs ngspice 45 with OSDI, OpenVAF, xschem, Verilator, Icarus Veril
 | `make lock` | Runs the whole transistor loop at tt for 500 ns and compares it with the model, outside CI (about 90 CPU minutes) |
 | `make model`, `make tail` | The model bench at tt outside signoff, and the loop equations and model run that explain the slow tail of the lock transient |
 | `make logic`, `make logic-synth` | The logic bench and reset test outside signoff, and a Yosys synthesis of the controller |
+| `make flow`, `make gate-level`, `make doc/controller_layout.png` | The controller through the kit's OpenROAD flow into `build/flow` (about 9 CPU minutes), its routed netlist around the behavioural model in Icarus with the logic bench's start-up and lock case, and the picture of its layout |
 | `make tuning-crossings`, `make phases-crossings`, `make model-crossings`, `make divider-crossings`, `make pump-crossings`, `make -j4 loop-crossings` | The tuning, phases, model, divider, pump and loop benches at the crossings of the specification's ranges (slow and cold, fast and hot at 0.665 V, and each transistor corner with the opposite passives); what fails there is listed in `signoff/pending` |
 | `make wireload`, `make wireload-table`, `make wireload-again` | Every bench at tt, ss_hot and ff_cold with 0.30 fF of wire load on each local net, outside CI (about an hour on 8 cores), the margin table against the last `signoff run` at 0.15 fF (`bench/margins.py`), and one bench at one corner again |
 | `make record-run`, `make doc/margins.md` | Keep a run's `spec/values.csv` in `doc/runs`, and make the datasheet's margin table from the two runs kept there |
@@ -86,7 +102,7 @@ The project needs ngspice 45 with OSDI, OpenVAF, xschem, Verilator, Icarus Veril
 | `make behavioural`, `make equations` | The behavioural loop at N = 18, and crossover, margin and bandwidth of the linear loop at nominal values |
 | `make doc/lock_tt.png`, `make doc/tuning.png`, `make doc/phase_noise.png` | The plots of the documentation |
 
-`.ci/run` installs the packages it uses, builds everything from source, runs `make test`, then `signoff run signoff/rxpll.toml` whole, and prints `signoff/pending`.
+`.ci/run` installs the packages it uses, builds everything from source, runs `make test`, then `signoff run` whole on every configuration in `signoff/` (each `*.toml` that no other one includes, today `signoff/rxpll.toml`), and prints `signoff/pending`. It fails if any configuration fails.
 
 ## Benches
 
@@ -94,23 +110,24 @@ Every bench is run by `signoff run` at tt, ss_hot and ff_cold (the logic bench o
 
 | Bench | Simulates | Rows | CPU minutes a corner: tt, ss_hot, ff_cold |
 |---|---|---|---|
-| `tuning` | bias, V-to-I and ring with the whole phase generator and a divider-input load: the bands in use and one beyond each end at 0.20 V, the preset and 0.45 V, each band entered from the one below, and the hold runs at both temperature extremes and both supply ends | range_low, range_high, band_overlap, tuning_gain_min, tuning_lock_voltage, tuning_hold_low, tuning_hold_high | 4.5, 2.9, 10.0 |
-| `pump` | detector, bias, pump, clamp amplifier and filter with 20 samples in one DC deck, a spur transient, two ring runs for the gain and an AC fit of the filter, from which the loop equations give a short check of the margin | pump_mismatch, reference_spur, loop_gain_margin | 1.5, 1.3, 2.6 |
-| `phases` | ring, phase generator, duty corrector and detector with 8 samples at 3.5 and 4.5 GHz on two workers: a mid-code run resumed from the no-mismatch state at its band, the codes that the trim reads stepped one period each from that run's end, detector trip points, trim replay and a confirming run | phase_spacing, duty_trimmed, duty_untrimmed, phase_spacing_sigma, phase_samples | 18.2, 15.7, 21.5 |
-| `model` | ring bands and gain near every N's lock point, pump currents into the filter, an AC fit of the filter, the ring's impulse sensitivity from one kicked run and `.noise`, then the model with the controller in `d_cosim`, on two workers | bandwidth_low, bandwidth_high, phase_margin, lock_time, random_jitter | 6.8, 6.2, 12.5 |
-| `loop` | band searches on the whole transistor PLL for N = 18 and N = 14, the check run on transistors at N = 18 beside the settling runs at both N, the pump at N = 18's start and the filter for the model, and the model from each settling run's start | lock_typical, lock_corners, static_phase_error, power, model_agreement, loop_check_count, loop_check_correction, loop_check_start | 28.4, 24.3, 38.5 |
-| `divider` | the divider from the duty corrector's tap into the detector, every N at 3.5, 4.5 and 5 GHz with resets | divider_ratio, divider_reset, divider_power | 4.2, 3.6, 5.2 |
+| `tuning` | bias, V-to-I and ring with the whole phase generator and a divider-input load: the bands in use and one beyond each end at 0.20 V, the preset and 0.45 V, each band entered from the one below, and the hold runs at both temperature extremes and both supply ends | range_low, range_high, band_overlap, tuning_gain_min, tuning_lock_voltage, tuning_hold_low, tuning_hold_high | 4.3, 2.8, 9.3 |
+| `pump` | detector, bias, pump, clamp amplifier and filter with 20 samples in one DC deck, a spur transient, two ring runs for the gain and an AC fit of the filter, from which the loop equations give a short check of the margin | pump_mismatch, reference_spur, loop_gain_margin | 0.9, 0.9, 1.7 |
+| `phases` | ring, phase generator, duty corrector and detector with 8 samples at 3.5 and 4.5 GHz on two workers: a mid-code run resumed from the no-mismatch state at its band, the codes that the trim reads stepped one period each from that run's end, detector trip points, trim replay and a confirming run | phase_spacing, duty_trimmed, duty_untrimmed, phase_spacing_sigma, phase_samples | 12.8, 11.6, 19.6 |
+| `model` | ring bands and gain near every N's lock point, pump currents into the filter, an AC fit of the filter, the ring's impulse sensitivity from one kicked run and `.noise`, then the model with the controller in `d_cosim`, on two workers | bandwidth_low, bandwidth_high, phase_margin, lock_time, random_jitter | 6.8, 6.1, 9.8 |
+| `loop` | band searches on the whole transistor PLL for N = 18 and N = 14, the check run on transistors at N = 18 beside the settling runs at both N, the pump at N = 18's start and the filter for the model, and the model from each settling run's start | lock_typical, lock_corners, static_phase_error, power, model_agreement, loop_check_count, loop_check_correction, loop_check_start | 26.0, 22.2, 31.4 |
+| `divider` | the divider from the duty corrector's tap into the detector, every N at 3.5, 4.5 and 5 GHz with resets | divider_ratio, divider_reset, divider_power | 2.7, 2.7, 4.5 |
 | `ringstart`, `dcc`, `chop` | ring start-up from en and from equal levels; rising-edge spacing with mixed codes; duty_hi polarity in both chop states | ring_start_enable, ring_start_equal, dcc_spacing_mixed, duty_chop_polarity | under 5 each |
 | `logic` | the controller around its behavioural model in Verilator, and the reset test in Icarus, once | logic_bench, logic_reset | about 1 |
+| `flow` | the controller through the kit's OpenROAD flow (`flow/run.sh`), once, timed after routing at the slow and fast Liberty corners with a 5% derate | flow_setup_slack, flow_hold_slack, flow_route_violations | about 9 |
 
-The CPU minutes are those that each bench printed in run Q, `.ci/run` on two cores (`taskset -c 0,1`) with nothing else running on the machine but a reference deck once every ten minutes on another core. Run Q took 119.3 minutes and 233 CPU minutes (the user and system time of `.ci/run`): 111.6 minutes for the spec check and 6.8 for the faults check, which reruns the pump bench at every corner for two faults and the logic bench for the third. That is inside CI's 120 minutes by 0.7 minutes and over the 180 CPU minutes aimed at, and `signoff/pending` lists it under ci_time. The machine's own speed moved during the run: the reference deck, one oscillator run of the loop bench on one core, took 40.9 to 61.7 s over the run's last 90 minutes, against 41.7 s at a quiet time earlier, so CPU minutes read here vary by up to half between runs of the same code. Run R, `.ci/run` on a clean clone of the same commit on 8 cores, took 43.8 minutes and 241 CPU minutes (spec check 38.2, faults check 4.7), with the pump bench at the crossings beside it at nice 19; every failing row was pending and the faults check passed 3 of 3. Run P, on 8 cores, took 53 minutes and 267 CPU minutes on the benches of commit 55ca04b, where the faults check reran the model bench at every corner. signoff starts the benches in the order of the limits file's rows, so the loop bench starts after the tuning, model, phases and pump benches, and its check run of the whole PLL at ff_cold is the longest single run.
+The CPU minutes are those that each bench printed in run S, `.ci/run` on a clean clone of commit be1aeaf with an empty HOME on four cores (`taskset -c 0-3`), while `signoff run --release` ran on the other four cores of the machine. Run S took 58.3 minutes and 216 CPU minutes (the user and system time of `.ci/run`): 51.0 minutes for the spec check and 6.4 for the faults check, which reruns the pump bench at every corner for two faults, the logic bench for the third and the flow bench for the fourth. Against run Q the settling runs are cut from 1200 to 800 ns and the pump bench's mismatch deck is solved with KLU, which took about 20 CPU minutes off, and the flow bench and its fault added about 22. That is over the 180 CPU minutes aimed at, and `signoff/pending` lists it under ci_time with what was tried. The check runs of the whole transistor PLL alone take about 40 CPU minutes. CPU minutes read here vary between runs of the same code: in run Q a one-core reference deck took 40.9 to 61.7 s against 41.7 s at a quiet time, and run S shared the machine with a run as large as itself. Run Q, `.ci/run` on two cores (`taskset -c 0,1`) on commit 4556b6c, before the flow bench, took 119.3 minutes and 233 CPU minutes (spec check 111.6, faults check 6.8), inside CI's 120 minutes by 0.7 minutes, and run R, the same commit on 8 cores, took 43.8 minutes and 241 CPU minutes. Run S's 216 CPU minutes on two cores would need at least 108 minutes with both cores busy throughout, close to CI's 120, and no two-core run has been made since the flow bench was added. Run P, on 8 cores, took 53 minutes and 267 CPU minutes on the benches of commit 55ca04b. signoff starts the benches in the order of the limits file's rows, so the loop bench starts after the tuning, model, phases and pump benches, and its check run of the whole PLL at ff_cold is the longest single run.
 
 
 ## The loop bench
 
 The loop bench is the command bench `loop`. At its corner it first picks the band by the controller's rule at the preset voltage, the fastest band whose frequency does not exceed 4.5 GHz (the controller's 256-cycle count may also pass over a band less than 0.39% below the target for the next slower one, and the bench takes the faster of the two), and then finds the control voltage for 4.5 GHz within 0.1% by secant steps on the corner's own transistor oscillator with its full load. Bands 32 and 80 give a first guess, because the period is nearly linear in the band code, and neighbours are run two at a time until the rule is met. The same search is made for 3.5 GHz at N = 14, from the same two end bands and beside the search at N = 18. Each oscillator run powers the whole PLL up from zero and reads the ring frequency over 1.2 ns from the time its periods have settled (2.2 ns at tt, 2.8 ns at ss_hot, 1.8 ns at ff_cold). A reading whose two halves differ by more than 0.05% fails the bench. Where the secant's first step lies within 10 mV of the preset voltage, a point 10 mV above it is run beside it, so that the fitted gain rests on points at least 10 mV apart.
 
-The settling run closes the loop at N = 18, and again at N = 14, on the transistor detector, bias, pump, clamp amplifier and filter (`rxpll_settle` in `model/swap.spice`). The ring and divider are replaced by the phase integrator `model/ring_divided.va`, whose frequency is a line or parabola through the search points nearest the target. The divider's delay is left out, because it shifts the loop's phase by less than a degree at crossover. The run starts at the searched control voltage with the reference leading by 50 ps, the pump is enabled 1 ns after the first divider edge, and the run lasts 1200 ns. If the mean phase error of the last 10 cycles still moves by more than 0.1 ps from the 10 before, the run is repeated at 2400 ns.
+The settling run closes the loop at N = 18, and again at N = 14, on the transistor detector, bias, pump, clamp amplifier and filter (`rxpll_settle` in `model/swap.spice`). The ring and divider are replaced by the phase integrator `model/ring_divided.va`, whose frequency is a line or parabola through the search points nearest the target. The divider's delay is left out, because it shifts the loop's phase by less than a degree at crossover. The run starts at the searched control voltage with the reference leading by 50 ps, the pump is enabled 1 ns after the first divider edge, and the run lasts 800 ns. If the mean phase error of the last 10 cycles still moves by more than 0.1 ps from the 10 before, the run is repeated at 2400 ns.
 
 The check run is the whole transistor PLL for ten pumped reference cycles at N = 18. It starts at the control voltage where the fitted oscillator runs at 4.5 GHz, which is where the settling run ends, so the check run and the two settling runs run at once. Until half a nanosecond after the pump's enable, vctrl is held at its start through a switch, as the controller holds it with the filter's preset gate until it enables the pump, because the disabled pump's floating current sources pulled vctrl down by 2 mV in 3 ns at ff and 110 °C. The ring's frequency over its cycles between the start-up and the pump's enable must lie within 0.02% of 4.5 GHz, so that a check run that starts off lock cannot pass or fail on the start's own drift. The reference leads by 50 ps, the divider is released at 2 ns, and a short confirming run gives the time of the first divider edge. For each N the bench measures the pump's UP and DN currents, its reset pulse and the charge that each comparison adds besides the two currents, from ten cycles each with the reference 50 ps ahead, 50 ps behind and aligned, with the pump driving the filter cell, and the filter's R, C1 and C2 by an AC run. The charge besides the currents (switch charge and the detector's own offset, -0.3 to -0.6 fC) sets where the loop settles, and the model takes it as a steady current while the pump is enabled. The pump is measured into the filter because each pulse steps vctrl on C2 and the current sources' nodes return part of that step's charge to the dummy, so a held vctrl reads about 10% more current than the loop receives. The model of `model/loopmodel.py` runs from the settling run's start with them: its first phase error, and vctrl and the zero node of the filter at the first divider edge, which lie a few millivolts from the searched voltage after power-up. It is compared with the settling run over the first 500 ns. The rows of the settling and agreement runs take the worse of the two N.
 
@@ -138,9 +155,10 @@ The whole transistor loop at tt is the make target `make lock`: one 500 ns run o
 | `xschem/` | Leaf cells, one schematic and symbol each, with the reason for each size beside the device. Project symbols for the FinFETs and ideal passives are in `xschem/asap7/`. |
 | `spice/` | The levels above the leaves: `ring`, `phasegen`, `duty_detector`, `divider` and the top level `rxpll`, and the shared wire-load parameter |
 | `rtl/` | The controller in SystemVerilog |
+| `flow/` | The controller's OpenROAD flow: configuration, constraints, the post-CTS hold repair, the routed design's timing session and the reader of its reports |
 | `model/` | Verilog-A ring, filter and phase integrators, the behavioural blocks, the model deck (`model/loopmodel.py`), the controller's `d_cosim` wrapper and the loop equations (`model/loop.py`) |
 | `rxpll/` | Measurement code: waveform reader, edge times, phase error, lock count, power, spacing and duty, trim replay, mismatch draws, filter extraction and the noise budget |
 | `bench/` | The command benches and decks that signoff runs, and the scripts of the make targets |
 | `signoff/` | The configuration, the locked limits (an equal copy) and the pending list |
-| `tests/` | Tests of the measurement code, the loop equations, the ring start deck and the controller's benches, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `tests/` | Tests of the measurement code, the loop equations, the ring start deck, the controller's benches and the flow's report reader, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | The datasheet, the design review table, the design failures, the plots, and the margin table of the doubled wire load with the recorded runs in `doc/runs` that it is made from |

@@ -1,6 +1,6 @@
 # rxpll datasheet
 
-rxpll is an integer-N charge-pump PLL that multiplies a 250 MHz reference by N = 14 to 18 and drives eight phases at 3.5 to 4.5 GHz into the lane inputs of a four-lane receiver. Every figure below comes from a bench that signoff or a make target runs, on the schematic with 0.15 fF of wire load on each local net, unless it is marked as a model figure, and each names its bench and corner. Unmarked figures come from run P, a run of `.ci/run` on a clean clone of commit 55ca04b with an empty HOME, whose values are kept in `doc/runs/P`. Run Q, `.ci/run` on a clean clone of commit 4556b6c on two cores (`doc/runs/Q`), gave every value of run P again except the model's agreement at ss_hot and ff_cold, which is marked with it, and adds the pump bench's loop-gain margin. No layout is drawn. The controller's ports, registers and sequence are in `rtl/README.md`.
+rxpll is an integer-N charge-pump PLL that multiplies a 250 MHz reference by N = 14 to 18 and drives eight phases at 3.5 to 4.5 GHz into the lane inputs of a four-lane receiver. Every figure below comes from a bench that signoff or a make target runs, on the schematic with 0.15 fF of wire load on each local net, unless it is marked as a model figure, and each names its bench and corner. Unmarked figures come from run P, a run of `.ci/run` on a clean clone of commit 55ca04b with an empty HOME, whose values are kept in `doc/runs/P`. Run Q (commit 4556b6c, two cores, `doc/runs/Q`) gave every value of run P again except the model's agreement at ss_hot and ff_cold, which is marked with it, and adds the pump bench's loop-gain margin. Run S (commit be1aeaf, `doc/runs/S`) gave every value of run Q again except the settling runs' locked cycles and static phase error, which its 800 ns settling runs change and which are marked with it, and adds the flow bench. No analog layout is drawn; the controller is routed by the kit's OpenROAD flow. The controller's ports and special cases are in `rtl/README.md`.
 
 ## Ports
 
@@ -21,6 +21,32 @@ rxpll is an integer-N charge-pump PLL that multiplies a 250 MHz reference by N =
 | `fb` | output | divider output |
 | `duty_hi` | output | high when the selected clock's duty is above 50%, in both chop states |
 | `vctrl` | inout | control voltage, for observation |
+
+## Controller
+
+The controller `rxpll_ctrl` runs on the reference. It starts the loop, searches the band, detects lock and loss of lock and trims the eight duty codes, and its outputs drive the control ports above. Its ports, states and special cases are in `rtl/README.md`.
+
+| Address | Register | Bits | Reset | Access |
+|---|---|---|---|---|
+| 0 | CTRL | 0 `enable`, 1 `auto_recal`, 2 `band_manual`, 3 `dcc_manual` | 0x03 | read/write |
+| 1 | DIV | N[4:0] | 18 | read/write, 14 to 18 only |
+| 2 | BAND | band[6:0] | 127 | write sets the manual band, read gives the band in use |
+| 3 to 10 | DCC0 to DCC7 | code[4:0] | 16 | write sets the manual code, read gives the code in use |
+| 11 | STATUS | [2:0] state, 3 `locked`, 4 `lol`, 5 `cal_fail`, 6 `err` | | read only, `lol` and `err` clear on read |
+
+| Step | Action | Reference cycles |
+|---|---|---|
+| BIAS | bias and ring enabled, divider held in reset | 64 |
+| SEARCH | divider released, vctrl held at the preset, then a binary search over the seven band bits with 8 cycles of settling and a 256-cycle count window a bit | about 1,910 |
+| ACQUIRE | preset released and pump enabled, until the accumulated count error stays within ±1 for 256 cycles | about 260 in the logic bench |
+| TRIM | 5-bit search on each phase's duty code with chop low and then high, keeping the mean, 50 cycles of detector settling a decision | 4,240 |
+| LOCKED | lock held while the count error stays within ±1 | |
+
+From the release of reset to LOCKED takes 6,471 reference cycles (25.9 µs) at every N in the logic bench around the behavioural model, of which 2,231 to lock. The model bench's lock time, 0.50 µs at tt from a 1% frequency error, counts from the pump's enable.
+
+The controller is routed by the kit's stock OpenROAD flow through one script, `flow/run.sh`, which signoff runs as the flow bench: synthesis against the slow Liberty corner, then floorplan, placement, clock tree, hold repair and routing with the slow and fast corners, the reference at 250 MHz with 100 ps of setup uncertainty and a 5% derate on every delay. In run S (commit be1aeaf) it routes with no violation, with a worst setup slack of 0.092 ns at the slow corner and 0.502 ns at the fast one and a worst hold slack of 0.064 and 0.016 ns. Its routed netlist, simulated in Icarus around the behavioural model with the logic bench's start-up and lock case at N = 18 (`make gate-level`, cell models without delays), locks after 6,472 cycles on band 36 with 16 checks and no failure, as the RTL does.
+
+![routed controller, metal 1 to 5](controller_layout.png)
 
 ## Loop
 
@@ -84,6 +110,18 @@ The ss_hot band step exceeds the 1.5% that the bank was designed for. The duty c
 
 ![tuning curves at tt](tuning.png)
 
+## Power
+
+| Block | tt | ss_hot | ff_cold | Source |
+|---|---|---|---|---|
+| ring with its V-to-I, band for 4.5 GHz at the preset voltage | 1.17 mW | 0.84 mW | 1.66 mW | tuning bench, current of the ring's supply |
+| detector, bias, pump and amplifier in lock | 0.27 mW | 0.22 mW | 0.37 mW | pump bench |
+| divider at 4.5 GHz, N = 18 | 0.02 mW | 0.02 mW | 0.02 mW | divider bench |
+| phase generator, duty detector and the rest, by difference | 2.05 mW | 1.72 mW | 2.57 mW | whole PLL less the lines above |
+| whole PLL from vdd, lane inputs excluded | 3.51 mW | 2.79 mW | 4.62 mW | loop bench, check run, transistors |
+
+The blocks are measured in their own benches at each corner, and the phase generator's line is the whole PLL's power less the others, not a measurement. Its eight duty correctors with their phase buffers take most of it, about 1.7 mW at tt. The figures come from run Q (commit 4556b6c), whose circuits are those of this tree. The lane inputs draw from `vddl` and are not counted. The controller's power is not simulated.
+
 ## Closed loop
 
 The loop is judged in two runs at each corner, as the README describes: settling runs at N = 18 and N = 14 with a fitted phase integrator for the ring and divider around the transistor detector, bias, pump, amplifier and filter, and ten pumped reference cycles of the whole transistor PLL at N = 18.
@@ -92,17 +130,17 @@ The loop is judged in two runs at each corner, as the README describes: settling
 |---|---|---|---|---|---|
 | Band and start voltage for 4.5 GHz, N = 18 | 25, 0.3372 V | 4, 0.3248 V | 67, 0.3537 V | | search |
 | Band and start voltage for 3.5 GHz, N = 14 | 51, 0.3350 V | 20, 0.3208 V | 112, 0.3451 V | | search |
-| Locked reference cycles at the end of 1200 ns, N = 18 and 14 | 242, 235 | 271, 283 | 248, 253 | at least 10 | settling runs |
-| Static phase error, N = 18 and 14 | 1.19, 1.21 ps | 0.70, 0.64 ps | 1.35, 1.51 ps | at most 10 ps | settling runs |
+| Locked reference cycles at the end of 800 ns, N = 18 and 14 | 142, 136 | 171, 183 | 148, 153 | at least 10 | settling runs, run S |
+| Static phase error, N = 18 and 14 | 1.24, 1.28 ps | 0.75, 0.57 ps | 1.35, 1.51 ps | at most 10 ps | settling runs, run S |
 | Pumped cycles with the right count, of 10 | 10 | 10 | 10 | 10 | check run, transistors |
 | Correction of the right sign | yes | yes | yes | | check run, transistors |
 | Ring before the pump's enable, from 4.5 GHz | +0.0036% | -0.0148% | +0.0082% | within 0.02% | check run, transistors |
 | Power from vdd, lane inputs excluded | 3.51 mW | 2.79 mW | 4.62 mW | at most 18 mW at tt | check run, transistors |
 | Agreement of the model with the settling run, N = 18 and 14 | 7.62, 7.23% | 5.23, 5.78% | 7.18, 7.95% | at most 20% | model against settling runs, run Q |
 
-The settling runs' figures come from the transistor detector, bias, pump, amplifier and filter with the ring and divider fitted at the corner, and the check run's from the whole transistor PLL, whose vctrl is held at its start until half a nanosecond after the pump's enable. The model is fed with the pump measured once, at N = 18's start voltage, into the filter with the reference 50 ps ahead, 50 ps behind and aligned: the UP and DN currents (85.1 and 78.7 µA at tt) and the charge that each comparison adds besides them (-0.42 fC at tt, -0.58 fC at ss_hot and -0.14 fC at ff_cold), which the model takes as a steady current while the pump is enabled. That charge and the difference of the fitted currents describe how the pump's charge follows the phase error across its edges, and they do not measure a static mismatch, which the pump bench reads as 0.57 to 0.85%. The model starts from the settling run's first phase error, read at the detector's input, and from its vctrl and filter zero node at the first divider edge (0.3 mV low at tt and 2.6 mV low at ss_hot after power-up). At 480 ns the model's phase error lies within 0.8 ps of the settling run's at every corner and both N. The power includes the ring's own reference, about 0.33 mW at tt, and the scaled duty corrector, about 1.7 mW at tt. The settling run and the plot come from the loop bench at tt in run P.
+The settling runs' figures come from the transistor detector, bias, pump, amplifier and filter with the ring and divider fitted at the corner, and the check run's from the whole transistor PLL, whose vctrl is held at its start until half a nanosecond after the pump's enable. The model is fed with the pump measured once, at N = 18's start voltage, into the filter with the reference 50 ps ahead, 50 ps behind and aligned: the UP and DN currents (85.1 and 78.7 µA at tt) and the charge that each comparison adds besides them (-0.42 fC at tt, -0.58 fC at ss_hot and -0.14 fC at ff_cold), which the model takes as a steady current while the pump is enabled. That charge and the difference of the fitted currents describe how the pump's charge follows the phase error across its edges, and they do not measure a static mismatch, which the pump bench reads as 0.57 to 0.85%. The model starts from the settling run's first phase error, read at the detector's input, and from its vctrl and filter zero node at the first divider edge (0.3 mV low at tt and 2.6 mV low at ss_hot after power-up). At 480 ns the model's phase error lies within 0.8 ps of the settling run's at every corner and both N. The power includes the ring's own reference, about 0.33 mW at tt, and the scaled duty corrector, about 1.7 mW at tt. The plot comes from the loop bench at tt in run P, whose settling run lasted 1200 ns.
 
-The loop bench was run once at the four crossings of the specification's ranges with `make -j4 loop-crossings` (signoff sim on commit 55ca04b, one worker each, schematic), and every loop row is met there:
+The loop bench was run once at the four crossings of the specification's ranges with `make -j4 loop-crossings` (signoff sim on commit 55ca04b, one worker each, schematic, with settling runs of 1200 ns), and every loop row is met there:
 
 | Crossing | Locked cycles, N = 18 and 14 | Static phase error, N = 18 and 14 | Agreement, N = 18 and 14 | Check run: count, sign, start | Power |
 |---|---|---|---|---|---|
@@ -143,4 +181,4 @@ Two earlier runs on older circuits found misses that are mended now (`doc/failur
 
 ## Known limits
 
-A band found at one temperature extreme does not hold at the other within 0.20 to 0.45 V, because at equal current the ring runs 11 to 13% slower hot, and the ring's frequency follows the supply at about 2.3 times its tuning gain. At ss_hot with 0.8 passives, a crossing of the specification's ranges, the least tuning gain is 0.259 per volt, because the ring's copies of the fixed and tuning currents have about 0.13 V of headroom there; the model bench gives 4.73 to 4.92 MHz and 57.4° at that crossing (make model-crossings, commit e8b30ed), and the loop bench locks there with every loop row met. The duty corrector's output dips 0.21 V below ground at ff_cold and code 0 (the review of the scaled duty corrector), which no row reads. `.ci/run` took 53 minutes and 267 CPU minutes on 8 cores in run P, 43.8 minutes and 241 CPU minutes on 8 cores in run R (commit 4556b6c), and 119.3 minutes and 233 CPU minutes on two cores in run Q, over the 30 minutes and 180 CPU minutes aimed at. `signoff/pending` lists each open item with its figure.
+A band found at one temperature extreme does not hold at the other within 0.20 to 0.45 V, because at equal current the ring runs 11 to 13% slower hot, and the ring's frequency follows the supply at about 2.3 times its tuning gain. At ss_hot with 0.8 passives, a crossing of the specification's ranges, the least tuning gain is 0.259 per volt, because the ring's copies of the fixed and tuning currents have about 0.13 V of headroom there; the model bench gives 4.73 to 4.92 MHz and 57.4° at that crossing (make model-crossings, commit e8b30ed), and the loop bench locks there with every loop row met. The duty corrector's output dips 0.21 V below ground at ff_cold and code 0 (the review of the scaled duty corrector), which no row reads. `.ci/run` took 58.3 minutes and 216 CPU minutes on four cores in run S (commit be1aeaf, with the flow bench and its fault), 53 minutes and 267 CPU minutes on 8 cores in run P, 43.8 minutes and 241 CPU minutes on 8 cores in run R (commit 4556b6c), and 119.3 minutes and 233 CPU minutes on two cores in run Q, over the 30 minutes and 180 CPU minutes aimed at; the check runs of the whole transistor PLL take about 40 of those CPU minutes. `signoff run --release` on commit be1aeaf fails on tuning_hold_low and tuning_hold_high alone, as the README states. `signoff/pending` lists each open item with its figure.

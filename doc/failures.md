@@ -64,6 +64,8 @@ Each note gives what failed, why, and the fix. All were seen in schematic simula
 - **The logic bench's detector model missed changes.** Its change detection used `always @(dcc or sel or chop)`, which Verilator 5.046 did not re-run, so a trim that waited only 10 cycles passed. Changes are now compared on every falling ref edge, and a wait of 49 cycles fails.
 - **Register writes lost after reset.** The first bench writes came before the reset synchroniser released the registers. Writes are taken from the third ref edge after `rst_n` is released.
 - **Band search windows.** With targets 0.2 to 1.4% below bands 32, 64 and 96, the controller kept the faster band in 5 of 15 searches and locked at 0.298 V (band 96, 1.1% fast) and 0.305 V (band 32, 0.8% fast), below the 0.325 V preset. The upper four search bits counted fb edges over 64 reference cycles, in which a band up to 1.56% fast still gives a count of 64, and the search never revisits a decision. Every bit now counts over 256 cycles, and a count equal to the window marks the band as too fast, because a band at or above the target always gives 256 edges. With 256-cycle windows and the old comparison, 3 of the 15 searches still kept a band 0.05 to 0.3% fast. The search no longer keeps a band above the target, so the lock point never lies below the preset, and a band less than 0.39% below the target can be passed over for the next slower one. The search now takes about 1,910 reference cycles (7.6 µs), or 2,180 (8.7 µs) with the window on band 0.
+- **The logic bench in Icarus stayed unknown.** Run in Icarus for the gate-level case, the bench locked with `band` at x and the model's vctrl at 0 V. `rst_n` starts low at time zero, so the flip-flops never saw a falling edge of their asynchronous reset, and the fb counter counted from x, which two-state Verilator never shows. The gate-level case now drives `rst_n` from x to low after time zero, and the RTL and the routed netlist both lock in Icarus.
+- **The density fault routed clean.** A planted placement density of 0.95 to 1.0 at 40 to 80% utilisation still routed without a violation in four passes of the detailed router, because the controller uses about a fifth of its routing layers, and 81.5% or more failed in placement, which signoff counts as an error of the bench and not a catch. The flow now stops the router after five passes, one more than the clean block needs, and the fault plants 81% utilisation at 0.99 density, which leaves 2 violations.
 - **Verilator internal error.** Verilator stopped with "Unexpected Call" on `int'(dcc[5*phase+:5])` inside a function. A local variable avoids it.
 
 ## Behavioural model
@@ -99,7 +101,7 @@ Each note gives what failed, why, and the fix. All were seen in schematic simula
 - **The whole transistor loop too long for CI.** The 500 ns run of the whole PLL took 52 to 73 CPU minutes a corner. The loop is now judged in the two runs that the specification allows: a settling run around the transistor detector, bias, pump, amplifier and filter with a fitted phase integrator for the ring and divider, and ten pumped reference cycles of the whole transistor PLL.
 - **Settling run at large steps.** A 20 or 50 ps largest step with a 100 ps supply ramp stopped during power-up, so the settling run ramps its supplies over 1 ns. At ff_cold fixed steps of 10 and 20 ps stopped during pumping, so the integrator bounds the step to 4 ps near each divider edge. At ss_hot a run without chgtol stopped 240 ps after a reference edge, so the settling run sets chgtol 1e-16 at every corner.
 - **Sampled reference crossings.** At a 20 ps step the reference crossings read from the sampled node were off by up to 0.9 ps. Reference edges are now the source's edges plus the pad's delay (4.74 ps at tt), and divider edges come from the integrator's phase.
-- **Slow tail of the settling run.** At tt the settling run undershoots to -8.3 ps and creeps back with a time constant near 400 ns. A 500 ns run still moved 0.39 ps in ten cycles, so the settling run lasts 1200 ns. The model first seemed not to show the tail, but that came from its pump figures: measured at ±300 ps offsets they put DN above UP, so the model settled with the feedback 1.1 ps late where the transistor loop settles 1.36 ps early. With the pump measured at ±50 ps, the offset the settling run starts from, the model shows the same tail, and its agreement at tt went from 26% to 16.6%. At ss_hot it stays at 24.8%, because the transistor loop is 11 to 14 ps behind the model at cycle 10, which fits the clamp amplifier's start.
+- **Slow tail of the settling run.** At tt the settling run undershoots to -8.3 ps and creeps back with a time constant near 400 ns. A 500 ns run still moved 0.39 ps in ten cycles, so the settling run lasted 1200 ns. It was later cut to 800 ns, because the settling runs of run Q, read to 800 ns, drift by at most 0.028 ps over their last 20 cycles at every corner and both N. The model first seemed not to show the tail, but that came from its pump figures: measured at ±300 ps offsets they put DN above UP, so the model settled with the feedback 1.1 ps late where the transistor loop settles 1.36 ps early. With the pump measured at ±50 ps, the offset the settling run starts from, the model shows the same tail, and its agreement at tt went from 26% to 16.6%. At ss_hot it stays at 24.8%, because the transistor loop is 11 to 14 ps behind the model at cycle 10, which fits the clamp amplifier's start.
 - **Check run stopped at ss_hot in CI.** In run G the whole-PLL check run at ss_hot stopped with too small a time step 51 ns into its run, at a largest step of 4 ps without chgtol. The loop bench now sets chgtol 1e-16 at ss_hot as at ff_cold, and run H completed there.
 - **Chop deck stopped at ss_hot, then at tt and ff_cold.** Once the chop deck ran at the corner's own values, its ss_hot run stopped with too small a time step on clk7 at 6.03 ns. With chgtol 1e-16 set at every corner it passed at ss_hot, but in the next `.ci/run` it stopped at tt (clk7, 478 ns) and at ff_cold (10 ns). The cause was the deck's unloaded clocks: clk6 and clk7 drove only the detector, where each clock of the PLL drives four lane inputs. Each now drives its four lane loads, and the deck passes at every corner without chgtol (4 of 4 at tt, ss_hot and ff_cold by hand, and in run J of `.ci/run`).
 - **Benches over their time limits in CI.** In run G, with every bench sharing the 8 cores, the model bench did not finish within 30 minutes at any corner and the tuning bench did not finish within 60 minutes at ff_cold, where every chunk of bands stopped at a 4 ps step and ran again with chgtol. Raising the limits only moved the failure, since the spec and faults checks then took 105 minutes. Each bench was then cut to what its rows read (tuning, phases, model and loop sections below).

@@ -105,6 +105,10 @@ The Verilator bench `bench/logic/tb_logic.sv` closes the controller's loops arou
 
 The pytest `tests/test_trim.py` runs the trim in Icarus with `bench/logic/tb_trim.sv`. It takes the detector level at every code and the trip levels with `chop` low and high for four trims of eight phases from `tests/cases/trim_levels.txt`, drives `duty_hi` high where the level of the code in use is above the trip of the chop state in use, and compares every settled code with the replay `rxpll.measure.partial_trim` that gives the phases bench's duty_trimmed. The table includes codes at both ends, the hold at 31, sums of the two codes that are odd and even, trips in reverse order, a duty that falls with the code, and levels drawn at random, so that every decision depends on the exact code read.
 
+The controller is routed by the kit's stock OpenROAD flow (OpenROAD-flow-scripts at `$FLOW_HOME`, platform asap7) through `flow/run.sh`, which signoff runs as the command bench `flow` and `make flow` runs into `build/flow`. Synthesis reads the RTL with Yosys's `read_slang` and maps to the slow Liberty corner, and every later step times the slow and fast corners (`flow/config.mk`). The constraints in `flow/constraint.sdc` are in ps and fF: ref_clk at 4000 ps with 100 ps of setup and 20 ps of hold uncertainty, fb as its own clock at 1600 ps, a 5% derate on cell and net delays, early and late, 40% of the period outside on the register port, 800 ps on the controls of the analog block, and the synchronised inputs (`rst_n`, `duty_hi` and the Gray count) bounded by a maximum delay with no hold check. Hold is repaired once the clock tree is built (`flow/post_cts.tcl`). `flow/timing.tcl` then times the routed design in its own OpenROAD session with both corners' Liberty, the SDC and the flow's extracted parasitics, and `flow/figures.py` reads the worst setup and hold slack at each corner and the violations that the detailed router left. Any failed step, missing report, unparsed value or timing warning other than the fast library's extra arcs fails the bench. The detailed router stops after five passes, one more than the block needs, and what is left is counted as violations. The flow's `make lvs` fails as installed and is not run.
+
+`make gate-level` simulates the routed netlist of `make flow` around the behavioural model in Icarus, with the cells' own Verilog models from the flow's platform, which carry no delays. It runs the logic bench's start-up and lock case at N = 18 (`+define+GATE_LEVEL` selects it in `bench/logic/tb_logic.sv`). In that case `rst_n` falls from unknown after time zero, because four-state flip-flops hold x until a real falling edge of their reset.
+
 The Icarus reset test `bench/logic/tb_reset.sv` drives `rst_n` low before any reference edge and counts the output bits that are unknown or floating at any sample from 1 ns later, through eight cycles in reset and 200 cycles after release.
 
 ## Results
@@ -117,6 +121,10 @@ The Icarus reset test `bench/logic/tb_reset.sv` drives `rst_n` low before any re
 | Start of BIAS to lock, to LOCKED | 2,231 and 6,471 cycles at every N | logic bench, behavioural model |
 | Synthesis | 1,264 generic cells with 306 flip-flops and no latch | `make logic-synth` |
 | Trim test | 32 codes equal to the replay, about 1 s | `tests/test_trim.py` |
+| Routed controller | 0 violations left by the detailed router; worst setup slack 0.092 ns at the slow corner and 0.502 ns at the fast one, worst hold slack 0.064 ns at the slow corner and 0.016 ns at the fast one, with the 5% derate | flow bench, run S (commit be1aeaf); 9.3 CPU minutes in `signoff sim` |
+| Gate level | LOCKED 6,472 cycles after the start, band 36, vctrl 0.3515 V, 16 checks and no failure, as the RTL gives in Icarus | `make gate-level` on the netlist of `make flow`, commit be1aeaf |
+
+The worst setup path runs from the Gray count's falling-edge read (`counter.gray_stable`) through the count logic to the trimmed duty code, which has half a period. The density fault (`tests/faults/flow_density.patch`, core utilisation 81% and placement density 0.99) left 2 violations on M3 after the router's five passes (a spacing and a short to VDD) in `signoff sim` on a patched copy, which took 13.3 CPU minutes. Density alone never stopped the router on this block, whose routing layers are about a fifth used: 80% utilisation at 0.95 density and 40% at 1.0 routed clean in four passes, 81% at 0.99 needed six, 81.5 and 82% failed in placement after the clock tree, and 95% was refused by global placement.
 
 The bench passed with seeds 1 to 12 as well. It was also run on copies of the RTL with one change each, and each copy failed it.
 

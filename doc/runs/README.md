@@ -1,12 +1,13 @@
 # Recorded runs
 
-Each folder holds the `spec/values.csv` files that signoff wrote for one run, copied unchanged by `make record-run`. They are generated files, and `make doc/margins.md` makes the datasheet's margin table from runs N and W3 with `bench/margins.py`. Runs P and Q hold the figures of the README and datasheet at 0.15 fF; Q repeats every value of P except model_agreement at ss_hot and ff_cold, and adds loop_gain_margin. A folder may hold several files when a bench was run again at some corners, and no row and corner may appear in two of them.
+Each folder holds the `spec/values.csv` files that signoff wrote for one run, copied unchanged by `make record-run`. They are generated files, and `make doc/margins.md` makes the datasheet's margin table from runs N and W3 with `bench/margins.py`. Runs P, Q and S hold the figures of the README and datasheet at 0.15 fF; Q repeats every value of P except model_agreement at ss_hot and ff_cold, and adds loop_gain_margin, and S repeats every value of Q except the settling runs' locked cycles and static phase error, which its 800 ns settling runs change, and adds the flow rows. A folder may hold several files when a bench was run again at some corners, and no row and corner may appear in two of them.
 
 | Run | Files | Command | Commit | Wire load |
 |---|---|---|---|---|
 | N | `values.csv` | `.ci/run` on a clean clone with an empty HOME, which runs `signoff run signoff/rxpll.toml` | 4ce987f | 0.15 fF |
 | P | `values.csv` | `.ci/run` on a clean clone with an empty HOME, with the loop bench at N = 14 and N = 18 | 55ca04b | 0.15 fF |
 | Q | `values.csv` | `.ci/run` on a clean clone with an empty HOME on two cores (`taskset -c 0,1`), with loop_gain_margin and the pump run shared by both N | 4556b6c | 0.15 fF |
+| S | `values.csv` | `.ci/run` on a clean clone with an empty HOME on four cores (`taskset -c 0-3`), with the flow bench and 800 ns settling runs | be1aeaf | 0.15 fF |
 | W3 | `values.csv` | `make wireload` on a clean clone, every bench at tt, ss_hot and ff_cold | b1fcd16 | 0.30 fF |
 | W3 | `loop_tt.csv` | `make wireload-again BENCH=loop CORNER=tt`, after the check run at tt stopped in the first run | 7c4792c | 0.30 fF |
 | W3 | `loop_ss_hot.csv`, `loop_ff_cold.csv` | `make wireload-again BENCH=loop` at ss_hot and ff_cold, with the loop bench's one step control | e8b30ed | 0.30 fF |
