@@ -140,16 +140,16 @@ The loop is judged in two runs at each corner, as the README describes: settling
 
 The settling runs' figures come from the transistor detector, bias, pump, amplifier and filter with the ring and divider fitted at the corner, and the check run's from the whole transistor PLL, whose vctrl is held at its start until half a nanosecond after the pump's enable. The model is fed with the pump measured once, at N = 18's start voltage, into the filter with the reference 50 ps ahead, 50 ps behind and aligned: the UP and DN currents (85.1 and 78.7 µA at tt) and the charge that each comparison adds besides them (-0.42 fC at tt, -0.58 fC at ss_hot and -0.14 fC at ff_cold), which the model takes as a steady current while the pump is enabled. That charge and the difference of the fitted currents describe how the pump's charge follows the phase error across its edges, and they do not measure a static mismatch, which the pump bench reads as 0.57 to 0.85%. The model starts from the settling run's first phase error, read at the detector's input, and from its vctrl and filter zero node at the first divider edge (0.3 mV low at tt and 2.6 mV low at ss_hot after power-up). At 480 ns the model's phase error lies within 0.8 ps of the settling run's at every corner and both N. The power includes the ring's own reference, about 0.33 mW at tt, and the scaled duty corrector, about 1.7 mW at tt. The plot comes from the loop bench at tt in run P, whose settling run lasted 1200 ns.
 
-The loop bench was run once at the four crossings of the specification's ranges with `make -j4 loop-crossings` (signoff sim on commit 55ca04b, one worker each, schematic, with settling runs of 1200 ns), and every loop row is met there:
+The loop bench was run at the four crossings of the specification's ranges with `make -j4 loop-crossings` (signoff sim on commit c48bed8, one worker each, schematic, with settling runs of 800 ns), and every loop row is met there:
 
 | Crossing | Locked cycles, N = 18 and 14 | Static phase error, N = 18 and 14 | Agreement, N = 18 and 14 | Check run: count, sign, start | Power |
 |---|---|---|---|---|---|
-| ss devices, -40 °C, 0.665 V | 540, 250 | 0.38, 1.79 ps | 9.40, 8.27% | 10, right, 0.0016% | 2.64 mW |
-| ff devices, 110 °C, 0.665 V | 250, 251 | 0.42, 0.47 ps | 6.39, 6.70% | 10, right, 0.0055% | 3.87 mW |
-| ss_hot with 0.8 passives | 256, 238 | 0.74, 0.68 ps | 2.60, 4.36% | 10, right, 0.0004% | 3.11 mW |
-| ff_cold with 1.2 passives | 238, 270 | 3.55, 3.52 ps | 7.48, 10.56% | 10, right, 0.0011% | 4.02 mW |
+| ss devices, -40 °C, 0.665 V | 153, 151 | 1.82, 1.96 ps | 9.40, 8.32% | 10, right, 0.0016% | 2.64 mW |
+| ff devices, 110 °C, 0.665 V | 150, 151 | 0.42, 0.47 ps | 6.39, 6.52% | 10, right, 0.0055% | 3.87 mW |
+| ss_hot with 0.8 passives | 156, 138 | 0.74, 0.67 ps | 2.60, 4.50% | 10, right, 0.0004% | 3.11 mW |
+| ff_cold with 1.2 passives | 140, 170 | 3.82, 3.52 ps | 7.48, 9.07% | 10, right, 0.0011% | 4.02 mW |
 
-At ss devices and -40 °C the settling run at N = 18 still drifted by 0.17 ps over its last ten cycles at 1200 ns and was run again to 2400 ns, which is why it counts 540 locked cycles. The larger static phase error with 1.2 passives at ff_cold comes with the longer reset pulse there and stays well inside 10 ps.
+Every settling run there passed the drift test at 800 ns (0.000 to 0.017 ps over its last 20 cycles). At ss devices and -40 °C that test did not show the slow tail: the same settling run at N = 18 on commit 55ca04b, run to 1200 ns, still drifted by 0.17 ps over its last ten cycles, and at 2400 ns it read 0.38 ps, where the 800 ns run reads 1.82 ps. So the static phase error at that crossing is the error at 800 ns, well inside 10 ps, and not the settled one; the drift test can pass where a slow tail turns. The larger static phase error with 1.2 passives at ff_cold comes with the longer reset pulse there and stays well inside 10 ps.
 
 ![settling run at tt](lock_tt.png)
 
