@@ -42,8 +42,8 @@ cwchop chop 0 {cwire*cscale}
 * the bias cell's 10 uA sink, as a bench current
 ibias isnk 0 10u
 xdet 0 0 0 0 0 0 clk6 clk7 sel0 sel1 sel2 chop isnk duty_hi vdd 0 duty_detector
-Nloadp load duty_hi vdd vdd pmos_lvt l=20n nfin=2
-Nloadn load duty_hi 0 0 nmos_lvt l=20n nfin=2
+Nloadp load duty_hi vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=68n pdej=68n
+Nloadn load duty_hi 0 0 nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=68n pdej=68n
 cload load 0 {1f*cscale}
 cwload load 0 {cwire*cscale}
 

@@ -217,7 +217,7 @@ def deck(env, band, vctrl, loop, stop, step=None, ref_start=None, release_divide
     lines.append(instance(top, params))
 
     # duty_hi drives the controller's input
-    lines += ["Nloadp duty_load duty_hi vdd vdd pmos_lvt l=20n nfin=2", "Nloadn duty_load duty_hi 0 0 nmos_lvt l=20n nfin=2",
+    lines += ["Nloadp duty_load duty_hi vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=68n pdej=68n", "Nloadn duty_load duty_hi 0 0 nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=68n pdej=68n",
               "cduty_load duty_load 0 {1f*cscale}"]
 
     # the large capacitors of the filter and the pump start charged
@@ -574,8 +574,8 @@ def pump_deck(env, vctrl, step="4p"):
              f"vfb_source fb_source 0 {clock(fb)}", "rfb fb_source fb {50*rscale}", "cfb fb 0 {cwire*cscale}",
              "xbias en vpreset isnk_cp isrc_cp isnk_amp isrc_amp isnk_det isnk_ring enb vdd 0 bias",
              # the detector's and the ring's bias outputs feed diode loads as in the PLL
-             "Nddet isnk_det isnk_det vdd vdd pmos_lvt l=20n nfin=2",
-             "Ndring isnk_ring isnk_ring vdd vdd pmos_lvt l=40n nfin=4",
+             "Nddet isnk_det isnk_det vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=68n pdej=68n",
+             "Ndring isnk_ring isnk_ring vdd vdd pmos_lvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=68n pdej=68n",
              "xpfd ref fb up upb dn dnb vdd 0 pfd",
              *pfd.pump_into_filter(vctrl),
              f".option method=trap klu rshunt=1e10 {SETTLE_OPTIONS}", ".save v(up) v(dn) i(vsense)",

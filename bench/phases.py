@@ -140,8 +140,8 @@ def detector_lines():
         "xbias en vpreset isnk_cp isrc_cp isnk_amp isrc_amp isnk_det isnk_ring enb vdd 0 bias",
         f"xdet {' '.join(CLOCKS)} sel0 sel1 sel2 chop isnk_det duty_hi vdd 0 duty_detector",
         # the controller input that reads duty_hi
-        "Nhi_p hi_load duty_hi vdd vdd pmos_lvt l=20n nfin=2",
-        "Nhi_n hi_load duty_hi 0 0 nmos_lvt l=20n nfin=2",
+        "Nhi_p hi_load duty_hi vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=68n pdej=68n",
+        "Nhi_n hi_load duty_hi 0 0 nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=68n pdej=68n",
         "chi_load hi_load 0 {cwire*cscale}",
     ]
 

@@ -10,42 +10,42 @@ ring start-up from en rising and from equal pair levels
 * ring with its bias, unused bias outputs into diodes, one phase-generator input with its wire load on each phase
 .subckt harness en vctrl band0 band1 band2 band3 band4 band5 band6 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
 xbias en vpreset isnk_cp isrc_cp isnk_amp isrc_amp isnk_det isnk_ring enb vdd vss bias
-Ndcp isnk_cp isnk_cp vdd vdd pmos_lvt l=20n nfin=4
-Nscp isrc_cp isrc_cp vss vss nmos_lvt l=20n nfin=4
-Ndamp isnk_amp isnk_amp vdd vdd pmos_lvt l=20n nfin=2
-Nsamp isrc_amp isrc_amp vss vss nmos_lvt l=20n nfin=2
-Nddet isnk_det isnk_det vdd vdd pmos_lvt l=20n nfin=2
+Ndcp isnk_cp isnk_cp vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=68n pdej=68n
+Nscp isrc_cp isrc_cp vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=68n pdej=68n
+Ndamp isnk_amp isnk_amp vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=68n pdej=68n
+Nsamp isrc_amp isrc_amp vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=68n pdej=68n
+Nddet isnk_det isnk_det vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=68n pdej=68n
 xring en vctrl band0 band1 band2 band3 band4 band5 band6 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 enb isnk_ring vdd vss ring
-Nloadn0 q0 ph0 vss vss nmos_lvt l=20n nfin=2
-Nloadp0 q0 ph0 vdd vdd pmos_lvt l=20n nfin=2
+Nloadn0 q0 ph0 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=68n pdej=68n
+Nloadp0 q0 ph0 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=68n pdej=68n
 Cload0 q0 vss {1f*cscale}
 Cwq0 q0 vss {cwire*cscale}
-Nloadn1 q1 ph1 vss vss nmos_lvt l=20n nfin=2
-Nloadp1 q1 ph1 vdd vdd pmos_lvt l=20n nfin=2
+Nloadn1 q1 ph1 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=68n pdej=68n
+Nloadp1 q1 ph1 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=68n pdej=68n
 Cload1 q1 vss {1f*cscale}
 Cwq1 q1 vss {cwire*cscale}
-Nloadn2 q2 ph2 vss vss nmos_lvt l=20n nfin=2
-Nloadp2 q2 ph2 vdd vdd pmos_lvt l=20n nfin=2
+Nloadn2 q2 ph2 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=68n pdej=68n
+Nloadp2 q2 ph2 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=68n pdej=68n
 Cload2 q2 vss {1f*cscale}
 Cwq2 q2 vss {cwire*cscale}
-Nloadn3 q3 ph3 vss vss nmos_lvt l=20n nfin=2
-Nloadp3 q3 ph3 vdd vdd pmos_lvt l=20n nfin=2
+Nloadn3 q3 ph3 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=68n pdej=68n
+Nloadp3 q3 ph3 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=68n pdej=68n
 Cload3 q3 vss {1f*cscale}
 Cwq3 q3 vss {cwire*cscale}
-Nloadn4 q4 ph4 vss vss nmos_lvt l=20n nfin=2
-Nloadp4 q4 ph4 vdd vdd pmos_lvt l=20n nfin=2
+Nloadn4 q4 ph4 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=68n pdej=68n
+Nloadp4 q4 ph4 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=68n pdej=68n
 Cload4 q4 vss {1f*cscale}
 Cwq4 q4 vss {cwire*cscale}
-Nloadn5 q5 ph5 vss vss nmos_lvt l=20n nfin=2
-Nloadp5 q5 ph5 vdd vdd pmos_lvt l=20n nfin=2
+Nloadn5 q5 ph5 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=68n pdej=68n
+Nloadp5 q5 ph5 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=68n pdej=68n
 Cload5 q5 vss {1f*cscale}
 Cwq5 q5 vss {cwire*cscale}
-Nloadn6 q6 ph6 vss vss nmos_lvt l=20n nfin=2
-Nloadp6 q6 ph6 vdd vdd pmos_lvt l=20n nfin=2
+Nloadn6 q6 ph6 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=68n pdej=68n
+Nloadp6 q6 ph6 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=68n pdej=68n
 Cload6 q6 vss {1f*cscale}
 Cwq6 q6 vss {cwire*cscale}
-Nloadn7 q7 ph7 vss vss nmos_lvt l=20n nfin=2
-Nloadp7 q7 ph7 vdd vdd pmos_lvt l=20n nfin=2
+Nloadn7 q7 ph7 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=68n pdej=68n
+Nloadp7 q7 ph7 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=68n pdej=68n
 Cload7 q7 vss {1f*cscale}
 Cwq7 q7 vss {cwire*cscale}
 .ends

@@ -173,11 +173,11 @@ def deck(env, pairs, lengths, waits, supply, temp=None):
 
     # bias with its other outputs into diodes
     lines += ["xbias en vpreset isnk_cp isrc_cp isnk_amp isrc_amp isnk_det isnk_ring enb vdd 0 bias",
-              "Nload_cp isnk_cp isnk_cp vdd vdd pmos_lvt l=20n nfin=4",
-              "Nload_cpsrc isrc_cp isrc_cp 0 0 nmos_lvt l=20n nfin=4",
-              "Nload_amp isnk_amp isnk_amp vdd vdd pmos_lvt l=20n nfin=2",
-              "Nload_ampsrc isrc_amp isrc_amp 0 0 nmos_lvt l=20n nfin=2",
-              "Nload_det isnk_det isnk_det vdd vdd pmos_lvt l=20n nfin=2"]
+              "Nload_cp isnk_cp isnk_cp vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=68n pdej=68n",
+              "Nload_cpsrc isrc_cp isrc_cp 0 0 nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=68n pdej=68n",
+              "Nload_amp isnk_amp isnk_amp vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=68n pdej=68n",
+              "Nload_ampsrc isrc_amp isrc_amp 0 0 nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=68n pdej=68n",
+              "Nload_det isnk_det isnk_det vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=68n pdej=68n"]
 
     # ring and its load
     phases = " ".join(f"ph{k}" for k in range(8))

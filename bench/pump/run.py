@@ -172,7 +172,7 @@ def spur_deck(env, cells, seed, shift, cycles, name):
     lines += [f"vref ref_source 0 pulse(0 {{vdd}} {EDGE - 10e-12:.6g} 20p 20p {PERIOD / 2 - 20e-12:.6g} {PERIOD:.6g})",
               "rref ref_source ref {50*rscale}", "cpad ref 0 {100f*cscale}",
               f"vfb fb_source 0 pulse({{vdd}} 0 {EDGE - 10e-12 + shift:.6g} 20p 20p {PERIOD / 2 - 20e-12:.6g} {PERIOD:.6g})",
-              "nfb_p fb fb_source vdd vdd pmos_lvt l=20n nfin=4", "nfb_n fb fb_source 0 0 nmos_lvt l=20n nfin=4",
+              "nfb_p fb fb_source vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=68n pdej=68n", "nfb_n fb fb_source 0 0 nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=68n pdej=68n",
               "cfb fb 0 {cwire*cscale}"]
     lines.append(place(cells, "bias", "xbias", {"en": "vdd", "vdd": "vdd", "vss": "0"}, seed))
     lines.append(place(cells, "pfd", "xpfd", {"ref": "ref", "fb": "fb", "up": "up", "upb": "upb", "dn": "dn",

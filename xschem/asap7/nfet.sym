@@ -1,7 +1,7 @@
 v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {type=nmos
-format="N@name @pinlist @model l=@l nfin=@nfin"
+format="N@name @pinlist @model l=@l nfin=@nfin asej='9.18e-16*@nfin ' adej='9.18e-16*@nfin ' psej=68n pdej=68n"
 template="name=1 model=nmos_lvt l=20n nfin=2"
 }
 V {}
