@@ -75,6 +75,25 @@ LOCK_STEP = 100e-12
 JITTER_BAND = (1e6, 100e6)
 REFERENCE_FLOOR_DBC = -150.0
 
+# edge noise of the phase generator and the divider
+# a node is taken as the trigger of a stage when it crossed within this time before the stage's output did; it
+# must reach the slowest stage delay (the trimmed falling edge) and stay short of the half period of 111 ps,
+# after which the other edge's nodes would be traced
+EDGE_LOOKBACK = 0.35 / (18 * REF_HZ)
+PATH_LEVELS = ["spice/phasegen.spice", "spice/divider.spice"]
+PATH_ZERO = ("xphasegen.xdcc0.", "xphasegen.xbuf0.", "xphasegen.xlane0_")
+CLOCK_EDGE = 20e-12
+SUPPLY_RAMP = 100e-12
+CLOCK_START = 200e-12
+RESET_CYCLES = 6.7
+# rst is sampled on a clock edge, and the first fb edge follows the fifth clock edge after its release
+FB_CYCLE = 11
+# the reference's edge lies clear of every corner of the clock source, because a run whose reference started to
+# rise on the clock's falling edge stopped with too small a time step
+REF_LEAD = 0.35
+DIVIDER_STEPS = ("1p", "0.5p")
+DIVIDE_BY_18 = {"prog0": 0, "prog1": 0, "prog2": 1, "swallow0": 0, "swallow1": 1}
+
 
 class BenchError(RuntimeError):
     pass
@@ -158,7 +177,7 @@ def transient(env, folder, name, deck, stop, vectors, steps):
 
     deck(step) gives the text with NAME in place of the run's name. At FINE_CORNERS the ladder starts at 2 ps.
     """
-    if env["corner"] in FINE_CORNERS:
+    if env["corner"] in FINE_CORNERS and "2p" in steps:
         steps = steps[steps.index("2p"):]
     for attempt, step in enumerate(steps):
         tag = f"{name}_{attempt}" if attempt else name
@@ -433,14 +452,17 @@ def kick_schedule(start, period):
     return [start + period * (KICK_SPACING * k + k / KICKS) for k in range(KICKS)]
 
 
-def ring_isf(env, folder, band, vctrl, frequency, vdd):
-    """Time shift per unit charge on ph0 against the phase of the kick, from KICKS kicks in one run."""
+def ring_isf(env, folder, band, vctrl, frequency, vdd, extra=()):
+    """Time shift per unit charge on ph0 against the phase of the kick, from KICKS kicks in one run.
+
+    The nodes in extra are saved as well, so the phase generator's bias points come from the same run."""
     period = 1 / frequency
     first = KICK_SETTLED + 2 * period
     stop = first + period * (KICK_SPACING * KICKS + 3)
     schedule = [(0.0, band, vctrl)]
     times = kick_schedule(first, period)
     names = ["v(ph0)", "v(ph3)", "v(ph4)", "v(ph7)", "v(xring.vring)"]
+    names += [f"v({node})" for node in extra if f"v({node})" not in names]
     deck = oscillator_deck(env, schedule, stop, [(t, KICK_CHARGE) for t in times], saved=" ".join(names))
     kicked = transient(env, folder, "kicked", deck, stop, names, KICK_STEPS)
     try:
@@ -541,6 +563,184 @@ def pump_noise(env, folder, vctrl):
     return table["frequency"], table["onoise_spectrum"] ** 2
 
 
+# phase generator and divider noise
+
+def path_cells(env):
+    """Every cell the noise paths flatten: signoff's netlist of the bench's cells and the project's levels above."""
+    text = Path(env["netlist"]).read_text()
+    text += "\n".join((ROOT / level).read_text() for level in PATH_LEVELS)
+    try:
+        return noise.subcircuits(text)
+    except ValueError as error:
+        raise BenchError(f"noise paths: {error}") from None
+
+
+def phase_generator_path(cells):
+    """Elements of path 0 of the phase generator as the oscillator deck places it, and its fixed nodes."""
+    codes = [f"dcc{path}_{k}" for path in range(8) for k in range(5)]
+    connections = [f"ph{k}" for k in range(8)] + codes + [f"clk{k}" for k in range(8)] + ["tap", "vdd", "vddl", "0"]
+    elements = [element for element in noise.flatten(cells, "phasegen", "xphasegen", connections)
+                if element[0].startswith(PATH_ZERO)]
+    return elements, {"vdd", "vddl", "0"} | {f"dcc0_{k}" for k in range(5)}
+
+
+def divider_path(cells):
+    """Elements of the duty corrector, divider and detector as the divider deck places them, and the fixed nodes."""
+    elements = noise.flatten(cells, "dcc", "xdcc", ["ph"] + [f"code{k}" for k in range(5)] + ["clk", "clkb", "vdd", "0"])
+    elements += noise.flatten(cells, "phbuf", "xbuf", ["clkb", "clk0", "vdd", "0"])
+    for lane in range(4):
+        elements += noise.flatten(cells, "lane_load", f"xlane{lane}", ["clk0", "vdd", "vddl", "0"])
+    elements += noise.flatten(cells, "divider", "xdut", ["clk", *DIVIDE_BY_18, "rst", "fb", "vdd", "0"])
+    elements += noise.flatten(cells, "pfd", "xpfd", ["ref", "fb", "up", "upb", "dn", "dnb", "vdd", "0"])
+    fixed = {"vdd", "vddl", "0", "rst"} | {f"code{k}" for k in range(5)} | set(DIVIDE_BY_18)
+    return elements, fixed
+
+
+def path_nodes(elements):
+    return sorted({node for _, _, nodes, _ in elements for node in nodes} - {"0"})
+
+
+def divider_deck(env, vctrl):
+    """The divider at N = 18 clocked from a duty corrector at 4.5 GHz and released from reset, into the detector,
+    which drives the pump into the filter at vctrl. The reference rises about a third of a clock period before the
+    clock edge that gives the first fb edge, so UP and DN rise apart."""
+    period = 1 / (18 * REF_HZ)
+    release = CLOCK_START + RESET_CYCLES * period
+    ref_edge = CLOCK_START + (FB_CYCLE - REF_LEAD) * period
+    stop = CLOCK_START + (FB_CYCLE + 2) * period
+    ramp = f"pwl(0 0 {SUPPLY_RAMP:.4g} {{vdd}})"
+    lines = head(env, f"divider and detector edges at {env['corner']}", ["spice/params.spice", "spice/divider.spice"])
+    lines += [f"vdd vdd 0 {ramp}", f"vddl vddl 0 {ramp}", f"ven en 0 {ramp}", f"vcp_en cp_en 0 {ramp}",
+              f"vph ph_source 0 pulse(0 {{vdd}} {CLOCK_START - CLOCK_EDGE / 2:.12g} {CLOCK_EDGE:.4g} "
+              f"{CLOCK_EDGE:.4g} {period / 2 - CLOCK_EDGE:.12g} {period:.12g})",
+              "rph ph_source ph {50*rscale}", "cph ph 0 {cwire*cscale}"]
+    for k, high in enumerate(bits(DCC_MID, 5)):
+        lines += [f"vcode{k} code{k}_source 0 {ramp if high else 0}", f"rcode{k} code{k}_source code{k} {{100*rscale}}"]
+    for name, high in DIVIDE_BY_18.items():
+        lines += [f"v{name} {name}_source 0 {ramp if high else 0}", f"r{name} {name}_source {name} {{100*rscale}}"]
+    lines += [f"vrst rst_source 0 pwl(0 0 {SUPPLY_RAMP:.4g} {{vdd}} {release - 10e-12:.12g} {{vdd}} "
+              f"{release + 10e-12:.12g} 0)", "rrst rst_source rst {100*rscale}", "crst rst 0 {cwire*cscale}",
+              f"vref_source ref_source 0 pwl(0 0 {ref_edge - 10e-12:.12g} 0 {ref_edge + 10e-12:.12g} {{vdd}})",
+              "rref ref_source ref {50*rscale}", "cpad ref 0 {100f*cscale}",
+              "xdcc ph code0 code1 code2 code3 code4 clk clkb vdd 0 dcc", "xbuf clkb clk0 vdd 0 phbuf",
+              *[f"xlane{lane} clk0 vdd vddl 0 lane_load" for lane in range(4)],
+              "xdut clk prog0 prog1 prog2 swallow0 swallow1 rst fb vdd 0 divider",
+              "xpfd ref fb up upb dn dnb vdd 0 pfd",
+              "xbias en vpreset isnk_cp isrc_cp isnk_amp isrc_amp isnk_det isnk_ring enb vdd 0 bias",
+              "Nddet isnk_det isnk_det vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=68n pdej=68n",
+              "Ndring isnk_ring isnk_ring vdd vdd pmos_lvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=68n pdej=68n",
+              *pfd.pump_into_filter(vctrl)]
+    return stop, ref_edge, release, lambda step: "\n".join(lines + [
+        # the run powers up from zero with rst high, as the divider bench does, because the dynamic nodes have
+        # no operating point of their own
+        ".option method=trap rshunt=1e10 chgtol=1e-16", ".save SAVED",
+        f".tran 1p {stop:.12g} 0 {step} uic",
+        ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
+        "wrdata NAME.txt SAVED", "echo NAME_end_reached", ".endc", ".end"]) + "\n"
+
+
+def edge_stages(elements, fixed, data, vdd, edges):
+    """Traced stages of each (label, output, time, inputs) edge, with the bias at each stage's crossing."""
+    nodes = path_nodes(elements)
+    crossings = {node: noise.all_crossings(data["time"], data[f"v({node})"], vdd / 2) for node in nodes}
+    stages = []
+    for label, output, time, inputs in edges:
+        try:
+            path = noise.trace(elements, fixed, crossings, output, time, inputs, EDGE_LOOKBACK)
+        except ValueError as error:
+            raise BenchError(f"{label}: {error}") from None
+        print(f"{label}: " + ", ".join(f"{node} {(when - path[0][1]) * 1e12:.1f}" for node, when in path) + " ps",
+              flush=True)
+        for node, when in path:
+            bias = {name: float(np.interp(when, data["time"], data[f"v({name})"])) for name in nodes}
+            slope = noise.slope_at(data["time"], data[f"v({node})"], when, vdd / 2, 0.15 * vdd)
+            stages.append((label, node, when, slope, bias))
+    return stages
+
+
+def stage_noise_run(env, folder, name, elements, fixed, stages):
+    """Noise current and drive of every stage held at its bias point, in one .noise deck (default solver)."""
+    lines = head(env, f"{name} stage noise at {env['corner']}", ["spice/params.spice"])
+    for index, (_, node, _, _, bias) in enumerate(stages):
+        driven, stack = noise.stage(elements, node, fixed)
+        lines += noise.held_stage_lines(index, driven, stack, node, bias)
+    currents = " ".join(f"i(vsense{index})" for index in range(len(stages)))
+    lines += [".option rshunt=1e10", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+              "op", f"wrdata {name}_op.txt {currents}"]
+    for index in range(len(stages)):
+        lines += [f"noise v(sense{index}) vout{index} dec 10 100k 10g", "setplot previous",
+                  f"wrdata {name}{index:02d}.txt onoise_spectrum"]
+    lines += [f"echo {name}_end_reached", ".endc", ".end"]
+    run(folder, name, "\n".join(lines) + "\n")
+    drive = noise.read_values(folder / f"{name}_op.txt", [f"i(vsense{index})" for index in range(len(stages))])
+    result = {}
+    for index, (label, node, _, slope, _) in enumerate(stages):
+        table = noise.read_columns(folder / f"{name}{index:02d}.txt", ["frequency", "onoise_spectrum"])
+        white, flicker = noise.fit_flicker(table["frequency"], table["onoise_spectrum"] ** 2)
+        # the held output sinks what the stage drives into it
+        current = -drive[f"i(vsense{index})"]
+        print(f"{label}, {node}: {current * 1e6:.2f} uA at {slope * 1e-12:.4f} V/ps, "
+              f"white {math.sqrt(white) * 1e12:.3f} pA/rtHz, flicker {math.sqrt(flicker) * 1e9:.3f} nA", flush=True)
+        result.setdefault(label, []).append((white, flicker, current, slope, float(env["vdd"]) / 2))
+    return result
+
+
+def phase_generator_noise(env, folder, elements, fixed, kicked, first_edge, vdd):
+    """Rising and falling edges of clk0 from the ph0 edges of the quiet cycle of the kicked run."""
+    time, clock = kicked["time"], kicked["v(clk0)"]
+    edges = []
+    for label, rising in (("phase generator, rising", True), ("phase generator, falling", False)):
+        after = measure.crossings(time, clock, vdd / 2, rising)
+        after = after[after > first_edge]
+        if after.size == 0:
+            raise BenchError(f"{label}: no edge of clk0 after {first_edge:.6g} s")
+        edges.append((label, "clk0", float(after[0]), {"ph0"}))
+    stages = edge_stages(elements, fixed, kicked, vdd, edges)
+    found = stage_noise_run(env, folder, "phasegen", elements, fixed, stages)
+    rate = 18 * REF_HZ
+    try:
+        return {label: noise.EdgeNoise.of_stages(found[label], rate) for label, *_ in edges}
+    except ValueError as error:
+        raise BenchError(f"phase generator noise: {error}") from None
+
+
+def divider_noise(env, folder, elements, fixed, vctrl, vdd):
+    """DN's rising edge traced back to the clock at the divider's input, and UP's back to the reference."""
+    stop, ref_edge, release, deck = divider_deck(env, vctrl)
+    saved = " ".join(f"v({node})" for node in path_nodes(elements))
+    data = transient(env, folder, "divider", lambda step: deck(step).replace("SAVED", saved), stop,
+                     [f"v({node})" for node in path_nodes(elements)], DIVIDER_STEPS)
+    edges = []
+    for label, output, after, inputs in (("detector, reference side", "up", ref_edge, {"ref"}),
+                                         ("divider and detector, fb side", "dn", release, {"clk"})):
+        rises = measure.crossings(data["time"], data[f"v({output})"], vdd / 2)
+        rises = rises[rises > after]
+        if rises.size == 0:
+            raise BenchError(f"{label}: {output} did not rise after {after:.6g} s")
+        edges.append((label, output, float(rises[0]), inputs))
+    stages = edge_stages(elements, fixed, data, vdd, edges)
+    found = stage_noise_run(env, folder, "dividergen", elements, fixed, stages)
+    try:
+        parts = [noise.EdgeNoise.of_stages(found[label], REF_HZ) for label, *_ in edges]
+    except ValueError as error:
+        raise BenchError(f"divider noise: {error}") from None
+    return parts[0] + parts[1], dict(zip((label for label, *_ in edges), parts))
+
+
+def worst_edge(parts):
+    """The edge with the most jitter over the band; the worse edge at the lane inputs stands for the phase
+    generator."""
+    if not parts:
+        raise BenchError("no edge to choose from")
+    return max(parts.values(), key=in_band)
+
+
+def in_band(part):
+    """RMS over the jitter band of an EdgeNoise, before any shaping by the loop."""
+    grid = np.geomspace(1e5, 1e9, 801)
+    return noise.rms(grid, part.time_psd(grid), *JITTER_BAND)
+
+
 # lock time
 
 def lock_time(folder, library, ring, pump, filter_values, vdd, preset):
@@ -578,9 +778,12 @@ def main():
     controller = workers.submit(loopmodel.build_controller, folder / "controller")
 
     # blocks at the corner
+    cells = path_cells(env)
+    generator_elements, generator_fixed = phase_generator_path(cells)
     ring, preset = characterise_ring(env, folder, vdd)
     lock = ring[18]
-    isf = workers.submit(ring_isf, env, folder, lock["band"], lock["vlock"], 18 * REF_HZ, vdd)
+    isf = workers.submit(ring_isf, env, folder, lock["band"], lock["vlock"], 18 * REF_HZ, vdd,
+                         path_nodes(generator_elements))
     vlocks = sorted(ring[n]["vlock"] for n in DIVIDES)
     up, dn, reset = characterise_pump(env, folder, vlocks[len(vlocks) // 2], vdd)
     print(f"pump: UP {up * 1e6:.2f} uA, DN {dn * 1e6:.2f} uA, reset pulse {reset * 1e12:.1f} ps", flush=True)
@@ -626,12 +829,25 @@ def main():
     vring = float(np.mean([point["xring.vring"] for point in points]))
     tuning = tuning_noise(env, folder, lock["vlock"], vring)
     pumped = pump_noise(env, folder, lock["vlock"])
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    generator = phase_generator_noise(env, folder, generator_elements, generator_fixed, kicked, edges[0], vdd)
+    divider_elements, divider_fixed = divider_path(cells)
+    divided, sides = divider_noise(env, folder, divider_elements, divider_fixed, lock["vlock"], vdd)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spent = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"cpu: phase generator and divider noise decks {spent:.0f} s")
+    for label, part in list(generator.items()) + list(sides.items()):
+        print(f"{label}: white {math.sqrt(part.variance) * 1e15:.1f} fs rms an edge, flicker coefficient "
+              f"{math.sqrt(part.flicker) * 1e15:.2f} fs, {in_band(part) * 1e12:.4f} ps over the band before the loop",
+              flush=True)
+    worst = worst_edge(generator)
     budget = noise.Budget(loop=rows[18]["loop"], fout=18 * REF_HZ, kvco=lock["gain"] * 18 * REF_HZ,
                           isf=(phases, sensitivity), stage_spectra=spectra, nodes=8, tuning=tuning, pump=pumped,
                           pump_duty=reset * REF_HZ, reference_dbc=REFERENCE_FLOOR_DBC, fref=REF_HZ,
-                          temperature=float(os.environ["SIGNOFF_TEMP"]))
+                          temperature=float(os.environ["SIGNOFF_TEMP"]), phase_generator=worst, divider=divided)
     jitter = budget.jitter(*JITTER_BAND)
     budget.save(folder / "phase_noise.txt")
+    print("random jitter is an estimate from simulated sensitivities and device noise, not a simulation of noise")
     print(f"impulse sensitivity of ph0: rms {budget.isf_rms * 1e-3:.4f} ps/fC, mean {budget.isf_mean * 1e-3:.4f} ps/fC")
     print(f"rj_ps = {jitter['total'] * 1e12:.4f}")
     for name, value in jitter.items():

@@ -13,9 +13,11 @@ sys.path.insert(0, str(ROOT))
 
 from rxpll import noise  # noqa: E402
 
-SOURCES = ["ring_thermal", "ring_flicker", "vtoi", "resistor", "pump", "reference", "total"]
+SOURCES = ["ring_thermal", "ring_flicker", "vtoi", "resistor", "pump", "reference", "phase_generator", "divider",
+           "total"]
 LABELS = {"ring_thermal": "ring, white", "ring_flicker": "ring, flicker", "vtoi": "V-to-I and bias",
-          "resistor": "filter resistor", "pump": "pump", "reference": "reference floor", "total": "sum"}
+          "resistor": "filter resistor", "pump": "pump", "reference": "reference floor",
+          "phase_generator": "phase generator", "divider": "divider and detector", "total": "sum"}
 
 
 def main(argv):
@@ -39,6 +41,8 @@ def main(argv):
     axes.set_title(args.title, fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, loc="lower left")
+    figure.text(0.99, 0.01, "estimate from simulated sensitivities and device noise", fontsize=6, ha="right",
+                va="bottom", color="0.4")
     figure.tight_layout()
     figure.savefig(args.png)
     return 0

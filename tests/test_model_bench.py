@@ -69,3 +69,33 @@ def test_inline_runs_in_order_and_keeps_errors():
     failed = inline.submit(lambda: 1 / 0)
     with pytest.raises(ZeroDivisionError):
         failed.result()
+
+
+def test_worst_edge_in_either_order():
+    model = bench()
+    quiet = model.noise.EdgeNoise(50e-15 ** 2, 0, 4.5e9)
+    loud = model.noise.EdgeNoise(80e-15 ** 2, 0, 4.5e9)
+    flickering = model.noise.EdgeNoise(0, 30e-15 ** 2, 4.5e9)
+    assert model.worst_edge({"rising": quiet, "falling": loud}) is loud
+    assert model.worst_edge({"rising": loud, "falling": quiet}) is loud
+    assert model.worst_edge({"rising": loud, "falling": flickering}) is flickering
+    assert model.worst_edge({"rising": flickering, "falling": loud}) is flickering
+    with pytest.raises(model.BenchError):
+        model.worst_edge({})
+
+
+def test_divider_deck_keeps_the_reference_edge_off_the_clock_corners():
+    # a reference edge that started on the clock's falling edge stopped the run with too small a time step
+    model = bench()
+    env = {"corner": "ss_hot", "vdd": "0.665", "header": "h.spice", "netlist": "n.spice"}
+    stop, ref_edge, release, deck = model.divider_deck(env, 0.34)
+    period = 1 / (18 * model.REF_HZ)
+    start = model.CLOCK_START - model.CLOCK_EDGE / 2
+    corners = np.array([start + k * period + offset for k in range(40)
+                        for offset in (0, model.CLOCK_EDGE, period / 2, period / 2 + model.CLOCK_EDGE)])
+    for edge in (ref_edge - 10e-12, ref_edge + 10e-12, release - 10e-12, release + 10e-12):
+        assert np.min(np.abs(corners - edge)) > 5e-12
+    assert release < ref_edge < stop
+    text = deck("1p")
+    assert "pulse(0 {vdd}" in text and "xdut clk prog0 prog1 prog2 swallow0 swallow1 rst fb vdd 0 divider" in text
+    assert "vprog2 prog2_source 0 pwl(0 0" in text and "vprog0 prog0_source 0 0" in text
