@@ -166,6 +166,16 @@ phases-crossings: all
 phases-closed-trim: deps all
 	$(PYTHON) bench/typical.py $(BUILD)/phases_closed_trim $(PYTHON) bench/phases.py --closed
 
+# phases bench at the three corners on seeds 203 and 207, outside CI, with two ngspice runs at once; two samples of
+# that set once read falling trim steps. phase_samples counts the bench's own seeds alone and reads 0 here, so
+# signoff's exit is ignored and the target fails only where a corner gave no least step
+TRIM_SEEDS ?= 203,207
+TRIM_SEEDS_OUT ?= $(BUILD)/trim_seeds
+.PHONY: trim-seeds
+trim-seeds: all
+	-PHASES_SEEDS=$(TRIM_SEEDS) PHASES_WORKERS=2 signoff sim signoff/rxpll.toml phases --corner tt,ss_hot,ff_cold --out $(TRIM_SEEDS_OUT) -j 1
+	@test "$$(grep -c '^dcc_step_min,' $(TRIM_SEEDS_OUT)/spec/values.csv)" = 3 || { echo "a corner gave no least trim step; see $(TRIM_SEEDS_OUT)/spec/phases"; exit 1; }
+
 # model bench once at the crossings of the specification's ranges, outside CI
 .PHONY: model-crossings
 model-crossings: all

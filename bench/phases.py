@@ -56,14 +56,16 @@ HOLD_BITS = 3
 # a settled run at ff_cold wobbles by 0.1% in duty over about eight periods, so a window's first and last
 # period may differ by up to 0.3%
 SETTLE_LIMIT = 0.003
-# largest steps as fractions of the fastest 10 to 90% clock edge of the corner, and their upper limits
+# largest step as a fraction of the fastest 10 to 90% clock edge of the corner, and its upper limit. The stepped
+# runs take it too: at 0.8 of the edge and 4 ps, one period's duty at tt wandered by up to 0.2% with a beat of
+# five periods between the time steps and the clock, and a sample read falling steps of up to -0.07% where
+# fixed-code runs step 0.33% a code. At 2 ps the same run reads within 0.02% period to period, for 1.7 times
+# the stepped run's CPU
 FIXED_STEP = (0.4, 2e-12)
-TABLE_STEP = (0.8, 4e-12)
 MAX_STEPS = ("2p", "1p")
 TABLE_STEPS = ("4p", "2p", "1p")
-# at ff_cold the search and stepped runs stopped with too small a time step at their first largest step in 19 of
-# 22 runs, the stepped ones about three quarters of the way through, so both start at the second step there. The
-# three stepped runs that finished at the first step read duty up to 0.5% away from the same runs at the second.
+# at ff_cold the search runs stopped with too small a time step at their first largest step, so they start at
+# the second step there
 SECOND_STEP_CORNERS = ("ff_cold",)
 TRIP_SPAN = 0.04
 TRIP_RAMP = 100e-9
@@ -97,6 +99,9 @@ GROUPS = (
     ("lanes, tap copies, bias", None),
 )
 HELD = re.compile(r"(vdd|vddl|en|vctrl|band\d+|dcc\d+_\d+_source|sel\d|chop)$")
+# blocks whose nodes the node figures watch, with the ports that the block does not drive
+WATCHED = {"dcc": ("ph", "code0", "code1", "code2", "code3", "code4", "vdd", "vss"), "phbuf": ("in", "vdd", "vss")}
+TERMINALS = {"n": 4, "m": 4, "r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "d": 2, "e": 2, "g": 2}
 
 
 class BenchError(RuntimeError):
@@ -113,6 +118,19 @@ def environment():
 def read_cells(env):
     cells = Path(env["netlist"]).read_text()
     return mismatch.read_subckts(cells, *((ROOT / level).read_text() for level in LEVELS))
+
+
+def seed_list(text):
+    """Seeds from a list such as "203,207", or the bench's own for an empty one."""
+    if not text.strip():
+        return SEEDS
+    try:
+        seeds = tuple(int(item) for item in text.split(","))
+    except ValueError:
+        raise BenchError(f"seeds {text!r} are not whole numbers with commas between them") from None
+    if len(set(seeds)) != len(seeds) or min(seeds) < 0:
+        raise BenchError(f"seeds {text!r} repeat a seed or hold a negative one")
+    return seeds
 
 
 def bits(value, count):
@@ -158,12 +176,103 @@ def common_lines(supply):
     ]
 
 
+def block_nodes(subckts, top_lines, watched=WATCHED):
+    """Top-level names of the nodes inside every instance of the watched blocks, with the ports that they drive."""
+
+    def resolve(node, prefix, mapping):
+        node = node.lower()
+        return mapping.get(node, prefix + node if prefix and node != "0" else node)
+
+    def walk(lines, prefix, mapping, inside):
+        found = set()
+        for line in lines:
+            fields = line.split()
+            name = fields[0].lower()
+            if name[0] == "x":
+                child = fields[-1].lower()
+                if child not in subckts:
+                    raise ValueError(f"{prefix}{name} uses {child}, which is not defined")
+                ports, body = subckts[child]
+                nodes = [resolve(node, prefix, mapping) for node in fields[1:-1]]
+                if len(nodes) != len(ports):
+                    raise ValueError(f"{prefix}{name} gives {len(nodes)} nodes to {child}, which has {len(ports)} ports")
+                mapping_inner = dict(zip((port.lower() for port in ports), nodes))
+                inner = walk(body, f"{prefix}{name}.", mapping_inner, inside or child in watched)
+                if child in watched:
+                    missing = [port for port in watched[child] if port not in mapping_inner]
+                    if missing:
+                        raise ValueError(f"{child} has no port {missing[0]}")
+                    inner -= {mapping_inner[port] for port in watched[child]}
+                found |= inner
+            elif inside:
+                if name[0] not in TERMINALS:
+                    raise ValueError(f"{prefix}{name}: no terminal count for this kind of element")
+                found |= {resolve(node, prefix, mapping) for node in fields[1:1 + TERMINALS[name[0]]]}
+        return found
+
+    nodes = sorted(walk(top_lines, "", {}, False))
+    if not nodes:
+        raise ValueError(f"no instance of {', '.join(watched)} in the circuit")
+    return nodes
+
+
+def level_lines(nodes):
+    """Control lines that echo the lowest and highest level of each node over the whole run."""
+    lines = []
+    for node in nodes:
+        lines += [f"let node_low = vecmin(v({node}))", f"let node_high = vecmax(v({node}))",
+                  f'echo "node_level {node} $&node_low $&node_high"']
+    return lines
+
+
+def read_levels(text, nodes):
+    """{node: (lowest, highest)} from the node_level lines of an ngspice log. Every node must appear exactly once."""
+    levels = {}
+    for line in text.splitlines():
+        if not line.startswith("node_level"):
+            continue
+        fields = line.split()
+        if len(fields) != 4:
+            raise BenchError(f"node level line {line!r} does not hold a node and two values")
+        try:
+            low, high = float(fields[2]), float(fields[3])
+        except ValueError:
+            raise BenchError(f"node level line {line!r} holds a value that is not a number") from None
+        if not (np.isfinite(low) and np.isfinite(high)) or low > high:
+            raise BenchError(f"node level line {line!r} holds a value that is not finite, or its low is above its high")
+        if fields[1] in levels:
+            raise BenchError(f"node {fields[1]} has two level lines")
+        levels[fields[1]] = (low, high)
+    missing = sorted(set(nodes) - set(levels))
+    unknown = sorted(set(levels) - set(nodes))
+    if missing or unknown:
+        raise BenchError(f"node levels lack {missing[:3]} ({len(missing)} in all) and hold {unknown[:3]} that were not asked for")
+    return levels
+
+
+def node_extremes(runs, vdd):
+    """The lowest level of any node in any run and vdd less the highest, each with its run and node:
+    (low, (run, node), headroom, (run, node))."""
+    if not runs or not all(runs.values()):
+        raise BenchError("no node levels to judge")
+    lows = [(low, run, node) for run, levels in runs.items() for node, (low, _) in levels.items()]
+    highs = [(high, run, node) for run, levels in runs.items() for node, (_, high) in levels.items()]
+    low, *low_at = min(lows)
+    high, *high_at = max(highs)
+    return low, tuple(low_at), vdd - high, tuple(high_at)
+
+
 class Deck:
     def __init__(self, env, subckts, chosen=None):
         self.env = env
         self.subckts = subckts
         self.vdd = float(env["vdd"])
         self.chosen = chosen
+        self.nodes = block_nodes(subckts, circuit_lines())
+        self.levels = {}
+
+    def collect(self, folder, run):
+        self.levels[run] = read_levels((folder / f"{run}.log").read_text(errors="replace"), self.nodes)
 
     def head(self, title, instances, seed, supply="{vdd}"):
         copies, top, _ = mismatch.instantiate(self.subckts, instances, seed, self.chosen)
@@ -171,12 +280,11 @@ class Deck:
         return [f"* rxpll phases {title} at {self.env['corner']}, {sample}", f'.include "{ROOT / "spice/params.spice"}"',
                 f'.include "{self.env["header"]}"', copies, *common_lines(supply), *top]
 
-    def ring(self, title, band, vctrl, seed, codes, stop, saved, drive="1k", select=None, state=None, window=0.0,
-             snapshot=False):
+    def ring(self, title, band, vctrl, seed, codes, stop, saved, drive="1k", select=None, state=None, snapshot=False):
         """Ring and phase generator with the code of each path given as a list of (time, code) steps through a
         source of drive ohms. The run starts from en, or with state from the node voltages of an earlier run,
-        its code nodes at their first codes. Data before window are not kept; snapshot writes every node at
-        the end. With select as (path, chop) the whole detector reads that path."""
+        its code nodes at their first codes. snapshot writes every node at the end. With select as (path, chop)
+        the whole detector reads that path. The log holds the lowest and highest level of every watched node."""
         lines = self.head(title, circuit_lines(detector=select is not None), seed)
         if select is not None:
             path, chop = select
@@ -207,9 +315,12 @@ class Deck:
                 lines.append(f"vdcc{path}_{bit} dcc{path}_{bit}_source 0 pwl({' '.join(points)})")
                 lines.append(f"rdcc{path}_{bit} dcc{path}_{bit}_source dcc{path}_{bit} {{{drive}*rscale}}")
 
-        control = [".option method=trap klu", *([] if snapshot else [f".save {' '.join(saved)}"]),
-                   f".tran 1p {stop:.12g} {window:.12g} MAX_STEP", ".control", "set wr_singlescale",
-                   "set wr_vecnames", "option numdgt=10", "run", f"wrdata RUN.txt {' '.join(saved)}"]
+        # the whole run is kept, so that the node levels take in the start from en or from state
+        watched = [f"v({node})" for node in self.nodes]
+        control = [".option method=trap klu", *([] if snapshot else [f".save {' '.join(saved + watched)}"]),
+                   f".tran 1p {stop:.12g} 0 MAX_STEP", ".control", "set wr_singlescale",
+                   "set wr_vecnames", "option numdgt=10", "run", f"wrdata RUN.txt {' '.join(saved)}",
+                   *level_lines(self.nodes)]
         if snapshot:
             control += ["set filetype=binary", "write RUN.raw"]
         return "\n".join(lines + control + ["echo RUN_end_reached", ".endc", ".end"]) + "\n"
@@ -327,27 +438,28 @@ def take_snapshot(folder, run):
 
 
 class Setup:
-    def __init__(self, target, band, vctrl, frequency, state, edge, corner):
+    def __init__(self, target, band, vctrl, frequency, state, edge):
         self.tag = f"{target / 1e9:.1f}ghz"
         self.band, self.vctrl, self.frequency, self.state, self.edge = band, vctrl, frequency, state, edge
         self.period = 1 / frequency
         self.fixed_steps = step_sizes(edge, FIXED_STEP)
-        self.table_steps = ladder(step_sizes(edge, TABLE_STEP), corner)
 
 
 def ring_frequency(deck, folder, band, vctrl, name, least=3):
     """Frequency at mid code with no mismatch, the node voltages at the end, and the fastest clock edge, from at
     least this many rising edges in the window."""
     codes = [[(0.0, MID_CODE)]] * 8
-    text = deck.ring(f"band {band}", band, vctrl, None, codes, SEARCH_STOP, ["v(clk0)"], window=SETTLED, snapshot=True)
+    text = deck.ring(f"band {band}", band, vctrl, None, codes, SEARCH_STOP, ["v(clk0)"], snapshot=True)
     run = run_deck(folder, name, text, ladder(TABLE_STEPS, deck.env["corner"]))
+    deck.collect(folder, run)
     data = read_run(folder, run, ["clk0"], SEARCH_STOP)
-    edges = measure.crossings(data["time"], data["v(clk0)"], deck.vdd / 2)
-    edges = edges[edges > SETTLED]
+    settled = data["time"] > SETTLED
+    time, values = data["time"][settled], data["v(clk0)"][settled]
+    edges = measure.crossings(time, values, deck.vdd / 2)
     if len(edges) < least:
         raise BenchError(f"{name}: {len(edges)} edges at band {band}")
     state, _ = take_snapshot(folder, run)
-    edge = measure.fastest_edge(data["time"], data["v(clk0)"], 0.1 * deck.vdd, 0.9 * deck.vdd)
+    edge = measure.fastest_edge(time, values, 0.1 * deck.vdd, 0.9 * deck.vdd)
     return measure.frequency(edges), state, edge
 
 
@@ -383,7 +495,7 @@ def find_bands(deck, folder, pool, targets=TARGETS_HZ):
             elif band > 0 and measured(band - 1, tag) <= target:
                 band -= 1
             else:
-                return Setup(target, band, preset, *known[band], deck.env["corner"])
+                return Setup(target, band, preset, *known[band])
             if not 0 <= band < 1 << BAND_BITS:
                 break
         raise BenchError(f"no band found for {target / 1e9:.1f} GHz in {SEARCH_TRIES} tries")
@@ -419,8 +531,9 @@ def fixed(deck, folder, seed, band, vctrl, period, codes, name, state=None, sett
     first and last period of the window must give the same duty within SETTLE_LIMIT."""
     stop = settle + CONFIRM_CYCLES * period
     text = deck.ring(name, band, vctrl, seed, [[(0.0, code)] for code in codes], stop, [f"v({clock})" for clock in CLOCKS],
-                     state=state, window=settle - 0.2 * period, snapshot=snapshot)
+                     state=state, snapshot=snapshot)
     run = run_deck(folder, f"{name}_s{seed}", text, steps)
+    deck.collect(folder, run)
     data = read_run(folder, run, CLOCKS, stop)
     time = data["time"]
     duty, level, rises = [], [], []
@@ -456,9 +569,7 @@ def stepped(deck, folder, seed, setup, mid, paths, name):
     period = mid["period"]
     firsts = [first + np.ceil((mid["end"] - first) / period) * period - mid["end"] for first in mid["firsts"]]
     # the codes load the ring, so odd paths step down while even paths step up, which holds the load near its
-    # mean. A run of two periods a code let the ring's period wander by 2 ps and read duty up to 0.5% above
-    # fixed-code runs at tt, so only a code after a large change gets two. At tt, 3.5 GHz and seed 1 the
-    # table read 0.1 to 0.4% above fixed-code runs with or without the held codes.
+    # mean. The stiff code drive reads about 0.3% (one code) above fixed-code runs, whose drive is 1 kohm.
     paths = [held(sorted(codes, reverse=bool(path % 2))) for path, codes in enumerate(paths)]
     count = max(len(codes) for codes in paths)
     # a path with fewer codes repeats its last one
@@ -469,7 +580,9 @@ def stepped(deck, folder, seed, setup, mid, paths, name):
     # a stiff code drive settles every code well before the falling edge that it moves
     text = deck.ring(f"stepped codes, {setup.tag}", setup.band, setup.vctrl, seed, steps, stop,
                      [f"v({clock})" for clock in CLOCKS], drive=STEPPED_DRIVE, state=mid["state"])
-    data = read_run(folder, run_deck(folder, name, text, setup.table_steps), CLOCKS, stop)
+    run = run_deck(folder, name, text, setup.fixed_steps)
+    deck.collect(folder, run)
+    data = read_run(folder, run, CLOCKS, stop)
     time = data["time"]
     tables = []
     for path, clock in enumerate(CLOCKS):
@@ -547,6 +660,7 @@ def closed_decision(deck, folder, seed, setup, chop, code):
     text = deck.ring(f"closed trim, chop {chop}, code {code}", setup.band, setup.vctrl, seed, codes, stop, ["v(duty_hi)"],
                      select=(CLOSED_PATH, chop))
     run = run_deck(folder, f"closed_chop{chop}_code{code:02d}", text, TABLE_STEPS)
+    deck.collect(folder, run)
     data = read_run(folder, run, ["duty_hi"], stop)
     last = data["v(duty_hi)"][data["time"] > stop - CLOSED_READ]
     if last.min() > deck.vdd / 2:
@@ -581,6 +695,16 @@ def closed(deck, folder, workers):
     print(f"closed_duty_pct = {duty[CLOSED_PATH] * 100:.4f}")
 
 
+def least_step(tables):
+    """The least duty step between neighbouring codes that a table holds both of, over tables given by name:
+    (step, name, lower code)."""
+    steps = [(table[code + 1][0] - table[code][0], name, code)
+             for name, table in tables.items() for code in sorted(table) if code + 1 in table]
+    if not steps:
+        raise BenchError("no table holds two neighbouring codes")
+    return min(steps)
+
+
 def report(results, vdd):
     for result in results:
         low, high = result["trips"]
@@ -596,11 +720,14 @@ def report(results, vdd):
     ends = np.array([[table[0][0], table[MID_CODE][0], table[CODES - 1][0]] for table in tables])
     # steps between neighbouring codes where both were stepped
     steps = [table[code + 1][0] - table[code][0] for table in tables for code in sorted(table) if code + 1 in table]
+    least, where, code = least_step({f"seed {result['seed']} {result['tag']} path {path}": table
+                                     for result in results for path, table in enumerate(result["tables"])})
+    print(f"least step {least * 100:.4f}% at {where} from code {code} to {code + 1}")
     offsets = np.array([[low / vdd - 0.5, high / vdd - 0.5] for low, high in (result["trips"] for result in results)])
     shape = [level / vdd - duty for table in tables for duty, level in table.values()]
     print(f"dcc_step_pct = {np.mean(ends[:, 2] - ends[:, 0]) / (CODES - 1) * 100:.4f}")
     print(f"dcc_step_max_pct = {np.max(steps) * 100:.4f}")
-    print(f"dcc_step_min_pct = {np.min(steps) * 100:.4f}")
+    print(f"dcc_step_min_pct = {least * 100:.4f}")
     print(f"dcc_range_low_pct = {np.max(ends[:, 0] - ends[:, 1]) * 100:.4f}")
     print(f"dcc_range_high_pct = {np.min(ends[:, 2] - ends[:, 1]) * 100:.4f}")
     raw = np.array([result["duty_raw"] for result in results])
@@ -654,15 +781,18 @@ def attribution(deck, folder, workers, target, seeds):
 def main():
     # signoff starts the bench with no arguments, so the short runs at the crossings set these through the environment
     parser = argparse.ArgumentParser()
-    parser.add_argument("--samples", type=int, default=int(os.environ.get("PHASES_SAMPLES", len(SEEDS))),
-                        help="the first this many seeds")
+    parser.add_argument("--seeds", type=seed_list, default=seed_list(os.environ.get("PHASES_SEEDS", "")),
+                        help="seeds with commas between them, in place of the bench's own")
+    parser.add_argument("--samples", type=int, default=int(os.environ.get("PHASES_SAMPLES", 0)),
+                        help="the first this many seeds, all of them by default")
     parser.add_argument("--closed", action="store_true", default=os.environ.get("PHASES_CLOSED") == "1",
                         help="trim one path through the transistor detector")
     parser.add_argument("--workers", type=int, default=int(os.environ.get("PHASES_WORKERS", WORKERS)),
                         help="ngspice runs at once")
     args = parser.parse_args()
-    if not 1 <= args.samples <= len(SEEDS):
-        raise BenchError(f"--samples must lie in 1 to {len(SEEDS)}")
+    if not 0 <= args.samples <= len(args.seeds):
+        raise BenchError(f"--samples must lie in 1 to {len(args.seeds)}, or be 0 for all")
+    seeds = args.seeds[:args.samples or None]
     if not 1 <= args.workers <= WORKERS:
         raise BenchError(f"--workers must lie in 1 to {WORKERS}")
 
@@ -673,20 +803,26 @@ def main():
         closed(deck, folder, args.workers)
         return
     if os.environ.get("PHASES_ATTRIBUTION"):
-        attribution(deck, folder, args.workers, float(os.environ["PHASES_ATTRIBUTION"]) * 1e9, SEEDS[:args.samples])
+        attribution(deck, folder, args.workers, float(os.environ["PHASES_ATTRIBUTION"]) * 1e9, seeds)
         return
 
     with ThreadPoolExecutor(args.workers) as pool:
         searches = find_bands(deck, folder, pool)
     for setup in searches:
         print(f"{setup.tag}: band {setup.band} at {setup.vctrl:.4f} V runs at {setup.frequency / 1e9:.4f} GHz, fastest clock "
-              f"edge {setup.edge * 1e12:.2f} ps, largest steps {setup.fixed_steps[0]} and {setup.table_steps[0]}", flush=True)
+              f"edge {setup.edge * 1e12:.2f} ps, largest step {setup.fixed_steps[0]}", flush=True)
 
     with ThreadPoolExecutor(args.workers) as pool:
-        results = [item for items in pool.map(lambda seed: sample(deck, folder, seed, searches), SEEDS[:args.samples])
+        results = [item for items in pool.map(lambda seed: sample(deck, folder, seed, searches), seeds)
                    for item in items]
     report(results, deck.vdd)
-    print(f"samples = {len({result['seed'] for result in results})}")
+    low, low_at, headroom, high_at = node_extremes(deck.levels, deck.vdd)
+    print(f"node levels over {len(deck.levels)} runs: lowest {low:.4f} V at {low_at[1]} in {low_at[0]}, highest "
+          f"{deck.vdd - headroom:.4f} V at {high_at[1]} in {high_at[0]}")
+    print(f"node_low_v = {low:.4f}")
+    print(f"node_headroom_v = {headroom:.4f}")
+    # only the bench's own seeds count, so another seed set can't stand in for them
+    print(f"samples = {len({result['seed'] for result in results} & set(SEEDS))}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu: {(cpu.ru_utime + cpu.ru_stime) / 60:.1f} min")
 

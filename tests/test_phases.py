@@ -370,7 +370,7 @@ def test_step_sizes_follow_the_edge_and_their_limit():
 def test_ladder_leaves_out_the_first_step_at_ff_cold_alone():
     assert bench.ladder(("4p", "2p", "1p"), "tt") == ("4p", "2p", "1p")
     assert bench.ladder(("4p", "2p", "1p"), "ss_hot") == ("4p", "2p", "1p")
-    assert bench.ladder(bench.step_sizes(4.25e-12, bench.TABLE_STEP), "ff_cold") == ("1.7p", "0.85p")
+    assert bench.ladder(bench.step_sizes(4.25e-12, (0.8, 4e-12)), "ff_cold") == ("1.7p", "0.85p")
     with pytest.raises(bench.BenchError):
         bench.ladder(("2p",), "ff_cold")
 
@@ -427,8 +427,8 @@ def test_stepped_reads_a_held_code_in_its_second_period(monkeypatch):
 
     monkeypatch.setattr(bench, "run_deck", lambda folder, name, text, steps: name)
     monkeypatch.setattr(bench, "read_run", read_run)
-    deck = SimpleNamespace(vdd=0.7, ring=ring)
-    setup = SimpleNamespace(tag="4.5ghz", band=7, vctrl=0.31, table_steps=("4p",))
+    deck = SimpleNamespace(vdd=0.7, ring=ring, collect=lambda folder, run: None)
+    setup = SimpleNamespace(tag="4.5ghz", band=7, vctrl=0.31, fixed_steps=("2p",))
     mid = dict(period=PERIOD, firsts=firsts, end=0.0, state={})
     codes = [12, 14, 15, 16, 17, 24]
     tables = bench.stepped(deck, None, 1, setup, mid, [codes] * 8, "stepped")
@@ -448,9 +448,147 @@ def test_ring_frequency_needs_the_edges_asked_for(monkeypatch):
     monkeypatch.setattr(bench, "run_deck", lambda folder, name, text, steps: name)
     monkeypatch.setattr(bench, "read_run", lambda folder, run, names, stop: {"time": time, "v(clk0)": values})
     monkeypatch.setattr(bench, "take_snapshot", lambda folder, run: ({"ph0": 0.0}, bench.SEARCH_STOP))
-    deck = SimpleNamespace(vdd=0.7, env={"corner": "tt"}, ring=lambda *args, **options: "deck")
+    deck = SimpleNamespace(vdd=0.7, env={"corner": "tt"}, ring=lambda *args, **options: "deck",
+                           collect=lambda folder, run: None)
     frequency, state, edge = bench.ring_frequency(deck, None, 80, 0.31, "search", least=2)
     assert frequency == pytest.approx(1 / period, rel=1e-4)
     assert edge == pytest.approx(8e-12, rel=0.05)
     with pytest.raises(bench.BenchError):
         bench.ring_frequency(deck, None, 80, 0.31, "search")
+
+
+# seeds
+
+def test_seed_list_reads_a_list_and_falls_back_to_the_bench_seeds():
+    assert bench.seed_list("203,207") == (203, 207)
+    assert bench.seed_list(" ") == bench.SEEDS
+
+
+@pytest.mark.parametrize("text", ["203;207", "203,", "seven", "203,203", "-1,4"])
+def test_seed_list_rejects_a_bad_list(text):
+    with pytest.raises(bench.BenchError):
+        bench.seed_list(text)
+
+
+# least trim step
+
+def duty_table(duties, first=16):
+    return {first + index: (duty, duty * 0.7) for index, duty in enumerate(duties)}
+
+
+def test_least_step_finds_a_falling_step_in_either_order():
+    rising = duty_table([0.500, 0.5033, 0.5066, 0.5099])
+    falling = duty_table([0.500, 0.5040, 0.5034, 0.5070])
+    expected = (pytest.approx(-0.0006), "falling", 17)
+    assert bench.least_step({"rising": rising, "falling": falling}) == expected
+    assert bench.least_step({"falling": falling, "rising": rising}) == expected
+
+
+def test_least_step_skips_codes_that_are_not_neighbours():
+    # 17 to 19 falls but is not a step of one code
+    table = {16: (0.50, 0.35), 17: (0.51, 0.357), 19: (0.505, 0.3535), 20: (0.508, 0.3556)}
+    assert bench.least_step({"path": table}) == (pytest.approx(0.003), "path", 19)
+
+
+def test_least_step_needs_two_neighbouring_codes():
+    with pytest.raises(bench.BenchError):
+        bench.least_step({"path": {0: (0.45, 0.3), 16: (0.5, 0.35), 31: (0.55, 0.38)}})
+    with pytest.raises(bench.BenchError):
+        bench.least_step({})
+
+
+# node levels
+
+CORRECTOR_CELLS = """
+.subckt inverter in out vdd vss
+np out in vdd vdd pmos_lvt l=20n nfin=2
+nn out in vss vss nmos_lvt l=20n nfin=2
+.ends
+.subckt corrector ph c0 out vdd vss
+n1 mid ph vdd vdd pmos_lvt l=20n nfin=2
+n2 mid ph vss vss nmos_lvt l=20n nfin=2
+cvar c0 mid 1f
+xinv mid out vdd vss inverter
+.ends
+.subckt buffer in out vdd vss
+xinv in out vdd vss inverter
+.ends
+.subckt path ph c0 clk vdd vss
+xcor ph c0 clkb vdd vss corrector
+xbuf clkb clk vdd vss buffer
+xload clk lane vdd vss inverter
+.ends
+"""
+CORRECTOR_TOP = ["xpath0 ph0 code0 clk0 vdd 0 path", "xother ph0 ph1 vdd 0 inverter"]
+CORRECTOR_WATCHED = {"corrector": ("ph", "c0", "vdd", "vss"), "buffer": ("in", "vdd", "vss")}
+
+
+def test_block_nodes_takes_inner_and_driven_nodes_alone():
+    nodes = bench.block_nodes(read_subckts(CORRECTOR_CELLS), CORRECTOR_TOP, CORRECTOR_WATCHED)
+    assert nodes == ["clk0", "xpath0.clkb", "xpath0.xcor.mid"]
+
+
+@pytest.mark.parametrize("cells, watched", [
+    (CORRECTOR_CELLS, {"corrector": ("ph", "enable")}),
+    (CORRECTOR_CELLS.replace("cvar c0 mid 1f", "q1 c0 mid 0 npn"), CORRECTOR_WATCHED),
+    (CORRECTOR_CELLS, {"divider": ("in",)}),
+    (CORRECTOR_CELLS.replace("xbuf clkb clk vdd vss buffer", "xbuf clkb clk vdd vss repeater"), CORRECTOR_WATCHED),
+])
+def test_block_nodes_rejects_a_circuit_it_cannot_read(cells, watched):
+    with pytest.raises(ValueError):
+        bench.block_nodes(read_subckts(cells), CORRECTOR_TOP, watched)
+
+
+@pytest.fixture(scope="module")
+def levels_log(tmp_path_factory):
+    """The log of phases_levels.sp with the bench's level lines for in and x1.half."""
+    folder = tmp_path_factory.mktemp("levels")
+    control = [".control", "set num_threads=1", "run", *bench.level_lines(["in", "x1.half"]), ".endc", ".end"]
+    (folder / "levels.sp").write_text((CASES / "phases_levels.sp").read_text() + "\n".join(control) + "\n")
+    result = subprocess.run(["ngspice", "-b", "levels.sp"], cwd=folder, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-2000:]
+    return result.stdout
+
+
+def test_read_levels_of_a_known_waveform(levels_log):
+    levels = bench.read_levels(levels_log, ["in", "x1.half"])
+    assert levels["in"] == (pytest.approx(-0.2, abs=1e-6), pytest.approx(0.75, abs=1e-6))
+    assert levels["x1.half"] == (pytest.approx(-0.1, abs=1e-6), pytest.approx(0.375, abs=1e-6))
+
+
+@pytest.mark.parametrize("change", ["missing", "unasked", "twice", "text", "nan", "short", "swapped"])
+def test_read_levels_rejects_a_bad_log(change, levels_log):
+    nodes = ["in", "x1.half"]
+    lines = [line for line in levels_log.splitlines() if line.startswith("node_level")]
+    assert len(lines) == 2
+    if change == "missing":
+        lines = lines[:1]
+    elif change == "unasked":
+        nodes = nodes[:1]
+    elif change == "twice":
+        lines.append(lines[0])
+    elif change == "text":
+        lines[1] = "node_level x1.half low 0.375"
+    elif change == "nan":
+        lines[1] = "node_level x1.half nan 0.375"
+    elif change == "short":
+        lines[1] = "node_level x1.half -0.1"
+    elif change == "swapped":
+        lines[1] = "node_level x1.half 0.375 -0.1"
+    with pytest.raises(bench.BenchError):
+        bench.read_levels("\n".join(lines), nodes)
+
+
+def test_node_extremes_take_the_worst_of_every_run_in_either_order():
+    mid = {"xpg.clkb0": (-0.02, 0.70), "clk0": (0.0, 0.73)}
+    stepped = {"xpg.clkb0": (-0.21, 0.69), "clk0": (0.01, 0.70)}
+    expected = (pytest.approx(-0.21), ("stepped", "xpg.clkb0"), pytest.approx(-0.03), ("mid", "clk0"))
+    assert bench.node_extremes({"mid": mid, "stepped": stepped}, 0.7) == expected
+    assert bench.node_extremes({"stepped": stepped, "mid": mid}, 0.7) == expected
+
+
+def test_node_extremes_need_levels():
+    with pytest.raises(bench.BenchError):
+        bench.node_extremes({}, 0.7)
+    with pytest.raises(bench.BenchError):
+        bench.node_extremes({"mid": {}}, 0.7)
