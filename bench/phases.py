@@ -59,8 +59,8 @@ SETTLE_LIMIT = 0.003
 # largest step as a fraction of the fastest 10 to 90% clock edge of the corner, and its upper limit. The stepped
 # runs take it too: at 0.8 of the edge and 4 ps, one period's duty at tt wandered by up to 0.2% with a beat of
 # five periods between the time steps and the clock, and a sample read falling steps of up to -0.07% where
-# fixed-code runs step 0.33% a code. At 2 ps the same run reads within 0.02% period to period, for 1.7 times
-# the stepped run's CPU
+# fixed-code runs step 0.33% a code. At 2 ps a held code reads within 0.05% from period to period, for 1.7
+# times the stepped run's CPU
 FIXED_STEP = (0.4, 2e-12)
 MAX_STEPS = ("2p", "1p")
 TABLE_STEPS = ("4p", "2p", "1p")
