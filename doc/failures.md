@@ -68,6 +68,8 @@ Each note gives what failed, why, and the fix. All were seen in schematic simula
 - **The density fault routed clean.** A planted placement density of 0.95 to 1.0 at 40 to 80% utilisation still routed without a violation in four passes of the detailed router, because the controller uses about a fifth of its routing layers, and 81.5% or more failed in placement, which signoff counts as an error of the bench and not a catch. The flow now stops the router after five passes, one more than the clean block needs, and the fault plants 81% utilisation at 0.99 density, which leaves 2 violations.
 - **Verilator internal error.** Verilator stopped with "Unexpected Call" on `int'(dcc[5*phase+:5])` inside a function. A local variable avoids it.
 
+- **Junction perimeter counted per fin.** The first junction rule gave each terminal a perimeter of 68 nm a fin, as if every fin had its own diffusion edge facing the field. The kit's model cards set no junction capacitances, so BSIM-CMG's defaults apply (CJS 5e-4 F/m², CJSWS 5e-10 F/m), and at 0.35 V a 1-fin nmos drain reads 0.011 fF alone, 0.031 fF more for 68 nm of perimeter and 0.0001 fF more for its area. Counted per fin, the perimeter cut band 0 at tt from 6.116 to 3.96 GHz, which the drawn geometry does not give: one strip of diffusion between two gates has two field edges of one gate spacing each, whatever its fin count. The symbols now give area nfin × 27 nm × 34 nm and perimeter 2 × 34 nm, and band 0 at tt runs 6.006 GHz (tuning bench, signoff sim, commit 0beb2f7).
+
 ## Behavioural model
 
 - **Phase node singular in the operating point.** `analysis("static")` never reads true under ngspice's OSDI, which left the ring's phase node singular and the ring starting at the wrong phase. The node is now pinned through the operating point with `$abstime > 0`.
@@ -85,6 +87,9 @@ Each note gives what failed, why, and the fix. All were seen in schematic simula
 - **Pump run at a 10 ps step at the crossings.** At ff_cold with 1.2 passives the model bench's pump run stopped with too small a time step on `ref` at 12.0 ns, although chgtol was 1e-16. The detector's fastest edge (`xpfd.both`) rose there in 2.1 ps, five times shorter than the step. The largest step is now 2 ps. Against 10 ps the currents move by 0.2% or less at every corner and the reset pulse by about 2% at tt, which moves the tt lock time from 0.61 to 0.60 µs.
 - **Model bench pump held at a fixed vctrl.** The model bench measured the pump at ±300 ps offsets into a held vctrl, which reads about 10% more current than reaches the filter in the loop (see the loop bench note on the model at ss_hot). Its pump run now drives the filter cell through a sense source at ±50 ps, as the loop bench does. At tt UP and DN went from 88.76 and 90.71 µA (run L) to 79.31 and 78.39 µA, the bandwidth from 7.96 to 8.30 MHz to 6.92 to 7.20 MHz and the jitter estimate from 2.39 to 2.52 ps (signoff sim of the model bench, schematic).
 - **Extra edge from a kick.** At ss_hot with 0.8 passives one kick landed on ph0's falling edge just after it passed half the supply and lifted it back over that level for about 2 ps. A plain crossing read an extra rising edge, and the fit rejected the run as "kicks not small", though the largest step was 0.4% of a period. The kicked run now counts a rising edge only after ph0 has fallen below a quarter of the supply.
+
+- **Divider noise deck stopped on coincident edges.** The transient that gives the divider's and detector's edges at N = 18 stopped with too small a time step where the reference edge fell on the clock edge that gives the first fb edge, because both detector inputs then switched within the same steps. The reference now rises about a third of a clock period before that clock edge, so UP and DN rise apart.
+- **Edge trace cut a branch short.** A stage slower than the trace's look-back window left its trigger unfound, and the trace ended there and left the stages before it out of the sum. Every node on a traced path must now have a trigger within the window, so such a stage fails the trace, with a test.
 
 ## Top level and loop bench
 
@@ -133,3 +138,4 @@ Each note gives what failed, why, and the fix. All were seen in schematic simula
 - **Band search with a slower slowest band.** With the V-to-I's own ring reference band 80 ran at 1.85 to 1.92 GHz at ss_hot, only two edges fell in the window, and the bench failed. The two bands that only seed the search now need two edges.
 - **Held codes read low after the corrector's resize.** The corrector's decoupling on the top code bit grew to 960 fF, and through the stepped run's 100 Ω code drive it settled with a time constant of about 140 ps at ss_hot. A held code 16 then read 1.3% below its fixed-code run, the trim replay kept code 17 on one path, and duty_trimmed read 2.07%. The stepped run now drives the codes through 15 Ω, which keeps the time constant near 20 ps as before.
 - **Stepped runs at ff_cold stopped at their first step.** At ff_cold the largest step that the edge rule gives (3.1 to 3.4 ps) stopped 13 of 16 stepped runs, every search run and 6 of 8 trip runs with too small a time step, about three quarters of the way through, and each was run again at half the step, which cost about 5 CPU minutes. The three stepped runs that finished at the first step read duty up to 0.5% from the same runs at half the step, and one of them set duty_trimmed (0.455%, against 0.437% at half the step). At ff_cold the search and stepped runs now start at half the step, and the trip runs keep the ladder, since they stop early and cheaply.
+- **Falling trim steps from the stepped table's time step.** On seeds 203 and 207 at tt two samples read -0.13% from code 17 to 18 and from 18 to 19, where the step from 18 to 19 changes the lowest bit alone. Fixed-code runs of the same samples step by about 0.33% a code. The stepped runs took a largest step of 0.8 of the clock edge, up to 4 ps, and at that step one period's duty wandered by up to 0.2% with a beat of five periods between the time steps and the clock, so the stepped reading was at fault, not the corrector. The stepped runs now take the fixed runs' 2 ps step, which reads within 0.02% from period to period for 1.7 times the stepped runs' CPU, and the least step is a row of the bench (make trim-seeds for seeds 203 and 207).
