@@ -106,3 +106,109 @@ N 2600 90 2600 130 {}
 N 2600 190 2600 240 {}
 N 2600 110 2800 110 {}
 N 2800 170 2800 240 {}
+C {iopin.sym} -160 220 0 1 {name=p10 lab=vdd}
+C {asap7/res.sym} 320 330 0 0 {name=Rh0 value="\{2meg*rscale\}"}
+C {lab_pin.sym} 320 300 0 1 {name=l22 lab=bot0}
+C {lab_pin.sym} 320 360 0 1 {name=l23 lab=hold0}
+C {asap7/pfet.sym} 300 450 0 0 {name=ph0 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 320 420 0 1 {name=l24 lab=hold0}
+C {lab_pin.sym} 280 450 0 0 {name=l25 lab=band0}
+C {lab_pin.sym} 320 450 0 1 {name=l26 lab=vdd}
+C {lab_pin.sym} 320 480 0 1 {name=l27 lab=vmid}
+C {asap7/cap.sym} 460 450 0 0 {name=Cw_hold0 value="\{cwire*cscale\}"}
+C {lab_pin.sym} 460 420 0 1 {name=l28 lab=hold0}
+C {lab_pin.sym} 460 480 0 1 {name=l29 lab=vss}
+C {asap7/res.sym} 720 330 0 0 {name=Rh1 value="\{1.5meg*rscale\}"}
+C {lab_pin.sym} 720 300 0 1 {name=l30 lab=bot1}
+C {lab_pin.sym} 720 360 0 1 {name=l31 lab=hold1}
+C {asap7/pfet.sym} 700 450 0 0 {name=ph1 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 720 420 0 1 {name=l32 lab=hold1}
+C {lab_pin.sym} 680 450 0 0 {name=l33 lab=band1}
+C {lab_pin.sym} 720 450 0 1 {name=l34 lab=vdd}
+C {lab_pin.sym} 720 480 0 1 {name=l35 lab=vmid}
+C {asap7/cap.sym} 860 450 0 0 {name=Cw_hold1 value="\{cwire*cscale\}"}
+C {lab_pin.sym} 860 420 0 1 {name=l36 lab=hold1}
+C {lab_pin.sym} 860 480 0 1 {name=l37 lab=vss}
+C {asap7/res.sym} 1120 330 0 0 {name=Rh2 value="\{1meg*rscale\}"}
+C {lab_pin.sym} 1120 300 0 1 {name=l38 lab=bot2}
+C {lab_pin.sym} 1120 360 0 1 {name=l39 lab=hold2}
+C {asap7/pfet.sym} 1100 450 0 0 {name=ph2 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1120 420 0 1 {name=l40 lab=hold2}
+C {lab_pin.sym} 1080 450 0 0 {name=l41 lab=band2}
+C {lab_pin.sym} 1120 450 0 1 {name=l42 lab=vdd}
+C {lab_pin.sym} 1120 480 0 1 {name=l43 lab=vmid}
+C {asap7/cap.sym} 1260 450 0 0 {name=Cw_hold2 value="\{cwire*cscale\}"}
+C {lab_pin.sym} 1260 420 0 1 {name=l44 lab=hold2}
+C {lab_pin.sym} 1260 480 0 1 {name=l45 lab=vss}
+C {asap7/res.sym} 1520 330 0 0 {name=Rh3 value="\{680k*rscale\}"}
+C {lab_pin.sym} 1520 300 0 1 {name=l46 lab=bot3}
+C {lab_pin.sym} 1520 360 0 1 {name=l47 lab=hold3}
+C {asap7/pfet.sym} 1500 450 0 0 {name=ph3 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1520 420 0 1 {name=l48 lab=hold3}
+C {lab_pin.sym} 1480 450 0 0 {name=l49 lab=band3}
+C {lab_pin.sym} 1520 450 0 1 {name=l50 lab=vdd}
+C {lab_pin.sym} 1520 480 0 1 {name=l51 lab=vmid}
+C {asap7/cap.sym} 1660 450 0 0 {name=Cw_hold3 value="\{cwire*cscale\}"}
+C {lab_pin.sym} 1660 420 0 1 {name=l52 lab=hold3}
+C {lab_pin.sym} 1660 480 0 1 {name=l53 lab=vss}
+C {asap7/res.sym} 1920 330 0 0 {name=Rh4 value="\{390k*rscale\}"}
+C {lab_pin.sym} 1920 300 0 1 {name=l54 lab=bot4}
+C {lab_pin.sym} 1920 360 0 1 {name=l55 lab=hold4}
+C {asap7/pfet.sym} 1900 450 0 0 {name=ph4 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1920 420 0 1 {name=l56 lab=hold4}
+C {lab_pin.sym} 1880 450 0 0 {name=l57 lab=band4}
+C {lab_pin.sym} 1920 450 0 1 {name=l58 lab=vdd}
+C {lab_pin.sym} 1920 480 0 1 {name=l59 lab=vmid}
+C {asap7/cap.sym} 2060 450 0 0 {name=Cw_hold4 value="\{cwire*cscale\}"}
+C {lab_pin.sym} 2060 420 0 1 {name=l60 lab=hold4}
+C {lab_pin.sym} 2060 480 0 1 {name=l61 lab=vss}
+C {asap7/res.sym} 2320 330 0 0 {name=Rh5 value="\{200k*rscale\}"}
+C {lab_pin.sym} 2320 300 0 1 {name=l62 lab=bot5}
+C {lab_pin.sym} 2320 360 0 1 {name=l63 lab=hold5}
+C {asap7/pfet.sym} 2300 450 0 0 {name=ph5 model=pmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 2320 420 0 1 {name=l64 lab=hold5}
+C {lab_pin.sym} 2280 450 0 0 {name=l65 lab=band5}
+C {lab_pin.sym} 2320 450 0 1 {name=l66 lab=vdd}
+C {lab_pin.sym} 2320 480 0 1 {name=l67 lab=vmid}
+C {asap7/cap.sym} 2460 450 0 0 {name=Cw_hold5 value="\{cwire*cscale\}"}
+C {lab_pin.sym} 2460 420 0 1 {name=l68 lab=hold5}
+C {lab_pin.sym} 2460 480 0 1 {name=l69 lab=vss}
+C {asap7/res.sym} 2720 330 0 0 {name=Rh6 value="\{100k*rscale\}"}
+C {lab_pin.sym} 2720 300 0 1 {name=l70 lab=bot6}
+C {lab_pin.sym} 2720 360 0 1 {name=l71 lab=hold6}
+C {asap7/pfet.sym} 2700 450 0 0 {name=ph6 model=pmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 2720 420 0 1 {name=l72 lab=hold6}
+C {lab_pin.sym} 2680 450 0 0 {name=l73 lab=band6}
+C {lab_pin.sym} 2720 450 0 1 {name=l74 lab=vdd}
+C {lab_pin.sym} 2720 480 0 1 {name=l75 lab=vmid}
+C {asap7/cap.sym} 2860 450 0 0 {name=Cw_hold6 value="\{cwire*cscale\}"}
+C {lab_pin.sym} 2860 420 0 1 {name=l76 lab=hold6}
+C {lab_pin.sym} 2860 480 0 1 {name=l77 lab=vss}
+T {hold: 8x the plate's own reactance at 3.5 ghz (29x the bit's), so the off load rises under 2%} 335 312 0 0 0.15 0.15 {}
+T {switch: under a twentieth of its resistor, so the hold stays linear} 335 472 0 0 0.15 0.15 {}
+T {hold: as bit 0, scaled to the plate's own capacitance} 735 312 0 0 0.15 0.15 {}
+T {switch: as bit 0} 735 472 0 0 0.15 0.15 {}
+T {hold: as bit 0, scaled to the plate's own capacitance} 1135 312 0 0 0.15 0.15 {}
+T {switch: as bit 0} 1135 472 0 0 0.15 0.15 {}
+T {hold: as bit 0, scaled to the plate's own capacitance} 1535 312 0 0 0.15 0.15 {}
+T {switch: as bit 0} 1535 472 0 0 0.15 0.15 {}
+T {hold: as bit 0, scaled to the plate's own capacitance} 1935 312 0 0 0.15 0.15 {}
+T {switch: under a twentieth of its resistor, so the hold stays linear} 1935 472 0 0 0.15 0.15 {}
+T {hold: as bit 0, scaled to the plate's own capacitance} 2335 312 0 0 0.15 0.15 {}
+T {switch: under a twentieth of its resistor, so the hold stays linear} 2335 472 0 0 0.15 0.15 {}
+T {hold: as bit 0 (74x the bit's reactance), 64 fins of leakage at 110 c drop under 20 mv} 2735 312 0 0 0.15 0.15 {}
+T {switch: under a twentieth of its resistor, so the hold stays linear} 2735 472 0 0 0.15 0.15 {}
+C {asap7/res.sym} 3000 60 0 0 {name=Rmid_top value="\{100k*rscale\}"}
+C {lab_pin.sym} 3000 30 0 1 {name=l78 lab=vdd}
+C {lab_pin.sym} 3000 90 0 1 {name=l79 lab=vmid}
+C {asap7/res.sym} 3000 160 0 0 {name=Rmid_bot value="\{100k*rscale\}"}
+C {lab_pin.sym} 3000 130 0 1 {name=l80 lab=vmid}
+C {lab_pin.sym} 3000 190 0 1 {name=l81 lab=vss}
+C {asap7/cap.sym} 3160 160 0 0 {name=Cmid value="\{20f*cscale\}"}
+C {lab_pin.sym} 3160 130 0 1 {name=l82 lab=vmid}
+C {lab_pin.sym} 3160 190 0 1 {name=l83 lab=vss}
+C {asap7/cap.sym} 3320 160 0 0 {name=Cw_vmid value="\{cwire*cscale\}"}
+C {lab_pin.sym} 3320 130 0 1 {name=l84 lab=vmid}
+C {lab_pin.sym} 3320 190 0 1 {name=l85 lab=vss}
+T {mid-supply divider, 3.5 ua a bank at tt, stiff against 0.4 ua of leakage} 3015 42 0 0 0.15 0.15 {}
+T {takes the plates' ripple through the holds} 3175 172 0 0 0.15 0.15 {}
