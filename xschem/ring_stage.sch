@@ -21,10 +21,10 @@ C {asap7/nfet.sym} 490 190 0 1 {name=nxa model=nmos_lvt l=40n nfin=48}
 C {asap7/pfet.sym} 450 130 2 1 {name=pxa model=pmos_lvt l=40n nfin=96}
 C {asap7/nfet.sym} 490 670 0 1 {name=nxb model=nmos_lvt l=40n nfin=48}
 C {asap7/pfet.sym} 450 610 2 1 {name=pxb model=pmos_lvt l=40n nfin=96}
-C {asap7/nfet.sym} 740 190 0 1 {name=nha model=nmos_lvt l=20n nfin=64}
-C {asap7/pfet.sym} 700 610 2 1 {name=phb model=pmos_lvt l=20n nfin=128}
-C {asap7/pfet.sym} 700 130 2 1 {name=pda model=pmos_lvt l=20n nfin=128}
-C {asap7/nfet.sym} 740 670 0 1 {name=ndb model=nmos_lvt l=20n nfin=64}
+C {asap7/nfet.sym} 740 190 0 1 {name=nha model=nmos_lvt l=20n nfin=40}
+C {asap7/pfet.sym} 700 610 2 1 {name=phb model=pmos_lvt l=20n nfin=80}
+C {asap7/pfet.sym} 700 130 2 1 {name=pda model=pmos_lvt l=20n nfin=80}
+C {asap7/nfet.sym} 740 670 0 1 {name=ndb model=nmos_lvt l=20n nfin=40}
 C {asap7/cap.sym} 820 190 0 0 {name=Cw_outa value="\{cwire*cscale\}"}
 C {asap7/cap.sym} 820 670 0 0 {name=Cw_outb value="\{cwire*cscale\}"}
 C {lab_pin.sym} 220 110 0 1 {name=l1 lab=vdd}
@@ -40,7 +40,7 @@ C {lab_pin.sym} 510 190 0 1 {name=l6 lab=outb}
 C {lab_pin.sym} 720 130 0 1 {name=l7 lab=vdd}
 T {dummy: same load on both nodes} 725 80 0 0 0.15 0.15 {}
 C {lab_pin.sym} 720 190 0 0 {name=l8 lab=vss}
-T {hold low: beats one main pmos} 725 240 0 0 0.15 0.15 {}
+T {hold low: beats one l=40n main pmos, no larger because its drain loads the top band} 725 240 0 0 0.15 0.15 {}
 C {lab_pin.sym} 680 130 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 760 190 0 1 {name=l10 lab=enb}
 C {lab_pin.sym} 0 400 0 0 {name=l11 lab=vdd}
