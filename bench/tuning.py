@@ -59,6 +59,18 @@ FIRST_RUNG = {"ff_cold": 1}
 CHUNK_WORKERS = 2
 WIDENINGS = 4
 
+# nodes of the node rows; the correctors' and buffers' outputs are nets of the phase generator or of the deck, so
+# they are listed here rather than found in the cells
+BANK = "capbank"
+BANK_INSTANCES = [f"xring.xbank{k}" for k in range(PHASES)]
+CORRECTOR = "dcc"
+CORRECTOR_INSTANCES = [f"xphasegen.xdcc{k}" for k in range(PHASES)]
+BUFFER = "phbuf"
+BUFFER_INSTANCES = [f"xphasegen.xbuf{k}" for k in range(PHASES)]
+CORRECTOR_OUTPUTS = ["tap"] + [f"xphasegen.tap{k}" for k in range(1, PHASES)] + [f"xphasegen.clkb{k}" for k in range(PHASES)]
+BUFFER_OUTPUTS = [f"clk{k}" for k in range(PHASES)]
+PLATE = "bot{bit}"
+
 HOLD_TEMPS = (-40, 110)
 HOLD_SUPPLIES = (0.665, 0.735)
 HOLD_POINTS = 21
@@ -74,6 +86,97 @@ def environment():
         return {key: os.environ[f"SIGNOFF_{key.upper()}"] for key in ("header", "netlist", "dir", "corner", "vdd", "temp")}
     except KeyError as missing:
         raise BenchError(f"{missing} is not set; run this bench through signoff (signoff sim signoff/rxpll.toml tuning)") from None
+
+
+def internal_nets(netlist, cell):
+    """Nets of a subcircuit that are not its ports, from a netlist's text."""
+    lines = []
+    for line in netlist.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    body, ports = None, None
+    for line in lines:
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt" and len(fields) > 1 and fields[1] == cell:
+            body, ports = [], set(fields[2:])
+        elif body is not None and fields[0].lower().startswith(".ends"):
+            break
+        elif body is not None and not fields[0].startswith(("*", ".")):
+            body.append(fields)
+    else:
+        raise ValueError(f"no subcircuit {cell} in the netlist")
+    nets = set()
+    for fields in body:
+        kind = fields[0][0].lower()
+        if kind in "nm":
+            terminals = fields[1:5]
+        elif kind in "rcld":
+            terminals = fields[1:3]
+        elif kind == "x":
+            terminals = [field for field in fields[1:] if "=" not in field][:-1]
+        else:
+            raise ValueError(f"{cell}: cannot read the nets of {fields[0]}")
+        if len(terminals) < 2:
+            raise ValueError(f"{cell}: {fields[0]} has too few nets")
+        nets.update(terminals)
+    return sorted(nets - ports - {"0"})
+
+
+def node_groups(netlist):
+    """Saved node names of the bank and of the corrector with its buffers, each group in its own list."""
+    bank = [f"{instance}.{net}" for instance in BANK_INSTANCES for net in internal_nets(netlist, BANK)]
+    corrector = [f"{instance}.{net}" for instance in CORRECTOR_INSTANCES for net in internal_nets(netlist, CORRECTOR)]
+    corrector += [f"{instance}.{net}" for instance in BUFFER_INSTANCES for net in internal_nets(netlist, BUFFER)]
+    corrector += CORRECTOR_OUTPUTS + BUFFER_OUTPUTS
+    return {"bank": bank, "corrector": corrector}
+
+
+def node_extremes(time, waves, windows):
+    """Lowest and highest level over the windows of every node: (low, its node, high, its node).
+
+    A window that the run does not reach, or that holds fewer than two points, fails.
+    """
+    if not waves:
+        raise BenchError("no node waves to read")
+    low, high = (float("inf"), None), (-float("inf"), None)
+    for start, stop in windows:
+        if start < time[0] or stop > time[-1] * (1 + 1e-9):
+            raise BenchError(f"the node waves stop before the window from {start:.4g} s to {stop:.4g} s")
+        inside = (time >= start) & (time <= stop)
+        if np.count_nonzero(inside) < 2:
+            raise BenchError(f"fewer than two points from {start:.4g} s to {stop:.4g} s")
+        for name, wave in waves.items():
+            values = wave[inside]
+            if not np.all(np.isfinite(values)):
+                raise BenchError(f"{name} is not finite from {start:.4g} s to {stop:.4g} s")
+            low = min(low, (float(values.min()), name), key=lambda item: item[0])
+            high = max(high, (float(values.max()), name), key=lambda item: item[0])
+    return low[0], low[1], high[0], high[1]
+
+
+def node_levels(levels, bands):
+    """Lowest and highest level by group over the windows of some bands: {group: (low, node, pair, high, node, pair)}."""
+    result = {}
+    for pair, windows in sorted(levels.items()):
+        if pair[0] not in bands:
+            continue
+        for window in windows:
+            for group, (low, low_node, high, high_node) in window.items():
+                best = result.get(group)
+                if best is None:
+                    best = (low, low_node, pair, high, high_node, pair)
+                if low < best[0]:
+                    best = (low, low_node, pair) + best[3:]
+                if high > best[3]:
+                    best = best[:3] + (high, high_node, pair)
+                result[group] = best
+    if not result:
+        raise BenchError(f"no node levels at bands {sorted(bands)}")
+    return result
 
 
 def preset_voltage(supply):
@@ -147,7 +250,18 @@ def steps(starts, values):
     return "pwl(" + " ".join(f"{time:.12g} {value:.6g}" for time, value in points) + ")"
 
 
-def deck(env, pairs, lengths, waits, supply, temp=None):
+def plate_start(band, supply):
+    """Initial levels of the off plates: each at its phase's start level, so that no bank capacitor starts charged."""
+    levels = []
+    for bit in range(BAND_BITS):
+        if (band >> bit) & 1:
+            continue
+        for phase, instance in enumerate(BANK_INSTANCES):
+            levels.append(f"v({instance}.{PLATE.format(bit=bit)})={supply if phase < PHASES // 2 else 0}")
+    return levels
+
+
+def deck(env, pairs, lengths, waits, supply, temp=None, nodes=()):
     """Bias, ring and phase generator with the tap on a divider-input copy, stepping the band and vctrl through pairs."""
     starts, windows = timetable(lengths, waits)
     # the run goes a little past the last window, so rounding of its end never cuts the window short
@@ -190,10 +304,16 @@ def deck(env, pairs, lengths, waits, supply, temp=None):
     # the ring starts from one conflict rather than from its balanced point, so it oscillates at once
     lines.append(".ic " + " ".join(f"v(ph{k})={supply if k < 4 else 0}" for k in range(8)))
 
+    # the off plates start at their phase's level, as after a run; from mid-supply, half of them would start
+    # 0.35 V low and take the hold's few nanoseconds to come back, longer than the first window's wait
+    lines += [f".ic {level}" for level in plate_start(pairs[0][0], supply)]
+
     saved = " ".join(SAVED)
-    lines += [".option method=trap klu OPTIONS", f".save {saved}", f".tran 1p {stop:.12g} 0 MAX_STEP",
+    extra = " ".join(f"v({node})" for node in nodes)
+    writes = [f"wrdata waves.txt {saved}"] + ([f"wrdata nodes.txt {extra}"] if nodes else [])
+    lines += [".option method=trap klu OPTIONS", f".save {saved} {extra}".rstrip(), f".tran 1p {stop:.12g} 0 MAX_STEP",
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run",
-              f"wrdata waves.txt {saved}", "echo tuning_end_reached", ".endc", ".end"]
+              *writes, "echo tuning_end_reached", ".endc", ".end"]
     return "\n".join(lines) + "\n", windows
 
 
@@ -201,7 +321,8 @@ def simulate(folder, name, text, first=0):
     """Run a deck, again on the next rung of LADDER where ngspice stops with too small a time step. Returns the waves' path."""
     for attempt, (step, options) in enumerate(LADDER[first:], start=first):
         run = f"{name}_{attempt}" if attempt else name
-        (folder / f"{run}.sp").write_text(text.replace("MAX_STEP", step).replace("OPTIONS", options).replace("waves.txt", f"{run}.txt"))
+        (folder / f"{run}.sp").write_text(text.replace("MAX_STEP", step).replace("OPTIONS", options)
+                                          .replace("waves.txt", f"{run}.txt").replace("nodes.txt", f"{run}_nodes.txt"))
         with (folder / f"{run}.log").open("w") as out:
             code = subprocess.run(["ngspice", "-b", f"{run}.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT).returncode
         log = (folder / f"{run}.log").read_text(errors="replace")
@@ -248,12 +369,24 @@ def window_means(time, wave, windows):
     return [measure.average_power(time, wave, start, stop) for start, stop in windows]
 
 
-def run_pairs(env, folder, name, pairs, lengths, waits, supply, temp=None):
-    """Rows of the pairs with a window; a pair whose window is empty only sets the state ahead of the next."""
-    text, windows = deck(env, pairs, lengths, waits, supply, temp)
-    data = waves.read_wrdata(simulate(folder, name, text, FIRST_RUNG.get(env["corner"], 0)), SAVED)
+def run_pairs(env, folder, name, pairs, lengths, waits, supply, temp=None, groups=None, levels=None):
+    """Rows of the pairs with a window; a pair whose window is empty only sets the state ahead of the next.
+
+    With groups ({group: node names}), each window's node extremes by group go into levels[(band, vctrl)].
+    """
+    nodes = [node for names in (groups or {}).values() for node in names]
+    text, windows = deck(env, pairs, lengths, waits, supply, temp, nodes)
+    path = simulate(folder, name, text, FIRST_RUNG.get(env["corner"], 0))
+    data = waves.read_wrdata(path, SAVED)
     kept = [index for index, length in enumerate(lengths) if length > 0]
     pairs, windows = [pairs[index] for index in kept], [windows[index] for index in kept]
+    if groups:
+        found = waves.read_wrdata(path.with_name(f"{path.stem}_nodes.txt"), [f"v({node})" for node in nodes])
+        for pair, window in zip(pairs, windows):
+            extremes = {}
+            for group, names in groups.items():
+                extremes[group] = node_extremes(found["time"], {node: found[f"v({node})"] for node in names}, [window])
+            levels.setdefault(pair, []).append(extremes)
     frequencies = window_frequencies(data["time"], [data[f"v(ph{k})"] for k in range(PHASES)], windows)
     rails = window_means(data["time"], data["v(xring.vring)"], windows)
     currents = [-value for value in window_means(data["time"], data["i(vddr)"], windows)]
@@ -481,17 +614,21 @@ def main():
     preset = preset_voltage(supply)
     levels = band_levels(supply)
 
+    groups = node_groups(Path(env["netlist"]).read_text())
+    levels_seen = {}
+
     # coarse bands at the preset, to place the bands in reach
     pairs = [(band, preset) for band in COARSE_BANDS]
     waits = settles(pairs, band=COARSE_SETTLE)
-    coarse = curves_of(run_pairs(env, folder, "coarse", pairs, COARSE_WINDOWS, waits, supply))
+    coarse = curves_of(run_pairs(env, folder, "coarse", pairs, COARSE_WINDOWS, waits, supply, groups=groups,
+                                 levels=levels_seen))
     for band in sorted(coarse):
         print(f"coarse band {band}: {frequency_at(coarse[band], preset) / 1e9:.4f} GHz at {preset:.4f} V")
 
     def band_rows(name, bands):
         pairs, measured = level_major(bands, levels)
         lengths = [length if keep else 0.0 for keep, length in zip(measured, window_lengths(pairs, coarse, preset))]
-        return run_pairs(env, folder, name, pairs, lengths, settles(pairs), supply)
+        return run_pairs(env, folder, name, pairs, lengths, settles(pairs), supply, groups=groups, levels=levels_seen)
 
     # bands in reach split between the workers, then widened until one band lies beyond each end
     bands = band_set(coarse, preset)
@@ -542,6 +679,15 @@ def main():
             print(f"found at {search} C, {hold_supply} V: {reach[0]:.4f} to {reach[1]:.4f} V at {other} C")
             hold.append(reach)
 
+    # node levels at band 0, where every plate is off, and at the bands in use
+    found = node_levels(levels_seen, {0, *use})
+    for title, bands in (("band 0", {0}), ("bands in use", set(use))):
+        for group, (lowest, lowest_node, lowest_pair, highest, highest_node, highest_pair) in sorted(
+                node_levels(levels_seen, bands).items()):
+            print(f"{group} nodes at {title}: lowest {lowest:.4f} V at {lowest_node} (band {lowest_pair[0]}, "
+                  f"{lowest_pair[1]:.4f} V), highest {highest:.4f} V at {highest_node} (band {highest_pair[0]}, "
+                  f"{highest_pair[1]:.4f} V)")
+
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime) / 60:.1f}")
     print(f"low_ghz = {low / 1e9:.4f}")
@@ -553,6 +699,11 @@ def main():
     print(f"lock_vmax_v = {lock_voltage_max(curves, preset):.4f}")
     print(f"hold_vmin_v = {min(low for low, _ in hold):.4f}")
     print(f"hold_vmax_v = {max(high for _, high in hold):.4f}")
+    for group in sorted(found):
+        print(f"node_low_{group}_v = {found[group][0]:.4f}")
+        print(f"node_headroom_{group}_v = {supply - found[group][3]:.4f}")
+    print(f"node_low_v = {min(extremes[0] for extremes in found.values()):.4f}")
+    print(f"node_headroom_v = {supply - max(extremes[3] for extremes in found.values()):.4f}")
 
 
 if __name__ == "__main__":

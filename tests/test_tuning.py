@@ -1,3 +1,4 @@
+import shutil
 import sys
 from pathlib import Path
 
@@ -345,3 +346,154 @@ def test_table_case_reads():
 def test_table_rejects(name):
     with pytest.raises((ValueError, OSError)):
         tuning.read_table(CASES / name)
+
+
+# node levels
+
+CELLS = (CASES / "tuning_cells.spice").read_text()
+NODE_GROUPS = {"bank": ["xring.xbank0.bot0"], "corrector": ["xphasegen.xdcc0.m"]}
+
+
+def test_internal_nets_leave_out_ports():
+    assert tuning.internal_nets(CELLS, "capbank") == ["bot0", "bot1", "hold0", "vmid"]
+    assert tuning.internal_nets(CELLS, "dcc") == ["m", "n1"]
+    assert tuning.internal_nets(CELLS, "phbuf") == []
+
+
+def test_internal_nets_missing_cell_fails():
+    with pytest.raises(ValueError):
+        tuning.internal_nets(CELLS, "ring_stage")
+
+
+def test_internal_nets_unknown_device_fails():
+    with pytest.raises(ValueError):
+        tuning.internal_nets(CELLS, "odd")
+
+
+def test_node_groups_name_every_instance():
+    groups = tuning.node_groups(CELLS)
+    assert len(groups["bank"]) == 4 * tuning.PHASES
+    assert "xring.xbank7.vmid" in groups["bank"]
+    assert "xphasegen.xdcc3.n1" in groups["corrector"]
+    assert {"tap", "xphasegen.tap7", "xphasegen.clkb0", "clk5"} <= set(groups["corrector"])
+    assert not set(groups["bank"]) & set(groups["corrector"])
+
+
+def node_case():
+    names = [f"v({names[0]})" for names in NODE_GROUPS.values()]
+    data = waves.read_wrdata(CASES / "tuning_eight_phases_nodes.txt", names)
+    return data["time"], {node: data[f"v({node})"] for names in NODE_GROUPS.values() for node in names}
+
+
+def test_node_extremes_known_levels():
+    time, found = node_case()
+    low, low_node, high, high_node = tuning.node_extremes(time, found, [SHORT_WINDOWS[0]])
+    assert (low, high) == pytest.approx((-0.12, 0.66), abs=2e-3)
+    assert low_node == high_node == "xphasegen.xdcc0.m"
+    low, low_node, high, high_node = tuning.node_extremes(time, found, [SHORT_WINDOWS[1]])
+    assert (low, high) == pytest.approx((-0.10, 0.72), abs=2e-3)
+    assert (low_node, high_node) == ("xring.xbank0.bot0", "xphasegen.xdcc0.m")
+
+
+def test_node_extremes_over_both_windows_in_either_order():
+    time, found = node_case()
+    for windows in (SHORT_WINDOWS, SHORT_WINDOWS[::-1]):
+        low, low_node, high, high_node = tuning.node_extremes(time, found, windows)
+        assert (low, high) == pytest.approx((-0.12, 0.72), abs=2e-3)
+        assert (low_node, high_node) == ("xphasegen.xdcc0.m", "xphasegen.xdcc0.m")
+    reordered = dict(reversed(list(found.items())))
+    low, low_node, high, high_node = tuning.node_extremes(time, reordered, [SHORT_WINDOWS[1]])
+    assert (low, high) == pytest.approx((-0.10, 0.72), abs=2e-3)
+    assert (low_node, high_node) == ("xring.xbank0.bot0", "xphasegen.xdcc0.m")
+
+
+def test_node_extremes_window_past_the_run_fails():
+    time, found = node_case()
+    with pytest.raises(tuning.BenchError):
+        tuning.node_extremes(time, found, [(2.3e-9, 2.7e-9)])
+
+
+def test_node_extremes_no_nodes_fails():
+    time, _ = node_case()
+    with pytest.raises(tuning.BenchError):
+        tuning.node_extremes(time, {}, SHORT_WINDOWS)
+
+
+def test_node_extremes_not_finite_fails():
+    time, found = node_case()
+    found["xring.xbank0.bot0"] = found["xring.xbank0.bot0"].copy()
+    found["xring.xbank0.bot0"][200] = np.nan
+    with pytest.raises(tuning.BenchError):
+        tuning.node_extremes(time, found, SHORT_WINDOWS)
+
+
+def run_with_nodes(tmp_path, monkeypatch, nodes_text):
+    shutil.copy(CASES / "tuning_eight_phases.txt", tmp_path / "bands0.txt")
+    if nodes_text is not None:
+        (tmp_path / "bands0_nodes.txt").write_text(nodes_text)
+    monkeypatch.setattr(tuning, "simulate", lambda *args: tmp_path / "bands0.txt")
+    env = {"header": "header.spice", "netlist": "cells.spice", "corner": "tt"}
+    levels = {}
+    rows = tuning.run_pairs(env, tmp_path, "bands0", [(5, 0.2), (6, 0.2), (7, 0.2)], [0.0, 0.35e-9, 0.4e-9],
+                            [0.6e-9, 0.0, 0.95e-9], 0.7, groups=NODE_GROUPS, levels=levels)
+    return rows, levels
+
+
+def test_run_pairs_keeps_node_levels_by_window(tmp_path, monkeypatch):
+    rows, levels = run_with_nodes(tmp_path, monkeypatch, (CASES / "tuning_eight_phases_nodes.txt").read_text())
+    assert [row[:2] for row in rows] == [(6, 0.2), (7, 0.2)]
+    assert sorted(levels) == [(6, 0.2), (7, 0.2)]
+    assert levels[(6, 0.2)][0]["bank"][0] == pytest.approx(0.10, abs=2e-3)
+    assert levels[(7, 0.2)][0]["bank"][0] == pytest.approx(-0.10, abs=2e-3)
+    assert levels[(7, 0.2)][0]["corrector"][2] == pytest.approx(0.72, abs=2e-3)
+
+
+def test_run_pairs_without_node_waves_fails(tmp_path, monkeypatch):
+    with pytest.raises(ValueError):
+        run_with_nodes(tmp_path, monkeypatch, None)
+
+
+def test_run_pairs_with_garbled_node_waves_fails(tmp_path, monkeypatch):
+    lines = (CASES / "tuning_eight_phases_nodes.txt").read_text().splitlines(keepends=True)
+    lines[300] = lines[300].replace("e", "x", 1)
+    with pytest.raises(ValueError):
+        run_with_nodes(tmp_path, monkeypatch, "".join(lines))
+
+
+def test_run_pairs_with_a_node_missing_fails(tmp_path, monkeypatch):
+    lines = (CASES / "tuning_eight_phases_nodes.txt").read_text().splitlines()
+    text = "\n".join(" ".join(line.split()[:2]) for line in lines) + "\n"
+    with pytest.raises(ValueError):
+        run_with_nodes(tmp_path, monkeypatch, text)
+
+
+def test_node_levels_pick_the_bands_asked_for():
+    levels = {(0, 0.3): [{"bank": (-0.01, "b0", 0.55, "b1")}],
+              (6, 0.2): [{"bank": (-0.08, "b2", 0.52, "b3")}],
+              (7, 0.2): [{"bank": (-0.03, "b4", 0.61, "b5")}],
+              (30, 0.2): [{"bank": (-0.30, "b6", 0.69, "b7")}]}
+    assert tuning.node_levels(levels, {0}) == {"bank": (-0.01, "b0", (0, 0.3), 0.55, "b1", (0, 0.3))}
+    for bands in ({0, 6, 7}, {7, 6, 0}):
+        assert tuning.node_levels(levels, bands) == {"bank": (-0.08, "b2", (6, 0.2), 0.61, "b5", (7, 0.2))}
+    assert tuning.node_levels(dict(reversed(list(levels.items()))), {6, 7}) == \
+        {"bank": (-0.08, "b2", (6, 0.2), 0.61, "b5", (7, 0.2))}
+
+
+def test_node_levels_without_the_bands_fails():
+    with pytest.raises(tuning.BenchError):
+        tuning.node_levels({(6, 0.2): [{"bank": (-0.08, "b2", 0.52, "b3")}]}, {40})
+
+
+def test_plate_start_sets_only_the_off_plates():
+    levels = tuning.plate_start(0b0000101, 0.7)
+    assert len(levels) == 5 * tuning.PHASES
+    assert "v(xring.xbank0.bot1)=0.7" in levels and "v(xring.xbank4.bot1)=0" in levels
+    assert not any(".bot0)" in level or ".bot2)" in level for level in levels)
+
+
+def test_deck_saves_and_writes_the_nodes():
+    env = {"header": "header.spice", "netlist": "cells.spice", "corner": "tt"}
+    text, _ = tuning.deck(env, [(3, 0.2), (3, 0.45)], [0.7e-9, 0.7e-9], [1e-9, 0.4e-9], 0.7, nodes=["xring.xbank2.vmid"])
+    assert "v(xring.xbank2.vmid)" in text.split(".save", 1)[1].splitlines()[0]
+    assert "wrdata nodes.txt v(xring.xbank2.vmid)" in text
+    assert ".ic v(xring.xbank0.bot6)=0.7" in text and "bot0)=" not in text

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Write the synthetic ring waveforms that tests/test_tuning.py reads.
 
-The files are tuning_two_windows.txt, tuning_eight_phases.txt, tuning_stopped_short.txt,
-tuning_no_swing.txt and tuning_garbled.txt, in the form ngspice wrdata gives with
+The files are tuning_two_windows.txt, tuning_eight_phases.txt, tuning_eight_phases_nodes.txt,
+tuning_stopped_short.txt, tuning_no_swing.txt and tuning_garbled.txt, in the form ngspice wrdata gives with
 wr_singlescale and wr_vecnames. They are written to the folder given as the only
 argument, or next to this script. The reader takes the first line as the vector
 names, so the files cannot say in themselves that they are generated.
@@ -23,6 +23,11 @@ PHASES = 8
 STOPPED_POINTS = 500
 FLAT = 0.02
 GARBLED_POINT = 39
+# lowest and highest level of each node before and after SWITCH
+NODE_LEVELS = {
+    "v(xring.xbank0.bot0)": ((0.10, 0.50), (-0.10, 0.60)),
+    "v(xphasegen.xdcc0.m)": ((-0.12, 0.66), (0.02, 0.72)),
+}
 
 
 def text(names, columns):
@@ -71,7 +76,13 @@ def eight_phase_case():
     phases = [swing(2 * np.pi * (cycles - k / PHASES)) for k in range(PHASES)]
     rail, current = supply(time)
     names = ["time"] + [f"v(ph{k})" for k in range(PHASES)] + ["v(xring.vring)", "i(vddr)"]
-    return {"tuning_eight_phases.txt": text(names, [time, *phases, rail, current])}
+    nodes = []
+    for first, second in NODE_LEVELS.values():
+        low = np.where(time < SWITCH, first[0], second[0])
+        high = np.where(time < SWITCH, first[1], second[1])
+        nodes.append((low + high) / 2 + (high - low) / 2 * np.sin(2 * np.pi * FREQUENCIES[0] * time))
+    return {"tuning_eight_phases.txt": text(names, [time, *phases, rail, current]),
+            "tuning_eight_phases_nodes.txt": text(["time", *NODE_LEVELS], [time, *nodes])}
 
 
 def main():
