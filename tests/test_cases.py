@@ -4,7 +4,7 @@ from pathlib import Path
 
 CASES = Path(__file__).parent / "cases"
 SCRIPT = CASES / "make_tuning_cases.py"
-WRITTEN = ["tuning_eight_phases.txt", "tuning_garbled.txt", "tuning_no_swing.txt",
+WRITTEN = ["tuning_eight_phases.txt", "tuning_eight_phases_nodes.txt", "tuning_garbled.txt", "tuning_no_swing.txt",
            "tuning_stopped_short.txt", "tuning_two_windows.txt"]
 
 
