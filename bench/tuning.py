@@ -2,6 +2,7 @@
 """Tuning curves of the ring with its phase-generator load, run by signoff as the command bench 'tuning'."""
 
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -71,6 +72,18 @@ CORRECTOR_OUTPUTS = ["tap"] + [f"xphasegen.tap{k}" for k in range(1, PHASES)] + 
 BUFFER_OUTPUTS = [f"clk{k}" for k in range(PHASES)]
 PLATE = "bot{bit}"
 
+# a plate that was just turned off starts from its on level and creeps back to mid-supply through its hold, which is
+# the band search's transient rather than the band's own level, so the node rows leave it out for this many hold
+# time constants (resistor times the plate's capacitors; the switch's junctions add a few percent)
+RECOVERY_CONSTANTS = 5
+# the node rows' floor, against which a recovering plate is timed
+RECOVERED = -0.05
+# an off plate starts where its cycle would put it: the hold's level plus its share of the phase's distance from the
+# phase's mean, with the phases swinging from ground to about 0.7 of the supply (0.68 at ff_cold, 0.74 at ss_hot)
+MIDPOINT = "vmid"
+MIDPOINT_SHARE = 0.5
+RING_SWING = 0.7
+
 HOLD_TEMPS = (-40, 110)
 HOLD_SUPPLIES = (0.665, 0.735)
 HOLD_POINTS = 21
@@ -88,8 +101,8 @@ def environment():
         raise BenchError(f"{missing} is not set; run this bench through signoff (signoff sim signoff/rxpll.toml tuning)") from None
 
 
-def internal_nets(netlist, cell):
-    """Nets of a subcircuit that are not its ports, from a netlist's text."""
+def subcircuit(netlist, cell):
+    """Ports and device lines (as fields) of a subcircuit, from a netlist's text."""
     lines = []
     for line in netlist.splitlines():
         if line.startswith("+") and lines:
@@ -109,6 +122,12 @@ def internal_nets(netlist, cell):
             body.append(fields)
     else:
         raise ValueError(f"no subcircuit {cell} in the netlist")
+    return ports, body
+
+
+def internal_nets(netlist, cell):
+    """Nets of a subcircuit that are not its ports, from a netlist's text."""
+    ports, body = subcircuit(netlist, cell)
     nets = set()
     for fields in body:
         kind = fields[0][0].lower()
@@ -124,6 +143,110 @@ def internal_nets(netlist, cell):
             raise ValueError(f"{cell}: {fields[0]} has too few nets")
         nets.update(terminals)
     return sorted(nets - ports - {"0"})
+
+
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*")
+
+
+def spice_value(text, known):
+    """A value as a netlist gives it: a number with an optional scale, or a product of numbers and known parameters."""
+    product = 1.0
+    for factor in text.strip().strip("{}'\"").split("*"):
+        factor = factor.strip().lower()
+        if factor in known:
+            product *= known[factor]
+            continue
+        match = NUMBER.fullmatch(factor)
+        if not match:
+            raise ValueError(f"cannot read the value {text}")
+        product *= float(match[1]) * SCALES.get(match[2], 1.0)
+    return product
+
+
+def parameters(*texts):
+    """.param values of some SPICE texts; a later text wins, as ngspice keeps the last value given."""
+    known = {}
+    for text in texts:
+        for line in text.splitlines():
+            fields = line.split(None, 1)
+            if len(fields) < 2 or fields[0].lower() != ".param":
+                continue
+            for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", fields[1]):
+                known[name.lower()] = spice_value(value, known)
+    return known
+
+
+def plate_constants(netlist, cell, known, bits=BAND_BITS):
+    """Each bit's plate as {bit: (hold time constant, coupling)}.
+
+    The time constant is the plate's one resistor times every capacitor on it, and the coupling is the largest of
+    those capacitors, the bank's own, over their sum.
+    """
+    _, body = subcircuit(netlist, cell)
+    constants = {}
+    for bit in range(bits):
+        plate = PLATE.format(bit=bit)
+        resistors = [fields for fields in body if fields[0][0].lower() == "r" and plate in fields[1:3]]
+        capacitors = [spice_value(fields[3], known) for fields in body if fields[0][0].lower() == "c" and plate in fields[1:3]]
+        if len(resistors) != 1 or not capacitors:
+            raise ValueError(f"{cell}: {plate} needs one hold resistor and a capacitor, has {len(resistors)} and "
+                             f"{len(capacitors)}")
+        constants[bit] = (spice_value(resistors[0][3], known) * sum(capacitors), max(capacitors) / sum(capacitors))
+    return constants
+
+
+def switch_events(pairs, starts):
+    """(time, bit, turned on) for every band bit that changes, at the start of the pair that changes it."""
+    events = []
+    for (before, _), (after, _), start in zip(pairs, pairs[1:], starts[1:]):
+        for bit in range(BAND_BITS):
+            if (before ^ after) >> bit & 1:
+                events.append((start, bit, bool(after >> bit & 1)))
+    return events
+
+
+def recovering(events, plates, start):
+    """Bits still off at start that were turned off less than RECOVERY_CONSTANTS hold time constants before it."""
+    latest = {}
+    for time, bit, on in sorted(events):
+        if time <= start:
+            latest[bit] = (time, on)
+    return {bit for bit, (time, on) in latest.items() if not on and start - time < RECOVERY_CONSTANTS * plates[bit][0]}
+
+
+def plate_nodes(bits, instances=BANK_INSTANCES):
+    return {f"{instance}.{PLATE.format(bit=bit)}" for instance in instances for bit in bits}
+
+
+def plate_recovery(time, found, events):
+    """Worst recovery of the plates after each turn-off, up to the bit's next turn-on or the run's end.
+
+    Returns (lowest level, its node, longest time from a turn-off to the plate's last point below RECOVERED), or
+    None where no bit turns off. found holds the plate waves by node name.
+    """
+    worst = None
+    for start, bit, on in events:
+        if on:
+            continue
+        stop = min([time[-1]] + [other for other, again, turned_on in events if again == bit and turned_on and other > start])
+        inside = (time >= start) & (time <= stop)
+        if np.count_nonzero(inside) < 2:
+            raise BenchError(f"fewer than two points after bit {bit} turns off at {start:.4g} s")
+        nodes = sorted(plate_nodes([bit]))
+        missing = [node for node in nodes if node not in found]
+        if missing:
+            raise BenchError(f"no wave of {missing[0]}")
+        for node in nodes:
+            values = found[node][inside]
+            if not np.all(np.isfinite(values)):
+                raise BenchError(f"{node} is not finite after {start:.4g} s")
+            below = time[inside][values < RECOVERED]
+            low = (float(values.min()), node, float(below[-1] - start) if below.size else 0.0)
+            if worst is None:
+                worst = low
+            worst = (min(worst[0], low[0]), worst[1] if worst[0] <= low[0] else low[1], max(worst[2], low[2]))
+    return worst
 
 
 def node_groups(netlist):
@@ -250,18 +373,20 @@ def steps(starts, values):
     return "pwl(" + " ".join(f"{time:.12g} {value:.6g}" for time, value in points) + ")"
 
 
-def plate_start(band, supply):
-    """Initial levels of the off plates: each at its phase's start level, so that no bank capacitor starts charged."""
-    levels = []
-    for bit in range(BAND_BITS):
+def plate_start(band, supply, plates):
+    """Initial levels of the holds' midpoints and of the off plates, as the running ring leaves them at its start."""
+    middle = MIDPOINT_SHARE * supply
+    levels = [f"v({instance}.{MIDPOINT})={middle:.6g}" for instance in BANK_INSTANCES]
+    for bit, (_, coupling) in sorted(plates.items()):
         if (band >> bit) & 1:
             continue
         for phase, instance in enumerate(BANK_INSTANCES):
-            levels.append(f"v({instance}.{PLATE.format(bit=bit)})={supply if phase < PHASES // 2 else 0}")
+            start = supply if phase < PHASES // 2 else 0.0
+            levels.append(f"v({instance}.{PLATE.format(bit=bit)})={middle + coupling * (start - RING_SWING * supply / 2):.6g}")
     return levels
 
 
-def deck(env, pairs, lengths, waits, supply, temp=None, nodes=()):
+def deck(env, pairs, lengths, waits, supply, plates, temp=None, nodes=()):
     """Bias, ring and phase generator with the tap on a divider-input copy, stepping the band and vctrl through pairs."""
     starts, windows = timetable(lengths, waits)
     # the run goes a little past the last window, so rounding of its end never cuts the window short
@@ -304,9 +429,9 @@ def deck(env, pairs, lengths, waits, supply, temp=None, nodes=()):
     # the ring starts from one conflict rather than from its balanced point, so it oscillates at once
     lines.append(".ic " + " ".join(f"v(ph{k})={supply if k < 4 else 0}" for k in range(8)))
 
-    # the off plates start at their phase's level, as after a run; from mid-supply, half of them would start
-    # 0.35 V low and take the hold's few nanoseconds to come back, longer than the first window's wait
-    lines += [f".ic {level}" for level in plate_start(pairs[0][0], supply)]
+    # the off plates start near their running level, because the hold takes up to 25 ns (five time constants) to
+    # bring them there, far longer than the first window's wait
+    lines += [f".ic {level}" for level in plate_start(pairs[0][0], supply, plates)]
 
     saved = " ".join(SAVED)
     extra = " ".join(f"v({node})" for node in nodes)
@@ -369,24 +494,34 @@ def window_means(time, wave, windows):
     return [measure.average_power(time, wave, start, stop) for start, stop in windows]
 
 
-def run_pairs(env, folder, name, pairs, lengths, waits, supply, temp=None, groups=None, levels=None):
+def run_pairs(env, folder, name, pairs, lengths, waits, supply, plates, temp=None, groups=None, levels=None,
+              recoveries=None):
     """Rows of the pairs with a window; a pair whose window is empty only sets the state ahead of the next.
 
-    With groups ({group: node names}), each window's node extremes by group go into levels[(band, vctrl)].
+    plates is plate_constants' result. With groups ({group: node names}), each window's node extremes by group go into
+    levels[(band, vctrl)], leaving out the plates still recovering from a turn-off, and the run's plate_recovery goes
+    into recoveries where it is given.
     """
     nodes = [node for names in (groups or {}).values() for node in names]
-    text, windows = deck(env, pairs, lengths, waits, supply, temp, nodes)
+    text, windows = deck(env, pairs, lengths, waits, supply, plates, temp, nodes)
     path = simulate(folder, name, text, FIRST_RUNG.get(env["corner"], 0))
     data = waves.read_wrdata(path, SAVED)
+    events = switch_events(pairs, timetable(lengths, waits)[0])
     kept = [index for index, length in enumerate(lengths) if length > 0]
     pairs, windows = [pairs[index] for index in kept], [windows[index] for index in kept]
     if groups:
         found = waves.read_wrdata(path.with_name(f"{path.stem}_nodes.txt"), [f"v({node})" for node in nodes])
         for pair, window in zip(pairs, windows):
+            skipped = plate_nodes(recovering(events, plates, window[0]))
             extremes = {}
             for group, names in groups.items():
-                extremes[group] = node_extremes(found["time"], {node: found[f"v({node})"] for node in names}, [window])
+                extremes[group] = node_extremes(found["time"], {node: found[f"v({node})"] for node in names
+                                                                if node not in skipped}, [window])
             levels.setdefault(pair, []).append(extremes)
+        if recoveries is not None:
+            watched = plate_nodes(plates)
+            recoveries.append(plate_recovery(found["time"], {node: found[f"v({node})"] for node in nodes if node in watched},
+                                             events))
     frequencies = window_frequencies(data["time"], [data[f"v(ph{k})"] for k in range(PHASES)], windows)
     rails = window_means(data["time"], data["v(xring.vring)"], windows)
     currents = [-value for value in window_means(data["time"], data["i(vddr)"], windows)]
@@ -614,21 +749,26 @@ def main():
     preset = preset_voltage(supply)
     levels = band_levels(supply)
 
-    groups = node_groups(Path(env["netlist"]).read_text())
-    levels_seen = {}
+    netlist = Path(env["netlist"]).read_text()
+    groups = node_groups(netlist)
+    known = parameters((ROOT / LEVELS[0]).read_text(), Path(env["header"]).read_text())
+    plates = plate_constants(netlist, BANK, known)
+    print("plate hold time constants: " + ", ".join(f"bit {bit} {tau * 1e9:.2f} ns" for bit, (tau, _) in sorted(plates.items())))
+    levels_seen, recoveries = {}, []
 
     # coarse bands at the preset, to place the bands in reach
     pairs = [(band, preset) for band in COARSE_BANDS]
     waits = settles(pairs, band=COARSE_SETTLE)
-    coarse = curves_of(run_pairs(env, folder, "coarse", pairs, COARSE_WINDOWS, waits, supply, groups=groups,
-                                 levels=levels_seen))
+    coarse = curves_of(run_pairs(env, folder, "coarse", pairs, COARSE_WINDOWS, waits, supply, plates, groups=groups,
+                                 levels=levels_seen, recoveries=recoveries))
     for band in sorted(coarse):
         print(f"coarse band {band}: {frequency_at(coarse[band], preset) / 1e9:.4f} GHz at {preset:.4f} V")
 
     def band_rows(name, bands):
         pairs, measured = level_major(bands, levels)
         lengths = [length if keep else 0.0 for keep, length in zip(measured, window_lengths(pairs, coarse, preset))]
-        return run_pairs(env, folder, name, pairs, lengths, settles(pairs), supply, groups=groups, levels=levels_seen)
+        return run_pairs(env, folder, name, pairs, lengths, settles(pairs), supply, plates, groups=groups,
+                         levels=levels_seen, recoveries=recoveries)
 
     # bands in reach split between the workers, then widened until one band lies beyond each end
     bands = band_set(coarse, preset)
@@ -656,6 +796,9 @@ def main():
     print(f"bands read: {min(curves)} to {max(curves)}, in use: {use[0]} to {use[-1]}")
     print(f"slowest band in use at the preset: {frequency_at(curves[use[-1]], preset) / 1e9:.4f} GHz")
     print(f"fastest band in use at the preset: {frequency_at(curves[use[0]], preset) / 1e9:.4f} GHz")
+    widest = max(use, key=lambda band: frequency_at(curves[band - 1], preset) / frequency_at(curves[band], preset))
+    print(f"largest step at the preset: band {widest - 1} at {frequency_at(curves[widest - 1], preset) / 1e9:.4f} GHz "
+          f"to band {widest} at {frequency_at(curves[widest], preset) / 1e9:.4f} GHz")
 
     # band held across temperature: the band for HIGH_HZ at both extremes and both supply ends
     band = pick(curves, preset, HIGH_HZ)
@@ -665,7 +808,8 @@ def main():
         hold_supply, temp = case
         pairs = [(band, level) for level in band_levels(hold_supply)]
         lengths = window_lengths(pairs, coarse, preset, HOLD_MARGIN)
-        return run_pairs(env, folder, f"hold_{hold_supply:g}_{temp}", pairs, lengths, settles(pairs), hold_supply, temp=temp)
+        return run_pairs(env, folder, f"hold_{hold_supply:g}_{temp}", pairs, lengths, settles(pairs), hold_supply, plates,
+                         temp=temp)
 
     with ThreadPoolExecutor(CHUNK_WORKERS) as pool:
         held = dict(zip(cases, pool.map(hold_rows, cases)))
@@ -688,6 +832,14 @@ def main():
                   f"{lowest_pair[1]:.4f} V), highest {highest:.4f} V at {highest_node} (band {highest_pair[0]}, "
                   f"{highest_pair[1]:.4f} V)")
 
+    # plates after a turn-off, which the node rows leave out
+    turned_off = [recovery for recovery in recoveries if recovery is not None]
+    if not turned_off:
+        raise BenchError("no plate was turned off in any run, so the plate recovery cannot be read")
+    recovery_low, recovery_node = min((low, node) for low, node, _ in turned_off)
+    recovery_time = max(seconds for _, _, seconds in turned_off)
+    print(f"plate recovery: lowest {recovery_low:.4f} V at {recovery_node}")
+
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime) / 60:.1f}")
     print(f"low_ghz = {low / 1e9:.4f}")
@@ -699,6 +851,8 @@ def main():
     print(f"lock_vmax_v = {lock_voltage_max(curves, preset):.4f}")
     print(f"hold_vmin_v = {min(low for low, _ in hold):.4f}")
     print(f"hold_vmax_v = {max(high for _, high in hold):.4f}")
+    print(f"plate_recovery_low_v = {recovery_low:.4f}")
+    print(f"plate_recovery_ns = {recovery_time * 1e9:.3f}")
     for group in sorted(found):
         print(f"node_low_{group}_v = {found[group][0]:.4f}")
         print(f"node_headroom_{group}_v = {supply - found[group][3]:.4f}")

@@ -7,15 +7,15 @@ xstage1 ph4 ph0 ph1 ph5 en enb vring vdd vss ring_stage
 xstage2 ph5 ph1 ph2 ph6 en enb vring vdd vss ring_stage
 xstage3 ph6 ph2 ph3 ph7 en enb vring vdd vss ring_stage
 
-* one bank on every phase node
-xbank0 ph0 band0 band1 band2 band3 band4 band5 band6 vdd vss capbank
-xbank1 ph1 band0 band1 band2 band3 band4 band5 band6 vdd vss capbank
-xbank2 ph2 band0 band1 band2 band3 band4 band5 band6 vdd vss capbank
-xbank3 ph3 band0 band1 band2 band3 band4 band5 band6 vdd vss capbank
-xbank4 ph4 band0 band1 band2 band3 band4 band5 band6 vdd vss capbank
-xbank5 ph5 band0 band1 band2 band3 band4 band5 band6 vdd vss capbank
-xbank6 ph6 band0 band1 band2 band3 band4 band5 band6 vdd vss capbank
-xbank7 ph7 band0 band1 band2 band3 band4 band5 band6 vdd vss capbank
+* one bank on every phase node, the eight sharing vlow, on which their plate currents cancel
+xbank0 ph0 band0 band1 band2 band3 band4 band5 band6 vlow vdd vss capbank
+xbank1 ph1 band0 band1 band2 band3 band4 band5 band6 vlow vdd vss capbank
+xbank2 ph2 band0 band1 band2 band3 band4 band5 band6 vlow vdd vss capbank
+xbank3 ph3 band0 band1 band2 band3 band4 band5 band6 vlow vdd vss capbank
+xbank4 ph4 band0 band1 band2 band3 band4 band5 band6 vlow vdd vss capbank
+xbank5 ph5 band0 band1 band2 band3 band4 band5 band6 vlow vdd vss capbank
+xbank6 ph6 band0 band1 band2 band3 band4 band5 band6 vlow vdd vss capbank
+xbank7 ph7 band0 band1 band2 band3 band4 band5 band6 vlow vdd vss capbank
 
 * rail current: fixed i0 plus vctrl/r_vi
 xvtoi en enb vctrl isnk_ring vring vdd vss vtoi

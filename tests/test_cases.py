@@ -5,7 +5,7 @@ from pathlib import Path
 CASES = Path(__file__).parent / "cases"
 SCRIPT = CASES / "make_tuning_cases.py"
 WRITTEN = ["tuning_eight_phases.txt", "tuning_eight_phases_nodes.txt", "tuning_garbled.txt", "tuning_no_swing.txt",
-           "tuning_stopped_short.txt", "tuning_two_windows.txt"]
+           "tuning_plate_recovery.txt", "tuning_stopped_short.txt", "tuning_two_windows.txt"]
 
 
 def test_tuning_cases_match_their_script(tmp_path):

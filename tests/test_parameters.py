@@ -55,7 +55,7 @@ def parameters_first(lines):
 
 @pytest.mark.parametrize("deck", [
     lambda: divider.deck(ENV, divider.FREQUENCIES[0]),
-    lambda: tuning.deck(ENV, [(0, 0.325)], [0.2e-9], [1e-9], 0.7)[0],
+    lambda: tuning.deck(ENV, [(0, 0.325)], [0.2e-9], [1e-9], 0.7, {0: (1e-9, 0.8)})[0],
     lambda: loop.deck(ENV, 32, 0.325, False, 10e-9),
     lambda: loop.pump_deck(ENV, 0.325)[0],
     lambda: "\n".join(model.head(ENV, "oscillator")),

@@ -17,6 +17,8 @@ WINDOWS = [(0.6e-9, 1.3e-9), (1.9e-9, 2.6e-9)]
 SHORT_WINDOWS = [(0.6e-9, 0.95e-9), (1.9e-9, 2.3e-9)]
 PRESET = 0.325
 STEP = 0.011
+# hold time constant and coupling of every plate, with no time for a plate to be left out of a window
+PLATES = {bit: (0.0, 0.8) for bit in range(tuning.BAND_BITS)}
 
 
 def family(bands, gain=0.4, top=6.5e9, step=STEP, gaps=None):
@@ -111,7 +113,7 @@ def test_run_pairs_skips_pairs_without_a_window(tmp_path, monkeypatch):
     monkeypatch.setattr(tuning, "simulate", lambda *args: CASES / "tuning_eight_phases.txt")
     env = {"header": "header.spice", "netlist": "cells.spice", "corner": "tt"}
     pairs = [(5, 0.2), (6, 0.2), (7, 0.2)]
-    rows = tuning.run_pairs(env, tmp_path, "bands0", pairs, [0.0, 0.35e-9, 0.4e-9], [0.6e-9, 0.0, 0.95e-9], 0.7)
+    rows = tuning.run_pairs(env, tmp_path, "bands0", pairs, [0.0, 0.35e-9, 0.4e-9], [0.6e-9, 0.0, 0.95e-9], 0.7, PLATES)
     assert [row[:2] for row in rows] == [(6, 0.2), (7, 0.2)]
     assert [row[2] for row in rows] == pytest.approx([4.0e9, 3.6e9], rel=1e-3)
     assert [row[3] for row in rows] == pytest.approx([0.48, 0.47], rel=1e-3)
@@ -179,7 +181,7 @@ def test_steps_changes_only_at_starts():
 
 def test_deck_takes_models_from_the_header():
     env = {"header": "header.spice", "netlist": "cells.spice", "corner": "tt"}
-    text, windows = tuning.deck(env, [(33, 0.2), (33, 0.45)], [0.7e-9, 0.7e-9], [1e-9, 0.4e-9], 0.7)
+    text, windows = tuning.deck(env, [(33, 0.2), (33, 0.45)], [0.7e-9, 0.7e-9], [1e-9, 0.4e-9], 0.7, PLATES)
     assert '.include "header.spice"' in text
     assert ".pm" not in text and "/opt/" not in text
     assert windows[1] == pytest.approx((2.1e-9, 2.8e-9))
@@ -435,7 +437,7 @@ def run_with_nodes(tmp_path, monkeypatch, nodes_text):
     env = {"header": "header.spice", "netlist": "cells.spice", "corner": "tt"}
     levels = {}
     rows = tuning.run_pairs(env, tmp_path, "bands0", [(5, 0.2), (6, 0.2), (7, 0.2)], [0.0, 0.35e-9, 0.4e-9],
-                            [0.6e-9, 0.0, 0.95e-9], 0.7, groups=NODE_GROUPS, levels=levels)
+                            [0.6e-9, 0.0, 0.95e-9], 0.7, PLATES, groups=NODE_GROUPS, levels=levels)
     return rows, levels
 
 
@@ -484,16 +486,135 @@ def test_node_levels_without_the_bands_fails():
         tuning.node_levels({(6, 0.2): [{"bank": (-0.08, "b2", 0.52, "b3")}]}, {40})
 
 
-def test_plate_start_sets_only_the_off_plates():
-    levels = tuning.plate_start(0b0000101, 0.7)
-    assert len(levels) == 5 * tuning.PHASES
-    assert "v(xring.xbank0.bot1)=0.7" in levels and "v(xring.xbank4.bot1)=0" in levels
+def test_plate_start_sets_the_midpoints_and_the_off_plates():
+    levels = tuning.plate_start(0b0000101, 0.7, PLATES)
+    assert len(levels) == 6 * tuning.PHASES
+    # 0.35 V plus 0.8 of the phase's distance from its mean, 0.245 V
+    assert "v(xring.xbank0.bot1)=0.714" in levels and "v(xring.xbank4.bot1)=0.154" in levels
+    assert "v(xring.xbank7.vmid)=0.35" in levels
     assert not any(".bot0)" in level or ".bot2)" in level for level in levels)
 
 
 def test_deck_saves_and_writes_the_nodes():
     env = {"header": "header.spice", "netlist": "cells.spice", "corner": "tt"}
-    text, _ = tuning.deck(env, [(3, 0.2), (3, 0.45)], [0.7e-9, 0.7e-9], [1e-9, 0.4e-9], 0.7, nodes=["xring.xbank2.vmid"])
+    text, _ = tuning.deck(env, [(3, 0.2), (3, 0.45)], [0.7e-9, 0.7e-9], [1e-9, 0.4e-9], 0.7, PLATES,
+                          nodes=["xring.xbank2.vmid"])
     assert "v(xring.xbank2.vmid)" in text.split(".save", 1)[1].splitlines()[0]
     assert "wrdata nodes.txt v(xring.xbank2.vmid)" in text
-    assert ".ic v(xring.xbank0.bot6)=0.7" in text and "bot0)=" not in text
+    assert ".ic v(xring.xbank0.bot6)=0.714" in text and "bot0)=" not in text
+
+
+# plate hold and recovery
+
+HEADER = (CASES / "tuning_header.spice").read_text()
+PROJECT = ".param cwire=0.15f\n"
+RECOVERY_PLATES = {0: (0.5e-9, 0.8), 1: (0.25e-9, 0.8)}
+# bit 0 off at 0.6 ns and on at 1.5 ns, bit 1 on at 0.6 ns and off at 1.9 ns, as in the recovery case
+RECOVERY_PAIRS = [(1, 0.2), (2, 0.2), (2, 0.2), (3, 0.2), (1, 0.2)]
+RECOVERY_STARTS = [0.0, 0.6e-9, 0.95e-9, 1.5e-9, 1.9e-9]
+RECOVERY_NODES = [f"xring.xbank{bank}.bot{bit}" for bank in range(tuning.PHASES) for bit in (0, 1)]
+
+
+@pytest.mark.parametrize("text, value", [("{2meg*rscale}", 2.4e6), ("0.656f", 6.56e-16), ("100k", 1e5),
+                                         ("'9.18e-16*4 '", 3.672e-15), ("{cwire*cscale}", 3.6e-16), ("68n", 6.8e-8),
+                                         ("1.5m", 1.5e-3)])
+def test_spice_value_known(text, value):
+    assert tuning.spice_value(text, {"rscale": 1.2, "cscale": 1.2, "cwire": 3e-16}) == pytest.approx(value, rel=1e-9)
+
+
+@pytest.mark.parametrize("text", ["{2meg*rsclae}", "{2meg+rscale}", "two", ""])
+def test_spice_value_garbled_fails(text):
+    with pytest.raises(ValueError):
+        tuning.spice_value(text, {"rscale": 1.2})
+
+
+def test_parameters_later_text_wins():
+    known = tuning.parameters(PROJECT, HEADER)
+    assert known == pytest.approx({"cwire": 3e-16, "vdd": 0.665, "rscale": 1.2, "cscale": 1.2})
+    assert tuning.parameters(HEADER, PROJECT)["cwire"] == pytest.approx(1.5e-16)
+
+
+def test_plate_constants_known():
+    plates = tuning.plate_constants(CELLS, "capbank", tuning.parameters(PROJECT, HEADER), bits=1)
+    # 2.4 Mohm times 0.7872 fF of bank capacitor and 0.36 fF of wire
+    assert plates[0][0] == pytest.approx(2.4e6 * 1.1472e-15, rel=1e-9)
+    assert plates[0][1] == pytest.approx(0.7872 / 1.1472, rel=1e-9)
+
+
+def test_plate_constants_without_a_hold_fails():
+    with pytest.raises(ValueError):
+        tuning.plate_constants(CELLS, "capbank", tuning.parameters(PROJECT, HEADER), bits=2)
+
+
+def test_plate_constants_unknown_parameter_fails():
+    with pytest.raises(ValueError):
+        tuning.plate_constants(CELLS, "capbank", tuning.parameters(PROJECT), bits=1)
+
+
+def test_switch_events_known():
+    events = tuning.switch_events(RECOVERY_PAIRS, RECOVERY_STARTS)
+    assert events == [(0.6e-9, 0, False), (0.6e-9, 1, True), (1.5e-9, 0, True), (1.9e-9, 1, False)]
+
+
+@pytest.mark.parametrize("start, bits", [(0.5e-9, set()), (1.0e-9, {0}), (1.6e-9, set()), (2.0e-9, {1}),
+                                         (3.0e-9, {1}), (3.2e-9, set())])
+def test_recovering_within_five_time_constants(start, bits):
+    events = tuning.switch_events(RECOVERY_PAIRS, RECOVERY_STARTS)
+    assert tuning.recovering(events, RECOVERY_PLATES, start) == bits
+    assert tuning.recovering(events[::-1], RECOVERY_PLATES, start) == bits
+
+
+def recovery_case():
+    data = waves.read_wrdata(CASES / "tuning_plate_recovery.txt", [f"v({node})" for node in RECOVERY_NODES])
+    return data["time"], {node: data[f"v({node})"] for node in RECOVERY_NODES}
+
+
+def test_plate_recovery_known_in_either_order():
+    time, found = recovery_case()
+    events = tuning.switch_events(RECOVERY_PAIRS, RECOVERY_STARTS)
+    for order in (events, events[::-1]):
+        low, node, seconds = tuning.plate_recovery(time, found, order)
+        # bank 6's bit 1 falls to 0.35 - 0.7 V, and bank 3's bit 0 stays below -0.05 V for 0.5 ns ln(0.6 / 0.4)
+        assert low == pytest.approx(-0.35, abs=1e-6)
+        assert node == "xring.xbank6.bot1"
+        assert seconds == pytest.approx(0.5e-9 * np.log(1.5), abs=5e-12)
+
+
+def test_plate_recovery_stops_at_the_turn_on():
+    time, found = recovery_case()
+    events = [event for event in tuning.switch_events(RECOVERY_PAIRS, RECOVERY_STARTS) if event[1] == 0]
+    low, node, seconds = tuning.plate_recovery(time, found, events)
+    assert (low, node) == (pytest.approx(-0.25, abs=1e-6), "xring.xbank3.bot0")
+    assert seconds == pytest.approx(0.5e-9 * np.log(1.5), abs=5e-12)
+    assert tuning.plate_recovery(time, found, events[1:]) is None
+
+
+def test_plate_recovery_missing_plate_fails():
+    time, found = recovery_case()
+    del found["xring.xbank5.bot1"]
+    with pytest.raises(tuning.BenchError):
+        tuning.plate_recovery(time, found, tuning.switch_events(RECOVERY_PAIRS, RECOVERY_STARTS))
+
+
+def test_plate_recovery_not_finite_fails():
+    time, found = recovery_case()
+    found["xring.xbank2.bot0"] = found["xring.xbank2.bot0"].copy()
+    found["xring.xbank2.bot0"][200] = np.inf
+    with pytest.raises(tuning.BenchError):
+        tuning.plate_recovery(time, found, tuning.switch_events(RECOVERY_PAIRS, RECOVERY_STARTS))
+
+
+def test_run_pairs_leaves_out_recovering_plates(tmp_path, monkeypatch):
+    shutil.copy(CASES / "tuning_eight_phases.txt", tmp_path / "bands0.txt")
+    shutil.copy(CASES / "tuning_plate_recovery.txt", tmp_path / "bands0_nodes.txt")
+    monkeypatch.setattr(tuning, "simulate", lambda *args: tmp_path / "bands0.txt")
+    env = {"header": "header.spice", "netlist": "cells.spice", "corner": "tt"}
+    levels, recoveries = {}, []
+    rows = tuning.run_pairs(env, tmp_path, "bands0", RECOVERY_PAIRS, [0.0, 0.35e-9, 0.0, 0.0, 0.4e-9],
+                            [0.6e-9, 0.0, 0.55e-9, 0.4e-9, 0.0], 0.7, RECOVERY_PLATES, groups={"bank": RECOVERY_NODES},
+                            levels=levels, recoveries=recoveries)
+    assert [row[:2] for row in rows] == [(2, 0.2), (1, 0.2)]
+    # bit 0 is left out of the first window, where bit 1 is on at 0.1 V, and bit 1 out of the second
+    assert levels[(2, 0.2)][0]["bank"][:2] == (pytest.approx(0.10), "xring.xbank0.bot1")
+    assert levels[(1, 0.2)][0]["bank"][:2] == (pytest.approx(-0.40), "xring.xbank0.bot0")
+    assert len(recoveries) == 1 and recoveries[0][:2] == (pytest.approx(-0.35, abs=1e-6), "xring.xbank6.bot1")

@@ -13,15 +13,15 @@ C {ipin.sym} -160 160 0 0 {name=p6 lab=band4}
 C {ipin.sym} -160 180 0 0 {name=p7 lab=band5}
 C {ipin.sym} -160 200 0 0 {name=p8 lab=band6}
 C {iopin.sym} -160 240 0 1 {name=p9 lab=vss}
-C {asap7/cap.sym} 200 60 0 0 {name=Cb0 value="\{0.656f*cscale\}"}
+C {asap7/cap.sym} 200 60 0 0 {name=Cb0 value="\{0.697f*cscale\}"}
 C {asap7/nfet.sym} 180 160 0 0 {name=ns0 model=nmos_lvt l=20n nfin=1}
-C {asap7/cap.sym} 600 60 0 0 {name=Cb1 value="\{1.196f*cscale\}"}
+C {asap7/cap.sym} 600 60 0 0 {name=Cb1 value="\{1.214f*cscale\}"}
 C {asap7/nfet.sym} 580 160 0 0 {name=ns1 model=nmos_lvt l=20n nfin=2}
 C {asap7/cap.sym} 1000 60 0 0 {name=Cb2 value="\{2.243f*cscale\}"}
 C {asap7/nfet.sym} 980 160 0 0 {name=ns2 model=nmos_lvt l=20n nfin=4}
-C {asap7/cap.sym} 1400 60 0 0 {name=Cb3 value="\{4.336f*cscale\}"}
+C {asap7/cap.sym} 1400 60 0 0 {name=Cb3 value="\{4.31f*cscale\}"}
 C {asap7/nfet.sym} 1380 160 0 0 {name=ns3 model=nmos_lvt l=20n nfin=8}
-C {asap7/cap.sym} 1800 60 0 0 {name=Cb4 value="\{8.499f*cscale\}"}
+C {asap7/cap.sym} 1800 60 0 0 {name=Cb4 value="\{8.44f*cscale\}"}
 C {asap7/nfet.sym} 1780 160 0 0 {name=ns4 model=nmos_lvt l=20n nfin=16}
 C {asap7/cap.sym} 2200 60 0 0 {name=Cb5 value="\{16.84f*cscale\}"}
 C {asap7/nfet.sym} 2180 160 0 0 {name=ns5 model=nmos_lvt l=20n nfin=32}
@@ -34,7 +34,7 @@ C {asap7/cap.sym} 1600 140 0 0 {name=Cw_bot3 value="\{cwire*cscale\}"}
 C {asap7/cap.sym} 2000 140 0 0 {name=Cw_bot4 value="\{cwire*cscale\}"}
 C {asap7/cap.sym} 2400 140 0 0 {name=Cw_bot5 value="\{cwire*cscale\}"}
 C {asap7/cap.sym} 2800 140 0 0 {name=Cw_bot6 value="\{cwire*cscale\}"}
-T {cap above binary by the bottom wire load} 215 72 0 0 0.15 0.15 {}
+T {cap above binary: the bottom wire load and the one fin's higher ron x c weaken this bit most, so steps at ss_hot come out even} 215 72 0 0 0.15 0.15 {}
 C {lab_pin.sym} 200 160 0 1 {name=l1 lab=vss}
 T {fins follow the cap: same rc per bit} 205 182 0 0 0.15 0.15 {}
 C {lab_pin.sym} 160 160 0 0 {name=l2 lab=band0}
@@ -49,12 +49,12 @@ C {lab_pin.sym} 1000 160 0 1 {name=l7 lab=vss}
 T {fins follow the cap: same rc per bit} 1005 182 0 0 0.15 0.15 {}
 C {lab_pin.sym} 960 160 0 0 {name=l8 lab=band2}
 C {lab_wire.sym} 1200 110 0 0 {name=l9 lab=bot2}
-T {binary weight, sized for band 127 below 3.5 ghz at ff_cold} 1415 72 0 0 0.15 0.15 {}
+T {binary weight, sized for band 127 below 3.5 ghz at ff_cold, trimmed with bit 4 to even the 7-8 and 15-16 carries at ss_hot} 1415 72 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1400 160 0 1 {name=l10 lab=vss}
 T {fins follow the cap: same rc per bit} 1405 182 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1360 160 0 0 {name=l11 lab=band3}
 C {lab_wire.sym} 1600 110 0 0 {name=l12 lab=bot3}
-T {binary weight} 1815 72 0 0 0.15 0.15 {}
+T {binary weight, trimmed with bit 3} 1815 72 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1800 160 0 1 {name=l13 lab=vss}
 T {fins follow the cap: same rc per bit} 1805 182 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1760 160 0 0 {name=l14 lab=band4}
@@ -73,40 +73,34 @@ N -160 0 2600 0 {}
 N -160 240 2800 240 {}
 N 200 0 200 30 {}
 N 200 90 200 130 {}
-N 200 190 200 240 {}
 N 200 110 400 110 {}
 N 400 170 400 240 {}
 N 600 0 600 30 {}
 N 600 90 600 130 {}
-N 600 190 600 240 {}
 N 600 110 800 110 {}
 N 800 170 800 240 {}
 N 1000 0 1000 30 {}
 N 1000 90 1000 130 {}
-N 1000 190 1000 240 {}
 N 1000 110 1200 110 {}
 N 1200 170 1200 240 {}
 N 1400 0 1400 30 {}
 N 1400 90 1400 130 {}
-N 1400 190 1400 240 {}
 N 1400 110 1600 110 {}
 N 1600 170 1600 240 {}
 N 1800 0 1800 30 {}
 N 1800 90 1800 130 {}
-N 1800 190 1800 240 {}
 N 1800 110 2000 110 {}
 N 2000 170 2000 240 {}
 N 2200 0 2200 30 {}
 N 2200 90 2200 130 {}
-N 2200 190 2200 240 {}
 N 2200 110 2400 110 {}
 N 2400 170 2400 240 {}
 N 2600 0 2600 30 {}
 N 2600 90 2600 130 {}
-N 2600 190 2600 240 {}
 N 2600 110 2800 110 {}
 N 2800 170 2800 240 {}
 C {iopin.sym} -160 220 0 1 {name=p10 lab=vdd}
+C {iopin.sym} -160 280 0 1 {name=p11 lab=vlow}
 C {asap7/res.sym} 320 330 0 0 {name=Rh0 value="\{2meg*rscale\}"}
 C {lab_pin.sym} 320 300 0 1 {name=l22 lab=bot0}
 C {lab_pin.sym} 320 360 0 1 {name=l23 lab=hold0}
@@ -212,3 +206,22 @@ C {lab_pin.sym} 3320 130 0 1 {name=l84 lab=vmid}
 C {lab_pin.sym} 3320 190 0 1 {name=l85 lab=vss}
 T {mid-supply divider, 3.5 ua a bank at tt, stiff against 0.4 ua of leakage} 3015 42 0 0 0.15 0.15 {}
 T {takes the plates' ripple through the holds} 3175 172 0 0 0.15 0.15 {}
+C {lab_pin.sym} 200 190 0 1 {name=l86 lab=vlow}
+C {lab_pin.sym} 600 190 0 1 {name=l87 lab=vlow}
+C {lab_pin.sym} 1000 190 0 1 {name=l88 lab=vlow}
+C {lab_pin.sym} 1400 190 0 1 {name=l89 lab=vlow}
+C {lab_pin.sym} 1800 190 0 1 {name=l90 lab=vlow}
+C {lab_pin.sym} 2200 190 0 1 {name=l91 lab=vlow}
+C {lab_pin.sym} 2600 190 0 1 {name=l92 lab=vlow}
+T {source on vlow, not vss: the on plate swings about 0.1 v each way through ron and stays inside the rails, and the off switch sits at -0.1 v vgs. this gives up 0.1 v of the on drive, which weakens bit 0 most at ss_hot (made up in its cap). halving ron with fins instead would add about 6 fF of junction to each phase node and take band 0 at ss_hot well under 4.725 ghz} 205 202 0 0 0.15 0.15 {}
+C {asap7/res.sym} 3000 360 0 0 {name=Rlow_top value="\{336k*rscale\}"}
+C {lab_pin.sym} 3000 330 0 1 {name=l93 lab=vdd}
+C {lab_pin.sym} 3000 390 0 1 {name=l94 lab=vlow}
+C {asap7/res.sym} 3000 460 0 0 {name=Rlow_bot value="\{56k*rscale\}"}
+C {lab_pin.sym} 3000 430 0 1 {name=l95 lab=vlow}
+C {lab_pin.sym} 3000 490 0 1 {name=l96 lab=vss}
+C {asap7/cap.sym} 3160 460 0 0 {name=Clow value="\{250f*cscale\}"}
+C {lab_pin.sym} 3160 430 0 1 {name=l97 lab=vlow}
+C {lab_pin.sym} 3160 490 0 1 {name=l98 lab=vss}
+T {an eighth of the switch-source divider (vdd/7, 1.8 ua a bank at tt). the ring ties the eight vlow pins, so the phases' plate currents cancel on them} 3015 342 0 0 0.15 0.15 {}
+T {an eighth of 2 pf. the plates of a bit turned on bring their charge from vmid: bit 6 lifts vlow about 30 mv and a change from band 0 to 127 about 60 mv at ss_hot, which decays through the divider's 6 k with a time constant of 12 ns (17 ns at ss_hot)} 3175 472 0 0 0.15 0.15 {}

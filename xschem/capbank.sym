@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -10 60 200 {}
+B 4 -60 -10 60 220 {}
 L 4 -80 0 -60 0 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=node dir=inout}
 T {node} -55 -6 0 0 0.15 0.15 {}
@@ -33,10 +33,13 @@ L 4 -80 140 -60 140 {}
 B 5 -82.5 137.5 -77.5 142.5 {name=band6 dir=in}
 T {band6} -55 134 0 0 0.15 0.15 {}
 L 4 -80 160 -60 160 {}
-B 5 -82.5 157.5 -77.5 162.5 {name=vdd dir=inout}
-T {vdd} -55 154 0 0 0.15 0.15 {}
+B 5 -82.5 157.5 -77.5 162.5 {name=vlow dir=inout}
+T {vlow} -55 154 0 0 0.15 0.15 {}
 L 4 -80 180 -60 180 {}
-B 5 -82.5 177.5 -77.5 182.5 {name=vss dir=inout}
-T {vss} -55 174 0 0 0.15 0.15 {}
-T {@symname} -55 205 0 0 0.2 0.2 {}
+B 5 -82.5 177.5 -77.5 182.5 {name=vdd dir=inout}
+T {vdd} -55 174 0 0 0.15 0.15 {}
+L 4 -80 200 -60 200 {}
+B 5 -82.5 197.5 -77.5 202.5 {name=vss dir=inout}
+T {vss} -55 194 0 0 0.15 0.15 {}
+T {@symname} -55 225 0 0 0.2 0.2 {}
 T {@name} -55 -30 0 0 0.2 0.2 {}

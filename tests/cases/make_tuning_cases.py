@@ -2,7 +2,8 @@
 """Write the synthetic ring waveforms that tests/test_tuning.py reads.
 
 The files are tuning_two_windows.txt, tuning_eight_phases.txt, tuning_eight_phases_nodes.txt,
-tuning_stopped_short.txt, tuning_no_swing.txt and tuning_garbled.txt, in the form ngspice wrdata gives with
+tuning_plate_recovery.txt, tuning_stopped_short.txt, tuning_no_swing.txt and tuning_garbled.txt, in the form
+ngspice wrdata gives with
 wr_singlescale and wr_vecnames. They are written to the folder given as the only
 argument, or next to this script. The reader takes the first line as the vector
 names, so the files cannot say in themselves that they are generated.
@@ -28,6 +29,14 @@ NODE_LEVELS = {
     "v(xring.xbank0.bot0)": ((0.10, 0.50), (-0.10, 0.60)),
     "v(xphasegen.xdcc0.m)": ((-0.12, 0.66), (0.02, 0.72)),
 }
+
+# plates of bits 0 and 1: bit 0 turns off at 0.6 ns and on at 1.5 ns, bit 1 turns on at 0.6 ns and off at 1.9 ns.
+# An off plate recovers as HOLD_LEVEL - depth exp(-t / tau) from its turn-off, with one deeper bank each.
+HOLD_LEVEL = 0.35
+ON_LEVEL = 0.10
+# bit 0 after it turns on again, lower than any recovery, so that a reading past the turn-on shows
+LATE_LEVEL = -0.40
+RECOVERY = {0: (0.6e-9, 1.5e-9, 0.5e-9, 0.5, 3, 0.6), 1: (1.9e-9, None, 0.25e-9, 0.6, 6, 0.7)}
 
 
 def text(names, columns):
@@ -85,10 +94,26 @@ def eight_phase_case():
             "tuning_eight_phases_nodes.txt": text(["time", *NODE_LEVELS], [time, *nodes])}
 
 
+def plate_recovery_case():
+    time = np.round(STEP * np.arange(POINTS), 15)
+    names, columns = ["time"], [time]
+    for bank in range(PHASES):
+        for bit, (off, on, tau, depth, deep_bank, deep) in RECOVERY.items():
+            depth = deep if bank == deep_bank else depth
+            recovery = HOLD_LEVEL - depth * np.exp(-np.maximum(time - off, 0) / tau)
+            if bit == 0:
+                level = np.where(time < off, ON_LEVEL, np.where(time > on, LATE_LEVEL, recovery))
+            else:
+                level = np.where(time < 0.6e-9, HOLD_LEVEL, np.where(time < off, ON_LEVEL, recovery))
+            names.append(f"v(xring.xbank{bank}.bot{bit})")
+            columns.append(level)
+    return {"tuning_plate_recovery.txt": text(names, columns)}
+
+
 def main():
     folder = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parent
     folder.mkdir(parents=True, exist_ok=True)
-    for name, content in {**single_phase_cases(), **eight_phase_case()}.items():
+    for name, content in {**single_phase_cases(), **eight_phase_case(), **plate_recovery_case()}.items():
         (folder / name).write_text(content)
 
 

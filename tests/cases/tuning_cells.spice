@@ -1,6 +1,7 @@
 * cells for the node lists of the tuning bench
 .subckt capbank node band0 band1 vdd vss
 Cb0 node bot0 {0.656f*cscale}
+Cw_bot0 bot0 vss {cwire*cscale}
 Nns0 bot0 band0 vss vss nmos_lvt l=20n nfin=1
 Rh0 bot0 hold0 {2meg*rscale}
 Nph0 hold0 band0 vmid vdd pmos_lvt l=20n
