@@ -20,6 +20,12 @@ Each note gives what failed, why, and the fix. All were seen in schematic simula
 - **Ring reference amplifier short of gain.** With 8-fin l=40n nmos loads the reference amplifier's output device sat at 0.29 V, its sense node stayed 12 mV below the reference at tt and 36 mV at ss_hot, and I0 read 8.7% low at ss_hot. 32-fin l=20n loads hold the error within 0.6 mV, and I0 stays within 0.8% of the old bias chain's at every corner.
 - **I0 drift over temperature from the ring reference.** The reference's pass device has about 0.5 V of headroom where the ring's mirror has 0.2 V, so I0 falls 3.1% from -40 to 110 °C at tt where the old mirror's rose 3.9%, and the band-hold rows moved further out (0.033 and 0.798 V at tt). A replica drop above the reference resistor restores 0.075 and 0.750 V at a cost of 0.48 ps of jitter, and was not adopted, because the hold rows miss either way.
 
+## Capacitor bank
+
+- **Off plates floating below ground.** With nothing but the switch on an off bit's bottom plate, the plate took its level from the switch's junction, which it forward-biased on every low half-cycle, and at band 0 the plates swung to -0.15 V at ss_hot and tt. Each plate now returns to a mid-supply divider in its bank through a resistor of 29 to 74 times the bit's reactance at 3.5 GHz and a pmos gated by the bit, and the off plates at band 0 stay between 0.095 and 0.60 V at ss_hot (tuning bench, signoff sim).
+- **On plates swinging below ground through the switch.** With the switches' sources on vss, the ring's edges drove each on plate about 0.1 V either way through the switch's on resistance, and the lowest on plate read -0.096 V at ss_hot, -0.066 V at tt and -0.042 V at ff_cold. Halving the resistance with fins would have added about 6 fF of junction to each phase node, which band 0 at ss_hot cannot afford. The sources now sit on vlow, one seventh of the supply from a 336k over 56k divider with 250 fF in each bank, tied across the eight banks, and the lowest bank node in the bands in use reads -0.005 V at ss_hot, 0.037 V at tt and 0.056 V at ff_cold.
+- **Uneven steps at ss_hot.** With the sources on vlow, bit 0 weighed about 7% less per code than bits 2 to 4 at ss_hot (3.4% at tt), because its single fin gives it the highest on resistance for its capacitance and its wire load is the largest share of its plate. The 7 to 8 carry read 1.92% there. Bits 0 and 1 were enlarged to 0.697 and 1.214 fF and bits 3 and 4 trimmed to 4.31 and 8.44 fF, and the largest step in use at ss_hot is 1.73%.
+
 ## Detector and pump
 
 - **A plain dummy-node clamp cannot match UP and DN.** Drain-voltage sensitivity of the l=20n sources gave 9% mismatch at 0.20 V and -3.5% at 0.45 V with the dummy node held at vctrl, and l=40n still gave 4%. The clamp amplifier now drives a small trim source in parallel with UP, so that UP equals DN at a drain voltage equal to vctrl. The UP mirror is 3:1 plus a trim of 0 to 40 uA.
@@ -122,6 +128,8 @@ Each note gives what failed, why, and the fix. All were seen in schematic simula
 - **Band frequency depends on how the band is entered.** A band reached from above read up to 0.3% apart from the same band reached from below, and a sweep that alternated direction bent the gain of bands 31 and 32 (least gain 0.369 per volt at tt). A carry that turns several bits off (31 to 32, 47 to 48) settles with a tail of about 80 ps. Every band is now entered from the band below it, and the settling time grows by 60 ps for each bit turned off past the first.
 - **Time step too small at ff_cold.** At 4 ps with chgtol 1e-15 a tuning run stopped 9 ps after a band step, and at the default chgtol run G's runs stopped after vctrl steps. A 0.15 fF load on the band and vctrl nodes did not move the stop. A 2.5 ps step with chgtol 1e-15 passes both and costs about 20% more iterations than 4 ps, while chgtol 1e-16 at 4 ps took 2.4 times the iterations, so ff_cold starts on the 2.5 ps rung.
 - **Coarse settling at ss_hot.** With 0.3 ns after the jump from band 64 to band 127, band 127's periods spread by 0.56% and the bench failed. It is now 0.8 ns.
+- **Plates read while recovering.** A plate that has just been turned off keeps the charge of its on level, so it swings down to about -0.3 V, clamped by the switch's junction, for 2 to 3 ns, and reaches mid-supply only after several hold time constants (1.1 to 4.9 ns over the corners). The tuning bench changes band 150 ps before a window, so its node rows read these plates at -0.29 V. A band change is a search step, so the bench now leaves a plate out of a window within five hold time constants of its turn-off and reports the recovery apart, as plate_recovery_low_v (-0.30 V) and plate_recovery_ns (2.1 to 3.1 ns below -0.05 V).
+- **Off plates started below their running level.** The tuning bench started each off plate at its phase's start level, which for the phases that start low is about 0.1 V under the level that the running ring gives it, and with hold time constants of up to 4.9 ns the first window at band 0 still read -0.006 V at ss_hot. The plates and the holds' midpoints now start at their running levels, within 10 mV of the level after 25 ns.
 
 ## Phases bench
 
