@@ -61,13 +61,9 @@ PUMP_DELAY = 1e-9
 ENABLE_EDGE = 100e-12
 SETTLE_ENABLE_EDGE = 20e-12
 CHECK_CYCLES = 10
-# with the pump disabled its current sources' drains float, and at ff and 110 C their leakage through the off
-# switches pulled vctrl down by 2 mV in the 3 ns before the enable, so the ring started 0.055% slow. The
-# controller holds vctrl with the filter's preset gate until it enables the pump, so the check run holds vctrl at
-# its start through a switch that opens half a nanosecond after the enable, 2.5 ns before the next reference edge
-HOLD_AFTER_ENABLE = 0.5e-9
-HOLD_EDGE = 20e-12
-HOLD_RON = 10
+# the check run and its confirming run start with the supplies already up, because a vctrl charged above a
+# rising supply discharges through every pmos on it and the ring then runs slow before the enable
+CHECK_RAMP = 0
 # the last pumped cycle needs its own window and the next divider edge, which fall within 1.15 periods
 CHECK_TAIL = 1.15
 POWER_CYCLES = 8
@@ -150,6 +146,15 @@ def level_source(name, node, high, ramp=SUPPLY_RAMP):
     return f"v{name} {node} 0 pwl(0 0 {ramp:.4g} {{vdd}})" if ramp else f"v{name} {node} 0 {{vdd}}"
 
 
+def disabled_levels(env, vctrl):
+    """Levels that a chip already holds on the gates beside vctrl and on the parked source drains when the
+    controller has settled cp_en and preset low, long after the supplies came up. Left to charge from zero,
+    these gates would kick vctrl through their overlap at the start of the run."""
+    vdd = float(env["vdd"])
+    return {"xpll.xpump.upb_sw": vdd, "xpll.xpump.dnb_sw": vdd, "xpll.xpump.enb": vdd, "xpll.xfilter.presetb": vdd,
+            "xpll.xpump.up_drain": vctrl, "xpll.xpump.dn_drain": vctrl}
+
+
 def target(ratio):
     return ratio / REF_PERIOD
 
@@ -189,9 +194,10 @@ def instance(top, params=""):
 
 def deck(env, band, vctrl, loop, stop, step=None, ref_start=None, release_divider=False, codes=(DCC_MID,) * 8,
          saved="v(xpll.ph0) v(fb)", pump_on=None, top=TOP, params="", levels=(), osdi=None, ramp=SUPPLY_RAMP,
-         options=None, enable_edge=ENABLE_EDGE, ratio=RATIO, hold_until=None):
-    """The deck text: the PLL with its digital controls tied, powered up from zero, and either vctrl forced
-    (oscillator runs) or the loop closed from vctrl."""
+         options=None, enable_edge=ENABLE_EDGE, ratio=RATIO):
+    """The deck text: the PLL with its digital controls tied, its nodes starting from zero and its supplies
+    rising over ramp (or up from the start when ramp is 0), and either vctrl forced (oscillator runs) or the loop
+    closed from vctrl."""
     lines = [f"* rxpll {'closed loop' if loop else 'oscillator'} at {env['corner']}",
              f'.include "{ROOT / LEVELS[0]}"', f'.include "{env["header"]}"', f'.include "{env["netlist"]}"']
     lines += [f'.include "{ROOT / level}"' for level in [*LEVELS[1:], *levels]]
@@ -205,12 +211,10 @@ def deck(env, band, vctrl, loop, stop, step=None, ref_start=None, release_divide
         lines.append("vcp_en cp_en 0 0")
     else:
         lines.append(f"vcp_en cp_en 0 pwl(0 0 {pump_on - enable_edge / 2:.12g} 0 {pump_on + enable_edge / 2:.12g} {{vdd}})")
-    if ramp:
-        lines.append(f"vosc_en osc_en 0 pulse(0 {{vdd}} {EN_RISE - 10e-12:.4g} 20p 20p 1 2)")
-    else:
-        lines.append(level_source("osc_en", "osc_en", 1, 0))
-    if release_divider and ramp:
-        lines.append(f"vrst rst 0 pwl(0 0 {ramp:.4g} {{vdd}} {RST_FALL - 10e-12:.4g} {{vdd}} {RST_FALL + 10e-12:.4g} 0)")
+    lines.append(f"vosc_en osc_en 0 pulse(0 {{vdd}} {EN_RISE - 10e-12:.4g} 20p 20p 1 2)")
+    if release_divider:
+        lines.append(f"vrst rst 0 pwl(0 0 {ramp:.4g} {{vdd}} {RST_FALL - 10e-12:.4g} {{vdd}} {RST_FALL + 10e-12:.4g} 0)"
+                     if ramp else f"vrst rst 0 pwl(0 {{vdd}} {RST_FALL - 10e-12:.4g} {{vdd}} {RST_FALL + 10e-12:.4g} 0)")
     else:
         lines.append(level_source("rst", "rst", 1, ramp))
     lines += reference(ref_start)
@@ -220,20 +224,18 @@ def deck(env, band, vctrl, loop, stop, step=None, ref_start=None, release_divide
     lines += ["Nloadp duty_load duty_hi vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=68n pdej=68n", "Nloadn duty_load duty_hi 0 0 nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=68n pdej=68n",
               "cduty_load duty_load 0 {1f*cscale}"]
 
-    # the large capacitors of the filter and the pump start charged
+    # the large capacitors of the filter and the pump start charged, and nothing else holds vctrl
     if loop:
         lines.append(".ic " + " ".join(f"v({node})={vctrl:.6f}" for node in ("vctrl", "xpll.xfilter.zero", "xpll.dummy", "xpll.vctrl_avg")))
-        if hold_until is not None:
-            lines += [f"vhold vctrl_hold 0 {vctrl:.6f}", "shold vctrl vctrl_hold hold 0 hold_switch",
-                      f"vhold_control hold 0 pwl(0 1 {hold_until - HOLD_EDGE:.12g} 1 {hold_until:.12g} 0)",
-                      f".model hold_switch sw vt=0.5 vh=0.1 ron={HOLD_RON} roff=1e15"]
+        if not ramp:
+            lines.append(".ic " + " ".join(f"v({node})={level:.6f}" for node, level in disabled_levels(env, vctrl).items()))
     else:
         lines.append(f"vctrl_force vctrl 0 {vctrl:.6f}")
 
     options = OPTIONS[env["corner"]] if options is None else options
     step = MAX_STEP[env["corner"]] if step is None else step
     lines += [f".option method=trap klu rshunt=1e10 {options}", f".save {saved}",
-              f".tran 1p {stop:.12g} 0 {step}{' uic' if ramp else ''}", ".control"]
+              f".tran 1p {stop:.12g} 0 {step} uic", ".control"]
     if osdi:
         lines.append(f"pre_osdi {osdi}")
     lines += ["set wr_singlescale", "set wr_vecnames", "option numdgt=10", "run", f"wrdata waves.txt {saved}",
@@ -386,7 +388,7 @@ def find_start(env, folder, vdd, ratio=RATIO, ends=None):
 
 def first_feedback_edge(env, folder, band, vctrl, vdd):
     data = transistor_run(env, folder, "confirm", CONFIRM_STOP, ["v(fb)"], band=band, vctrl=vctrl, loop=False,
-                          release_divider=True)
+                          release_divider=True, ramp=CHECK_RAMP)
     edges = measure.crossings(data["time"], data["v(fb)"], vdd / 2)
     edges = edges[edges > RST_FALL]
     if len(edges) < 1:
@@ -506,7 +508,7 @@ def check_run(env, folder, band, vctrl, vdd):
     stop = ref_start + (CHECK_CYCLES + CHECK_TAIL) * REF_PERIOD
     data = transistor_run(env, folder, "check", stop, names, band=band, vctrl=vctrl, loop=True, ref_start=ref_start,
                           release_divider=True, saved=" ".join(names), pump_on=fb_first + PUMP_DELAY,
-                          hold_until=fb_first + PUMP_DELAY + HOLD_AFTER_ENABLE)
+                          ramp=CHECK_RAMP)
     time = data["time"]
     errors, counts = edge_errors(env, data, ref_start, vdd)
     ref = reference_edges(env, ref_start, time[-1])
@@ -538,7 +540,7 @@ def whole_run(env, folder, band, vctrl, fb_first, vdd, top=TOP, levels=()):
     names = ["v(fb)", "v(vctrl)", "i(vdd)"]
     data = transistor_run(env, folder, "whole", WHOLE_STOP, names, band=band, vctrl=vctrl, loop=True,
                           ref_start=fb_first - REF_SHIFT, release_divider=True, saved=" ".join(names),
-                          pump_on=fb_first + PUMP_DELAY, top=top, levels=levels)
+                          pump_on=fb_first + PUMP_DELAY, top=top, levels=levels, ramp=CHECK_RAMP)
     power = measure.average_power(data["time"], -vdd * data["i(vdd)"], WHOLE_STOP - WHOLE_POWER_WINDOW, WHOLE_STOP)
     return data, power
 

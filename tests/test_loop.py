@@ -325,17 +325,41 @@ def test_pump_figures_missing_pulse():
         loop.pump_figures(time, up, dn, current, 0.7)
 
 
-ENV_TT = {"corner": "tt", "header": "header.spice", "netlist": "cells.spice", "rscale": "1", "cscale": "1"}
+ENV_TT = {"corner": "tt", "header": "header.spice", "netlist": "cells.spice", "vdd": "0.7", "rscale": "1", "cscale": "1"}
 
 
-def test_check_deck_holds_vctrl_until_after_the_enable():
-    held = loop.deck(ENV_TT, 25, 0.33723, True, 50e-9, ref_start=3e-9, pump_on=4e-9, hold_until=4.5e-9).splitlines()
-    assert "vhold vctrl_hold 0 0.337230" in held
-    assert "shold vctrl vctrl_hold hold 0 hold_switch" in held
-    control = next(line for line in held if line.startswith("vhold_control"))
-    assert control == "vhold_control hold 0 pwl(0 1 4.48e-09 1 4.5e-09 0)"
-    free = loop.deck(ENV_TT, 25, 0.33723, True, 50e-9, ref_start=3e-9, pump_on=4e-9)
-    assert "vhold" not in free and "shold" not in free
+def test_check_deck_starts_from_charged_nodes_alone():
+    lines = loop.deck(ENV_TT, 25, 0.33723, True, 50e-9, ref_start=3e-9, release_divider=True, pump_on=4e-9,
+                      ramp=loop.CHECK_RAMP).splitlines()
+    charged, disabled = [line.split()[1:] for line in lines if line.startswith(".ic")]
+    assert charged == ["v(vctrl)=0.337230", "v(xpll.xfilter.zero)=0.337230", "v(xpll.dummy)=0.337230",
+                       "v(xpll.vctrl_avg)=0.337230"]
+    assert disabled == ["v(xpll.xpump.upb_sw)=0.700000", "v(xpll.xpump.dnb_sw)=0.700000", "v(xpll.xpump.enb)=0.700000",
+                        "v(xpll.xfilter.presetb)=0.700000", "v(xpll.xpump.up_drain)=0.337230",
+                        "v(xpll.xpump.dn_drain)=0.337230"]
+    # no source, switch or controlled source may touch vctrl
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0][0].lower() in "vsiegfh" and not line.startswith("vref"):
+            assert "vctrl" not in fields[1:3], line
+    assert not any(line.lower().startswith(".model") for line in lines)
+    assert "vdd vdd 0 {vdd}" in lines and "vpreset preset 0 0" in lines
+    assert "vrst rst 0 pwl(0 {vdd} 1.99e-09 {vdd} 2.01e-09 0)" in lines
+    assert "vcp_en cp_en 0 pwl(0 0 3.95e-09 0 4.05e-09 {vdd})" in lines
+    assert next(line for line in lines if line.startswith(".tran")).endswith(" uic")
+
+
+def test_ramped_loop_deck_sets_no_disabled_levels():
+    lines = loop.deck(ENV_TT, 25, 0.33723, True, 50e-9, pump_on=4e-9).splitlines()
+    assert len([line for line in lines if line.startswith(".ic")]) == 1
+    assert "vdd vdd 0 pwl(0 0 1e-10 {vdd})" in lines
+
+
+def test_oscillator_deck_ramps_its_supplies():
+    lines = loop.deck(ENV_TT, 25, 0.33723, False, 5e-9).splitlines()
+    assert "vdd vdd 0 pwl(0 0 1e-10 {vdd})" in lines and "vctrl_force vctrl 0 0.337230" in lines
+    assert not any(line.startswith(".ic") for line in lines)
+    assert next(line for line in lines if line.startswith(".tran")).endswith(" uic")
 
 
 def test_pump_deck_drives_the_filter():

@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench" / "pump"))
 
-from figures import (charge_per_cycle, fractional_gain, frequency, fundamental, loop_margin, mismatch_pct,  # noqa: E402
+from figures import (charge_per_cycle, controller_band, fractional_gain, frequency, fundamental, loop_margin, mismatch_pct,  # noqa: E402
                      pulse_width, read_columns, spur_dbc, threshold_offset, worst)
 
 CASES = Path(__file__).parent / "cases"
@@ -282,3 +282,73 @@ def test_loop_margin_bandwidth_grows_with_current():
 def test_loop_margin_refuses_bad_values(values):
     with pytest.raises(ValueError):
         loop_margin(*values)
+
+
+# band search
+
+def period_line(base=0.15e-9, step=0.0025e-9):
+    """Ring frequency with the period a line in the band code: 1/4.5 GHz falls at band 28.9."""
+    return lambda band: 1 / (base + step * band)
+
+
+def counted(frequency):
+    calls = []
+
+    def measure(band):
+        calls.append(band)
+        return frequency(band)
+    return measure, calls
+
+
+def test_band_search_known_line():
+    measure, calls = counted(period_line())
+    band, measured = controller_band(measure, 4.5e9)
+    assert band == 29
+    assert measured[28] >= 4.5e9 > measured[29]
+    assert len(calls) == len(set(calls)) == 7
+    assert calls[:3] == [64, 32, 16]
+
+
+@pytest.mark.parametrize("target, expected", [(6.5e9, 2), (4.0e9, 41), (3.0e9, 74)])
+def test_band_search_other_targets(target, expected):
+    frequency = period_line()
+    band, _ = controller_band(frequency, target)
+    assert band == expected
+    assert frequency(band) < target <= frequency(band - 1)
+
+
+def test_band_search_takes_a_band_on_target_as_too_fast():
+    # as the controller's count, a band exactly at the target counts as too fast
+    frequency = lambda band: 4.5e9 * (1 + 0.01 * (29 - band))
+    assert controller_band(frequency, 4.5e9)[0] == 30
+
+
+def test_band_search_band_one_and_none():
+    assert controller_band(lambda band: 4.6e9 / (1 + 0.05 * band), 4.5e9)[0] == 1
+    with pytest.raises(ValueError):
+        controller_band(lambda band: 4.4e9 - 1e6 * band, 4.5e9)
+    with pytest.raises(ValueError):
+        controller_band(lambda band: 9e9 - 1e6 * band, 4.5e9)
+
+
+def test_band_search_refuses_the_mirrored_order():
+    # the same ring read with the band code mirrored runs faster at higher codes
+    falling = period_line()
+    assert controller_band(falling, 4.5e9)[0] == 29
+    with pytest.raises(ValueError):
+        controller_band(lambda band: falling(127 - band), 4.5e9)
+    with pytest.raises(ValueError):
+        controller_band(lambda band: falling(127 - band), 3.0e9)
+
+
+def test_band_search_refuses_swapped_band_bits():
+    reversed_bits = lambda band: int(f"{band:07b}"[::-1], 2)
+    falling = period_line()
+    with pytest.raises(ValueError, match="faster than band"):
+        controller_band(lambda band: falling(reversed_bits(band)), 4.5e9)
+
+
+@pytest.mark.parametrize("garbled", [float("nan"), float("inf"), -1.0, 0.0, "4.5e9 Hz"])
+def test_band_search_refuses_a_garbled_frequency(garbled):
+    with pytest.raises(ValueError):
+        controller_band(lambda band: garbled, 4.5e9)

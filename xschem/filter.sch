@@ -47,6 +47,7 @@ C {lab_pin.sym} 1000 50 0 1 {name=l14 lab=vdd}
 N 1000 0 1000 20 {}
 N 1000 80 1000 100 {}
 T {2 fins: drives one gate} 1025 38 0 0 0.15 0.15 {}
+T {once preset falls nothing holds vctrl but the filter itself: the disabled pump parks its sources on the dummy, so only its off output switches and this gate leak onto vctrl} 400 -160 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 980 150 0 0 {name=3n model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 1000 150 0 1 {name=l15 lab=vss}
 N 1000 100 1000 120 {}

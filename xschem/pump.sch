@@ -32,25 +32,6 @@ T {400 fins: 1/4 of the up source} 25 138 0 0 0.15 0.15 {}
 C {lab_pin.sym} 0 0 0 1 {name=l2 lab=vdd}
 C {lab_pin.sym} 0 100 0 1 {name=l3 lab=up_ref}
 C {lab_pin.sym} 0 200 0 1 {name=l4 lab=isnk_cp}
-C {asap7/pfet.sym} 480 250 2 1 {name=up_pass model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 500 250 0 1 {name=l5 lab=vdd}
-C {lab_pin.sym} 460 250 0 0 {name=l6 lab=enb}
-N 500 200 500 220 {}
-N 500 280 500 300 {}
-T {2 fins: gate line, no dc current} 525 238 0 0 0.15 0.15 {}
-C {lab_pin.sym} 500 300 0 1 {name=l7 lab=up_gate}
-C {asap7/pfet.sym} 780 250 2 1 {name=up_off model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 800 250 0 1 {name=l8 lab=vdd}
-C {lab_pin.sym} 760 250 0 0 {name=l9 lab=en}
-N 800 200 800 220 {}
-N 800 280 800 300 {}
-T {2 fins: turns the up source off} 825 238 0 0 0.15 0.15 {}
-C {lab_pin.sym} 800 200 0 1 {name=l10 lab=vdd}
-N 0 200 500 200 {}
-N 500 300 800 300 {}
-N 800 300 1100 300 {}
-N 1100 300 1100 150 {}
-N 1100 150 1160 150 {}
 C {asap7/nfet.sym} -20 450 0 0 {name=dn_ref model=nmos_lvt l=40n nfin=400}
 C {lab_pin.sym} 0 450 0 1 {name=l11 lab=vss}
 N -40 450 -60 450 {}
@@ -66,25 +47,6 @@ T {70 mV at 20 uA} 25 538 0 0 0.15 0.15 {}
 C {lab_pin.sym} 0 400 0 1 {name=l12 lab=isrc_cp}
 C {lab_pin.sym} 0 500 0 1 {name=l13 lab=dn_ref}
 C {lab_pin.sym} 0 600 0 1 {name=l14 lab=vss}
-C {asap7/nfet.sym} 480 450 2 1 {name=dn_pass model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 500 450 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 460 450 0 0 {name=l16 lab=en}
-N 500 400 500 420 {}
-N 500 480 500 500 {}
-T {2 fins: gate line, no dc current} 525 438 0 0 0.15 0.15 {}
-C {lab_pin.sym} 500 500 0 1 {name=l17 lab=dn_gate}
-C {asap7/nfet.sym} 780 550 0 0 {name=dn_off model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 800 550 0 1 {name=l18 lab=vss}
-C {lab_pin.sym} 760 550 0 0 {name=l19 lab=enb}
-N 800 500 800 520 {}
-N 800 580 800 600 {}
-T {2 fins: turns the dn source off} 825 538 0 0 0.15 0.15 {}
-C {lab_pin.sym} 800 600 0 1 {name=l20 lab=vss}
-N 0 400 500 400 {}
-N 500 500 800 500 {}
-N 800 500 1100 500 {}
-N 1100 500 1100 450 {}
-N 1100 450 1160 450 {}
 C {asap7/res.sym} 1200 50 0 0 {name=Rup value="\{875*rscale\}"}
 N 1200 0 1200 20 {}
 N 1200 80 1200 100 {}
@@ -95,6 +57,7 @@ N 1200 100 1200 120 {}
 N 1200 180 1200 200 {}
 T {1600 fins: 80 uA, low vt mismatch, 4:1 mirror; l=40n: two thirds of the drain sensitivity of l=20n at 0.15 V} 1225 138 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1200 0 0 1 {name=l22 lab=vdd}
+C {lab_pin.sym} 1160 150 0 0 {name=l5 lab=isnk_cp}
 C {lab_pin.sym} 1200 100 0 1 {name=l23 lab=up_deg}
 C {lab_pin.sym} 1200 200 0 1 {name=l24 lab=up_drain}
 C {asap7/nfet.sym} 1180 450 0 0 {name=dn_src model=nmos_lvt l=40n nfin=1200}
@@ -107,6 +70,7 @@ N 1200 500 1200 520 {}
 N 1200 580 1200 600 {}
 T {70 mV at 60 uA} 1225 538 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1200 400 0 1 {name=l26 lab=dn_drain}
+C {lab_pin.sym} 1160 450 0 0 {name=l15 lab=isrc_cp}
 C {lab_pin.sym} 1200 500 0 1 {name=l27 lab=dn_deg}
 C {lab_pin.sym} 1200 600 0 1 {name=l28 lab=vss}
 C {asap7/nfet.sym} 1480 450 0 0 {name=balance model=nmos_lvt l=20n nfin=16}
@@ -123,46 +87,46 @@ C {lab_pin.sym} 1500 500 0 1 {name=l31 lab=balance_deg}
 C {lab_pin.sym} 1500 600 0 1 {name=l32 lab=vss}
 C {asap7/nfet.sym} 1880 250 2 1 {name=up_out_n model=nmos_lvt l=20n nfin=32}
 C {lab_pin.sym} 1900 250 0 1 {name=l33 lab=vss}
-C {lab_pin.sym} 1860 250 0 0 {name=l34 lab=up}
+C {lab_pin.sym} 1860 250 0 0 {name=l34 lab=up_sw}
 N 1900 200 1900 220 {}
 N 1900 280 1900 300 {}
 T {32 fins: 20 mV drop at 80 uA, tg for 0.2 to 0.45 v} 1925 238 0 0 0.15 0.15 {}
 C {asap7/nfet.sym} 1880 350 0 0 {name=dn_out_n model=nmos_lvt l=20n nfin=32}
 C {lab_pin.sym} 1900 350 0 1 {name=l35 lab=vss}
-C {lab_pin.sym} 1860 350 0 0 {name=l36 lab=dn}
+C {lab_pin.sym} 1860 350 0 0 {name=l36 lab=dn_sw}
 N 1900 300 1900 320 {}
 N 1900 380 1900 400 {}
 C {lab_pin.sym} 1900 300 0 1 {name=l37 lab=vctrl}
 C {asap7/pfet.sym} 2180 250 2 1 {name=up_out_p model=pmos_lvt l=20n nfin=32}
 C {lab_pin.sym} 2200 250 0 1 {name=l38 lab=vdd}
-C {lab_pin.sym} 2160 250 0 0 {name=l39 lab=upb}
+C {lab_pin.sym} 2160 250 0 0 {name=l39 lab=upb_sw}
 N 2200 200 2200 220 {}
 N 2200 280 2200 300 {}
 C {asap7/pfet.sym} 2180 350 0 0 {name=dn_out_p model=pmos_lvt l=20n nfin=32}
 C {lab_pin.sym} 2200 350 0 1 {name=l40 lab=vdd}
-C {lab_pin.sym} 2160 350 0 0 {name=l41 lab=dnb}
+C {lab_pin.sym} 2160 350 0 0 {name=l41 lab=dnb_sw}
 N 2200 300 2200 320 {}
 N 2200 380 2200 400 {}
 C {asap7/nfet.sym} 2480 250 2 1 {name=up_dum_n model=nmos_lvt l=20n nfin=32}
 C {lab_pin.sym} 2500 250 0 1 {name=l42 lab=vss}
-C {lab_pin.sym} 2460 250 0 0 {name=l43 lab=upb}
+C {lab_pin.sym} 2460 250 0 0 {name=l43 lab=upb_sw}
 N 2500 200 2500 220 {}
 N 2500 280 2500 300 {}
 T {dummy branch takes the current while the output is off} 2525 238 0 0 0.15 0.15 {}
 C {asap7/nfet.sym} 2480 350 0 0 {name=dn_dum_n model=nmos_lvt l=20n nfin=32}
 C {lab_pin.sym} 2500 350 0 1 {name=l44 lab=vss}
-C {lab_pin.sym} 2460 350 0 0 {name=l45 lab=dnb}
+C {lab_pin.sym} 2460 350 0 0 {name=l45 lab=dnb_sw}
 N 2500 300 2500 320 {}
 N 2500 380 2500 400 {}
 C {lab_pin.sym} 2500 300 0 1 {name=l46 lab=dummy}
 C {asap7/pfet.sym} 2780 250 2 1 {name=up_dum_p model=pmos_lvt l=20n nfin=32}
 C {lab_pin.sym} 2800 250 0 1 {name=l47 lab=vdd}
-C {lab_pin.sym} 2760 250 0 0 {name=l48 lab=up}
+C {lab_pin.sym} 2760 250 0 0 {name=l48 lab=up_sw}
 N 2800 200 2800 220 {}
 N 2800 280 2800 300 {}
 C {asap7/pfet.sym} 2780 350 0 0 {name=dn_dum_p model=pmos_lvt l=20n nfin=32}
 C {lab_pin.sym} 2800 350 0 1 {name=l49 lab=vdd}
-C {lab_pin.sym} 2760 350 0 0 {name=l50 lab=dn}
+C {lab_pin.sym} 2760 350 0 0 {name=l50 lab=dn_sw}
 N 2800 300 2800 320 {}
 N 2800 380 2800 400 {}
 N 1200 200 1900 200 {}
@@ -193,12 +157,12 @@ N 3600 380 3600 400 {}
 T {dominant pole of the clamp loop, absorbs switch kicks} 3625 338 0 0 0.15 0.15 {}
 C {lab_pin.sym} 3600 300 0 1 {name=l54 lab=dummy}
 C {lab_pin.sym} 3600 400 0 1 {name=l55 lab=vss}
-C {asap7/pfet.sym} 3880 50 2 1 {name=enp model=pmos_lvt l=20n nfin=2}
+C {asap7/pfet.sym} 3880 50 2 1 {name=enp model=pmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 3900 50 0 1 {name=l56 lab=vdd}
 N 3900 0 3900 20 {}
 N 3900 80 3900 100 {}
-T {2 fins: enable complement} 3925 38 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 3880 150 0 0 {name=enn model=nmos_lvt l=20n nfin=2}
+T {4 fins: drives 56 fins of pass and park gates} 3925 38 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 3880 150 0 0 {name=enn model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 3900 150 0 1 {name=l57 lab=vss}
 N 3900 100 3900 120 {}
 N 3900 180 3900 200 {}
@@ -218,9 +182,6 @@ C {lab_pin.sym} 120 1030 0 0 {name=l65 lab=vss}
 C {asap7/cap.sym} 240 1000 0 0 {name=Cw_isnk_cp value="\{cwire*cscale\}"}
 C {lab_pin.sym} 240 970 0 0 {name=l66 lab=isnk_cp}
 C {lab_pin.sym} 240 1030 0 0 {name=l67 lab=vss}
-C {asap7/cap.sym} 360 1000 0 0 {name=Cw_up_gate value="\{cwire*cscale\}"}
-C {lab_pin.sym} 360 970 0 0 {name=l68 lab=up_gate}
-C {lab_pin.sym} 360 1030 0 0 {name=l69 lab=vss}
 C {asap7/cap.sym} 480 1000 0 0 {name=Cw_up_deg value="\{cwire*cscale\}"}
 C {lab_pin.sym} 480 970 0 0 {name=l70 lab=up_deg}
 C {lab_pin.sym} 480 1030 0 0 {name=l71 lab=vss}
@@ -233,9 +194,6 @@ C {lab_pin.sym} 720 1030 0 0 {name=l75 lab=vss}
 C {asap7/cap.sym} 840 1000 0 0 {name=Cw_isrc_cp value="\{cwire*cscale\}"}
 C {lab_pin.sym} 840 970 0 0 {name=l76 lab=isrc_cp}
 C {lab_pin.sym} 840 1030 0 0 {name=l77 lab=vss}
-C {asap7/cap.sym} 960 1000 0 0 {name=Cw_dn_gate value="\{cwire*cscale\}"}
-C {lab_pin.sym} 960 970 0 0 {name=l78 lab=dn_gate}
-C {lab_pin.sym} 960 1030 0 0 {name=l79 lab=vss}
 C {asap7/cap.sym} 1080 1000 0 0 {name=Cw_dn_deg value="\{cwire*cscale\}"}
 C {lab_pin.sym} 1080 970 0 0 {name=l80 lab=dn_deg}
 C {lab_pin.sym} 1080 1030 0 0 {name=l81 lab=vss}
@@ -254,3 +212,113 @@ C {lab_pin.sym} 360 1170 0 0 {name=l89 lab=vss}
 C {asap7/cap.sym} 480 1140 0 0 {name=Cw_vctrl_avg value="\{cwire*cscale\}"}
 C {lab_pin.sym} 480 1110 0 0 {name=l90 lab=vctrl_avg}
 C {lab_pin.sym} 480 1170 0 0 {name=l91 lab=vss}
+C {asap7/nfet.sym} 4280 50 0 0 {name=up_pass_n model=nmos_lvt l=20n nfin=12}
+C {lab_pin.sym} 4300 50 0 1 {name=l101 lab=vss}
+C {lab_pin.sym} 4260 50 0 0 {name=l102 lab=en}
+N 4300 0 4300 20 {}
+N 4300 80 4300 100 {}
+C {lab_pin.sym} 4300 0 0 1 {name=l103 lab=up}
+C {lab_pin.sym} 4300 100 0 1 {name=l104 lab=up_sw}
+T {12 fins: passes the detector edge to 64 switch fins, same delay on all four paths} 4325 38 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 4280 250 2 1 {name=up_pass_p model=pmos_lvt l=20n nfin=12}
+C {lab_pin.sym} 4300 250 0 1 {name=l105 lab=vdd}
+C {lab_pin.sym} 4260 250 0 0 {name=l106 lab=enb}
+N 4300 200 4300 220 {}
+N 4300 280 4300 300 {}
+C {lab_pin.sym} 4300 200 0 1 {name=l107 lab=up}
+C {lab_pin.sym} 4300 300 0 1 {name=l108 lab=up_sw}
+T {12 fins: passes the detector edge to 64 switch fins, same delay on all four paths} 4325 238 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 4280 450 0 0 {name=up_park model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 4300 450 0 1 {name=l109 lab=vss}
+C {lab_pin.sym} 4260 450 0 0 {name=l110 lab=enb}
+N 4300 400 4300 420 {}
+N 4300 480 4300 500 {}
+C {lab_pin.sym} 4300 400 0 1 {name=l111 lab=up_sw}
+C {lab_pin.sym} 4300 500 0 1 {name=l112 lab=vss}
+T {4 fins: parks the switch gate while the pass gate is off, no dc current} 4325 438 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 4980 50 0 0 {name=upb_pass_n model=nmos_lvt l=20n nfin=12}
+C {lab_pin.sym} 5000 50 0 1 {name=l113 lab=vss}
+C {lab_pin.sym} 4960 50 0 0 {name=l114 lab=en}
+N 5000 0 5000 20 {}
+N 5000 80 5000 100 {}
+C {lab_pin.sym} 5000 0 0 1 {name=l115 lab=upb}
+C {lab_pin.sym} 5000 100 0 1 {name=l116 lab=upb_sw}
+T {12 fins: passes the detector edge to 64 switch fins, same delay on all four paths} 5025 38 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 4980 250 2 1 {name=upb_pass_p model=pmos_lvt l=20n nfin=12}
+C {lab_pin.sym} 5000 250 0 1 {name=l117 lab=vdd}
+C {lab_pin.sym} 4960 250 0 0 {name=l118 lab=enb}
+N 5000 200 5000 220 {}
+N 5000 280 5000 300 {}
+C {lab_pin.sym} 5000 200 0 1 {name=l119 lab=upb}
+C {lab_pin.sym} 5000 300 0 1 {name=l120 lab=upb_sw}
+T {12 fins: passes the detector edge to 64 switch fins, same delay on all four paths} 5025 238 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 4980 450 2 1 {name=upb_park model=pmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 5000 450 0 1 {name=l121 lab=vdd}
+C {lab_pin.sym} 4960 450 0 0 {name=l122 lab=en}
+N 5000 400 5000 420 {}
+N 5000 480 5000 500 {}
+C {lab_pin.sym} 5000 400 0 1 {name=l123 lab=vdd}
+C {lab_pin.sym} 5000 500 0 1 {name=l124 lab=upb_sw}
+T {4 fins: parks the switch gate while the pass gate is off, no dc current} 5025 438 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 5680 50 0 0 {name=dn_pass_n model=nmos_lvt l=20n nfin=12}
+C {lab_pin.sym} 5700 50 0 1 {name=l125 lab=vss}
+C {lab_pin.sym} 5660 50 0 0 {name=l126 lab=en}
+N 5700 0 5700 20 {}
+N 5700 80 5700 100 {}
+C {lab_pin.sym} 5700 0 0 1 {name=l127 lab=dn}
+C {lab_pin.sym} 5700 100 0 1 {name=l128 lab=dn_sw}
+T {12 fins: passes the detector edge to 64 switch fins, same delay on all four paths} 5725 38 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 5680 250 2 1 {name=dn_pass_p model=pmos_lvt l=20n nfin=12}
+C {lab_pin.sym} 5700 250 0 1 {name=l129 lab=vdd}
+C {lab_pin.sym} 5660 250 0 0 {name=l130 lab=enb}
+N 5700 200 5700 220 {}
+N 5700 280 5700 300 {}
+C {lab_pin.sym} 5700 200 0 1 {name=l131 lab=dn}
+C {lab_pin.sym} 5700 300 0 1 {name=l132 lab=dn_sw}
+T {12 fins: passes the detector edge to 64 switch fins, same delay on all four paths} 5725 238 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 5680 450 0 0 {name=dn_park model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 5700 450 0 1 {name=l133 lab=vss}
+C {lab_pin.sym} 5660 450 0 0 {name=l134 lab=enb}
+N 5700 400 5700 420 {}
+N 5700 480 5700 500 {}
+C {lab_pin.sym} 5700 400 0 1 {name=l135 lab=dn_sw}
+C {lab_pin.sym} 5700 500 0 1 {name=l136 lab=vss}
+T {4 fins: parks the switch gate while the pass gate is off, no dc current} 5725 438 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 6380 50 0 0 {name=dnb_pass_n model=nmos_lvt l=20n nfin=12}
+C {lab_pin.sym} 6400 50 0 1 {name=l137 lab=vss}
+C {lab_pin.sym} 6360 50 0 0 {name=l138 lab=en}
+N 6400 0 6400 20 {}
+N 6400 80 6400 100 {}
+C {lab_pin.sym} 6400 0 0 1 {name=l139 lab=dnb}
+C {lab_pin.sym} 6400 100 0 1 {name=l140 lab=dnb_sw}
+T {12 fins: passes the detector edge to 64 switch fins, same delay on all four paths} 6425 38 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 6380 250 2 1 {name=dnb_pass_p model=pmos_lvt l=20n nfin=12}
+C {lab_pin.sym} 6400 250 0 1 {name=l141 lab=vdd}
+C {lab_pin.sym} 6360 250 0 0 {name=l142 lab=enb}
+N 6400 200 6400 220 {}
+N 6400 280 6400 300 {}
+C {lab_pin.sym} 6400 200 0 1 {name=l143 lab=dnb}
+C {lab_pin.sym} 6400 300 0 1 {name=l144 lab=dnb_sw}
+T {12 fins: passes the detector edge to 64 switch fins, same delay on all four paths} 6425 238 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 6380 450 2 1 {name=dnb_park model=pmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 6400 450 0 1 {name=l145 lab=vdd}
+C {lab_pin.sym} 6360 450 0 0 {name=l146 lab=en}
+N 6400 400 6400 420 {}
+N 6400 480 6400 500 {}
+C {lab_pin.sym} 6400 400 0 1 {name=l147 lab=vdd}
+C {lab_pin.sym} 6400 500 0 1 {name=l148 lab=dnb_sw}
+T {4 fins: parks the switch gate while the pass gate is off, no dc current} 6425 438 0 0 0.15 0.15 {}
+T {while en is low the pass gates cut the detector off and the park devices steer both sources into the dummy, where they keep running and the clamp holds the dummy at vctrl, so no source drain floats against vctrl} 4300 -200 0 0 0.2 0.2 {}
+T {parked levels equal the detector's idle outputs, so the enable moves no switch gate; pass gates rather than gating logic keep up and upb aligned as the detector gives them} 4300 -160 0 0 0.2 0.2 {}
+C {asap7/cap.sym} 0 1280 0 0 {name=Cw_up_sw value="\{cwire*cscale\}"}
+C {lab_pin.sym} 0 1250 0 0 {name=l149 lab=up_sw}
+C {lab_pin.sym} 0 1310 0 0 {name=l150 lab=vss}
+C {asap7/cap.sym} 120 1280 0 0 {name=Cw_upb_sw value="\{cwire*cscale\}"}
+C {lab_pin.sym} 120 1250 0 0 {name=l151 lab=upb_sw}
+C {lab_pin.sym} 120 1310 0 0 {name=l152 lab=vss}
+C {asap7/cap.sym} 240 1280 0 0 {name=Cw_dn_sw value="\{cwire*cscale\}"}
+C {lab_pin.sym} 240 1250 0 0 {name=l153 lab=dn_sw}
+C {lab_pin.sym} 240 1310 0 0 {name=l154 lab=vss}
+C {asap7/cap.sym} 360 1280 0 0 {name=Cw_dnb_sw value="\{cwire*cscale\}"}
+C {lab_pin.sym} 360 1250 0 0 {name=l155 lab=dnb_sw}
+C {lab_pin.sym} 360 1310 0 0 {name=l156 lab=vss}

@@ -22,22 +22,6 @@ N 0 80 0 100 {}
 T {8 fins: 1:1 with the pmos tail} 25 38 0 0 0.15 0.15 {}
 C {lab_pin.sym} 0 0 0 1 {name=l2 lab=vdd}
 C {lab_pin.sym} 0 100 0 1 {name=l3 lab=isnk_amp}
-C {asap7/pfet.sym} 280 50 2 1 {name=bias_p_pass model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 300 50 0 1 {name=l4 lab=vdd}
-C {lab_pin.sym} 260 50 0 0 {name=l5 lab=enb}
-N 300 0 300 20 {}
-N 300 80 300 100 {}
-T {2 fins: gate line} 325 38 0 0 0.15 0.15 {}
-C {lab_pin.sym} 300 0 0 1 {name=l6 lab=isnk_amp}
-C {lab_pin.sym} 300 100 0 1 {name=l7 lab=tail_p_gate}
-C {asap7/pfet.sym} 580 50 2 1 {name=bias_p_off model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 600 50 0 1 {name=l8 lab=vdd}
-C {lab_pin.sym} 560 50 0 0 {name=l9 lab=en}
-N 600 0 600 20 {}
-N 600 80 600 100 {}
-T {2 fins: tail off} 625 38 0 0 0.15 0.15 {}
-C {lab_pin.sym} 600 0 0 1 {name=l10 lab=vdd}
-C {lab_pin.sym} 600 100 0 1 {name=l11 lab=tail_p_gate}
 C {asap7/nfet.sym} -20 750 0 0 {name=bias_n model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 0 750 0 1 {name=l12 lab=vss}
 N -40 750 -60 750 {}
@@ -48,25 +32,9 @@ N 0 780 0 800 {}
 T {8 fins: 1:1 with the nmos tail} 25 738 0 0 0.15 0.15 {}
 C {lab_pin.sym} 0 700 0 1 {name=l13 lab=isrc_amp}
 C {lab_pin.sym} 0 800 0 1 {name=l14 lab=vss}
-C {asap7/nfet.sym} 280 750 0 0 {name=bias_n_pass model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 300 750 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 260 750 0 0 {name=l16 lab=en}
-N 300 700 300 720 {}
-N 300 780 300 800 {}
-T {2 fins: gate line} 325 738 0 0 0.15 0.15 {}
-C {lab_pin.sym} 300 700 0 1 {name=l17 lab=tail_n_gate}
-C {lab_pin.sym} 300 800 0 1 {name=l18 lab=isrc_amp}
-C {asap7/nfet.sym} 580 750 0 0 {name=bias_n_off model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 600 750 0 1 {name=l19 lab=vss}
-C {lab_pin.sym} 560 750 0 0 {name=l20 lab=enb}
-N 600 700 600 720 {}
-N 600 780 600 800 {}
-T {2 fins: tail off} 625 738 0 0 0.15 0.15 {}
-C {lab_pin.sym} 600 700 0 1 {name=l21 lab=tail_n_gate}
-C {lab_pin.sym} 600 800 0 1 {name=l22 lab=vss}
 C {asap7/pfet.sym} 1430 50 2 1 {name=tail_p model=pmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 1450 50 0 1 {name=l23 lab=vdd}
-C {lab_pin.sym} 1410 50 0 0 {name=l24 lab=tail_p_gate}
+C {lab_pin.sym} 1410 50 0 0 {name=l24 lab=isnk_amp}
 N 1450 0 1450 20 {}
 N 1450 80 1450 100 {}
 T {8 fins: 10 uA} 1475 38 0 0 0.15 0.15 {}
@@ -144,7 +112,7 @@ C {lab_pin.sym} 2300 600 0 1 {name=l49 lab=fall_n}
 C {lab_pin.sym} 2300 700 0 1 {name=l50 lab=tail_n}
 C {asap7/nfet.sym} 2130 750 0 0 {name=tail_n model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 2150 750 0 1 {name=l51 lab=vss}
-C {lab_pin.sym} 2110 750 0 0 {name=l52 lab=tail_n_gate}
+C {lab_pin.sym} 2110 750 0 0 {name=l52 lab=isrc_amp}
 N 2150 700 2150 720 {}
 N 2150 780 2150 800 {}
 T {8 fins: 10 uA} 2175 738 0 0 0.15 0.15 {}
@@ -183,50 +151,17 @@ T {128 fins: adds to offset as the pair} 3125 338 0 0 0.15 0.15 {}
 C {lab_pin.sym} 3100 200 0 1 {name=l67 lab=vdd}
 C {lab_pin.sym} 3100 300 0 1 {name=l68 lab=out}
 C {lab_pin.sym} 3100 400 0 1 {name=l69 lab=vss}
-C {asap7/nfet.sym} 3480 350 0 0 {name=out_off model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 3500 350 0 1 {name=l70 lab=vss}
-C {lab_pin.sym} 3460 350 0 0 {name=l71 lab=enb}
-N 3500 300 3500 320 {}
-N 3500 380 3500 400 {}
-T {2 fins: balance source off when disabled} 3525 338 0 0 0.15 0.15 {}
-C {lab_pin.sym} 3500 300 0 1 {name=l72 lab=out}
-C {lab_pin.sym} 3500 400 0 1 {name=l73 lab=vss}
-C {asap7/pfet.sym} 3880 250 2 1 {name=enp model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 3900 250 0 1 {name=l74 lab=vdd}
-N 3900 200 3900 220 {}
-N 3900 280 3900 300 {}
-T {2 fins: enable complement} 3925 238 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 3880 350 0 0 {name=enn model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 3900 350 0 1 {name=l75 lab=vss}
-N 3900 300 3900 320 {}
-N 3900 380 3900 400 {}
-C {lab_pin.sym} 3900 200 0 1 {name=l76 lab=vdd}
-C {lab_pin.sym} 3900 300 0 1 {name=l77 lab=enb}
-C {lab_pin.sym} 3900 400 0 1 {name=l78 lab=vss}
-N 3860 250 3860 300 {}
-N 3860 300 3860 350 {}
-N 3860 300 3820 300 {}
-C {lab_pin.sym} 3820 300 0 0 {name=l79 lab=en}
 T {each pair reaches the output only through mirrors, so the output range does not depend on the input common mode} 1000 -200 0 0 0.2 0.2 {}
 T {one mV of offset costs up to 0.09% of pump mismatch at the ends of the control range} 1000 -160 0 0 0.2 0.2 {}
-C {asap7/cap.sym} 0 1200 0 0 {name=Cw_enb value="\{cwire*cscale\}"}
-C {lab_pin.sym} 0 1170 0 0 {name=l80 lab=enb}
-C {lab_pin.sym} 0 1230 0 0 {name=l81 lab=vss}
 C {asap7/cap.sym} 120 1200 0 0 {name=Cw_isrc_amp value="\{cwire*cscale\}"}
 C {lab_pin.sym} 120 1170 0 0 {name=l82 lab=isrc_amp}
 C {lab_pin.sym} 120 1230 0 0 {name=l83 lab=vss}
-C {asap7/cap.sym} 240 1200 0 0 {name=Cw_tail_n_gate value="\{cwire*cscale\}"}
-C {lab_pin.sym} 240 1170 0 0 {name=l84 lab=tail_n_gate}
-C {lab_pin.sym} 240 1230 0 0 {name=l85 lab=vss}
 C {asap7/cap.sym} 360 1200 0 0 {name=Cw_tail_n value="\{cwire*cscale\}"}
 C {lab_pin.sym} 360 1170 0 0 {name=l86 lab=tail_n}
 C {lab_pin.sym} 360 1230 0 0 {name=l87 lab=vss}
 C {asap7/cap.sym} 480 1200 0 0 {name=Cw_isnk_amp value="\{cwire*cscale\}"}
 C {lab_pin.sym} 480 1170 0 0 {name=l88 lab=isnk_amp}
 C {lab_pin.sym} 480 1230 0 0 {name=l89 lab=vss}
-C {asap7/cap.sym} 600 1200 0 0 {name=Cw_tail_p_gate value="\{cwire*cscale\}"}
-C {lab_pin.sym} 600 1170 0 0 {name=l90 lab=tail_p_gate}
-C {lab_pin.sym} 600 1230 0 0 {name=l91 lab=vss}
 C {asap7/cap.sym} 720 1200 0 0 {name=Cw_tail_p value="\{cwire*cscale\}"}
 C {lab_pin.sym} 720 1170 0 0 {name=l92 lab=tail_p}
 C {lab_pin.sym} 720 1230 0 0 {name=l93 lab=vss}
@@ -245,3 +180,4 @@ C {lab_pin.sym} 0 1370 0 0 {name=l101 lab=vss}
 C {asap7/cap.sym} 120 1340 0 0 {name=Cw_out value="\{cwire*cscale\}"}
 C {lab_pin.sym} 120 1310 0 0 {name=l102 lab=out}
 C {lab_pin.sym} 120 1370 0 0 {name=l103 lab=vss}
+T {the amplifier runs whenever the bias does and en is left unconnected, because the clamp must hold the dummy at vctrl while the pump is disabled} 1000 -240 0 0 0.2 0.2 {}

@@ -154,3 +154,43 @@ def loop_margin(current, fraction, r, c1, c2, reference, divide=18):
     loop = equations.Loop(icp=current, r=r, c1=c1, c2=c2, kvco=fraction * divide * reference, n=divide,
                           fref=reference)
     return equations.phase_margin(loop), equations.bandwidth(loop)
+
+
+def controller_band(frequency_at, target, bits=7):
+    """The band that the controller's search picks for target, and every frequency read on the way.
+
+    As in the controller, a binary search from the top bit keeps the slowest band found running at or above
+    target, and the band after it is taken, which is always a trial that ran below target. A band exactly at
+    target counts as too fast. Band 0 is read as an eighth trial only when no other ran fast, and the search
+    fails where the controller sets cal_fail: band 127 at or above target, or band 0 below it. The bench
+    compares frequencies, not 256-cycle counts, so a band less than one count (0.39%) below target, which the
+    controller may take as too fast, is taken as slow here. frequency_at(band) gives Hz at the preset voltage.
+    """
+    measured = {}
+
+    def at(band):
+        if band not in measured:
+            value = float(frequency_at(band))
+            if not (math.isfinite(value) and value > 0):
+                raise ValueError(f"band {band} gave {value} Hz")
+            measured[band] = value
+        return measured[band]
+
+    top = (1 << bits) - 1
+    faster = 0
+    for bit in reversed(range(bits)):
+        trial = faster | (1 << bit)
+        if at(trial) >= target:
+            faster = trial
+    if faster == top:
+        raise ValueError(f"band {top} runs at or above {target / 1e9:.4f} GHz")
+    if faster == 0 and at(0) < target:
+        raise ValueError(f"band 0 runs below {target / 1e9:.4f} GHz")
+
+    # a higher code must run slower, or the search's answer means nothing
+    codes = sorted(measured)
+    for low, high in zip(codes, codes[1:]):
+        if measured[high] > measured[low]:
+            raise ValueError(f"band {high} runs at {measured[high] / 1e9:.4f} GHz, faster than band {low} at "
+                             f"{measured[low] / 1e9:.4f} GHz")
+    return faster + 1, measured

@@ -32,7 +32,10 @@ RIPPLE_CYCLES = 8
 WINDOW_CYCLES = 3
 EDGE = 1e-9
 
-BAND = 34
+# the band is the one the controller's search picks for 4.5 GHz at the preset, 0.325 V scaled with the supply
+PRESET = 0.325
+NOMINAL_SUPPLY = 0.70
+BAND_BITS = 7
 GAIN_VCTRL = (0.30, 0.40)
 RING_STOP = 5.5e-9
 RING_SETTLED = 3.5e-9
@@ -202,15 +205,15 @@ def spur_deck(env, cells, seed, shift, cycles, name):
     return "\n".join(lines) + "\n"
 
 
-def ring_deck(env, cells, vctrl, name):
-    """The ring at BAND with its phase generator at mid code, and a divider input copy on the tap, vctrl forced."""
+def ring_deck(env, cells, band, vctrl, name):
+    """The ring at band with its phase generator at mid code, and a divider input copy on the tap, vctrl forced."""
     lines = [f"* ring gain at {env['corner']}", f'.include "{ROOT / "spice" / "params.spice"}"',
              f'.include "{env["header"]}"', f'.include "{ROOT / "spice" / "ring.spice"}"',
              f'.include "{ROOT / "spice" / "phasegen.spice"}"',
              f'.include "{env["netlist"]}"', "vdd vdd 0 {vdd}", "vddl vddl 0 {vdd}",
              "ven en 0 pulse(0 {vdd} 290p 20p 20p 1 2)", f"vctrl vctrl 0 {vctrl:.6f}"]
-    bands = [f"band{k}" for k in range(7)]
-    lines += [f"v{band} {band} 0 {{{(BAND >> k) & 1}*vdd}}" for k, band in enumerate(bands)]
+    bands = [f"band{k}" for k in range(BAND_BITS)]
+    lines += [f"v{bit} {bit} 0 {{{(band >> k) & 1}*vdd}}" for k, bit in enumerate(bands)]
     codes = [f"dcc{path}_{k}" for path in range(8) for k in range(5)]
     lines += [f"v{code} {code} 0 {{{(DCC_MID >> int(code[-1])) & 1}*vdd}}" for code in codes]
     lines.append("xbias en vpreset isnk_cp isrc_cp isnk_amp isrc_amp isnk_det isnk_ring enb vdd 0 bias")
@@ -252,17 +255,27 @@ def ladder(folder, name, text):
             first_step = index + 1
 
 
-def ring_gain(env, folder, cells):
-    """Fractional gain (1/f) df/dv of the ring at BAND from two short runs, and the gain at TARGET_HZ."""
-    hertz = []
-    for index, vctrl in enumerate(GAIN_VCTRL):
-        name = f"ring{index}"
-        ladder(folder, name, ring_deck(env, cells, vctrl, name))
-        data = figures.read_columns(folder / f"{name}.txt", ["time", "v(ph0)"])
-        if data["time"][-1] < RING_STOP * (1 - 1e-6):
-            raise BenchError(f"{name} stopped at {data['time'][-1]:.4g} s")
-        hertz.append(figures.frequency(data["time"], data["v(ph0)"], RING_SETTLED))
-        print(f"ring at band {BAND}, {vctrl:.3f} V: {hertz[-1] / 1e9:.4f} GHz", flush=True)
+def ring_frequency(env, folder, cells, band, vctrl, name):
+    ladder(folder, name, ring_deck(env, cells, band, vctrl, name))
+    data = figures.read_columns(folder / f"{name}.txt", ["time", "v(ph0)"])
+    if data["time"][-1] < RING_STOP * (1 - 1e-6):
+        raise BenchError(f"{name} stopped at {data['time'][-1]:.4g} s")
+    hertz = figures.frequency(data["time"], data["v(ph0)"], RING_SETTLED)
+    print(f"ring at band {band}, {vctrl:.4f} V: {hertz / 1e9:.4f} GHz", flush=True)
+    return hertz
+
+
+def search_band(env, folder, cells):
+    """The band that the controller's search picks for TARGET_HZ, from ring runs at the preset voltage."""
+    preset = PRESET * float(env["vdd"]) / NOMINAL_SUPPLY
+    band, _ = figures.controller_band(
+        lambda trial: ring_frequency(env, folder, cells, trial, preset, f"band{trial:03d}"), TARGET_HZ, BAND_BITS)
+    return band
+
+
+def ring_gain(env, folder, cells, band):
+    """Fractional gain (1/f) df/dv of the ring at band from two short runs, and the gain at TARGET_HZ."""
+    hertz = [ring_frequency(env, folder, cells, band, vctrl, f"ring{index}") for index, vctrl in enumerate(GAIN_VCTRL)]
     fraction = figures.fractional_gain(GAIN_VCTRL, hertz)
     return fraction, fraction * TARGET_HZ
 
@@ -335,7 +348,9 @@ def main():
         raise BenchError(f"the netlist lacks {', '.join(sorted(missing))}")
     worst_pct, nominal_pct, worst_sample, current = mismatch(env, folder, cells)
     print(f"icp_ua = {current * 1e6:.2f}")
-    fraction, gain = ring_gain(env, folder, cells)
+    band = search_band(env, folder, cells)
+    print(f"gain_band = {band}")
+    fraction, gain = ring_gain(env, folder, cells, band)
     print(f"gain_fraction = {fraction:.4f}")
 
     # the loop's margin from this bench's own pump, ring and filter figures, a short check beside the model bench

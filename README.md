@@ -129,7 +129,7 @@ The loop bench is the command bench `loop`. At its corner it first picks the ban
 
 The settling run closes the loop at N = 18, and again at N = 14, on the transistor detector, bias, pump, clamp amplifier and filter (`rxpll_settle` in `model/swap.spice`). The ring and divider are replaced by the phase integrator `model/ring_divided.va`, whose frequency is a line or parabola through the search points nearest the target. The divider's delay is left out, because it shifts the loop's phase by less than a degree at crossover. The run starts at the searched control voltage with the reference leading by 50 ps, the pump is enabled 1 ns after the first divider edge, and the run lasts 800 ns. If the mean phase error of the last 10 cycles still moves by more than 0.1 ps from the 10 before, the run is repeated at 2400 ns.
 
-The check run is the whole transistor PLL for ten pumped reference cycles at N = 18. It starts at the control voltage where the fitted oscillator runs at 4.5 GHz, which is where the settling run ends, so the check run and the two settling runs run at once. Until half a nanosecond after the pump's enable, vctrl is held at its start through a switch, as the controller holds it with the filter's preset gate until it enables the pump, because the disabled pump's floating current sources pulled vctrl down by 2 mV in 3 ns at ff and 110 °C. The ring's frequency over its cycles between the start-up and the pump's enable must lie within 0.02% of 4.5 GHz, so that a check run that starts off lock cannot pass or fail on the start's own drift. The reference leads by 50 ps, the divider is released at 2 ns, and a short confirming run gives the time of the first divider edge. For each N the bench measures the pump's UP and DN currents, its reset pulse and the charge that each comparison adds besides the two currents, from ten cycles each with the reference 50 ps ahead, 50 ps behind and aligned, with the pump driving the filter cell, and the filter's R, C1 and C2 by an AC run. The charge besides the currents (switch charge and the detector's own offset, -0.3 to -0.6 fC) sets where the loop settles, and the model takes it as a steady current while the pump is enabled. The pump is measured into the filter because each pulse steps vctrl on C2 and the current sources' nodes return part of that step's charge to the dummy, so a held vctrl reads about 10% more current than the loop receives. The model of `model/loopmodel.py` runs from the settling run's start with them: its first phase error, and vctrl and the zero node of the filter at the first divider edge, which lie a few millivolts from the searched voltage after power-up. It is compared with the settling run over the first 500 ns. The rows of the settling and agreement runs take the worse of the two N.
+The check run is the whole transistor PLL for ten pumped reference cycles at N = 18. It starts at the control voltage where the fitted oscillator runs at 4.5 GHz, which is where the settling run ends, so the check run and the two settling runs run at once. Nothing but the filter holds vctrl. The run starts with the supplies up, with vctrl, the filter's zero node, the pump's dummy node and vctrl_avg charged to the start voltage by `.ic`, and with the preset off as the controller leaves it in ACQUIRE. The gates beside vctrl and the pump's parked source drains also start at the levels that a settled chip holds, because gates charged from zero would kick vctrl. The disabled pump keeps its sources running into the dummy node, which the clamp holds at vctrl, so vctrl stays at its start until the enable. The ring's frequency over its cycles between the start-up and the pump's enable must lie within 0.02% of 4.5 GHz, so that a check run that starts off lock cannot pass or fail on the start's own drift. The reference leads by 50 ps, the divider is released at 2 ns, and a short confirming run gives the time of the first divider edge. For each N the bench measures the pump's UP and DN currents, its reset pulse and the charge that each comparison adds besides the two currents, from ten cycles each with the reference 50 ps ahead, 50 ps behind and aligned, with the pump driving the filter cell, and the filter's R, C1 and C2 by an AC run. The charge besides the currents (switch charge and the detector's own offset, -0.3 to -0.6 fC) sets where the loop settles, and the model takes it as a steady current while the pump is enabled. The pump is measured into the filter because each pulse steps vctrl on C2 and the current sources' nodes return part of that step's charge to the dummy, so a held vctrl reads about 10% more current than the loop receives. The model of `model/loopmodel.py` runs from the settling run's start with them: its first phase error, and vctrl and the zero node of the filter at the first divider edge, which lie a few millivolts from the searched voltage after power-up. It is compared with the settling run over the first 500 ns. The rows of the settling and agreement runs take the worse of the two N.
 
 The reference enters through 50 Ω with 20 ps edges into a 100 fF pad, and its edges are taken as the source's edges plus the pad's delay. `duty_hi` drives an inverter of the controller's input size.
 
