@@ -37,8 +37,10 @@ PRESET = 0.325
 NOMINAL_SUPPLY = 0.70
 BAND_BITS = 7
 GAIN_VCTRL = (0.30, 0.40)
-RING_STOP = 5.5e-9
-RING_SETTLED = 3.5e-9
+# from 2.8 ns the ring reads within 0.013% of a 3.5 to 5.5 ns window at tt and ss_hot, and 1.4 ns holds three
+# periods down to 2.1 GHz, below every band that the search tries in range
+RING_STOP = 4.2e-9
+RING_SETTLED = 2.8e-9
 DCC_MID = 16
 MAX_STEPS = ("4p", "2p", "1p")
 first_step = 0
