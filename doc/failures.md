@@ -113,7 +113,8 @@ Each note gives what failed, why, and the fix. All were seen in schematic simula
 - **Check run stopped at the ring's enable with 0.30 fF.** After the duty corrector was scaled, the check run at tt with 0.30 fF of wire load (run W3) stopped with too small a time step 1 ps after osc_en rose, with singular-matrix warnings at the internal drain node of path 0's code-0 varactor, at 4 ps with chgtol 1e-16, where the bench had no further fallback. The same deck passed at 3 ps, at 2 ps, with chgtol 1e-17, without chgtol, with the sparse solver and with gear, and failed with gmin 1e-10 or looser pivot tolerances, so the stop is a matter of the step sequence rather than of the circuit's behaviour. A run that stops now goes down a ladder of fallbacks, 4 ps and then 3 ps with chgtol 1e-16; an oscillator deck at 3 ps ran within 0.003% of its frequency at 4 ps.
 - **Check run off lock at ff_cold with 0.30 fF.** In run W3 the search at ff_cold ran the oscillator decks at 3 ps without chgtol and the check run at 4 ps with chgtol 1e-16, and the check run's ring ran about 0.07% faster than the fit, so its phase error crossed zero in the seventh cycle and vctrl fell by 0.2 mV against a positive first error (loop_check_correction 0). Every transistor run of the loop bench now takes 4 ps with chgtol 1e-16 at every corner. The start voltage at ff_cold with 0.30 fF moved from 0.34828 to 0.34660 V, vctrl rose by 0.67 mV over the check run, and the bench took 20.4 CPU minutes there against 17.6.
 
-- **The check run's start at ff and 110 °C.** At fast devices, 110 °C and 0.665 V the check run's ring ran 0.055% below 4.5 GHz before the pump's enable, against 0.0023% at ss_hot, because with the pump disabled the drains of its current sources float, and their leakage through the off switches pulled vctrl down by 2 mV in the 3 ns before the enable. The controller never leaves vctrl floating, since the filter's preset gate holds it until the pump is enabled. The check run now holds vctrl at its start through a switch that opens half a nanosecond after the enable, and the same run then started 0.0076% from 4.5 GHz.
+- **Disabled pump's sources floating.** At fast devices, 110 °C and 0.665 V the check run's ring ran 0.055% below 4.5 GHz before the pump's enable, against 0.0023% at ss_hot. With `en` low the pump turned its current sources and the clamp amplifier off at their gates, so the source drains and the dummy node floated, and their leakage through the off output switches pulled vctrl down by 2 mV in the 3 ns before the enable. The sources, the clamp amplifier and the balance branch now stay on whenever the bias is on. While `en` is low, pass gates cut the detector off the four switch gates and park devices hold them at the detector's idle levels, so both sources run into the dummy node, which the clamp holds at vctrl. With no hold on vctrl the check run then started 0.0025% from 4.5 GHz at tt, 0.0089% at ss_hot and 0.0127% at ff_cold. The crossing at ff and 110 °C has not been run again.
+- **Ideal hold on vctrl hid the floating sources.** The first answer to the note above held vctrl in the check run through an ideal source and switch until half a nanosecond after the pump's enable, on the grounds that the preset gate holds vctrl in the chip. The controller drops preset on the same clock edge that raises cp_en, so nothing holds vctrl on the chip after that edge, and the hold hid both the leakage and any charge that the enable moved. The check run now starts from `.ic` on vctrl, the filter's zero node, the dummy node and vctrl_avg with the preset off, and no source stands on any node of the IP besides the supplies, the reference and the controller's outputs.
 - **Model agreement at slow devices and -40 °C.** With the loop bench at N = 14 and N = 18 at the crossings of the specification's ranges, model_agreement read 23.85% at ss devices, -40 °C and 0.665 V, where the model settled 3.2 ps below the settling run (-3.6 against -0.4 ps). The pump's UP and DN currents came from two offsets, ±50 ps, which cannot tell a difference of the currents from charge that every comparison adds besides them (switch charge and the detector's own offset), and the two place the lock point differently. A third segment with the edges aligned now gives that charge (-0.52 fC at that crossing), and the model takes it as a steady current while the pump is enabled. On the same settling runs the agreement went from 23.6 to 9.4% there, from 7.5 to 5.3% (N = 18) and from 10.5 to 5.8% (N = 14) at ss_hot, and from 3.1 to 6.4% at ff devices, 110 °C and 0.665 V.
 
 ## Tuning bench
