@@ -90,9 +90,9 @@ PHASES = [f"ph{path}" for path in range(8)]
 BANDS = [f"band{bit}" for bit in range(BAND_BITS)]
 # device groups of the spacing attribution, by device path; the last takes what the others leave
 GROUPS = (
-    ("corrector chain", r"xpg\.xdcc\d\.na[123][pn]$"),
+    ("corrector chain", r"xpg\.xdcc\d\.n(a[123][pn]|d[12][pn]|dcap2?|acap)$"),
     ("corrector input", r"xpg\.xdcc\d\.nin[pn]$"),
-    ("corrector y path", r"xpg\.xdcc\d\.n(y\d[pn]|var\d)$"),
+    ("corrector y path", r"xpg\.xdcc\d\.n(y\d[pn]|var\d|ycapn?)$"),
     ("aoi", r"xpg\.xdcc\d\.naoi"),
     ("phase buffer", r"xpg\.xbuf\d\."),
     ("ring", r"xring\."),
