@@ -92,6 +92,9 @@ Runs: 0.15 fF from doc/runs/N/values.csv (conditions: none); 0.30 fF from doc/ru
 | phase_spacing_sigma | tt | at most 0.55 | 0.3878 ps | 29.5% | 0.3911 ps | 28.9% | 2% |
 | phase_spacing_sigma | ss_hot | at most 0.55 | 0.4578 ps | 16.8% | 0.4641 ps | 15.6% | 7% |
 | phase_spacing_sigma | ff_cold | at most 0.55 | 0.3491 ps | 36.5% | 0.3515 ps | 36.1% | 1% |
+| dcc_step_min | | at least 0.1 | not measured | | not measured | | |
+| phases_node_low | | at least -0.05 | not measured | | not measured | | |
+| phases_node_high | | at least -0.05 | not measured | | not measured | | |
 | tuning_gain_min | tt | at least 0.3 | 0.4101 1/V | 36.7% | 0.4102 1/V | 36.7% | -0% |
 | tuning_gain_min | ss_hot | at least 0.3 | 0.361 1/V | 20.3% | 0.3588 1/V | 19.6% | 4% |
 | tuning_gain_min | ff_cold | at least 0.3 | 0.4295 1/V | 43.2% | 0.4281 1/V | 42.7% | 1% |
@@ -104,6 +107,8 @@ Runs: 0.15 fF from doc/runs/N/values.csv (conditions: none); 0.30 fF from doc/ru
 | tuning_hold_high | tt | at most 0.45 | 0.8046 V | -78.8% | 0.8256 V | -83.5% |  |
 | tuning_hold_high | ss_hot | at most 0.45 | 0.9167 V | -103.7% | 0.9422 V | -109.4% |  |
 | tuning_hold_high | ff_cold | at most 0.45 | 0.7471 V | -66.0% | 0.7557 V | -67.9% |  |
+| node_low | | at least -0.05 | not measured | | not measured | | |
+| node_high | | at least -0.05 | not measured | | not measured | | |
 | loop_check_count | tt | at least 10 | 10 cycles | 0.0% | 10 cycles | 0.0% |  |
 | loop_check_count | ss_hot | at least 10 | 10 cycles | 0.0% | 10 cycles | 0.0% |  |
 | loop_check_count | ff_cold | at least 10 | 10 cycles | 0.0% | 10 cycles | 0.0% |  |
@@ -115,5 +120,5 @@ Runs: 0.15 fF from doc/runs/N/values.csv (conditions: none); 0.30 fF from doc/ru
 
 Rows that lose more than a quarter of their margin: range_high at tt (32%), random_jitter_stretch at ss_hot (60%), model_agreement at tt (30%), tuning_lock_voltage at tt (31%), tuning_lock_voltage at ss_hot (31%).
 Rows missed with the doubled load: phase_spacing_stretch at tt, phase_spacing_stretch at ss_hot, tuning_hold_low at tt, tuning_hold_low at ss_hot, tuning_hold_low at ff_cold, tuning_hold_high at tt, tuning_hold_high at ss_hot, tuning_hold_high at ff_cold.
-Rows with no value in either run: flow_setup_slack, flow_hold_slack, flow_route_violations, loop_check_start, loop_gain_margin.
+Rows with no value in either run: flow_setup_slack, flow_hold_slack, flow_route_violations, dcc_step_min, phases_node_low, phases_node_high, node_low, node_high, loop_check_start, loop_gain_margin.
 Values at corners where the configuration does not judge the row, left out: lock_typical at ff_cold, lock_typical at ss_hot, logic_bench at ff_cold, logic_bench at ss_hot, logic_reset at ff_cold, logic_reset at ss_hot, power at ff_cold, power at ss_hot.
