@@ -108,6 +108,8 @@ The project needs ngspice 45 with OSDI, OpenVAF, xschem, Verilator, Icarus Veril
 
 Every bench is run by `signoff run` at tt, ss_hot and ff_cold (the logic bench once), on the schematic with 0.15 fF of wire load on each local net. Mismatch is a `delvtrand` on every FinFET with σ = 12 mV/√nfin, drawn from fixed seeds inside the bench.
 
+Every transistor run starts either with its supplies rising from zero or from `.ic` levels, and drives the controller's outputs (en, osc_en, cp_en, preset, rst, band, codes, sel, chop and N) as digital levels, as the controller's own drivers would hold them. A run that characterises a block holds the one port that it measures against, and nothing else. The tuning bench forces vctrl through 1 kΩ, and the phases, model and pump benches and the loop bench's band searches force it directly, because each reads the ring or the pump as a function of vctrl. The pump bench's mismatch deck holds vctrl at each point of its sweep. The divider bench and the model bench's divider deck clock the divider from a source through 50 Ω, the dcc bench and the ring start-up bench force vctrl at the preset, and the chop bench drives the detector's clocks from sources through phase buffers. No run that closes the loop holds a node of the IP. The loop bench's settling and check runs and the pump bench's spur run start from `.ic` on vctrl, the filter's zero node, the pump's dummy node and vctrl_avg, and only the filter holds vctrl from then on. The reference enters through 50 Ω from its source in every closed-loop run.
+
 | Bench | Simulates | Rows | CPU minutes a corner: tt, ss_hot, ff_cold |
 |---|---|---|---|
 | `tuning` | bias, V-to-I and ring with the whole phase generator and a divider-input load: the bands in use and one beyond each end at 0.20 V, the preset and 0.45 V, each band entered from the one below, and the hold runs at both temperature extremes and both supply ends | range_low, range_high, band_overlap, tuning_gain_min, tuning_lock_voltage, tuning_hold_low, tuning_hold_high | 4.3, 2.8, 9.3 |
