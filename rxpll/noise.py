@@ -5,6 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
+from rxpll import mismatch
+
 # the loop equations are loaded by path, because bench/loop.py shadows model/loop.py for scripts in bench/
 _SPEC = importlib.util.spec_from_file_location("rxpll_loop_equations", Path(__file__).resolve().parents[1] / "model" / "loop.py")
 _EQUATIONS = importlib.util.module_from_spec(_SPEC)
@@ -226,21 +228,6 @@ class Budget:
 CHANNEL_KINDS = "nr"
 
 
-def _joined_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise ValueError("a continuation line opens the text")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def subcircuits(text):
     """Cells of a SPICE text as {name: (ports, elements)}, each element (name, kind, nodes, rest).
 
@@ -248,7 +235,7 @@ def subcircuits(text):
     calls (X) their connections with the cell's name as rest.
     """
     cells, current = {}, None
-    for line in _joined_lines(text):
+    for line in mismatch.logical_lines(text):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":

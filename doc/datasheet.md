@@ -22,6 +22,10 @@ rxpll is an integer-N charge-pump PLL that multiplies a 250 MHz reference by N =
 | `duty_hi` | output | high when the selected clock's duty is above 50%, in both chop states |
 | `vctrl` | inout | control voltage, for observation |
 
+## Devices
+
+Every FinFET is an LVT device of the kit (`nmos_lvt`, `pmos_lvt`, BSIM-CMG through OSDI) with its source and drain junctions given by the project's symbols. Each terminal is taken as one drawn strip of diffusion between two gates, with no diffusion shared between devices and every device a single finger: area nfin × 27 nm × 34 nm (the fin pitch of FIN.S.1 times the gate spacing of GATE.S.2) and perimeter 2 × 34 nm, the two edges that face the field. The gate edges belong to the model's gate-sidewall term. The rules are those of the ASAP7 PDK Design Rule Manual, sections 3.3 (fins) and 3.4 (gates). The kit's model cards set no junction capacitances, so BSIM-CMG's defaults apply (CJS 5e-4 F/m², CJSWS 5e-10 F/m), and at 0.35 V a 1-fin drain gains about 0.03 fF, nearly all from the perimeter. Where a layout later shares a diffusion between two devices, its junction is smaller than the schematic's, so the schematic's figures err on the loaded side.
+
 ## Controller
 
 The controller `rxpll_ctrl` runs on the reference. It starts the loop, searches the band, detects lock and loss of lock and trims the eight duty codes, and its outputs drive the control ports above. Its ports, states and special cases are in `rtl/README.md`.
