@@ -70,19 +70,21 @@ The lock transient's slow tail is the slower real pole of the overdamped closed 
 
 ## Noise
 
-Random jitter from 1 to 100 MHz is an estimate from simulated sensitivities and device noise, not a simulation of noise, because ngspice's devices are silent in transient. The ring's impulse sensitivity comes from 16 charge kicks on the transistor ring in one transient, fitted against that run's own edges, and the stage noise from `.noise` at 16 bias points of the cycle, fitted as white plus flicker. The input-referred noise of the V-to-I with the reference of the ring's fixed current, the pump noise weighted by the reset pulse's share of the cycle, the filter resistor's thermal noise and a -150 dBc/Hz reference floor are added, each shaped by the model's transfer functions. The phase generator and the divider are not in the estimate.
+Random jitter from 1 to 100 MHz is an estimate from simulated sensitivities and device noise, not a simulation of noise, because ngspice's devices are silent in transient. The ring's impulse sensitivity comes from 16 charge kicks on the transistor ring in one transient, fitted against that run's own edges, and the stage noise from `.noise` at 16 bias points of the cycle, fitted as white plus flicker. The input-referred noise of the V-to-I with the reference of the ring's fixed current, the pump noise weighted by the reset pulse's share of the cycle, the filter resistor's thermal noise and a -150 dBc/Hz reference floor are added, each shaped by the model's transfer functions. The phase generator and the divider with the detector are added as edge jitter. Each edge is traced back from its output through the last gate of every stage that switches it, each stage is held at its switching point for `.noise`, and the noise current over the time from the rail to that point, divided by the stage's drive, gives the stage's white and flicker jitter. The phase generator's path is path 0 at mid code on the band for 4.5 GHz, from the ring's phase node through the corrector, its buffers and RY's thermal noise to the worse of clk0's edges at the lane inputs, and it adds unfiltered. The divider and detector are traced in a 3 ns transient at N = 18, from the clock at the divider's input to DN and from the reference to UP, and they are low-passed by the loop like the reference.
 
 | Source | tt (ps rms) | ss_hot (ps rms) | ff_cold (ps rms) |
 |---|---|---|---|
-| ring, thermal | 1.51 | 1.87 | 1.16 |
-| ring, flicker | 0.06 | 0.04 | 0.03 |
-| V-to-I and its reference | 2.03 | 2.23 | 1.67 |
-| filter resistor | 0.31 | 0.34 | 0.25 |
-| pump | 0.38 | 0.47 | 0.28 |
+| ring, thermal | 1.25 | 1.80 | 1.35 |
+| ring, flicker | 0.00 | 0.00 | 0.07 |
+| V-to-I and its reference | 2.01 | 2.27 | 1.72 |
+| filter resistor | 0.30 | 0.34 | 0.25 |
+| pump | 0.35 | 0.44 | 0.26 |
 | reference floor | 0.08 | 0.08 | 0.09 |
-| total, estimate (limit 4) | 2.58 | 2.97 | 2.07 |
+| phase generator to the lane inputs | 0.02 | 0.03 | 0.01 |
+| divider and detector | 0.06 | 0.08 | 0.04 |
+| total, estimate (limit 4, stretch 3) | 2.41 | 2.95 | 2.22 |
 
-The estimate meets the limit at every corner and the 3 ps stretch with 0.03 ps to spare at ss_hot. It rose by 0.1 to 0.2 ps when the pump was measured into the filter, because the lower pump current narrows the loop. At the four crossings of the specification's ranges it reads 2.30 to 2.90 ps (model bench, signoff sim, commit e8b30ed, make model-crossings). The ring's fixed starving current has its own reference in the V-to-I cell, 2/7 of the supply forced across 1.096 kΩ·rscale by a 160 µA amplifier and copied 5:1, because a 4:190 mirror of the shared bias chain carried that chain's thermal noise into the ring rail and gave 6.94 of 7.08 ps at tt. The reference adds about 0.47 mA at tt.
+The figures come from the model bench in run T (schematic, 0.15 fF). The whole estimate meets the limit at every corner and the 3 ps stretch at every corner, with 0.05 ps to spare at ss_hot. The phase generator and the divider with the detector add far less than the 0.8 and 0.5 ps that the plan allowed them, Each of their edges passes a few fast stages, while the ring's noise accumulates over every period until the loop corrects it. Between run S and run T, which differ by the junctions, the bank's plate holds, the corrector's new stages and the pump's disabled state, the ring's thermal term moved from 1.51 to 1.25 ps at tt and from 1.16 to 1.35 ps at ff_cold, and the estimate moved from 2.58 to 2.41 ps at tt, 2.97 to 2.95 ps at ss_hot and 2.07 to 2.22 ps at ff_cold. The cause of the ring's move was not traced beyond the kicked run's fit. The ring's fixed starving current has its own reference in the V-to-I cell, 2/7 of the supply forced across 1.096 kΩ·rscale by a 160 µA amplifier and copied 5:1, because a 4:190 mirror of the shared bias chain carried that chain's thermal noise into the ring rail and gave 6.94 of 7.08 ps at tt. The reference adds about 0.47 mA at tt.
 
 ![phase noise by source at tt](phase_noise.png)
 
@@ -142,7 +144,7 @@ The loop is judged in two runs at each corner, as the README describes: settling
 | Power from vdd, lane inputs excluded | 3.51 mW | 2.79 mW | 4.62 mW | at most 18 mW at tt | check run, transistors |
 | Agreement of the model with the settling run, N = 18 and 14 | 7.62, 7.23% | 5.23, 5.78% | 7.18, 7.95% | at most 20% | model against settling runs, run Q |
 
-The settling runs' figures come from the transistor detector, bias, pump, amplifier and filter with the ring and divider fitted at the corner, and the check run's from the whole transistor PLL, whose vctrl is held at its start until half a nanosecond after the pump's enable. The model is fed with the pump measured once, at N = 18's start voltage, into the filter with the reference 50 ps ahead, 50 ps behind and aligned: the UP and DN currents (85.1 and 78.7 µA at tt) and the charge that each comparison adds besides them (-0.42 fC at tt, -0.58 fC at ss_hot and -0.14 fC at ff_cold), which the model takes as a steady current while the pump is enabled. That charge and the difference of the fitted currents describe how the pump's charge follows the phase error across its edges, and they do not measure a static mismatch, which the pump bench reads as 0.57 to 0.85%. The model starts from the settling run's first phase error, read at the detector's input, and from its vctrl and filter zero node at the first divider edge (0.3 mV low at tt and 2.6 mV low at ss_hot after power-up). At 480 ns the model's phase error lies within 0.8 ps of the settling run's at every corner and both N. The power includes the ring's own reference, about 0.33 mW at tt, and the scaled duty corrector, about 1.7 mW at tt. The plot comes from the loop bench at tt in run P, whose settling run lasted 1200 ns.
+The settling runs' figures come from the transistor detector, bias, pump, amplifier and filter with the ring and divider fitted at the corner, and the check run's from the whole transistor PLL, which starts from `.ic` on the filter's nodes with nothing but the filter on vctrl. The disabled pump runs its sources into the dummy node, which the clamp holds at vctrl, so vctrl does not move before the enable. The model is fed with the pump measured once, at N = 18's start voltage, into the filter with the reference 50 ps ahead, 50 ps behind and aligned: the UP and DN currents (85.1 and 78.7 µA at tt) and the charge that each comparison adds besides them (-0.42 fC at tt, -0.58 fC at ss_hot and -0.14 fC at ff_cold), which the model takes as a steady current while the pump is enabled. That charge and the difference of the fitted currents describe how the pump's charge follows the phase error across its edges, and they do not measure a static mismatch, which the pump bench reads as 0.57 to 0.85%. The model starts from the settling run's first phase error, read at the detector's input, and from its vctrl and filter zero node at the first divider edge (0.3 mV low at tt and 2.6 mV low at ss_hot after power-up). At 480 ns the model's phase error lies within 0.8 ps of the settling run's at every corner and both N. The power includes the ring's own reference, about 0.33 mW at tt, and the scaled duty corrector, about 1.7 mW at tt. The plot comes from the loop bench at tt in run P, whose settling run lasted 1200 ns.
 
 The loop bench was run at the four crossings of the specification's ranges with `make -j4 loop-crossings` (signoff sim on commit c48bed8, one worker each, schematic, with settling runs of 800 ns), and every loop row is met there:
 
@@ -185,4 +187,4 @@ Two earlier runs on older circuits found misses that are mended now (`doc/failur
 
 ## Known limits
 
-A band found at one temperature extreme does not hold at the other within 0.20 to 0.45 V, because at equal current the ring runs 11 to 13% slower hot, and the ring's frequency follows the supply at about 2.3 times its tuning gain. At ss_hot with 0.8 passives, a crossing of the specification's ranges, the least tuning gain is 0.259 per volt, because the ring's copies of the fixed and tuning currents have about 0.13 V of headroom there; the model bench gives 4.73 to 4.92 MHz and 57.4° at that crossing (make model-crossings, commit e8b30ed), and the loop bench locks there with every loop row met. The duty corrector's output dips 0.21 V below ground at ff_cold and code 0 (the review of the scaled duty corrector), which no row reads. `.ci/run` took 58.3 minutes and 216 CPU minutes on four cores in run S (commit be1aeaf, with the flow bench and its fault), 53 minutes and 267 CPU minutes on 8 cores in run P, 43.8 minutes and 241 CPU minutes on 8 cores in run R (commit 4556b6c), and 119.3 minutes and 233 CPU minutes on two cores in run Q, over the 30 minutes and 180 CPU minutes aimed at; the check runs of the whole transistor PLL take about 40 of those CPU minutes. `signoff run --release` on commit be1aeaf fails on tuning_hold_low and tuning_hold_high alone, as the README states. `signoff/pending` lists each open item with its figure.
+A band found at one temperature extreme does not hold at the other within 0.20 to 0.45 V, because at equal current the ring runs 11 to 13% slower hot, and the ring's frequency follows the supply at about 2.3 times its tuning gain. At ss_hot with 0.8 passives, a crossing of the specification's ranges, the least tuning gain is 0.259 per volt, because the ring's copies of the fixed and tuning currents have about 0.13 V of headroom there; the model bench gives 4.73 to 4.92 MHz and 57.4° at that crossing (make model-crossings, commit e8b30ed), and the loop bench locks there with every loop row met. In the phases bench's stepped tables, where four code bits of a corrector rise at once through 15 Ω, the corrector's node y2 rises about 0.13 V above the supply (phases_node_high), which the fixed-code runs and the tuning bench's runs do not show. A plate of the bank that has just been switched off swings about 0.3 V below ground for 2 to 3 ns while its hold recovers, which happens only during the band search. The largest band step in use at ss_hot is 1.73%, above the 1.5% that the bank was designed for. `.ci/run` took 58.3 minutes and 216 CPU minutes on four cores in run S (commit be1aeaf, with the flow bench and its fault), 53 minutes and 267 CPU minutes on 8 cores in run P, 43.8 minutes and 241 CPU minutes on 8 cores in run R (commit 4556b6c), and 119.3 minutes and 233 CPU minutes on two cores in run Q, over the 30 minutes and 180 CPU minutes aimed at; the check runs of the whole transistor PLL take about 40 of those CPU minutes. `signoff run --release` on commit be1aeaf fails on tuning_hold_low and tuning_hold_high alone, as the README states. `signoff/pending` lists each open item with its figure.
