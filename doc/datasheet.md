@@ -26,6 +26,23 @@ rxpll is an integer-N charge-pump PLL that multiplies a 250 MHz reference by N =
 
 Every FinFET is an LVT device of the kit (`nmos_lvt`, `pmos_lvt`, BSIM-CMG through OSDI) with its source and drain junctions given by the project's symbols. Each terminal is taken as one drawn strip of diffusion between two gates, with no diffusion shared between devices and every device a single finger: area nfin × 27 nm × 34 nm (the fin pitch of FIN.S.1 times the gate spacing of GATE.S.2) and perimeter 2 × 34 nm, the two edges that face the field. The gate edges belong to the model's gate-sidewall term. The rules are those of the ASAP7 PDK Design Rule Manual, sections 3.3 (fins) and 3.4 (gates). The kit's model cards set no junction capacitances, so BSIM-CMG's defaults apply (CJS 5e-4 F/m², CJSWS 5e-10 F/m), and at 0.35 V a 1-fin drain gains about 0.03 fF, nearly all from the perimeter. Where a layout later shares a diffusion between two devices, its junction is smaller than the schematic's, so the schematic's figures err on the loaded side.
 
+The junctions alone were simulated on commit 0beb2f7 (signoff sim, schematic, every other circuit as in run S). The later changes of run T (the bank's plate holds, the corrector's own delay stage and the pump's disabled state) moved the same figures again, and the table gives both.
+
+| Figure | run S | junctions alone, commit 0beb2f7 | run T |
+|---|---|---|---|
+| band 0 at the preset, tt | 6.116 GHz | 6.006 GHz | 6.137 GHz |
+| band 127 at the preset, tt | 2.108 GHz | 2.100 GHz | 2.122 GHz |
+| band 0 at ss_hot, band 127 at ff_cold | 4.803, 3.252 GHz | | 4.811, 3.273 GHz |
+| fractional gain, bands in use, tt | 0.410 to 0.442 per volt | 0.410 to 0.441 per volt | 0.417 to 0.448 per volt |
+| largest band step in use, tt | 1.13% | 1.18% | 1.16% |
+| divider power at 4.5 GHz, tt, ss_hot, ff_cold | 19.3, 17.7, 21.7 µW | 22.0, 20.2, 24.5 µW | DV_ALL |
+| dcc_spacing_mixed, tt, ss_hot, ff_cold | 0.085, 0.100, 0.033 ps | 0.099, 0.104, 0.053 ps | DCS_ALL |
+| ring cycles from 2 to 4 ns after en, tt | 9 | 8 | RS_TT1 |
+| random jitter estimate, tt, ss_hot, ff_cold | 2.58, 2.97, 2.07 ps | | 2.41, 2.95, 2.22 ps |
+| PLL power at 4.5 GHz, tt | 3.51 mW | | PWR_TT |
+
+Band 0 lost 1.8% at tt to the junctions, and the bank's trims of run T, made for even steps with the off plates held, gave it back. The divider, whose 1- and 2-fin gates are loaded mostly by their neighbours' drains, drew 14% more with its junctions. The random jitter estimate of run S left out the phase generator and the divider, which run T adds.
+
 ## Controller
 
 The controller `rxpll_ctrl` runs on the reference. It starts the loop, searches the band, detects lock and loss of lock and trims the eight duty codes, and its outputs drive the control ports above. Its ports, states and special cases are in `rtl/README.md`.
@@ -115,7 +132,7 @@ The figures come from the model bench in run T (schematic, 0.15 fF). The whole e
 | duty corrector | mean step, least step, and least reach from mid code at codes 0 and 31 | 0.36%, 0.25%, -4.96% and +4.67% | 0.41%, 0.28%, -5.75% and +5.24% | PH_FF_DCC | phases bench |
 | duty detector | worst offset after the chop mean | 0.015% | 0.040% | PH_FF_DET | phases bench |
 
-The figures come from run T (schematic, 0.15 fF). Each off plate of the bank is held at mid-supply through a resistor of 29 to 74 times its bit's reactance at 3.5 GHz and a pmos switched by its bit, and the on switches' sources sit on a level near vdd/7 that the eight banks share, so that the on plates' swing through the switch stays above ground and no switch junction is forward-biased in steady state. The holds draw about 28 µA from a 100 kΩ divider in each bank. The tuning bench's node rows read a plate only once five hold time constants have passed since its switch-off, and a plate that has just been switched off, which happens only in the band search, is reported beside them. The ss_hot band step exceeds the 1.5% that the bank was designed for (1.73%), because one code's capacitance against the phase node's sets it, and a smaller bank would lose the 3% margin of band 127 below 3.5 GHz at ff_cold. The pump bench finds the band for 4.5 GHz at the preset by the controller's rule, comparing frequencies where the controller compares 256-cycle counts. The duty corrector is scaled so that its rising-edge chain and input inverter do not set the spacing: at ss_hot and 3.5 GHz the sigma of one interval is 0.48 ps, of which the corrector's chain takes 35%, its input inverter 26% and the ring 18% (`make phases-attribution`, signoff sim on a copy of commit 1fd86b4), and seeds 101 to 108 there give 1.30 ps. Its input inverter of 16 and 24 fins loads each ring phase node, which took about 5% from band 0 at every corner. The stepped table drives the codes through 15 Ω, because the 960 fF decoupling of the top code bit settled too slowly through 100 Ω. In the phases bench's stepped table a code that follows a change of a top bit or of three or more bits is held two periods and read in the second, because at ss_hot the first period read up to 3% low; the duty figures come from the confirming runs at fixed codes. The closed trim through the transistor detector (make phases-closed-trim, commit 8ed4465, tt, seed 1, path 0 at 4.5 GHz) kept code 17, from 17 with chop low and 16 with chop high, one code above the trim rule replayed on the same sample's table, and read 50.53% duty there (schematic); it has not been run again since the corrector was scaled. The detector's averaging RCs must start near half the supply in a bench: started at the stopped ring's levels, their current through the 50 kΩ resistors pulled the high level of clk0 to clk3 down and the low level of clk4 to clk7 up, which made clk4 to clk7 rise 0.65 ps early and stay high 0.28% longer at ss_hot. The detector's reading of clk0 to clk3 about 0.94% low and clk4 to clk7 about 0.22% high at tt, seen before, came from runs with the same start and was not measured again after it was changed. The wait after a change of code, sel or chop is 200 ns, from the detector's slowest RC at rscale = cscale = 1.2, and the controller holds it as 50 reference cycles.
+The figures come from run T (schematic, 0.15 fF). Each off plate of the bank is held at mid-supply through a resistor of 29 to 74 times its bit's reactance at 3.5 GHz and a pmos switched by its bit, and the on switches' sources sit on a level near vdd/7 that the eight banks share, so that the on plates' swing through the switch stays above ground and no switch junction is forward-biased in steady state. The mid-supply dividers (100 kΩ over 100 kΩ in each bank) draw about 28 µA in all at tt and the low-level dividers (336 kΩ over 56 kΩ) about 14 µA. The tuning bench's node rows read a plate only once five hold time constants have passed since its switch-off, and a plate that has just been switched off, which happens only in the band search, is reported beside them. The ss_hot band step exceeds the 1.5% that the bank was designed for (1.73%), because one code's capacitance against the phase node's sets it, and a smaller bank would lose the 3% margin of band 127 below 3.5 GHz at ff_cold. The pump bench finds the band for 4.5 GHz at the preset by the controller's rule, comparing frequencies where the controller compares 256-cycle counts. The duty corrector is scaled so that its rising-edge chain and input inverter do not set the spacing: at ss_hot and 3.5 GHz the sigma of one interval is 0.48 ps, of which the corrector's chain takes 35%, its input inverter 26% and the ring 18% (`make phases-attribution`, signoff sim on a copy of commit 1fd86b4), and seeds 101 to 108 there give 1.30 ps. Its input inverter of 16 and 24 fins loads each ring phase node, which took about 5% from band 0 at every corner. The stepped table drives the codes through 15 Ω, because the 960 fF decoupling of the top code bit settled too slowly through 100 Ω. In the phases bench's stepped table a code that follows a change of a top bit or of three or more bits is held two periods and read in the second, because at ss_hot the first period read up to 3% low; the duty figures come from the confirming runs at fixed codes. The closed trim through the transistor detector (make phases-closed-trim, commit 8ed4465, tt, seed 1, path 0 at 4.5 GHz) kept code 17, from 17 with chop low and 16 with chop high, one code above the trim rule replayed on the same sample's table, and read 50.53% duty there (schematic); it has not been run again since the corrector was scaled. The detector's averaging RCs must start near half the supply in a bench: started at the stopped ring's levels, their current through the 50 kΩ resistors pulled the high level of clk0 to clk3 down and the low level of clk4 to clk7 up, which made clk4 to clk7 rise 0.65 ps early and stay high 0.28% longer at ss_hot. The detector's reading of clk0 to clk3 about 0.94% low and clk4 to clk7 about 0.22% high at tt, seen before, came from runs with the same start and was not measured again after it was changed. The wait after a change of code, sel or chop is 200 ns, from the detector's slowest RC at rscale = cscale = 1.2, and the controller holds it as 50 reference cycles.
 
 ![tuning curves at tt](tuning.png)
 
