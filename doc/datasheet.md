@@ -41,7 +41,7 @@ The junctions alone were simulated on commit 0beb2f7 (signoff sim, schematic, ev
 | random jitter estimate, tt, ss_hot, ff_cold | 2.58, 2.97, 2.07 ps | | 2.41, 2.95, 2.22 ps |
 | PLL power at 4.5 GHz, tt | 3.51 mW | | PWR_TT |
 
-Band 0 lost 1.8% at tt to the junctions, and in run T, with the off plates held at mid-supply and the bank's capacitors trimmed for even steps, it runs 0.3% above run S. The two changes were not run apart. The divider drew 14% more with its junctions, the largest move in power of any block measured alone. The random jitter estimate of run S left out the phase generator and the divider, which run T adds.
+Band 0 lost 1.8% at tt to the junctions, and in run T, with the off plates held at mid-supply and the bank's capacitors trimmed for even steps, it runs 0.3% above run S. The two changes were not run apart. The divider drew 14% more with its junctions. The random jitter estimate of run S left out the phase generator and the divider, which run T adds.
 
 ## Controller
 
