@@ -77,7 +77,7 @@ The plots show the tuning curves at tt (tuning bench), the settling run at tt (l
 | tuning_hold_low | a band found at 110 °C needs -0.026 V at -40 °C at ss_hot (0.030 V at tt, 0.052 V at ff_cold), against at least 0.20 V | at equal current the ring runs 11 to 13% slower hot, while its fixed current does not rise with temperature; three recorded attempts (I0 all PTAT, 1.5 times PTAT less 10 µA, a replica drop above the reference resistor) fell short of the row or spread the tuning gain or added random jitter, and none was adopted |
 | tuning_hold_high | a band found at -40 °C needs 0.917 V at 110 °C at ss_hot (0.805 V at tt, 0.747 V at ff_cold), against at most 0.45 V | the same cause and attempts |
 
-Their records stand in `signoff/pending`, and the rows can stand at a release only once their `out_of_reach` records are in the locked limits file. The project's own open items, which signoff does not judge, are listed there too: the duty corrector's output dip, the supply pushing, which has no row yet, the crossings with tuning_gain_min missed at ss_hot with 0.8 passives, the margin table's runs, the loop bench's CPU minutes and CI's CPU minutes.
+Their records stand in `signoff/pending`, and the rows can stand at a release only once their `out_of_reach` records are in the locked limits file. The project's row phases_node_high is missed too (the corrector's y2 rises about 0.13 V above the supply in the phases bench's stepped tables) and stands there with its figures. The project's own open items, which signoff does not judge, are listed there as well: the band step at ss_hot, the supply pushing, which has no row yet, the crossings, the loop bench's CPU minutes and CI's time.
 
 
 ## Tools
