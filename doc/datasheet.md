@@ -117,20 +117,20 @@ The figures come from the model bench in run T (schematic, 0.15 fF). The whole e
 | bank | lowest and highest plate level at band 0, plates in steady state | 0.101 and 0.613 V | 0.095 and 0.596 V | 0.108 and 0.624 V | tuning bench |
 | bank | a plate just switched off: lowest level and time to recover | -0.299 V, 3.1 ns | -0.302 V, 2.8 ns | -0.298 V, 2.1 ns | tuning bench (reported) |
 | ring | cycles from 2 to 4 ns after en, and after an equal-level start | RS_TT | RS_SS | RS_FF | ringstart bench |
-| pfd | reset pulse in lock | 84.1 ps | 120.0 ps | PU_FF_RST | pump bench |
-| pump | worst UP/DN mismatch, 20 samples, 0.20 to 0.45 V | PM_TT | PM_SS | PM_FF | pump bench |
-| pump | reference spur | SP_TT | SP_SS | SP_FF | pump bench |
-| detector, bias, pump, amplifier | power | 275 µW | 217 µW | PW_FF | pump bench |
-| loop | band for 4.5 GHz that the pump bench finds, and its ring gain | 26, 0.420 per volt | 4, 0.365 per volt | PU_FF_BAND | pump bench |
-| loop | phase margin and bandwidth from the pump bench's current at 0.345 V, its ring gain on that band and the filter's fit | 65.9°, 7.67 MHz | PU_SS_PM | PU_FF_PM | pump bench, loop equations |
+| pfd | reset pulse in lock | 84.1 ps | 120.0 ps | 58.8 ps | pump bench |
+| pump | worst UP/DN mismatch, 20 samples, 0.20 to 0.45 V | 0.665% | 0.847% | 0.570% | pump bench |
+| pump | reference spur | -78.0 dBc | -86.1 dBc | -81.7 dBc | pump bench |
+| detector, bias, pump, amplifier | power | 275 µW | 217 µW | 369 µW | pump bench |
+| loop | band for 4.5 GHz that the pump bench finds, and its ring gain | 26, 0.420 per volt | 4, 0.365 per volt | 67, 0.440 per volt | pump bench |
+| loop | phase margin and bandwidth from the pump bench's current at 0.345 V, its ring gain on that band and the filter's fit | 65.9°, 7.67 MHz | 66.3°, 6.78 MHz | 63.6°, 8.36 MHz | pump bench, loop equations |
 | divider | ratio at 3.5, 4.5 and 5 GHz, N = 14 to 18 | exact | exact | exact | divider bench |
 | divider | power at 4.5 GHz, N = 18 | DV_TT | DV_SS | DV_FF | divider bench |
-| phase generator | rising-edge spacing error, 8 samples, worse of mid code and trimmed | 1.02 ps | 1.18 ps | PH_FF_SP | phases bench |
-| phase generator | sigma of one interval at mid code | 0.38 ps | 0.45 ps | PH_FF_SG | phases bench |
-| phase generator | mean duty at mid code, and worst duty error there, 8 samples | 50.59%, 1.67% | 52.12%, 3.40% | PH_FF_MID | phases bench |
-| phase generator | duty error after trim, 8 samples | 0.35% | 0.73% | PH_FF_TR | phases bench |
-| duty corrector | mean step, least step, and least reach from mid code at codes 0 and 31 | 0.36%, 0.25%, -4.96% and +4.67% | 0.41%, 0.28%, -5.75% and +5.24% | PH_FF_DCC | phases bench |
-| duty detector | worst offset after the chop mean | 0.015% | 0.040% | PH_FF_DET | phases bench |
+| phase generator | rising-edge spacing error, 8 samples, worse of mid code and trimmed | 1.02 ps | 1.18 ps | 0.90 ps | phases bench |
+| phase generator | sigma of one interval at mid code | 0.38 ps | 0.45 ps | 0.35 ps | phases bench |
+| phase generator | mean duty at mid code, and worst duty error there, 8 samples | 50.59%, 1.67% | 52.12%, 3.40% | 48.93%, 1.94% | phases bench |
+| phase generator | duty error after trim, 8 samples | 0.35% | 0.73% | 0.46% | phases bench |
+| duty corrector | mean step, least step, and least reach from mid code at codes 0 and 31 | 0.36%, 0.25%, -4.96% and +4.67% | 0.41%, 0.28%, -5.75% and +5.24% | 0.33%, 0.26%, -4.57% and +4.28% | phases bench |
+| duty detector | worst offset after the chop mean | 0.015% | 0.040% | 0.015% | phases bench |
 
 The figures come from run T (schematic, 0.15 fF). Each off plate of the bank is held at mid-supply through a resistor of 29 to 74 times its bit's reactance at 3.5 GHz and a pmos switched by its bit, and the on switches' sources sit on a level near vdd/7 that the eight banks share, so that the on plates' swing through the switch stays above ground and no switch junction is forward-biased in steady state. The mid-supply dividers (100 kΩ over 100 kΩ in each bank) draw about 28 µA in all at tt and the low-level dividers (336 kΩ over 56 kΩ) about 14 µA. The tuning bench's node rows read a plate only once five hold time constants have passed since its switch-off, and a plate that has just been switched off, which happens only in the band search, is reported beside them. The ss_hot band step exceeds the 1.5% that the bank was designed for (1.73%), because one code's capacitance against the phase node's sets it, and a smaller bank would lose the 3% margin of band 127 below 3.5 GHz at ff_cold. The pump bench finds the band for 4.5 GHz at the preset by the controller's rule, comparing frequencies where the controller compares 256-cycle counts. The duty corrector is scaled so that its rising-edge chain and input inverter do not set the spacing: at ss_hot and 3.5 GHz the sigma of one interval is 0.48 ps, of which the corrector's chain takes 35%, its input inverter 26% and the ring 18% (`make phases-attribution`, signoff sim on a copy of commit 1fd86b4), and seeds 101 to 108 there give 1.30 ps. Its input inverter of 16 and 24 fins loads each ring phase node, which took about 5% from band 0 at every corner. The stepped table drives the codes through 15 Ω, because the 960 fF decoupling of the top code bit settled too slowly through 100 Ω. In the phases bench's stepped table a code that follows a change of a top bit or of three or more bits is held two periods and read in the second, because at ss_hot the first period read up to 3% low; the duty figures come from the confirming runs at fixed codes. The closed trim through the transistor detector (make phases-closed-trim, commit 8ed4465, tt, seed 1, path 0 at 4.5 GHz) kept code 17, from 17 with chop low and 16 with chop high, one code above the trim rule replayed on the same sample's table, and read 50.53% duty there (schematic); it has not been run again since the corrector was scaled. The detector's averaging RCs must start near half the supply in a bench: started at the stopped ring's levels, their current through the 50 kΩ resistors pulled the high level of clk0 to clk3 down and the low level of clk4 to clk7 up, which made clk4 to clk7 rise 0.65 ps early and stay high 0.28% longer at ss_hot. The detector's reading of clk0 to clk3 about 0.94% low and clk4 to clk7 about 0.22% high at tt, seen before, came from runs with the same start and was not measured again after it was changed. The wait after a change of code, sel or chop is 200 ns, from the detector's slowest RC at rscale = cscale = 1.2, and the controller holds it as 50 reference cycles.
 
