@@ -8,6 +8,9 @@ Each folder holds the `spec/values.csv` files that signoff wrote for one run, co
 | P | `values.csv` | `.ci/run` on a clean clone with an empty HOME, with the loop bench at N = 14 and N = 18 | 55ca04b | 0.15 fF |
 | Q | `values.csv` | `.ci/run` on a clean clone with an empty HOME on two cores (`taskset -c 0,1`), with loop_gain_margin and the pump run shared by both N | 4556b6c | 0.15 fF |
 | S | `values.csv` | `.ci/run` on a clean clone with an empty HOME on four cores (`taskset -c 0-3`), with the flow bench and 800 ns settling runs | be1aeaf | 0.15 fF |
+| T | `values.csv` | `.ci/run` on a clean clone with an empty HOME on two cores (`taskset -c 0,1`), with the junctions, the held bank plates, the corrector's own delay stage, the pump's disabled state and no hold on vctrl | e45beb5 | 0.15 fF |
+| W4 | `values.csv` | `signoff sim` of every bench at tt, ss_hot and ff_cold with `--at cwire=3e-16 -j 4`, as `make wireload` runs it, beside run T on the other cores | e45beb5 | 0.30 fF |
+| W4 | `phases.csv` | the phases bench again at the three corners with 0.30 fF, after its run at ff_cold in the first passed the bench's 45-minute limit on a loaded machine, so that signoff wrote no phases row | e45beb5 | 0.30 fF |
 | W3 | `values.csv` | `make wireload` on a clean clone, every bench at tt, ss_hot and ff_cold | b1fcd16 | 0.30 fF |
 | W3 | `loop_tt.csv` | `make wireload-again BENCH=loop CORNER=tt`, after the check run at tt stopped in the first run | 7c4792c | 0.30 fF |
 | W3 | `loop_ss_hot.csv`, `loop_ff_cold.csv` | `make wireload-again BENCH=loop` at ss_hot and ff_cold, with the loop bench's one step control | e8b30ed | 0.30 fF |
