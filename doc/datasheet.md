@@ -185,13 +185,13 @@ No analog block is drawn on ASAP7, so the wire-load study stands in for extracti
 
 Run W3 is `make wireload` on a clean clone of commit b1fcd16 (schematic). Its loop bench stopped at tt, and signoff then wrote no loop row at any corner, so the loop bench was run again at each corner with `make wireload-again` on the same circuits (`doc/runs/README.md`). Its 0.15 fF counterpart is run N (commit 4ce987f). Both predate the loop bench's runs at N = 14, the check run's hold of vctrl, the pump's aligned segment for the model and the band search's 256-cycle windows, so the table's loop rows and lock_time come from the earlier benches, and run P gives the present figures at 0.15 fF. The values of both runs are kept in `doc/runs`, and `make doc/margins.md` makes the margin table `doc/margins.md` from them: every row at every corner, the margin to the limit as a percentage of the limit (in the row's unit where the limit is 0), and the share of the 0.15 fF margin that the doubled load takes.
 
-Every row that is met at 0.15 fF is met at 0.30 fF. tuning_hold_low and tuning_hold_high are missed at both loads and stand in `signoff/pending`, and the stretch row phase_spacing_stretch is missed at tt and ss_hot at both loads. The ring still covers 3.5 to 4.5 GHz at the preset voltage at every corner. The range rows read only the bands in use and one beyond each end, so their margins are a band step, not the bank's reach. The bank's ends at the preset, from the tuning bench's coarse runs, are:
+Run W4 is every bench at tt, ss_hot and ff_cold with 0.30 fF on the circuits of run T (commit e45beb5, schematic), run beside run T on the machine's other cores; its phases bench was run again at the three corners after its first run at ff_cold passed the bench's time limit on the loaded machine. Every row of the specification that run T meets at 0.15 fF is met at 0.30 fF except the stretch row random_jitter_stretch at ss_hot, which reads 3.047 ps against 3 ps (random_jitter itself, at most 4 ps, is met). phase_spacing, its sigma, duty_trimmed, dcc_step_min and phases_node_low are met at both loads, and phases_node_high is missed at both, as at 0.15 fF. tuning_hold_low and tuning_hold_high are missed at both loads and stand in `signoff/pending`, and phase_spacing_stretch is missed at tt and ss_hot at both loads. The ring still covers 3.5 to 4.5 GHz at the preset voltage at every corner with the margins that the range needs: band 0 at ss_hot runs 2.9% above 4.5 GHz with 0.30 fF (at least 2% needed) and 6.9% above with 0.15 fF (at least 5%), and band 127 at ff_cold 6.6% below 3.5 GHz with 0.30 fF and 6.5% below with 0.15 fF. The range rows read only the bands in use and one beyond each end, so their margins are a band step, not the bank's reach. The bank's ends at the preset, from the tuning bench's coarse runs, are:
 
 | Corner | band 0, 0.15 fF | band 0, 0.30 fF | band 127, 0.15 fF | band 127, 0.30 fF |
 |---|---|---|---|---|
-| tt | 6.116 GHz | 5.940 GHz | 2.108 GHz | 2.105 GHz |
-| ss_hot | 4.803 GHz | 4.623 GHz | 1.381 GHz | 1.378 GHz |
-| ff_cold | 7.643 GHz | 7.486 GHz | 3.252 GHz | 3.248 GHz |
+| tt | 6.137 GHz | 5.961 GHz | 2.122 GHz | 2.119 GHz |
+| ss_hot | 4.811 GHz | 4.632 GHz | 1.390 GHz | 1.388 GHz |
+| ff_cold | 7.665 GHz | 7.510 GHz | 3.273 GHz | 3.269 GHz |
 
 The fastest band loses 2.1 to 3.7% of its frequency and band 127 about 0.15%, because the wire load adds a fixed capacitance that weighs most where the bank adds least. At ss_hot band 0 runs 2.7% above 4.5 GHz with 0.30 fF, so the bank has about four bands to spare there. Band overlap stays at 7.3% or more.
 
