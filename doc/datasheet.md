@@ -193,7 +193,7 @@ Run W4 is every bench at tt, ss_hot and ff_cold with 0.30 fF on the circuits of 
 | ss_hot | 4.811 GHz | 4.632 GHz | 1.390 GHz | 1.388 GHz |
 | ff_cold | 7.665 GHz | 7.510 GHz | 3.273 GHz | 3.269 GHz |
 
-The fastest band loses 2.1 to 3.7% of its frequency and band 127 about 0.15%, because the wire load adds a fixed capacitance that weighs most where the bank adds least. At ss_hot band 0 runs 2.7% above 4.5 GHz with 0.30 fF, so the bank has about four bands to spare there. Band overlap stays at 7.3% or more.
+The fastest band loses 2.0 to 3.7% of its frequency and band 127 about 0.1%, because the wire load adds a fixed capacitance that weighs most where the bank adds least. Band overlap stays at 7.5% or more at both loads.
 
 Rows that lose more than a quarter of their margin, and why:
 - range_high at tt (4.522 to 4.515 GHz): the figure is the end of the bands simulated, one band beyond the bands in use, so it moves by up to a band step when the band for 4.5 GHz changes.
