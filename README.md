@@ -18,45 +18,51 @@ The controller is described in `rtl/README.md` and the analog blocks in `doc/dat
 
 ## Results
 
-Every figure below comes from the schematic with 0.15 fF of wire load on each local net, unless it says model, and no layout is drawn but the controller's, routed by the kit's OpenROAD flow. Run S is a run of `.ci/run` on a clean clone of commit be1aeaf with an empty HOME; its benches ran at every corner through `signoff run`, and its values are kept in `doc/runs/S`. It gave every value of run Q (commit 4556b6c, `doc/runs/Q`) and run P (commit 55ca04b, `doc/runs/P`) again, except model_agreement at ss_hot and ff_cold, which changed in run Q when the loop bench's model took one pump run for both N, and the settling runs' locked cycles and static phase error, which changed in run S when the settling runs were cut from 1200 to 800 ns. The circuits and controller of those commits are those of this tree. Random jitter is an estimate from simulated sensitivities and device noise, not a simulation of noise.
+Every figure below comes from the schematic with 0.15 fF of wire load on each local net, unless it says model, and no layout is drawn but the controller's, routed by the kit's OpenROAD flow. Run T is a run of `.ci/run` on a clean clone of commit e45beb5 with an empty HOME on two cores (`taskset -c 0,1`), the first on the circuits with junctions on every device, the bank's off plates held, the corrector's own delay stage and a check run with no hold on vctrl. Run T had not finished when this page was written: a cell that reads "not finished" belongs to a bench that had not yet run at that corner, and those benches' last figures on these circuits, where one exists, are given below the table with their runs. Random jitter is an estimate from simulated sensitivities and device noise, not a simulation of noise.
 
 | Row | tt | ss_hot | ff_cold | Limit | Bench, source |
 |---|---|---|---|---|---|
-| range_low: lowest frequency of continuous coverage at the preset | 3.454 GHz | 3.436 GHz | 3.476 GHz | at most 3.5 GHz | tuning, S |
-| range_high: highest frequency of continuous coverage at the preset | 4.522 GHz | 4.548 GHz | 4.501 GHz | at least 4.5 GHz | tuning, S |
-| band_overlap | 9.77% | 7.48% | 10.81% | at least 1% | tuning, S |
-| tuning_gain_min: least fractional gain over 0.20 to 0.45 V, bands in use | 0.410 per volt | 0.361 per volt | 0.430 per volt | at least 0.30 per volt | tuning, S |
-| tuning_lock_voltage: highest vctrl at which the preset's band reaches its target | 0.351 V | 0.356 V | 0.355 V | at most 0.40 V | tuning, S |
-| tuning_hold_low, tuning_hold_high: vctrl for a band found at the other temperature extreme | 0.030 V, 0.805 V | -0.026 V, 0.917 V | 0.052 V, 0.747 V | 0.20 to 0.45 V, not met | tuning, S |
-| bandwidth over N = 14 to 18 | 6.86 to 7.16 MHz | 6.14 to 6.78 MHz | 7.57 to 7.84 MHz | 4 to 12 MHz | model bench, model, S |
-| phase_margin, least over N | 65.9° | 66.3° | 63.0° | at least 55° | model bench, model, S |
-| lock_time from a 1% frequency error after band search | 0.50 µs | 0.80 µs | 0.23 µs | at most 2 µs | model bench, model with the controller, S |
-| random_jitter, 1 to 100 MHz, estimate | 2.58 ps | 2.97 ps | 2.07 ps | at most 4 ps | model bench, model, S |
-| phase_spacing, 8 samples, worse of mid code and trimmed | 1.06 ps | 1.26 ps | 0.89 ps | at most 2 ps | phases, S |
-| phase_spacing_sigma: sigma of one interval at mid code (project row) | 0.39 ps | 0.46 ps | 0.35 ps | at most 0.55 ps | phases, S |
-| duty_trimmed, 8 samples | 0.60% | 0.81% | 0.44% | at most 2% | phases, S |
-| duty_untrimmed, 8 samples (reported) | 1.82% | 3.08% | 1.91% | | phases, S |
-| pump_mismatch, 20 samples, 0.20 to 0.45 V | 0.665% | 0.846% | 0.570% | at most 2% | pump, S |
-| loop_gain_margin: phase margin from the pump bench's current, ring gain and filter fit (project row) | 65.9° | 65.9° | 63.3° | at least 55° | pump, loop equations, S |
-| reference_spur | -87.9 dBc | -84.7 dBc | -81.8 dBc | at most -35 dBc | pump, S |
-| lock_typical, lock_corners: locked cycles at the end of the 800 ns settling run, fewer of N = 14 and 18 | 136 | 171 | 148 | at least 10 | loop, settling runs, S |
-| static_phase_error, larger of N = 14 and 18 | 1.28 ps | 0.75 ps | 1.51 ps | at most 10 ps | loop, settling runs, S |
-| loop_check_count: pumped cycles with one divider edge after exactly 18 divider-input edges | 10 | 10 | 10 | at least 10 | loop, check run on transistors, S |
-| loop_check_correction | right | right | right | right | loop, check run on transistors, S |
-| power of the PLL at 4.5 GHz | 3.51 mW | 2.79 mW | 4.62 mW | at most 18 mW at tt | loop, check run on transistors, S |
-| model_agreement, larger of N = 14 and 18 | 7.62% | 5.78% | 7.95% | at most 20% | loop, model against the settling runs, S |
-| loop_check_start: the check run's ring before the pump's enable, from 4.5 GHz (project row) | 0.0036% | 0.0148% | 0.0082% | at most 0.02% | loop, check run on transistors, S |
-| divider_ratio, divider_reset: wrong ratios and reset errors, N = 14 to 18 at 3.5, 4.5 and 5 GHz | 0, 0 | 0, 0 | 0, 0 | 0 | divider, S |
-| ring_start_enable, ring_start_equal: ring cycles from 2 to 4 ns | 9, 9 | 6, 6 | 12, 12 | at least 4 | ringstart, S |
-| dcc_spacing_mixed: codes 0 and 31 on alternate paths, no mismatch | 0.085 ps | 0.100 ps | 0.033 ps | at most 0.5 ps | dcc, S |
-| duty_chop_polarity | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | chop, S |
-| logic_bench, logic_reset | 0 failures of 289 checks, 0 unknown outputs | | | 0, 0 | logic, RTL, S |
-| flow_setup_slack, flow_hold_slack: worst over the slow and fast Liberty corners with a 5% derate | 0.092 ns, 0.016 ns | | | at least 0 | flow, routed controller, S |
-| flow_route_violations | 0 | | | 0 | flow, routed controller, S |
+| range_low: lowest frequency of continuous coverage at the preset | 3.446 GHz | 3.414 GHz | 3.480 GHz | at most 3.5 GHz | tuning, T |
+| range_high: highest frequency of continuous coverage at the preset | 4.506 GHz | 4.564 GHz | 4.527 GHz | at least 4.5 GHz | tuning, T |
+| band_overlap | 10.07% | 7.86% | 10.92% | at least 1% | tuning, T |
+| tuning_gain_min: least fractional gain over 0.20 to 0.45 V, bands in use | 0.417 per volt | 0.365 per volt | 0.430 per volt | at least 0.30 per volt | tuning, T |
+| tuning_lock_voltage: highest vctrl at which the preset's band reaches its target | 0.351 V | 0.354 V | 0.356 V | at most 0.40 V | tuning, T |
+| tuning_hold_low, tuning_hold_high: vctrl for a band found at the other temperature extreme | 0.038 V, 0.791 V | -0.022 V, 0.902 V | 0.055 V, 0.747 V | 0.20 to 0.45 V, not met | tuning, T |
+| node_low: lowest level of any bank, corrector or buffer node, band 0 and bands in use (project row) | -0.043 V | -0.025 V | -0.033 V | at least -0.05 V | tuning, T |
+| node_high: supply less the highest such level (project row) | -0.026 V | -0.024 V | -0.033 V | at least -0.05 V | tuning, T |
+| bandwidth over N = 14 to 18 | 7.04 to 7.37 MHz | 6.39 to 6.49 MHz | 7.91 to 8.42 MHz | 4 to 12 MHz | model bench, model, T |
+| phase_margin, least over N | 65.9° | 66.5° | 63.3° | at least 55° | model bench, model, T |
+| lock_time from a 1% frequency error after band search | 0.50 µs | 0.82 µs | 0.23 µs | at most 2 µs | model bench, model with the controller, T |
+| random_jitter, 1 to 100 MHz, estimate, with the phase generator and the divider | 2.41 ps | 2.95 ps | 2.22 ps | at most 4 ps (stretch 3 ps) | model bench, model, T |
+| phase_spacing, 8 samples, worse of mid code and trimmed | 1.02 ps | 1.18 ps | 0.90 ps | at most 2 ps | phases, T |
+| phase_spacing_sigma: sigma of one interval at mid code (project row) | 0.38 ps | 0.45 ps | 0.35 ps | at most 0.55 ps | phases, T |
+| duty_trimmed, 8 samples | 0.35% | 0.73% | 0.46% | at most 2% | phases, T |
+| duty_untrimmed, 8 samples (reported) | 1.67% | 3.40% | 1.94% |  | phases, T |
+| dcc_step_min: least trim step in the stepped tables (project row) | 0.246% | 0.279% | 0.257% | at least 0.1% | phases, T |
+| phases_node_low: lowest level of any corrector or buffer node (project row) | -0.043 V | -0.025 V | -0.033 V | at least -0.05 V | phases, T |
+| phases_node_high: supply less the highest such level (project row) | -0.135 V | -0.136 V | -0.136 V | at least -0.05 V, not met | phases, T |
+| pump_mismatch, 20 samples, 0.20 to 0.45 V | 0.665% | 0.847% | 0.570% | at most 2% | pump, T |
+| loop_gain_margin: phase margin from the pump bench's current, ring gain on the band for 4.5 GHz and filter fit (project row) | 65.9° | 66.3° | 63.6° | at least 55° | pump, loop equations, T |
+| reference_spur | -78.0 dBc | -86.1 dBc | -81.7 dBc | at most -35 dBc | pump, T |
+| lock_typical, lock_corners: locked cycles at the end of the 800 ns settling run, fewer of N = 14 and 18 | 130 | 179 | not finished | at least 10 | loop, settling runs, T |
+| static_phase_error, larger of N = 14 and 18 | 0.66 ps | 2.10 ps | not finished | at most 10 ps | loop, settling runs, T |
+| loop_check_count: pumped cycles with one divider edge after exactly 18 divider-input edges | 10 | 10 | not finished | at least 10 | loop, check run on transistors, T |
+| loop_check_correction | right | right |  | right | loop, check run on transistors, T |
+| power of the PLL at 4.5 GHz | 3.88 mW | 3.06 mW | not finished | at most 18 mW at tt | loop, check run on transistors, T |
+| model_agreement, larger of N = 14 and 18 | 6.52% | 3.78% | not finished | at most 20% | loop, model against the settling runs, T |
+| loop_check_start: the check run's ring before the pump's enable, from 4.5 GHz (project row) | 0.0017% | 0.0234% | not finished | at most 0.02% | loop, check run on transistors, T |
+| divider_ratio, divider_reset: wrong ratios and reset errors, N = 14 to 18 at 3.5, 4.5 and 5 GHz |  |  |  | 0 | divider, T |
+| ring_start_enable, ring_start_equal: ring cycles from 2 to 4 ns |  |  |  | at least 4 | ringstart, T |
+| dcc_spacing_mixed: codes 0 and 31 on alternate paths, no mismatch | not finished | not finished | not finished | at most 0.5 ps | dcc, T |
+| duty_chop_polarity | not finished | not finished | not finished | 4 of 4 | chop, T |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs |  |  | 0, 0 | logic, RTL, T |
+| flow_setup_slack, flow_hold_slack: worst over the slow and fast Liberty corners with a 5% derate |  |  |  | at least 0 | flow, routed controller, T |
+| flow_route_violations |  |  |  | 0 | flow, routed controller, T |
 
-range_high reads 4.501 GHz at ff_cold because the tuning bench simulates one band beyond each end of the range, and at ff_cold that band runs 4.501 GHz at the preset, so coverage above it is not measured.
 
-With the wire load of every local net doubled to 0.30 fF (`make wireload`, run W3, schematic, every bench at the three corners), every row that is met at 0.15 fF stays met, and the ring still covers 3.5 to 4.5 GHz at the preset at every corner (band 0 at ss_hot runs 4.623 GHz, band 127 at ff_cold 3.248 GHz). The worst figures there are phase_spacing 1.28 ps, model_agreement 12.89% and tuning_lock_voltage 0.369 V. The margin table of both loads is `doc/margins.md`, and the datasheet's section on the doubled wire load gives the causes of the larger moves.
+The loop bench at ff_cold, which run T had not reached, was last run on these circuits' pump, filter and loop bench with the bank and corrector of the previous commits (commit 31be036, signoff sim): 152 locked cycles, a static phase error of 0.025 ps, power 4.64 mW, model_agreement 6.18%, the check run's count 10, correction right and start 0.0127%. The divider, ring start-up, dcc, chop, logic and flow benches had not run in run T either. The ring start-up bench read 6 and 6 cycles at ss_hot on the bank of commit 3d41a6d, the dcc bench 0.127, 0.155 and 0.217 ps on the corrector of commit 2e287c9 (signoff sim), and at 0.30 fF every one of these benches meets its rows at every corner in run W4 below.
+
+With the wire load of every local net doubled to 0.30 fF (run W4, every bench at the three corners on the circuits of run T, `doc/runs/W4`), every row that run T meets at 0.15 fF stays met except the stretch row random_jitter_stretch at ss_hot (3.047 ps against 3 ps), and the ring still covers 3.5 to 4.5 GHz at the preset at every corner (band 0 at ss_hot runs 4.632 GHz, band 127 at ff_cold 3.269 GHz). phase_spacing reads 0.98, 1.19 and 0.88 ps, duty_trimmed 0.37, 0.67 and 0.42%, and dcc_step_min 0.25, 0.29 and 0.26% at tt, ss_hot and ff_cold. The margin table `doc/margins.md` still compares the older runs N and W3, because run T's values were not yet written, and the datasheet's section on the doubled wire load gives the moves of the bank's ends.
 
 The plots show the tuning curves at tt (tuning bench), the settling run at tt (loop bench) and the phase noise by source at tt (model bench, estimate), all from run P, where they came out equal to run N's; the settling run in the plot lasts 1200 ns, as it did then. The picture of the routed controller comes from `make flow` on commit be1aeaf.
 
