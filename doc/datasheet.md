@@ -35,11 +35,11 @@ The junctions alone were simulated on commit 0beb2f7 (signoff sim, schematic, ev
 | band 0 at ss_hot, band 127 at ff_cold | 4.803, 3.252 GHz | | 4.811, 3.273 GHz |
 | fractional gain, bands in use, tt | 0.410 to 0.442 per volt | 0.410 to 0.441 per volt | 0.417 to 0.448 per volt |
 | largest band step in use, tt | 1.13% | 1.18% | 1.16% |
-| divider power at 4.5 GHz, tt, ss_hot, ff_cold | 19.3, 17.7, 21.7 µW | 22.0, 20.2, 24.5 µW | DV_ALL |
-| dcc_spacing_mixed, tt, ss_hot, ff_cold | 0.085, 0.100, 0.033 ps | 0.099, 0.104, 0.053 ps | DCS_ALL |
-| ring cycles from 2 to 4 ns after en, tt | 9 | 8 | RS_TT1 |
+| divider power at 4.5 GHz, tt, ss_hot, ff_cold | 19.3, 17.7, 21.7 µW | 22.0, 20.2, 24.5 µW | not finished in run T |
+| dcc_spacing_mixed, tt, ss_hot, ff_cold | 0.085, 0.100, 0.033 ps | 0.099, 0.104, 0.053 ps | 0.127, 0.155, 0.217 ps (commit 2e287c9) |
+| ring cycles from 2 to 4 ns after en, tt | 9 | 8 | not finished in run T |
 | random jitter estimate, tt, ss_hot, ff_cold | 2.58, 2.97, 2.07 ps | | 2.41, 2.95, 2.22 ps |
-| PLL power at 4.5 GHz, tt | 3.51 mW | | PWR_TT |
+| PLL power at 4.5 GHz, tt | 3.51 mW | | 3.88 mW |
 
 Band 0 lost 1.8% at tt to the junctions, and in run T, with the off plates held at mid-supply and the bank's capacitors trimmed for even steps, it runs 0.3% above run S. The two changes were not run apart. The divider drew 14% more with its junctions. The random jitter estimate of run S left out the phase generator and the divider, which run T adds.
 
@@ -116,7 +116,7 @@ The figures come from the model bench in run T (schematic, 0.15 fF). The whole e
 | ring | fractional gain over 0.20 to 0.45 V, bands in use | 0.417 to 0.448 per volt | 0.365 to 0.401 per volt | 0.430 to 0.461 per volt | tuning bench |
 | bank | lowest and highest plate level at band 0, plates in steady state | 0.101 and 0.613 V | 0.095 and 0.596 V | 0.108 and 0.624 V | tuning bench |
 | bank | a plate just switched off: lowest level and time to recover | -0.299 V, 3.1 ns | -0.302 V, 2.8 ns | -0.298 V, 2.1 ns | tuning bench (reported) |
-| ring | cycles from 2 to 4 ns after en, and after an equal-level start | RS_TT | RS_SS | RS_FF | ringstart bench |
+| ring | cycles from 2 to 4 ns after en, and after an equal-level start | not finished in run T | 6 and 6 (commit 3d41a6d) | not finished in run T | ringstart bench |
 | pfd | reset pulse in lock | 84.1 ps | 120.0 ps | 58.8 ps | pump bench |
 | pump | worst UP/DN mismatch, 20 samples, 0.20 to 0.45 V | 0.665% | 0.847% | 0.570% | pump bench |
 | pump | reference spur | -78.0 dBc | -86.1 dBc | -81.7 dBc | pump bench |
@@ -124,7 +124,7 @@ The figures come from the model bench in run T (schematic, 0.15 fF). The whole e
 | loop | band for 4.5 GHz that the pump bench finds, and its ring gain | 26, 0.420 per volt | 4, 0.365 per volt | 67, 0.440 per volt | pump bench |
 | loop | phase margin and bandwidth from the pump bench's current at 0.345 V, its ring gain on that band and the filter's fit | 65.9°, 7.67 MHz | 66.3°, 6.78 MHz | 63.6°, 8.36 MHz | pump bench, loop equations |
 | divider | ratio at 3.5, 4.5 and 5 GHz, N = 14 to 18 | exact | exact | exact | divider bench |
-| divider | power at 4.5 GHz, N = 18 | DV_TT | DV_SS | DV_FF | divider bench |
+| divider | power at 4.5 GHz, N = 18 | 22.0 µW | 20.2 µW | 24.5 µW | divider bench, commit 0beb2f7 |
 | phase generator | rising-edge spacing error, 8 samples, worse of mid code and trimmed | 1.02 ps | 1.18 ps | 0.90 ps | phases bench |
 | phase generator | sigma of one interval at mid code | 0.38 ps | 0.45 ps | 0.35 ps | phases bench |
 | phase generator | mean duty at mid code, and worst duty error there, 8 samples | 50.59%, 1.67% | 52.12%, 3.40% | 48.93%, 1.94% | phases bench |
