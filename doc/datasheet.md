@@ -154,15 +154,17 @@ The loop is judged in two runs at each corner, as the README describes: settling
 
 | Figure | tt | ss_hot | ff_cold | Limit | Run |
 |---|---|---|---|---|---|
-| Band and start voltage for 4.5 GHz, N = 18 | 25, 0.3372 V | 4, 0.3248 V | 67, 0.3537 V | | search |
-| Band and start voltage for 3.5 GHz, N = 14 | 51, 0.3350 V | 20, 0.3208 V | 112, 0.3451 V | | search |
-| Locked reference cycles at the end of 800 ns, N = 18 and 14 | 142, 136 | 171, 183 | 148, 153 | at least 10 | settling runs, run S |
-| Static phase error, N = 18 and 14 | 1.24, 1.28 ps | 0.75, 0.57 ps | 1.35, 1.51 ps | at most 10 ps | settling runs, run S |
-| Pumped cycles with the right count, of 10 | 10 | 10 | 10 | 10 | check run, transistors |
-| Correction of the right sign | yes | yes | yes | | check run, transistors |
-| Ring before the pump's enable, from 4.5 GHz | +0.0036% | -0.0148% | +0.0082% | within 0.02% | check run, transistors |
-| Power from vdd, lane inputs excluded | 3.51 mW | 2.79 mW | 4.62 mW | at most 18 mW at tt | check run, transistors |
-| Agreement of the model with the settling run, N = 18 and 14 | 7.62, 7.23% | 5.23, 5.78% | 7.18, 7.95% | at most 20% | model against settling runs, run Q |
+| Band and start voltage for 4.5 GHz, N = 18 | 26, 0.3455 V | 4, 0.3135 V | 67, 0.3537 V | | search |
+| Band and start voltage for 3.5 GHz, N = 14 | 52, 0.3396 V | 21, 0.3407 V | 112, 0.3451 V | | search |
+| Locked reference cycles at the end of 800 ns, N = 18 and 14 | 131, 130 | 179, 181 | 152 (commit 31be036) | at least 10 | settling runs |
+| Static phase error, N = 18 and 14 | 0.66, 0.63 ps | 2.09, 2.10 ps | 0.03 ps (commit 31be036) | at most 10 ps | settling runs |
+| Pumped cycles with the right count, of 10 | 10 | 10 | 10 (commit 31be036) | 10 | check run, transistors |
+| Correction of the right sign | yes | yes | yes (commit 31be036) | | check run, transistors |
+| Ring before the pump's enable, from 4.5 GHz | 0.0017% | 0.0234%, not met | 0.0127% (commit 31be036) | within 0.02% | check run, transistors |
+| Power from vdd, lane inputs excluded | 3.88 mW | 3.06 mW | 4.64 mW (commit 31be036) | at most 18 mW at tt | check run, transistors |
+| Agreement of the model with the settling run, N = 18 and 14 | 6.12, 6.52% | 3.77, 3.78% | 6.18% (commit 31be036) | at most 20% | model against settling runs |
+
+The tt and ss_hot columns come from run T. Run T had not reached the loop bench at ff_cold, whose column comes from the loop bench on commit 31be036 (signoff sim), which had the pump's new disabled state and no hold on vctrl but the bank and corrector before their changes, and its band and start voltages are run S's. The ring before the pump's enable misses the project's 0.02% at ss_hot in run T and stands in `signoff/pending` with its figures.
 
 The settling runs' figures come from the transistor detector, bias, pump, amplifier and filter with the ring and divider fitted at the corner, and the check run's from the whole transistor PLL, which starts from `.ic` on the filter's nodes with nothing but the filter on vctrl. The disabled pump runs its sources into the dummy node, which the clamp holds at vctrl, so vctrl does not move before the enable. The model is fed with the pump measured once, at N = 18's start voltage, into the filter with the reference 50 ps ahead, 50 ps behind and aligned: the UP and DN currents (85.1 and 78.7 µA at tt) and the charge that each comparison adds besides them (-0.42 fC at tt, -0.58 fC at ss_hot and -0.14 fC at ff_cold), which the model takes as a steady current while the pump is enabled. That charge and the difference of the fitted currents describe how the pump's charge follows the phase error across its edges, and they do not measure a static mismatch, which the pump bench reads as 0.57 to 0.85%. The model starts from the settling run's first phase error, read at the detector's input, and from its vctrl and filter zero node at the first divider edge (0.3 mV low at tt and 2.6 mV low at ss_hot after power-up). At 480 ns the model's phase error lies within 0.8 ps of the settling run's at every corner and both N. The power includes the ring's own reference, about 0.33 mW at tt, and the scaled duty corrector, about 1.7 mW at tt. The plot comes from the loop bench at tt in run P, whose settling run lasted 1200 ns.
 
