@@ -144,9 +144,10 @@ The figures come from run T (schematic, 0.15 fF). Each off plate of the bank is 
 | detector, bias, pump and amplifier in lock | 0.27 mW | 0.22 mW | 0.37 mW | pump bench |
 | divider at 4.5 GHz, N = 18 | 0.02 mW | 0.02 mW | 0.02 mW | divider bench |
 | phase generator, duty detector and the rest, by difference | 2.05 mW | 1.72 mW | 2.57 mW | whole PLL less the lines above |
-| whole PLL from vdd, lane inputs excluded | 3.51 mW | 2.79 mW | 4.62 mW | loop bench, check run, transistors |
+| whole PLL from vdd, lane inputs excluded, run Q | 3.51 mW | 2.79 mW | 4.62 mW | loop bench, check run, transistors |
+| whole PLL from vdd, lane inputs excluded, run T | 3.88 mW | 3.06 mW | 4.64 mW (commit 31be036) | loop bench, check run, transistors |
 
-The blocks are measured in their own benches at each corner, and the phase generator's line is the whole PLL's power less the others, not a measurement. Its eight duty correctors with their phase buffers take most of it, about 1.7 mW at tt. The figures come from run Q (commit 4556b6c), whose circuits are those of this tree. The lane inputs draw from `vddl` and are not counted. The controller's power is not simulated.
+The blocks are measured in their own benches at each corner, and the phase generator's line is the whole PLL's power less the others, not a measurement. Its eight duty correctors with their phase buffers take most of it, about 1.7 mW at tt. The block lines come from run Q (commit 4556b6c), before the junctions, the bank's holds and the corrector's new stages, and were not measured again. The whole PLL draws 0.37 mW more at tt in run T than in run Q, and the split of that rise between the junctions, the corrector's delay stage and its pmos capacitors, the bank's dividers (about 0.03 mW) and the pump's sources kept running was not measured. The lane inputs draw from `vddl` and are not counted. The controller's power is not simulated.
 
 ## Closed loop
 
