@@ -118,17 +118,17 @@ Every transistor run starts either with its supplies rising from zero or from `.
 
 | Bench | Simulates | Rows | CPU minutes a corner: tt, ss_hot, ff_cold |
 |---|---|---|---|
-| `tuning` | bias, V-to-I and ring with the whole phase generator and a divider-input load: the bands in use and one beyond each end at 0.20 V, the preset and 0.45 V, each band entered from the one below, and the hold runs at both temperature extremes and both supply ends | range_low, range_high, band_overlap, tuning_gain_min, tuning_lock_voltage, tuning_hold_low, tuning_hold_high | 4.3, 2.8, 9.3 |
-| `pump` | detector, bias, pump, clamp amplifier and filter with 20 samples in one DC deck, a spur transient, two ring runs for the gain and an AC fit of the filter, from which the loop equations give a short check of the margin | pump_mismatch, reference_spur, loop_gain_margin | 0.9, 0.9, 1.7 |
-| `phases` | ring, phase generator, duty corrector and detector with 8 samples at 3.5 and 4.5 GHz on two workers: a mid-code run resumed from the no-mismatch state at its band, the codes that the trim reads stepped one period each from that run's end, detector trip points, trim replay and a confirming run | phase_spacing, duty_trimmed, duty_untrimmed, phase_spacing_sigma, phase_samples | 12.8, 11.6, 19.6 |
-| `model` | ring bands and gain near every N's lock point, pump currents into the filter, an AC fit of the filter, the ring's impulse sensitivity from one kicked run and `.noise`, then the model with the controller in `d_cosim`, on two workers | bandwidth_low, bandwidth_high, phase_margin, lock_time, random_jitter | 6.8, 6.1, 9.8 |
-| `loop` | band searches on the whole transistor PLL for N = 18 and N = 14, the check run on transistors at N = 18 beside the settling runs at both N, the pump at N = 18's start and the filter for the model, and the model from each settling run's start | lock_typical, lock_corners, static_phase_error, power, model_agreement, loop_check_count, loop_check_correction, loop_check_start | 26.0, 22.2, 31.4 |
-| `divider` | the divider from the duty corrector's tap into the detector, every N at 3.5, 4.5 and 5 GHz with resets | divider_ratio, divider_reset, divider_power | 2.7, 2.7, 4.5 |
+| `tuning` | bias, V-to-I and ring with the whole phase generator and a divider-input load: the bands in use and one beyond each end at 0.20 V, the preset and 0.45 V, each band entered from the one below, the hold runs at both temperature extremes and both supply ends, and the lowest and highest level of every bank, corrector and buffer node | range_low, range_high, band_overlap, tuning_gain_min, tuning_lock_voltage, tuning_hold_low, tuning_hold_high, node_low, node_high | 6.1, 4.5, 15.8 |
+| `pump` | detector, bias, pump, clamp amplifier and filter with 20 samples in one DC deck, a spur transient, the controller's band search for 4.5 GHz at the preset (seven ring runs), two ring runs for the gain on that band and an AC fit of the filter, from which the loop equations give a short check of the margin | pump_mismatch, reference_spur, loop_gain_margin | 4.0, 3.4, 5.5 |
+| `phases` | ring, phase generator, duty corrector and detector with 8 samples at 3.5 and 4.5 GHz on two workers: a mid-code run resumed from the no-mismatch state at its band, the codes that the trim reads stepped one period each from that run's end, detector trip points, trim replay and a confirming run, with the lowest and highest level of every corrector and buffer node in every run | phase_spacing, duty_trimmed, duty_untrimmed, phase_spacing_sigma, phase_samples, dcc_step_min, phases_node_low, phases_node_high | 26.9, 25.0, 32.1 |
+| `model` | ring bands and gain near every N's lock point, pump currents into the filter, an AC fit of the filter, the ring's impulse sensitivity from one kicked run and `.noise`, then the model with the controller in `d_cosim`, on two workers | bandwidth_low, bandwidth_high, phase_margin, lock_time, random_jitter | 9.3, 8.1, 11.5 |
+| `loop` | band searches on the whole transistor PLL for N = 18 and N = 14, the check run on transistors at N = 18 beside the settling runs at both N, the pump at N = 18's start and the filter for the model, and the model from each settling run's start | lock_typical, lock_corners, static_phase_error, power, model_agreement, loop_check_count, loop_check_correction, loop_check_start | 37.2, 32.0, 39.4 (commit 31be036) |
+| `divider` | the divider from the duty corrector's tap into the detector, every N at 3.5, 4.5 and 5 GHz with resets | divider_ratio, divider_reset, divider_power | 2.7, 2.7, 4.5 (run S) |
 | `ringstart`, `dcc`, `chop` | ring start-up from en and from equal levels; rising-edge spacing with mixed codes; duty_hi polarity in both chop states | ring_start_enable, ring_start_equal, dcc_spacing_mixed, duty_chop_polarity | under 5 each |
 | `logic` | the controller around its behavioural model in Verilator, and the reset test in Icarus, once | logic_bench, logic_reset | about 1 |
 | `flow` | the controller through the kit's OpenROAD flow (`flow/run.sh`), once, timed after routing at the slow and fast Liberty corners with a 5% derate | flow_setup_slack, flow_hold_slack, flow_route_violations | about 9 |
 
-The CPU minutes are those that each bench printed in run S, `.ci/run` on a clean clone of commit be1aeaf with an empty HOME on four cores (`taskset -c 0-3`), while `signoff run --release` ran on the other four cores of the machine. Run S took 58.3 minutes and 216 CPU minutes (the user and system time of `.ci/run`): 51.0 minutes for the spec check and 6.4 for the faults check, which reruns the pump bench at every corner for two faults, the logic bench for the third and the flow bench for the fourth. Against run Q the settling runs are cut from 1200 to 800 ns and the pump bench's mismatch deck is solved with KLU, which took about 20 CPU minutes off, and the flow bench and its fault added about 22. That is over the 180 CPU minutes aimed at, and `signoff/pending` lists it under ci_time with what was tried. The check runs of the whole transistor PLL alone take about 40 CPU minutes. CPU minutes read here vary between runs of the same code: in run Q a one-core reference deck took 40.9 to 61.7 s against 41.7 s at a quiet time, and run S shared the machine with a run as large as itself. Run Q, `.ci/run` on two cores (`taskset -c 0,1`) on commit 4556b6c, before the flow bench, took 119.3 minutes and 233 CPU minutes (spec check 111.6, faults check 6.8), inside CI's 120 minutes by 0.7 minutes, and run R, the same commit on 8 cores, took 43.8 minutes and 241 CPU minutes. Run S's 216 CPU minutes on two cores would need at least 108 minutes with both cores busy throughout, close to CI's 120, and no two-core run has been made since the flow bench was added. Run P, on 8 cores, took 53 minutes and 267 CPU minutes on the benches of commit 55ca04b. signoff starts the benches in the order of the limits file's rows, so the loop bench starts after the tuning, model, phases and pump benches, and its check run of the whole PLL at ff_cold is the longest single run.
+The CPU minutes are those that each bench printed in run T, `.ci/run` on a clean clone of commit e45beb5 with an empty HOME on two cores (`taskset -c 0,1`), while the wire-load and crossing runs took the other six cores of the machine, which inflates them. Run T had not finished when this page was written: after 2 h 20 min it had run the tuning, model, phases and pump benches and the loop bench at tt and ss_hot, about 260 CPU minutes, against run S's 216 CPU minutes for the whole run and CI's 120 minutes on two cores, so CI on two cores is over its time on this commit. The additions are the junctions on every device, the stepped trim table at a 2 ps step, the node levels of every phases run, the pump bench's own band search and the model bench's phase generator and divider decks, and no cut has yet paid for them (`signoff/pending`, ci_time). Run S, `.ci/run` on commit be1aeaf on four cores, took 58.3 minutes and 216 CPU minutes, and run Q, on two cores on commit 4556b6c, 119.3 minutes and 233 CPU minutes. signoff starts the benches in the order of the limits file's rows, so the loop bench starts after the tuning, model, phases and pump benches, and its check run of the whole PLL at ff_cold is the longest single run.
 
 
 ## The loop bench
