@@ -178,7 +178,7 @@ The loop bench was run at the four crossings of the specification's ranges with 
 | ss_hot with 0.8 passives | 131, 162 | 1.86, 1.76 ps | 2.38, 1.78% | 10, right, 0.0294%, not met | 3.40 mW |
 | ff_cold with 1.2 passives | not finished | | | | |
 
-At ss devices, -40 °C and N = 14 the settling run failed its drift test at 800 ns and ran again to 2400 ns, hence its 510 locked cycles. At ff devices, 110 °C and 0.665 V, where the disabled pump's floating sources once pulled vctrl down by 2 mV before the enable, the check run now starts 0.0024% from 4.5 GHz with nothing holding vctrl. At ss_hot with 0.8 passives the check run's start misses the project's 0.02%, as it does at ss_hot in run T (`signoff/pending`). At ff_cold with 1.2 passives the run passed the bench's 60-minute limit on the loaded machine, and its run again had not finished when this page was written. The drift test can still pass where a slow tail turns, which the settling run's fit of its tail is to replace.
+At ss devices, -40 °C and N = 14 the settling run failed its drift test at 800 ns and ran again to 2400 ns, hence its 510 locked cycles. At ff devices, 110 °C and 0.665 V, where the disabled pump's floating sources once pulled vctrl down by 2 mV before the enable, the check run now starts 0.0024% from 4.5 GHz with nothing holding vctrl. At ss_hot with 0.8 passives the check run's start misses the project's 0.02%, as it does at ss_hot in run T (`signoff/pending`). At ff_cold with 1.2 passives the run passed the bench's 60-minute limit on the loaded machine, and its run again had not finished when this page was written.
 
 ![settling run at tt](lock_tt.png)
 
@@ -210,4 +210,4 @@ Two earlier runs on older circuits found misses that are mended now (`doc/failur
 
 ## Known limits
 
-A band found at one temperature extreme does not hold at the other within 0.20 to 0.45 V, because at equal current the ring runs 11 to 13% slower hot, and the ring's frequency follows the supply at about 2.3 times its tuning gain. At ss_hot with 0.8 passives, a crossing of the specification's ranges, the least tuning gain is 0.266 per volt (make tuning-crossings, commit e45beb5), because the ring's copies of the fixed and tuning currents have about 0.13 V of headroom there; the model bench gives 4.73 to 4.92 MHz and 57.4° at that crossing (make model-crossings, commit e8b30ed), and the loop bench locks there with every loop row met. In the phases bench's stepped tables, where four code bits of a corrector rise at once through 15 Ω, the corrector's node y2 rises about 0.13 V above the supply (phases_node_high), which the fixed-code runs and the tuning bench's runs do not show. A plate of the bank that has just been switched off swings about 0.3 V below ground for 2 to 3 ns while its hold recovers, which happens only during the band search. The largest band step in use at ss_hot is 1.73%, above the 1.5% that the bank was designed for. `.ci/run` on two cores had not finished after 2 h 20 min in run T (commit e45beb5), about 260 CPU minutes into the run, against run S's 216 CPU minutes for the whole run (58.3 minutes on four cores) and CI's 120 minutes on two cores. The check run's ring before the pump's enable reads 0.0234% from 4.5 GHz at ss_hot in run T, against the project's 0.02%. `signoff run --release` on commit be1aeaf fails on tuning_hold_low and tuning_hold_high alone, as the README states. `signoff/pending` lists each open item with its figure.
+A band found at one temperature extreme does not hold at the other within 0.20 to 0.45 V, because at equal current the ring runs 11 to 13% slower hot, and the ring's frequency follows the supply at about 2.3 times its tuning gain. At ss_hot with 0.8 passives, a crossing of the specification's ranges, the least tuning gain is 0.266 per volt (make tuning-crossings, commit e45beb5), because the ring's copies of the fixed and tuning currents have about 0.13 V of headroom there; the model bench gives 4.73 to 4.92 MHz and 57.4° at that crossing (make model-crossings, commit e8b30ed), and on commit e45beb5 the loop bench locks there with every loop row met but the check run's start, 0.0294% from 4.5 GHz against 0.02%. In the phases bench's stepped tables, where four code bits of a corrector rise at once through 15 Ω, the corrector's node y2 rises about 0.13 V above the supply (phases_node_high), which the fixed-code runs and the tuning bench's runs do not show. A plate of the bank that has just been switched off swings about 0.3 V below ground for 2 to 3 ns while its hold recovers, which happens only during the band search. The largest band step in use at ss_hot is 1.73%, above the 1.5% that the bank was designed for. `.ci/run` on two cores had not finished after 2 h 20 min in run T (commit e45beb5), about 260 CPU minutes into the run, against run S's 216 CPU minutes for the whole run (58.3 minutes on four cores) and CI's 120 minutes on two cores. The check run's ring before the pump's enable reads 0.0234% from 4.5 GHz at ss_hot in run T, against the project's 0.02%. `signoff run --release` on commit be1aeaf fails on tuning_hold_low and tuning_hold_high alone, as the README states. `signoff/pending` lists each open item with its figure.
