@@ -36,7 +36,7 @@ The junctions alone were simulated on commit 0beb2f7 (signoff sim, schematic, ev
 | fractional gain, bands in use, tt | 0.410 to 0.442 per volt | 0.410 to 0.441 per volt | 0.417 to 0.448 per volt |
 | largest band step in use, tt | 1.13% | 1.18% | 1.16% |
 | divider power at 4.5 GHz, tt, ss_hot, ff_cold | 19.3, 17.7, 21.7 µW | 22.0, 20.2, 24.5 µW | not finished in run T |
-| dcc_spacing_mixed, tt, ss_hot, ff_cold | 0.085, 0.100, 0.033 ps | 0.099, 0.104, 0.053 ps | 0.127, 0.155, 0.217 ps (commit 2e287c9) |
+| dcc_spacing_mixed, tt, ss_hot, ff_cold | 0.085, 0.100, 0.033 ps | 0.099, 0.104, 0.053 ps | 0.184, 0.264, 0.147 ps |
 | ring cycles from 2 to 4 ns after en, tt | 9 | 8 | not finished in run T |
 | random jitter estimate, tt, ss_hot, ff_cold | 2.58, 2.97, 2.07 ps | | 2.41, 2.95, 2.22 ps |
 | PLL power at 4.5 GHz, tt | 3.51 mW | | 3.88 mW |
