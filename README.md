@@ -47,12 +47,12 @@ Every figure below comes from the schematic with 0.15 fF of wire load on each lo
 | lock_typical, lock_corners: locked cycles at the end of the 800 ns settling run, fewer of N = 14 and 18 | 130 | 179 | not finished | at least 10 | loop, settling runs, T |
 | static_phase_error, larger of N = 14 and 18 | 0.66 ps | 2.10 ps | not finished | at most 10 ps | loop, settling runs, T |
 | loop_check_count: pumped cycles with one divider edge after exactly 18 divider-input edges | 10 | 10 | not finished | at least 10 | loop, check run on transistors, T |
-| loop_check_correction | right | right |  | right | loop, check run on transistors, T |
+| loop_check_correction | right | right | not finished | right | loop, check run on transistors, T |
 | power of the PLL at 4.5 GHz | 3.88 mW | 3.06 mW | not finished | at most 18 mW at tt | loop, check run on transistors, T |
 | model_agreement, larger of N = 14 and 18 | 6.52% | 3.78% | not finished | at most 20% | loop, model against the settling runs, T |
 | loop_check_start: the check run's ring before the pump's enable, from 4.5 GHz (project row) | 0.0017% | 0.0234% | not finished | at most 0.02% | loop, check run on transistors, T |
-| divider_ratio, divider_reset: wrong ratios and reset errors, N = 14 to 18 at 3.5, 4.5 and 5 GHz |  |  |  | 0 | divider, T |
-| ring_start_enable, ring_start_equal: ring cycles from 2 to 4 ns |  |  |  | at least 4 | ringstart, T |
+| divider_ratio, divider_reset: wrong ratios and reset errors, N = 14 to 18 at 3.5, 4.5 and 5 GHz | not finished | not finished | not finished | 0 | divider, T |
+| ring_start_enable, ring_start_equal: ring cycles from 2 to 4 ns | 9, 9 | 6, 6 | 12, 12 | at least 4 | ringstart, T |
 | dcc_spacing_mixed: codes 0 and 31 on alternate paths, no mismatch | 0.184 ps | 0.264 ps | 0.146 ps | at most 0.5 ps | dcc, T |
 | duty_chop_polarity | not finished | not finished | not finished | 4 of 4 | chop, T |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs |  |  | 0, 0 | logic, RTL, T |
@@ -60,7 +60,7 @@ Every figure below comes from the schematic with 0.15 fF of wire load on each lo
 | flow_route_violations | 0 |  |  | 0 | flow, routed controller, T |
 
 
-The loop bench at ff_cold, which run T had not reached, was last run on these circuits' pump, filter and loop bench with the bank and corrector of the previous commits (commit 31be036, signoff sim): 152 locked cycles, a static phase error of 0.025 ps, power 4.64 mW, model_agreement 6.18%, the check run's count 10, correction right and start 0.0127%. The divider, ring start-up, dcc, chop, logic and flow benches had not run in run T either. The ring start-up bench read 6 and 6 cycles at ss_hot on the bank of commit 3d41a6d, the dcc bench 0.127, 0.155 and 0.217 ps on the corrector of commit 2e287c9 (signoff sim), and at 0.30 fF every one of these benches meets its rows at every corner in run W4 below.
+The loop bench at ff_cold, which run T had not reached, was last run on these circuits' pump, filter and loop bench with the bank and corrector of the previous commits (commit 31be036, signoff sim): 152 locked cycles, a static phase error of 0.025 ps, power 4.64 mW, model_agreement 6.18%, the check run's count 10, correction right and start 0.0127%. The divider and chop benches had not run in run T either. The divider reads no wrong ratio or reset error at 0.30 fF in run W4 and at the four crossings, and the chop bench 4 of 4 at every corner in run W4.
 
 With the wire load of every local net doubled to 0.30 fF (run W4, every bench at the three corners on the circuits of run T, `doc/runs/W4`), every row that run T meets at 0.15 fF stays met except the stretch row random_jitter_stretch at ss_hot (3.047 ps against 3 ps), and the ring still covers 3.5 to 4.5 GHz at the preset at every corner (band 0 at ss_hot runs 4.632 GHz, band 127 at ff_cold 3.269 GHz). phase_spacing reads 0.98, 1.19 and 0.88 ps, duty_trimmed 0.37, 0.67 and 0.42%, and dcc_step_min 0.25, 0.29 and 0.26% at tt, ss_hot and ff_cold. The margin table `doc/margins.md` still compares the older runs N and W3, because run T's values were not yet written, and the datasheet's section on the doubled wire load gives the moves of the bank's ends.
 
