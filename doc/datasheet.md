@@ -37,7 +37,7 @@ The junctions alone were simulated on commit 0beb2f7 (signoff sim, schematic, ev
 | largest band step in use, tt | 1.13% | 1.18% | 1.16% |
 | divider power at 4.5 GHz, tt, ss_hot, ff_cold | 19.3, 17.7, 21.7 µW | 22.0, 20.2, 24.5 µW | not finished in run T |
 | dcc_spacing_mixed, tt, ss_hot, ff_cold | 0.085, 0.100, 0.033 ps | 0.099, 0.104, 0.053 ps | 0.184, 0.264, 0.147 ps |
-| ring cycles from 2 to 4 ns after en, tt | 9 | 8 | not finished in run T |
+| ring cycles from 2 to 4 ns after en, tt | 9 | 8 | 9 |
 | random jitter estimate, tt, ss_hot, ff_cold | 2.58, 2.97, 2.07 ps | | 2.41, 2.95, 2.22 ps |
 | PLL power at 4.5 GHz, tt | 3.51 mW | | 3.88 mW |
 
@@ -116,7 +116,7 @@ The figures come from the model bench in run T (schematic, 0.15 fF). The whole e
 | ring | fractional gain over 0.20 to 0.45 V, bands in use | 0.417 to 0.448 per volt | 0.365 to 0.401 per volt | 0.430 to 0.461 per volt | tuning bench |
 | bank | lowest and highest plate level at band 0, plates in steady state | 0.101 and 0.613 V | 0.095 and 0.596 V | 0.108 and 0.624 V | tuning bench |
 | bank | a plate just switched off: lowest level and time to recover | -0.299 V, 3.1 ns | -0.302 V, 2.8 ns | -0.298 V, 2.1 ns | tuning bench (reported) |
-| ring | cycles from 2 to 4 ns after en, and after an equal-level start | not finished in run T | 6 and 6 (commit 3d41a6d) | not finished in run T | ringstart bench |
+| ring | cycles from 2 to 4 ns after en, and after an equal-level start | 9 and 9 | 6 and 6 | 12 and 12 | ringstart bench |
 | pfd | reset pulse in lock | 84.1 ps | 120.0 ps | 58.8 ps | pump bench |
 | pump | worst UP/DN mismatch, 20 samples, 0.20 to 0.45 V | 0.665% | 0.847% | 0.570% | pump bench |
 | pump | reference spur | -78.0 dBc | -86.1 dBc | -81.7 dBc | pump bench |
