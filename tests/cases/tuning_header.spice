@@ -1,5 +1,5 @@
 * ss_hot
-.include /opt/pdk/asap7/models/ngspice/7nm_SS.pm
+.include "7nm_SS.pm"
 .option seed=1
 .temp 110
 .param vdd=0.665
