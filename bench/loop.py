@@ -40,7 +40,6 @@ SEARCH_RUNS = 6
 # the fit's tuning gain needs points at least 10 mV apart, and the secant's points can lie within a millivolt
 GAIN_SPAN = 0.01
 
-SUPPLY_RAMP = 100e-12
 EN_RISE = 300e-12
 # each period is within 1e-4 of the last from these times after power-up (1.5 ns at ff_cold, 2.0 ns at tt,
 # 2.8 ns at ss_hot), and the frequency is read over the window after them
@@ -61,9 +60,11 @@ PUMP_DELAY = 1e-9
 ENABLE_EDGE = 100e-12
 SETTLE_ENABLE_EDGE = 20e-12
 CHECK_CYCLES = 10
-# the check run and its confirming run start with the supplies already up, because a vctrl charged above a
-# rising supply discharges through every pmos on it and the ring then runs slow before the enable
-CHECK_RAMP = 0
+# every run of the whole PLL starts with the supplies already up. In the check run a vctrl charged above a rising
+# supply discharges through every pmos on it and the ring then runs slow before the enable, and the oscillator runs
+# must start alike: at ss_hot, band 4 with vctrl forced, the ring read 0.016% faster over 2.8 to 4.0 ns with the
+# supplies up from the start than with them ramped over 100 ps, because the bank's bias and plates were still settling
+START_RAMP = 0
 # the last pumped cycle needs its own window and the next divider edge, which fall within 1.15 periods
 CHECK_TAIL = 1.15
 POWER_CYCLES = 8
@@ -140,7 +141,7 @@ def bits(value, count):
     return [(value >> k) & 1 for k in range(count)]
 
 
-def level_source(name, node, high, ramp=SUPPLY_RAMP):
+def level_source(name, node, high, ramp=START_RAMP):
     if not high:
         return f"v{name} {node} 0 0"
     return f"v{name} {node} 0 pwl(0 0 {ramp:.4g} {{vdd}})" if ramp else f"v{name} {node} 0 {{vdd}}"
@@ -193,7 +194,7 @@ def instance(top, params=""):
 
 
 def deck(env, band, vctrl, loop, stop, step=None, ref_start=None, release_divider=False, codes=(DCC_MID,) * 8,
-         saved="v(xpll.ph0) v(fb)", pump_on=None, top=TOP, params="", levels=(), osdi=None, ramp=SUPPLY_RAMP,
+         saved="v(xpll.ph0) v(fb)", pump_on=None, top=TOP, params="", levels=(), osdi=None, ramp=START_RAMP,
          options=None, enable_edge=ENABLE_EDGE, ratio=RATIO):
     """The deck text: the PLL with its digital controls tied, its nodes starting from zero and its supplies
     rising over ramp (or up from the start when ramp is 0), and either vctrl forced (oscillator runs) or the loop
@@ -388,7 +389,7 @@ def find_start(env, folder, vdd, ratio=RATIO, ends=None):
 
 def first_feedback_edge(env, folder, band, vctrl, vdd):
     data = transistor_run(env, folder, "confirm", CONFIRM_STOP, ["v(fb)"], band=band, vctrl=vctrl, loop=False,
-                          release_divider=True, ramp=CHECK_RAMP)
+                          release_divider=True)
     edges = measure.crossings(data["time"], data["v(fb)"], vdd / 2)
     edges = edges[edges > RST_FALL]
     if len(edges) < 1:
@@ -507,8 +508,7 @@ def check_run(env, folder, band, vctrl, vdd):
     ref_start = fb_first - REF_SHIFT
     stop = ref_start + (CHECK_CYCLES + CHECK_TAIL) * REF_PERIOD
     data = transistor_run(env, folder, "check", stop, names, band=band, vctrl=vctrl, loop=True, ref_start=ref_start,
-                          release_divider=True, saved=" ".join(names), pump_on=fb_first + PUMP_DELAY,
-                          ramp=CHECK_RAMP)
+                          release_divider=True, saved=" ".join(names), pump_on=fb_first + PUMP_DELAY)
     time = data["time"]
     errors, counts = edge_errors(env, data, ref_start, vdd)
     ref = reference_edges(env, ref_start, time[-1])
@@ -540,7 +540,7 @@ def whole_run(env, folder, band, vctrl, fb_first, vdd, top=TOP, levels=()):
     names = ["v(fb)", "v(vctrl)", "i(vdd)"]
     data = transistor_run(env, folder, "whole", WHOLE_STOP, names, band=band, vctrl=vctrl, loop=True,
                           ref_start=fb_first - REF_SHIFT, release_divider=True, saved=" ".join(names),
-                          pump_on=fb_first + PUMP_DELAY, top=top, levels=levels, ramp=CHECK_RAMP)
+                          pump_on=fb_first + PUMP_DELAY, top=top, levels=levels)
     power = measure.average_power(data["time"], -vdd * data["i(vdd)"], WHOLE_STOP - WHOLE_POWER_WINDOW, WHOLE_STOP)
     return data, power
 

@@ -329,8 +329,8 @@ ENV_TT = {"corner": "tt", "header": "header.spice", "netlist": "cells.spice", "v
 
 
 def test_check_deck_starts_from_charged_nodes_alone():
-    lines = loop.deck(ENV_TT, 25, 0.33723, True, 50e-9, ref_start=3e-9, release_divider=True, pump_on=4e-9,
-                      ramp=loop.CHECK_RAMP).splitlines()
+    lines = loop.deck(ENV_TT, 25, 0.33723, True, 50e-9, ref_start=3e-9, release_divider=True,
+                      pump_on=4e-9).splitlines()
     charged, disabled = [line.split()[1:] for line in lines if line.startswith(".ic")]
     assert charged == ["v(vctrl)=0.337230", "v(xpll.xfilter.zero)=0.337230", "v(xpll.dummy)=0.337230",
                        "v(xpll.vctrl_avg)=0.337230"]
@@ -350,14 +350,15 @@ def test_check_deck_starts_from_charged_nodes_alone():
 
 
 def test_ramped_loop_deck_sets_no_disabled_levels():
-    lines = loop.deck(ENV_TT, 25, 0.33723, True, 50e-9, pump_on=4e-9).splitlines()
+    lines = loop.deck(ENV_TT, 25, 0.33723, True, 50e-9, pump_on=4e-9, ramp=1e-10).splitlines()
     assert len([line for line in lines if line.startswith(".ic")]) == 1
     assert "vdd vdd 0 pwl(0 0 1e-10 {vdd})" in lines
 
 
-def test_oscillator_deck_ramps_its_supplies():
+def test_oscillator_deck_starts_as_the_check_run():
     lines = loop.deck(ENV_TT, 25, 0.33723, False, 5e-9).splitlines()
-    assert "vdd vdd 0 pwl(0 0 1e-10 {vdd})" in lines and "vctrl_force vctrl 0 0.337230" in lines
+    assert "vdd vdd 0 {vdd}" in lines and "vctrl_force vctrl 0 0.337230" in lines
+    assert "vband0 band0 0 {vdd}" in lines and "vrst rst 0 {vdd}" in lines
     assert not any(line.startswith(".ic") for line in lines)
     assert next(line for line in lines if line.startswith(".tran")).endswith(" uic")
 

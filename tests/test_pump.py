@@ -305,8 +305,9 @@ def test_band_search_known_line():
     band, measured = controller_band(measure, 4.5e9)
     assert band == 29
     assert measured[28] >= 4.5e9 > measured[29]
-    assert len(calls) == len(set(calls)) == 7
-    assert calls[:3] == [64, 32, 16]
+    # the two end bands, the guess and its neighbour, where the controller's binary search takes seven
+    assert len(calls) == len(set(calls)) == 4
+    assert calls[:2] == [64, 32]
 
 
 @pytest.mark.parametrize("target, expected", [(6.5e9, 2), (4.0e9, 41), (3.0e9, 74)])
@@ -315,6 +316,21 @@ def test_band_search_other_targets(target, expected):
     band, _ = controller_band(frequency, target)
     assert band == expected
     assert frequency(band) < target <= frequency(band - 1)
+
+
+@pytest.mark.parametrize("target", [6.0e9, 4.5e9, 3.5e9, 2.6e9])
+def test_band_search_from_a_poor_guess_ends_as_the_binary_search(target):
+    # a period curved in the band code puts the line's guess several bands off
+    frequency = lambda band: 1 / (0.15e-9 + 0.0005e-9 * band + 0.00002e-9 * band ** 2)
+    expected = next(band for band in range(1, 128) if frequency(band) < target)
+    band, measured = controller_band(frequency, target)
+    assert band == expected
+    assert measured[band - 1] >= target > measured[band]
+
+
+def test_band_search_ends_on_the_slowest_band():
+    frequency = period_line()
+    assert controller_band(frequency, (frequency(126) + frequency(127)) / 2)[0] == 127
 
 
 def test_band_search_takes_a_band_on_target_as_too_fast():
@@ -344,7 +360,7 @@ def test_band_search_refuses_the_mirrored_order():
 def test_band_search_refuses_swapped_band_bits():
     reversed_bits = lambda band: int(f"{band:07b}"[::-1], 2)
     falling = period_line()
-    with pytest.raises(ValueError, match="faster than band"):
+    with pytest.raises(ValueError, match="no slower than band"):
         controller_band(lambda band: falling(reversed_bits(band)), 4.5e9)
 
 

@@ -156,41 +156,50 @@ def loop_margin(current, fraction, r, c1, c2, reference, divide=18):
     return equations.phase_margin(loop), equations.bandwidth(loop)
 
 
-def controller_band(frequency_at, target, bits=7):
+def controller_band(frequency_at, target, bits=7, ends=(32, 64)):
     """The band that the controller's search picks for target, and every frequency read on the way.
 
-    As in the controller, a binary search from the top bit keeps the slowest band found running at or above
-    target, and the band after it is taken, which is always a trial that ran below target. A band exactly at
-    target counts as too fast. Band 0 is read as an eighth trial only when no other ran fast, and the search
-    fails where the controller sets cal_fail: band 127 at or above target, or band 0 below it. The bench
-    compares frequencies, not 256-cycle counts, so a band less than one count (0.39%) below target, which the
-    controller may take as too fast, is taken as slow here. frequency_at(band) gives Hz at the preset voltage.
+    The controller's binary search ends on the fastest band that runs below target, the band after the slowest
+    that runs at or above it, so a band exactly at target counts as too fast. Here that band is closed in from
+    the binary search's first two trials, each next band guessed from the line of the period against the band
+    code through the two bands read nearest the target. The search fails where the controller sets cal_fail
+    (band 127 at or above target, or band 0 below it), and wherever a higher band read so far runs no slower
+    than a lower one. The bench compares frequencies, not 256-cycle counts, so a band less than one count
+    (0.39%) below target, which the controller may take as too fast, is taken as slow here. frequency_at(band)
+    gives Hz at the preset voltage.
     """
     measured = {}
+    top = (1 << bits) - 1
 
     def at(band):
-        if band not in measured:
-            value = float(frequency_at(band))
-            if not (math.isfinite(value) and value > 0):
-                raise ValueError(f"band {band} gave {value} Hz")
-            measured[band] = value
-        return measured[band]
+        value = float(frequency_at(band))
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"band {band} gave {value} Hz")
+        measured[band] = value
+        # a higher code must run slower, or the search's answer means nothing
+        codes = sorted(measured)
+        for low, high in zip(codes, codes[1:]):
+            if measured[high] >= measured[low]:
+                raise ValueError(f"band {high} runs at {measured[high] / 1e9:.4f} GHz, no slower than band {low} "
+                                 f"at {measured[low] / 1e9:.4f} GHz")
 
-    top = (1 << bits) - 1
-    faster = 0
-    for bit in reversed(range(bits)):
-        trial = faster | (1 << bit)
-        if at(trial) >= target:
-            faster = trial
-    if faster == top:
-        raise ValueError(f"band {top} runs at or above {target / 1e9:.4f} GHz")
-    if faster == 0 and at(0) < target:
-        raise ValueError(f"band 0 runs below {target / 1e9:.4f} GHz")
+    def guess(fast, slow):
+        nearest = sorted(measured, key=lambda band: abs(1 / measured[band] - 1 / target))[:2]
+        (first, f_first), (last, f_last) = sorted((band, measured[band]) for band in nearest)
+        slope = (1 / f_last - 1 / f_first) / (last - first)
+        band = first + (1 / target - 1 / f_first) / slope
+        return int(min(max(math.ceil(band), fast + 1), slow - 1))
 
-    # a higher code must run slower, or the search's answer means nothing
-    codes = sorted(measured)
-    for low, high in zip(codes, codes[1:]):
-        if measured[high] > measured[low]:
-            raise ValueError(f"band {high} runs at {measured[high] / 1e9:.4f} GHz, faster than band {low} at "
-                             f"{measured[low] / 1e9:.4f} GHz")
-    return faster + 1, measured
+    for band in reversed(ends):
+        at(band)
+    for _ in range(2 * bits):
+        fast = max((band for band, hertz in measured.items() if hertz >= target), default=-1)
+        slow = min((band for band, hertz in measured.items() if hertz < target), default=top + 1)
+        if fast == top:
+            raise ValueError(f"band {top} runs at or above {target / 1e9:.4f} GHz")
+        if slow == 0:
+            raise ValueError(f"band 0 runs below {target / 1e9:.4f} GHz")
+        if slow == fast + 1:
+            return slow, measured
+        at(guess(fast, slow))
+    raise ValueError(f"no band found for {target / 1e9:.4f} GHz in {2 * bits} trials after the first two")

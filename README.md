@@ -133,7 +133,7 @@ The CPU minutes are those that each bench printed in run T, `.ci/run` on a clean
 
 ## The loop bench
 
-The loop bench is the command bench `loop`. At its corner it first picks the band by the controller's rule at the preset voltage, the fastest band whose frequency does not exceed 4.5 GHz (the controller's 256-cycle count may also pass over a band less than 0.39% below the target for the next slower one, and the bench takes the faster of the two), and then finds the control voltage for 4.5 GHz within 0.1% by secant steps on the corner's own transistor oscillator with its full load. Bands 32 and 80 give a first guess, because the period is nearly linear in the band code, and neighbours are run two at a time until the rule is met. The same search is made for 3.5 GHz at N = 14, from the same two end bands and beside the search at N = 18. Each oscillator run powers the whole PLL up from zero and reads the ring frequency over 1.2 ns from the time its periods have settled (2.2 ns at tt, 2.8 ns at ss_hot, 1.8 ns at ff_cold). A reading whose two halves differ by more than 0.05% fails the bench. Where the secant's first step lies within 10 mV of the preset voltage, a point 10 mV above it is run beside it, so that the fitted gain rests on points at least 10 mV apart.
+The loop bench is the command bench `loop`. At its corner it first picks the band by the controller's rule at the preset voltage, the fastest band whose frequency does not exceed 4.5 GHz (the controller's 256-cycle count may also pass over a band less than 0.39% below the target for the next slower one, and the bench takes the faster of the two), and then finds the control voltage for 4.5 GHz within 0.1% by secant steps on the corner's own transistor oscillator with its full load. Bands 32 and 80 give a first guess, because the period is nearly linear in the band code, and neighbours are run two at a time until the rule is met. The same search is made for 3.5 GHz at N = 14, from the same two end bands and beside the search at N = 18. Each oscillator run starts the whole PLL from zero with its supplies up, as the check run does, and reads the ring frequency over 1.2 ns from the time its periods have settled (2.2 ns at tt, 2.8 ns at ss_hot, 1.8 ns at ff_cold). The start must be the check run's, because the bank's plates and bias levels are still settling then: at ss_hot on band 4 the ring read 0.016% faster over 2.8 to 4.0 ns with the supplies up from the start than with them ramped over 100 ps (decks of run T's loop bench, rerun in a work folder). A reading whose two halves differ by more than 0.05% fails the bench. Where the secant's first step lies within 10 mV of the preset voltage, a point 10 mV above it is run beside it, so that the fitted gain rests on points at least 10 mV apart.
 
 The settling run closes the loop at N = 18, and again at N = 14, on the transistor detector, bias, pump, clamp amplifier and filter (`rxpll_settle` in `model/swap.spice`). The ring and divider are replaced by the phase integrator `model/ring_divided.va`, whose frequency is a line or parabola through the search points nearest the target. The divider's delay is left out, because it shifts the loop's phase by less than a degree at crossover. The run starts at the searched control voltage with the reference leading by 50 ps, the pump is enabled 1 ns after the first divider edge, and the run lasts 800 ns. If the mean phase error of the last 10 cycles still moves by more than 0.1 ps from the 10 before, the run is repeated at 2400 ns.
 
