@@ -60,10 +60,10 @@ PUMP_DELAY = 1e-9
 ENABLE_EDGE = 100e-12
 SETTLE_ENABLE_EDGE = 20e-12
 CHECK_CYCLES = 10
-# every run of the whole PLL starts with the supplies already up. In the check run a vctrl charged above a rising
-# supply discharges through every pmos on it and the ring then runs slow before the enable, and the oscillator runs
-# must start alike: at ss_hot, band 4 with vctrl forced, the ring read 0.016% faster over 2.8 to 4.0 ns with the
-# supplies up from the start than with them ramped over 100 ps, because the bank's bias and plates were still settling
+# every run of the whole PLL starts with the supplies already up, because in the check run a vctrl charged above a
+# rising supply discharges through every pmos on it and the ring then runs slow before the enable. The oscillator
+# runs start alike and release the divider at RST_FALL, as the check run does and as the controller's search runs
+# the ring: at ss_hot on band 4 the ring read about 0.02% faster over 2.8 to 4.0 ns with the divider running than held
 START_RAMP = 0
 # the last pumped cycle needs its own window and the next divider edge, which fall within 1.15 periods
 CHECK_TAIL = 1.15
@@ -239,7 +239,9 @@ def deck(env, band, vctrl, loop, stop, step=None, ref_start=None, release_divide
               f".tran 1p {stop:.12g} 0 {step} uic", ".control"]
     if osdi:
         lines.append(f"pre_osdi {osdi}")
-    lines += ["set wr_singlescale", "set wr_vecnames", "option numdgt=10", "run", f"wrdata waves.txt {saved}",
+    # twelve digits, because the settling run at ss_hot took steps of about 1e-17 s near 299 ns, which ten digits
+    # printed as one time repeated
+    lines += ["set wr_singlescale", "set wr_vecnames", "option numdgt=12", "run", f"wrdata waves.txt {saved}",
               "echo end_reached", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -293,7 +295,7 @@ def oscillator(env, folder, band, vctrl, name, window=SEARCH_WINDOW, ratio=RATIO
     """Ring frequency at one band and control voltage, from the rising edges of ph0 after the start-up."""
     settled = SETTLED[env["corner"]]
     data = transistor_run(env, folder, name, settled + window, ["v(xpll.ph0)"], band=band, vctrl=vctrl, loop=False,
-                          ratio=ratio)
+                          release_divider=True, ratio=ratio)
     swing = data["v(xpll.ph0)"][data["time"] > settled]
     edges = measure.crossings(data["time"], data["v(xpll.ph0)"], (swing.max() + swing.min()) / 2)
     edges = edges[edges > settled]

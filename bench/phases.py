@@ -53,6 +53,11 @@ STEPPED_DRIVE = "15"
 # or more, read 0.7 to 3% low (16 after 15, 31 after 16). Such a code is held for a second period and read
 # there, which came within 0.2% of fixed-code runs at seed 1 and 4.5 GHz.
 HOLD_BITS = 3
+# the code swing run: every code bit rises at the first time and falls at the second through the 1 kohm drive of
+# the fixed-code runs, which settles the top bit's 960 fF in about 1 ns. Each coupling peak comes within about
+# 0.2 ns of its change, while the code edge is steepest
+CODE_SWING = (0.2e-9, 1.4e-9)
+CODE_SWING_STOP = 2.6e-9
 # a settled run at ff_cold wobbles by 0.1% in duty over about eight periods, so a window's first and last
 # period may differ by up to 0.3%
 SETTLE_LIMIT = 0.003
@@ -280,11 +285,13 @@ class Deck:
         return [f"* rxpll phases {title} at {self.env['corner']}, {sample}", f'.include "{ROOT / "spice/params.spice"}"',
                 f'.include "{self.env["header"]}"', copies, *common_lines(supply), *top]
 
-    def ring(self, title, band, vctrl, seed, codes, stop, saved, drive="1k", select=None, state=None, snapshot=False):
+    def ring(self, title, band, vctrl, seed, codes, stop, saved, drive="1k", select=None, state=None, snapshot=False,
+             levels=True):
         """Ring and phase generator with the code of each path given as a list of (time, code) steps through a
         source of drive ohms. The run starts from en, or with state from the node voltages of an earlier run,
         its code nodes at their first codes. snapshot writes every node at the end. With select as (path, chop)
-        the whole detector reads that path. The log holds the lowest and highest level of every watched node."""
+        the whole detector reads that path. With levels the log holds the lowest and highest level of every
+        watched node."""
         lines = self.head(title, circuit_lines(detector=select is not None), seed)
         if select is not None:
             path, chop = select
@@ -316,11 +323,11 @@ class Deck:
                 lines.append(f"rdcc{path}_{bit} dcc{path}_{bit}_source dcc{path}_{bit} {{{drive}*rscale}}")
 
         # the whole run is kept, so that the node levels take in the start from en or from state
-        watched = [f"v({node})" for node in self.nodes]
+        watched = [f"v({node})" for node in self.nodes] if levels else []
         control = [".option method=trap klu", *([] if snapshot else [f".save {' '.join(saved + watched)}"]),
                    f".tran 1p {stop:.12g} 0 MAX_STEP", ".control", "set wr_singlescale",
                    "set wr_vecnames", "option numdgt=10", "run", f"wrdata RUN.txt {' '.join(saved)}",
-                   *level_lines(self.nodes)]
+                   *(level_lines(self.nodes) if levels else [])]
         if snapshot:
             control += ["set filetype=binary", "write RUN.raw"]
         return "\n".join(lines + control + ["echo RUN_end_reached", ".endc", ".end"]) + "\n"
@@ -577,11 +584,12 @@ def stepped(deck, folder, seed, setup, mid, paths, name):
     changes = [[first + (CODE_LEAD + index) * period for index in range(count)] for first in firsts]
     stop = max(times[-1] for times in changes) + 1.6 * period
     steps = [[(0.0, MID_CODE)] + list(zip(times, codes)) for times, codes in zip(changes, paths)]
-    # a stiff code drive settles every code well before the falling edge that it moves
+    # a stiff code drive settles every code well before the falling edge that it moves. It is a reading device,
+    # 67 times stiffer than the controller's drive, and the y2 node of the corrector overshoots the supply by up
+    # to 0.14 V on its code edges, so the node levels come from the code swing run instead (see code_swing)
     text = deck.ring(f"stepped codes, {setup.tag}", setup.band, setup.vctrl, seed, steps, stop,
-                     [f"v({clock})" for clock in CLOCKS], drive=STEPPED_DRIVE, state=mid["state"])
+                     [f"v({clock})" for clock in CLOCKS], drive=STEPPED_DRIVE, state=mid["state"], levels=False)
     run = run_deck(folder, name, text, setup.fixed_steps)
-    deck.collect(folder, run)
     data = read_run(folder, run, CLOCKS, stop)
     time = data["time"]
     tables = []
@@ -611,6 +619,17 @@ def held(codes, first=MID_CODE):
         large = flipped >> (CODE_BITS - 2) or bin(flipped).count("1") >= HOLD_BITS
         out += [after] * (2 if large else 1)
     return out
+
+
+def code_swing(deck, folder, setup):
+    """The node levels while every code bit of every path rises at once and then falls at once through the
+    controller's drive, from the no-mismatch state at the setup's band: the largest code change of the trim."""
+    codes = [[(0.0, 0), (CODE_SWING[0], CODES - 1), (CODE_SWING[1], 0)]] * 8
+    text = deck.ring(f"code swing, {setup.tag}", setup.band, setup.vctrl, None, codes, CODE_SWING_STOP, ["v(clk0)"],
+                     state=setup.state)
+    run = run_deck(folder, f"swing_{setup.tag}", text, setup.fixed_steps)
+    deck.collect(folder, run)
+    return run
 
 
 def trim_codes(deck, folder, seed, setup, mid, trips):
@@ -813,6 +832,7 @@ def main():
               f"edge {setup.edge * 1e12:.2f} ps, largest step {setup.fixed_steps[0]}", flush=True)
 
     with ThreadPoolExecutor(args.workers) as pool:
+        list(pool.map(lambda setup: code_swing(deck, folder, setup), searches))
         results = [item for items in pool.map(lambda seed: sample(deck, folder, seed, searches), seeds)
                    for item in items]
     report(results, deck.vdd)

@@ -38,6 +38,10 @@ def read_wrdata(path, names):
     if not np.all(np.isfinite(data)):
         raise ValueError(f"{path}: non-finite value")
 
+    # ngspice can print a point twice where its steps fall below the printed digits at a breakpoint; a row that
+    # repeats the one before it in every column carries nothing and is dropped
+    repeated = np.all(data[1:] == data[:-1], axis=1)
+    data = data[np.concatenate(([True], ~repeated))]
     time = data[:, 0]
     if np.any(np.diff(time) <= 0):
         raise ValueError(f"{path}: time does not increase")

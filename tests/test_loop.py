@@ -593,3 +593,19 @@ def test_model_agreement_needs_a_first_error(monkeypatch, tmp_path):
     fit = {"f0": 4.5e9, "gain": 1.8e9, "vfit": 0.33, "curvature": 0.0}
     with pytest.raises(loop.BenchError):
         loop.model_agreement(env, tmp_path, 0.33, fit, np.array([np.nan, 40e-12]), 0.7, 500e-9)
+
+
+def test_oscillator_runs_release_the_divider_as_the_check_run(monkeypatch):
+    seen = {}
+
+    def run(env, folder, name, stop, names, **settings):
+        seen.update(settings)
+        time = np.linspace(0, stop, 20001)
+        return {"time": time, "v(xpll.ph0)": 0.35 + 0.35 * np.sin(2 * np.pi * 4.4e9 * time)}
+
+    monkeypatch.setattr(loop, "transistor_run", run)
+    frequency = loop.oscillator(ENV_TT, None, 25, 0.33723, "band025")
+    assert frequency == pytest.approx(4.4e9, rel=1e-4)
+    assert seen["release_divider"] and not seen["loop"]
+    deck = loop.deck(ENV_TT, 25, 0.33723, False, 5e-9, release_divider=True).splitlines()
+    assert "vrst rst 0 pwl(0 {vdd} 1.99e-09 {vdd} 2.01e-09 0)" in deck and "vdd vdd 0 {vdd}" in deck

@@ -32,6 +32,7 @@ def test_read_wrdata_ignores_case():
     "wrdata_garbled.txt",
     "wrdata_short_line.txt",
     "wrdata_time_back.txt",
+    "wrdata_repeated_time.txt",
     "wrdata_empty.txt",
     "wrdata_header_only.txt",
     "wrdata_nan.txt",
@@ -40,6 +41,12 @@ def test_read_wrdata_ignores_case():
 def test_read_wrdata_rejects(name):
     with pytest.raises(ValueError):
         read_wrdata(CASES / name, ["v(a)"])
+
+
+def test_read_wrdata_drops_a_repeated_row():
+    data = read_wrdata(CASES / "wrdata_repeated_row.txt", ["v(a)"])
+    assert list(data["time"]) == pytest.approx([0, 1e-13, 2e-13, 4e-13])
+    assert data["v(a)"][2] == pytest.approx(1.25663673e-03)
 
 
 def test_read_wrdata_missing_column():

@@ -420,14 +420,18 @@ def test_stepped_reads_a_held_code_in_its_second_period(monkeypatch):
 
     def ring(*args, **options):
         runs["steps"] = args[4]
+        assert options["levels"] is False and options["drive"] == bench.STEPPED_DRIVE
         return "deck"
 
     def read_run(folder, run, names, stop):
         return stepped_clocks(runs["steps"], firsts, stop)
 
+    def collect(folder, run):
+        raise AssertionError("the stepped run's stiff code drive must not give node levels")
+
     monkeypatch.setattr(bench, "run_deck", lambda folder, name, text, steps: name)
     monkeypatch.setattr(bench, "read_run", read_run)
-    deck = SimpleNamespace(vdd=0.7, ring=ring, collect=lambda folder, run: None)
+    deck = SimpleNamespace(vdd=0.7, ring=ring, collect=collect)
     setup = SimpleNamespace(tag="4.5ghz", band=7, vctrl=0.31, fixed_steps=("2p",))
     mid = dict(period=PERIOD, firsts=firsts, end=0.0, state={})
     codes = [12, 14, 15, 16, 17, 24]
@@ -592,3 +596,32 @@ def test_node_extremes_need_levels():
         bench.node_extremes({}, 0.7)
     with pytest.raises(bench.BenchError):
         bench.node_extremes({"mid": {}}, 0.7)
+
+
+def test_code_swing_raises_and_drops_every_bit_through_the_controller_drive(monkeypatch):
+    seen, collected = {}, []
+
+    def ring(title, band, vctrl, seed, codes, stop, saved, **options):
+        seen.update(codes=codes, seed=seed, stop=stop, **options)
+        return "deck"
+
+    monkeypatch.setattr(bench, "run_deck", lambda folder, name, text, steps: name)
+    deck = SimpleNamespace(ring=ring, collect=lambda folder, run: collected.append(run))
+    setup = SimpleNamespace(tag="3.5ghz", band=52, vctrl=0.34, fixed_steps=("2p",), state={"xpg.tap": 0.3})
+    assert bench.code_swing(deck, None, setup) == "swing_3.5ghz"
+    assert collected == ["swing_3.5ghz"]
+    assert seen["seed"] is None and seen["state"] == setup.state and "drive" not in seen and "levels" not in seen
+    assert len(seen["codes"]) == 8
+    for steps in seen["codes"]:
+        assert [code for _, code in steps] == [0, bench.CODES - 1, 0]
+        assert [time for time, _ in steps] == [0.0, *bench.CODE_SWING]
+    assert seen["stop"] > bench.CODE_SWING[1] + 1e-9
+
+
+@pytest.mark.parametrize("levels", [True, False])
+def test_ring_deck_watches_nodes_only_when_asked(levels):
+    fake = SimpleNamespace(head=lambda title, instances, seed: ["* ring"], nodes=["xpg.xdcc0.y2"], vdd=0.7)
+    text = bench.Deck.ring(fake, "t", 7, 0.31, None, [[(0.0, 16)]] * 8, 1e-9, ["v(clk0)"], levels=levels)
+    assert ("node_level xpg.xdcc0.y2" in text) is levels
+    assert ("v(xpg.xdcc0.y2)" in text) is levels
+    assert 'rdcc0_0 dcc0_0_source dcc0_0 {1k*rscale}' in text

@@ -120,7 +120,7 @@ Every transistor run starts either with its supplies rising from zero or from `.
 |---|---|---|---|
 | `tuning` | bias, V-to-I and ring with the whole phase generator and a divider-input load: the bands in use and one beyond each end at 0.20 V, the preset and 0.45 V, each band entered from the one below, the hold runs at both temperature extremes and both supply ends, and the lowest and highest level of every bank, corrector and buffer node | range_low, range_high, band_overlap, tuning_gain_min, tuning_lock_voltage, tuning_hold_low, tuning_hold_high, node_low, node_high | 6.1, 4.5, 15.8 |
 | `pump` | detector, bias, pump, clamp amplifier and filter with 20 samples in one DC deck, a spur transient, the controller's band search for 4.5 GHz at the preset (seven ring runs), two ring runs for the gain on that band and an AC fit of the filter, from which the loop equations give a short check of the margin | pump_mismatch, reference_spur, loop_gain_margin | 4.0, 3.4, 5.5 |
-| `phases` | ring, phase generator, duty corrector and detector with 8 samples at 3.5 and 4.5 GHz on two workers: a mid-code run resumed from the no-mismatch state at its band, the codes that the trim reads stepped one period each from that run's end, detector trip points, trim replay and a confirming run, with the lowest and highest level of every corrector and buffer node in every run | phase_spacing, duty_trimmed, duty_untrimmed, phase_spacing_sigma, phase_samples, dcc_step_min, phases_node_low, phases_node_high | 26.9, 25.0, 32.1 |
+| `phases` | ring, phase generator, duty corrector and detector with 8 samples at 3.5 and 4.5 GHz on two workers: a mid-code run resumed from the no-mismatch state at its band, the codes that the trim reads stepped one period each from that run's end, detector trip points, trim replay and a confirming run, with the lowest and highest level of every corrector and buffer node in every run that drives the codes through the controller's 1 kΩ, and in a run at each frequency that raises and drops every code bit at once through it | phase_spacing, duty_trimmed, duty_untrimmed, phase_spacing_sigma, phase_samples, dcc_step_min, phases_node_low, phases_node_high | 26.9, 25.0, 32.1 |
 | `model` | ring bands and gain near every N's lock point, pump currents into the filter, an AC fit of the filter, the ring's impulse sensitivity from one kicked run and `.noise`, then the model with the controller in `d_cosim`, on two workers | bandwidth_low, bandwidth_high, phase_margin, lock_time, random_jitter | 9.3, 8.1, 11.5 |
 | `loop` | band searches on the whole transistor PLL for N = 18 and N = 14, the check run on transistors at N = 18 beside the settling runs at both N, the pump at N = 18's start and the filter for the model, and the model from each settling run's start | lock_typical, lock_corners, static_phase_error, power, model_agreement, loop_check_count, loop_check_correction, loop_check_start | 37.2, 32.0, 39.4 (commit 31be036) |
 | `divider` | the divider from the duty corrector's tap into the detector, every N at 3.5, 4.5 and 5 GHz with resets | divider_ratio, divider_reset, divider_power | 2.7, 2.7, 4.5 (run S) |
@@ -133,7 +133,7 @@ The CPU minutes are those that each bench printed in run T, `.ci/run` on a clean
 
 ## The loop bench
 
-The loop bench is the command bench `loop`. At its corner it first picks the band by the controller's rule at the preset voltage, the fastest band whose frequency does not exceed 4.5 GHz (the controller's 256-cycle count may also pass over a band less than 0.39% below the target for the next slower one, and the bench takes the faster of the two), and then finds the control voltage for 4.5 GHz within 0.1% by secant steps on the corner's own transistor oscillator with its full load. Bands 32 and 80 give a first guess, because the period is nearly linear in the band code, and neighbours are run two at a time until the rule is met. The same search is made for 3.5 GHz at N = 14, from the same two end bands and beside the search at N = 18. Each oscillator run starts the whole PLL from zero with its supplies up, as the check run does, and reads the ring frequency over 1.2 ns from the time its periods have settled (2.2 ns at tt, 2.8 ns at ss_hot, 1.8 ns at ff_cold). The start must be the check run's, because the bank's plates and bias levels are still settling then: at ss_hot on band 4 the ring read 0.016% faster over 2.8 to 4.0 ns with the supplies up from the start than with them ramped over 100 ps (decks of run T's loop bench, rerun in a work folder). A reading whose two halves differ by more than 0.05% fails the bench. Where the secant's first step lies within 10 mV of the preset voltage, a point 10 mV above it is run beside it, so that the fitted gain rests on points at least 10 mV apart.
+The loop bench is the command bench `loop`. At its corner it first picks the band by the controller's rule at the preset voltage, the fastest band whose frequency does not exceed 4.5 GHz (the controller's 256-cycle count may also pass over a band less than 0.39% below the target for the next slower one, and the bench takes the faster of the two), and then finds the control voltage for 4.5 GHz within 0.1% by secant steps on the corner's own transistor oscillator with its full load. Bands 32 and 80 give a first guess, because the period is nearly linear in the band code, and neighbours are run two at a time until the rule is met. The same search is made for 3.5 GHz at N = 14, from the same two end bands and beside the search at N = 18. Each oscillator run starts the whole PLL from zero with its supplies up and releases the divider at 2 ns, as the check run does and as the controller's search runs the ring, and reads the ring frequency over 1.2 ns from the time its periods have settled (2.2 ns at tt, 2.8 ns at ss_hot, 1.8 ns at ff_cold). The divider must run, because at ss_hot on band 4 the ring read about 0.02% faster over 2.8 to 4.0 ns with the divider running than held in reset (decks of run T's loop bench, rerun in a work folder), which took loop_check_start to 0.0234% there. A reading whose two halves differ by more than 0.05% fails the bench. Where the secant's first step lies within 10 mV of the preset voltage, a point 10 mV above it is run beside it, so that the fitted gain rests on points at least 10 mV apart.
 
 The settling run closes the loop at N = 18, and again at N = 14, on the transistor detector, bias, pump, clamp amplifier and filter (`rxpll_settle` in `model/swap.spice`). The ring and divider are replaced by the phase integrator `model/ring_divided.va`, whose frequency is a line or parabola through the search points nearest the target. The divider's delay is left out, because it shifts the loop's phase by less than a degree at crossover. The run starts at the searched control voltage with the reference leading by 50 ps, the pump is enabled 1 ns after the first divider edge, and the run lasts 800 ns. If the mean phase error of the last 10 cycles still moves by more than 0.1 ps from the 10 before, the run is repeated at 2400 ns.
 

@@ -60,7 +60,7 @@ Each note gives what failed, why, and the fix. All were seen in schematic simula
 - **Spacing of 2.5 ps at ss_hot.** At mid code one interval had a sigma of 1.0 ps at ss_hot and 3.5 GHz, and `make phases-attribution` put 60% of its variance in the 2-fin stages a1 to a3 and 21% in the input inverter. a1 and a3 drove the 14-fin pull-ups of the AOI, so their threshold offsets fell on slow edges. Widening the chain alone cut the sigma to 0.37 ps but raised the mid code to 61 to 64% at ss_hot, because the falling path keeps its delay: the varactor-loaded y2 node takes about 44 of its 65 ps at ss_hot and 3.5 GHz, and that delay is tied to the trim step. The corrector was scaled with its delays kept instead: the chain 8 times, the AOI pull-down and the y path with its varactors and decoupling 6 times (RY at a sixth), and the AOI pull-ups 12 times, whose gate load on a and n2 gives back the rising delay. The input inverter grew only 4 times, because each fin loads the ring's phase node. phase_spacing now reads 0.89 to 1.28 ps over the three corners at 0.15 and 0.30 fF. The sigma at ss_hot and 3.5 GHz is 0.48 ps, of which the chain takes 35%, the input inverter 26% and the ring 18%.
 - **Detector reads the upper four clocks low.** At tt the detector reads clk0 to clk3 about 0.94% low and clk4 to clk7 about 0.22% high, because the high level of clk0 to clk3 sits about 12 mV below the supply and the low level of clk4 to clk7 about 6 mV above ground. The cause is not found, and it is most of the duty error after trim.
 - **AOI pull-ups sized as a delay.** The corrector's three AOI pull-ups had 168 fins each, because their gate load on a and n2 set the rising delay that the falling path matched. They drove a 19-fin buffer, and their gate-drain coupling put every edge of a and n2 onto its input: clkb swung from -0.129 to 0.706 V at ss_hot and dipped to -0.206 V at ff_cold, and the inner node m reached -0.244 V. The pull-ups are now 24 fins on a and n2 and 16 fins on y, with the y device next to clkb, so that a and n2 couple only into pu. The rising delay has a stage of its own, two 32-fin inverters loaded by pmos capacitors of 98, 160 and 308 fins, which brings the mid code back within 0.6% of the old corrector's duty at every corner without mismatch, and a 6-fin nmos holds m at ground while n2 is low. The new order needed two more changes. The rise of y2 and of pu while y is high and held only through RY kicked y 45 mV above vdd at ff_cold, so y carries a 64-fin nmos capacitor for its high level beside a 96-fin pmos one for its low level. Also, the level of y during the rising edge sets how much of pu's charge reaches clkb, and at code 0 y rose only 14 ps after clkb fell, so codes 0 and 31 on alternate paths moved the rising edges by 0.19 ps at tt without mismatch. A 4-fin y0p and the pmos capacitor delay the rise of y to 27 ps after the edge at ss_hot with 0.30 fF (26 ps in the old corrector), and the move is 0.04 ps. dcc_spacing_mixed reads 0.13, 0.16 and 0.22 ps at tt, ss_hot and ff_cold, where the old corrector read 0.09, 0.10 and 0.03 ps. Over every run of the phases bench clkb, m and pu now stay within 33 mV of the rails at tt, ss_hot and ff_cold.
-- **Code steps lift y2 above the supply.** In the phases bench's stepped tables y2 reaches 0.835 V at tt, 0.798 V at ss_hot and 0.871 V at ff_cold, on the paths that step down. Their first step, from the mid code 16 to 31, raises four code bits (630 fins of varactor) through 15 Ω while y2 is high and held only by the 18-fin y1p, and the varactors' gate overlap lifts y2. The corrector before the AOI change gave 0.831 V in the same stepped run at tt. A stiffer y1p or more capacitance on y2 would change the trim step, and slower code lines would not settle before the edge they move, so it is not fixed, and phases_node_high is listed in signoff/pending.
+- **Code steps lift y2 above the supply.** In the phases bench's stepped tables y2 reaches 0.835 V at tt, 0.798 V at ss_hot and 0.871 V at ff_cold, on the paths that step down. Their first step, from the mid code 16 to 31, raises four code bits (630 fins of varactor) through 15 Ω while y2 is high and held only by the 18-fin y1p, and the varactors' gate overlap lifts y2. The 15 Ω drive is the stepped table's reading device, 67 times stiffer than the controller's 1 kΩ drive of every other run, so that a code settles within the period it is read in. The same stepped run of run T at ss_hot, seed 1 and 4.5 GHz, rerun with its codes through 1 kΩ, kept every node within 28 mV of the rails, the highest being tap1 at 0.6925 V. A stiffer y1p or more capacitance on y2 would change the trim step, so the corrector is kept, and the node rows of the phases bench now read the runs that drive the codes as the controller does, together with a run at each frequency that raises every code bit of every path at once and then drops it through 1 kΩ, the largest change that the trim can make. With one sample y2 then reached 0.762 V at ff_cold (vdd 0.735 V), and phases_node_high read -0.0344 V at ff_cold and -0.0272 V at ss_hot (work runs of `signoff sim` with PHASES_SAMPLES=1).
 
 ## Doubled wire load
 
