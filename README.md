@@ -114,12 +114,12 @@ The project needs ngspice 45 with OSDI, OpenVAF, xschem, Verilator, Icarus Veril
 
 Every bench is run by `signoff run` at tt, ss_hot and ff_cold (the logic bench once), on the schematic with 0.15 fF of wire load on each local net. Mismatch is a `delvtrand` on every FinFET with σ = 12 mV/√nfin, drawn from fixed seeds inside the bench.
 
-Every transistor run starts either with its supplies rising from zero or from `.ic` levels, and drives the controller's outputs (en, osc_en, cp_en, preset, rst, band, codes, sel, chop and N) as digital levels, as the controller's own drivers would hold them. A run that characterises a block holds the one port that it measures against, and nothing else. The tuning bench forces vctrl through 1 kΩ, and the phases, model and pump benches and the loop bench's band searches force it directly, because each reads the ring or the pump as a function of vctrl. The pump bench's mismatch deck holds vctrl at each point of its sweep. The divider bench and the model bench's divider deck clock the divider from a source through 50 Ω, the dcc bench and the ring start-up bench force vctrl at the preset, and the chop bench drives the detector's clocks from sources through phase buffers. No run that closes the loop holds a node of the IP. The loop bench's settling and check runs and the pump bench's spur run start from `.ic` on vctrl, the filter's zero node, the pump's dummy node and vctrl_avg, and only the filter holds vctrl from then on. The reference enters through 50 Ω from its source in every closed-loop run.
+Every transistor run starts either with its supplies rising from zero or from `.ic` levels, and drives the controller's outputs (en, osc_en, cp_en, preset, rst, band, codes, sel, chop and N) as digital levels, as the controller's own drivers would hold them. A run that characterises a block holds the one port that it measures against, and nothing else. The tuning bench forces vctrl through 1 kΩ, and the phases, model and pump benches and the loop bench's band searches force it directly, because each reads the ring or the pump as a function of vctrl. The pump bench's mismatch deck holds vctrl at each point of its sweep. The phases bench drives the codes through 1 kΩ, except in its stepped tables, which drive them through 15 Ω so that a code settles within the period it is read in, and whose code edges the node rows therefore leave out. The divider bench and the model bench's divider deck clock the divider from a source through 50 Ω, the dcc bench and the ring start-up bench force vctrl at the preset, and the chop bench drives the detector's clocks from sources through phase buffers. No run that closes the loop holds a node of the IP. The loop bench's settling and check runs and the pump bench's spur run start from `.ic` on vctrl, the filter's zero node, the pump's dummy node and vctrl_avg, and only the filter holds vctrl from then on. The reference enters through 50 Ω from its source in every closed-loop run.
 
 | Bench | Simulates | Rows | CPU minutes a corner: tt, ss_hot, ff_cold |
 |---|---|---|---|
 | `tuning` | bias, V-to-I and ring with the whole phase generator and a divider-input load: the bands in use and one beyond each end at 0.20 V, the preset and 0.45 V, each band entered from the one below, the hold runs at both temperature extremes and both supply ends, and the lowest and highest level of every bank, corrector and buffer node | range_low, range_high, band_overlap, tuning_gain_min, tuning_lock_voltage, tuning_hold_low, tuning_hold_high, node_low, node_high | 6.1, 4.5, 15.8 |
-| `pump` | detector, bias, pump, clamp amplifier and filter with 20 samples in one DC deck, a spur transient, the controller's band search for 4.5 GHz at the preset (seven ring runs), two ring runs for the gain on that band and an AC fit of the filter, from which the loop equations give a short check of the margin | pump_mismatch, reference_spur, loop_gain_margin | 4.0, 3.4, 5.5 |
+| `pump` | detector, bias, pump, clamp amplifier and filter with 20 samples in one DC deck, a spur transient, the band on which the controller's search ends for 4.5 GHz at the preset, closed in from the search's first two trials (four or five ring runs), two ring runs for the gain on that band and an AC fit of the filter, from which the loop equations give a short check of the margin | pump_mismatch, reference_spur, loop_gain_margin | 4.0, 3.4, 5.5 |
 | `phases` | ring, phase generator, duty corrector and detector with 8 samples at 3.5 and 4.5 GHz on two workers: a mid-code run resumed from the no-mismatch state at its band, the codes that the trim reads stepped one period each from that run's end, detector trip points, trim replay and a confirming run, with the lowest and highest level of every corrector and buffer node in every run that drives the codes through the controller's 1 kΩ, and in a run at each frequency that raises and drops every code bit at once through it | phase_spacing, duty_trimmed, duty_untrimmed, phase_spacing_sigma, phase_samples, dcc_step_min, phases_node_low, phases_node_high | 26.9, 25.0, 32.1 |
 | `model` | ring bands and gain near every N's lock point, pump currents into the filter, an AC fit of the filter, the ring's impulse sensitivity from one kicked run and `.noise`, then the model with the controller in `d_cosim`, on two workers | bandwidth_low, bandwidth_high, phase_margin, lock_time, random_jitter | 9.3, 8.1, 11.5 |
 | `loop` | band searches on the whole transistor PLL for N = 18 and N = 14, the check run on transistors at N = 18 beside the settling runs at both N, the pump at N = 18's start and the filter for the model, and the model from each settling run's start | lock_typical, lock_corners, static_phase_error, power, model_agreement, loop_check_count, loop_check_correction, loop_check_start | 37.2, 32.0, 39.4 (commit 31be036) |

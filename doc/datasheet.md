@@ -169,16 +169,16 @@ The tt and ss_hot columns come from run T. Run T had not reached the loop bench 
 
 The settling runs' figures come from the transistor detector, bias, pump, amplifier and filter with the ring and divider fitted at the corner, and the check run's from the whole transistor PLL, which starts from `.ic` on the filter's nodes with nothing but the filter on vctrl. The disabled pump runs its sources into the dummy node, which the clamp holds at vctrl, so vctrl does not move before the enable. The model is fed with the pump measured once, at N = 18's start voltage, into the filter with the reference 50 ps ahead, 50 ps behind and aligned: the UP and DN currents (85.1 and 78.7 µA at tt) and the charge that each comparison adds besides them (-0.42 fC at tt, -0.58 fC at ss_hot and -0.14 fC at ff_cold), which the model takes as a steady current while the pump is enabled. That charge and the difference of the fitted currents describe how the pump's charge follows the phase error across its edges, and they do not measure a static mismatch, which the pump bench reads as 0.57 to 0.85%. The model starts from the settling run's first phase error, read at the detector's input, and from its vctrl and filter zero node at the first divider edge (0.3 mV low at tt and 2.6 mV low at ss_hot after power-up). At 480 ns the model's phase error lies within 0.8 ps of the settling run's at every corner and both N. The power includes the ring's own reference, about 0.33 mW at tt, and the scaled duty corrector, about 1.7 mW at tt. The plot comes from the loop bench at tt in run P, whose settling run lasted 1200 ns.
 
-The loop bench was run at the four crossings of the specification's ranges with `make loop-crossings` on commit e45beb5 (signoff sim, one worker each, schematic, beside run T on a loaded machine):
+The loop bench was run at the four crossings of the specification's ranges on commit 5b91a5a, with the same commands as `make loop-crossings` but two workers each (signoff sim, schematic, four crossings side by side):
 
 | Crossing | Locked cycles, N = 18 and 14 | Static phase error, N = 18 and 14 | Agreement, N = 18 and 14 | Check run: count, sign, start | Power |
 |---|---|---|---|---|---|
-| ss devices, -40 °C, 0.665 V | 147, 510 | 0.42, 0.45 ps | 6.91, 10.64% | 10, right, 0.0011% | 2.92 mW |
-| ff devices, 110 °C, 0.665 V | 153, 153 | 1.50, 1.48 ps | 4.44, 4.71% | 10, right, 0.0024% | 4.24 mW |
-| ss_hot with 0.8 passives | 131, 162 | 1.86, 1.76 ps | 2.38, 1.78% | 10, right, 0.0294%, not met | 3.40 mW |
-| ff_cold with 1.2 passives | not finished | | | | |
+| ss devices, -40 °C, 0.665 V | 155, 511 | 0.41, 0.45 ps | 6.87, 10.52% | 10, right, 0.0042% | 2.92 mW |
+| ff devices, 110 °C, 0.665 V | 153, 153 | 1.50, 1.48 ps | 4.45, 4.70% | 10, right, 0.0008% | 4.24 mW |
+| ss_hot with 0.8 passives | 132, 160 | 1.87, 1.77 ps | 2.57, 1.65% | 10, right, 0.0038% | 3.40 mW |
+| ff_cold with 1.2 passives | 170, 527 | 0.77, 0.32 ps | 10.50, 8.03% | 10, right, 0.0056% | 4.49 mW |
 
-At ss devices, -40 °C and N = 14 the settling run failed its drift test at 800 ns and ran again to 2400 ns, hence its 510 locked cycles. At ff devices, 110 °C and 0.665 V, where the disabled pump's floating sources once pulled vctrl down by 2 mV before the enable, the check run now starts 0.0024% from 4.5 GHz with nothing holding vctrl. At ss_hot with 0.8 passives the check run's start misses the project's 0.02%, as it does at ss_hot in run T (`signoff/pending`). At ff_cold with 1.2 passives the run passed the bench's 60-minute limit on the loaded machine, and its run again had not finished when this page was written.
+At ss devices and -40 °C, and at ff_cold with 1.2 passives, the settling run at N = 14 failed its drift test at 800 ns and ran again to 2400 ns, hence its 511 and 527 locked cycles. At ff devices, 110 °C and 0.665 V, where the disabled pump's floating sources once pulled vctrl down by 2 mV before the enable, the check run starts 0.0008% from 4.5 GHz with nothing holding vctrl. With the search's oscillator runs holding the divider in reset, the check run at ss_hot with 0.8 passives had started 0.0294% from 4.5 GHz (commit e45beb5).
 
 ![settling run at tt](lock_tt.png)
 

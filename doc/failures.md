@@ -128,6 +128,8 @@ Each note gives what failed, why, and the fix. All were seen in schematic simula
 
 - **Disabled pump's sources floating.** At fast devices, 110 °C and 0.665 V the check run's ring ran 0.055% below 4.5 GHz before the pump's enable, against 0.0023% at ss_hot. With `en` low the pump turned its current sources and the clamp amplifier off at their gates, so the source drains and the dummy node floated, and their leakage through the off output switches pulled vctrl down by 2 mV in the 3 ns before the enable. The sources, the clamp amplifier and the balance branch now stay on whenever the bias is on. While `en` is low, pass gates cut the detector off the four switch gates and park devices hold them at the detector's idle levels, so both sources run into the dummy node, which the clamp holds at vctrl. With no hold on vctrl the check run then started 0.0025% from 4.5 GHz at tt, 0.0089% at ss_hot and 0.0127% at ff_cold. The crossing at ff and 110 °C has not been run again.
 - **Ideal hold on vctrl hid the floating sources.** The first answer to the note above held vctrl in the check run through an ideal source and switch until half a nanosecond after the pump's enable, on the grounds that the preset gate holds vctrl in the chip. The controller drops preset on the same clock edge that raises cp_en, so nothing holds vctrl on the chip after that edge, and the hold hid both the leakage and any charge that the enable moved. The check run now starts from `.ic` on vctrl, the filter's zero node, the dummy node and vctrl_avg with the preset off, and no source stands on any node of the IP besides the supplies, the reference and the controller's outputs.
+- **Check run off its start at ss_hot.** Without the hold, the check run's ring read 0.0234% above 4.5 GHz before the pump's enable at ss_hot in run T, against 0.02%. The search's oscillator runs held the divider in reset, while the check run releases it at 2 ns, as the controller's search does. Decks of run T's loop bench at ss_hot, band 4 and 0.31354 V, rerun in a work folder, read the ring 0.0058% above 4.5 GHz with the divider held and the supplies ramped over 100 ps, as the search ran it, and 0.0218% with the divider released and the supplies up, as the confirming run runs it. A loop bench with the search's supplies up but the divider still held read 0.0210%, so the divider's running load, not the supply start, moved the ring. The oscillator runs now start with the supplies up and release the divider at 2 ns, as the check run does, and the check run at ss_hot then read -0.0016%, taken from its waveforms because that run of the bench stopped in its settling run (see the next note; work runs of `signoff sim`, commits e3e7280 and 5b91a5a).
+- **Settling run's repeated time points.** In that work run the settling run at ss_hot took steps of about 1e-17 s near 299 ns, which ngspice printed with ten digits as the same row three times, and the wrdata reader stopped the bench because time did not increase. The loop bench's decks now print twelve digits, and the reader drops a row that repeats the row before it in every column, while a time repeated with other values still fails.
 - **Model agreement at slow devices and -40 °C.** With the loop bench at N = 14 and N = 18 at the crossings of the specification's ranges, model_agreement read 23.85% at ss devices, -40 °C and 0.665 V, where the model settled 3.2 ps below the settling run (-3.6 against -0.4 ps). The pump's UP and DN currents came from two offsets, ±50 ps, which cannot tell a difference of the currents from charge that every comparison adds besides them (switch charge and the detector's own offset), and the two place the lock point differently. A third segment with the edges aligned now gives that charge (-0.52 fC at that crossing), and the model takes it as a steady current while the pump is enabled. On the same settling runs the agreement went from 23.6 to 9.4% there, from 7.5 to 5.3% (N = 18) and from 10.5 to 5.8% (N = 14) at ss_hot, and from 3.1 to 6.4% at ff devices, 110 °C and 0.665 V.
 
 ## Tuning bench

@@ -9,7 +9,7 @@ Each folder holds the `spec/values.csv` files that signoff wrote for one run, co
 | Q | `values.csv` | `.ci/run` on a clean clone with an empty HOME on two cores (`taskset -c 0,1`), with loop_gain_margin and the pump run shared by both N | 4556b6c | 0.15 fF |
 | S | `values.csv` | `.ci/run` on a clean clone with an empty HOME on four cores (`taskset -c 0-3`), with the flow bench and 800 ns settling runs | be1aeaf | 0.15 fF |
 | W4 | `values.csv` | `signoff sim` of every bench at tt, ss_hot and ff_cold with `--at cwire=3e-16 -j 4`, as `make wireload` runs it, beside run T on the other cores | e45beb5 | 0.30 fF |
-| W4 | `phases.csv` | the phases bench again at the three corners with 0.30 fF, after its run at ff_cold in the first passed the bench's 45-minute limit on a loaded machine, so that signoff wrote no phases row | e45beb5 | 0.30 fF |
+| W4 | `phases.csv` | the phases bench again at the three corners with 0.30 fF (`signoff sim ... phases --at cwire=3e-16 -j 3`), on the circuits of e45beb5 with the node rows read on the controller's code drive and a code swing run; the run at ff_cold in the first passed the bench's 45-minute limit on a loaded machine, so that signoff wrote no phases row there, and the file of the run again on e45beb5 is in the history | 5b91a5a | 0.30 fF |
 | W3 | `values.csv` | `make wireload` on a clean clone, every bench at tt, ss_hot and ff_cold | b1fcd16 | 0.30 fF |
 | W3 | `loop_tt.csv` | `make wireload-again BENCH=loop CORNER=tt`, after the check run at tt stopped in the first run | 7c4792c | 0.30 fF |
 | W3 | `loop_ss_hot.csv`, `loop_ff_cold.csv` | `make wireload-again BENCH=loop` at ss_hot and ff_cold, with the loop bench's one step control | e8b30ed | 0.30 fF |
