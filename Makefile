@@ -209,8 +209,8 @@ wireload-again: deps all
 # the datasheet's margin table compares two recorded runs, whose spec/values.csv files are kept in doc/runs as
 # signoff wrote them (make record-run RUN=N FROM=build/signoff/rxpll/spec/values.csv); every csv file of a run's
 # folder belongs to that run, so a bench run again at a corner adds a file beside it
-BASE_RUN ?= N
-DOUBLED_RUN ?= W3
+BASE_RUN ?= U
+DOUBLED_RUN ?= W4
 .PHONY: record-run
 record-run:
 	@test -n "$(RUN)" && test -f "$(FROM)" || { echo "usage: make record-run RUN=NAME FROM=spec/values.csv [RUN_FILE=values.csv]"; exit 1; }

@@ -18,51 +18,49 @@ The controller is described in `rtl/README.md` and the analog blocks in `doc/dat
 
 ## Results
 
-Every figure below comes from the schematic with 0.15 fF of wire load on each local net, unless it says model, and no layout is drawn but the controller's, routed by the kit's OpenROAD flow. Run T is a run of `.ci/run` on a clean clone of commit e45beb5 with an empty HOME on two cores (`taskset -c 0,1`), the first on the circuits with junctions on every device, the bank's off plates held, the corrector's own delay stage and a check run with no hold on vctrl. Run T had not finished when this page was written: a cell that reads "not finished" belongs to a bench that had not yet run at that corner, and those benches' last figures on these circuits, where one exists, are given below the table with their runs. Random jitter is an estimate from simulated sensitivities and device noise, not a simulation of noise.
+Every figure below comes from the schematic with 0.15 fF of wire load on each local net, unless it says model, and no layout is drawn but the controller's, routed by the kit's OpenROAD flow. Run U is a run of `.ci/run` on a clean clone of commit ee26b86 with an empty HOME on two cores (`taskset -c 0,1`) on an otherwise idle machine, on the circuits with junctions on every device, the bank's off plates held, the corrector's own delay stage and a check run with no hold on vctrl. Its spec check ended after 2 h 28 min with 42 of 44 items passed, the two band-hold rows failing as listed in `signoff/pending`, and its faults check was still running when this page was written. The power row is judged at tt alone, and the loop bench's power at ss_hot and ff_cold is reported. Random jitter is an estimate from simulated sensitivities and device noise, not a simulation of noise.
 
 | Row | tt | ss_hot | ff_cold | Limit | Bench, source |
 |---|---|---|---|---|---|
-| range_low: lowest frequency of continuous coverage at the preset | 3.446 GHz | 3.414 GHz | 3.480 GHz | at most 3.5 GHz | tuning, T |
-| range_high: highest frequency of continuous coverage at the preset | 4.506 GHz | 4.564 GHz | 4.527 GHz | at least 4.5 GHz | tuning, T |
-| band_overlap | 10.07% | 7.86% | 10.92% | at least 1% | tuning, T |
-| tuning_gain_min: least fractional gain over 0.20 to 0.45 V, bands in use | 0.417 per volt | 0.365 per volt | 0.430 per volt | at least 0.30 per volt | tuning, T |
-| tuning_lock_voltage: highest vctrl at which the preset's band reaches its target | 0.351 V | 0.354 V | 0.356 V | at most 0.40 V | tuning, T |
-| tuning_hold_low, tuning_hold_high: vctrl for a band found at the other temperature extreme | 0.038 V, 0.791 V | -0.022 V, 0.902 V | 0.055 V, 0.747 V | 0.20 to 0.45 V, not met | tuning, T |
-| node_low: lowest level of any bank, corrector or buffer node, band 0 and bands in use (project row) | -0.043 V | -0.025 V | -0.033 V | at least -0.05 V | tuning, T |
-| node_high: supply less the highest such level (project row) | -0.026 V | -0.024 V | -0.033 V | at least -0.05 V | tuning, T |
-| bandwidth over N = 14 to 18 | 7.04 to 7.37 MHz | 6.39 to 6.49 MHz | 7.91 to 8.42 MHz | 4 to 12 MHz | model bench, model, T |
-| phase_margin, least over N | 65.9° | 66.5° | 63.3° | at least 55° | model bench, model, T |
-| lock_time from a 1% frequency error after band search | 0.50 µs | 0.82 µs | 0.23 µs | at most 2 µs | model bench, model with the controller, T |
-| random_jitter, 1 to 100 MHz, estimate, with the phase generator and the divider | 2.41 ps | 2.95 ps | 2.22 ps | at most 4 ps (stretch 3 ps) | model bench, model, T |
-| phase_spacing, 8 samples, worse of mid code and trimmed | 1.02 ps | 1.18 ps | 0.90 ps | at most 2 ps | phases, T |
-| phase_spacing_sigma: sigma of one interval at mid code (project row) | 0.38 ps | 0.45 ps | 0.35 ps | at most 0.55 ps | phases, T |
-| duty_trimmed, 8 samples | 0.35% | 0.73% | 0.46% | at most 2% | phases, T |
-| duty_untrimmed, 8 samples (reported) | 1.67% | 3.40% | 1.94% |  | phases, T |
-| dcc_step_min: least trim step in the stepped tables (project row) | 0.246% | 0.279% | 0.257% | at least 0.1% | phases, T |
-| phases_node_low: lowest level of any corrector or buffer node (project row) | -0.043 V | -0.025 V | -0.033 V | at least -0.05 V | phases, T |
-| phases_node_high: supply less the highest such level (project row) | -0.135 V | -0.136 V | -0.136 V | at least -0.05 V, not met | phases, T |
-| pump_mismatch, 20 samples, 0.20 to 0.45 V | 0.665% | 0.847% | 0.570% | at most 2% | pump, T |
-| loop_gain_margin: phase margin from the pump bench's current, ring gain on the band for 4.5 GHz and filter fit (project row) | 65.9° | 66.3° | 63.6° | at least 55° | pump, loop equations, T |
-| reference_spur | -78.0 dBc | -86.1 dBc | -81.7 dBc | at most -35 dBc | pump, T |
-| lock_typical, lock_corners: locked cycles at the end of the 800 ns settling run, fewer of N = 14 and 18 | 130 | 179 | not finished | at least 10 | loop, settling runs, T |
-| static_phase_error, larger of N = 14 and 18 | 0.66 ps | 2.10 ps | not finished | at most 10 ps | loop, settling runs, T |
-| loop_check_count: pumped cycles with one divider edge after exactly 18 divider-input edges | 10 | 10 | not finished | at least 10 | loop, check run on transistors, T |
-| loop_check_correction | right | right | not finished | right | loop, check run on transistors, T |
-| power of the PLL at 4.5 GHz | 3.88 mW | 3.06 mW | not finished | at most 18 mW at tt | loop, check run on transistors, T |
-| model_agreement, larger of N = 14 and 18 | 6.52% | 3.78% | not finished | at most 20% | loop, model against the settling runs, T |
-| loop_check_start: the check run's ring before the pump's enable, from 4.5 GHz (project row) | 0.0017% | 0.0234% | not finished | at most 0.02% | loop, check run on transistors, T |
-| divider_ratio, divider_reset: wrong ratios and reset errors, N = 14 to 18 at 3.5, 4.5 and 5 GHz | not finished | not finished | not finished | 0 | divider, T |
-| ring_start_enable, ring_start_equal: ring cycles from 2 to 4 ns | 9, 9 | 6, 6 | 12, 12 | at least 4 | ringstart, T |
-| dcc_spacing_mixed: codes 0 and 31 on alternate paths, no mismatch | 0.184 ps | 0.264 ps | 0.146 ps | at most 0.5 ps | dcc, T |
-| duty_chop_polarity | not finished | not finished | not finished | 4 of 4 | chop, T |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs |  |  | 0, 0 | logic, RTL, T |
-| flow_setup_slack, flow_hold_slack: worst over the slow and fast Liberty corners with a 5% derate | 0.092 ns, 0.016 ns |  |  | at least 0 | flow, routed controller, T |
-| flow_route_violations | 0 |  |  | 0 | flow, routed controller, T |
+| range_low: lowest frequency of continuous coverage at the preset | 3.446 GHz | 3.414 GHz | 3.480 GHz | at most 3.5 GHz | tuning, U |
+| range_high: highest frequency of continuous coverage at the preset | 4.506 GHz | 4.564 GHz | 4.527 GHz | at least 4.5 GHz | tuning, U |
+| band_overlap | 10.07% | 7.86% | 10.92% | at least 1% | tuning, U |
+| tuning_gain_min: least fractional gain over 0.20 to 0.45 V, bands in use | 0.417 per volt | 0.365 per volt | 0.430 per volt | at least 0.30 per volt | tuning, U |
+| tuning_lock_voltage: highest vctrl at which the preset's band reaches its target | 0.351 V | 0.354 V | 0.356 V | at most 0.40 V | tuning, U |
+| tuning_hold_low, tuning_hold_high: vctrl for a band found at the other temperature extreme | 0.038 V, 0.791 V | -0.022 V, 0.902 V | 0.055 V, 0.747 V | 0.20 to 0.45 V, not met | tuning, U |
+| node_low: lowest level of any bank, corrector or buffer node, band 0 and bands in use (project row) | -0.043 V | -0.025 V | -0.033 V | at least -0.05 V | tuning, U |
+| node_high: supply less the highest such level (project row) | -0.026 V | -0.024 V | -0.033 V | at least -0.05 V | tuning, U |
+| bandwidth over N = 14 to 18 | 7.04 to 7.37 MHz | 6.39 to 6.49 MHz | 7.91 to 8.42 MHz | 4 to 12 MHz | model bench, model, U |
+| phase_margin, least over N | 65.9° | 66.5° | 63.3° | at least 55° | model bench, model, U |
+| lock_time from a 1% frequency error after band search | 0.50 µs | 0.82 µs | 0.23 µs | at most 2 µs | model bench, model with the controller, U |
+| random_jitter, 1 to 100 MHz, estimate, with the phase generator and the divider | 2.41 ps | 2.95 ps | 2.22 ps | at most 4 ps (stretch 3 ps) | model bench, model, U |
+| phase_spacing, 8 samples, worse of mid code and trimmed | 1.02 ps | 1.18 ps | 0.90 ps | at most 2 ps | phases, U |
+| phase_spacing_sigma: sigma of one interval at mid code (project row) | 0.38 ps | 0.45 ps | 0.35 ps | at most 0.55 ps | phases, U |
+| duty_trimmed, 8 samples | 0.35% | 0.73% | 0.46% | at most 2% | phases, U |
+| duty_untrimmed, 8 samples (reported) | 1.67% | 3.40% | 1.94% |  | phases, U |
+| dcc_step_min: least trim step in the stepped tables (project row) | 0.246% | 0.279% | 0.257% | at least 0.1% | phases, U |
+| phases_node_low: lowest level of any corrector or buffer node (project row) | -0.043 V | -0.025 V | -0.033 V | at least -0.05 V | phases, U |
+| phases_node_high: supply less the highest such level (project row) | -0.031 V | -0.028 V | -0.034 V | at least -0.05 V | phases, U |
+| pump_mismatch, 20 samples, 0.20 to 0.45 V | 0.665% | 0.847% | 0.570% | at most 2% | pump, U |
+| loop_gain_margin: phase margin from the pump bench's current, ring gain on the band for 4.5 GHz and filter fit (project row) | 65.9° | 66.3° | 63.6° | at least 55° | pump, loop equations, U |
+| reference_spur | -78.0 dBc | -86.1 dBc | -81.7 dBc | at most -35 dBc | pump, U |
+| lock_typical, lock_corners: locked cycles at the end of the 800 ns settling run, fewer of N = 14 and 18 | 129 | 180 | 155 | at least 10 | loop, settling runs, U |
+| static_phase_error, larger of N = 14 and 18 | 0.66 ps | 2.12 ps | 0.03 ps | at most 10 ps | loop, settling runs, U |
+| loop_check_count: pumped cycles with one divider edge after exactly 18 divider-input edges | 10 | 10 | 10 | at least 10 | loop, check run on transistors, U |
+| loop_check_correction | right | right | right | right | loop, check run on transistors, U |
+| power of the PLL at 4.5 GHz | 3.88 mW | 3.06 mW (reported) | 5.09 mW (reported) | at most 18 mW at tt | loop, check run on transistors, U |
+| model_agreement, larger of N = 14 and 18 | 6.52% | 4.42% | 5.87% | at most 20% | loop, model against the settling runs, U |
+| loop_check_start: the check run's ring before the pump's enable, from 4.5 GHz (project row) | 0.0012% | 0.0016% | 0.0027% | at most 0.02% | loop, check run on transistors, U |
+| divider_ratio, divider_reset: wrong ratios and reset errors, N = 14 to 18 at 3.5, 4.5 and 5 GHz | 0, 0 | 0, 0 | 0, 0 | 0 | divider, U |
+| ring_start_enable, ring_start_equal: ring cycles from 2 to 4 ns | 9, 9 | 6, 6 | 12, 12 | at least 4 | ringstart, U |
+| dcc_spacing_mixed: codes 0 and 31 on alternate paths, no mismatch | 0.184 ps | 0.264 ps | 0.146 ps | at most 0.5 ps | dcc, U |
+| duty_chop_polarity | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | chop, U |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs |  |  | 0, 0 | logic, RTL, U |
+| flow_setup_slack, flow_hold_slack: worst over the slow and fast Liberty corners with a 5% derate | 0.092 ns, 0.016 ns |  |  | at least 0 | flow, routed controller, U |
+| flow_route_violations | 0 |  |  | 0 | flow, routed controller, U |
 
 
-The loop bench at ff_cold, which run T had not reached, was last run on these circuits' pump, filter and loop bench with the bank and corrector of the previous commits (commit 31be036, signoff sim): 152 locked cycles, a static phase error of 0.025 ps, power 4.64 mW, model_agreement 6.18%, the check run's count 10, correction right and start 0.0127%. The divider and chop benches had not run in run T either. The divider reads no wrong ratio or reset error at 0.30 fF in run W4 and at the four crossings, and the chop bench 4 of 4 at every corner in run W4.
-
-With the wire load of every local net doubled to 0.30 fF (run W4, every bench at the three corners on the circuits of run T, `doc/runs/W4`), every row that run T meets at 0.15 fF stays met except the stretch row random_jitter_stretch at ss_hot (3.047 ps against 3 ps), and the ring still covers 3.5 to 4.5 GHz at the preset at every corner (band 0 at ss_hot runs 4.632 GHz, band 127 at ff_cold 3.269 GHz). phase_spacing reads 0.98, 1.19 and 0.88 ps, duty_trimmed 0.37, 0.67 and 0.42%, and dcc_step_min 0.25, 0.29 and 0.26% at tt, ss_hot and ff_cold. The margin table `doc/margins.md` still compares the older runs N and W3, because run T's values were not yet written, and the datasheet's section on the doubled wire load gives the moves of the bank's ends.
+With the wire load of every local net doubled to 0.30 fF (run W4, every bench at the three corners on the circuits of run U, `doc/runs/W4`, its phases bench run again on the present node rows), every row that run U meets at 0.15 fF stays met except the stretch row random_jitter_stretch at ss_hot (3.047 ps against 3 ps), and the ring still covers 3.5 to 4.5 GHz at the preset at every corner (band 0 at ss_hot runs 4.632 GHz, band 127 at ff_cold 3.269 GHz). phase_spacing reads 0.98, 1.19 and 0.88 ps, duty_trimmed 0.37, 0.67 and 0.42%, and dcc_step_min 0.25, 0.29 and 0.26% at tt, ss_hot and ff_cold. phases_node_high reads -0.030, -0.026 and -0.032 V. The margin table `doc/margins.md` compares runs U and W4, and the datasheet's section on the doubled wire load gives the moves of the bank's ends.
 
 The plots show the tuning curves at tt (tuning bench), the settling run at tt (loop bench) and the phase noise by source at tt (model bench, estimate), all from run P, where they came out equal to run N's; the settling run in the plot lasts 1200 ns, as it did then. The picture of the routed controller comes from `make flow` on commit be1aeaf.
 
@@ -83,7 +81,7 @@ The plots show the tuning curves at tt (tuning bench), the settling run at tt (l
 | tuning_hold_low | a band found at 110 °C needs -0.026 V at -40 °C at ss_hot (0.030 V at tt, 0.052 V at ff_cold), against at least 0.20 V | at equal current the ring runs 11 to 13% slower hot, while its fixed current does not rise with temperature; three recorded attempts (I0 all PTAT, 1.5 times PTAT less 10 µA, a replica drop above the reference resistor) fell short of the row or spread the tuning gain or added random jitter, and none was adopted |
 | tuning_hold_high | a band found at -40 °C needs 0.917 V at 110 °C at ss_hot (0.805 V at tt, 0.747 V at ff_cold), against at most 0.45 V | the same cause and attempts |
 
-Their records stand in `signoff/pending`, and the rows can stand at a release only once their `out_of_reach` records are in the locked limits file. The project's row phases_node_high is missed too (the corrector's y2 rises about 0.13 V above the supply in the phases bench's stepped tables) and stands there with its figures. The project's own open items, which signoff does not judge, are listed there as well: the band step at ss_hot, the supply pushing, which has no row yet, the crossings, the loop bench's CPU minutes and CI's time.
+Their records stand in `signoff/pending`, and the rows can stand at a release only once their `out_of_reach` records are in the locked limits file. The project's own open items, which signoff does not judge, are listed there as well: the band step at ss_hot, the supply pushing, which has no row yet, the crossings, the loop bench's CPU minutes and CI's time.
 
 
 ## Tools
@@ -118,17 +116,17 @@ Every transistor run starts either with its supplies rising from zero or from `.
 
 | Bench | Simulates | Rows | CPU minutes a corner: tt, ss_hot, ff_cold |
 |---|---|---|---|
-| `tuning` | bias, V-to-I and ring with the whole phase generator and a divider-input load: the bands in use and one beyond each end at 0.20 V, the preset and 0.45 V, each band entered from the one below, the hold runs at both temperature extremes and both supply ends, and the lowest and highest level of every bank, corrector and buffer node | range_low, range_high, band_overlap, tuning_gain_min, tuning_lock_voltage, tuning_hold_low, tuning_hold_high, node_low, node_high | 6.1, 4.5, 15.8 |
-| `pump` | detector, bias, pump, clamp amplifier and filter with 20 samples in one DC deck, a spur transient, the band on which the controller's search ends for 4.5 GHz at the preset, closed in from the search's first two trials (four or five ring runs), two ring runs for the gain on that band and an AC fit of the filter, from which the loop equations give a short check of the margin | pump_mismatch, reference_spur, loop_gain_margin | 4.0, 3.4, 5.5 |
-| `phases` | ring, phase generator, duty corrector and detector with 8 samples at 3.5 and 4.5 GHz on two workers: a mid-code run resumed from the no-mismatch state at its band, the codes that the trim reads stepped one period each from that run's end, detector trip points, trim replay and a confirming run, with the lowest and highest level of every corrector and buffer node in every run that drives the codes through the controller's 1 kΩ, and in a run at each frequency that raises and drops every code bit at once through it | phase_spacing, duty_trimmed, duty_untrimmed, phase_spacing_sigma, phase_samples, dcc_step_min, phases_node_low, phases_node_high | 26.9, 25.0, 32.1 |
-| `model` | ring bands and gain near every N's lock point, pump currents into the filter, an AC fit of the filter, the ring's impulse sensitivity from one kicked run and `.noise`, then the model with the controller in `d_cosim`, on two workers | bandwidth_low, bandwidth_high, phase_margin, lock_time, random_jitter | 9.3, 8.1, 11.5 |
-| `loop` | band searches on the whole transistor PLL for N = 18 and N = 14, the check run on transistors at N = 18 beside the settling runs at both N, the pump at N = 18's start and the filter for the model, and the model from each settling run's start | lock_typical, lock_corners, static_phase_error, power, model_agreement, loop_check_count, loop_check_correction, loop_check_start | 37.2, 32.0, 39.4 (commit 31be036) |
-| `divider` | the divider from the duty corrector's tap into the detector, every N at 3.5, 4.5 and 5 GHz with resets | divider_ratio, divider_reset, divider_power | 2.7, 2.7, 4.5 (run S) |
+| `tuning` | bias, V-to-I and ring with the whole phase generator and a divider-input load: the bands in use and one beyond each end at 0.20 V, the preset and 0.45 V, each band entered from the one below, the hold runs at both temperature extremes and both supply ends, and the lowest and highest level of every bank, corrector and buffer node | range_low, range_high, band_overlap, tuning_gain_min, tuning_lock_voltage, tuning_hold_low, tuning_hold_high, node_low, node_high | 4.3, 3.2, 11.9 |
+| `pump` | detector, bias, pump, clamp amplifier and filter with 20 samples in one DC deck, a spur transient, the band on which the controller's search ends for 4.5 GHz at the preset, closed in from the search's first two trials (four or five ring runs), two ring runs for the gain on that band and an AC fit of the filter, from which the loop equations give a short check of the margin | pump_mismatch, reference_spur, loop_gain_margin | 3.1, 2.3, 3.9 |
+| `phases` | ring, phase generator, duty corrector and detector with 8 samples at 3.5 and 4.5 GHz on two workers: a mid-code run resumed from the no-mismatch state at its band, the codes that the trim reads stepped one period each from that run's end, detector trip points, trim replay and a confirming run, with the lowest and highest level of every corrector and buffer node in every run that drives the codes through the controller's 1 kΩ, and in a run at each frequency that raises and drops every code bit at once through it | phase_spacing, duty_trimmed, duty_untrimmed, phase_spacing_sigma, phase_samples, dcc_step_min, phases_node_low, phases_node_high | 23.1, 22.9, 30.2 |
+| `model` | ring bands and gain near every N's lock point, pump currents into the filter, an AC fit of the filter, the ring's impulse sensitivity from one kicked run and `.noise`, then the model with the controller in `d_cosim`, on two workers | bandwidth_low, bandwidth_high, phase_margin, lock_time, random_jitter | 7.4, 7.3, 9.8 |
+| `loop` | band searches on the whole transistor PLL for N = 18 and N = 14, the check run on transistors at N = 18 beside the settling runs at both N, the pump at N = 18's start and the filter for the model, and the model from each settling run's start | lock_typical, lock_corners, static_phase_error, power, model_agreement, loop_check_count, loop_check_correction, loop_check_start | 37.7, 32.6, 58.6 |
+| `divider` | the divider from the duty corrector's tap into the detector, every N at 3.5, 4.5 and 5 GHz with resets | divider_ratio, divider_reset, divider_power | 4.2, 4.2, 4.2 |
 | `ringstart`, `dcc`, `chop` | ring start-up from en and from equal levels; rising-edge spacing with mixed codes; duty_hi polarity in both chop states | ring_start_enable, ring_start_equal, dcc_spacing_mixed, duty_chop_polarity | under 5 each |
 | `logic` | the controller around its behavioural model in Verilator, and the reset test in Icarus, once | logic_bench, logic_reset | about 1 |
 | `flow` | the controller through the kit's OpenROAD flow (`flow/run.sh`), once, timed after routing at the slow and fast Liberty corners with a 5% derate | flow_setup_slack, flow_hold_slack, flow_route_violations | about 9 |
 
-The CPU minutes are those that each bench printed in run T, `.ci/run` on a clean clone of commit e45beb5 with an empty HOME on two cores (`taskset -c 0,1`), while the wire-load and crossing runs took the other six cores of the machine, which inflates them. Run T had not finished when this page was written: after 2 h 20 min it had run the tuning, model, phases and pump benches and the loop bench at tt and ss_hot, about 260 CPU minutes, against run S's 216 CPU minutes for the whole run and CI's 120 minutes on two cores, so CI on two cores is over its time on this commit. The additions are the junctions on every device, the stepped trim table at a 2 ps step, the node levels of every phases run, the pump bench's own band search and the model bench's phase generator and divider decks, and no cut has yet paid for them (`signoff/pending`, ci_time). Run S, `.ci/run` on commit be1aeaf on four cores, took 58.3 minutes and 216 CPU minutes, and run Q, on two cores on commit 4556b6c, 119.3 minutes and 233 CPU minutes. signoff starts the benches in the order of the limits file's rows, so the loop bench starts after the tuning, model, phases and pump benches, and its check run of the whole PLL at ff_cold is the longest single run.
+The CPU minutes are those that each bench printed in run U, `.ci/run` on a clean clone of commit ee26b86 with an empty HOME on two cores (`taskset -c 0,1`) with nothing else running on the machine. Its spec check took 2 h 28 min, and the benches that print their CPU (tuning, model, phases, pump, loop and divider) took 270.9 CPU minutes of it. The faults check, which runs the pump bench twice more and the flow and logic benches once more, was still running after 2 h 37 min, against run S's 216 CPU minutes for the whole run and CI's 120 minutes on two cores, so CI on two cores is over its time on this commit (`signoff/pending`, ci_time). On two cores signoff runs two benches side by side, each with two ngspice runs at a time (four in the loop bench's search), and the same runs then take up to 1.5 times the CPU that they take on a lightly loaded machine: the pump bench at tt took 184 s in run U and 119 s alone, and the loop bench at ff_cold 58.6 CPU minutes against 37.9 alone. Run S, `.ci/run` on commit be1aeaf on four cores, took 58.3 minutes and 216 CPU minutes, and run Q, on two cores on commit 4556b6c, 119.3 minutes and 233 CPU minutes. signoff starts the benches in the order of the limits file's rows, so the loop bench starts after the tuning, model, phases and pump benches, and its check run of the whole PLL at ff_cold is the longest single run.
 
 
 ## The loop bench
