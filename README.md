@@ -18,7 +18,7 @@ The controller is described in `rtl/README.md` and the analog blocks in `doc/dat
 
 ## Results
 
-Every figure below comes from the schematic with 0.15 fF of wire load on each local net, unless it says model, and no layout is drawn but the controller's, routed by the kit's OpenROAD flow. Run U is a run of `.ci/run` on a clean clone of commit ee26b86 with an empty HOME on two cores (`taskset -c 0,1`) on an otherwise idle machine, on the circuits with junctions on every device, the bank's off plates held, the corrector's own delay stage and a check run with no hold on vctrl. Its spec check ended after 2 h 28 min with 42 of 44 items passed, the two band-hold rows failing as listed in `signoff/pending`, and its faults check was still running when this page was written. The power row is judged at tt alone, and the loop bench's power at ss_hot and ff_cold is reported. Random jitter is an estimate from simulated sensitivities and device noise, not a simulation of noise.
+Every figure below comes from the schematic with 0.15 fF of wire load on each local net, unless it says model, and no layout is drawn but the controller's, routed by the kit's OpenROAD flow. Run U is a run of `.ci/run` on a clean clone of commit ee26b86 with an empty HOME on two cores (`taskset -c 0,1`) on an otherwise idle machine, on the circuits with junctions on every device, the bank's off plates held, the corrector's own delay stage and a check run with no hold on vctrl. Its spec check ended after 2 h 28 min with 42 of 44 items passed, the two band-hold rows failing as listed in `signoff/pending`, its faults check passed 4 of 4, and the run ended in `SIGNOFF OPEN` with exit code 0 after 2 h 49 min. The power row is judged at tt alone, and the loop bench's power at ss_hot and ff_cold is reported. Random jitter is an estimate from simulated sensitivities and device noise, not a simulation of noise.
 
 | Row | tt | ss_hot | ff_cold | Limit | Bench, source |
 |---|---|---|---|---|---|
@@ -126,7 +126,7 @@ Every transistor run starts either with its supplies rising from zero or from `.
 | `logic` | the controller around its behavioural model in Verilator, and the reset test in Icarus, once | logic_bench, logic_reset | about 1 |
 | `flow` | the controller through the kit's OpenROAD flow (`flow/run.sh`), once, timed after routing at the slow and fast Liberty corners with a 5% derate | flow_setup_slack, flow_hold_slack, flow_route_violations | about 9 |
 
-The CPU minutes are those that each bench printed in run U, `.ci/run` on a clean clone of commit ee26b86 with an empty HOME on two cores (`taskset -c 0,1`) with nothing else running on the machine. Its spec check took 2 h 28 min, and the benches that print their CPU (tuning, model, phases, pump, loop and divider) took 270.9 CPU minutes of it. The faults check, which runs the pump bench twice more and the flow and logic benches once more, was still running after 2 h 37 min, against run S's 216 CPU minutes for the whole run and CI's 120 minutes on two cores, so CI on two cores is over its time on this commit (`signoff/pending`, ci_time). On two cores signoff runs two benches side by side, each with two ngspice runs at a time (four in the loop bench's search), and the same runs then take up to 1.5 times the CPU that they take on a lightly loaded machine: the pump bench at tt took 184 s in run U and 119 s alone, and the loop bench at ff_cold 58.6 CPU minutes against 37.9 alone. Run S, `.ci/run` on commit be1aeaf on four cores, took 58.3 minutes and 216 CPU minutes, and run Q, on two cores on commit 4556b6c, 119.3 minutes and 233 CPU minutes. signoff starts the benches in the order of the limits file's rows, so the loop bench starts after the tuning, model, phases and pump benches, and its check run of the whole PLL at ff_cold is the longest single run.
+The CPU minutes are those that each bench printed in run U, `.ci/run` on a clean clone of commit ee26b86 with an empty HOME on two cores (`taskset -c 0,1`) with nothing else running on the machine. Its spec check took 2 h 28 min, and the benches that print their CPU (tuning, model, phases, pump, loop and divider) took 270.9 CPU minutes of it. The faults check, which runs the pump bench twice more and the flow and logic benches once more, took 21 minutes, and the whole run 2 h 49 min and 330.5 CPU minutes, against run S's 216 CPU minutes for the whole run and CI's 120 minutes on two cores, so CI on two cores is over its time on this commit (`signoff/pending`, ci_time). On two cores signoff runs two benches side by side, each with two ngspice runs at a time (four in the loop bench's search), and the same runs then take up to 1.5 times the CPU that they take on a lightly loaded machine: the pump bench at tt took 184 s in run U and 119 s alone, and the loop bench at ff_cold 58.6 CPU minutes against 37.9 alone. Run S, `.ci/run` on commit be1aeaf on four cores, took 58.3 minutes and 216 CPU minutes, and run Q, on two cores on commit 4556b6c, 119.3 minutes and 233 CPU minutes. signoff starts the benches in the order of the limits file's rows, so the loop bench starts after the tuning, model, phases and pump benches, and its check run of the whole PLL at ff_cold is the longest single run.
 
 
 ## The loop bench
