@@ -8,7 +8,6 @@ corrector and loaded by the detector.
 
 import os
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -17,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from rxpll import measure, waves  # noqa: E402
+from rxpll import cores, measure, waves  # noqa: E402
 
 SETTINGS = {14: (3, 2), 15: (3, 3), 16: (4, 0), 17: (4, 1), 18: (4, 2)}
 FREQUENCIES = (3.5e9, 4.5e9, 5.0e9)
@@ -160,7 +159,7 @@ def simulate(folder, name, text):
         path.write_text(text.replace("MAX_STEP", step).replace("waves.txt", f"{run}.txt")
                         .replace("run_end_reached", f"{run}_end_reached"))
         with (folder / f"{run}.log").open("w") as out:
-            code = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT).returncode
+            code = cores.ngspice(path.name, folder, out)
         log = (folder / f"{run}.log").read_text(errors="replace")
         failed = [line for line in log.splitlines()
                   if line.lower().startswith(("error", "fatal")) or "aborted" in line or "Timestep too small" in line]

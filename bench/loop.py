@@ -4,7 +4,6 @@
 import math
 import os
 import resource
-import subprocess
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -17,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.append(str(ROOT / "model"))
 
 import loopmodel  # noqa: E402
-from rxpll import extract, measure, noise, pfd, waves  # noqa: E402
+from rxpll import cores, extract, measure, noise, pfd, waves  # noqa: E402
 
 REF_PERIOD = 4e-9
 # the settling and agreement runs are made at both ends of N, and the check run at N = 18
@@ -250,7 +249,7 @@ def simulate(folder, name, text, stop, names):
     """Run a deck in folder and read its waveforms; a run that fails or stops short of stop is an error."""
     (folder / f"{name}.sp").write_text(text.replace("waves.txt", f"{name}.txt").replace("end_reached", f"{name}_end_reached"))
     with (folder / f"{name}.log").open("w") as out:
-        code = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT).returncode
+        code = cores.ngspice(f"{name}.sp", folder, out)
     log = (folder / f"{name}.log").read_text(errors="replace")
     failed = [line for line in log.splitlines()
               if line.lower().startswith(("error", "fatal")) or "aborted" in line or "Timestep too small" in line]
@@ -629,7 +628,7 @@ def characterise_filter(env, folder, vdd):
     lines += extract.filter_ac_lines(name)
     (folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
     with (folder / f"{name}.log").open("w") as out:
-        code = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT).returncode
+        code = cores.ngspice(f"{name}.sp", folder, out)
     if code or f"{name}_end_reached" not in (folder / f"{name}.log").read_text(errors="replace"):
         raise BenchError(f"ngspice failed in {name} (exit code {code}); see {folder / name}.log")
     table = noise.read_columns(folder / f"{name}.txt", ["frequency", "yr", "yi"])

@@ -3,7 +3,6 @@ import math
 import os
 import re
 import resource
-import subprocess
 import sys
 from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
@@ -16,7 +15,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import loop as equations  # noqa: E402
 import loopmodel  # noqa: E402
-from rxpll import extract, measure, noise, pfd, waves  # noqa: E402
+from rxpll import cores, extract, measure, noise, pfd, waves  # noqa: E402
 
 REF_HZ = 250e6
 DIVIDES = (14, 15, 16, 17, 18)
@@ -147,7 +146,7 @@ def run(folder, name, text, stop=None, vectors=None):
     """Run a deck in folder and check that it finished; returns its waveforms when vectors are given."""
     (folder / f"{name}.sp").write_text(text)
     with (folder / f"{name}.log").open("w") as out:
-        code = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT).returncode
+        code = cores.ngspice(f"{name}.sp", folder, out)
     log = (folder / f"{name}.log").read_text(errors="replace")
     failed = [line for line in log.splitlines()
               if line.lower().startswith(("error", "fatal")) or "aborted" in line or "Timestep too small" in line]

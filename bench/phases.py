@@ -6,7 +6,6 @@ import argparse
 import os
 import re
 import resource
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -16,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from rxpll import measure, mismatch, waves  # noqa: E402
+from rxpll import cores, measure, mismatch, waves  # noqa: E402
 
 TARGETS_HZ = (3.5e9, 4.5e9)
 SEEDS = tuple(range(1, 9))
@@ -365,7 +364,7 @@ def run_deck(folder, name, text, steps=MAX_STEPS):
         deck = folder / f"{run}.sp"
         deck.write_text(text.replace("MAX_STEP", step).replace("RUN", run))
         with (folder / f"{run}.log").open("w") as out:
-            code = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT).returncode
+            code = cores.ngspice(deck.name, folder, out)
         log = (folder / f"{run}.log").read_text(errors="replace")
         failed = [line for line in log.splitlines()
                   if line.lower().startswith(("error", "fatal")) or "aborted" in line or "Timestep too small" in line]

@@ -4,7 +4,6 @@
 import os
 import re
 import resource
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -14,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from rxpll import measure, waves  # noqa: E402
+from rxpll import cores, measure, waves  # noqa: E402
 
 LEVELS = ["spice/params.spice", "spice/ring.spice", "spice/phasegen.spice"]
 
@@ -449,7 +448,7 @@ def simulate(folder, name, text, first=0):
         (folder / f"{run}.sp").write_text(text.replace("MAX_STEP", step).replace("OPTIONS", options)
                                           .replace("waves.txt", f"{run}.txt").replace("nodes.txt", f"{run}_nodes.txt"))
         with (folder / f"{run}.log").open("w") as out:
-            code = subprocess.run(["ngspice", "-b", f"{run}.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT).returncode
+            code = cores.ngspice(f"{run}.sp", folder, out)
         log = (folder / f"{run}.log").read_text(errors="replace")
         failed = [line for line in log.splitlines()
                   if line.lower().startswith(("error", "fatal")) or "aborted" in line or "Timestep too small" in line]

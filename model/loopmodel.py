@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from rxpll import measure, waves  # noqa: E402
+from rxpll import cores, measure, waves  # noqa: E402
 
 REF_PERIOD = 4e-9
 REF_EDGE = 20e-12
@@ -104,12 +104,12 @@ def deck(*, f_start, gain, v_start, icp_up, icp_dn, r, c1, c2, n, reset_width, v
 def simulate(folder, name, text, stop):
     (folder / f"{name}.cir").write_text(text)
     with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        code = cores.ngspice(f"{name}.cir", folder, log)
     report = (folder / f"{name}.log").read_text(errors="replace")
     failed = [line for line in report.splitlines()
               if line.lower().startswith(("error", "fatal")) or "aborted" in line or "Timestep too small" in line]
-    if result.returncode or failed or f"{name}_end_reached" not in report:
-        raise ModelError(f"ngspice failed in {folder / name}.cir: {failed[:2] or result.returncode}")
+    if code or failed or f"{name}_end_reached" not in report:
+        raise ModelError(f"ngspice failed in {folder / name}.cir: {failed[:2] or code}")
     data = waves.read_wrdata(folder / f"{name}.txt", ["v(ref)", "v(fb)", "v(vctrl)"])
     if data["time"][-1] < stop * (1 - 1e-9):
         raise ModelError(f"{name} stopped at {data['time'][-1]:.6g} s, short of {stop:.6g} s")
@@ -204,8 +204,9 @@ def build_controller(folder):
     if missing or len(sources) < 2:
         raise ModelError(f"controller sources missing: {missing or 'rtl/*.sv'}")
     with open(folder / "vlnggen.log", "w") as log:
-        result = subprocess.run(["ngspice", "vlnggen", "--", "--top-module", "ctrl_cosim", *map(str, sources)],
-                                cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        with cores.core():
+            result = subprocess.run(["ngspice", "vlnggen", "--", "--top-module", "ctrl_cosim", *map(str, sources)],
+                                    cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     library = folder / "ctrl_cosim.so"
     if result.returncode or not library.is_file():
         raise ModelError(f"Verilator build of the controller failed, see {folder / 'vlnggen.log'}")
@@ -294,7 +295,7 @@ def lock_result(folder, text, stop, vdd):
     folder = Path(folder)
     (folder / "lock.cir").write_text(text)
     with open(folder / "lock.log", "w") as log:
-        code = subprocess.run(["ngspice", "-b", "lock.cir"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
+        code = cores.ngspice("lock.cir", folder, log)
     report = (folder / "lock.log").read_text(errors="replace")
     failed = [line for line in report.splitlines()
               if line.lower().startswith(("error", "fatal")) or "aborted" in line or "Timestep too small" in line]

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import os
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,7 +13,7 @@ import figures  # noqa: E402
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from rxpll import extract, noise  # noqa: E402
+from rxpll import cores, extract, noise  # noqa: E402
 from rxpll.pfd import PFD_IDLE, PFD_RESET_IDLE  # noqa: E402
 
 SAMPLES = 20
@@ -148,7 +147,7 @@ def mismatch_deck(env, cells, seeds):
 def simulate(folder, name, text):
     (folder / f"{name}.sp").write_text(text)
     with (folder / f"{name}.log").open("w") as out:
-        code = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT).returncode
+        code = cores.ngspice(f"{name}.sp", folder, out)
     failed = log_failures((folder / f"{name}.log").read_text(errors="replace"), name, code)
     if failed:
         raise BenchError(f"ngspice failed in {name}: {failed[:2]}; see {folder / name}.log")
