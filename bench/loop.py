@@ -101,17 +101,19 @@ WHOLE_STOP = 500e-9
 AGREEMENT_STOP = 500e-9
 WHOLE_POWER_WINDOW = 100e-9
 
-# the largest step is about a fifty-fifth of a cycle at 4.5 GHz. Every corner sets chgtol to the charge of a small
-# node, and the search, the fit and the check run share the step control, because the ring's frequency moves with
-# it: at tt without chgtol the ring ran about 0.2% slower than with it, and at ff_cold with 0.30 fF of wire load a
-# search at 3 ps without chgtol left the check run at 4 ps with chgtol off lock, so vctrl fell against a positive
-# first error. Full-swing nodes switch in 2.6 to 4 ps at ff_cold, which a 4 ps step crosses only with chgtol.
-MAX_STEP = {"tt": "4p", "ss_hot": "4p", "ff_cold": "4p"}
-OPTIONS = {"tt": "chgtol=1e-16", "ss_hot": "chgtol=1e-16", "ff_cold": "chgtol=1e-16"}
-# a transistor run that stops with too small a time step is run again at each of these that it has not used.
-# The check run at tt with 0.30 fF of wire load stopped at osc_en's rise at 4 ps with chgtol 1e-16 and passed at
-# 3 ps, where an oscillator deck ran within 0.003% of its 4 ps frequency
-FALLBACKS = (("4p", "chgtol=1e-16"), ("3p", "chgtol=1e-16"))
+# the largest step is 2 ps, about a hundred and tenth of a cycle at 4.5 GHz, with ngspice's own chgtol, and the
+# search, the fit and the check run share it, because the ring's frequency moves with the step control: at tt
+# with a 4 ps step and no chgtol the ring ran about 0.2% slower than with chgtol 1e-16, and at ff_cold with
+# 0.30 fF of wire load a search at 3 ps without chgtol left a check run at 4 ps with chgtol off lock. Against a
+# run at 1 ps with chgtol 1e-16, an oscillator deck of run U read 0.028%, 0.030% and 0.034% slow at 2 ps
+# (tt, ss_hot, ff_cold) and 0.028%, 0.072% and 0.005% slow at 4 ps with chgtol 1e-16, which took at tt twice the
+# Newton iterations: chgtol 1e-16 held the step near 1.3 ps and rejected a third of the time points.
+MAX_STEP = {"tt": "2p", "ss_hot": "2p", "ff_cold": "2p"}
+OPTIONS = {"tt": "", "ss_hot": "", "ff_cold": ""}
+# a transistor run that stops with too small a time step is run again at each of these that it has not used
+# (at 4 ps with chgtol 1e-16 the check run at tt with 0.30 fF of wire load stopped at osc_en's rise and passed
+# at 3 ps)
+FALLBACKS = (("2p", ""), ("1.5p", ""))
 
 # independent runs go two at a time, or one at a time with LOOP_WORKERS=1 where cores are shared
 WORKERS = 1 if os.environ.get("LOOP_WORKERS") == "1" else 2

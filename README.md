@@ -117,7 +117,7 @@ Every transistor run starts either with its supplies rising from zero or from `.
 | Bench | Simulates | Rows | CPU minutes a corner: tt, ss_hot, ff_cold |
 |---|---|---|---|
 | `tuning` | bias, V-to-I and ring with the whole phase generator and a divider-input load: the bands in use and one beyond each end at 0.20 V, the preset and 0.45 V, each band entered from the one below, the hold runs at both temperature extremes and both supply ends, and the lowest and highest level of every bank, corrector and buffer node | range_low, range_high, band_overlap, tuning_gain_min, tuning_lock_voltage, tuning_hold_low, tuning_hold_high, node_low, node_high | 4.3, 3.2, 11.9 |
-| `pump` | detector, bias, pump, clamp amplifier and filter with 20 samples in one DC deck, a spur transient, the band on which the controller's search ends for 4.5 GHz at the preset, closed in from the search's first two trials (four or five ring runs), two ring runs for the gain on that band and an AC fit of the filter, from which the loop equations give a short check of the margin | pump_mismatch, reference_spur, loop_gain_margin | 3.1, 2.3, 3.9 |
+| `pump` | detector, bias, pump, clamp amplifier and filter with 20 samples in one DC deck, a spur transient, the band on which the controller's search ends for 4.5 GHz at the preset, closed in from the search's first two trials (four or five ring runs), one more ring run for the gain on that band from the preset to 50 mV above it and an AC fit of the filter, from which the loop equations give a short check of the margin | pump_mismatch, reference_spur, loop_gain_margin | 3.1, 2.3, 3.9 |
 | `phases` | ring, phase generator, duty corrector and detector with 8 samples at 3.5 and 4.5 GHz on two workers: a mid-code run resumed from the no-mismatch state at its band, the codes that the trim reads stepped one period each from that run's end, detector trip points, trim replay and a confirming run, with the lowest and highest level of every corrector and buffer node in every run that drives the codes through the controller's 1 kΩ, and in a run at each frequency that raises and drops every code bit at once through it | phase_spacing, duty_trimmed, duty_untrimmed, phase_spacing_sigma, phase_samples, dcc_step_min, phases_node_low, phases_node_high | 23.1, 22.9, 30.2 |
 | `model` | ring bands and gain near every N's lock point, pump currents into the filter, an AC fit of the filter, the ring's impulse sensitivity from one kicked run and `.noise`, then the model with the controller in `d_cosim`, on two workers | bandwidth_low, bandwidth_high, phase_margin, lock_time, random_jitter | 7.4, 7.3, 9.8 |
 | `loop` | band searches on the whole transistor PLL for N = 18 and N = 14, the check run on transistors at N = 18 beside the settling runs at both N, the pump at N = 18's start and the filter for the model, and the model from each settling run's start | lock_typical, lock_corners, static_phase_error, power, model_agreement, loop_check_count, loop_check_correction, loop_check_start | 37.7, 32.6, 58.6 |
@@ -149,7 +149,7 @@ The reference enters through 50 Ω with 20 ps edges into a 100 fF pad, and its e
 | `loop.power_mw` | check | Average power from the PLL supply over the last 8 pumped cycles, the lane inputs on their own supply excluded |
 | `loop.agreement_pct` | model against settling, N = 14 and 18 | RMS of the cycle-by-cycle difference as a share of the settling run's RMS, the larger of the two N |
 
-Transistor runs use the trapezoidal rule with a 4 ps largest step, about 55 steps a cycle, and chgtol 1e-16 at every corner, because the default is about a hundred times the charge on a small node, full-swing nodes switch in 2.6 to 4 ps at ff_cold, and the ring's frequency moves by up to 0.2% with the step control, so the search, the fit and the check run must share it. A run that stops with too small a time step is run again at 3 ps with chgtol 1e-16, which moves the ring's frequency by about 0.003%. The filter's AC run comes first, and the pump run follows the settling run at N = 18 while the check run goes on, takes a 2 ps step and serves the model at both N. The settling run ramps its supplies over 1 ns and sets chgtol to 1e-16. Its step may grow to 50 ps, except within 0.03 divided cycles of each divider edge, where the integrator holds it at 4 ps. A failed measure, a stop or a run short of its end time fails the bench. If the model run fails, `agreement_pct` is not printed and that row fails, while the other figures are kept.
+Transistor runs use the trapezoidal rule with a 2 ps largest step, about 110 steps a cycle, and ngspice's own chgtol at every corner, and the search, the fit and the check run share that step control, because the ring's frequency moves with it (by about 0.2% between a 4 ps step with and without chgtol 1e-16). Against a run at 1 ps with chgtol 1e-16, oscillator decks of run U read 0.028%, 0.030% and 0.034% slow at 2 ps at tt, ss_hot and ff_cold, where the 4 ps step with chgtol 1e-16 that the bench took before read 0.028%, 0.072% and 0.005% slow and took twice the Newton iterations at tt: chgtol 1e-16 held the step near 1.3 ps and rejected about a third of the time points. A run that stops with too small a time step is run again at 1.5 ps. The filter's AC run comes first, and the pump run follows the settling run at N = 18 while the check run goes on, takes a 2 ps step and serves the model at both N. The settling run ramps its supplies over 1 ns and sets chgtol to 1e-16. Its step may grow to 50 ps, except within 0.03 divided cycles of each divider edge, where the integrator holds it at 4 ps. A failed measure, a stop or a run short of its end time fails the bench. If the model run fails, `agreement_pct` is not printed and that row fails, while the other figures are kept.
 
 The whole transistor loop at tt is the make target `make lock`: one 500 ns run of the whole PLL from the loop bench's start (band 28, 0.32557 V, the reference 50 ps ahead), compared with the model from the same start as the settling run is. On the circuits of commit f147072 it ended with 63 locked cycles, a static phase error of 1.07 ps and 1.546 mW (schematic), and agreed with the model to 17.2% over the 500 ns. Its phase error crosses zero near 400 ns and ends at +1.15 ps, still rising by about 0.05 ps a cycle, while the model settles near -1.8 ps, so most of the difference is that slow tail. The agreement was computed from the run's phase errors with the comparison of commit 651372d. The comparison that the run itself printed read 21.5%, because it set the model one reference cycle apart. It has not been run again since the duty corrector was scaled and the pump was measured into the filter.
 
