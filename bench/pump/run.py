@@ -35,7 +35,10 @@ EDGE = 1e-9
 PRESET = 0.325
 NOMINAL_SUPPLY = 0.70
 BAND_BITS = 7
-GAIN_VCTRL = (0.30, 0.40)
+# the gain is the chord from the preset, where the band search has already run the band, to GAIN_SPAN above it.
+# Its middle, 25 mV above the preset (0.35 V at tt, where the chord ran from 0.30 to 0.40 V before), lies within
+# the one band step above the preset in which the loop locks
+GAIN_SPAN = 0.05
 # from 2.8 ns the ring reads within 0.013% of a 3.5 to 5.5 ns window at tt and ss_hot, and 1.4 ns holds three
 # periods down to 2.1 GHz, below every band that the search tries in range
 RING_STOP = 4.2e-9
@@ -266,18 +269,25 @@ def ring_frequency(env, folder, cells, band, vctrl, name):
     return hertz
 
 
+def preset_voltage(env):
+    return PRESET * float(env["vdd"]) / NOMINAL_SUPPLY
+
+
 def search_band(env, folder, cells):
-    """The band that the controller's search picks for TARGET_HZ, from ring runs at the preset voltage."""
-    preset = PRESET * float(env["vdd"]) / NOMINAL_SUPPLY
-    band, _ = figures.controller_band(
-        lambda trial: ring_frequency(env, folder, cells, trial, preset, f"band{trial:03d}"), TARGET_HZ, BAND_BITS)
-    return band
+    """The band that the controller's search picks for TARGET_HZ, from ring runs at the preset voltage, and its
+    frequency there."""
+    band, measured = figures.controller_band(
+        lambda trial: ring_frequency(env, folder, cells, trial, preset_voltage(env), f"band{trial:03d}"), TARGET_HZ,
+        BAND_BITS)
+    return band, measured[band]
 
 
-def ring_gain(env, folder, cells, band):
-    """Fractional gain (1/f) df/dv of the ring at band from two short runs, and the gain at TARGET_HZ."""
-    hertz = [ring_frequency(env, folder, cells, band, vctrl, f"ring{index}") for index, vctrl in enumerate(GAIN_VCTRL)]
-    fraction = figures.fractional_gain(GAIN_VCTRL, hertz)
+def ring_gain(env, folder, cells, band, at_preset):
+    """Fractional gain (1/f) df/dv of the ring at band from its frequency at the preset and one short run GAIN_SPAN
+    above it, and the gain at TARGET_HZ."""
+    volts = (preset_voltage(env), preset_voltage(env) + GAIN_SPAN)
+    hertz = (at_preset, ring_frequency(env, folder, cells, band, volts[1], "ring1"))
+    fraction = figures.fractional_gain(volts, hertz)
     return fraction, fraction * TARGET_HZ
 
 
@@ -349,9 +359,9 @@ def main():
         raise BenchError(f"the netlist lacks {', '.join(sorted(missing))}")
     worst_pct, nominal_pct, worst_sample, current = mismatch(env, folder, cells)
     print(f"icp_ua = {current * 1e6:.2f}")
-    band = search_band(env, folder, cells)
+    band, at_preset = search_band(env, folder, cells)
     print(f"gain_band = {band}")
-    fraction, gain = ring_gain(env, folder, cells, band)
+    fraction, gain = ring_gain(env, folder, cells, band, at_preset)
     print(f"gain_fraction = {fraction:.4f}")
 
     # the loop's margin from this bench's own pump, ring and filter figures, a short check beside the model bench

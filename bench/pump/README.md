@@ -12,7 +12,7 @@ Each sample's bias and pump are placed three times with the same draws. In the f
 
 The detector, pump, clamp amplifier and filter of the sample with the largest mismatch are run in a transient at vctrl = 0.345 V, near the lock point for 4.5 GHz. The reference enters through 50 Ω with 20 ps edges into a 100 fF pad, and fb through a 4-fin inverter that stands in for the divider's output stage. A first run with aligned edges gives the net charge a cycle. A second run moves fb by that charge divided by Icp, which brings the net charge close to zero as the loop does in lock, and its vctrl ripple gives the amplitude A at 250 MHz. The straight line through the ends of the window is removed first, which leaves a periodic ripple alone.
 
-The ring's gain is measured at the same corner, on the band that the controller's search picks there for 4.5 GHz. The bench finds the band on which the search of `rtl/rxpll_ctrl.sv` ends, on the ring at the preset voltage (0.325 V scaled with the supply). The controller's binary search over the seven band bits keeps the slowest band that runs at or above 4.5 GHz and takes the band after it, so its answer is the fastest band that runs below 4.5 GHz, and a band exactly at 4.5 GHz counts as too fast. The bench reads the binary search's first two trials, bands 64 and 32, and closes in on that answer, each next band guessed from the line of the period against the band code through the two bands read nearest 4.5 GHz, until it has read a band below 4.5 GHz and the band before it at or above. This takes four ring runs at tt in place of the controller's seven trials. The bench fails where the controller sets cal_fail (band 127 at or above 4.5 GHz, or band 0 below it), and also when a higher band of those run is no slower than a lower one. It compares frequencies rather than 256-cycle counts, so a band less than one count (0.39%) below 4.5 GHz, which the controller may count as too fast, is taken as slow here. Each trial is a 4.2 ns run of the ring with its phase generator at mid code and a divider input copy on the tap, read from 2.8 ns. Two more runs on the band found, at 0.30 and 0.40 V, give the fractional gain (1/f) df/dv, and Kvco is that fraction times 4.5 GHz. The spur is 20 log10(Kvco · A / (2 · 250 MHz)), the sideband of narrow-band FM.
+The ring's gain is measured at the same corner, on the band that the controller's search picks there for 4.5 GHz. The bench finds the band on which the search of `rtl/rxpll_ctrl.sv` ends, on the ring at the preset voltage (0.325 V scaled with the supply). The controller's binary search over the seven band bits keeps the slowest band that runs at or above 4.5 GHz and takes the band after it, so its answer is the fastest band that runs below 4.5 GHz, and a band exactly at 4.5 GHz counts as too fast. The bench reads the binary search's first two trials, bands 64 and 32, and closes in on that answer, each next band guessed from the line of the period against the band code through the two bands read nearest 4.5 GHz, until it has read a band below 4.5 GHz and the band before it at or above. This takes four ring runs at tt in place of the controller's seven trials. The bench fails where the controller sets cal_fail (band 127 at or above 4.5 GHz, or band 0 below it), and also when a higher band of those run is no slower than a lower one. It compares frequencies rather than 256-cycle counts, so a band less than one count (0.39%) below 4.5 GHz, which the controller may count as too fast, is taken as slow here. Each trial is a 4.2 ns run of the ring with its phase generator at mid code and a divider input copy on the tap, read from 2.8 ns. The search has already run the band found at the preset voltage, and one more run on it, 50 mV above the preset, gives the fractional gain (1/f) df/dv over that chord, whose middle lies 25 mV above the preset (0.35 V at tt), inside the band step above the preset in which the loop locks. Kvco is that fraction times 4.5 GHz. The spur is 20 log10(Kvco · A / (2 · 250 MHz)), the sideband of narrow-band FM.
 
 The detector has no operating point at ff_cold on its own, so its nodes are held at their idle levels while the operating point is found. Every transient runs at a largest step of 4 ps and again at 2 and 1 ps when it stops with too small a time step.
 
@@ -24,5 +24,5 @@ The detector has no operating point at ff_cold on its own, so its nodes are held
 | `mismatch_nominal_pct` | The same without offsets, with its sign, % |
 | `icp_ua` | Mean of UP and DN at 0.35 V without offsets, µA |
 | `gain_band` | Band picked by the search for 4.5 GHz at the preset voltage |
-| `gain_fraction` | Fractional tuning gain on that band between 0.30 and 0.40 V, 1/V |
+| `gain_fraction` | Fractional tuning gain on that band from the preset voltage to 50 mV above it, 1/V |
 | `spur_dbc` | Reference spur in lock, dBc |
