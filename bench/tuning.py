@@ -51,10 +51,12 @@ MIN_PERIODS = 4
 MAX_SPREAD = 5e-3
 # a run that stops with too small a time step is repeated on the next rung, with a largest step under the fastest
 # edge and chgtol nearer the charge of the smallest nodes (a few tenths of a femtofarad)
-LADDER = (("4p", ""), ("2.5p", "chgtol=1e-15"), ("2.5p", "chgtol=1e-16"), ("2p", "chgtol=1e-16"))
+LADDER = (("4p", ""), ("2p", ""), ("2.5p", "chgtol=1e-15"), ("2.5p", "chgtol=1e-16"), ("2p", "chgtol=1e-16"))
 # ff_cold starts on the second rung so that no run is repeated. At 4p its runs stopped just after a band or vctrl
-# step, with or without chgtol=1e-15, and the second rung passed both stops for about 20% more iterations, where
-# chgtol=1e-16 at 4p took 2.4 times as many.
+# step, with or without chgtol=1e-15; 2.5p with chgtol=1e-15 passed both stops for about 20% more iterations,
+# where chgtol=1e-16 at 4p took 2.4 times as many. A band chunk of run U at ff_cold took 88,793 Newton
+# iterations at 2p against 111,388 at 2.5p with chgtol=1e-15, which rejected 5,980 time points, and its ring
+# read within 0.03% of it in every 2 ns window.
 FIRST_RUNG = {"ff_cold": 1}
 CHUNK_WORKERS = 2
 WIDENINGS = 4
