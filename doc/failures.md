@@ -131,12 +131,14 @@ Each note gives what failed, why, and the fix. All were seen in schematic simula
 - **Check run off its start at ss_hot.** Without the hold, the check run's ring read 0.0234% above 4.5 GHz before the pump's enable at ss_hot in run T, against 0.02%. The search's oscillator runs held the divider in reset, while the check run releases it at 2 ns, as the controller's search does. Decks of run T's loop bench at ss_hot, band 4 and 0.31354 V, rerun in a work folder, read the ring 0.0058% above 4.5 GHz with the divider held and the supplies ramped over 100 ps, as the search ran it, and 0.0218% with the divider released and the supplies up, as the confirming run runs it. A loop bench with the search's supplies up but the divider still held read 0.0210%, so the divider's running load, not the supply start, moved the ring. The oscillator runs now start with the supplies up and release the divider at 2 ns, as the check run does, and the check run at ss_hot then read -0.0016%, taken from its waveforms because that run of the bench stopped in its settling run (see the next note; work runs of `signoff sim`, commits e3e7280 and 5b91a5a).
 - **Settling run's repeated time points.** In that work run the settling run at ss_hot took steps of about 1e-17 s near 299 ns, which ngspice printed with ten digits as the same row three times, and the wrdata reader stopped the bench because time did not increase. The loop bench's decks now print twelve digits, and the reader drops a row that repeats the row before it in every column, while a time repeated with other values still fails.
 - **Model agreement at slow devices and -40 °C.** With the loop bench at N = 14 and N = 18 at the crossings of the specification's ranges, model_agreement read 23.85% at ss devices, -40 °C and 0.665 V, where the model settled 3.2 ps below the settling run (-3.6 against -0.4 ps). The pump's UP and DN currents came from two offsets, ±50 ps, which cannot tell a difference of the currents from charge that every comparison adds besides them (switch charge and the detector's own offset), and the two place the lock point differently. A third segment with the edges aligned now gives that charge (-0.52 fC at that crossing), and the model takes it as a steady current while the pump is enabled. On the same settling runs the agreement went from 23.6 to 9.4% there, from 7.5 to 5.3% (N = 18) and from 10.5 to 5.8% (N = 14) at ss_hot, and from 3.1 to 6.4% at ff devices, 110 °C and 0.665 V.
+- **Loop bench's step control held at a third of its largest step.** In run U the loop bench took 37.7, 32.6 and 58.6 CPU minutes at tt, ss_hot and ff_cold, and CI on two cores ran 2 h 49 min. Its transistor runs took a 4 ps largest step with chgtol 1e-16, which held the step near 1.3 ps and rejected about a third of the time points: an oscillator deck of run U at tt took 16,040 Newton iterations, 3,047 accepted and 1,350 rejected time points in 3.9 ns. At 2 ps with ngspice's own chgtol it took 8,083 iterations and no rejected points, and read the ring within 0.0003% of the 4 ps run at tt; against a 1 ps run with chgtol 1e-16 it read 0.028 to 0.034% slow at the three corners, where the 4 ps run read 0.005 to 0.072% slow. Every transistor run of the bench now takes 2 ps, so the search, the fit and the check run still share one step control; the bench then took 19.1, 20.3 and 20.8 CPU minutes (signoff sim with the loop bench of commit 0660ce4, ff_cold alone on four cores, tt and ss_hot together on six), with the check run 0.0032, 0.0000 and 0.0096% from 4.5 GHz.
+- **One ngspice a core did not lower the CPU minutes.** On two cores signoff runs two benches at once, each with two or four ngspice, and the pump bench at tt had read 184 s in run U against 119 s alone, which pointed at time-slicing. With every bench's runs held to one a core through lock files (commit 1146eb0), the two-core run V read the tuning bench at 5.5, 4.1 and 14.5 CPU minutes and the model bench at 8.9, 7.1 and 9.2, against 4.3, 3.2 and 11.9 and 7.4, 7.3 and 9.8 in run U, and the pump bench at tt alone on two other cores read 178 s. The same Python loop run on six cores at once took 1.94 to 3.79 s of CPU, and 2.47 s alone, so a core's speed on this machine moves by about ±30% from minute to minute and from core to core, and the 184 against 119 s was that spread, not the slicing. The lock files are kept, because they keep a bench's runs from sharing a core, but they cut no CPU; run V was stopped in its phases bench once the loop bench's step was found.
 
 ## Tuning bench
 
 - **Control steps inside the measurement window.** Each band and vctrl step began 20 ps before the next window's start, so it fell in the last 20 ps of the window being read, and in the shorter windows spread the periods by up to 1.1%. The step now follows the start and falls in the settling time.
 - **Band frequency depends on how the band is entered.** A band reached from above read up to 0.3% apart from the same band reached from below, and a sweep that alternated direction bent the gain of bands 31 and 32 (least gain 0.369 per volt at tt). A carry that turns several bits off (31 to 32, 47 to 48) settles with a tail of about 80 ps. Every band is now entered from the band below it, and the settling time grows by 60 ps for each bit turned off past the first.
-- **Time step too small at ff_cold.** At 4 ps with chgtol 1e-15 a tuning run stopped 9 ps after a band step, and at the default chgtol run G's runs stopped after vctrl steps. A 0.15 fF load on the band and vctrl nodes did not move the stop. A 2.5 ps step with chgtol 1e-15 passes both and costs about 20% more iterations than 4 ps, while chgtol 1e-16 at 4 ps took 2.4 times the iterations, so ff_cold starts on the 2.5 ps rung.
+- **Time step too small at ff_cold.** At 4 ps with chgtol 1e-15 a tuning run stopped 9 ps after a band step, and at the default chgtol run G's runs stopped after vctrl steps. A 0.15 fF load on the band and vctrl nodes did not move the stop. A 2.5 ps step with chgtol 1e-15 passes both and costs about 20% more iterations than 4 ps, while chgtol 1e-16 at 4 ps took 2.4 times the iterations, so ff_cold started on the 2.5 ps rung. It now starts at 2 ps with ngspice's own chgtol, which ran the whole bench at ff_cold (commit 9af22ab, signoff sim, 10.7 CPU minutes) and took 80% of the Newton iterations of the 2.5 ps rung on one band chunk of run U, with no rejected time points, reading its ring within 0.03% of it.
 - **Coarse settling at ss_hot.** With 0.3 ns after the jump from band 64 to band 127, band 127's periods spread by 0.56% and the bench failed. It is now 0.8 ns.
 - **Plates read while recovering.** A plate that has just been turned off keeps the charge of its on level, so it swings down to about -0.3 V, clamped by the switch's junction, for 2 to 3 ns, and reaches mid-supply only after several hold time constants (1.1 to 4.9 ns over the corners). The tuning bench changes band 150 ps before a window, so its node rows read these plates at -0.29 V. A band change is a search step, so the bench now leaves a plate out of a window within five hold time constants of its turn-off and reports the recovery apart, as plate_recovery_low_v (-0.30 V) and plate_recovery_ns (2.1 to 3.1 ns below -0.05 V).
 - **Off plates started below their running level.** The tuning bench started each off plate at its phase's start level, which for the phases that start low is about 0.1 V under the level that the running ring gives it, and with hold time constants of up to 4.9 ns the first window at band 0 still read -0.006 V at ss_hot. The plates and the holds' midpoints now start at their running levels, within 10 mV of the level after 25 ns.
