@@ -169,16 +169,16 @@ Every column comes from run U (commit ee26b86). The search's oscillator runs sta
 
 The settling runs' figures come from the transistor detector, bias, pump, amplifier and filter with the ring and divider fitted at the corner, and the check run's from the whole transistor PLL, which starts from `.ic` on the filter's nodes with nothing but the filter on vctrl. The disabled pump runs its sources into the dummy node, which the clamp holds at vctrl, so vctrl does not move before the enable. The model is fed with the pump measured once, at N = 18's start voltage, into the filter with the reference 50 ps ahead, 50 ps behind and aligned: the UP and DN currents (85.1 and 78.7 µA at tt) and the charge that each comparison adds besides them (-0.42 fC at tt, -0.58 fC at ss_hot and -0.14 fC at ff_cold), which the model takes as a steady current while the pump is enabled. That charge and the difference of the fitted currents describe how the pump's charge follows the phase error across its edges, and they do not measure a static mismatch, which the pump bench reads as 0.57 to 0.85%. The model starts from the settling run's first phase error, read at the detector's input, and from its vctrl and filter zero node at the first divider edge (0.3 mV low at tt and 2.6 mV low at ss_hot after power-up). At 480 ns the model's phase error lies within 0.8 ps of the settling run's at every corner and both N. The power includes the ring's own reference, about 0.33 mW at tt, and the scaled duty corrector, about 1.7 mW at tt. The plot comes from the loop bench at tt in run P, whose settling run lasted 1200 ns.
 
-The loop bench was run at the four crossings of the specification's ranges on commit 5b91a5a, with the same commands as `make loop-crossings` but two workers each (signoff sim, schematic, four crossings side by side):
+The loop bench was run at the four crossings of the specification's ranges by `make -j4 loop-crossings` on commit 9af22ab, whose transistor runs take a 2 ps step with ngspice's own chgtol (signoff sim, schematic, one worker each, four crossings side by side):
 
 | Crossing | Locked cycles, N = 18 and 14 | Static phase error, N = 18 and 14 | Agreement, N = 18 and 14 | Check run: count, sign, start | Power |
 |---|---|---|---|---|---|
-| ss devices, -40 °C, 0.665 V | 155, 511 | 0.41, 0.45 ps | 6.87, 10.52% | 10, right, 0.0042% | 2.92 mW |
-| ff devices, 110 °C, 0.665 V | 153, 153 | 1.50, 1.48 ps | 4.45, 4.70% | 10, right, 0.0008% | 4.24 mW |
-| ss_hot with 0.8 passives | 132, 160 | 1.87, 1.77 ps | 2.57, 1.65% | 10, right, 0.0038% | 3.40 mW |
-| ff_cold with 1.2 passives | 170, 527 | 0.77, 0.32 ps | 10.50, 8.03% | 10, right, 0.0056% | 4.49 mW |
+| ss devices, -40 °C, 0.665 V | 162, 517 | 0.43, 0.44 ps | 6.59, 9.96% | 10, right, 0.0012% | 2.92 mW |
+| ff devices, 110 °C, 0.665 V | 154, 153 | 1.49, 1.48 ps | 4.39, 4.68% | 10, right, 0.0002% | 4.25 mW |
+| ss_hot with 0.8 passives | 133, 163 | 1.87, 1.71 ps | 2.59, 1.93% | 10, right, 0.0015% | 3.40 mW |
+| ff_cold with 1.2 passives | 169, 525 | 0.79, 0.31 ps | 10.44, 8.03% | 10, right, 0.0061% | 4.50 mW |
 
-At ss devices and -40 °C, and at ff_cold with 1.2 passives, the settling run at N = 14 failed its drift test at 800 ns and ran again to 2400 ns, hence its 511 and 527 locked cycles. At ff devices, 110 °C and 0.665 V, where the disabled pump's floating sources once pulled vctrl down by 2 mV before the enable, the check run starts 0.0008% from 4.5 GHz with nothing holding vctrl. With the search's oscillator runs holding the divider in reset, the check run at ss_hot with 0.8 passives had started 0.0294% from 4.5 GHz (commit e45beb5).
+At ss devices and -40 °C, and at ff_cold with 1.2 passives, the settling run at N = 14 failed its drift test at 800 ns (0.145 and 0.139 ps against 0.1 ps) and ran again to 2400 ns, hence its 517 and 525 locked cycles. At ff devices, 110 °C and 0.665 V, where the disabled pump's floating sources once pulled vctrl down by 2 mV before the enable, the check run starts 0.0002% from 4.5 GHz with nothing holding vctrl. On commit 5b91a5a, at a 4 ps step with chgtol 1e-16, the same crossings had read 0.0042, 0.0008, 0.0038 and 0.0056% there. With the search's oscillator runs holding the divider in reset, the check run at ss_hot with 0.8 passives had started 0.0294% from 4.5 GHz (commit e45beb5).
 
 ![settling run at tt](lock_tt.png)
 
