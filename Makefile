@@ -209,7 +209,7 @@ wireload-again: deps all
 # the datasheet's margin table compares two recorded runs, whose spec/values.csv files are kept in doc/runs as
 # signoff wrote them (make record-run RUN=N FROM=build/signoff/rxpll/spec/values.csv); every csv file of a run's
 # folder belongs to that run, so a bench run again at a corner adds a file beside it
-BASE_RUN ?= U
+BASE_RUN ?= X
 DOUBLED_RUN ?= W4
 .PHONY: record-run
 record-run:

@@ -18,49 +18,49 @@ The controller is described in `rtl/README.md` and the analog blocks in `doc/dat
 
 ## Results
 
-Every figure below comes from the schematic with 0.15 fF of wire load on each local net, unless it says model, and no layout is drawn but the controller's, routed by the kit's OpenROAD flow. Run U is a run of `.ci/run` on a clean clone of commit ee26b86 with an empty HOME on two cores (`taskset -c 0,1`) on an otherwise idle machine, on the circuits with junctions on every device, the bank's off plates held, the corrector's own delay stage and a check run with no hold on vctrl. Its spec check ended after 2 h 28 min with 42 of 44 items passed, the two band-hold rows failing as listed in `signoff/pending`, its faults check passed 4 of 4, and the run ended in `SIGNOFF OPEN` with exit code 0 after 2 h 49 min. The power row is judged at tt alone, and the loop bench's power at ss_hot and ff_cold is reported. Random jitter is an estimate from simulated sensitivities and device noise, not a simulation of noise.
+Every figure below comes from the schematic with 0.15 fF of wire load on each local net, unless it says model, and no layout is drawn but the controller's, routed by the kit's OpenROAD flow. Run X is a run of `.ci/run` on a clean clone of commit 9af22ab with an empty HOME on two cores (`taskset -c 0,1`), on the circuits with junctions on every device, the bank's off plates held, the corrector's own delay stage and a check run with no hold on vctrl, and with the loop bench's transistor runs at a 2 ps step. Its spec check ended after 100.4 minutes with 42 of 44 items passed, the two band-hold rows failing as listed in `signoff/pending`, its faults check passed 4 of 4 in 15.8 minutes, and the run ended in `SIGNOFF OPEN` with exit code 0 after 117.1 minutes. Against run U (commit ee26b86) the loop rows moved with the loop bench's step (loop_check_start from 0.0012, 0.0016 and 0.0027% to 0.0032, 0.0000 and 0.0096%), the tuning rows at ff_cold with that bench's 2 ps step there (node levels by under 1 mV, gain, overlap and voltages by under 0.6%), and the pump rows with its gain chord (by under 0.12%); every other row read the same. The power row is judged at tt alone, and the loop bench's power at ss_hot and ff_cold is reported. Random jitter is an estimate from simulated sensitivities and device noise, not a simulation of noise.
 
 | Row | tt | ss_hot | ff_cold | Limit | Bench, source |
 |---|---|---|---|---|---|
-| range_low: lowest frequency of continuous coverage at the preset | 3.446 GHz | 3.414 GHz | 3.480 GHz | at most 3.5 GHz | tuning, U |
-| range_high: highest frequency of continuous coverage at the preset | 4.506 GHz | 4.564 GHz | 4.527 GHz | at least 4.5 GHz | tuning, U |
-| band_overlap | 10.07% | 7.86% | 10.92% | at least 1% | tuning, U |
-| tuning_gain_min: least fractional gain over 0.20 to 0.45 V, bands in use | 0.417 per volt | 0.365 per volt | 0.430 per volt | at least 0.30 per volt | tuning, U |
-| tuning_lock_voltage: highest vctrl at which the preset's band reaches its target | 0.351 V | 0.354 V | 0.356 V | at most 0.40 V | tuning, U |
-| tuning_hold_low, tuning_hold_high: vctrl for a band found at the other temperature extreme | 0.038 V, 0.791 V | -0.022 V, 0.902 V | 0.055 V, 0.747 V | 0.20 to 0.45 V, not met | tuning, U |
-| node_low: lowest level of any bank, corrector or buffer node, band 0 and bands in use (project row) | -0.043 V | -0.025 V | -0.033 V | at least -0.05 V | tuning, U |
-| node_high: supply less the highest such level (project row) | -0.026 V | -0.024 V | -0.033 V | at least -0.05 V | tuning, U |
-| bandwidth over N = 14 to 18 | 7.04 to 7.37 MHz | 6.39 to 6.49 MHz | 7.91 to 8.42 MHz | 4 to 12 MHz | model bench, model, U |
-| phase_margin, least over N | 65.9° | 66.5° | 63.3° | at least 55° | model bench, model, U |
-| lock_time from a 1% frequency error after band search | 0.50 µs | 0.82 µs | 0.23 µs | at most 2 µs | model bench, model with the controller, U |
-| random_jitter, 1 to 100 MHz, estimate, with the phase generator and the divider | 2.41 ps | 2.95 ps | 2.22 ps | at most 4 ps (stretch 3 ps) | model bench, model, U |
-| phase_spacing, 8 samples, worse of mid code and trimmed | 1.02 ps | 1.18 ps | 0.90 ps | at most 2 ps | phases, U |
-| phase_spacing_sigma: sigma of one interval at mid code (project row) | 0.38 ps | 0.45 ps | 0.35 ps | at most 0.55 ps | phases, U |
-| duty_trimmed, 8 samples | 0.35% | 0.73% | 0.46% | at most 2% | phases, U |
-| duty_untrimmed, 8 samples (reported) | 1.67% | 3.40% | 1.94% |  | phases, U |
-| dcc_step_min: least trim step in the stepped tables (project row) | 0.246% | 0.279% | 0.257% | at least 0.1% | phases, U |
-| phases_node_low: lowest level of any corrector or buffer node (project row) | -0.043 V | -0.025 V | -0.033 V | at least -0.05 V | phases, U |
-| phases_node_high: supply less the highest such level (project row) | -0.031 V | -0.028 V | -0.034 V | at least -0.05 V | phases, U |
-| pump_mismatch, 20 samples, 0.20 to 0.45 V | 0.665% | 0.847% | 0.570% | at most 2% | pump, U |
-| loop_gain_margin: phase margin from the pump bench's current, ring gain on the band for 4.5 GHz and filter fit (project row) | 65.9° | 66.3° | 63.6° | at least 55° | pump, loop equations, U |
-| reference_spur | -78.0 dBc | -86.1 dBc | -81.7 dBc | at most -35 dBc | pump, U |
-| lock_typical, lock_corners: locked cycles at the end of the 800 ns settling run, fewer of N = 14 and 18 | 129 | 180 | 155 | at least 10 | loop, settling runs, U |
-| static_phase_error, larger of N = 14 and 18 | 0.66 ps | 2.12 ps | 0.03 ps | at most 10 ps | loop, settling runs, U |
-| loop_check_count: pumped cycles with one divider edge after exactly 18 divider-input edges | 10 | 10 | 10 | at least 10 | loop, check run on transistors, U |
-| loop_check_correction | right | right | right | right | loop, check run on transistors, U |
-| power of the PLL at 4.5 GHz | 3.88 mW | 3.06 mW (reported) | 5.09 mW (reported) | at most 18 mW at tt | loop, check run on transistors, U |
-| model_agreement, larger of N = 14 and 18 | 6.52% | 4.42% | 5.87% | at most 20% | loop, model against the settling runs, U |
-| loop_check_start: the check run's ring before the pump's enable, from 4.5 GHz (project row) | 0.0012% | 0.0016% | 0.0027% | at most 0.02% | loop, check run on transistors, U |
-| divider_ratio, divider_reset: wrong ratios and reset errors, N = 14 to 18 at 3.5, 4.5 and 5 GHz | 0, 0 | 0, 0 | 0, 0 | 0 | divider, U |
-| ring_start_enable, ring_start_equal: ring cycles from 2 to 4 ns | 9, 9 | 6, 6 | 12, 12 | at least 4 | ringstart, U |
-| dcc_spacing_mixed: codes 0 and 31 on alternate paths, no mismatch | 0.184 ps | 0.264 ps | 0.146 ps | at most 0.5 ps | dcc, U |
-| duty_chop_polarity | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | chop, U |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs |  |  | 0, 0 | logic, RTL, U |
-| flow_setup_slack, flow_hold_slack: worst over the slow and fast Liberty corners with a 5% derate | 0.092 ns, 0.016 ns |  |  | at least 0 | flow, routed controller, U |
-| flow_route_violations | 0 |  |  | 0 | flow, routed controller, U |
+| range_low: lowest frequency of continuous coverage at the preset | 3.446 GHz | 3.414 GHz | 3.480 GHz | at most 3.5 GHz | tuning, X |
+| range_high: highest frequency of continuous coverage at the preset | 4.506 GHz | 4.564 GHz | 4.526 GHz | at least 4.5 GHz | tuning, X |
+| band_overlap | 10.07% | 7.86% | 10.96% | at least 1% | tuning, X |
+| tuning_gain_min: least fractional gain over 0.20 to 0.45 V, bands in use | 0.417 per volt | 0.365 per volt | 0.432 per volt | at least 0.30 per volt | tuning, X |
+| tuning_lock_voltage: highest vctrl at which the preset's band reaches its target | 0.351 V | 0.354 V | 0.356 V | at most 0.40 V | tuning, X |
+| tuning_hold_low, tuning_hold_high: vctrl for a band found at the other temperature extreme | 0.038 V, 0.791 V | -0.022 V, 0.902 V | 0.055 V, 0.745 V | 0.20 to 0.45 V, not met | tuning, X |
+| node_low: lowest level of any bank, corrector or buffer node, band 0 and bands in use (project row) | -0.043 V | -0.025 V | -0.033 V | at least -0.05 V | tuning, X |
+| node_high: supply less the highest such level (project row) | -0.026 V | -0.024 V | -0.033 V | at least -0.05 V | tuning, X |
+| bandwidth over N = 14 to 18 | 7.04 to 7.37 MHz | 6.39 to 6.49 MHz | 7.91 to 8.42 MHz | 4 to 12 MHz | model bench, model, X |
+| phase_margin, least over N | 65.9° | 66.5° | 63.3° | at least 55° | model bench, model, X |
+| lock_time from a 1% frequency error after band search | 0.50 µs | 0.82 µs | 0.23 µs | at most 2 µs | model bench, model with the controller, X |
+| random_jitter, 1 to 100 MHz, estimate, with the phase generator and the divider | 2.41 ps | 2.95 ps | 2.22 ps | at most 4 ps (stretch 3 ps) | model bench, model, X |
+| phase_spacing, 8 samples, worse of mid code and trimmed | 1.02 ps | 1.18 ps | 0.90 ps | at most 2 ps | phases, X |
+| phase_spacing_sigma: sigma of one interval at mid code (project row) | 0.38 ps | 0.45 ps | 0.35 ps | at most 0.55 ps | phases, X |
+| duty_trimmed, 8 samples | 0.35% | 0.73% | 0.46% | at most 2% | phases, X |
+| duty_untrimmed, 8 samples (reported) | 1.67% | 3.40% | 1.94% |  | phases, X |
+| dcc_step_min: least trim step in the stepped tables (project row) | 0.246% | 0.279% | 0.257% | at least 0.1% | phases, X |
+| phases_node_low: lowest level of any corrector or buffer node (project row) | -0.043 V | -0.025 V | -0.033 V | at least -0.05 V | phases, X |
+| phases_node_high: supply less the highest such level (project row) | -0.031 V | -0.028 V | -0.034 V | at least -0.05 V | phases, X |
+| pump_mismatch, 20 samples, 0.20 to 0.45 V | 0.665% | 0.847% | 0.570% | at most 2% | pump, X |
+| loop_gain_margin: phase margin from the pump bench's current, ring gain on the band for 4.5 GHz and filter fit (project row) | 65.9° | 66.3° | 63.5° | at least 55° | pump, loop equations, X |
+| reference_spur | -78.1 dBc | -86.0 dBc | -81.8 dBc | at most -35 dBc | pump, X |
+| lock_typical, lock_corners: locked cycles at the end of the 800 ns settling run, fewer of N = 14 and 18 | 129 | 181 | 155 | at least 10 | loop, settling runs, X |
+| static_phase_error, larger of N = 14 and 18 | 0.66 ps | 2.11 ps | 0.03 ps | at most 10 ps | loop, settling runs, X |
+| loop_check_count: pumped cycles with one divider edge after exactly 18 divider-input edges | 10 | 10 | 10 | at least 10 | loop, check run on transistors, X |
+| loop_check_correction | right | right | right | right | loop, check run on transistors, X |
+| power of the PLL at 4.5 GHz | 3.88 mW | 3.06 mW (reported) | 5.09 mW (reported) | at most 18 mW at tt | loop, check run on transistors, X |
+| model_agreement, larger of N = 14 and 18 | 6.54% | 4.12% | 5.93% | at most 20% | loop, model against the settling runs, X |
+| loop_check_start: the check run's ring before the pump's enable, from 4.5 GHz (project row) | 0.0032% | 0.0000% | 0.0096% | at most 0.02% | loop, check run on transistors, X |
+| divider_ratio, divider_reset: wrong ratios and reset errors, N = 14 to 18 at 3.5, 4.5 and 5 GHz | 0, 0 | 0, 0 | 0, 0 | 0 | divider, X |
+| ring_start_enable, ring_start_equal: ring cycles from 2 to 4 ns | 9, 9 | 6, 6 | 12, 12 | at least 4 | ringstart, X |
+| dcc_spacing_mixed: codes 0 and 31 on alternate paths, no mismatch | 0.184 ps | 0.264 ps | 0.146 ps | at most 0.5 ps | dcc, X |
+| duty_chop_polarity | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | chop, X |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs |  |  | 0, 0 | logic, RTL, X |
+| flow_setup_slack, flow_hold_slack: worst over the slow and fast Liberty corners with a 5% derate | 0.092 ns, 0.016 ns |  |  | at least 0 | flow, routed controller, X |
+| flow_route_violations | 0 |  |  | 0 | flow, routed controller, X |
 
 
-With the wire load of every local net doubled to 0.30 fF (run W4, every bench at the three corners on the circuits of run U, `doc/runs/W4`, its phases bench run again on the present node rows), every row that run U meets at 0.15 fF stays met except the stretch row random_jitter_stretch at ss_hot (3.047 ps against 3 ps), and the ring still covers 3.5 to 4.5 GHz at the preset at every corner (band 0 at ss_hot runs 4.632 GHz, band 127 at ff_cold 3.269 GHz). phase_spacing reads 0.98, 1.19 and 0.88 ps, duty_trimmed 0.37, 0.67 and 0.42%, and dcc_step_min 0.25, 0.29 and 0.26% at tt, ss_hot and ff_cold. phases_node_high reads -0.030, -0.026 and -0.032 V. The margin table `doc/margins.md` compares runs U and W4, and the datasheet's section on the doubled wire load gives the moves of the bank's ends.
+With the wire load of every local net doubled to 0.30 fF (run W4, every bench at the three corners on the circuits of run X, `doc/runs/W4`, its phases bench run again on the present node rows, its loop bench still at the 4 ps step), every row that run X meets at 0.15 fF stays met except the stretch row random_jitter_stretch at ss_hot (3.047 ps against 3 ps), and the ring still covers 3.5 to 4.5 GHz at the preset at every corner (band 0 at ss_hot runs 4.632 GHz, band 127 at ff_cold 3.269 GHz). phase_spacing reads 0.98, 1.19 and 0.88 ps, duty_trimmed 0.37, 0.67 and 0.42%, and dcc_step_min 0.25, 0.29 and 0.26% at tt, ss_hot and ff_cold. phases_node_high reads -0.030, -0.026 and -0.032 V. The margin table `doc/margins.md` compares runs X and W4, and the datasheet's section on the doubled wire load gives the moves of the bank's ends.
 
 The plots show the tuning curves at tt (tuning bench), the settling run at tt (loop bench) and the phase noise by source at tt (model bench, estimate), all from run P, where they came out equal to run N's; the settling run in the plot lasts 1200 ns, as it did then. The picture of the routed controller comes from `make flow` on commit be1aeaf.
 
@@ -81,7 +81,7 @@ The plots show the tuning curves at tt (tuning bench), the settling run at tt (l
 | tuning_hold_low | a band found at 110 °C needs -0.026 V at -40 °C at ss_hot (0.030 V at tt, 0.052 V at ff_cold), against at least 0.20 V | at equal current the ring runs 11 to 13% slower hot, while its fixed current does not rise with temperature; three recorded attempts (I0 all PTAT, 1.5 times PTAT less 10 µA, a replica drop above the reference resistor) fell short of the row or spread the tuning gain or added random jitter, and none was adopted |
 | tuning_hold_high | a band found at -40 °C needs 0.917 V at 110 °C at ss_hot (0.805 V at tt, 0.747 V at ff_cold), against at most 0.45 V | the same cause and attempts |
 
-Their records stand in `signoff/pending`, and the rows can stand at a release only once their `out_of_reach` records are in the locked limits file. The project's own open items, which signoff does not judge, are listed there as well: the band step at ss_hot, the supply pushing, which has no row yet, the crossings, the loop bench's CPU minutes and CI's time.
+Their records stand in `signoff/pending`, and the rows can stand at a release only once their `out_of_reach` records are in the locked limits file. The project's own open items, which signoff does not judge, are listed there as well: the band step at ss_hot, the supply pushing, which has no row yet, the crossings and CI's CPU minutes.
 
 
 ## Tools
@@ -116,17 +116,17 @@ Every transistor run starts either with its supplies rising from zero or from `.
 
 | Bench | Simulates | Rows | CPU minutes a corner: tt, ss_hot, ff_cold |
 |---|---|---|---|
-| `tuning` | bias, V-to-I and ring with the whole phase generator and a divider-input load: the bands in use and one beyond each end at 0.20 V, the preset and 0.45 V, each band entered from the one below, the hold runs at both temperature extremes and both supply ends, and the lowest and highest level of every bank, corrector and buffer node | range_low, range_high, band_overlap, tuning_gain_min, tuning_lock_voltage, tuning_hold_low, tuning_hold_high, node_low, node_high | 4.3, 3.2, 11.9 |
-| `pump` | detector, bias, pump, clamp amplifier and filter with 20 samples in one DC deck, a spur transient, the band on which the controller's search ends for 4.5 GHz at the preset, closed in from the search's first two trials (four or five ring runs), one more ring run for the gain on that band from the preset to 50 mV above it and an AC fit of the filter, from which the loop equations give a short check of the margin | pump_mismatch, reference_spur, loop_gain_margin | 3.1, 2.3, 3.9 |
-| `phases` | ring, phase generator, duty corrector and detector with 8 samples at 3.5 and 4.5 GHz on two workers: a mid-code run resumed from the no-mismatch state at its band, the codes that the trim reads stepped one period each from that run's end, detector trip points, trim replay and a confirming run, with the lowest and highest level of every corrector and buffer node in every run that drives the codes through the controller's 1 kΩ, and in a run at each frequency that raises and drops every code bit at once through it | phase_spacing, duty_trimmed, duty_untrimmed, phase_spacing_sigma, phase_samples, dcc_step_min, phases_node_low, phases_node_high | 23.1, 22.9, 30.2 |
-| `model` | ring bands and gain near every N's lock point, pump currents into the filter, an AC fit of the filter, the ring's impulse sensitivity from one kicked run and `.noise`, then the model with the controller in `d_cosim`, on two workers | bandwidth_low, bandwidth_high, phase_margin, lock_time, random_jitter | 7.4, 7.3, 9.8 |
-| `loop` | band searches on the whole transistor PLL for N = 18 and N = 14, the check run on transistors at N = 18 beside the settling runs at both N, the pump at N = 18's start and the filter for the model, and the model from each settling run's start | lock_typical, lock_corners, static_phase_error, power, model_agreement, loop_check_count, loop_check_correction, loop_check_start | 37.7, 32.6, 58.6 |
-| `divider` | the divider from the duty corrector's tap into the detector, every N at 3.5, 4.5 and 5 GHz with resets | divider_ratio, divider_reset, divider_power | 4.2, 4.2, 4.2 |
+| `tuning` | bias, V-to-I and ring with the whole phase generator and a divider-input load: the bands in use and one beyond each end at 0.20 V, the preset and 0.45 V, each band entered from the one below, the hold runs at both temperature extremes and both supply ends, and the lowest and highest level of every bank, corrector and buffer node | range_low, range_high, band_overlap, tuning_gain_min, tuning_lock_voltage, tuning_hold_low, tuning_hold_high, node_low, node_high | 4.7, 3.2, 10.9 |
+| `pump` | detector, bias, pump, clamp amplifier and filter with 20 samples in one DC deck, a spur transient, the band on which the controller's search ends for 4.5 GHz at the preset, closed in from the search's first two trials (four or five ring runs), one more ring run for the gain on that band from the preset to 50 mV above it and an AC fit of the filter, from which the loop equations give a short check of the margin | pump_mismatch, reference_spur, loop_gain_margin | 1.8, 1.8, 2.9 |
+| `phases` | ring, phase generator, duty corrector and detector with 8 samples at 3.5 and 4.5 GHz on two workers: a mid-code run resumed from the no-mismatch state at its band, the codes that the trim reads stepped one period each from that run's end, detector trip points, trim replay and a confirming run, with the lowest and highest level of every corrector and buffer node in every run that drives the codes through the controller's 1 kΩ, and in a run at each frequency that raises and drops every code bit at once through it | phase_spacing, duty_trimmed, duty_untrimmed, phase_spacing_sigma, phase_samples, dcc_step_min, phases_node_low, phases_node_high | 18.5, 17.1, 23.6 |
+| `model` | ring bands and gain near every N's lock point, pump currents into the filter, an AC fit of the filter, the ring's impulse sensitivity from one kicked run and `.noise`, then the model with the controller in `d_cosim`, on two workers | bandwidth_low, bandwidth_high, phase_margin, lock_time, random_jitter | 8.0, 6.7, 8.9 |
+| `loop` | band searches on the whole transistor PLL for N = 18 and N = 14, the check run on transistors at N = 18 beside the settling runs at both N, the pump at N = 18's start and the filter for the model, and the model from each settling run's start | lock_typical, lock_corners, static_phase_error, power, model_agreement, loop_check_count, loop_check_correction, loop_check_start | 18.2, 20.5, 22.5 |
+| `divider` | the divider from the duty corrector's tap into the detector, every N at 3.5, 4.5 and 5 GHz with resets | divider_ratio, divider_reset, divider_power | 3.1, 3.5, 3.6 |
 | `ringstart`, `dcc`, `chop` | ring start-up from en and from equal levels; rising-edge spacing with mixed codes; duty_hi polarity in both chop states | ring_start_enable, ring_start_equal, dcc_spacing_mixed, duty_chop_polarity | under 5 each |
 | `logic` | the controller around its behavioural model in Verilator, and the reset test in Icarus, once | logic_bench, logic_reset | about 1 |
 | `flow` | the controller through the kit's OpenROAD flow (`flow/run.sh`), once, timed after routing at the slow and fast Liberty corners with a 5% derate | flow_setup_slack, flow_hold_slack, flow_route_violations | about 9 |
 
-The CPU minutes are those that each bench printed in run U, `.ci/run` on a clean clone of commit ee26b86 with an empty HOME on two cores (`taskset -c 0,1`) with nothing else running on the machine. Its spec check took 2 h 28 min, and the benches that print their CPU (tuning, model, phases, pump, loop and divider) took 270.9 CPU minutes of it. The faults check, which runs the pump bench twice more and the flow and logic benches once more, took 21 minutes, and the whole run 2 h 49 min and 330.5 CPU minutes, against run S's 216 CPU minutes for the whole run and CI's 120 minutes on two cores, so CI on two cores is over its time on this commit (`signoff/pending`, ci_time). On two cores signoff runs two benches side by side, each with two ngspice runs at a time (four in the loop bench's search), and the same runs then take up to 1.5 times the CPU that they take on a lightly loaded machine: the pump bench at tt took 184 s in run U and 119 s alone, and the loop bench at ff_cold 58.6 CPU minutes against 37.9 alone. Run S, `.ci/run` on commit be1aeaf on four cores, took 58.3 minutes and 216 CPU minutes, and run Q, on two cores on commit 4556b6c, 119.3 minutes and 233 CPU minutes. signoff starts the benches in the order of the limits file's rows, so the loop bench starts after the tuning, model, phases and pump benches, and its check run of the whole PLL at ff_cold is the longest single run.
+The CPU minutes are those that each bench printed in run X, `.ci/run` on a clean clone of commit 9af22ab with an empty HOME on two cores (`taskset -c 0,1`), while the loop, pump and tuning benches ran at the crossings on the machine's other six cores during its first 25 minutes. Its spec check took 100.4 minutes, and the benches that print their CPU took 179.6 CPU minutes of it. The faults check, which runs the pump bench twice more and the flow and logic benches once more, took 15.8 minutes, and the whole run 117.1 minutes and 226.5 CPU minutes (the user and system time of `.ci/run`): inside CI's 120 minutes on two cores by 2.9 minutes, and 10.5 CPU minutes over run S's 216 (`signoff/pending`, ci_time). Against run U (commit ee26b86, 2 h 49 min and 330.5 CPU minutes on two cores) the loop bench's transistor runs take a 2 ps step with ngspice's own chgtol, where chgtol 1e-16 had held the step near 1.3 ps and rejected about a third of the time points (loop bench 61.2 CPU minutes against 128.9), the tuning bench's ff_cold runs take 2 ps where they took 2.5 ps with chgtol 1e-15, and the pump bench takes its gain from one ring run fewer. Every bench's ngspice runs now hold a core each through lock files (`rxpll/cores.py`), so that no two runs of the project share a core, which cut no CPU (`doc/failures.md`). CPU minutes read on this machine move with the machine: the same Python loop run on six cores at once took 1.94 to 3.79 s of CPU against 2.47 s alone, and the code of run U with the lock files added, run as run V on two cores and stopped in its phases bench, read its tuning bench 22 to 28% above run U's at each corner. Run S, `.ci/run` on commit be1aeaf on four cores beside a release run on the other four, took 58.3 minutes and 216 CPU minutes, and run Q, on two cores on commit 4556b6c, 119.3 minutes and 233 CPU minutes. signoff starts the benches in the order of the limits file's rows, so the loop bench starts after the tuning, model, phases and pump benches, and its check run of the whole PLL at ff_cold is the longest single run.
 
 
 ## The loop bench

@@ -145,7 +145,7 @@ The figures come from run T (schematic, 0.15 fF). Each off plate of the bank is 
 | divider at 4.5 GHz, N = 18 | 0.02 mW | 0.02 mW | 0.02 mW | divider bench |
 | phase generator, duty detector and the rest, by difference | 2.05 mW | 1.72 mW | 2.57 mW | whole PLL less the lines above |
 | whole PLL from vdd, lane inputs excluded, run Q | 3.51 mW | 2.79 mW | 4.62 mW | loop bench, check run, transistors |
-| whole PLL from vdd, lane inputs excluded, run U | 3.88 mW | 3.06 mW | 5.09 mW | loop bench, check run, transistors |
+| whole PLL from vdd, lane inputs excluded, runs U and X | 3.88 mW | 3.06 mW | 5.09 mW | loop bench, check run, transistors |
 
 The blocks are measured in their own benches at each corner, and the phase generator's line is the whole PLL's power less the others, not a measurement. Its eight duty correctors with their phase buffers take most of it, about 1.7 mW at tt. The block lines come from run Q (commit 4556b6c), before the junctions, the bank's holds and the corrector's new stages, and were not measured again. The whole PLL draws 0.37 mW more at tt in run T than in run Q, and the split of that rise between the junctions, the corrector's delay stage and its pmos capacitors, the bank's dividers (about 0.03 mW) and the pump's sources kept running was not measured. The lane inputs draw from `vddl` and are not counted. The controller's power is not simulated.
 
@@ -155,17 +155,17 @@ The loop is judged in two runs at each corner, as the README describes: settling
 
 | Figure | tt | ss_hot | ff_cold | Limit | Run |
 |---|---|---|---|---|---|
-| Band and start voltage for 4.5 GHz, N = 18 | 26, 0.3467 V | 4, 0.3127 V | 67, 0.3422 V | | search |
-| Band and start voltage for 3.5 GHz, N = 14 | 52, 0.3409 V | 21, 0.3401 V | 113, 0.3440 V | | search |
-| Locked reference cycles at the end of 800 ns, N = 18 and 14 | 129, 129 | 182, 180 | 157, 155 | at least 10 | settling runs |
-| Static phase error, N = 18 and 14 | 0.66, 0.63 ps | 1.97, 2.12 ps | 0.02, 0.03 ps | at most 10 ps | settling runs |
+| Band and start voltage for 4.5 GHz, N = 18 | 26, 0.3466 V | 4, 0.3115 V | 67, 0.3430 V | | search |
+| Band and start voltage for 3.5 GHz, N = 14 | 52, 0.3410 V | 21, 0.3394 V | 113, 0.3443 V | | search |
+| Locked reference cycles at the end of 800 ns, N = 18 and 14 | 131, 129 | 182, 181 | 156, 155 | at least 10 | settling runs |
+| Static phase error, N = 18 and 14 | 0.66, 0.63 ps | 1.95, 2.11 ps | 0.01, 0.03 ps | at most 10 ps | settling runs |
 | Pumped cycles with the right count, of 10 | 10 | 10 | 10 | 10 | check run, transistors |
 | Correction of the right sign | yes | yes | yes | | check run, transistors |
-| Ring before the pump's enable, from 4.5 GHz | 0.0012% | 0.0016% | 0.0027% | within 0.02% | check run, transistors |
+| Ring before the pump's enable, from 4.5 GHz | 0.0032% | 0.0000% | 0.0096% | within 0.02% | check run, transistors |
 | Power from vdd, lane inputs excluded | 3.88 mW | 3.06 mW | 5.09 mW | at most 18 mW at tt | check run, transistors |
-| Agreement of the model with the settling run, N = 18 and 14 | 6.42, 6.52% | 4.42, 3.46% | 5.67, 5.87% | at most 20% | model against settling runs |
+| Agreement of the model with the settling run, N = 18 and 14 | 6.13, 6.54% | 4.12, 3.44% | 5.93, 5.93% | at most 20% | model against settling runs |
 
-Every column comes from run U (commit ee26b86). The search's oscillator runs start with the supplies up and release the divider at 2 ns, as the check run does, and with the divider held in reset the check run had started 0.0234% from 4.5 GHz at ss_hot in run T (`doc/failures.md`).
+Every column comes from run X (commit 9af22ab), whose transistor runs take a 2 ps step with ngspice's own chgtol. Run U (commit ee26b86), at a 4 ps step with chgtol 1e-16, had found the same bands, start voltages within 1.2 mV, and had read the check run 0.0012, 0.0016 and 0.0027% from 4.5 GHz. The search's oscillator runs start with the supplies up and release the divider at 2 ns, as the check run does, and with the divider held in reset the check run had started 0.0234% from 4.5 GHz at ss_hot in run T (`doc/failures.md`).
 
 The settling runs' figures come from the transistor detector, bias, pump, amplifier and filter with the ring and divider fitted at the corner, and the check run's from the whole transistor PLL, which starts from `.ic` on the filter's nodes with nothing but the filter on vctrl. The disabled pump runs its sources into the dummy node, which the clamp holds at vctrl, so vctrl does not move before the enable. The model is fed with the pump measured once, at N = 18's start voltage, into the filter with the reference 50 ps ahead, 50 ps behind and aligned: the UP and DN currents (85.1 and 78.7 µA at tt) and the charge that each comparison adds besides them (-0.42 fC at tt, -0.58 fC at ss_hot and -0.14 fC at ff_cold), which the model takes as a steady current while the pump is enabled. That charge and the difference of the fitted currents describe how the pump's charge follows the phase error across its edges, and they do not measure a static mismatch, which the pump bench reads as 0.57 to 0.85%. The model starts from the settling run's first phase error, read at the detector's input, and from its vctrl and filter zero node at the first divider edge (0.3 mV low at tt and 2.6 mV low at ss_hot after power-up). At 480 ns the model's phase error lies within 0.8 ps of the settling run's at every corner and both N. The power includes the ring's own reference, about 0.33 mW at tt, and the scaled duty corrector, about 1.7 mW at tt. The plot comes from the loop bench at tt in run P, whose settling run lasted 1200 ns.
 
@@ -186,7 +186,7 @@ At ss devices and -40 °C, and at ff_cold with 1.2 passives, the settling run at
 
 No analog block is drawn on ASAP7, so the wire-load study stands in for extraction: every local net carries 0.15 fF·cscale in the schematics and benches, and `make wireload` runs every bench of `signoff/rxpll.toml` at tt, ss_hot and ff_cold through `signoff sim` with `cwire` set to 0.30 fF. The project's parameters are included before signoff's header in every deck, so that signoff's value of `cwire` is the one that ngspice keeps (tests/test_parameters.py). The model bench and the loop bench's settling run measure the pump, filter and ring themselves in the same run, so the bandwidth, margin, lock time, jitter and agreement at 0.30 fF come from blocks at 0.30 fF.
 
-Run W3 is `make wireload` on a clean clone of commit b1fcd16 (schematic). Its loop bench stopped at tt, and signoff then wrote no loop row at any corner, so the loop bench was run again at each corner with `make wireload-again` on the same circuits (`doc/runs/README.md`). Its 0.15 fF counterpart is run N (commit 4ce987f). Both predate the loop bench's runs at N = 14, the check run's hold of vctrl, the pump's aligned segment for the model and the band search's 256-cycle windows, so the table's loop rows and lock_time come from the earlier benches, and run P gives the present figures at 0.15 fF. The values of both runs are kept in `doc/runs`. `make doc/margins.md` now makes the margin table `doc/margins.md` from run U at 0.15 fF and run W4 at 0.30 fF (below): every row at every corner, the margin to the limit as a percentage of the limit (in the row's unit where the limit is 0), and the share of the 0.15 fF margin that the doubled load takes.
+Run W3 is `make wireload` on a clean clone of commit b1fcd16 (schematic). Its loop bench stopped at tt, and signoff then wrote no loop row at any corner, so the loop bench was run again at each corner with `make wireload-again` on the same circuits (`doc/runs/README.md`). Its 0.15 fF counterpart is run N (commit 4ce987f). Both predate the loop bench's runs at N = 14, the check run's hold of vctrl, the pump's aligned segment for the model and the band search's 256-cycle windows, so the table's loop rows and lock_time come from the earlier benches, and run P gives the present figures at 0.15 fF. The values of both runs are kept in `doc/runs`. `make doc/margins.md` now makes the margin table `doc/margins.md` from run X at 0.15 fF and run W4 at 0.30 fF (below): every row at every corner, the margin to the limit as a percentage of the limit (in the row's unit where the limit is 0), and the share of the 0.15 fF margin that the doubled load takes.
 
 Run W4 is every bench at tt, ss_hot and ff_cold with 0.30 fF on the circuits of run T (commit e45beb5, schematic), run beside run T on the machine's other cores. Its phases bench was run again at the three corners on commit 5b91a5a, whose node rows read the runs that drive the codes through the controller's 1 kΩ and a code swing run, with the same circuits. Every row of the specification that run T meets at 0.15 fF is met at 0.30 fF except the stretch row random_jitter_stretch at ss_hot, which reads 3.047 ps against 3 ps (random_jitter itself, at most 4 ps, is met). phase_spacing, its sigma, duty_trimmed, dcc_step_min, phases_node_low and phases_node_high are met at both loads (phases_node_high -0.026 to -0.032 V at 0.30 fF). W4's loop bench ran with the search's oscillator runs holding the divider in reset, before the change that `doc/failures.md` describes, and its check run started 0.0187% from 4.5 GHz at ss_hot. tuning_hold_low and tuning_hold_high are missed at both loads and stand in `signoff/pending`, and phase_spacing_stretch is missed at tt and ss_hot at both loads. The ring still covers 3.5 to 4.5 GHz at the preset voltage at every corner with the margins that the range needs: band 0 at ss_hot runs 2.9% above 4.5 GHz with 0.30 fF (at least 2% needed) and 6.9% above with 0.15 fF (at least 5%), and band 127 at ff_cold 6.6% below 3.5 GHz with 0.30 fF and 6.5% below with 0.15 fF. The range rows read only the bands in use and one beyond each end, so their margins are a band step, not the bank's reach. The bank's ends at the preset, from the tuning bench's coarse runs, are:
 
