@@ -1,10 +1,11 @@
-"""One simulator run to a core: every bench started on the same cores shares them through lock files.
+"""One simulator run to a core: every command bench started on the same cores shares them through lock files.
 
-signoff runs two benches at once on two cores, and each bench runs two or four ngspice at a time. More
-runs than cores cost CPU as well as time: four copies of one ring deck on two cores took 26 s of CPU
-each against 19 to 22 s with one a core (cores 0 and 1 of this machine). A run here first takes one
-of the lock files named for the cores of its affinity mask, so that at most that many runs of the
-project go at once, whichever bench starts them.
+signoff runs two benches at once on two cores, and each bench runs two or four ngspice at a time. Four
+copies of one ring deck on two cores took 26 s of CPU each against 19 to 22 s with one a core (cores 0
+and 1 of this machine), but a whole two-core run with these locks read no fewer CPU minutes, because a
+core's speed here moves by about 30% with the machine's load (doc/failures.md). A run here first takes
+one of the lock files named for the cores of its affinity mask, so that at most that many runs of the
+project's command benches go at once, whichever bench starts them.
 """
 import fcntl
 import os

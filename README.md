@@ -126,7 +126,7 @@ Every transistor run starts either with its supplies rising from zero or from `.
 | `logic` | the controller around its behavioural model in Verilator, and the reset test in Icarus, once | logic_bench, logic_reset | about 1 |
 | `flow` | the controller through the kit's OpenROAD flow (`flow/run.sh`), once, timed after routing at the slow and fast Liberty corners with a 5% derate | flow_setup_slack, flow_hold_slack, flow_route_violations | about 9 |
 
-The CPU minutes are those that each bench printed in run X, `.ci/run` on a clean clone of commit 9af22ab with an empty HOME on two cores (`taskset -c 0,1`), while the loop, pump and tuning benches ran at the crossings on the machine's other six cores during its first 25 minutes. Its spec check took 100.4 minutes, and the benches that print their CPU took 179.6 CPU minutes of it. The faults check, which runs the pump bench twice more and the flow and logic benches once more, took 15.8 minutes, and the whole run 117.1 minutes and 226.5 CPU minutes (the user and system time of `.ci/run`): inside CI's 120 minutes on two cores by 2.9 minutes, and 10.5 CPU minutes over run S's 216 (`signoff/pending`, ci_time). Against run U (commit ee26b86, 2 h 49 min and 330.5 CPU minutes on two cores) the loop bench's transistor runs take a 2 ps step with ngspice's own chgtol, where chgtol 1e-16 had held the step near 1.3 ps and rejected about a third of the time points (loop bench 61.2 CPU minutes against 128.9), the tuning bench's ff_cold runs take 2 ps where they took 2.5 ps with chgtol 1e-15, and the pump bench takes its gain from one ring run fewer. Every bench's ngspice runs now hold a core each through lock files (`rxpll/cores.py`), so that no two runs of the project share a core, which cut no CPU (`doc/failures.md`). CPU minutes read on this machine move with the machine: the same Python loop run on six cores at once took 1.94 to 3.79 s of CPU against 2.47 s alone, and the code of run U with the lock files added, run as run V on two cores and stopped in its phases bench, read its tuning bench 22 to 28% above run U's at each corner. Run S, `.ci/run` on commit be1aeaf on four cores beside a release run on the other four, took 58.3 minutes and 216 CPU minutes, and run Q, on two cores on commit 4556b6c, 119.3 minutes and 233 CPU minutes. signoff starts the benches in the order of the limits file's rows, so the loop bench starts after the tuning, model, phases and pump benches, and its check run of the whole PLL at ff_cold is the longest single run.
+The CPU minutes are those that each bench printed in run X, `.ci/run` on a clean clone of commit 9af22ab with an empty HOME on two cores (`taskset -c 0,1`), while the loop, pump and tuning benches ran at the crossings on the machine's other six cores during its first 25 minutes. Its spec check took 100.4 minutes, and the benches that print their CPU took 179.6 CPU minutes of it. The faults check, which runs the pump bench twice more and the flow and logic benches once more, took 15.8 minutes, and the whole run 117.1 minutes and 226.5 CPU minutes (the user and system time of `.ci/run`): inside CI's 120 minutes on two cores by 2.9 minutes, and 10.5 CPU minutes over run S's 216 (`signoff/pending`, ci_time). Against run U (commit ee26b86, 2 h 49 min and 330.5 CPU minutes on two cores) the loop bench's transistor runs take a 2 ps step with ngspice's own chgtol, where chgtol 1e-16 had held the step near 1.3 ps and rejected about a third of the time points (loop bench 61.2 CPU minutes against 128.9), the tuning bench's ff_cold runs take 2 ps where they took 2.5 ps with chgtol 1e-15, and the pump bench takes its gain from one ring run fewer. The command benches' ngspice runs now hold a core each through lock files (`rxpll/cores.py`), so that no two of them share a core (signoff runs the ringstart and chop decks itself, outside the locks), which cut no CPU (`doc/failures.md`). CPU minutes read on this machine move with the machine: the same Python loop run on six cores at once took 1.94 to 3.79 s of CPU against 2.47 s alone, and the code of run U with the lock files added, run as run V on two cores and stopped in its phases bench, read its tuning bench 22 to 28% above run U's at each corner. Run S, `.ci/run` on commit be1aeaf on four cores beside a release run on the other four, took 58.3 minutes and 216 CPU minutes, and run Q, on two cores on commit 4556b6c, 119.3 minutes and 233 CPU minutes. signoff starts the benches in the order of the limits file's rows, so the loop bench starts after the tuning, model, phases and pump benches, and its check run of the whole PLL at ff_cold is the longest single run.
 
 
 ## The loop bench

@@ -132,7 +132,7 @@ Each note gives what failed, why, and the fix. All were seen in schematic simula
 - **Settling run's repeated time points.** In that work run the settling run at ss_hot took steps of about 1e-17 s near 299 ns, which ngspice printed with ten digits as the same row three times, and the wrdata reader stopped the bench because time did not increase. The loop bench's decks now print twelve digits, and the reader drops a row that repeats the row before it in every column, while a time repeated with other values still fails.
 - **Model agreement at slow devices and -40 °C.** With the loop bench at N = 14 and N = 18 at the crossings of the specification's ranges, model_agreement read 23.85% at ss devices, -40 °C and 0.665 V, where the model settled 3.2 ps below the settling run (-3.6 against -0.4 ps). The pump's UP and DN currents came from two offsets, ±50 ps, which cannot tell a difference of the currents from charge that every comparison adds besides them (switch charge and the detector's own offset), and the two place the lock point differently. A third segment with the edges aligned now gives that charge (-0.52 fC at that crossing), and the model takes it as a steady current while the pump is enabled. On the same settling runs the agreement went from 23.6 to 9.4% there, from 7.5 to 5.3% (N = 18) and from 10.5 to 5.8% (N = 14) at ss_hot, and from 3.1 to 6.4% at ff devices, 110 °C and 0.665 V.
 - **Loop bench's step control held at a third of its largest step.** In run U the loop bench took 37.7, 32.6 and 58.6 CPU minutes at tt, ss_hot and ff_cold, and CI on two cores ran 2 h 49 min. Its transistor runs took a 4 ps largest step with chgtol 1e-16, which held the step near 1.3 ps and rejected about a third of the time points: an oscillator deck of run U at tt took 16,040 Newton iterations, 3,047 accepted and 1,350 rejected time points in 3.9 ns. At 2 ps with ngspice's own chgtol it took 8,083 iterations and no rejected points, and read the ring within 0.0003% of the 4 ps run at tt; against a 1 ps run with chgtol 1e-16 it read 0.028 to 0.034% slow at the three corners, where the 4 ps run read 0.005 to 0.072% slow. Every transistor run of the bench now takes 2 ps, so the search, the fit and the check run still share one step control; the bench then took 19.1, 20.3 and 20.8 CPU minutes (signoff sim with the loop bench of commit 0660ce4, ff_cold alone on four cores, tt and ss_hot together on six), with the check run 0.0032, 0.0000 and 0.0096% from 4.5 GHz.
-- **One ngspice a core did not lower the CPU minutes.** On two cores signoff runs two benches at once, each with two or four ngspice, and the pump bench at tt had read 184 s in run U against 119 s alone, which pointed at time-slicing. With every bench's runs held to one a core through lock files (commit 1146eb0), the two-core run V read the tuning bench at 5.5, 4.1 and 14.5 CPU minutes and the model bench at 8.9, 7.1 and 9.2, against 4.3, 3.2 and 11.9 and 7.4, 7.3 and 9.8 in run U, and the pump bench at tt alone on two other cores read 178 s. The same Python loop run on six cores at once took 1.94 to 3.79 s of CPU, and 2.47 s alone, so a core's speed on this machine moves by about ±30% from minute to minute and from core to core, and the 184 against 119 s was that spread, not the slicing. The lock files are kept, because they keep a bench's runs from sharing a core, but they cut no CPU; run V was stopped in its phases bench once the loop bench's step was found.
+- **One ngspice a core did not lower the CPU minutes.** On two cores signoff runs two benches at once, each with two or four ngspice, and the pump bench at tt had read 184 s in run U against 119 s alone, which pointed at time-slicing. With the command benches' runs held to one a core through lock files (commit 1146eb0; signoff runs the ringstart and chop decks itself, outside them), the two-core run V read the tuning bench at 5.5, 4.1 and 14.5 CPU minutes and the model bench at 8.9, 7.1 and 9.2, against 4.3, 3.2 and 11.9 and 7.4, 7.3 and 9.8 in run U, and the pump bench at tt alone on two other cores read 178 s. The same Python loop run on six cores at once took 1.94 to 3.79 s of CPU, and 2.47 s alone, so a core's speed on this machine moves by about ±30% from minute to minute and from core to core, and the 184 against 119 s was that spread, not the slicing. The lock files are kept, because they keep a bench's runs from sharing a core, but they cut no CPU; run V was stopped in its phases bench once the loop bench's step was found.
 
 ## Tuning bench
 
