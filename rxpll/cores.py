@@ -22,7 +22,7 @@ def lock_folder():
     """The lock files' folder, one for each set of cores, so that runs on other cores do not share it."""
     mask = sorted(os.sched_getaffinity(0))
     name = "rxpll-cores-" + "-".join(str(cpu) for cpu in mask)
-    folder = Path(os.environ.get("RXPLL_CORE_LOCKS", Path(tempfile.gettempdir()) / name))
+    folder = Path(tempfile.gettempdir()) / name
     folder.mkdir(parents=True, exist_ok=True)
     return folder, len(mask)
 

@@ -55,7 +55,6 @@ def test_core_count_below_one_fails(tmp_path):
 
 
 def test_lock_folder_is_named_for_the_affinity_mask(tmp_path, monkeypatch):
-    monkeypatch.delenv("RXPLL_CORE_LOCKS", raising=False)
     monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {3, 1})
     monkeypatch.setattr(cores.tempfile, "gettempdir", lambda: str(tmp_path))
     folder, count = cores.lock_folder()
