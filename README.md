@@ -36,7 +36,7 @@ Every figure below comes from the schematic with 0.15 fF of wire load on each lo
 | random_jitter, 1 to 100 MHz, estimate, with the phase generator and the divider | 2.41 ps | 2.95 ps | 2.22 ps | at most 4 ps (stretch 3 ps) | model bench, model, X |
 | phase_spacing, 8 samples, worse of mid code and trimmed | 1.02 ps | 1.18 ps | 0.90 ps | at most 2 ps | phases, X |
 | phase_spacing_sigma: sigma of one interval at mid code (project row) | 0.38 ps | 0.45 ps | 0.35 ps | at most 0.55 ps | phases, X |
-| duty_trimmed, 8 samples | 0.35% | 0.73% | 0.46% | at most 2% | phases, X |
+| duty_trimmed, 8 samples, trim rule replayed on the stepped tables; the controller's trim through the detector ends about one code (0.3%) higher | 0.35% | 0.73% | 0.46% | at most 2% | phases, X |
 | duty_untrimmed, 8 samples (reported) | 1.67% | 3.40% | 1.94% |  | phases, X |
 | dcc_step_min: least trim step in the stepped tables (project row) | 0.246% | 0.279% | 0.257% | at least 0.1% | phases, X |
 | phases_node_low: lowest level of any corrector or buffer node (project row) | -0.043 V | -0.025 V | -0.033 V | at least -0.05 V | phases, X |

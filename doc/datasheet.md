@@ -128,11 +128,11 @@ The figures come from the model bench in run T (schematic, 0.15 fF). The whole e
 | phase generator | rising-edge spacing error, 8 samples, worse of mid code and trimmed | 1.02 ps | 1.18 ps | 0.90 ps | phases bench |
 | phase generator | sigma of one interval at mid code | 0.38 ps | 0.45 ps | 0.35 ps | phases bench |
 | phase generator | mean duty at mid code, and worst duty error there, 8 samples | 50.59%, 1.67% | 52.12%, 3.40% | 48.93%, 1.94% | phases bench |
-| phase generator | duty error after trim, 8 samples | 0.35% | 0.73% | 0.46% | phases bench |
+| phase generator | duty error with the trim rule replayed on the stepped tables, 8 samples; the controller's trim through the detector ends about one code (0.3%) higher | 0.35% | 0.73% | 0.46% | phases bench |
 | duty corrector | mean step, least step, and least reach from mid code at codes 0 and 31 | 0.36%, 0.25%, -4.96% and +4.67% | 0.41%, 0.28%, -5.75% and +5.24% | 0.33%, 0.26%, -4.57% and +4.28% | phases bench |
 | duty detector | worst offset after the chop mean | 0.015% | 0.040% | 0.015% | phases bench |
 
-The figures come from run T (schematic, 0.15 fF). Each off plate of the bank is held at mid-supply through a resistor of 29 to 74 times its bit's reactance at 3.5 GHz and a pmos switched by its bit, and the on switches' sources sit on a level near vdd/7 that the eight banks share, so that the on plates' swing through the switch stays above ground and no switch junction is forward-biased in steady state. The mid-supply dividers (100 kΩ over 100 kΩ in each bank) draw about 28 µA in all at tt and the low-level dividers (336 kΩ over 56 kΩ) about 14 µA. The tuning bench's node rows read a plate only once five hold time constants have passed since its switch-off, and a plate that has just been switched off, which happens only in the band search, is reported beside them. The ss_hot band step exceeds the 1.5% that the bank was designed for (1.73%), because one code's capacitance against the phase node's sets it, and a smaller bank would lose the 3% margin of band 127 below 3.5 GHz at ff_cold. The pump bench finds the band for 4.5 GHz at the preset by the controller's rule, comparing frequencies where the controller compares 256-cycle counts. The reference spur at tt rose from -87.9 dBc in run S to -78.0 dBc in run T, 43 dB inside its limit. The pump bench's first run with the pump's sources kept running while disabled already read -78.15 dBc, and the cause was not traced further. The duty corrector is scaled so that its rising-edge chain and input inverter do not set the spacing: at ss_hot and 3.5 GHz the sigma of one interval is 0.48 ps, of which the corrector's chain takes 35%, its input inverter 26% and the ring 18% (`make phases-attribution`, signoff sim on a copy of commit 1fd86b4), and seeds 101 to 108 there give 1.30 ps. Its input inverter of 16 and 24 fins loads each ring phase node, which took about 5% from band 0 at every corner. The stepped table drives the codes through 15 Ω, because the 960 fF decoupling of the top code bit settled too slowly through 100 Ω. In the phases bench's stepped table a code that follows a change of a top bit or of three or more bits is held two periods and read in the second, because at ss_hot the first period read up to 3% low; the duty figures come from the confirming runs at fixed codes. The least trim step is read from the stepped tables at the fixed runs' 2 ps step, because at 4 ps one period's duty wandered by up to 0.2% and read falling steps of -0.13% on seeds 203 and 207 at tt. `make trim-seeds` on those two seeds (commit e45beb5, signoff sim, schematic) reads least steps of 0.271%, 0.281% and 0.258% at tt, ss_hot and ff_cold, against the 0.1% of the project's row. The closed trim through the transistor detector (make phases-closed-trim, commit 8ed4465, tt, seed 1, path 0 at 4.5 GHz) kept code 17, from 17 with chop low and 16 with chop high, one code above the trim rule replayed on the same sample's table, and read 50.53% duty there (schematic); it has not been run again since the corrector was scaled. The detector's averaging RCs must start near half the supply in a bench: started at the stopped ring's levels, their current through the 50 kΩ resistors pulled the high level of clk0 to clk3 down and the low level of clk4 to clk7 up, which made clk4 to clk7 rise 0.65 ps early and stay high 0.28% longer at ss_hot. The detector's reading of clk0 to clk3 about 0.94% low and clk4 to clk7 about 0.22% high at tt, seen before, came from runs with the same start and was not measured again after it was changed. The wait after a change of code, sel or chop is 200 ns, from the detector's slowest RC at rscale = cscale = 1.2, and the controller holds it as 50 reference cycles.
+The figures come from run T (schematic, 0.15 fF). Each off plate of the bank is held at mid-supply through a resistor of 29 to 74 times its bit's reactance at 3.5 GHz and a pmos switched by its bit, and the on switches' sources sit on a level near vdd/7 that the eight banks share, so that the on plates' swing through the switch stays above ground and no switch junction is forward-biased in steady state. The mid-supply dividers (100 kΩ over 100 kΩ in each bank) draw about 28 µA in all at tt and the low-level dividers (336 kΩ over 56 kΩ) about 14 µA. The tuning bench's node rows read a plate only once five hold time constants have passed since its switch-off, and a plate that has just been switched off, which happens only in the band search, is reported beside them. The ss_hot band step exceeds the 1.5% that the bank was designed for (1.73%), because one code's capacitance against the phase node's sets it, and a smaller bank would lose the 3% margin of band 127 below 3.5 GHz at ff_cold. The pump bench finds the band for 4.5 GHz at the preset by the controller's rule, comparing frequencies where the controller compares 256-cycle counts. The reference spur at tt rose from -87.9 dBc in run S to -78.0 dBc in run T, 43 dB inside its limit. The pump bench's first run with the pump's sources kept running while disabled already read -78.15 dBc, and the cause was not traced further. The duty corrector is scaled so that its rising-edge chain and input inverter do not set the spacing: at ss_hot and 3.5 GHz the sigma of one interval is 0.48 ps, of which the corrector's chain takes 35%, its input inverter 26% and the ring 18% (`make phases-attribution`, signoff sim on a copy of commit 1fd86b4), and seeds 101 to 108 there give 1.30 ps. Its input inverter of 16 and 24 fins loads each ring phase node, which took about 5% from band 0 at every corner. The stepped table drives the codes through 15 Ω, because the 960 fF decoupling of the top code bit settled too slowly through 100 Ω. In the phases bench's stepped table a code that follows a change of a top bit or of three or more bits is held two periods and read in the second, because at ss_hot the first period read up to 3% low; the duty figures come from the confirming runs at fixed codes. The least trim step is read from the stepped tables at the fixed runs' 2 ps step, because at 4 ps one period's duty wandered by up to 0.2% and read falling steps of -0.13% on seeds 203 and 207 at tt. `make trim-seeds` on those two seeds (commit e45beb5, signoff sim, schematic) reads least steps of 0.271%, 0.281% and 0.258% at tt, ss_hot and ff_cold, against the 0.1% of the project's row. The closed trim through the transistor detector (make phases-closed-trim, commit 8ed4465, tt, seed 1, path 0 at 4.5 GHz) kept code 17, from 17 with chop low and 16 with chop high, one code above the trim rule replayed on the same sample's table, and read 50.53% duty there (schematic); it has not been run again since the corrector was scaled. The stepped tables' 15 Ω drive reads about one code above the controller's 1 kΩ drive, so the duty after the controller's own trim lies about one code (0.3%) above the replayed figure. The detector's averaging RCs must start near half the supply in a bench: started at the stopped ring's levels, their current through the 50 kΩ resistors pulled the high level of clk0 to clk3 down and the low level of clk4 to clk7 up, which made clk4 to clk7 rise 0.65 ps early and stay high 0.28% longer at ss_hot. The detector's reading of clk0 to clk3 about 0.94% low and clk4 to clk7 about 0.22% high at tt, seen before, came from runs with the same start and was not measured again after it was changed. The wait after a change of code, sel or chop is 200 ns, from the detector's slowest RC at rscale = cscale = 1.2, and the controller holds it as 50 reference cycles.
 
 ![tuning curves at tt](tuning.png)
 
